@@ -1,0 +1,422 @@
+#include "cell/characterise.h"
+
+#include <cmath>
+#include <fmt/format.h>
+
+#include "cell/function.h"
+#include "common/error.h"
+#include "spice/deck.h"
+
+namespace orvts::cell {
+
+namespace {
+
+constexpr double nano = 1e-9;
+constexpr double pico = 1e-12;
+
+struct Thresholds {
+    double input_rise, input_fall, output_rise, output_fall;
+    double slew_lower, slew_upper;  // fractions of the supply
+    double derate;
+};
+
+Thresholds thresholds(const kit::LibertyHeader& header)
+{
+    if (header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall
+        || header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall)
+        throw Error("the library's rise and fall slew thresholds differ, which the decks do not support");
+    Thresholds t{};
+    t.input_rise = header.input_threshold_pct_rise / 100;
+    t.input_fall = header.input_threshold_pct_fall / 100;
+    t.output_rise = header.output_threshold_pct_rise / 100;
+    t.output_fall = header.output_threshold_pct_fall / 100;
+    t.slew_lower = header.slew_lower_threshold_pct_rise / 100;
+    t.slew_upper = header.slew_upper_threshold_pct_rise / 100;
+    t.derate = header.slew_derate_from_library;
+    if (!(t.slew_upper > t.slew_lower) || !(t.derate > 0))
+        throw Error("the library's slew thresholds or derate are unusable");
+    return t;
+}
+
+// full-swing ramp, in seconds, of a straight input whose library slew is slew_ns
+double full_ramp(const Thresholds& t, double slew_ns)
+{
+    return slew_ns * t.derate / (t.slew_upper - t.slew_lower) * nano;
+}
+
+std::string source_name(const std::string& pin) { return "v_" + pin; }
+
+std::map<std::string, std::string> common_values(const Context& context)
+{
+    return {
+        {"cell", context.cell.name},
+        {"condition", context.condition.name},
+        {"models", context.models.text()},
+        {"subckt", context.netlist.text},
+        {"temperature", spice_number(context.condition.temperature)},
+        {"vdd", spice_number(context.condition.vdd)},
+        {"connections", cell_connections(context.netlist)},
+    };
+}
+
+std::string level(bool high, double vdd) { return high ? spice_number(vdd) : "0"; }
+
+}
+
+std::string table_name(TableKind kind)
+{
+    switch (kind) {
+    case TableKind::cell_rise: return "cell_rise";
+    case TableKind::cell_fall: return "cell_fall";
+    case TableKind::rise_transition: return "rise_transition";
+    default: return "fall_transition";
+    }
+}
+
+std::string spice_number(double value)
+{
+    if (!std::isfinite(value))
+        throw Error("a deck value is not finite");
+    return fmt::format("{:.9g}", value);
+}
+
+std::string cell_connections(const kit::CellNetlist& netlist)
+{
+    std::string text;
+    for (const auto& port : netlist.ports) {
+        std::string node = port;
+        if (port == "VPWR" || port == "VPB")
+            node = "vpwr";
+        else if (port == "VGND" || port == "VNB")
+            node = "0";
+        text += (text.empty() ? "" : " ") + node;
+    }
+    return text;
+}
+
+spice::Job arc_job(const Context& context, const ArcPlan& plan)
+{
+    const auto t = thresholds(context.header);
+    const double vdd = context.condition.vdd;
+    const auto& group = plan.group;
+    if (plan.points.empty())
+        throw Error(context.cell.name + " " + group.id() + ": no points to simulate");
+
+    std::string side_sources;
+    for (const auto& [pin, high] : group.states.front().levels)
+        side_sources += source_name(pin) + " " + pin + " 0 dc " + level(high, vdd) + "\n";
+
+    const bool rises_first = group.output_rises_first();
+    const std::string out_first = rises_first ? "rise" : "fall";
+    const std::string out_second = rises_first ? "fall" : "rise";
+    auto crossing = [&](const std::string& edge) {
+        return spice_number((edge == "rise" ? t.output_rise : t.output_fall) * vdd);
+    };
+    auto transition = [&](const std::string& edge) {
+        double from = edge == "rise" ? t.slew_lower : t.slew_upper;
+        double to = edge == "rise" ? t.slew_upper : t.slew_lower;
+        return fmt::format("trig v({0}) val={1} {3}=1 targ v({0}) val={2} {3}=1", group.output,
+                           spice_number(from * vdd), spice_number(to * vdd), edge);
+    };
+    std::string measures = fmt::format(
+        "meas tran m_d1 trig v({0}) val={2} rise=1 targ v({1}) val={3} {4}=1\n"
+        "meas tran m_t1 {5}\n"
+        "meas tran m_d2 trig v({0}) val={6} fall=1 targ v({1}) val={7} {8}=1\n"
+        "meas tran m_t2 {9}",
+        group.input, group.output, spice_number(t.input_rise * vdd), crossing(out_first), out_first,
+        transition(out_first), spice_number(t.input_fall * vdd), crossing(out_second), out_second,
+        transition(out_second));
+
+    const std::string point_template = spice::read_template("arc_point.sp");
+    std::string points;
+    spice::Job job;
+    int index = 0;
+    for (const auto& state : group.states) {
+        std::string side_levels;
+        for (const auto& [pin, high] : state.levels)
+            side_levels += "alter " + source_name(pin) + " dc = " + level(high, vdd) + "\n";
+        for (const auto& [slew, load] : plan.points) {
+            const double ramp = full_ramp(t, slew);
+            const double window = (4 * nano + 4 * ramp + 80 * nano * load) * std::pow(2.0, plan.window_doublings);
+            points += spice::render(point_template,
+                                    {{"ramp", spice_number(ramp)},
+                                     {"window", spice_number(window)},
+                                     {"load", spice_number(load * pico)},
+                                     {"side_levels", side_levels},
+                                     {"vdd", spice_number(vdd)},
+                                     {"start", spice_number(20 * pico)},
+                                     {"measures", measures},
+                                     {"steps", std::to_string(plan.steps)},
+                                     {"input", group.input},
+                                     {"slew_low", spice_number(t.slew_lower * vdd)},
+                                     {"slew_high", spice_number(t.slew_upper * vdd)},
+                                     {"index", std::to_string(index++)},
+                                     {"first_delay", rises_first ? "cell_rise" : "cell_fall"},
+                                     {"first_transition", rises_first ? "rise_transition" : "fall_transition"},
+                                     {"second_delay", rises_first ? "cell_fall" : "cell_rise"},
+                                     {"second_transition", rises_first ? "fall_transition" : "rise_transition"}},
+                                    "arc_point.sp");
+            job.expect.points.push_back({vdd, slew * t.derate * nano});
+        }
+    }
+
+    auto values = common_values(context);
+    values["group"] = group.id();
+    values["input"] = group.input;
+    values["output"] = group.output;
+    values["side_sources"] = side_sources;
+    values["points"] = points;
+    job.name = context.condition.name + "/" + context.cell.name + "/" + group.id();
+    job.deck = spice::render(spice::read_template("arc_table.sp"), values, "arc_table.sp");
+    job.expect.temperature = context.condition.temperature;
+    for (const auto& [file, digest] : context.models.digests)
+        job.inputs.push_back(file);
+    return job;
+}
+
+Samples read_arc(const spice::Result& result, const ArcPlan& plan)
+{
+    const std::size_t count = plan.points.size();
+    if (result.points.size() != count * plan.group.states.size())
+        throw Error(plan.group.id() + ": the run holds " + std::to_string(result.points.size())
+                    + " points, and the plan " + std::to_string(count * plan.group.states.size()));
+    Samples samples;
+    for (std::size_t p = 0; p < count; ++p) {
+        Entry entry;
+        for (TableKind kind : table_kinds) {
+            std::vector<double> values;
+            for (std::size_t s = 0; s < plan.group.states.size(); ++s)
+                values.push_back(result.points[s * count + p].value(table_name(kind)) / nano);
+            entry[kind] = worst(values);
+        }
+        samples[plan.points[p]] = entry;
+    }
+    return samples;
+}
+
+spice::Job leakage_job(const Context& context, double gmin)
+{
+    const double vdd = context.condition.vdd;
+    const auto inputs = input_pins(context.cell);
+    std::string sources;
+    for (const auto& pin : inputs)
+        sources += source_name(pin) + " " + pin + " 0 dc 0\n";
+
+    const std::string point_template = spice::read_template("leakage_point.sp");
+    std::string points;
+    spice::Job job;
+    int index = 0;
+    for (const auto& state : all_states(inputs)) {
+        std::string levels;
+        std::string power = "-(" + spice_number(vdd) + "*i(vpwr)";
+        for (const auto& [pin, high] : state) {
+            levels += "alter " + source_name(pin) + " dc = " + level(high, vdd) + "\n";
+            if (high)
+                power += " + " + spice_number(vdd) + "*i(" + source_name(pin) + ")";
+        }
+        power += ")/1e-9";
+        std::string outputs;
+        for (const auto& pin : output_pins(context.cell))
+            outputs += "let m_out_" + pin + " = v(" + pin + ")\necho \"output_" + pin + " = $&m_out_" + pin + "\"\n";
+        points += spice::render(point_template,
+                                {{"levels", levels}, {"power", power}, {"index", std::to_string(index++)},
+                                 {"outputs", outputs}},
+                                "leakage_point.sp");
+        job.expect.points.push_back({vdd, std::nullopt});
+    }
+
+    auto values = common_values(context);
+    values["gmin"] = spice_number(gmin);
+    values["input_sources"] = sources;
+    values["points"] = points;
+    job.name = context.condition.name + "/" + context.cell.name + "/leakage_gmin" + spice_number(gmin);
+    job.deck = spice::render(spice::read_template("leakage.sp"), values, "leakage.sp");
+    job.expect.temperature = context.condition.temperature;
+    for (const auto& [file, digest] : context.models.digests)
+        job.inputs.push_back(file);
+    return job;
+}
+
+LeakageRun read_leakage(const spice::Result& result, const Context& context)
+{
+    LeakageRun run;
+    run.states = all_states(input_pins(context.cell));
+    if (result.points.size() != run.states.size())
+        throw Error(context.cell.name + ": the leakage run holds " + std::to_string(result.points.size())
+                    + " states, and the cell has " + std::to_string(run.states.size()));
+    for (const auto& point : result.points) {
+        run.power.push_back(point.value("leakage"));
+        std::map<std::string, double> outputs;
+        for (const auto& pin : output_pins(context.cell))
+            outputs[pin] = point.value("output_" + pin);
+        run.output_voltage.push_back(outputs);
+    }
+    return run;
+}
+
+void confirm_truth_table(const Context& context, const LeakageRun& run)
+{
+    const double vdd = context.condition.vdd;
+    for (const auto& pin : context.cell.pins) {
+        if (pin.direction != "output")
+            continue;
+        Function function(pin.function);
+        for (std::size_t k = 0; k < run.states.size(); ++k) {
+            const double volts = run.output_voltage[k].at(pin.name);
+            const std::string where = context.cell.name + "/" + pin.name + " at " + when_expression(run.states[k]);
+            bool high;
+            if (volts >= 0.9 * vdd)
+                high = true;
+            else if (volts <= 0.1 * vdd)
+                high = false;
+            else
+                throw Error(where + ": output settles at " + spice_number(volts) + " V, within neither 10% of a rail");
+            if (high != function.evaluate(run.states[k]))
+                throw Error(where + ": output is " + (high ? "1" : "0") + ", and the function " + pin.function
+                            + " gives " + (high ? "0" : "1"));
+        }
+    }
+}
+
+std::vector<PinCapPlan> pin_cap_plans(const Context& context, const std::vector<TimingGroup>& groups)
+{
+    std::vector<PinCapPlan> plans;
+    for (const auto& pin : input_pins(context.cell)) {
+        const TimingGroup* found = nullptr;
+        for (const auto& group : groups)
+            if (group.input == pin) {
+                found = &group;
+                break;
+            }
+        if (!found)
+            throw Error(context.cell.name + "/" + pin + ": no timing group, so no state to measure its capacitance in");
+        plans.push_back({pin, found->states.front(), found->output, found->index_1.front(), found->index_2.front()});
+    }
+    return plans;
+}
+
+spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& plans)
+{
+    const auto t = thresholds(context.header);
+    const double vdd = context.condition.vdd;
+    const auto inputs = input_pins(context.cell);
+    if (plans.empty())
+        throw Error(context.cell.name + ": no pin to measure");
+    std::string sources;
+    for (const auto& pin : inputs)
+        sources += source_name(pin) + " " + pin + " 0 pwl(0 0 1 0)\n";
+
+    const std::string point_template = spice::read_template("pin_cap_point.sp");
+    std::string points;
+    spice::Job job;
+    int index = 0;
+    for (const auto& plan : plans) {
+        std::string levels;
+        for (const auto& [pin, high] : plan.state.levels)
+            levels += "alter @" + source_name(pin) + "[pwl] = [ 0 " + level(high, vdd) + " 1 " + level(high, vdd) + " ]\n";
+        const double ramp = full_ramp(t, plan.slew);
+        const double start = 20 * pico;
+        const double stop = start + ramp + 3 * nano;
+        for (bool rise : {true, false}) {
+            points += spice::render(point_template,
+                                    {{"levels", levels},
+                                     {"pwl_vector", "@" + source_name(plan.pin) + "[pwl]"},
+                                     {"from", level(!rise, vdd)},
+                                     {"to", level(rise, vdd)},
+                                     {"start", spice_number(start)},
+                                     {"end", spice_number(start + ramp)},
+                                     {"stop", spice_number(stop)},
+                                     {"step", spice_number(std::min(ramp / 20, 1 * pico))},
+                                     {"source", source_name(plan.pin)},
+                                     {"pin", plan.pin},
+                                     {"slew_first", spice_number((rise ? t.slew_lower : t.slew_upper) * vdd)},
+                                     {"slew_second", spice_number((rise ? t.slew_upper : t.slew_lower) * vdd)},
+                                     {"edge", rise ? "rise" : "fall"},
+                                     {"vdd", spice_number(vdd)},
+                                     {"index", std::to_string(index++)}},
+                                    "pin_cap_point.sp");
+            job.expect.points.push_back({vdd, plan.slew * t.derate * nano});
+        }
+    }
+
+    auto values = common_values(context);
+    values["input_sources"] = sources;
+    values["output"] = plans.front().output;
+    values["load"] = spice_number(plans.front().load * pico);
+    values["points"] = points;
+    job.name = context.condition.name + "/" + context.cell.name + "/pin_cap";
+    job.deck = spice::render(spice::read_template("pin_cap.sp"), values, "pin_cap.sp");
+    job.expect.temperature = context.condition.temperature;
+    for (const auto& [file, digest] : context.models.digests)
+        job.inputs.push_back(file);
+    return job;
+}
+
+std::vector<PinCapacitance> read_pin_cap(const spice::Result& result, const std::vector<PinCapPlan>& plans)
+{
+    if (result.points.size() != 2 * plans.size())
+        throw Error("pin capacitance: the run holds " + std::to_string(result.points.size()) + " points, and the plan "
+                    + std::to_string(2 * plans.size()));
+    std::vector<PinCapacitance> caps;
+    for (std::size_t k = 0; k < plans.size(); ++k) {
+        PinCapacitance cap;
+        cap.pin = plans[k].pin;
+        cap.rise = result.points[2 * k].value("capacitance") / pico;
+        cap.fall = result.points[2 * k + 1].value("capacitance") / pico;
+        if (!(cap.rise > 0) || !(cap.fall > 0))
+            throw Error("pin capacitance of " + cap.pin + " is not positive");
+        caps.push_back(cap);
+    }
+    return caps;
+}
+
+spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int intervals)
+{
+    const double vdd = context.condition.vdd;
+    if (intervals < 2)
+        throw Error("pin capacitance sweep: at least two intervals");
+    std::string sources;
+    for (const auto& pin : input_pins(context.cell)) {
+        if (pin == plan.pin)
+            sources += source_name(pin) + " " + pin + " 0 dc 0 ac 1\n";
+        else
+            sources += source_name(pin) + " " + pin + " 0 dc " + level(plan.state.levels.at(pin), vdd) + "\n";
+    }
+    const std::string point_template = spice::read_template("pin_cap_ac_point.sp");
+    std::string points;
+    spice::Job job;
+    for (int k = 0; k <= intervals; ++k) {
+        points += spice::render(point_template,
+                                {{"source", source_name(plan.pin)},
+                                 {"bias", spice_number(vdd * k / intervals)},
+                                 {"index", std::to_string(k)}},
+                                "pin_cap_ac_point.sp");
+        job.expect.points.push_back({std::nullopt, std::nullopt});
+    }
+    auto values = common_values(context);
+    values["input_sources"] = sources;
+    values["output"] = plan.output;
+    values["load"] = spice_number(plan.load * pico);
+    values["points"] = points;
+    values["pin"] = plan.pin;
+    job.name = context.condition.name + "/" + context.cell.name + "/pin_cap_ac_" + plan.pin;
+    job.deck = spice::render(spice::read_template("pin_cap_ac.sp"), values, "pin_cap_ac.sp");
+    job.expect.temperature = context.condition.temperature;
+    for (const auto& [file, digest] : context.models.digests)
+        job.inputs.push_back(file);
+    return job;
+}
+
+double read_pin_cap_ac(const spice::Result& result, double vdd, int intervals)
+{
+    if (result.points.size() != static_cast<std::size_t>(intervals + 1))
+        throw Error("pin capacitance sweep: the run holds " + std::to_string(result.points.size()) + " points, and the plan "
+                    + std::to_string(intervals + 1));
+    double charge = 0;
+    const double step = vdd / intervals;
+    for (int k = 0; k < intervals; ++k)
+        charge += (result.points[k].value("capacitance") + result.points[k + 1].value("capacitance")) / 2 * step;
+    return charge / vdd / pico;
+}
+
+}

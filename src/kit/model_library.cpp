@@ -1,0 +1,310 @@
+#include "kit/model_library.h"
+
+#include "common/error.h"
+
+#include <openssl/evp.h>
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <utility>
+
+namespace fs = std::filesystem;
+
+namespace orvts::kit {
+
+namespace {
+
+using DigestContext = std::unique_ptr<EVP_MD_CTX, decltype(&EVP_MD_CTX_free)>;
+
+DigestContext start_sha256()
+{
+    DigestContext context(EVP_MD_CTX_new(), &EVP_MD_CTX_free);
+    if (!context || EVP_DigestInit_ex(context.get(), EVP_sha256(), nullptr) != 1)
+        throw Error("SHA-256: cannot start a digest");
+    return context;
+}
+
+void update_sha256(EVP_MD_CTX* context, const char* data, std::size_t size)
+{
+    if (EVP_DigestUpdate(context, data, size) != 1)
+        throw Error("SHA-256: digest update failed");
+}
+
+std::string finish_sha256(EVP_MD_CTX* context)
+{
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int size = 0;
+    if (EVP_DigestFinal_ex(context, digest, &size) != 1)
+        throw Error("SHA-256: digest final failed");
+
+    static const char hex[] = "0123456789abcdef";
+    std::string text;
+    for (unsigned int i = 0; i < size; ++i) {
+        text += hex[digest[i] >> 4];
+        text += hex[digest[i] & 0x0f];
+    }
+    return text;
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+std::string trim(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return {};
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> read_lines(const fs::path& file, std::string& content)
+{
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw Error("cannot open " + file.string());
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    content = buffer.str();
+
+    std::vector<std::string> lines;
+    std::istringstream stream(content);
+    for (std::string line; std::getline(stream, line);) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+std::string keyword(const std::string& line)
+{
+    const auto end = line.find_first_of(" \t");
+    return lower(line.substr(0, end));
+}
+
+bool is_include(const std::string& word)
+{
+    return word == ".include" || word == ".inc";
+}
+
+// the operands after the keyword: a path, quoted or bare, then any further words
+std::vector<std::string> operands(const std::string& line)
+{
+    std::vector<std::string> words;
+    std::size_t at = line.find_first_of(" \t");
+    while (at != std::string::npos) {
+        at = line.find_first_not_of(" \t", at);
+        if (at == std::string::npos)
+            break;
+        const char quote = line[at];
+        if (words.empty() && (quote == '"' || quote == '\'')) {
+            const auto close = line.find(quote, at + 1);
+            if (close == std::string::npos)
+                return {};
+            words.push_back(line.substr(at + 1, close - at - 1));
+            at = close + 1;
+            continue;
+        }
+        const auto end = line.find_first_of(" \t", at);
+        words.push_back(line.substr(at, end - at));
+        at = end;
+    }
+    return words;
+}
+
+fs::path resolve(const fs::path& including_file, const std::string& target)
+{
+    fs::path path(target);
+    if (path.is_relative())
+        path = including_file.parent_path() / path;
+    return path.lexically_normal();
+}
+
+std::string where(const fs::path& file, std::size_t line)
+{
+    return file.string() + ":" + std::to_string(line);
+}
+
+// Walks the files reached from one file, and from one of its .lib sections when a section is named.
+// Lines inside other sections are left alone, since a simulator only reads the section it is asked for.
+class IncludeWalk {
+public:
+    explicit IncludeWalk(std::map<fs::path, std::string>& digests) : digests_(digests) {}
+
+    void follow(const fs::path& file, const std::string& section)
+    {
+        if (!visited_.insert({file, section}).second)
+            return;
+
+        std::string content;
+        const auto lines = read_lines(file, content);
+        digests_.emplace(file, sha256_text(content));
+
+        std::string open_section;
+        bool found = section.empty();
+        for (std::size_t i = 0; i < lines.size(); ++i) {
+            const std::string line = trim(lines[i]);
+            const std::string word = keyword(line);
+            const auto words = operands(line);
+
+            // section bounds
+            if (word == ".lib" && words.size() == 1) {
+                open_section = words[0];
+                found = found || open_section == section;
+                continue;
+            }
+            if (word == ".endl") {
+                open_section.clear();
+                continue;
+            }
+            if (open_section != section)
+                continue;
+
+            // references
+            if (is_include(word)) {
+                if (words.size() != 1)
+                    throw Error(where(file, i + 1) + ": cannot read include line '" + line + "'");
+                reach(resolve(file, words[0]), "", file, i + 1);
+            } else if (word == ".lib") {
+                if (words.size() != 2)
+                    throw Error(where(file, i + 1) + ": cannot read library line '" + line + "'");
+                reach(resolve(file, words[0]), words[1], file, i + 1);
+            }
+        }
+        if (!found)
+            throw Error(file.string() + ": no section '" + section + "'");
+    }
+
+private:
+    void reach(const fs::path& target, const std::string& section, const fs::path& from, std::size_t line)
+    {
+        if (!fs::is_regular_file(target))
+            throw Error(where(from, line) + ": cannot open " + target.string());
+        follow(target, section);
+    }
+
+    std::map<fs::path, std::string>& digests_;
+    std::set<std::pair<fs::path, std::string>> visited_;
+};
+
+}
+
+std::string ModelSection::text() const
+{
+    std::string joined;
+    for (const auto& line : lines)
+        joined += line + "\n";
+    return joined;
+}
+
+fs::path kit_root(const fs::path& pdk_root, const std::string& kit)
+{
+    const fs::path root = pdk_root / kit;
+    if (kit.empty() || !fs::is_directory(root))
+        throw Error("kit '" + kit + "' not found: " + root.string() + " is not a folder");
+    return root;
+}
+
+ModelSection resolve_models(const fs::path& pdk_root, const std::string& kit, const std::string& section)
+{
+    ModelSection models;
+    models.kit = kit;
+    models.section = section;
+    models.library = fs::absolute(kit_root(pdk_root, kit) / "libs.tech" / "combined" / "sky130.lib.spice")
+                         .lexically_normal();
+
+    std::string content;
+    const auto lines = read_lines(models.library, content);
+    models.digests.emplace(models.library, sha256_text(content));
+
+    // locate the section
+    std::size_t at = 0;
+    for (; at < lines.size(); ++at) {
+        const std::string line = trim(lines[at]);
+        const auto words = operands(line);
+        if (keyword(line) == ".lib" && words.size() == 1 && words[0] == section)
+            break;
+    }
+    if (at == lines.size())
+        throw Error(models.library.string() + ": no section '" + section + "' in kit " + kit);
+
+    // take its cards
+    IncludeWalk walk(models.digests);
+    bool in_param = false;
+    for (++at; at < lines.size(); ++at) {
+        const std::string line = trim(lines[at]);
+        const std::string word = keyword(line);
+        const auto words = operands(line);
+        const std::string place = where(models.library, at + 1);
+
+        if (line.empty() || line[0] == '*')
+            continue;
+
+        if (word == ".endl") {
+            if (!words.empty() && words[0] != section)
+                throw Error(place + ": section '" + section + "' closed as '" + words[0] + "'");
+            return models;
+        }
+
+        if (word == ".param" || (in_param && line[0] == '+')) {
+            models.lines.push_back(lines[at]);
+            in_param = true;
+            continue;
+        }
+        in_param = false;
+
+        if (is_include(word)) {
+            if (words.size() != 1)
+                throw Error(place + ": cannot read include line '" + line + "'");
+            const fs::path target = resolve(models.library, words[0]);
+            if (!fs::is_regular_file(target))
+                throw Error(place + ": cannot open " + target.string());
+            walk.follow(target, "");
+            models.lines.push_back(".include \"" + target.string() + "\"");
+        } else if (word == ".lib") {
+            if (words.size() != 2)
+                throw Error(place + ": cannot read library line '" + line + "'");
+            const fs::path target = resolve(models.library, words[0]);
+            if (!fs::is_regular_file(target))
+                throw Error(place + ": cannot open " + target.string());
+            walk.follow(target, words[1]);
+            models.lines.push_back(".lib \"" + target.string() + "\" " + words[1]);
+        } else {
+            throw Error(place + ": unexpected card in section '" + section + "': " + line);
+        }
+    }
+    throw Error(models.library.string() + ": section '" + section + "' has no .endl");
+}
+
+std::string sha256_file(const fs::path& file)
+{
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw Error("cannot open " + file.string() + " for SHA-256");
+
+    auto context = start_sha256();
+    char buffer[1 << 16];
+    while (in.read(buffer, sizeof buffer) || in.gcount() > 0)
+        update_sha256(context.get(), buffer, static_cast<std::size_t>(in.gcount()));
+    if (in.bad())
+        throw Error("read error in " + file.string());
+    return finish_sha256(context.get());
+}
+
+std::string sha256_text(const std::string& text)
+{
+    auto context = start_sha256();
+    update_sha256(context.get(), text.data(), text.size());
+    return finish_sha256(context.get());
+}
+
+}

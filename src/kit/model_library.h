@@ -1,0 +1,30 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace orvts::kit {
+
+struct ModelSection {
+    std::string kit;
+    std::string section;
+    std::filesystem::path library;
+    // the section's .param lines and its .include lines with absolute, quoted paths, in order
+    std::vector<std::string> lines;
+    // SHA-256 (lower-case hex) of the library and of every file reached through includes, nested ones too
+    std::map<std::filesystem::path, std::string> digests;
+
+    std::string text() const;
+};
+
+std::filesystem::path kit_root(const std::filesystem::path& pdk_root, const std::string& kit);
+
+ModelSection resolve_models(const std::filesystem::path& pdk_root, const std::string& kit,
+                            const std::string& section);
+
+std::string sha256_file(const std::filesystem::path& file);
+std::string sha256_text(const std::string& text);
+
+}

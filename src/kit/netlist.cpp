@@ -1,0 +1,376 @@
+#include "kit/netlist.h"
+
+#include "common/error.h"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <numeric>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace orvts::kit {
+
+namespace {
+
+const std::string model_prefix = "sky130_fd_pr__";
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::vector<std::string> split_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+bool parse_spice_number(const std::string& text, double& value)
+{
+    // mantissa and exponent
+    std::size_t at = 0;
+    if (at < text.size() && (text[at] == '+' || text[at] == '-'))
+        ++at;
+    const std::size_t digits_start = at;
+    while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at])))
+        ++at;
+    bool has_digits = at > digits_start;
+    if (at < text.size() && text[at] == '.') {
+        ++at;
+        const std::size_t fraction_start = at;
+        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at])))
+            ++at;
+        has_digits = has_digits || at > fraction_start;
+    }
+    if (!has_digits)
+        return false;
+    if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
+        std::size_t exponent = at + 1;
+        if (exponent < text.size() && (text[exponent] == '+' || text[exponent] == '-'))
+            ++exponent;
+        if (exponent < text.size() && std::isdigit(static_cast<unsigned char>(text[exponent]))) {
+            at = exponent;
+            while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at])))
+                ++at;
+        }
+    }
+    double number = 0;
+    try {
+        number = std::stod(text.substr(0, at));
+    } catch (const std::out_of_range&) {
+        return false;
+    }
+
+    // scale suffix
+    const std::string suffix = lower(text.substr(at));
+    double scale = 0;
+    if (suffix.empty())
+        scale = 1;
+    else if (suffix == "meg")
+        scale = 1e6;
+    else if (suffix == "k")
+        scale = 1e3;
+    else if (suffix == "m")
+        scale = 1e-3;
+    else if (suffix == "u")
+        scale = 1e-6;
+    else if (suffix == "n")
+        scale = 1e-9;
+    else if (suffix == "p")
+        scale = 1e-12;
+    else if (suffix == "f")
+        scale = 1e-15;
+    else
+        return false;
+    value = number * scale;
+    return true;
+}
+
+struct LogicalLine {
+    std::size_t number;
+    std::string text;
+};
+
+class SubcktParser {
+public:
+    SubcktParser(const std::string& source_name, std::size_t first_line)
+        : source_(source_name), first_line_(first_line) {}
+
+    CellNetlist parse(const std::string& text)
+    {
+        CellNetlist cell;
+        cell.text = text;
+
+        bool open = false;
+        bool closed = false;
+        for (const auto& line : join_continuations(text)) {
+            const auto words = split(line.text);
+            const std::string word = lower(words[0]);
+
+            if (closed)
+                fail(line.number, "text after .ends: " + line.text);
+
+            if (word == ".subckt") {
+                if (open)
+                    fail(line.number, "a second .subckt inside " + cell.name);
+                if (words.size() < 2)
+                    fail(line.number, ".subckt without a name");
+                cell.name = words[1];
+                cell.ports.assign(words.begin() + 2, words.end());
+                open = true;
+            } else if (word == ".ends") {
+                if (!open)
+                    fail(line.number, ".ends before .subckt");
+                if (words.size() > 2 || (words.size() == 2 && words[1] != cell.name))
+                    fail(line.number, ".ends does not close " + cell.name + ": " + line.text);
+                closed = true;
+            } else {
+                if (!open)
+                    fail(line.number, "device line outside .subckt: " + line.text);
+                cell.devices.push_back(parse_device(line, words));
+                for (std::size_t i = 0; i + 1 < cell.devices.size(); ++i)
+                    if (cell.devices[i].name == cell.devices.back().name)
+                        fail(line.number, "device " + cell.devices.back().name + " appears twice");
+            }
+        }
+        if (!open)
+            throw Error(source_ + ": no .subckt");
+        if (!closed)
+            throw Error(source_ + ": .subckt " + cell.name + " has no .ends");
+
+        cell.stages = find_stages(cell);
+        return cell;
+    }
+
+private:
+    [[noreturn]] void fail(std::size_t line, const std::string& message) const
+    {
+        throw Error(source_ + ":" + std::to_string(line) + ": " + message);
+    }
+
+    std::vector<LogicalLine> join_continuations(const std::string& text) const
+    {
+        std::vector<LogicalLine> logical;
+        const auto lines = split_lines(text);
+        for (std::size_t i = 0; i < lines.size(); ++i) {
+            const std::size_t number = first_line_ + i;
+            const auto start = lines[i].find_first_not_of(" \t");
+            if (start == std::string::npos || lines[i][start] == '*')
+                continue;
+            if (lines[i][start] == '+') {
+                if (logical.empty())
+                    fail(number, "continuation with no line to continue");
+                logical.back().text += " " + lines[i].substr(start + 1);
+                continue;
+            }
+            logical.push_back({number, lines[i]});
+        }
+        return logical;
+    }
+
+    Device parse_device(const LogicalLine& line, const std::vector<std::string>& words) const
+    {
+        if (words.size() != 8)
+            fail(line.number, "expected 'X<name> drain gate source bulk model w= l=', got " +
+                                  std::to_string(words.size()) + " fields: " + line.text);
+        if (words[0][0] != 'X' && words[0][0] != 'x')
+            fail(line.number, "not a subcircuit instance: " + words[0]);
+
+        Device device;
+        device.name = words[0];
+        device.drain = words[1];
+        device.gate = words[2];
+        device.source = words[3];
+        device.bulk = words[4];
+        device.model = words[5];
+
+        if (device.model.compare(0, model_prefix.size(), model_prefix) != 0)
+            fail(line.number, "unknown model " + device.model);
+        device.flavour = device.model.substr(model_prefix.size());
+        std::string base = device.flavour;
+        if (base.compare(0, 8, "special_") == 0)
+            base = base.substr(8);
+        if (base.compare(0, 5, "nfet_") != 0 && base.compare(0, 5, "pfet_") != 0)
+            fail(line.number, "model " + device.model + " is not a MOSFET");
+
+        // The kit writes its cells for '.option scale=1e-6', so w=650000u is 0.65 and the number is already in um.
+        bool has_w = false;
+        bool has_l = false;
+        for (std::size_t i = 6; i < 8; ++i) {
+            const auto equals = words[i].find('=');
+            const std::string key = lower(words[i].substr(0, equals));
+            double value = 0;
+            if (equals == std::string::npos || !parse_spice_number(words[i].substr(equals + 1), value) ||
+                value <= 0)
+                fail(line.number, "cannot read '" + words[i] + "'");
+            if (key == "w" && !has_w) {
+                device.w_um = value;
+                has_w = true;
+            } else if (key == "l" && !has_l) {
+                device.l_um = value;
+                has_l = true;
+            } else {
+                fail(line.number, "expected w= and l=, got '" + words[i] + "'");
+            }
+        }
+        return device;
+    }
+
+    static std::vector<Stage> find_stages(const CellNetlist& cell)
+    {
+        const auto& devices = cell.devices;
+
+        // join devices sharing a drain or source net
+        std::vector<std::size_t> parent(devices.size());
+        std::iota(parent.begin(), parent.end(), 0);
+        auto root = [&](std::size_t i) {
+            while (parent[i] != i)
+                i = parent[i] = parent[parent[i]];
+            return i;
+        };
+        std::map<std::string, std::size_t> owner;
+        for (std::size_t i = 0; i < devices.size(); ++i) {
+            for (const auto* net : {&devices[i].drain, &devices[i].source}) {
+                if (is_rail(*net))
+                    continue;
+                const auto [entry, added] = owner.emplace(*net, i);
+                if (!added)
+                    parent[root(i)] = root(entry->second);
+            }
+        }
+
+        std::set<std::string> gates(cell.ports.begin(), cell.ports.end());
+        for (const auto& device : devices)
+            gates.insert(device.gate);
+
+        // collect per component, in order of first device
+        std::vector<Stage> stages;
+        std::map<std::size_t, std::size_t> stage_of_root;
+        for (std::size_t i = 0; i < devices.size(); ++i) {
+            const auto [entry, added] = stage_of_root.emplace(root(i), stages.size());
+            if (added)
+                stages.emplace_back();
+            stages[entry->second].devices.push_back(i);
+        }
+        for (auto& stage : stages) {
+            std::set<std::string> inputs;
+            std::set<std::string> outputs;
+            for (const auto i : stage.devices) {
+                inputs.insert(devices[i].gate);
+                for (const auto* net : {&devices[i].drain, &devices[i].source})
+                    if (!is_rail(*net) && gates.count(*net))
+                        outputs.insert(*net);
+            }
+            stage.inputs.assign(inputs.begin(), inputs.end());
+            stage.outputs.assign(outputs.begin(), outputs.end());
+        }
+        return stages;
+    }
+
+    std::string source_;
+    std::size_t first_line_;
+};
+
+}
+
+bool Device::is_pmos() const
+{
+    return flavour.compare(0, 5, "pfet_") == 0 || flavour.compare(0, 13, "special_pfet_") == 0;
+}
+
+std::set<std::string> CellNetlist::flavours() const
+{
+    std::set<std::string> names;
+    for (const auto& device : devices)
+        names.insert(device.flavour);
+    return names;
+}
+
+std::map<std::string, std::set<std::pair<double, double>>> CellNetlist::geometries() const
+{
+    std::map<std::string, std::set<std::pair<double, double>>> sizes;
+    for (const auto& device : devices)
+        sizes[device.flavour].insert({device.w_um, device.l_um});
+    return sizes;
+}
+
+const Stage& CellNetlist::stage_driving(const std::string& net) const
+{
+    for (const auto& stage : stages)
+        if (std::find(stage.outputs.begin(), stage.outputs.end(), net) != stage.outputs.end())
+            return stage;
+    throw Error(name + ": no stage drives net " + net);
+}
+
+bool is_rail(const std::string& net)
+{
+    return net == "VPWR" || net == "VGND" || net == "VPB" || net == "VNB";
+}
+
+CellNetlist parse_subckt(const std::string& text, const std::string& source_name)
+{
+    return SubcktParser(source_name, 1).parse(text);
+}
+
+std::map<std::string, CellNetlist> read_netlists(const fs::path& spice_file, const std::vector<std::string>& cells)
+{
+    std::ifstream in(spice_file);
+    if (!in)
+        throw Error("cannot open netlist " + spice_file.string());
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+
+    const std::set<std::string> wanted(cells.begin(), cells.end());
+    std::map<std::string, CellNetlist> found;
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        const auto words = split(lines[i]);
+        if (words.size() < 2 || lower(words[0]) != ".subckt" || !wanted.count(words[1]))
+            continue;
+        if (found.count(words[1]))
+            throw Error(spice_file.string() + ":" + std::to_string(i + 1) + ": cell " + words[1] +
+                        " defined twice");
+
+        // the block runs to the next .ends; a missing one is left for the parser to report
+        std::string block;
+        std::size_t end = i;
+        for (; end < lines.size(); ++end) {
+            block += lines[end] + "\n";
+            const auto block_words = split(lines[end]);
+            if (!block_words.empty() && lower(block_words[0]) == ".ends")
+                break;
+        }
+        found.emplace(words[1], SubcktParser(spice_file.string(), i + 1).parse(block));
+        i = std::min(end, lines.size());
+    }
+
+    std::string missing;
+    for (const auto& name : cells)
+        if (!found.count(name))
+            missing += " " + name;
+    if (!missing.empty())
+        throw Error(spice_file.string() + ": cells not found:" + missing);
+    return found;
+}
+
+}

@@ -1,0 +1,327 @@
+#include "spice/pool.h"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <map>
+#include <mutex>
+#include <sstream>
+#include <thread>
+
+#include <fmt/format.h>
+#include <reproc++/drain.hpp>
+#include <reproc++/reproc.hpp>
+
+#include "common/error.h"
+#include "kit/model_library.h"
+
+namespace orvts::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+struct Capture {
+    std::string output;
+    int status = 0;
+    double seconds = 0;
+};
+
+Capture capture(const std::vector<std::string>& arguments, const fs::path& folder) {
+    reproc::options options;
+    options.env.behavior = reproc::env::extend;
+    options.env.extra = std::map<std::string, std::string>{{"OMP_NUM_THREADS", "1"}};
+    options.redirect.in.type = reproc::redirect::discard;
+    const std::string directory = folder.string();
+    if (!folder.empty()) options.working_directory = directory.c_str();
+
+    const auto start = std::chrono::steady_clock::now();
+    reproc::process process;
+    auto error = process.start(arguments, options);
+    if (error) throw Error(fmt::format("cannot start {}: {}", arguments.front(), error.message()));
+
+    // ngspice's stderr is unbuffered and would land inside its stdout lines, so the two are read
+    // apart and joined whole
+    Capture result;
+    std::string errors;
+    error = reproc::drain(process, reproc::sink::string(result.output), reproc::sink::string(errors));
+    if (error) throw Error(fmt::format("cannot read the output of {}: {}", arguments.front(), error.message()));
+    if (!result.output.empty() && result.output.back() != '\n') result.output += '\n';
+    result.output += errors;
+    int status = 0;
+    std::tie(status, error) = process.wait(reproc::infinite);
+    if (error) throw Error(fmt::format("cannot wait for {}: {}", arguments.front(), error.message()));
+    result.status = status;
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return result;
+}
+
+std::string read_file(const fs::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error("cannot open " + path.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (in.bad()) throw Error("cannot read " + path.string());
+    return text.str();
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    if (!out) throw Error("cannot create " + path.string());
+    out << text;
+    out.close();
+    if (!out) throw Error("cannot write " + path.string());
+}
+
+std::string spiceinit(const fs::path& root) {
+    return "set num_threads=1\n"
+           "set ngbehavior=hsa\n"
+           "set ng_nomodcheck\n"
+           "set sourcepath = ( \"" +
+           root.string() + "\" )\n";
+}
+
+// one deck text, run once even when several jobs share it
+struct Task {
+    std::string key;
+    std::vector<std::size_t> jobs;
+};
+
+class Progress {
+public:
+    Progress(std::string step, int total)
+        : step_(std::move(step)), total_(total), terminal_(isatty(fileno(stderr)) != 0) {}
+
+    void finished(bool cached, bool failed) {
+        std::lock_guard<std::mutex> lock(mutex_);
+        ++done_;
+        cached_ += cached ? 1 : 0;
+        failed_ += failed ? 1 : 0;
+        const auto line = fmt::format("{}: {}/{} jobs, {} cached, {} failed", step_, done_, total_, cached_, failed_);
+        if (terminal_) {
+            std::fprintf(stderr, "\r%s", line.c_str());
+        } else if (at_quarter()) {
+            std::fprintf(stderr, "%s\n", line.c_str());
+        }
+        std::fflush(stderr);
+    }
+
+    void end() {
+        if (terminal_ && done_ > 0) {
+            std::fputc('\n', stderr);
+            std::fflush(stderr);
+        }
+    }
+
+private:
+    bool at_quarter() const {
+        for (int quarter = 1; quarter <= 4; ++quarter) {
+            if (done_ == (quarter * total_ + 3) / 4) return true;
+        }
+        return false;
+    }
+
+    std::mutex mutex_;
+    std::string step_;
+    int total_;
+    bool terminal_;
+    int done_ = 0;
+    int cached_ = 0;
+    int failed_ = 0;
+};
+
+}
+
+std::string ngspice_version(const std::string& ngspice) {
+    const auto run = capture({ngspice, "-v"}, {});
+    if (run.status != 0) throw Error(fmt::format("{} -v exited with status {}", ngspice, run.status));
+
+    std::istringstream lines(run.output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.find("ngspice-") == std::string::npos) continue;
+        while (!line.empty() && (line.back() == '\r' || line.back() == ' ')) line.pop_back();
+        return line;
+    }
+    throw Error(fmt::format("{} -v prints no line with 'ngspice-'", ngspice));
+}
+
+std::string job_key(const Job& job, const std::string& version) {
+    std::vector<std::string> digests;
+    for (const auto& input : job.inputs) digests.push_back(kit::sha256_file(input));
+    std::sort(digests.begin(), digests.end());
+
+    std::string text = "deck " + kit::sha256_text(job.deck) + "\n";
+    for (const auto& digest : digests) text += "input " + digest + "\n";
+    text += "ngspice " + version + "\n";
+    return kit::sha256_text(text);
+}
+
+Pool::Pool(PoolOptions options) : options_(std::move(options)) {
+    if (options_.workers < 1) throw Error(fmt::format("job pool: {} workers", options_.workers));
+    if (options_.root.empty() || !fs::is_directory(options_.root))
+        throw Error("job pool: project root " + options_.root.string() + " is not a folder");
+    if (options_.build.empty()) throw Error("job pool: no build folder");
+    options_.root = fs::absolute(options_.root).lexically_normal();
+    options_.build = fs::absolute(options_.build).lexically_normal();
+
+    // the root goes into .spiceinit as a quoted word
+    const auto root = options_.root.string();
+    if (root.find_first_of("\"\n\r") != std::string::npos)
+        throw Error("job pool: project root " + root + " cannot be put on ngspice's sourcepath");
+
+    version_ = ngspice_version(options_.ngspice);
+}
+
+std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& step) {
+    const auto cache = options_.build / "cache";
+    const auto failed = options_.build / "failed";
+    const auto runs = options_.build / "run";
+    fs::create_directories(cache);
+    fs::create_directories(failed);
+    fs::create_directories(runs);
+
+    // group the jobs by key, in the jobs' order
+    std::vector<Task> tasks;
+    std::map<std::string, std::size_t> task_of_key;
+    for (std::size_t i = 0; i < jobs.size(); ++i) {
+        auto key = job_key(jobs[i], version_);
+        const auto found = task_of_key.find(key);
+        if (found != task_of_key.end()) {
+            tasks[found->second].jobs.push_back(i);
+            continue;
+        }
+        task_of_key.emplace(key, tasks.size());
+        tasks.push_back({std::move(key), {i}});
+    }
+
+    std::vector<Outcome> outcomes(jobs.size());
+    Progress progress(step, static_cast<int>(jobs.size()));
+
+    const auto keep_failure = [&](const Task& task, const std::string& log, const std::string& reason) {
+        const auto folder = failed / task.key;
+        fs::remove_all(folder);
+        fs::create_directories(folder);
+        write_file(folder / "deck.sp", jobs[task.jobs.front()].deck);
+        write_file(folder / "run.log", log);
+        write_file(folder / "reason.txt", reason + "\n");
+    };
+
+    // settle every job of a task from one log; a log is cached only when all of them accept it
+    const auto settle = [&](const Task& task, const std::string& log, int status, double seconds, bool cached) {
+        std::string reasons;
+        for (std::size_t n = 0; n < task.jobs.size(); ++n) {
+            const auto& job = jobs[task.jobs[n]];
+            auto& outcome = outcomes[task.jobs[n]];
+            outcome.key = task.key;
+            outcome.cached = cached;
+            outcome.seconds = n == 0 ? seconds : 0;
+            outcome.log = log;
+            std::string parse_error;
+            try {
+                outcome.result = parse_output(log, job.expect, job.name);
+            } catch (const Error& error) {
+                outcome.result = {};
+                parse_error = error.what();
+            }
+            if (status != 0) {
+                outcome.result = {};
+                outcome.error = fmt::format("spice job {}: ngspice exited with status {}", job.name, status);
+                if (!parse_error.empty()) outcome.error += "; " + parse_error;
+            } else {
+                outcome.error = parse_error;
+            }
+            outcome.ok = outcome.error.empty();
+            if (!outcome.ok) reasons += (reasons.empty() ? "" : "\n") + outcome.error;
+        }
+        return reasons;
+    };
+
+    // cached jobs
+    std::vector<const Task*> pending;
+    for (const auto& task : tasks) {
+        const auto entry = cache / (task.key + ".log");
+        if (!fs::exists(entry)) {
+            pending.push_back(&task);
+            continue;
+        }
+        const auto log = read_file(entry);
+        const auto reasons = settle(task, log, 0, 0, true);
+        if (!reasons.empty()) {
+            // A cached log that the parser now rejects leaves the cache, so that only accepted logs stay there.
+            fs::remove(entry);
+            keep_failure(task, log, reasons + "\n(the log was read from the cache and has been removed from it)");
+        }
+        for (const auto index : task.jobs) progress.finished(true, !outcomes[index].ok);
+    }
+
+    // simulated jobs
+    std::atomic<std::size_t> next{0};
+    std::mutex error_mutex;
+    std::exception_ptr first_error;
+    const auto work = [&](int worker) {
+        const auto folder = runs / ("w" + std::to_string(worker));
+        for (;;) {
+            const auto n = next++;
+            if (n >= pending.size()) return;
+            const auto& task = *pending[n];
+            try {
+                fs::remove_all(folder);
+                fs::create_directories(folder);
+                write_file(folder / "deck.sp", jobs[task.jobs.front()].deck);
+                write_file(folder / ".spiceinit", spiceinit(options_.root));
+
+                const auto run = capture({options_.ngspice, "-b", "deck.sp"}, folder);
+                const auto reasons = settle(task, run.output, run.status, run.seconds, false);
+                if (reasons.empty()) {
+                    const auto temporary = cache / fmt::format("{}.{}.w{}.tmp", task.key, getpid(), worker);
+                    write_file(temporary, run.output);
+                    fs::rename(temporary, cache / (task.key + ".log"));
+                } else {
+                    keep_failure(task, run.output, reasons);
+                }
+                for (const auto index : task.jobs) progress.finished(false, !outcomes[index].ok);
+            } catch (...) {
+                std::lock_guard<std::mutex> lock(error_mutex);
+                if (!first_error) first_error = std::current_exception();
+                next = pending.size();
+                return;
+            }
+        }
+    };
+
+    const int count = static_cast<int>(std::min<std::size_t>(options_.workers, pending.size()));
+    std::vector<std::thread> workers;
+    for (int worker = 0; worker < count; ++worker) workers.emplace_back(work, worker);
+    for (auto& worker : workers) worker.join();
+    progress.end();
+    if (first_error) std::rethrow_exception(first_error);
+
+    // totals
+    int cached = 0;
+    int failures = 0;
+    int points = 0;
+    double seconds = 0;
+    for (const auto& outcome : outcomes) {
+        cached += outcome.cached ? 1 : 0;
+        failures += outcome.ok ? 0 : 1;
+        if (outcome.ok && !outcome.cached) points += static_cast<int>(outcome.result.points.size());
+        seconds += outcome.seconds;
+    }
+    totals_.jobs += static_cast<int>(jobs.size());
+    totals_.cached += cached;
+    totals_.failed += failures;
+    totals_.points += points;
+    totals_.seconds += seconds;
+
+    std::printf("%s: %zu jobs, %d points simulated, %.1f s of ngspice\n", step.c_str(), jobs.size(), points, seconds);
+    std::fflush(stdout);
+    return outcomes;
+}
+
+}

@@ -1,0 +1,40 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/characterise.h"
+#include "study/config.h"
+
+namespace orvts::study {
+
+struct Options {
+    std::filesystem::path root;  // project root
+    int workers = 2;
+};
+
+struct Setup {
+    std::filesystem::path pdk_root;
+    kit::ShippedLibrary library;
+    std::map<std::string, kit::CellNetlist> netlists;
+    std::map<std::string, std::vector<cell::TimingGroup>> groups;
+    std::map<std::string, kit::ModelSection> models;  // by process
+};
+
+std::filesystem::path pdk_root_from_environment();
+std::filesystem::path cell_netlist_file(const std::filesystem::path& pdk_root, const std::string& kit);
+std::filesystem::path shipped_liberty_file(const std::filesystem::path& pdk_root, const std::string& kit);
+
+Setup load_setup(const Config& config);
+cell::Context make_context(const Setup& setup, const std::string& cell, const std::string& condition);
+
+// agreement of a figure with its second simulation: |a - b| within rel of |b| or abs, whichever is larger
+bool agrees(double value, double second, double relative, double absolute);
+
+int run_study(const Config& config, const Options& options);
+int refine_study(const Config& config, const Options& options);
+int report_kit(const Config& config);
+
+}

@@ -1,0 +1,2 @@
+* points at a file that is not there
+.include 'corner/absent.spice'

@@ -1,0 +1,2 @@
+* made-up resistor sheet values
+.param rdn=120.0

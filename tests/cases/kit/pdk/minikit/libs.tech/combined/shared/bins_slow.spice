@@ -1,0 +1,1 @@
+.param bin_scale=0.93

@@ -1,0 +1,308 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+#include "cell/arcs.h"
+#include "cell/characterise.h"
+#include "cell/condition.h"
+#include "cell/function.h"
+#include "cell/refine.h"
+#include "common/error.h"
+#include "study/config.h"
+#include "study/frozen_index.h"
+#include "study/run.h"
+
+using namespace orvts;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path source_dir{ORVTS_SOURCE_DIR};
+
+kit::CellInfo made_up_cell(const std::string& function, std::vector<kit::TimingGrid> grids,
+                           std::vector<std::string> inputs)
+{
+    kit::CellInfo cell;
+    cell.name = "made_up";
+    for (const auto& name : inputs)
+        cell.pins.push_back({name, "input", "", std::nullopt, std::nullopt, {}});
+    cell.pins.push_back({"Y", "output", function, std::nullopt, std::nullopt, std::move(grids)});
+    return cell;
+}
+
+kit::TimingGrid grid(const std::string& pin, const std::string& sense)
+{
+    return {pin, sense, {0.01, 0.1, 1.0, 1.5}, {0.001, 0.01, 0.1, 1.0}};
+}
+
+spice::Result arc_result(const std::vector<std::array<double, 4>>& rows)
+{
+    spice::Result result;
+    int index = 0;
+    for (const auto& row : rows) {
+        spice::Point point;
+        point.index = index++;
+        point.values = {{"cell_rise", row[0]}, {"cell_fall", row[1]}, {"rise_transition", row[2]},
+                        {"fall_transition", row[3]}};
+        result.points.push_back(point);
+    }
+    return result;
+}
+
+}
+
+TEST(CellFunction, EvaluatesKitForms)
+{
+    cell::Function a21oi("(!A1&!B1) | (!A2&!B1)");
+    EXPECT_TRUE(a21oi.evaluate({{"A1", false}, {"A2", true}, {"B1", false}}));
+    EXPECT_FALSE(a21oi.evaluate({{"A1", true}, {"A2", true}, {"B1", false}}));
+    EXPECT_FALSE(a21oi.evaluate({{"A1", false}, {"A2", false}, {"B1", true}}));
+    cell::Function xnor("!(A^B)");
+    EXPECT_TRUE(xnor.evaluate({{"A", true}, {"B", true}}));
+    EXPECT_FALSE(xnor.evaluate({{"A", true}, {"B", false}}));
+    cell::Function juxtaposed("A B' + C");
+    EXPECT_TRUE(juxtaposed.evaluate({{"A", true}, {"B", false}, {"C", false}}));
+    EXPECT_FALSE(juxtaposed.evaluate({{"A", true}, {"B", true}, {"C", false}}));
+    EXPECT_EQ(a21oi.pins(), (std::set<std::string>{"A1", "A2", "B1"}));
+}
+
+TEST(CellFunction, GarbledFails)
+{
+    EXPECT_THROW(cell::Function("(A&B"), Error);
+    EXPECT_THROW(cell::Function("A&"), Error);
+    EXPECT_THROW(cell::Function("A # B"), Error);
+    EXPECT_THROW(cell::Function(""), Error);
+    cell::Function known("A&B");
+    EXPECT_THROW(known.evaluate({{"A", true}}), Error);
+}
+
+TEST(CellCondition, ParsesNames)
+{
+    auto cold = cell::Condition::parse("ff_1v95_n40c");
+    EXPECT_EQ(cold.process, "ff");
+    EXPECT_DOUBLE_EQ(cold.vdd, 1.95);
+    EXPECT_DOUBLE_EQ(cold.temperature, -40);
+    auto hot = cell::Condition::parse("ss_1v62_125c");
+    EXPECT_DOUBLE_EQ(hot.vdd, 1.62);
+    EXPECT_DOUBLE_EQ(hot.temperature, 125);
+    EXPECT_THROW(cell::Condition::parse("tt_1v8_27c"), Error);
+    EXPECT_THROW(cell::Condition::parse("xx_1v80_27c"), Error);
+    EXPECT_THROW(cell::Condition::parse("tt_1v80_27"), Error);
+    EXPECT_THROW(cell::Condition::parse("tt_1v80_n0c"), Error);
+}
+
+TEST(CellArcs, SideStatesFromFunction)
+{
+    auto cell = made_up_cell("(!A1&!B1) | (!A2&!B1)",
+                             {grid("A1", "negative_unate"), grid("A2", "negative_unate"), grid("B1", "negative_unate")},
+                             {"A1", "A2", "B1"});
+    auto groups = cell::derive_groups(cell);
+    ASSERT_EQ(groups.size(), 3u);
+    EXPECT_EQ(groups[0].id(), "Y_A1_neg");
+    ASSERT_EQ(groups[0].states.size(), 1u);
+    EXPECT_EQ(groups[0].states[0].label(), "A2=1 B1=0");
+    EXPECT_EQ(groups[2].states.size(), 3u);
+}
+
+TEST(CellArcs, BinateInputGivesTwoGroups)
+{
+    auto cell = made_up_cell("!(A^B)",
+                             {grid("A", "positive_unate"), grid("A", "negative_unate"), grid("B", "positive_unate"),
+                              grid("B", "negative_unate")},
+                             {"A", "B"});
+    auto groups = cell::derive_groups(cell);
+    ASSERT_EQ(groups.size(), 4u);
+    EXPECT_EQ(groups[0].id(), "Y_A_pos");
+    EXPECT_EQ(groups[0].states[0].label(), "B=1");
+    EXPECT_EQ(groups[1].id(), "Y_A_neg");
+    EXPECT_EQ(groups[1].states[0].label(), "B=0");
+}
+
+TEST(CellArcs, KitGroupAgainstFunctionFails)
+{
+    auto wrong_sense = made_up_cell("(!A)", {grid("A", "positive_unate")}, {"A"});
+    EXPECT_THROW(cell::derive_groups(wrong_sense), Error);
+    auto missing_group = made_up_cell("!(A|B)", {grid("A", "negative_unate")}, {"A", "B"});
+    EXPECT_THROW(cell::derive_groups(missing_group), Error);
+    auto foreign_pin = made_up_cell("!(A|C)", {grid("A", "negative_unate")}, {"A", "B"});
+    EXPECT_THROW(cell::derive_groups(foreign_pin), Error);
+}
+
+TEST(CellArcs, WorstOverSideStatesInBothOrders)
+{
+    EXPECT_DOUBLE_EQ(cell::worst({0.031, 0.047}), 0.047);
+    EXPECT_DOUBLE_EQ(cell::worst({0.047, 0.031}), 0.047);
+    EXPECT_DOUBLE_EQ(cell::worst({-0.022, -0.009}), -0.009);
+    EXPECT_DOUBLE_EQ(cell::worst({-0.009, -0.022}), -0.009);
+    EXPECT_THROW(cell::worst({}), Error);
+    EXPECT_THROW(cell::worst({0.01, std::nan("")}), Error);
+}
+
+TEST(CellArcs, ReadArcTakesWorstStatePerTable)
+{
+    cell::ArcPlan plan;
+    plan.group.output = "Y";
+    plan.group.input = "B1";
+    plan.group.sense = "negative_unate";
+    plan.group.states = {cell::SideState{{{"A1", false}}}, cell::SideState{{{"A1", true}}}};
+    plan.points = {{0.01, 0.001}};
+    auto forward = cell::read_arc(arc_result({{1e-11, 5e-11, 3e-11, 2e-11}, {4e-11, 2e-11, 1e-11, 6e-11}}), plan);
+    auto backward = cell::read_arc(arc_result({{4e-11, 2e-11, 1e-11, 6e-11}, {1e-11, 5e-11, 3e-11, 2e-11}}), plan);
+    for (const auto* samples : {&forward, &backward}) {
+        const auto& entry = samples->at({0.01, 0.001});
+        EXPECT_NEAR(entry[cell::TableKind::cell_rise], 0.04, 1e-12);
+        EXPECT_NEAR(entry[cell::TableKind::cell_fall], 0.05, 1e-12);
+        EXPECT_NEAR(entry[cell::TableKind::rise_transition], 0.03, 1e-12);
+        EXPECT_NEAR(entry[cell::TableKind::fall_transition], 0.06, 1e-12);
+    }
+    EXPECT_THROW(cell::read_arc(arc_result({{1e-11, 5e-11, 3e-11, 2e-11}}), plan), Error);
+}
+
+TEST(CellRefine, HalfBound)
+{
+    EXPECT_DOUBLE_EQ(cell::half_bound(0.1), 0.0025);
+    EXPECT_DOUBLE_EQ(cell::half_bound(-0.1), 0.0025);
+    EXPECT_DOUBLE_EQ(cell::half_bound(0.02), 0.001);
+}
+
+TEST(CellRefine, CentreJustPastHalfBoundJoinsIndex)
+{
+    std::vector<double> index_1{0.1, 0.3};
+    std::vector<double> index_2{0.01, 0.03};
+    cell::Samples samples;
+    auto put = [&](double slew, double load, double value) {
+        cell::Entry entry;
+        entry.values = {value, value, value, value};
+        samples[{slew, load}] = entry;
+    };
+    put(0.1, 0.01, 0.100);
+    put(0.1, 0.03, 0.200);
+    put(0.3, 0.01, 0.300);
+    put(0.3, 0.03, 0.400);
+    // bilinear centre is 0.25 ns; half bound of a 0.24 ns value is 6 ps
+    put(0.2, 0.02, 0.25 - 0.0059);
+    auto held = cell::test_centres(samples, index_1, index_2, cell::centres(index_1, index_2));
+    ASSERT_EQ(held.size(), 1u);
+    EXPECT_LT(held[0].ratio, 1);
+    auto same_1 = index_1;
+    auto same_2 = index_2;
+    EXPECT_EQ(cell::add_misses(held, same_1, same_2), 0);
+    EXPECT_EQ(same_1.size(), 2u);
+
+    put(0.2, 0.02, 0.25 - 0.0063);
+    auto missed = cell::test_centres(samples, index_1, index_2, cell::centres(index_1, index_2));
+    EXPECT_GT(missed[0].ratio, 1);
+    EXPECT_EQ(cell::add_misses(missed, index_1, index_2), 1);
+    EXPECT_EQ(index_1, (std::vector<double>{0.1, 0.2, 0.3}));
+    EXPECT_EQ(index_2, (std::vector<double>{0.01, 0.02, 0.03}));
+}
+
+TEST(CellRefine, WorstCentreFirstInBothOrders)
+{
+    std::vector<double> index_1{0.1, 0.3, 0.5};
+    std::vector<double> index_2{0.01, 0.03};
+    for (bool swap : {false, true}) {
+        cell::Samples samples;
+        auto put = [&](double slew, double load, double value) {
+            cell::Entry entry;
+            entry.values = {value, value, value, value};
+            samples[{slew, load}] = entry;
+        };
+        for (double slew : index_1)
+            for (double load : index_2)
+                put(slew, load, slew + load);
+        put(0.2, 0.02, 0.22 + (swap ? 0.01 : 0.03));
+        put(0.4, 0.02, 0.42 + (swap ? 0.03 : 0.01));
+        auto misses = cell::test_centres(samples, index_1, index_2, cell::centres(index_1, index_2));
+        ASSERT_EQ(misses.size(), 2u);
+        EXPECT_DOUBLE_EQ(misses[0].point.first, swap ? 0.4 : 0.2);
+        EXPECT_GT(misses[0].ratio, misses[1].ratio);
+    }
+}
+
+TEST(CellRefine, MissingSampleFails)
+{
+    cell::Samples samples;
+    EXPECT_THROW(cell::assemble(samples, {0.1, 0.2}, {0.01, 0.02}, cell::TableKind::cell_rise), Error);
+}
+
+TEST(CellPinCap, SweepIntegratesByTrapezoid)
+{
+    spice::Result result;
+    // 1, 3 and 2 fF at 0, 0.9 and 1.8 V: (1+3)/2*0.9 + (3+2)/2*0.9 = 4.05 fF V, over 1.8 V is 2.25 fF
+    for (double c : {1e-15, 3e-15, 2e-15}) {
+        spice::Point point;
+        point.index = static_cast<int>(result.points.size());
+        point.values["capacitance"] = c;
+        result.points.push_back(point);
+    }
+    EXPECT_NEAR(cell::read_pin_cap_ac(result, 1.8, 2), 0.00225, 1e-15);
+    EXPECT_THROW(cell::read_pin_cap_ac(result, 1.8, 3), Error);
+}
+
+TEST(CellTruthTable, OutputAgainstFunction)
+{
+    cell::Context context;
+    context.cell = made_up_cell("(!A)", {grid("A", "negative_unate")}, {"A"});
+    context.condition = cell::Condition::parse("tt_1v80_27c");
+    cell::LeakageRun run;
+    run.states = cell::all_states({"A"});
+    run.power = {1e-3, 2e-3};
+    run.output_voltage = {{{"Y", 1.8}}, {{"Y", 0.0}}};
+    EXPECT_NO_THROW(cell::confirm_truth_table(context, run));
+    run.output_voltage = {{{"Y", 0.0}}, {{"Y", 1.8}}};
+    EXPECT_THROW(cell::confirm_truth_table(context, run), Error);
+    // 10% of the rail is the limit
+    run.output_voltage = {{{"Y", 1.63}}, {{"Y", 0.17}}};
+    EXPECT_NO_THROW(cell::confirm_truth_table(context, run));
+    run.output_voltage = {{{"Y", 1.61}}, {{"Y", 0.0}}};
+    EXPECT_THROW(cell::confirm_truth_table(context, run), Error);
+    run.output_voltage = {{{"Y", 1.8}}, {{"Y", 0.19}}};
+    EXPECT_THROW(cell::confirm_truth_table(context, run), Error);
+}
+
+TEST(CellStates, WhenExpressions)
+{
+    auto states = cell::all_states({"A1", "A2", "B1"});
+    ASSERT_EQ(states.size(), 8u);
+    EXPECT_EQ(cell::when_expression(states[0]), "!A1&!A2&!B1");
+    EXPECT_EQ(cell::when_expression(states[5]), "A1&!A2&B1");
+}
+
+TEST(StudyAgrees, JustPastEachLimit)
+{
+    EXPECT_TRUE(study::agrees(0.1009, 0.1, 0.01, 0.0005));
+    EXPECT_FALSE(study::agrees(0.1011, 0.1, 0.01, 0.0005));
+    EXPECT_FALSE(study::agrees(0.0989, 0.1, 0.01, 0.0005));
+    EXPECT_TRUE(study::agrees(0.0204, 0.0200, 0.01, 0.0005));
+    EXPECT_FALSE(study::agrees(0.0206, 0.0200, 0.01, 0.0005));
+    EXPECT_FALSE(study::agrees(0.2, 0.1, 0.10, 0));
+    EXPECT_FALSE(study::agrees(std::nan(""), 0.1, 0.10, 0));
+}
+
+TEST(StudyConfig, ReadsCiAndRefusesGarbled)
+{
+    auto config = study::read_config(source_dir / "config/ci.toml");
+    EXPECT_EQ(config.anchor, "tt_1v80_27c");
+    EXPECT_EQ(config.conditions.size(), 3u);
+    EXPECT_THROW(study::read_config(source_dir / "tests/cases/study/unknown_key.toml"), Error);
+    EXPECT_THROW(study::read_config(source_dir / "tests/cases/study/anchor_missing.toml"), Error);
+    EXPECT_THROW(study::read_config(source_dir / "tests/cases/study/no_such_file.toml"), Error);
+}
+
+TEST(StudyFrozenIndex, RoundTripAndGarbled)
+{
+    auto file = fs::temp_directory_path() / "orvts_frozen_index_test.toml";
+    study::FrozenGroup group{"Y_A_neg", {0.01, 0.0230506, 1.5}, {0.0005, 0.00187299, 1.38154},
+                             {{0.01652530, 0.00118650}, {0.761525, 0.691770}}, {0.8, 0.4}};
+    study::write_frozen_index(file, "sky130_fd_sc_hd__clkinv_8", {group}, "generated by a unit test");
+    auto read = study::read_frozen_index(file);
+    ASSERT_EQ(read.count("Y_A_neg"), 1u);
+    EXPECT_EQ(read.at("Y_A_neg").index_1, group.index_1);
+    EXPECT_EQ(read.at("Y_A_neg").index_2, group.index_2);
+    EXPECT_EQ(read.at("Y_A_neg").checks, group.checks);
+    fs::remove(file);
+    EXPECT_THROW(study::read_frozen_index(source_dir / "tests/cases/study/garbled_index.toml"), Error);
+    EXPECT_THROW(study::read_frozen_index(source_dir / "tests/cases/study/no_such_index.toml"), Error);
+}
