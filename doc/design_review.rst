@@ -1,0 +1,89 @@
+Design review
+=============
+
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second review of the plan that held when simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - 1
+     - A fault patch built with ``cmake --build build`` in signoff's copy keeps the clean binary, so neither fault is planted.
+     - high
+     - Each fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no paths.
+     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The faults themselves wait in ``orvts:fault:vth_tempco_sign`` and ``orvts:fault:hvt_as_svt``.
+   * - 2
+     - ``abc -liberty`` stops on a library of the six cells, so mapping fails on every library.
+     - high
+     - A mapping script derived from each library, with ``extract_fa`` and ``extract``.
+     - ``orvts:yosys``
+   * - 3
+     - A table entry changes sign between conditions, so a ratio of values cannot follow it and 5% of a negative value is negative.
+     - high
+     - Additive residuals scaled by the load term, and an allowance on the magnitude.
+     - ``orvts:method:alpha``, ``orvts:ledger``. The sign change itself is seen in this project's runs: clkinv_8 ``cell_fall`` at 1.5 ns and 0.5 fF is -22.3 ps at tt_1v80_27c.
+   * - 4
+     - Project rows that start with a configuration's name make ``signoff run`` stop with SIGNOFF ERROR.
+     - high
+     - Project rows start with ``orvts:``.
+     - ``signoff run signoff/direct.toml`` in CI reads the list and ends SIGNOFF OPEN. The ledger tests wait in ``orvts:ledger``.
+   * - 5
+     - pfet_01v8_hvt at W 1.0 um has Vth near 1.016 V at -40 C, so the alpha-power current is undefined at 1.00 V, and nor3_4's rise there outlasts three window doublings.
+     - high
+     - Device methods refuse V below Vth + 0.1 V. Transient windows are sized before any doubling.
+     - Each arc deck sizes its own window with a coarse transient of the same point and then doubles it at most three times (``decks/arc_point.sp``). The device refusal and the nor3_4 bisect deck wait in ``orvts:devices`` and ``orvts:inversion``.
+   * - 6
+     - Method (a) puts clkinv_8's fall-edge inversion near 1.15 V against 1.56 V direct, so its own supply cannot be the gate.
+     - high
+     - The direct bisection is the gate, and methods are judged by slope sign at the grid supplies.
+     - ``orvts:inversion``
+   * - 7
+     - With the hvt fault, a ledger that compares names only sees no change.
+     - high
+     - Rows carry the worst error to 0.1 point, and a hand check of one rise prediction stands beside them.
+     - ``orvts:ledger``, ``orvts:fault:hvt_as_svt``
+   * - 8
+     - ``reset`` returns the temperature to 27 C and ``alterparam`` without ``reset`` changes nothing, so curves at three temperatures come out equal.
+     - high
+     - Decks fix the temperature with ``.temp`` and loop with ``alter``. The parser checks every TEMP line and each point's applied supply and slew.
+     - ``SpiceParse.ResetTempCaseFails`` and ``SpiceParse.AlterparamCaseFails`` on the two decks in ``tests/cases/spice``. With ngspice 45 here, ``reset`` drops only a temperature set inside the control block, so the reset deck sets it with ``option temp``. The Vth check waits in ``orvts:devices``.
+   * - 9
+     - The ZTC and the Lab 1 saturation figures are defined at 0.9 V, which the plan did not sweep.
+     - medium
+     - A 0.9 V curve for the Lab 1 devices, and "no crossing" as a result.
+     - ``orvts:ztc``
+   * - 10
+     - Magic writes ``.ext`` files into the kit's layout folder.
+     - medium
+     - Layouts are copied into ``build/extracted/``.
+     - ``.ci/run`` fails when any file under ``$PDK_ROOT`` is newer than the stamp it writes first. Extraction itself waits in ``orvts:extracted``.
+   * - 11
+     - Refining every table at every condition takes 30 to 62 minutes of CI on two cores.
+     - high
+     - Refinement runs at the anchor only, the refined index is frozen, and other conditions re-check two intervals.
+     - ``.ci/run`` prints each step's time. See also row 15.
+   * - 12
+     - At ngspice's default step 88 of 196 clkinv_8 values missed a 100 times finer run.
+     - medium
+     - The transient options live in ``decks/arc_table.sp`` and one entry per timing group is compared with a finer run.
+     - The step is a fortieth of the faster output transition, measured by the coarse transient of the same point. ``orvts run`` compares the four tables of every timing group at the kit's fourth slew and load with a run at a hundredth of that step, within 1% or 0.5 ps, and fails on a miss. Signoff's arcs check then re-simulates every library.
+   * - 13
+     - The full study takes 4 to 9 hours on two cores as first planned.
+     - medium
+     - The frozen index and slices by process corner.
+     - ``orvts:study``
+   * - 14
+     - A multi-stage arc predicted by scaling each stage's share of the anchor delay misses by far more than the allowance. For mux2i_2 S to Y at 1.5 ns and 0.5 fF (A0 low, A1 high, S rising), the select inverter's share is 40.7 ps at tt_1v80_27c and 169 ps at ss_1v62_125c. The nfet_01v8 on-current at W 0.65 um falls by a factor of 1.71 between the two, so scaling gives 69.4 ps, 100 ps short on an arc of 186 ps. No sign change was seen at this point.
+     - high
+     - Each stage is predicted by the slew-and-load model from its own anchor input and output slews, and the stage delays are summed.
+     - ``orvts:method:stages``. The rule is part of the description of the methods in ``doc/orvts.rst``.
+   * - 15
+     - The CI budget held only the final indexes. Refinement at the anchor and the extracted cells were left out of it, and moving fa_1 and mux2i_2 to another configuration saves no CI time.
+     - medium
+     - The refined index of each cell is a generated file under ``index/``, made by ``orvts refine`` outside CI. CI simulates the frozen index at every condition, the anchor included, together with the centres of the two intervals with the largest anchor miss.
+     - For the two cells of this release, ``orvts refine config/ci.toml -j 8`` took 129 s and 2,627 points. The frozen tables at three conditions took 3,777 points and 350 s of ngspice. Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.
