@@ -1,27 +1,32 @@
 let m_ramp = @ramp@
-let m_pw = @window@/2
-let m_stop = @window@ + 2*m_ramp
-let m_tmax = @window@/200
 alter cload c = @load@
 @side_levels@
-alter @vin[pulse] = [ 0 @vdd@ @start@ $&m_ramp $&m_ramp $&m_pw 1 ]
-tran $&m_tmax $&m_stop 0 $&m_tmax
-@measures@
-let m_pw = m_ramp + abs(m_d1) + 4*m_t1
-let m_stop = @start@ + 2*m_ramp + m_pw + abs(m_d2) + 4*m_t2
+alter @vin[pulse] = [ 0 @vdd@ @start@ $&m_ramp $&m_ramp 1 2 ]
+let m_tmax = @window@/200
+tran $&m_tmax @window@ 0 $&m_tmax
+@measures_rising@
+let m_stop = @start@ + m_ramp + abs(m_d1) + 4*m_t1
 let m_tmax = m_t1/@steps@
-if m_t2/@steps@ < m_tmax
-  let m_tmax = m_t2/@steps@
-end
-alter @vin[pulse] = [ 0 @vdd@ @start@ $&m_ramp $&m_ramp $&m_pw 1 ]
 tran $&m_tmax $&m_stop 0 $&m_tmax
-@measures@
+@measures_rising@
 meas tran m_slew trig v(@input@) val=@slew_low@ rise=1 targ v(@input@) val=@slew_high@ rise=1
 let m_vdd = v(vpwr)[0]
+set first_delay = "$&m_d1"
+set first_transition = "$&m_t1"
+set applied_slew = "$&m_slew"
+set applied_vdd = "$&m_vdd"
+alter @vin[pulse] = [ @vdd@ 0 @start@ $&m_ramp $&m_ramp 1 2 ]
+let m_tmax = @window@/200
+tran $&m_tmax @window@ 0 $&m_tmax
+@measures_falling@
+let m_stop = @start@ + m_ramp + abs(m_d2) + 4*m_t2
+let m_tmax = m_t2/@steps@
+tran $&m_tmax $&m_stop 0 $&m_tmax
+@measures_falling@
 echo "point = @index@"
-echo "vdd_applied = $&m_vdd"
-echo "slew_applied = $&m_slew"
-echo "@first_delay@ = $&m_d1"
-echo "@first_transition@ = $&m_t1"
+echo "vdd_applied = $applied_vdd"
+echo "slew_applied = $applied_slew"
+echo "@first_delay@ = $first_delay"
+echo "@first_transition@ = $first_transition"
 echo "@second_delay@ = $&m_d2"
 echo "@second_transition@ = $&m_t2"

@@ -61,6 +61,17 @@ std::map<std::string, std::string> common_values(const Context& context)
 
 std::string level(bool high, double vdd) { return high ? spice_number(vdd) : "0"; }
 
+// name, deck text, temperature and model files of a job whose points are already planned
+void complete(spice::Job& job, const Context& context, const std::string& template_name,
+              const std::map<std::string, std::string>& values, const std::string& name)
+{
+    job.name = context.condition.name + "/" + context.cell.name + "/" + name;
+    job.deck = spice::render(spice::read_template(template_name), values, template_name);
+    job.expect.temperature = context.condition.temperature;
+    for (const auto& [file, digest] : context.models.digests)
+        job.inputs.push_back(file);
+}
+
 }
 
 std::string table_name(TableKind kind)
@@ -118,13 +129,17 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
         return fmt::format("trig v({0}) val={1} {3}=1 targ v({0}) val={2} {3}=1", group.output,
                            spice_number(from * vdd), spice_number(to * vdd), edge);
     };
-    std::string measures = fmt::format(
+    // each input edge starts from the operating point at its initial level, so that no internal node
+    // carries charge left over from the other edge
+    const std::string rising = fmt::format(
         "meas tran m_d1 trig v({0}) val={2} rise=1 targ v({1}) val={3} {4}=1\n"
-        "meas tran m_t1 {5}\n"
-        "meas tran m_d2 trig v({0}) val={6} fall=1 targ v({1}) val={7} {8}=1\n"
-        "meas tran m_t2 {9}",
+        "meas tran m_t1 {5}",
         group.input, group.output, spice_number(t.input_rise * vdd), crossing(out_first), out_first,
-        transition(out_first), spice_number(t.input_fall * vdd), crossing(out_second), out_second,
+        transition(out_first));
+    const std::string falling = fmt::format(
+        "meas tran m_d2 trig v({0}) val={2} fall=1 targ v({1}) val={3} {4}=1\n"
+        "meas tran m_t2 {5}",
+        group.input, group.output, spice_number(t.input_fall * vdd), crossing(out_second), out_second,
         transition(out_second));
 
     const std::string point_template = spice::read_template("arc_point.sp");
@@ -145,7 +160,8 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
                                      {"side_levels", side_levels},
                                      {"vdd", spice_number(vdd)},
                                      {"start", spice_number(20 * pico)},
-                                     {"measures", measures},
+                                     {"measures_rising", rising},
+                                     {"measures_falling", falling},
                                      {"steps", std::to_string(plan.steps)},
                                      {"input", group.input},
                                      {"slew_low", spice_number(t.slew_lower * vdd)},
@@ -166,11 +182,7 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
     values["output"] = group.output;
     values["side_sources"] = side_sources;
     values["points"] = points;
-    job.name = context.condition.name + "/" + context.cell.name + "/" + group.id();
-    job.deck = spice::render(spice::read_template("arc_table.sp"), values, "arc_table.sp");
-    job.expect.temperature = context.condition.temperature;
-    for (const auto& [file, digest] : context.models.digests)
-        job.inputs.push_back(file);
+    complete(job, context, "arc_table.sp", values, group.id());
     return job;
 }
 
@@ -229,11 +241,7 @@ spice::Job leakage_job(const Context& context, double gmin)
     values["gmin"] = spice_number(gmin);
     values["input_sources"] = sources;
     values["points"] = points;
-    job.name = context.condition.name + "/" + context.cell.name + "/leakage_gmin" + spice_number(gmin);
-    job.deck = spice::render(spice::read_template("leakage.sp"), values, "leakage.sp");
-    job.expect.temperature = context.condition.temperature;
-    for (const auto& [file, digest] : context.models.digests)
-        job.inputs.push_back(file);
+    complete(job, context, "leakage.sp", values, "leakage_gmin" + spice_number(gmin));
     return job;
 }
 
@@ -344,11 +352,7 @@ spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& pl
     values["output"] = plans.front().output;
     values["load"] = spice_number(plans.front().load * pico);
     values["points"] = points;
-    job.name = context.condition.name + "/" + context.cell.name + "/pin_cap";
-    job.deck = spice::render(spice::read_template("pin_cap.sp"), values, "pin_cap.sp");
-    job.expect.temperature = context.condition.temperature;
-    for (const auto& [file, digest] : context.models.digests)
-        job.inputs.push_back(file);
+    complete(job, context, "pin_cap.sp", values, "pin_cap");
     return job;
 }
 
@@ -399,11 +403,7 @@ spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int in
     values["load"] = spice_number(plan.load * pico);
     values["points"] = points;
     values["pin"] = plan.pin;
-    job.name = context.condition.name + "/" + context.cell.name + "/pin_cap_ac_" + plan.pin;
-    job.deck = spice::render(spice::read_template("pin_cap_ac.sp"), values, "pin_cap_ac.sp");
-    job.expect.temperature = context.condition.temperature;
-    for (const auto& [file, digest] : context.models.digests)
-        job.inputs.push_back(file);
+    complete(job, context, "pin_cap_ac.sp", values, "pin_cap_ac_" + plan.pin);
     return job;
 }
 
