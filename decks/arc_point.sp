@@ -30,3 +30,5 @@ echo "@first_delay@ = $first_delay"
 echo "@first_transition@ = $first_transition"
 echo "@second_delay@ = $&m_d2"
 echo "@second_transition@ = $&m_t2"
+* ngspice slows down as the plots of finished analyses pile up, so each point drops them
+destroy all

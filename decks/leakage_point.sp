@@ -6,3 +6,4 @@ echo "point = @index@"
 echo "vdd_applied = $&m_vdd"
 echo "leakage = $&m_power"
 @outputs@
+destroy all

@@ -9,3 +9,4 @@ echo "point = @index@"
 echo "vdd_applied = $&m_vdd"
 echo "slew_applied = $&m_slew"
 echo "capacitance = $&m_capacitance"
+destroy all

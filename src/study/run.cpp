@@ -1,5 +1,6 @@
 #include "study/run.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
@@ -63,9 +64,12 @@ std::vector<spice::Outcome> run_all(spice::Pool& pool, const std::vector<spice::
 // A transient whose output does not cross inside its first window is run again with the window doubled.
 void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::string& step)
 {
+    // the decks with the most transients go first, so that no worker is left with a long one at the end
     std::vector<std::size_t> pending;
     for (std::size_t k = 0; k < requests.size(); ++k)
         pending.push_back(k);
+    auto cost = [&](std::size_t k) { return requests[k].plan.points.size() * requests[k].plan.group.states.size(); };
+    std::stable_sort(pending.begin(), pending.end(), [&](std::size_t a, std::size_t b) { return cost(a) > cost(b); });
     for (int attempt = 0; !pending.empty(); ++attempt) {
         std::vector<spice::Job> jobs;
         for (std::size_t k : pending)
