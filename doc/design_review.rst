@@ -71,7 +71,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - At ngspice's default step 88 of 196 clkinv_8 values missed a 100 times finer run.
      - medium
      - The transient options live in ``decks/arc_table.sp`` and one entry per timing group is compared with a finer run.
-     - The step is a fortieth of the faster output transition, measured by the coarse transient of the same point. ``orvts run`` compares the four tables of every timing group at the kit's fourth slew and load with a run at a hundredth of that step, within 1% or 0.5 ps, and fails on a miss. Signoff's arcs check then re-simulates every library.
+     - The step is a fortieth of the output transition, measured by a coarse transient of the same edge. ``orvts run`` compares the four tables of every timing group at the kit's fourth slew and load with a run at a hundredth of that step, within 1% or 0.5 ps, and fails on a miss. Signoff's arcs check then re-simulates every library.
    * - 13
      - The full study takes 4 to 9 hours on two cores as first planned.
      - medium

@@ -68,9 +68,9 @@ Each output's function is read from the shipped Liberty. An input has a timing g
 Transients
 ----------
 
-The input is a straight ramp whose full swing lasts the table slew times ``slew_derate_from_library`` over the 20 to 80% span. One transient applies a rising and then a falling input edge, so each point gives the delay and transition of both output edges. Delays run between 50% crossings and transitions between 20% and 80%, as the kit's header gives them.
+The input is a straight ramp whose full swing lasts the table slew times ``slew_derate_from_library`` over the 20 to 80% span. Each input edge is a transient of its own that starts from the operating point at the edge's initial level, so that no internal node of a stack carries charge left over from the other edge. Delays run between 50% crossings and transitions between 20% and 80%, as the kit's header gives them.
 
-Each point is run twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds both output edges. The second transient lasts until each edge has had its delay and four transition times to settle, with a step of a fortieth of the faster output transition. A point whose output does not cross inside the coarse window fails its deck, and the deck is run again with the window doubled, at most three times. The integration is gear with ``reltol`` 1e-3.
+Each edge is simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The second transient lasts until the output has had its delay and four transition times to settle, with a step of a fortieth of the output transition that the coarse run measured. A point whose output does not cross inside the coarse window fails its deck, and the deck is run again with the window doubled, at most three times. The integration is gear with ``reltol`` 1e-3. Each point ends with ``destroy all``, because ngspice slows down as the plots of finished analyses accumulate. The Y_B1_neg deck of a21oi_1 at tt_1v80_27c, 708 points, took 210 s in one ``ngspice -b`` run with the plots kept and 33 s with them dropped, both while a CI run used two of the eight cores.
 
 Index refinement
 ----------------
