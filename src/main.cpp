@@ -16,6 +16,8 @@ int main(int argc, char** argv)
     auto* run = app.add_subcommand("run", "characterise the study's cells at its conditions and write Liberty");
     run->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     run->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
+    std::string label;
+    run->add_option("--label", label, "names the run in the Liberty comments and the report");
     auto* refine = app.add_subcommand("refine", "refine each timing group's index at the anchor and freeze it");
     refine->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     refine->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
@@ -28,6 +30,7 @@ int main(int argc, char** argv)
         orvts::study::Options options;
         options.root = std::filesystem::current_path();
         options.workers = workers;
+        options.label = label;
         auto config = orvts::study::read_config(config_file);
         if (run->parsed())
             return orvts::study::run_study(config, options);

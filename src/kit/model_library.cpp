@@ -1,6 +1,7 @@
 #include "kit/model_library.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <openssl/evp.h>
 
@@ -74,15 +75,7 @@ std::vector<std::string> read_lines(const fs::path& file, std::string& content)
     std::ostringstream buffer;
     buffer << in.rdbuf();
     content = buffer.str();
-
-    std::vector<std::string> lines;
-    std::istringstream stream(content);
-    for (std::string line; std::getline(stream, line);) {
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
+    return split_lines(content);
 }
 
 std::string keyword(const std::string& line)

@@ -1,6 +1,7 @@
 #include "kit/netlist.h"
 
 #include "common/error.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -31,18 +32,6 @@ std::vector<std::string> split(const std::string& line)
     for (std::string word; stream >> word;)
         words.push_back(word);
     return words;
-}
-
-std::vector<std::string> split_lines(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream stream(text);
-    for (std::string line; std::getline(stream, line);) {
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
 }
 
 bool parse_spice_number(const std::string& text, double& value)

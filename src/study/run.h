@@ -13,6 +13,7 @@ namespace orvts::study {
 struct Options {
     std::filesystem::path root;  // project root
     int workers = 2;
+    std::string label;  // names the run in the Liberty comments and the report
 };
 
 struct Setup {
