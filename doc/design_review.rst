@@ -86,4 +86,4 @@ Each finding of the shared design review of the architecture is listed below wit
      - The CI budget held only the final indexes. Refinement at the anchor and the extracted cells were left out of it, and moving fa_1 and mux2i_2 to another configuration saves no CI time.
      - medium
      - The refined index of each cell is a generated file under ``index/``, made by ``orvts refine`` outside CI. CI simulates the frozen index at every condition, the anchor included, together with the centres of the two intervals with the largest anchor miss.
-     - For the two cells of this release, ``orvts refine config/ci.toml -j 8`` took 129 s and 2,627 points. The frozen tables at three conditions took 3,777 points and 350 s of ngspice. Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.
+     - For the two cells of this release, ``orvts refine config/ci.toml -j 2`` on two cores of a clean clone took 80 s for 2,627 points (155 s of ngspice). In the two-core CI run of commit 20cf3a1 the frozen tables at three conditions took 3,777 points and 206 s of ngspice, and the whole study step 121 s. Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.

@@ -306,3 +306,13 @@ TEST(StudyFrozenIndex, RoundTripAndGarbled)
     EXPECT_THROW(study::read_frozen_index(source_dir / "tests/cases/study/garbled_index.toml"), Error);
     EXPECT_THROW(study::read_frozen_index(source_dir / "tests/cases/study/no_such_index.toml"), Error);
 }
+
+TEST(CellWindow, DoublesUpToItsLimit)
+{
+    // 4 ns, four ramps of 1 ns and 80 ns/pF at 0.1 pF
+    EXPECT_NEAR(cell::arc_window(1e-9, 0.1, 0), 16e-9, 1e-18);
+    EXPECT_NEAR(cell::arc_window(1e-9, 0.1, 1), 32e-9, 1e-18);
+    EXPECT_NEAR(cell::arc_window(1e-9, 0.1, cell::max_window_doublings), 128e-9, 1e-18);
+    EXPECT_THROW(cell::arc_window(1e-9, 0.1, cell::max_window_doublings + 1), Error);
+    EXPECT_THROW(cell::arc_window(1e-9, 0.1, -1), Error);
+}

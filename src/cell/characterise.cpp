@@ -105,6 +105,14 @@ std::string cell_connections(const kit::CellNetlist& netlist)
     return text;
 }
 
+double arc_window(double ramp, double load_pf, int doublings)
+{
+    if (doublings < 0 || doublings > max_window_doublings)
+        throw Error("the output did not cross within " + std::to_string(max_window_doublings)
+                    + " doublings of its window");
+    return (4 * nano + 4 * ramp + 80 * nano * load_pf) * std::pow(2.0, doublings);
+}
+
 spice::Job arc_job(const Context& context, const ArcPlan& plan)
 {
     const auto t = thresholds(context.header);
@@ -152,7 +160,7 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
             side_levels += "alter " + source_name(pin) + " dc = " + level(high, vdd) + "\n";
         for (const auto& [slew, load] : plan.points) {
             const double ramp = full_ramp(t, slew);
-            const double window = (4 * nano + 4 * ramp + 80 * nano * load) * std::pow(2.0, plan.window_doublings);
+            const double window = arc_window(ramp, load, plan.window_doublings);
             points += spice::render(point_template,
                                     {{"ramp", spice_number(ramp)},
                                      {"window", spice_number(window)},

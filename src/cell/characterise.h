@@ -47,6 +47,10 @@ struct ArcPlan {
     int steps = 40;            // time points over the faster output transition
 };
 
+constexpr int max_window_doublings = 3;
+// the coarse window of a point (s): 4 ns, four ramps and 80 ns per pF of load, doubled on each retry
+double arc_window(double ramp, double load_pf, int doublings);
+
 spice::Job arc_job(const Context& context, const ArcPlan& plan);
 // the worst over the group's side states at each point
 Samples read_arc(const spice::Result& result, const ArcPlan& plan);

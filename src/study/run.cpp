@@ -26,7 +26,6 @@ constexpr double leakage_gmin = 1e-15;
 constexpr double second_gmin = 1e-17;
 constexpr int normal_steps = 40;
 constexpr int finer_factor = 100;
-constexpr int window_doublings = 3;
 constexpr int refine_passes = 3;
 constexpr int ac_intervals = 360;
 
@@ -86,8 +85,8 @@ void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::s
             failures += "\n  " + jobs[n].name + " (build/failed/" + outcomes[n].key + "): " + outcomes[n].error;
             failed.push_back(pending[n]);
         }
-        if (!failed.empty() && attempt == window_doublings)
-            throw Error(step + ": runs failed after " + std::to_string(window_doublings)
+        if (!failed.empty() && attempt == cell::max_window_doublings)
+            throw Error(step + ": runs failed after " + std::to_string(cell::max_window_doublings)
                         + " window doublings, and nothing that depends on them is written:" + failures);
         for (std::size_t k : failed)
             ++requests[k].plan.window_doublings;
