@@ -5,6 +5,8 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdlib>
+#include <stdexcept>
 #include <filesystem>
 #include <string>
 
@@ -13,7 +15,15 @@ using namespace orvts::kit;
 
 namespace {
 
-const fs::path pdk_root = "/opt/pdk";
+fs::path pdk_root_of_machine()
+{
+    const char* value = std::getenv("PDK_ROOT");
+    if (!value || !*value)
+        throw std::runtime_error("PDK_ROOT is not set, so the kit tests cannot run");
+    return value;
+}
+
+const fs::path pdk_root = pdk_root_of_machine();
 const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "kit";
 const fs::path mini_pdk = cases / "pdk";
 const fs::path kit_cells = pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice";

@@ -1,6 +1,7 @@
 * inv_1 fall delay at 1.80 and 1.62 V, the supply stepped by alterparam alone
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+* run with a link named pdk to $PDK_ROOT beside the deck
+.lib "pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .option noinit
 .temp 27
 .param vdd_value=1.8

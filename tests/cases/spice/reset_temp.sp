@@ -1,6 +1,7 @@
 * inv_1 fall delay at 125 C, two points with reset between them
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+* run with a link named pdk to $PDK_ROOT beside the deck
+.lib "pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .option noinit
 
 vdd vpwr 0 1.8
