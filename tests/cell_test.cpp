@@ -316,3 +316,18 @@ TEST(CellWindow, DoublesUpToItsLimit)
     EXPECT_THROW(cell::arc_window(1e-9, 0.1, cell::max_window_doublings + 1), Error);
     EXPECT_THROW(cell::arc_window(1e-9, 0.1, -1), Error);
 }
+
+TEST(CellRefine, PointThatIsNoCentreFails)
+{
+    std::vector<double> index_1{0.1, 0.3};
+    std::vector<double> index_2{0.01, 0.03};
+    cell::Samples samples;
+    for (double slew : {0.1, 0.2, 0.3})
+        for (double load : {0.01, 0.02, 0.03}) {
+            cell::Entry entry;
+            entry.values = {slew, load, slew, load};
+            samples[{slew, load}] = entry;
+        }
+    EXPECT_NO_THROW(cell::test_centres(samples, index_1, index_2, {{0.2, 0.02}}));
+    EXPECT_THROW(cell::test_centres(samples, index_1, index_2, {{0.2, 0.03}}), Error);
+}

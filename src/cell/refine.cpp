@@ -80,6 +80,9 @@ std::vector<CentreMiss> test_centres(const Samples& samples, const std::vector<d
             }
             misses.push_back(miss);
         }
+    if (misses.size() != tested.size())
+        throw Error("of " + std::to_string(tested.size()) + " points to test, "
+                    + std::to_string(tested.size() - misses.size()) + " are no centre of a cell of the index");
     std::stable_sort(misses.begin(), misses.end(),
                      [](const CentreMiss& a, const CentreMiss& b) { return a.ratio > b.ratio; });
     return misses;
