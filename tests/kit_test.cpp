@@ -1,12 +1,11 @@
 #include "common/error.h"
 #include "kit/model_library.h"
 #include "kit/netlist.h"
+#include "study/run.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <cstdlib>
-#include <stdexcept>
 #include <filesystem>
 #include <string>
 
@@ -15,18 +14,11 @@ using namespace orvts::kit;
 
 namespace {
 
-fs::path pdk_root_of_machine()
-{
-    const char* value = std::getenv("PDK_ROOT");
-    if (!value || !*value)
-        throw std::runtime_error("PDK_ROOT is not set, so the kit tests cannot run");
-    return value;
-}
-
-const fs::path pdk_root = pdk_root_of_machine();
+// both throw when PDK_ROOT is unset, which fails the test that asks
+fs::path pdk_root() { return orvts::study::pdk_root_from_environment(); }
+fs::path kit_cells() { return orvts::study::cell_netlist_file(pdk_root(), "sky130A"); }
 const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "kit";
 const fs::path mini_pdk = cases / "pdk";
-const fs::path kit_cells = pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice";
 
 template <typename Action>
 std::string error_of(Action action)
@@ -55,7 +47,7 @@ std::string demo_cell(const std::string& device_line)
 
 TEST(KitModels, RealTypicalSectionResolves)
 {
-    const auto models = resolve_models(pdk_root, "sky130A", "tt");
+    const auto models = resolve_models(pdk_root(), "sky130A", "tt");
     EXPECT_GT(models.digests.size(), 20u);
     EXPECT_EQ(models.digests.count(models.library), 1u);
 
@@ -108,9 +100,9 @@ TEST(KitModels, MissingSectionFails)
 
 TEST(KitModels, UnknownKitFails)
 {
-    EXPECT_TRUE(has(error_of([] { kit_root(pdk_root, "nokit"); }), "nokit"));
-    EXPECT_TRUE(has(error_of([] { resolve_models(pdk_root, "nokit", "tt"); }), "nokit"));
-    EXPECT_EQ(kit_root(pdk_root, "sky130A"), pdk_root / "sky130A");
+    EXPECT_TRUE(has(error_of([] { kit_root(pdk_root(), "nokit"); }), "nokit"));
+    EXPECT_TRUE(has(error_of([] { resolve_models(pdk_root(), "nokit", "tt"); }), "nokit"));
+    EXPECT_EQ(kit_root(pdk_root(), "sky130A"), pdk_root() / "sky130A");
 }
 
 TEST(KitModels, MissingNestedIncludeFails)
@@ -144,7 +136,7 @@ TEST(KitNetlist, RealCellsUseTwoFlavours)
     const std::vector<std::string> names = {
         "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1",
         "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
-    const auto cells = read_netlists(kit_cells, names);
+    const auto cells = read_netlists(kit_cells(), names);
     ASSERT_EQ(cells.size(), names.size());
 
     std::set<std::string> flavours;
@@ -159,7 +151,7 @@ TEST(KitNetlist, RealCellsUseTwoFlavours)
 TEST(KitNetlist, RealInverterAndGates)
 {
     const auto cells = read_netlists(
-        kit_cells, {"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__xnor2_1"});
+        kit_cells(), {"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__xnor2_1"});
 
     const auto& inverter = cells.at("sky130_fd_sc_hd__clkinv_8");
     ASSERT_EQ(inverter.stages.size(), 1u);
@@ -201,7 +193,7 @@ TEST(KitNetlist, RealInverterAndGates)
 TEST(KitNetlist, MissingCellFails)
 {
     const auto message = error_of([] {
-        read_netlists(kit_cells, {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nocell_1"});
+        read_netlists(kit_cells(), {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nocell_1"});
     });
     EXPECT_TRUE(has(message, "sky130_fd_sc_hd__nocell_1")) << message;
     EXPECT_FALSE(has(message, "sky130_fd_sc_hd__inv_1 ")) << message;
