@@ -4,6 +4,7 @@
 
 #include "common/error.h"
 #include "study/config.h"
+#include "study/devices.h"
 #include "study/run.h"
 
 int main(int argc, char** argv)
@@ -21,6 +22,10 @@ int main(int argc, char** argv)
     auto* refine = app.add_subcommand("refine", "refine each timing group's index at the anchor and freeze it");
     refine->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     refine->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
+    auto* devices = app.add_subcommand("devices", "extract the device parameters and write devices.csv and devices.md");
+    devices->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
+    devices->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
+    devices->add_option("--label", label, "names the run in the report");
     auto* kit = app.add_subcommand("kit", "report the cells' flavours, geometries and timing groups");
     kit->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
 
@@ -36,6 +41,8 @@ int main(int argc, char** argv)
             return orvts::study::run_study(config, options);
         if (refine->parsed())
             return orvts::study::refine_study(config, options);
+        if (devices->parsed())
+            return orvts::study::devices_study(config, options);
         return orvts::study::report_kit(config);
     } catch (const orvts::Error& error) {
         std::cerr << "orvts: " << error.what() << "\n";

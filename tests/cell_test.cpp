@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <set>
 
 #include "cell/arcs.h"
 #include "cell/characterise.h"
@@ -289,6 +290,19 @@ TEST(StudyConfig, ReadsCiAndRefusesGarbled)
     EXPECT_THROW(study::read_config(source_dir / "tests/cases/study/unknown_key.toml"), Error);
     EXPECT_THROW(study::read_config(source_dir / "tests/cases/study/anchor_missing.toml"), Error);
     EXPECT_THROW(study::read_config(source_dir / "tests/cases/study/no_such_file.toml"), Error);
+}
+
+TEST(StudyConfig, FullStudyHoldsTheWholeGrid)
+{
+    auto config = study::read_config(source_dir / "config/study.toml");
+    EXPECT_EQ(config.anchor, "tt_1v80_27c");
+    std::set<std::string> grid;
+    for (const auto& process : cell::grid_processes)
+        for (double vdd : cell::grid_supplies)
+            for (double temperature : cell::grid_temperatures)
+                grid.insert(cell::Condition::name_of(process, vdd, temperature));
+    EXPECT_EQ(std::set<std::string>(config.conditions.begin(), config.conditions.end()), grid);
+    EXPECT_EQ(config.conditions.size(), 27u);
 }
 
 TEST(StudyFrozenIndex, RoundTripAndGarbled)

@@ -525,6 +525,59 @@ TEST(SpicePool, FailingJobIsKeptAndNotCached) {
     EXPECT_GT(again[0].seconds, 0);
 }
 
+TEST(SpicePool, SweepFileIsCachedWithItsLog) {
+    Scratch scratch("pool_sweep");
+    Job job;
+    job.name = "sweep";
+    job.deck =
+        "resistor sweep\n"
+        ".option noinit\n"
+        ".temp 27\n"
+        "vin in 0 0\n"
+        "r1 in 0 1k\n"
+        ".control\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        "dc vin 0 1 0.25\n"
+        "wrdata sweep.txt i(vin)\n"
+        "echo \"point = 0\"\n"
+        ".endc\n"
+        ".end\n";
+    job.expect.temperature = 27;
+    job.expect.points = {{}};
+    SweepPlan plan;
+    plan.file = "sweep.txt";
+    plan.columns = {"i(vin)"};
+    plan.step = 0.25;
+    plan.rows = 5;
+    job.expect.sweeps = {plan};
+
+    Pool pool(pool_options(scratch.path));
+    const auto first = pool.run({job}, "sweep");
+    ASSERT_TRUE(first[0].ok) << first[0].error << "\n" << first[0].log;
+    EXPECT_NEAR(first[0].result.sweeps.at("sweep.txt").column("i(vin)").at(4), -1e-3, 1e-9);
+    const auto entry = scratch.path / "build/cache" / (first[0].key + ".sweep.txt");
+    ASSERT_TRUE(fs::exists(entry));
+
+    const auto again = pool.run({job}, "sweep");
+    EXPECT_TRUE(again[0].cached);
+    EXPECT_NEAR(again[0].result.sweeps.at("sweep.txt").column("i(vin)").at(2), -0.5e-3, 1e-9);
+
+    // an entry without its file is simulated again
+    fs::remove(entry);
+    const auto third = pool.run({job}, "sweep");
+    EXPECT_TRUE(third[0].ok) << third[0].error;
+    EXPECT_FALSE(third[0].cached);
+    EXPECT_TRUE(fs::exists(entry));
+
+    // a deck that writes no file fails and keeps its log
+    auto silent = job;
+    silent.deck = replaced(silent.deck, "wrdata sweep.txt i(vin)\n", "");
+    const auto failed = pool.run({silent}, "sweep");
+    EXPECT_FALSE(failed[0].ok);
+    EXPECT_NE(failed[0].error.find("wrote no sweep.txt"), std::string::npos) << failed[0].error;
+}
+
 TEST(SpicePool, MissingProjectRootFails) {
     EXPECT_THROW(Pool(pool_options(fs::temp_directory_path() / "orvts_spice_no_such_root")), Error);
     Scratch scratch("pool_options");

@@ -1,6 +1,9 @@
 #include "cell/condition.h"
 
+#include <cmath>
 #include <regex>
+
+#include <fmt/format.h>
 
 #include "common/error.h"
 
@@ -20,6 +23,18 @@ Condition Condition::parse(const std::string& name)
     if (match[4].length() && condition.temperature == 0)
         throw Error("condition " + name + ": n0c is not a temperature");
     return condition;
+}
+
+std::string Condition::name_of(const std::string& process, double vdd, double temperature)
+{
+    const long hundredths = std::lround(vdd * 100);
+    const long degrees = std::lround(temperature);
+    if (hundredths < 0 || hundredths > 999 || std::abs(vdd * 100 - hundredths) > 1e-6 || temperature != degrees)
+        throw Error(fmt::format("no condition name for {} V and {} C", vdd, temperature));
+    auto name = fmt::format("{}_{}v{:02}_{}{}c", process, hundredths / 100, hundredths % 100, degrees < 0 ? "n" : "",
+                            std::abs(degrees));
+    parse(name);
+    return name;
 }
 
 }

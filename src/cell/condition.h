@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <string>
 
 namespace orvts::cell {
@@ -11,6 +12,12 @@ struct Condition {
     double temperature = 0;
 
     static Condition parse(const std::string& name);
+    static std::string name_of(const std::string& process, double vdd, double temperature);
 };
+
+// the study grid
+inline const std::array<std::string, 3> grid_processes{"tt", "ss", "ff"};
+constexpr std::array<double, 3> grid_supplies{1.62, 1.80, 1.95};
+constexpr std::array<double, 3> grid_temperatures{-40, 27, 125};
 
 }

@@ -278,6 +278,119 @@ ModelSection resolve_models(const fs::path& pdk_root, const std::string& kit, co
     throw Error(models.library.string() + ": section '" + section + "' has no .endl");
 }
 
+bool ModelBin::covers(double w_um, double l_um) const
+{
+    constexpr double tolerance = 1e-9;  // um
+    return l_um >= l_min - tolerance && l_um <= l_max + tolerance && w_um >= w_min - tolerance
+           && w_um <= w_max + tolerance;
+}
+
+namespace {
+
+std::vector<ModelBin> bins_of(const ModelSection& models, const std::map<fs::path, std::vector<std::string>>& files,
+                              const std::string& flavour)
+{
+    const std::string subckt = "sky130_fd_pr__" + flavour;
+
+    // the model name on the subcircuit's M line
+    std::string model;
+    std::string found_at;
+    for (const auto& [file, lines] : files) {
+        for (std::size_t i = 0; i < lines.size(); ++i) {
+            const auto line = trim(lines[i]);
+            const auto words = operands(line);
+            if (keyword(line) != ".subckt" || words.empty() || lower(words[0]) != subckt)
+                continue;
+            if (!found_at.empty())
+                throw Error(subckt + " is defined twice, at " + found_at + " and " + where(file, i + 1));
+            found_at = where(file, i + 1);
+            for (std::size_t j = i + 1; j < lines.size() && keyword(trim(lines[j])) != ".ends"; ++j) {
+                const auto device = trim(lines[j]);
+                if (device.empty() || (device[0] != 'M' && device[0] != 'm'))
+                    continue;
+                std::istringstream stream(device);
+                std::vector<std::string> fields;
+                for (std::string field; stream >> field;)
+                    fields.push_back(field);
+                if (fields.size() < 6)
+                    throw Error(where(file, j + 1) + ": cannot read the model name of " + subckt);
+                model = lower(fields[5]);
+                break;
+            }
+            if (model.empty())
+                throw Error(found_at + ": " + subckt + " has no M line");
+        }
+    }
+    if (found_at.empty())
+        throw Error("no subcircuit " + subckt + " in section '" + models.section + "' of kit " + models.kit);
+
+    // the binned cards .model <model>.<n>, with their continuation lines
+    std::vector<ModelBin> bins;
+    for (const auto& [file, lines] : files) {
+        for (std::size_t i = 0; i < lines.size(); ++i) {
+            const auto line = trim(lines[i]);
+            const auto words = operands(line);
+            if (keyword(line) != ".model" || words.empty())
+                continue;
+            const auto name = lower(words[0]);
+            const auto dot = name.rfind('.');
+            if (dot == std::string::npos || name.substr(0, dot) != model || dot + 1 == name.size()
+                || name.find_first_not_of("0123456789", dot + 1) != std::string::npos)
+                continue;
+
+            std::string card = line;
+            for (std::size_t j = i + 1; j < lines.size() && !trim(lines[j]).empty() && trim(lines[j])[0] == '+'; ++j)
+                card += " " + trim(lines[j]).substr(1);
+            std::string spaced;
+            for (char c : card)
+                spaced += c == '=' ? std::string(" = ") : std::string(1, c);
+            std::istringstream stream(spaced);
+            std::vector<std::string> tokens;
+            for (std::string token; stream >> token;)
+                tokens.push_back(lower(token));
+
+            std::map<std::string, double> size;
+            for (std::size_t t = 0; t + 2 < tokens.size(); ++t) {
+                const auto& key = tokens[t];
+                if (tokens[t + 1] != "=" || (key != "lmin" && key != "lmax" && key != "wmin" && key != "wmax"))
+                    continue;
+                std::size_t used = 0;
+                double value = 0;
+                try {
+                    value = std::stod(tokens[t + 2], &used);
+                } catch (const std::exception&) {
+                    used = 0;
+                }
+                if (used != tokens[t + 2].size() || !(value > 0))
+                    throw Error(where(file, i + 1) + ": cannot read " + key + " of model " + name);
+                size[key] = value * 1e6;
+            }
+            if (size.size() != 4)
+                throw Error(where(file, i + 1) + ": model " + name + " lacks one of lmin, lmax, wmin and wmax");
+            bins.push_back({size["lmin"], size["lmax"], size["wmin"], size["wmax"]});
+        }
+    }
+    if (bins.empty())
+        throw Error(found_at + ": no binned card of model " + model + " for " + subckt);
+    return bins;
+}
+
+}
+
+std::map<std::string, std::vector<ModelBin>> model_bins(const ModelSection& models,
+                                                        const std::vector<std::string>& flavours)
+{
+    std::map<fs::path, std::vector<std::string>> files;
+    for (const auto& [file, digest] : models.digests) {
+        std::string content;
+        files[file] = read_lines(file, content);
+    }
+    std::map<std::string, std::vector<ModelBin>> bins;
+    for (const auto& flavour : flavours)
+        bins[flavour] = bins_of(models, files, flavour);
+    return bins;
+}
+
 std::string sha256_file(const fs::path& file)
 {
     std::ifstream in(file, std::ios::binary);

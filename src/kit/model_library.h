@@ -24,6 +24,20 @@ std::filesystem::path kit_root(const std::filesystem::path& pdk_root, const std:
 ModelSection resolve_models(const std::filesystem::path& pdk_root, const std::string& kit,
                             const std::string& section);
 
+// the size range of one binned model card, in um
+struct ModelBin {
+    double l_min = 0;
+    double l_max = 0;
+    double w_min = 0;
+    double w_max = 0;
+    bool covers(double w_um, double l_um) const;
+};
+
+// The bins of the model that each device subcircuit sky130_fd_pr__<flavour> instantiates, read from the
+// section's files. A subcircuit that is missing or found twice, or a model with no bin, throws.
+std::map<std::string, std::vector<ModelBin>> model_bins(const ModelSection& models,
+                                                        const std::vector<std::string>& flavours);
+
 std::string sha256_file(const std::filesystem::path& file);
 std::string sha256_text(const std::string& text);
 

@@ -10,6 +10,7 @@
 #include <fstream>
 #include <map>
 #include <mutex>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -85,6 +86,8 @@ std::string spiceinit(const fs::path& root) {
            "set sourcepath = ( \"" +
            root.string() + "\" )\n";
 }
+
+using Files = std::map<std::string, std::string>;  // name in the run folder, text
 
 // one deck text, run once even when several jobs share it
 struct Task {
@@ -203,17 +206,28 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
     std::vector<Outcome> outcomes(jobs.size());
     Progress progress(step, static_cast<int>(jobs.size()));
 
-    const auto keep_failure = [&](const Task& task, const std::string& log, const std::string& reason) {
+    const auto keep_failure = [&](const Task& task, const std::string& log, const Files& files,
+                                  const std::string& reason) {
         const auto folder = failed / task.key;
         fs::remove_all(folder);
         fs::create_directories(folder);
         write_file(folder / "deck.sp", jobs[task.jobs.front()].deck);
         write_file(folder / "run.log", log);
         write_file(folder / "reason.txt", reason + "\n");
+        for (const auto& [name, text] : files) write_file(folder / name, text);
     };
 
-    // settle every job of a task from one log; a log is cached only when all of them accept it
-    const auto settle = [&](const Task& task, const std::string& log, int status, double seconds, bool cached) {
+    // files that a task's deck writes besides its log
+    const auto written = [&](const Task& task) {
+        std::set<std::string> names;
+        for (const auto index : task.jobs)
+            for (const auto& sweep : jobs[index].expect.sweeps) names.insert(sweep.file);
+        return names;
+    };
+
+    // settle every job of a task from one log and its files; a log is cached only when all of them accept it
+    const auto settle = [&](const Task& task, const std::string& log, const Files& files, int status,
+                            double seconds, bool cached) {
         std::string reasons;
         for (std::size_t n = 0; n < task.jobs.size(); ++n) {
             const auto& job = jobs[task.jobs[n]];
@@ -225,6 +239,12 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
             std::string parse_error;
             try {
                 outcome.result = parse_output(log, job.expect, job.name);
+                for (const auto& plan : job.expect.sweeps) {
+                    const auto file = files.find(plan.file);
+                    if (file == files.end())
+                        throw Error(fmt::format("spice job {}: the deck wrote no {}", job.name, plan.file));
+                    outcome.result.sweeps[plan.file] = parse_sweep(file->second, plan, job.name);
+                }
             } catch (const Error& error) {
                 outcome.result = {};
                 parse_error = error.what();
@@ -246,16 +266,28 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
     std::vector<const Task*> pending;
     for (const auto& task : tasks) {
         const auto entry = cache / (task.key + ".log");
-        if (!fs::exists(entry)) {
+        Files files;
+        bool complete = fs::exists(entry);
+        for (const auto& name : written(task)) {
+            const auto file = cache / (task.key + "." + name);
+            if (!complete || !fs::exists(file)) {
+                complete = false;
+                break;
+            }
+            files[name] = read_file(file);
+        }
+        if (!complete) {
+            fs::remove(entry);
             pending.push_back(&task);
             continue;
         }
         const auto log = read_file(entry);
-        const auto reasons = settle(task, log, 0, 0, true);
+        const auto reasons = settle(task, log, files, 0, 0, true);
         if (!reasons.empty()) {
             // A cached log that the parser now rejects leaves the cache, so that only accepted logs stay there.
             fs::remove(entry);
-            keep_failure(task, log, reasons + "\n(the log was read from the cache and has been removed from it)");
+            keep_failure(task, log, files,
+                         reasons + "\n(the log was read from the cache and has been removed from it)");
         }
         for (const auto index : task.jobs) progress.finished(true, !outcomes[index].ok);
     }
@@ -277,13 +309,21 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                 write_file(folder / ".spiceinit", spiceinit(options_.root));
 
                 const auto run = capture({options_.ngspice, "-b", "deck.sp"}, folder);
-                const auto reasons = settle(task, run.output, run.status, run.seconds, false);
+                Files files;
+                for (const auto& name : written(task))
+                    if (fs::is_regular_file(folder / name)) files[name] = read_file(folder / name);
+                const auto reasons = settle(task, run.output, files, run.status, run.seconds, false);
                 if (reasons.empty()) {
+                    // the log goes last, so that an entry with a log is complete
                     const auto temporary = cache / fmt::format("{}.{}.w{}.tmp", task.key, getpid(), worker);
+                    for (const auto& [name, text] : files) {
+                        write_file(temporary, text);
+                        fs::rename(temporary, cache / (task.key + "." + name));
+                    }
                     write_file(temporary, run.output);
                     fs::rename(temporary, cache / (task.key + ".log"));
                 } else {
-                    keep_failure(task, run.output, reasons);
+                    keep_failure(task, run.output, files, reasons);
                 }
                 for (const auto index : task.jobs) progress.finished(false, !outcomes[index].ok);
             } catch (...) {

@@ -1,5 +1,6 @@
 #include "spice/result.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <set>
@@ -17,11 +18,18 @@ double Point::value(const std::string& name) const {
     return found->second;
 }
 
+const std::vector<double>& Sweep::column(const std::string& name) const {
+    const auto found = columns.find(name);
+    if (found == columns.end()) throw Error(fmt::format("sweep has no column {}", name));
+    return found->second;
+}
+
 namespace {
 
 constexpr double temperature_tolerance = 1e-6;  // C
 constexpr double supply_tolerance = 1e-4;       // relative
 constexpr double slew_tolerance = 0.01;         // relative
+constexpr double scale_tolerance = 1e-3;        // of the sweep's step
 
 bool is_space(char c) {
     return c == ' ' || c == '\t' || c == '\r' || c == '\v' || c == '\f';
@@ -294,6 +302,57 @@ Result parse_output(const std::string& log, const Expectation& expect, const std
         start = end + 1;
     }
     return reader.finish();
+}
+
+Sweep parse_sweep(const std::string& text, const SweepPlan& plan, const std::string& job_name) {
+    const auto fail = [&](int line, const std::string& message) -> void {
+        throw Error(fmt::format("spice job {}: {}:{}: {}", job_name, plan.file, line, message));
+    };
+    if (plan.rows < 1 || !(plan.step > 0)) fail(0, "the sweep plan has no rows or no step");
+    for (std::size_t c = 0; c < plan.columns.size(); ++c)
+        if (std::count(plan.columns.begin(), plan.columns.end(), plan.columns[c]) > 1)
+            fail(0, "the sweep plan names column " + plan.columns[c] + " twice");
+    if (text.empty() || text.back() != '\n') fail(0, "the file is empty or its last line has no newline");
+
+    std::vector<std::string_view> lines;
+    std::size_t start = 0;
+    while (start < text.size()) {
+        const auto end = text.find('\n', start);
+        lines.push_back(std::string_view(text).substr(start, end - start));
+        start = end + 1;
+    }
+
+    // header
+    const auto header = split_words(lines.front());
+    if (header.size() != plan.columns.size() + 1 || header.front() != plan.scale)
+        fail(1, fmt::format("header '{}' does not name {} and {} columns", printable(lines.front()), plan.scale,
+                            plan.columns.size()));
+    for (std::size_t c = 0; c < plan.columns.size(); ++c)
+        if (header[c + 1] != plan.columns[c])
+            fail(1, fmt::format("column {} is {}, planned {}", c + 2, std::string(header[c + 1]), plan.columns[c]));
+    if (lines.size() - 1 != static_cast<std::size_t>(plan.rows))
+        fail(static_cast<int>(lines.size()), fmt::format("{} rows, planned {}", lines.size() - 1, plan.rows));
+
+    // rows
+    Sweep sweep;
+    std::vector<std::vector<double>> columns(plan.columns.size());
+    for (std::size_t r = 1; r < lines.size(); ++r) {
+        const int number = static_cast<int>(r + 1);
+        const auto words = split_words(lines[r]);
+        if (words.size() != plan.columns.size() + 1)
+            fail(number, fmt::format("{} numbers, planned {}", words.size(), plan.columns.size() + 1));
+        std::vector<double> values(words.size());
+        for (std::size_t c = 0; c < words.size(); ++c)
+            if (!parse_number(words[c], values[c]))
+                fail(number, fmt::format("'{}' is not a number", std::string(words[c])));
+        const double planned = plan.start + static_cast<double>(r - 1) * plan.step;
+        if (std::abs(values[0] - planned) > scale_tolerance * plan.step)
+            fail(number, fmt::format("{} is {:g}, planned {:g}", plan.scale, values[0], planned));
+        sweep.scale.push_back(values[0]);
+        for (std::size_t c = 0; c < plan.columns.size(); ++c) columns[c].push_back(values[c + 1]);
+    }
+    for (std::size_t c = 0; c < plan.columns.size(); ++c) sweep.columns[plan.columns[c]] = std::move(columns[c]);
+    return sweep;
 }
 
 }

@@ -12,7 +12,9 @@
 #include "cell/refine.h"
 #include "common/error.h"
 #include "liberty/writer.h"
+#include "study/devices.h"
 #include "study/frozen_index.h"
+#include "study/steps.h"
 
 namespace orvts::study {
 
@@ -29,36 +31,11 @@ constexpr int finer_factor = 100;
 constexpr int refine_passes = 3;
 constexpr int ac_intervals = 360;
 
-class StepTimer {
-public:
-    explicit StepTimer(std::string name) : name_(std::move(name)), start_(std::chrono::steady_clock::now()) {}
-    ~StepTimer()
-    {
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start_).count();
-        std::cout << fmt::format("step {}: {:.1f} s", name_, seconds) << std::endl;
-    }
-private:
-    std::string name_;
-    std::chrono::steady_clock::time_point start_;
-};
-
 struct ArcRequest {
     const cell::Context* context;
     cell::ArcPlan plan;
     Samples samples;
 };
-
-std::vector<spice::Outcome> run_all(spice::Pool& pool, const std::vector<spice::Job>& jobs, const std::string& step)
-{
-    auto outcomes = pool.run(jobs, step);
-    std::string failures;
-    for (std::size_t k = 0; k < jobs.size(); ++k)
-        if (!outcomes[k].ok)
-            failures += "\n  " + jobs[k].name + " (build/failed/" + outcomes[k].key + "): " + outcomes[k].error;
-    if (!failures.empty())
-        throw Error(step + ": runs failed, and nothing that depends on them is written:" + failures);
-    return outcomes;
-}
 
 // A transient whose output does not cross inside its first window is run again with the window doubled.
 void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::string& step)
@@ -176,13 +153,7 @@ liberty::Library build_library(const Config& config, const Options& options, con
     return library;
 }
 
-void write_text(const fs::path& file, const std::string& text)
-{
-    fs::create_directories(file.parent_path());
-    std::ofstream out(file);
-    out << text;
-    if (!out)
-        throw Error(file.string() + ": write failed");
+
 }
 
 spice::PoolOptions pool_options(const Options& options)
@@ -192,8 +163,6 @@ spice::PoolOptions pool_options(const Options& options)
     pool.build = options.root / "build";
     pool.workers = options.workers;
     return pool;
-}
-
 }
 
 fs::path pdk_root_from_environment()
@@ -355,6 +324,7 @@ int run_study(const Config& config, const Options& options)
         setup = load_setup(config);
     }
     spice::Pool pool(pool_options(options));
+    const auto devices = run_devices(config, options, setup, pool);
     std::map<std::string, std::map<std::string, FrozenGroup>> frozen;
     for (const auto& cell : config.cells)
         frozen[cell] = read_frozen_index(options.root / config.index / (short_name(cell) + ".toml"));
@@ -549,7 +519,7 @@ int run_study(const Config& config, const Options& options)
         std::cerr << "orvts: a second simulation differs from its figure beyond its tolerance\n";
         return 1;
     }
-    return 0;
+    return devices.holds ? 0 : 1;
 }
 
 }

@@ -29,6 +29,7 @@ std::filesystem::path cell_netlist_file(const std::filesystem::path& pdk_root, c
 std::filesystem::path shipped_liberty_file(const std::filesystem::path& pdk_root, const std::string& kit);
 
 Setup load_setup(const Config& config);
+spice::PoolOptions pool_options(const Options& options);
 cell::Context make_context(const Setup& setup, const std::string& cell, const std::string& condition);
 
 // agreement of a figure with its second simulation: |a - b| within rel of |b| or abs, whichever is larger

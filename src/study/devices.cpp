@@ -1,0 +1,681 @@
+#include "study/devices.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fmt/format.h>
+#include <iostream>
+#include <optional>
+
+#include "cell/condition.h"
+#include "common/error.h"
+#include "study/steps.h"
+
+namespace orvts::study {
+
+namespace fs = std::filesystem;
+using device::Curve;
+using device::Device;
+
+namespace {
+
+constexpr double bias_current = 50e-6;  // A, the Lab 1 bias
+constexpr std::size_t linear_point = 0;
+constexpr double cold = -40;
+constexpr double hot = 125;
+constexpr double anchor_temperature = 27;
+
+std::size_t process_index(const std::string& process)
+{
+    for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
+        if (cell::grid_processes[p] == process)
+            return p;
+    throw Error("no process corner " + process + " in the study grid");
+}
+
+std::size_t temperature_index(double temperature)
+{
+    for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
+        if (cell::grid_temperatures[t] == temperature)
+            return t;
+    throw Error(fmt::format("no temperature {:g} C in the study grid", temperature));
+}
+
+std::size_t supply_index(double vdd)
+{
+    for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
+        if (std::abs(cell::grid_supplies[v] - vdd) < 1e-9)
+            return v;
+    throw Error(fmt::format("no supply {:g} V in the study grid", vdd));
+}
+
+std::size_t find_device(const std::vector<Device>& devices, const std::string& flavour, double w, double l)
+{
+    for (std::size_t d = 0; d < devices.size(); ++d)
+        if (devices[d].flavour == flavour && std::abs(devices[d].w - w) < 1e-9 && std::abs(devices[d].l - l) < 1e-9)
+            return d;
+    throw Error(fmt::format("no device {} {:g}/{:g} in the device decks", flavour, w, l));
+}
+
+std::string where(const Device& device, const std::string& process, double temperature)
+{
+    return fmt::format("{} at {} {:g} C", device.label(), process, temperature);
+}
+
+DeviceFits fit_device(const Device& device, const std::vector<std::vector<Curve>>& curves, std::size_t d,
+                      const std::string& process, double temperature)
+{
+    const auto place = where(device, process, temperature);
+    try {
+        DeviceFits fits;
+        fits.threshold = device::max_gm_threshold(curves[linear_point][d]);
+        const double vth = fits.threshold.vth;
+        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v) {
+            const double vdd = cell::grid_supplies[v];
+            const auto& curve = curves[device::bias_point(vdd)][d];
+            fits.supplies[v].slope = device::subthreshold_slope(curve, vth);
+            fits.supplies[v].alpha = device::fit_alpha_power(curve, vth, vdd);
+            fits.supplies[v].square = device::fit_square_law(curve, vth);
+        }
+        if (device.lab) {
+            const auto& curve = curves[device::bias_point(device::lab_bias)][d];
+            fits.lab_slope = device::subthreshold_slope(curve, vth);
+            fits.lab_square = device::fit_square_law(curve, vth);
+        }
+        return fits;
+    } catch (const Error& error) {
+        throw Error(place + ": " + error.what());
+    }
+}
+
+DeviceModel temperature_model(const std::vector<std::vector<DeviceFits>>& fits, std::size_t d, const Device& device,
+                              const std::string& process)
+{
+    const auto samples = [&](auto value) {
+        std::vector<device::TemperatureSample> list;
+        for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
+            list.push_back({cell::grid_temperatures[t], value(fits[t][d])});
+        return list;
+    };
+    const auto what = device.label() + " at " + process;
+    DeviceModel model;
+    model.vth = device::fit_linear_in_temperature(samples([](const DeviceFits& f) { return f.threshold.vth; }),
+                                                  what + ": Vth");
+    for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v) {
+        auto& supply = model.supplies[v];
+        supply.alpha_k = device::fit_power_of_temperature(
+            samples([&](const DeviceFits& f) { return f.supplies[v].alpha.k; }), what + ": alpha-power K");
+        supply.alpha = device::fit_linear_in_temperature(
+            samples([&](const DeviceFits& f) { return f.supplies[v].alpha.alpha; }), what + ": alpha");
+        supply.square_k = device::fit_power_of_temperature(
+            samples([&](const DeviceFits& f) { return f.supplies[v].square.k; }), what + ": square-law K");
+        supply.square_vth = device::fit_linear_in_temperature(
+            samples([&](const DeviceFits& f) { return f.supplies[v].square.vth; }), what + ": square-law Vth");
+    }
+    return model;
+}
+
+device::Playback playback_model(const DeviceModel& model, std::size_t d, device::Method method, std::size_t v,
+                                double temperature)
+{
+    const auto& supply = model.supplies[v];
+    if (method == device::Method::alpha)
+        return {d, method, model.vth.at(temperature), supply.alpha_k.at(temperature), supply.alpha.at(temperature)};
+    return {d, method, supply.square_vth.at(temperature), supply.square_k.at(temperature), 2};
+}
+
+std::string percent(double ratio)
+{
+    return fmt::format("{:+.1f}%", 100 * ratio);
+}
+
+std::string micro(double amperes)
+{
+    return fmt::format("{:.1f}", amperes * 1e6);
+}
+
+bool at_range_start(const PlaybackResult& row)
+{
+    return row.error && std::abs(row.error->gate - row.low) < 1e-9;
+}
+
+std::string devices_csv(const DeviceData& data)
+{
+    const auto& devices = data.devices;
+    std::string csv = "process,vdd,temperature,flavour,w_um,l_um,vth,subthreshold_mv_dec,alpha_k,alpha,alpha_residual,"
+                      "square_k,square_vth,square_residual,vth_27,vth_per_k,alpha_k_27,alpha_k_m,alpha_27,alpha_per_k,"
+                      "square_k_27,square_k_m,square_vth_27,square_vth_per_k\n";
+    for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
+        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
+            for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
+                for (std::size_t d = 0; d < devices.size(); ++d) {
+                    const auto& fit = data.fits[p][t][d];
+                    const auto& supply = fit.supplies[v];
+                    const auto& model = data.models[p][d];
+                    const auto& supply_model = model.supplies[v];
+                    csv += fmt::format("{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
+                                       "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
+                                       cell::grid_processes[p], cell::grid_supplies[v], cell::grid_temperatures[t],
+                                       devices[d].flavour, devices[d].w, devices[d].l, fit.threshold.vth, supply.slope,
+                                       supply.alpha.k, supply.alpha.alpha, supply.alpha.residual, supply.square.k,
+                                       supply.square.vth, supply.square.residual, model.vth.at_27, model.vth.per_kelvin,
+                                       supply_model.alpha_k.at_27, supply_model.alpha_k.m, supply_model.alpha.at_27,
+                                       supply_model.alpha.per_kelvin, supply_model.square_k.at_27,
+                                       supply_model.square_k.m, supply_model.square_vth.at_27,
+                                       supply_model.square_vth.per_kelvin);
+                }
+    return csv;
+}
+
+std::string playback_csv(const DeviceData& data)
+{
+    const auto& devices = data.devices;
+    const auto& rows = data.playback;
+    std::string playback_csv =
+        "condition,flavour,w_um,l_um,method,range_from,worst_gate,transistor,model,error,error_at_supply\n";
+    for (const auto& row : rows) {
+        const auto& device = devices[row.device];
+        if (row.error)
+            playback_csv += fmt::format("{},{},{:g},{:g},{},{:.4f},{:.4f},{:.6g},{:.6g},{:.5f},{:.5f}\n", row.condition,
+                                        device.flavour, device.w, device.l, device::method_name(row.method), row.low,
+                                        row.error->gate, row.error->transistor, row.error->model, row.error->error,
+                                        row.error->at_supply);
+        else
+            playback_csv += fmt::format("{},{},{:g},{:g},{},{:.4f},,,,,\n", row.condition, device.flavour, device.w,
+                                        device.l, device::method_name(row.method), row.low);
+    }
+    return playback_csv;
+}
+
+// the report's text, with the ZTC line apart for the console; a failed check clears data.holds
+std::string device_report(const Config& config, const Options& options, DeviceData& data, std::string& ztc_line)
+{
+    const auto& devices = data.devices;
+    const auto& rows = data.playback;
+    const std::size_t tt = process_index("tt");
+    const std::size_t ss = process_index("ss");
+    const std::size_t ff = process_index("ff");
+    const std::size_t t_cold = temperature_index(cold);
+    const std::size_t t_hot = temperature_index(hot);
+    const std::size_t t_anchor = temperature_index(anchor_temperature);
+    const std::size_t lab_point = device::bias_point(device::lab_bias);
+
+    std::string report = "# Device extraction, " + config.name + "\n\n";
+    report += "Made by `orvts` from `" + config.file.string() + "`"
+              + (options.label.empty() ? std::string(".") : " in the " + options.label + ".") + " "
+              + fmt::format("{} devices at {} corners and {} temperatures, curves at |VDS| = 50 mV, at each grid "
+                            "supply and at 0.9 V, gate swept from 0 to {:g} V in {:g} mV steps.\n\n",
+                            devices.size(), cell::grid_processes.size(), cell::grid_temperatures.size(), device::sweep_stop,
+                            device::sweep_step * 1000);
+
+    // checks
+    report += "## Checks\n\n| check | figure | limit | result |\n|---|---|---|---|\n";
+    {
+        const auto d = find_device(devices, "nfet_01v8", 0.65, 0.15);
+        const double vth_cold = data.fits[tt][t_cold][d].threshold.vth;
+        const double vth_hot = data.fits[tt][t_hot][d].threshold.vth;
+        const bool ok = vth_spread_holds(vth_cold, vth_hot);
+        data.holds = data.holds && ok;
+        report += fmt::format("| nfet_01v8 0.65/0.15 Vth at tt, -40 C against 125 C | {:.4f} V and {:.4f} V, {:.1f} mV "
+                              "apart | more than {:g} mV | {} |\n",
+                              vth_cold, vth_hot, 1000 * std::abs(vth_cold - vth_hot), 1000 * least_vth_spread,
+                              ok ? "holds" : "FAILS");
+    }
+    for (const auto& flavour : device::flavours) {
+        std::vector<Labelled> tempcos;
+        for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
+            for (std::size_t d = 0; d < devices.size(); ++d)
+                if (devices[d].flavour == flavour)
+                    tempcos.push_back({devices[d].label() + " at " + cell::grid_processes[p],
+                                       data.models[p][d].vth.per_kelvin});
+        const auto worst = greatest(tempcos);
+        const bool ok = worst.value < 0;
+        data.holds = data.holds && ok;
+        report += fmt::format("| greatest tempco of {} \\|Vth\\| | {:+.3f} mV/K, {} | negative | {} |\n", flavour,
+                              1000 * worst.value, worst.label, ok ? "holds" : "FAILS");
+    }
+    {
+        const auto d = find_device(devices, "nfet_01v8", 5, 0.5);
+        const auto crossing = device::temperature_crossing(data.curves[tt][t_cold][lab_point][d],
+                                                           data.curves[tt][t_hot][lab_point][d]);
+        if (crossing.found) {
+            const double per_um = crossing.current * 1e6 / devices[d].w;
+            const bool met = meets_ztc_mark(crossing.gate, per_um);
+            ztc_line = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | {:.4f} V, {:.2f} uA/um | within "
+                                   "{:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | {} |\n",
+                                   crossing.gate, per_um, 1000 * ztc_gate_tolerance, ztc_current_tolerance,
+                                   ztc_mark_gate, ztc_mark_current, met ? "pass mark met" : "compared only, outside");
+        } else {
+            ztc_line = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | no crossing from 0 to {:g} V, "
+                                   "ratio {:.3f} | within {:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | compared "
+                                   "only, no crossing |\n",
+                                   device::sweep_stop, crossing.ratio, 1000 * ztc_gate_tolerance,
+                                   ztc_current_tolerance, ztc_mark_gate, ztc_mark_current);
+        }
+        report += ztc_line;
+    }
+
+    // parameters of the cells' devices at the run's conditions
+    report += "\n## Parameters of the cells' devices\n\nVth is the 50 mV extraction at the condition, kT its "
+              "temperature coefficient, m the exponent of the alpha-power K in absolute temperature, and alpha the "
+              "fit at the condition's supply. The temperature model is fitted per corner over -40, 27 and 125 C.\n\n"
+              "| device | condition | Vth (V) | kT (mV/K) | m | alpha | alpha-power K (uA/V^alpha) | fit residual |\n"
+              "|---|---|---|---|---|---|---|---|\n";
+    for (std::size_t d = 0; d < devices.size(); ++d) {
+        if (!devices[d].cell)
+            continue;
+        for (const auto& name : config.conditions) {
+            const auto condition = cell::Condition::parse(name);
+            const auto p = process_index(condition.process);
+            const auto t = temperature_index(condition.temperature);
+            const auto v = supply_index(condition.vdd);
+            const auto& fit = data.fits[p][t][d];
+            const auto& model = data.models[p][d];
+            report += fmt::format("| {}{} | {} | {:.4f} | {:+.3f} | {:.3f} | {:.3f} | {:.1f} | {:.2f}% |\n",
+                                  devices[d].label(),
+                                  devices[d].cell_l > 0 ? fmt::format(" (cells: L {:g})", devices[d].cell_l) : "",
+                                  name, fit.threshold.vth, 1000 * model.vth.per_kelvin, model.supplies[v].alpha_k.m,
+                                  fit.supplies[v].alpha.alpha, 1e6 * fit.supplies[v].alpha.k,
+                                  100 * fit.supplies[v].alpha.residual);
+        }
+    }
+
+    // ZTC and corner ratios
+    report += "\n## ZTC and corner ratios\n\nThe ZTC is where the -40 C and 125 C curves cross at |VDS| = 0.9 V, "
+              "given as gate voltage and ID/W, or the hot over cold current at 1.95 V where they do not cross. The "
+              "corner ratio is the current at ss or ff, 27 C and |VDS| = 0.9 V, at the gate voltage that gives 50 uA "
+              "at tt, over 50 uA; dVth is the shift of the 50 mV extraction.\n\n"
+              "| device | ZTC tt | ZTC ss | ZTC ff | tt gate for 50 uA | ss ratio (dVth) | ff ratio (dVth) |\n"
+              "|---|---|---|---|---|---|---|\n";
+    for (std::size_t d = 0; d < devices.size(); ++d) {
+        std::string line = "| " + devices[d].label();
+        for (std::size_t p : {tt, ss, ff}) {
+            const auto crossing = device::temperature_crossing(data.curves[p][t_cold][lab_point][d],
+                                                               data.curves[p][t_hot][lab_point][d]);
+            line += crossing.found ? fmt::format(" | {:.3f} V, {:.2f} uA/um", crossing.gate,
+                                                 crossing.current * 1e6 / devices[d].w)
+                                   : fmt::format(" | none, {:.2f}x", crossing.ratio);
+        }
+        const auto& typical = data.curves[tt][t_anchor][lab_point][d];
+        if (typical.id.back() < bias_current) {
+            line += fmt::format(" | not reached, {} uA at {:g} V | | |\n", micro(typical.id.back()), device::sweep_stop);
+        } else {
+            line += fmt::format(" | {:.4f} V", typical.gate_for(bias_current));
+            for (std::size_t p : {ss, ff})
+                line += fmt::format(" | {:.3f}x ({:+.1f} mV)",
+                                    device::corner_ratio(typical, data.curves[p][t_anchor][lab_point][d], bias_current),
+                                    1000 * (data.fits[p][t_anchor][d].threshold.vth - data.fits[tt][t_anchor][d].threshold.vth));
+            line += " |\n";
+        }
+        report += line;
+    }
+
+    // Lab 1
+    const auto nmos = find_device(devices, "nfet_01v8", 5, 0.5);
+    const auto pmos = find_device(devices, "pfet_01v8", 5, 0.5);
+    const auto& lab_fits = data.fits[tt][t_anchor];
+    const auto lab_curve = [&](std::size_t d) -> const Curve& { return data.curves[tt][t_anchor][lab_point][d]; };
+    const auto bias_of = [&](std::size_t d) {
+        const auto& fit = lab_fits[d].lab_square;
+        return device::square_law_bias(bias_current, device::mobility_capacitance(fit, devices[d].w, devices[d].l),
+                                       devices[d].w, devices[d].l, fit.vth);
+    };
+    report += "\n## Against Lab 1: Device Characterization, Table 18.2 (SKY130 column)\n\nThe document's figures are "
+              "for W = 5 um at tt and 27 C, with saturation values at |VDS| = 0.9 V. The run's figures are at the same "
+              "bias from this run's tt decks. They are compared and not gated, but for the ZTC pass mark above.\n\n"
+              "| quantity | device | document | this run |\n|---|---|---|---|\n";
+    for (double l : {0.15, 0.5, 2.0}) {
+        static const std::map<double, std::string> document{{0.15, "0.724 V"}, {0.5, "0.638 V"}, {2.0, "0.576 V"}};
+        report += fmt::format("| Vth by extrapolation | nfet_01v8 5/{:g} | {} | {:.3f} V |\n", l, document.at(l),
+                              lab_fits[find_device(devices, "nfet_01v8", 5, l)].threshold.vth);
+    }
+    report += fmt::format("| \\|Vth\\| by extrapolation | pfet_01v8 5/0.5 | 0.979 V | {:.3f} V |\n",
+                          lab_fits[pmos].threshold.vth);
+    std::vector<double> threshold_offsets{
+        lab_fits[find_device(devices, "nfet_01v8", 5, 0.15)].threshold.vth - 0.724,
+        lab_fits[nmos].threshold.vth - 0.638, lab_fits[find_device(devices, "nfet_01v8", 5, 2)].threshold.vth - 0.576,
+        lab_fits[pmos].threshold.vth - 0.979};
+    for (auto [d, document] : {std::pair{nmos, "215 uA/V^2, 0.595 V"}, std::pair{pmos, "60 uA/V^2, 0.941 V"}}) {
+        const auto& fit = lab_fits[d].lab_square;
+        report += fmt::format("| square-law fit uCox, Vth | {} | {} | {:.0f} uA/V^2, {:.3f} V |\n", devices[d].label(),
+                              document, 1e6 * device::mobility_capacitance(fit, devices[d].w, devices[d].l), fit.vth);
+    }
+    for (auto [d, document] : {std::pair{nmos, "0.810 / 0.811 V"}, std::pair{pmos, "1.347 / 1.347 V"}})
+        report += fmt::format("| \\|VGS\\| for 50 uA, square law / simulated | {} | {} | {:.3f} / {:.3f} V |\n",
+                              devices[d].label(), document, bias_of(d).gate, lab_curve(d).gate_for(bias_current));
+    report += fmt::format("| gm at 50 uA, 2 ID / VOV / DC derivative | {} | 473.2 uS (DC derivative) | {:.1f} / {:.1f} uS |\n",
+                          devices[nmos].label(), 1e6 * bias_of(nmos).gm,
+                          1e6 * lab_curve(nmos).gm_at(lab_curve(nmos).gate_for(bias_current)));
+    report += fmt::format("| subthreshold slope, NMOS / PMOS | 5/0.5 | 86 / 79 mV/decade | {:.1f} / {:.1f} mV/decade |\n",
+                          lab_fits[nmos].lab_slope, lab_fits[pmos].lab_slope);
+    {
+        const auto crossing = device::temperature_crossing(data.curves[tt][t_cold][lab_point][nmos],
+                                                           data.curves[tt][t_hot][lab_point][nmos]);
+        report += fmt::format("| ZTC point | {} | 0.934 V, 24.7 uA/um | {} |\n", devices[nmos].label(),
+                              crossing.found ? fmt::format("{:.3f} V, {:.2f} uA/um", crossing.gate,
+                                                           crossing.current * 1e6 / devices[nmos].w)
+                                             : std::string("no crossing"));
+        const double gate = lab_curve(nmos).gate_for(bias_current);
+        report += fmt::format("| change of the 50 uA bias at fixed VGS, 125 C / -40 C | {} | +20% / -22% | {} / {} |\n",
+                              devices[nmos].label(),
+                              percent(data.curves[tt][t_hot][lab_point][nmos].current_at(gate) / bias_current - 1),
+                              percent(data.curves[tt][t_cold][lab_point][nmos].current_at(gate) / bias_current - 1));
+        report += fmt::format("| NMOS current ss / ff relative to tt (dVth) | {} | 0.74x / 1.32x (+21 / -22 mV) | "
+                              "{:.2f}x / {:.2f}x ({:+.0f} / {:+.0f} mV) |\n",
+                              devices[nmos].label(),
+                              device::corner_ratio(lab_curve(nmos), data.curves[ss][t_anchor][lab_point][nmos], bias_current),
+                              device::corner_ratio(lab_curve(nmos), data.curves[ff][t_anchor][lab_point][nmos], bias_current),
+                              1000 * (data.fits[ss][t_anchor][nmos].threshold.vth - lab_fits[nmos].threshold.vth),
+                              1000 * (data.fits[ff][t_anchor][nmos].threshold.vth - lab_fits[nmos].threshold.vth));
+    }
+    {
+        const auto worked = bias_of(pmos);
+        const auto ucox = device::mobility_capacitance(lab_fits[pmos].lab_square, 5, 0.5);
+        report += fmt::format("\nThe worked example for the 5/0.5 PMOS at 50 uA, with this run's uCox = {:.1f} uA/V^2 and "
+                              "\\|Vth\\| = {:.4f} V: VOV = sqrt(2 ID / (uCox W/L)) = {:.4f} V, \\|VGS\\| = \\|Vth\\| + VOV = "
+                              "{:.4f} V against {:.4f} V simulated, and gm = 2 ID / VOV = {:.1f} uS against {:.1f} uS "
+                              "from the curve.\n",
+                              1e6 * ucox, lab_fits[pmos].lab_square.vth, worked.overdrive, worked.gate,
+                              lab_curve(pmos).gate_for(bias_current), 1e6 * worked.gm,
+                              1e6 * lab_curve(pmos).gm_at(lab_curve(pmos).gate_for(bias_current)));
+    }
+    {
+        const auto [low, high] = std::minmax_element(threshold_offsets.begin(), threshold_offsets.end());
+        report += fmt::format("\nThe extrapolated thresholds of this run lie {:+.0f} to {:+.0f} mV from the document's. "
+                              "The construction here ends where the tangent meets zero current and carries no VDS/2 "
+                              "term, which would be {:g} mV at this bias.\n",
+                              1000 * *low, 1000 * *high, 1000 * device::linear_bias / 2);
+    }
+    report += "\nNot run, so not compared: the body effect, gds, Cgg, fT and the sf corner.\n";
+
+    // device reference
+    const auto curve_at = [&](std::size_t p, std::size_t d, double bias) -> const Curve& {
+        return data.curves[p][t_anchor][device::bias_point(bias)][d];
+    };
+    const auto vth_of = [&](std::size_t p, std::size_t d) { return data.fits[p][t_anchor][d].threshold.vth; };
+    const auto range = [](const std::vector<double>& values, const std::string& format) {
+        const auto [low, high] = std::minmax_element(values.begin(), values.end());
+        return fmt::format(fmt::runtime(format), *low) + " to " + fmt::format(fmt::runtime(format), *high);
+    };
+    const auto flavour_devices = [&](const std::string& flavour) {
+        std::vector<std::size_t> list;
+        for (std::size_t d = 0; d < devices.size(); ++d)
+            if (devices[d].flavour == flavour)
+                list.push_back(d);
+        return list;
+    };
+    const std::size_t v180 = supply_index(1.80);
+    const auto off_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).id.front() / devices[d].w; };
+    const auto on_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).current_at(1.80); };
+    report += "\n## Against SkyWater SKY130 MOSFET Device Reference, Key Electrical Parameters\n\nThe document's "
+              "tables are at 25 C and, for Vth, at |VDS| = 0.05 V. The run's figures are at 27 C. Where the document "
+              "gives a range without a geometry, the run gives the range over its devices of that flavour. Subthreshold "
+              "slopes and off currents are taken on the 1.80 V curve at tt.\n\n"
+              "| quantity | device | document | this run |\n|---|---|---|---|\n";
+    for (const auto& [flavour, l, document] :
+         std::vector<std::tuple<std::string, double, std::string>>{{"nfet_01v8", 8, "0.557 / 0.541 / 0.520 V"},
+                                                                   {"nfet_01v8", 0.15, "0.739 / 0.700 / 0.661 V"},
+                                                                   {"pfet_01v8", 0.15, "0.858 / 0.781 / 0.705 V"}}) {
+        const auto d = find_device(devices, flavour, 7, l);
+        report += fmt::format("| \\|Vth\\| ss / tt / ff | {} | {} | {:.3f} / {:.3f} / {:.3f} V |\n", devices[d].label(),
+                              document, vth_of(ss, d), vth_of(tt, d), vth_of(ff, d));
+    }
+    report += fmt::format("| \\|Vth\\| tt | pfet_01v8 7/8 | 1.050 V | {:.3f} V |\n",
+                          vth_of(tt, find_device(devices, "pfet_01v8", 7, 8)));
+    for (const auto& [flavour, document] :
+         std::vector<std::pair<std::string, std::string>>{{"nfet_01v8_lvt", "0.43 to 0.55 V (L 0.15 to 3 um)"},
+                                                          {"pfet_01v8_lvt", "0.17 to 0.33 V"},
+                                                          {"pfet_01v8_hvt", "0.98 to 1.05 V"}}) {
+        std::vector<double> values;
+        for (auto d : flavour_devices(flavour))
+            values.push_back(vth_of(tt, d));
+        report += fmt::format("| \\|Vth\\| tt, over the run's geometries | {} | {} | {} V |\n", flavour, document,
+                              range(values, "{:.3f}"));
+    }
+    for (const auto& [flavour, document] :
+         std::vector<std::pair<std::string, std::string>>{{"nfet_01v8", "80 to 90 mV/decade"},
+                                                          {"nfet_01v8_lvt", "75 to 85 mV/decade"},
+                                                          {"pfet_01v8", "80 to 95 mV/decade"}}) {
+        std::vector<double> values;
+        for (auto d : flavour_devices(flavour))
+            values.push_back(data.fits[tt][t_anchor][d].supplies[v180].slope);
+        report += fmt::format("| subthreshold slope, over the run's geometries | {} | {} | {} mV/decade |\n", flavour,
+                              document, range(values, "{:.1f}"));
+    }
+    {
+        std::vector<double> values;
+        for (auto d : flavour_devices("nfet_01v8"))
+            values.push_back(1e12 * off_current(d));
+        report += fmt::format("| off current at VDS = 1.8 V | nfet_01v8 | below 1 pA/um | {} pA/um |\n",
+                              range(values, "{:.3g}"));
+    }
+    const auto compare = [&](const std::string& quantity, const std::string& flavour, const std::string& base,
+                             const std::string& document, auto figure, const std::string& format) {
+        std::vector<double> values;
+        std::string where;
+        for (auto d : flavour_devices(flavour))
+            for (auto b : flavour_devices(base))
+                if (std::abs(devices[b].w - devices[d].w) < 1e-9 && std::abs(devices[b].l - devices[d].l) < 1e-9) {
+                    values.push_back(figure(d, b));
+                    where += (where.empty() ? "" : ", ") + fmt::format("{:g}/{:g}", devices[d].w, devices[d].l);
+                }
+        if (values.empty())
+            throw Error("device reference: no geometry common to " + flavour + " and " + base);
+        report += fmt::format("| {} | {} against {} at {} | {} | {} |\n", quantity, flavour, base, where, document,
+                              range(values, format));
+    };
+    compare("off current over the standard device's", "nfet_01v8_lvt", "nfet_01v8", "2 to 5x",
+            [&](std::size_t d, std::size_t b) { return off_current(d) / off_current(b); }, "{:.3g}x");
+    compare("\\|Vth\\| less the standard device's", "pfet_01v8_lvt", "pfet_01v8", "-80 to -200 mV",
+            [&](std::size_t d, std::size_t b) { return 1000 * (vth_of(tt, d) - vth_of(tt, b)); }, "{:+.0f} mV");
+    compare("\\|Vth\\| less the standard device's", "pfet_01v8_hvt", "pfet_01v8", "+130 to +150 mV",
+            [&](std::size_t d, std::size_t b) { return 1000 * (vth_of(tt, d) - vth_of(tt, b)); }, "{:+.0f} mV");
+    compare("standard device's off current over this one's", "pfet_01v8_hvt", "pfet_01v8", "10 to 50x",
+            [&](std::size_t d, std::size_t b) { return off_current(b) / off_current(d); }, "{:.3g}x");
+    compare("saturation current at \\|VGS\\| = \\|VDS\\| = 1.8 V below the standard device's", "pfet_01v8_hvt",
+            "pfet_01v8", "10 to 15%", [&](std::size_t d, std::size_t b) { return 100 * (1 - on_current(d) / on_current(b)); },
+            "{:.1f}%");
+    for (const auto& device : devices)
+        if (device.cell_l > 0)
+            report += fmt::format("\nThe kit has no {} model bin at L {:g} um, so the cells' width {:g} um runs at "
+                                  "L {:g} um, the least length of its bins.\n",
+                                  device.flavour, device.cell_l, device.w, device.l);
+
+    // playback
+    report += "\n## Model playback\n\nEach model, through its temperature model at the condition, is played back in "
+              "ngspice as a B source at ten gate voltages from Vth + 0.1 V to the supply, beside its transistor at the "
+              "same bias. Each entry is the worst current error over the flavour's geometries, model over transistor "
+              "less one; `playback.csv` names the geometry and gate voltage.\n\n| condition";
+    for (const auto& flavour : device::flavours)
+        report += " | " + flavour + " alpha | " + flavour + " square";
+    report += " |\n|---";
+    for (std::size_t k = 0; k < 2 * device::flavours.size(); ++k)
+        report += "|---";
+    report += "|\n";
+    std::size_t skipped = 0;
+    std::optional<PlaybackResult> overall;
+    for (std::size_t begin = 0; begin < rows.size(); begin += 2 * devices.size()) {
+        std::string line = "| " + rows[begin].condition;
+        for (const auto& flavour : device::flavours)
+            for (auto method : {device::Method::alpha, device::Method::square}) {
+                std::optional<device::PlaybackError> worst;
+                for (std::size_t r = begin; r < begin + 2 * devices.size(); ++r) {
+                    const auto& row = rows[r];
+                    if (devices[row.device].flavour != flavour || row.method != method)
+                        continue;
+                    if (!row.error) {
+                        ++skipped;
+                        continue;
+                    }
+                    if (!worst || std::abs(row.error->error) > std::abs(worst->error))
+                        worst = row.error;
+                    if (!overall || std::abs(row.error->error) > std::abs(overall->error->error))
+                        overall = row;
+                }
+                line += worst ? " | " + percent(worst->error) : std::string(" | none in range");
+            }
+        report += line + " |\n";
+    }
+    if (overall)
+        report += fmt::format("\nThe largest error is {} for the {} model of {} at {}, at {:.3f} V. {} models start "
+                              "their range above the supply and were not played back.\n",
+                              percent(overall->error->error), device::method_name(overall->method),
+                              devices[overall->device].label(), overall->condition, overall->error->gate, skipped);
+    for (auto method : {device::Method::alpha, device::Method::square}) {
+        std::size_t played = 0;
+        std::size_t at_start = 0;
+        std::optional<PlaybackResult> worst_at_supply;
+        for (const auto& row : rows)
+            if (row.method == method && row.error) {
+                ++played;
+                at_start += at_range_start(row) ? 1 : 0;
+                if (!worst_at_supply || std::abs(row.error->at_supply) > std::abs(worst_at_supply->error->at_supply))
+                    worst_at_supply = row;
+            }
+        report += fmt::format("{} of the {} {} playbacks have their worst error at Vth + 0.1 V, the start of the "
+                              "range{}.",
+                              at_start, played, device::method_name(method),
+                              method == device::Method::alpha ? ", below the fit window that starts at Vth + 0.2 V" : "");
+        if (worst_at_supply)
+            report += fmt::format(" At the supply itself its worst error is {}, for {} at {}.",
+                                  percent(worst_at_supply->error->at_supply), devices[worst_at_supply->device].label(),
+                                  worst_at_supply->condition);
+        report += "\n";
+    }
+    return report;
+}
+
+}
+
+bool vth_spread_holds(double cold_vth, double hot_vth)
+{
+    return std::abs(cold_vth - hot_vth) > least_vth_spread;
+}
+
+Labelled greatest(const std::vector<Labelled>& values)
+{
+    if (values.empty())
+        throw Error("no values to take the greatest of");
+    Labelled best = values.front();
+    for (const auto& value : values)
+        if (value.value > best.value)
+            best = value;
+    return best;
+}
+
+bool meets_ztc_mark(double gate, double current_per_um)
+{
+    return std::abs(gate - ztc_mark_gate) <= ztc_gate_tolerance
+           && std::abs(current_per_um - ztc_mark_current) <= ztc_current_tolerance;
+}
+
+DeviceData run_devices(const Config& config, const Options& options, const Setup& setup, spice::Pool& pool)
+{
+    StepTimer timer("devices");
+    DeviceData data;
+
+    // models of every grid corner, and the devices their bins allow
+    std::vector<kit::ModelSection> sections;
+    for (const auto& process : cell::grid_processes) {
+        const auto found = setup.models.find(process);
+        sections.push_back(found != setup.models.end() ? found->second
+                                                       : kit::resolve_models(setup.pdk_root, config.kit, process));
+    }
+    const std::vector<std::string> names(device::flavours.begin(), device::flavours.end());
+    const auto netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), study_cells);
+    data.devices = device::plan_devices(netlists, kit::model_bins(sections.front(), names));
+    const auto& devices = data.devices;
+
+    // curves, one deck per corner and temperature
+    std::vector<spice::Job> jobs;
+    for (const auto& section : sections)
+        for (double temperature : cell::grid_temperatures)
+            jobs.push_back(device::sweep_job(section, temperature, devices));
+    const auto outcomes = run_all(pool, jobs, "device curves");
+    data.curves.resize(sections.size());
+    for (std::size_t p = 0; p < sections.size(); ++p)
+        for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t) {
+            const auto& outcome = outcomes[p * cell::grid_temperatures.size() + t];
+            try {
+                data.curves[p].push_back(device::read_sweeps(outcome.result, devices));
+            } catch (const Error& error) {
+                throw Error(jobs[p * cell::grid_temperatures.size() + t].name + " (build/cache/" + outcome.key
+                            + "): " + error.what());
+            }
+        }
+
+    // fits and temperature models
+    data.fits.resize(sections.size());
+    data.models.resize(sections.size());
+    for (std::size_t p = 0; p < sections.size(); ++p) {
+        for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t) {
+            data.fits[p].emplace_back();
+            for (std::size_t d = 0; d < devices.size(); ++d)
+                data.fits[p][t].push_back(fit_device(devices[d], data.curves[p][t], d, cell::grid_processes[p],
+                                                     cell::grid_temperatures[t]));
+        }
+        for (std::size_t d = 0; d < devices.size(); ++d)
+            data.models[p].push_back(temperature_model(data.fits[p], d, devices[d], cell::grid_processes[p]));
+    }
+
+    // playback of both models at every condition of the grid
+    std::vector<spice::Job> playback_jobs;
+    std::vector<std::vector<device::Playback>> playback_sets;
+    auto& rows = data.playback;
+    std::vector<std::pair<std::size_t, std::size_t>> row_of;  // (job, model) of each row that was simulated
+    for (std::size_t p = 0; p < sections.size(); ++p)
+        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
+            for (double temperature : cell::grid_temperatures) {
+                const double vdd = cell::grid_supplies[v];
+                const auto condition = cell::Condition::name_of(cell::grid_processes[p], vdd, temperature);
+                std::vector<device::Playback> set;
+                for (std::size_t d = 0; d < devices.size(); ++d)
+                    for (auto method : {device::Method::alpha, device::Method::square}) {
+                        const auto model = playback_model(data.models[p][d], d, method, v, temperature);
+                        PlaybackResult row{condition, d, method, std::nullopt, model.vth + device::model_margin};
+                        if (row.low < vdd) {
+                            row_of.push_back({playback_jobs.size(), set.size()});
+                            set.push_back(model);
+                        } else {
+                            row_of.push_back({playback_jobs.size(), SIZE_MAX});
+                        }
+                        rows.push_back(row);
+                    }
+                playback_jobs.push_back(device::playback_job(sections[p], vdd, temperature, devices, set));
+                playback_sets.push_back(set);
+            }
+    const auto playback_outcomes = run_all(pool, playback_jobs, "device playback");
+    {
+        std::vector<std::vector<device::PlaybackError>> errors;
+        for (std::size_t j = 0; j < playback_jobs.size(); ++j) {
+            const double vdd = cell::grid_supplies[(j / cell::grid_temperatures.size()) % cell::grid_supplies.size()];
+            try {
+                errors.push_back(device::read_playback(playback_outcomes[j].result, devices, playback_sets[j], vdd));
+            } catch (const Error& error) {
+                throw Error(playback_jobs[j].name + ": " + error.what());
+            }
+        }
+        for (std::size_t r = 0; r < rows.size(); ++r)
+            if (row_of[r].second != SIZE_MAX)
+                rows[r].error = errors[row_of[r].first][row_of[r].second];
+    }
+
+    write_text(options.root / config.output / "devices.csv", devices_csv(data));
+    write_text(options.root / config.output / "playback.csv", playback_csv(data));
+    std::string ztc_line;
+    write_text(options.root / config.output / "devices.md", device_report(config, options, data, ztc_line));
+    std::cout << "devices: " << config.output.string() << "/devices.md, devices.csv and playback.csv written\n"
+              << ztc_line;
+    if (!data.holds)
+        std::cerr << "orvts: a device check fails; see " << config.output.string() << "/devices.md\n";
+    return data;
+}
+
+int devices_study(const Config& config, const Options& options)
+{
+    Setup setup = load_setup(config);
+    spice::Pool pool(pool_options(options));
+    const auto data = run_devices(config, options, setup, pool);
+    return data.holds ? 0 : 1;
+}
+
+}

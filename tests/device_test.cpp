@@ -1,0 +1,489 @@
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "cell/condition.h"
+#include "common/error.h"
+#include "device/extract.h"
+#include "device/sweeps.h"
+#include "kit/model_library.h"
+#include "kit/netlist.h"
+#include "spice/pool.h"
+#include "study/devices.h"
+#include "study/run.h"
+
+namespace fs = std::filesystem;
+using namespace orvts;
+using namespace orvts::device;
+
+namespace {
+
+const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "device";
+
+std::string read_case(const std::string& name)
+{
+    std::ifstream in(cases / name, std::ios::binary);
+    if (!in)
+        throw std::runtime_error("cannot open case " + name);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+template <typename Action>
+std::string error_of(Action action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no orvts::Error thrown";
+    return {};
+}
+
+bool has(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// a curve on a 1 mV grid from `from` to `to`
+template <typename Current>
+Curve sampled(double from, double to, Current current)
+{
+    Curve curve;
+    const int count = static_cast<int>(std::lround((to - from) / 0.001));
+    for (int i = 0; i <= count; ++i) {
+        const double gate = from + 0.001 * i;
+        curve.vgs.push_back(gate);
+        curve.id.push_back(current(gate));
+    }
+    return curve;
+}
+
+spice::SweepPlan case_plan()
+{
+    spice::SweepPlan plan;
+    plan.file = "sweep_0.txt";
+    plan.columns = {"i(vd0)", "i(vd1)"};
+    plan.start = 0;
+    plan.step = 0.001;
+    plan.rows = 5;
+    return plan;
+}
+
+struct Scratch {
+    fs::path path;
+    explicit Scratch(const std::string& name)
+    {
+        path = fs::temp_directory_path() / ("orvts_device_" + name + "_" + std::to_string(getpid()));
+        fs::remove_all(path);
+        fs::create_directories(path);
+    }
+    ~Scratch() { fs::remove_all(path); }
+};
+
+}
+
+// sweep files
+
+TEST(DeviceSweepFile, CaseParses)
+{
+    const auto sweep = spice::parse_sweep(read_case("sweep_good.txt"), case_plan(), "case");
+    ASSERT_EQ(sweep.scale.size(), 5u);
+    EXPECT_DOUBLE_EQ(sweep.scale[4], 0.004);
+    EXPECT_DOUBLE_EQ(sweep.column("i(vd0)")[2], -1.1775532e-13);
+    EXPECT_DOUBLE_EQ(sweep.column("i(vd1)")[4], 1.2065261e-13);
+    EXPECT_THROW(sweep.column("i(vd2)"), Error);
+}
+
+TEST(DeviceSweepFile, TruncatedGarbledOrShortFails)
+{
+    EXPECT_TRUE(has(error_of([] { spice::parse_sweep(read_case("sweep_truncated.txt"), case_plan(), "case"); }),
+                    "no newline"));
+    EXPECT_TRUE(has(error_of([] { spice::parse_sweep(read_case("sweep_garbled.txt"), case_plan(), "case"); }),
+                    "sweep_0.txt:4"));
+    EXPECT_TRUE(has(error_of([] { spice::parse_sweep(read_case("sweep_short.txt"), case_plan(), "case"); }),
+                    "4 rows, planned 5"));
+    EXPECT_THROW(spice::parse_sweep("", case_plan(), "case"), Error);
+}
+
+TEST(DeviceSweepFile, HeaderAndScaleHeldToThePlan)
+{
+    auto plan = case_plan();
+    plan.columns = {"i(vd1)", "i(vd0)"};
+    EXPECT_TRUE(has(error_of([&] { spice::parse_sweep(read_case("sweep_good.txt"), plan, "case"); }), "column 2"));
+    plan = case_plan();
+    plan.columns.push_back("i(vd2)");
+    EXPECT_THROW(spice::parse_sweep(read_case("sweep_good.txt"), plan, "case"), Error);
+    plan = case_plan();
+    plan.step = 0.002;
+    EXPECT_TRUE(has(error_of([&] { spice::parse_sweep(read_case("sweep_good.txt"), plan, "case"); }), "v-sweep is"));
+    plan = case_plan();
+    plan.columns = {"i(vd0)", "i(vd0)"};
+    EXPECT_TRUE(has(error_of([&] { spice::parse_sweep(read_case("sweep_good.txt"), plan, "case"); }), "twice"));
+}
+
+// interpolation on a curve
+
+TEST(DeviceCurve, InterpolatesOffTheGridAndInTheLastInterval)
+{
+    const Curve curve{{0.0, 0.5, 1.0, 1.5}, {1e-9, 2e-6, 7e-6, 19e-6}};
+    EXPECT_NEAR(curve.current_at(0.7), 2e-6 + 0.4 * 5e-6, 1e-18);
+    EXPECT_NEAR(curve.current_at(1.2), 7e-6 + 0.4 * 12e-6, 1e-18);
+    EXPECT_NEAR(curve.current_at(1.5), 19e-6, 1e-18);
+    EXPECT_NEAR(curve.current_at(0.0), 1e-9, 1e-18);
+    EXPECT_THROW(curve.current_at(1.5001), Error);
+    EXPECT_THROW(curve.current_at(-0.0001), Error);
+
+    EXPECT_NEAR(curve.gate_for(4.5e-6), 0.75, 1e-12);
+    EXPECT_NEAR(curve.gate_for(13e-6), 1.25, 1e-12);
+    EXPECT_THROW(curve.gate_for(20e-6), Error);
+    EXPECT_THROW(curve.gate_for(1e-9), Error);
+}
+
+// fits
+
+TEST(DeviceFit, WindowOneShortOfFiveFails)
+{
+    EXPECT_TRUE(has(error_of([] { fit_line({1, 2, 3, 4}, {2, 4, 6, 8}, "four"); }), "4 points, fewer than 5"));
+    const auto line = fit_line({1, 2, 3, 4, 5}, {2, 4, 6, 8, 10}, "five");
+    EXPECT_NEAR(line.slope, 2, 1e-12);
+    EXPECT_NEAR(line.intercept, 0, 1e-12);
+
+    // a square-law window from Vth + 0.1 to Vth + 0.4 V that holds four points, then five
+    const auto square = [](double gate) { return 1e-4 * (gate - 0.5) * (gate - 0.5); };
+    Curve four{{0.6, 0.7, 0.8, 0.9, 1.2}, {}};
+    for (double gate : four.vgs)
+        four.id.push_back(square(gate));
+    EXPECT_TRUE(has(error_of([&] { fit_square_law(four, 0.5); }), "4 points"));
+    Curve five{{0.6, 0.7, 0.8, 0.85, 0.9, 1.2}, {}};
+    for (double gate : five.vgs)
+        five.id.push_back(square(gate));
+    EXPECT_NEAR(fit_square_law(five, 0.5).k, 1e-4, 1e-12);
+
+    // an alpha-power window from Vth + 0.2 V to the supply
+    Curve alpha_four{{0.7, 0.8, 0.9, 1.0}, {1e-5, 2e-5, 3e-5, 4e-5}};
+    EXPECT_TRUE(has(error_of([&] { fit_alpha_power(alpha_four, 0.5, 1.0); }), "4 points"));
+}
+
+TEST(DeviceFit, ThresholdOfSyntheticCurveWithKnownAnswer)
+{
+    // ID = A u^2 - B u^3 above 0.45 V: gm peaks at u = A / 3B = 0.4 V, where the tangent meets zero
+    // current at 0.45 + A / 9B = 0.58333 V
+    const double a = 1e-3;
+    const double b = a / 1.2;
+    const auto curve = sampled(0, 1.2, [&](double gate) {
+        const double u = gate - 0.45;
+        return u > 0 ? 1e-12 + a * u * u - b * u * u * u : 1e-12;
+    });
+    const auto threshold = max_gm_threshold(curve);
+    EXPECT_NEAR(threshold.gate, 0.85, 1e-9);
+    EXPECT_NEAR(threshold.vth, 0.45 + a / (9 * b), 0.5e-3);
+    EXPECT_NEAR(threshold.gm, a * a / (3 * b), 1e-3 * a * a / (3 * b));
+}
+
+TEST(DeviceFit, ThresholdWhereGmStillRisesAtTheEndFails)
+{
+    const auto curve = sampled(0, 1.0, [](double gate) { return 1e-4 * gate * gate; });
+    EXPECT_TRUE(has(error_of([&] { max_gm_threshold(curve); }), "still rises"));
+}
+
+TEST(DeviceFit, AlphaPowerOfSyntheticLaw)
+{
+    const auto curve = sampled(0, 1.95, [](double gate) { return gate > 0.6 ? 2.5e-4 * std::pow(gate - 0.6, 1.35) : 1e-12; });
+    const auto fit = fit_alpha_power(curve, 0.6, 1.8);
+    EXPECT_NEAR(fit.k, 2.5e-4, 2.5e-4 * 1e-6);
+    EXPECT_NEAR(fit.alpha, 1.35, 1e-6);
+    EXPECT_EQ(fit.points, 1001);
+    EXPECT_LT(fit.residual, 1e-9);
+    EXPECT_NEAR(fit.current(1.6), 2.5e-4, 2.5e-4 * 1e-6);
+}
+
+TEST(DeviceFit, SquareLawOfSyntheticLaw)
+{
+    const auto curve = sampled(0, 1.95, [](double gate) { return gate > 0.55 ? 1.5e-4 * (gate - 0.55) * (gate - 0.55) : 0.0; });
+    const auto fit = fit_square_law(curve, 0.6);
+    EXPECT_NEAR(fit.k, 1.5e-4, 1.5e-4 * 1e-9);
+    EXPECT_NEAR(fit.vth, 0.55, 1e-9);
+    EXPECT_EQ(fit.points, 301);
+}
+
+TEST(DeviceFit, LeastSubthresholdSlopeInBothOrders)
+{
+    // 100 mV/decade over one half of the range below Vth and 70 mV/decade over the other
+    const auto two_slopes = [](double first, double second) {
+        return sampled(0, 0.8, [=](double gate) {
+            return gate < 0.3 ? 1e-12 * std::pow(10, 1000 * gate / first)
+                              : 1e-12 * std::pow(10, 300 / first) * std::pow(10, 1000 * (gate - 0.3) / second);
+        });
+    };
+    EXPECT_NEAR(subthreshold_slope(two_slopes(100, 70), 0.6), 70, 1e-6);
+    EXPECT_NEAR(subthreshold_slope(two_slopes(70, 100), 0.6), 70, 1e-6);
+    EXPECT_NEAR(subthreshold_slope(two_slopes(100, 90), 0.6), 90, 1e-6);
+}
+
+TEST(DeviceFit, SubthresholdSlopeFailsOnACurrentThatIsNotPositive)
+{
+    auto curve = sampled(0, 0.8, [](double gate) { return 1e-12 * std::pow(10, 1000 * gate / 80); });
+    curve.id[200] = 0;
+    EXPECT_TRUE(has(error_of([&] { subthreshold_slope(curve, 0.6); }), "not positive"));
+}
+
+TEST(DeviceModel, RefusesTenMillivoltsBelowVthPlusMargin)
+{
+    AlphaPower alpha;
+    alpha.k = 2e-4;
+    alpha.alpha = 1.3;
+    alpha.vth = 0.7;
+    EXPECT_TRUE(has(error_of([&] { alpha.current(0.79); }), "outside the model's range"));
+    EXPECT_NEAR(alpha.current(0.8), 2e-4 * std::pow(0.1, 1.3), 1e-15);
+
+    SquareLaw square;
+    square.k = 1e-4;
+    square.vth = 0.95;
+    EXPECT_TRUE(has(error_of([&] { square.current(1.04); }), "outside the model's range"));
+    EXPECT_NEAR(square.current(1.05), 1e-6, 1e-15);
+}
+
+TEST(DeviceModel, TemperatureFitsByHand)
+{
+    // exact laws come back
+    const auto vth = fit_linear_in_temperature({{-40, 0.8 + 0.7e-3 * 67}, {27, 0.8}, {125, 0.8 - 0.7e-3 * 98}}, "vth");
+    EXPECT_NEAR(vth.at_27, 0.8, 1e-12);
+    EXPECT_NEAR(vth.per_kelvin, -0.7e-3, 1e-12);
+    const auto k = [](double celsius) { return 3e-4 * std::pow((celsius + 273.15) / 300.15, -1.5); };
+    const auto power = fit_power_of_temperature({{-40, k(-40)}, {27, k(27)}, {125, k(125)}}, "k");
+    EXPECT_NEAR(power.at_27, 3e-4, 1e-12);
+    EXPECT_NEAR(power.m, 1.5, 1e-9);
+    EXPECT_NEAR(power.at(80), k(80), 1e-12);
+
+    // three points off a line: the least-squares slope by hand is sum(dx dy) / sum(dx^2)
+    const double xs[] = {-67, 0, 98};
+    const double ys[] = {0.80, 0.75, 0.68};
+    const double mean_x = (xs[0] + xs[1] + xs[2]) / 3;
+    const double mean_y = (ys[0] + ys[1] + ys[2]) / 3;
+    double sxy = 0;
+    double sxx = 0;
+    for (int i = 0; i < 3; ++i) {
+        sxy += (xs[i] - mean_x) * (ys[i] - mean_y);
+        sxx += (xs[i] - mean_x) * (xs[i] - mean_x);
+    }
+    const auto fitted = fit_linear_in_temperature({{-40, 0.80}, {27, 0.75}, {125, 0.68}}, "vth");
+    EXPECT_NEAR(fitted.per_kelvin, sxy / sxx, 1e-12);
+    EXPECT_NEAR(fitted.at_27, mean_y - sxy / sxx * mean_x, 1e-12);
+
+    EXPECT_TRUE(has(error_of([] { fit_linear_in_temperature({{-40, 0.8}, {125, 0.7}}, "vth"); }), "2 points"));
+    EXPECT_THROW(fit_power_of_temperature({{-40, 1e-4}, {27, 0.0}, {125, 1e-4}}, "k"), Error);
+}
+
+// ZTC and corners
+
+TEST(DeviceCrossing, KnownCrossingAndNone)
+{
+    const auto cold = sampled(0, 1.95, [](double gate) { return -0.8e-5 + 4e-5 * gate; });
+    const auto hot = sampled(0, 1.95, [](double gate) { return 1e-5 + 2e-5 * gate; });
+    const auto crossing = temperature_crossing(cold, hot);
+    ASSERT_TRUE(crossing.found);
+    EXPECT_NEAR(crossing.gate, 0.9, 1e-9);
+    EXPECT_NEAR(crossing.current, 2.8e-5, 1e-15);
+
+    const auto weak = sampled(0, 1.95, [](double gate) { return 1e-5 + 1e-5 * gate; });
+    const auto none = temperature_crossing(weak, hot);
+    EXPECT_FALSE(none.found);
+    EXPECT_NEAR(none.ratio, (1e-5 + 2e-5 * 1.95) / (1e-5 + 1e-5 * 1.95), 1e-12);
+}
+
+TEST(DeviceCrossing, HotRisingAboveColdOrTwoCrossingsFail)
+{
+    const auto cold = sampled(0, 1.95, [](double gate) { return -0.8e-5 + 4e-5 * gate; });
+    const auto hot = sampled(0, 1.95, [](double gate) { return 1e-5 + 2e-5 * gate; });
+    EXPECT_TRUE(has(error_of([&] { temperature_crossing(hot, cold); }), "rises above"));
+    const auto wavy = sampled(0, 1.95, [](double gate) { return 2.8e-5 + 1e-6 * std::sin(20 * (gate - 0.9)); });
+    const auto flat = sampled(0, 1.95, [](double) { return 2.8e-5; });
+    EXPECT_TRUE(has(error_of([&] { temperature_crossing(flat, wavy); }), "times"));
+    const auto shorter = sampled(0, 1.9, [](double gate) { return 1e-5 + 2e-5 * gate; });
+    EXPECT_THROW(temperature_crossing(cold, shorter), Error);
+}
+
+TEST(DeviceCorners, RatioAtTheTypicalBiasByHand)
+{
+    const auto typical = sampled(0, 1.95, [](double gate) { return gate > 0.5 ? 1e-4 * (gate - 0.5) * (gate - 0.5) : 0.0; });
+    const auto slow = sampled(0, 1.95, [](double gate) { return gate > 0.55 ? 1e-4 * (gate - 0.55) * (gate - 0.55) : 0.0; });
+    // 50 uA at 0.5 + sqrt(0.5) V at tt; the slow curve there carries 1e-4 (sqrt(0.5) - 0.05)^2
+    const double gate = 0.5 + std::sqrt(0.5);
+    const double expected = 1e-4 * (gate - 0.55) * (gate - 0.55) / 50e-6;
+    EXPECT_NEAR(corner_ratio(typical, slow, 50e-6), expected, 1e-5);
+    EXPECT_THROW(corner_ratio(typical, slow, 5e-4), Error);
+}
+
+// checks
+
+TEST(DeviceChecks, VthSpreadJustPastItsLimitInBothOrders)
+{
+    EXPECT_TRUE(study::vth_spread_holds(0.8, 0.7499));
+    EXPECT_FALSE(study::vth_spread_holds(0.8, 0.7501));
+    EXPECT_TRUE(study::vth_spread_holds(0.7499, 0.8));
+    EXPECT_FALSE(study::vth_spread_holds(0.7501, 0.8));
+}
+
+TEST(DeviceChecks, ZtcMarkJustPastEachLimit)
+{
+    EXPECT_TRUE(study::meets_ztc_mark(0.934, 24.7));
+    EXPECT_TRUE(study::meets_ztc_mark(0.9389, 25.19));
+    EXPECT_TRUE(study::meets_ztc_mark(0.9291, 24.21));
+    EXPECT_FALSE(study::meets_ztc_mark(0.9391, 24.7));
+    EXPECT_FALSE(study::meets_ztc_mark(0.9289, 24.7));
+    EXPECT_FALSE(study::meets_ztc_mark(0.934, 25.21));
+    EXPECT_FALSE(study::meets_ztc_mark(0.934, 24.19));
+}
+
+TEST(DeviceChecks, GreatestInBothOrders)
+{
+    EXPECT_EQ(study::greatest({{"a", -0.5e-3}, {"b", -0.2e-3}}).label, "b");
+    EXPECT_EQ(study::greatest({{"b", -0.2e-3}, {"a", -0.5e-3}}).label, "b");
+    EXPECT_EQ(study::greatest({{"c", 1e-6}, {"a", -0.5e-3}}).label, "c");
+    EXPECT_THROW(study::greatest({}), Error);
+}
+
+// playback
+
+TEST(DevicePlayback, WorstPointInBothOrdersAndRange)
+{
+    const std::vector<Device> devices{{"nfet_01v8", 0.65, 0.15, true}};
+    const std::vector<Playback> models{{0, Method::alpha, 0.7, 2e-4, 1.3}};
+    EXPECT_NEAR(playback_gate(models[0], 1.8, 0), 0.8, 1e-12);
+    EXPECT_NEAR(playback_gate(models[0], 1.8, playback_gates - 1), 1.8, 1e-12);
+    EXPECT_THROW(playback_gate({0, Method::alpha, 1.55, 2e-4, 1.3}, 1.62, 0), Error);
+    EXPECT_NO_THROW(playback_gate({0, Method::alpha, 1.51, 2e-4, 1.3}, 1.62, 0));
+
+    const auto result = [&](bool reversed) {
+        spice::Result result;
+        spice::Point point;
+        point.values["vds_0"] = 1.8;
+        result.points.push_back(point);
+        spice::Sweep sweep;
+        std::vector<double> transistor;
+        std::vector<double> model;
+        for (int k = 0; k < playback_gates; ++k) {
+            sweep.scale.push_back(k);
+            transistor.push_back(-1e-4);
+            model.push_back(1e-4);
+        }
+        model[reversed ? 8 : 1] = 0.9e-4;
+        model[reversed ? 1 : 8] = 1.05e-4;
+        sweep.columns["i(vd0)"] = transistor;
+        sweep.columns["v(m0)"] = model;
+        result.sweeps["playback.txt"] = sweep;
+        return result;
+    };
+    for (bool reversed : {false, true}) {
+        const auto worst = read_playback(result(reversed), devices, models, 1.8);
+        ASSERT_EQ(worst.size(), 1u);
+        EXPECT_NEAR(worst[0].error, -0.1, 1e-12);
+        EXPECT_NEAR(worst[0].gate, playback_gate(models[0], 1.8, reversed ? 8 : 1), 1e-12);
+    }
+
+    auto wrong_bias = result(false);
+    wrong_bias.points[0].values["vds_0"] = 1.62;
+    EXPECT_TRUE(has(error_of([&] { read_playback(wrong_bias, devices, models, 1.8); }), "planned 1.8"));
+}
+
+// devices from the kit
+
+TEST(DevicePlan, FlavoursAtTheCellsGeometriesAndLabGeometries)
+{
+    const auto pdk_root = study::pdk_root_from_environment();
+    const auto netlists = kit::read_netlists(study::cell_netlist_file(pdk_root, "sky130A"), study::study_cells);
+    const auto models = kit::resolve_models(pdk_root, "sky130A", "tt");
+    const std::vector<std::string> names(flavours.begin(), flavours.end());
+    const auto bins = kit::model_bins(models, names);
+    const auto devices = plan_devices(netlists, bins);
+
+    const auto find = [&](const std::string& flavour, double w, double l) -> const Device* {
+        for (const auto& device : devices)
+            if (device.flavour == flavour && std::abs(device.w - w) < 1e-9 && std::abs(device.l - l) < 1e-9)
+                return &device;
+        return nullptr;
+    };
+    for (const auto& flavour : {"nfet_01v8", "nfet_01v8_lvt"})
+        for (double w : {0.42, 0.65}) {
+            ASSERT_NE(find(flavour, w, 0.15), nullptr) << flavour << " " << w;
+            EXPECT_TRUE(find(flavour, w, 0.15)->cell);
+        }
+    for (const auto& flavour : {"pfet_01v8", "pfet_01v8_hvt"})
+        for (double w : {0.42, 1.0})
+            ASSERT_NE(find(flavour, w, 0.15), nullptr) << flavour << " " << w;
+    for (double w : {0.42, 1.0}) {
+        const auto* lvt = find("pfet_01v8_lvt", w, 0.35);
+        ASSERT_NE(lvt, nullptr) << w;
+        EXPECT_DOUBLE_EQ(lvt->cell_l, 0.15);
+        EXPECT_EQ(find("pfet_01v8_lvt", w, 0.15), nullptr);
+    }
+    for (const auto& flavour : {"nfet_01v8", "nfet_01v8_lvt"})
+        for (double l : {0.15, 0.5, 2.0})
+            ASSERT_NE(find(flavour, 5, l), nullptr) << flavour << " " << l;
+    for (const auto& flavour : {"pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"}) {
+        ASSERT_NE(find(flavour, 5, 0.5), nullptr) << flavour;
+        EXPECT_TRUE(find(flavour, 5, 0.5)->lab);
+    }
+    EXPECT_EQ(devices.size(), 23u);
+
+    auto narrow = bins;
+    for (auto& bin : narrow["nfet_01v8"])
+        bin.w_min = std::max(bin.w_min, 0.5);
+    EXPECT_TRUE(has(error_of([&] { plan_devices(netlists, narrow); }), "nfet_01v8 at W 0.42"));
+    EXPECT_TRUE(has(error_of([&] { kit::model_bins(models, {"nfet_nokit"}); }), "sky130_fd_pr__nfet_nokit"));
+}
+
+TEST(DeviceCondition, NamesRoundTrip)
+{
+    EXPECT_EQ(cell::Condition::name_of("ff", 1.95, -40), "ff_1v95_n40c");
+    EXPECT_EQ(cell::Condition::name_of("tt", 1.8, 27), "tt_1v80_27c");
+    EXPECT_EQ(cell::Condition::name_of("ss", 1.62, 125), "ss_1v62_125c");
+    EXPECT_THROW(cell::Condition::name_of("tt", 1.805, 27), Error);
+}
+
+// the Lab 1 worked example, on this kit's own curves
+
+TEST(DeviceLab, WorkedExampleByHandFromTheFittedPmos)
+{
+    const auto pdk_root = study::pdk_root_from_environment();
+    const auto models = kit::resolve_models(pdk_root, "sky130A", "tt");
+    const std::vector<Device> devices{{"pfet_01v8", 5, 0.5, false, true}};
+    Scratch scratch("lab");
+    spice::PoolOptions options;
+    options.root = ORVTS_SOURCE_DIR;
+    options.build = scratch.path;
+    options.workers = 1;
+    spice::Pool pool(options);
+    const auto outcomes = pool.run({sweep_job(models, 27, devices)}, "lab");
+    ASSERT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    const auto curves = read_sweeps(outcomes[0].result, devices);
+    const auto& linear = curves[bias_point(linear_bias)][0];
+    const auto& saturation = curves[bias_point(lab_bias)][0];
+
+    const auto threshold = max_gm_threshold(linear);
+    const auto fit = fit_square_law(saturation, threshold.vth);
+    const double ucox = mobility_capacitance(fit, 5, 0.5);
+    const auto bias = square_law_bias(50e-6, ucox, 5, 0.5, fit.vth);
+
+    // the hand calculation
+    const double overdrive = std::sqrt(2 * 50e-6 / (ucox * 5 / 0.5));
+    EXPECT_NEAR(ucox, 2 * fit.k * 0.5 / 5, 1e-15);
+    EXPECT_NEAR(bias.overdrive, overdrive, 1e-12);
+    EXPECT_NEAR(bias.gate, std::abs(fit.vth) + overdrive, 1e-12);
+    EXPECT_NEAR(bias.gm, 2 * 50e-6 / overdrive, 1e-12);
+
+    // against the simulated curve: the gate voltage to the millivolt range, gm within 5%
+    EXPECT_NEAR(bias.gate, saturation.gate_for(50e-6), 0.005);
+    const double gm = saturation.gm_at(saturation.gate_for(50e-6));
+    EXPECT_NEAR(bias.gm, gm, 0.05 * gm);
+    EXPECT_GT(threshold.vth, fit.vth);
+}
