@@ -4,7 +4,7 @@ orvts reference manual
 Design
 ------
 
-orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Liberty at each condition of a study. The direct characterisation described here is the reference that the prediction methods of later releases are measured against. A study file names the kit, the cells, the conditions and the anchor. ``orvts run`` reads the kit, renders one deck per cell, condition and timing group from the templates in ``decks/``, runs them through a job pool with a result cache, and writes one Liberty file per condition with a short report.
+orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Liberty at each condition of a study. The direct characterisation described here is the reference that the prediction methods of later releases are measured against, and the device parameters extracted beside it are what those methods are built from. A study file names the kit, the cells, the conditions and the anchor. ``orvts run`` reads the kit, extracts the device parameters, renders one deck per cell, condition and timing group from the templates in ``decks/``, runs them through a job pool with a result cache, and writes one Liberty file per condition with short reports.
 
 Conditions are named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, as in ``tt_1v80_27c``, ``ss_1v62_125c`` and ``ff_1v95_n40c``. The anchor is ``tt_1v80_27c``.
 
@@ -34,6 +34,8 @@ Job pool and cache
 
 A job is one rendered deck. Its key is the SHA-256 of the deck text, the digests of the model files it reaches and the ngspice version line, so two copies of the project share their cache. A job whose key is in ``build/cache/`` is read back and parsed again instead of being run. Each worker has its own folder under ``build/run/`` with a ``.spiceinit`` that sets one thread, ``ngbehavior=hsa`` and ``ng_nomodcheck``. The pool runs two workers unless ``-j`` says otherwise.
 
+A deck may also write tables with ``wrdata`` under ``wr_singlescale`` and ``wr_vecnames``. The job's plan names each such file with its column names and its sweep, and the file is held to them: a header that differs, a row with a missing or garbled number, a sweep value off its step, a row count other than the plan's and a last line without a newline all fail the job. The files are cached beside the log, which is written last, so that an entry with a log is complete. An entry whose file is missing is simulated again.
+
 ngspice's standard output and standard error are captured apart and joined whole. The parser accepts ngspice's known chatter, measurement printouts named ``m_*``, ``point = k`` markers and ``name = value`` data, and nothing else. A job fails on an error or warning line, an unknown line, a TEMP line that differs from the deck's temperature, a missing or repeated point, or a point whose applied supply differs from the plan by more than 1e-4 of it or whose applied slew differs by more than 1%. A failed deck is kept with its log and the reason under ``build/failed/<key>/``, it is not cached, and the step stops with the job's name. No value is ever put in place of a failed run.
 
 Deck templates
@@ -59,6 +61,85 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
    * - ``pin_cap_ac.sp`` with ``pin_cap_ac_point.sp``
      - cell and input pin, at the anchor
      - 361 bias points of a DC sweep from 0 to VDD
+   * - ``device_iv.sp`` with ``device_iv_point.sp``
+     - process corner and temperature
+     - \|VDS\| = 50 mV, each grid supply and 0.9 V, each a gate sweep of every device
+   * - ``device_playback.sp``
+     - condition of the grid
+     - one sweep of ten gate voltages for every fitted model beside its transistor
+
+Device extraction
+-----------------
+
+``orvts run`` starts with the device step, and ``orvts devices`` runs it alone. The step covers the five 1.8 V flavours, nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, at three sets of geometries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - geometries
+   * - cells
+     - every W and L that the six study cells use, read from their netlists, for every flavour of the same polarity
+   * - Lab 1
+     - W 5 um at L 0.15, 0.5 and 2 um for the NMOS flavours, and 5/0.5 for the PMOS flavours
+   * - device reference
+     - W 7 um at L 0.15 and 8 um for nfet_01v8 and pfet_01v8, the geometries of its tables
+
+Before a deck is written, each geometry is checked against the bins of its model card, read from the section's model files. The installed pfet_01v8_lvt has no bin below L 0.35 um, so that flavour takes the cells' widths at L 0.35 um, and the report says so. Any other geometry without a bin stops the step.
+
+The step runs nine decks, one per process corner and temperature of the study grid, whatever conditions the study names, because the temperature model needs every temperature of a corner. Each device has its own drain source, all gates hang on one source, and one sweep of it from 0 to 1.95 V in 1 mV steps serves every device. The points of a deck set the drain biases with ``alter`` to \|VDS\| = 50 mV, to each grid supply and to 0.9 V, the Lab 1 bias of VDD/2. A PMOS device is driven upside down, with source and bulk at ground, its gate at the negative of the sweep through an E source and its drain at -VDS. Each point prints every device's applied \|VDS\| as ``vds_<k>``, and the reader holds each to the plan within 1e-4 of it.
+
+Each figure below is taken per device, corner and temperature, and per supply where it is read from a saturation curve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - Vth
+     - on the 50 mV curve, the tangent at greatest gm extended to zero current. gm at a point is the least-squares slope over the 21 points centred there, 1 mV apart. A greatest gm at the last point that has a whole window fails, since gm may still be rising there.
+   * - subthreshold slope
+     - the least dVGS/dlog10(ID) over the points at or below Vth on the curve at the supply (0.9 V for the Lab 1 figures), each taken over 21 points. A current that is not positive there fails.
+   * - square law
+     - a least-squares line of sqrt(ID) against VGS from Vth + 0.1 V to Vth + 0.4 V. K is the slope squared and Vth_sq the intercept. uCox is 2 K L / W.
+   * - alpha power
+     - ID = K (VGS - Vth)^alpha fitted to ln ID against ln(VGS - Vth) from Vth + 0.2 V to the supply, with Vth from the 50 mV curve
+   * - temperature model
+     - per device and corner over -40, 27 and 125 C: Vth(T) = Vth(27 C) + kT (T - 27 C), and per supply K(T) = K(27 C) (T / 300.15 K)^-m and alpha linear in T. The square law's K and Vth_sq take the same forms.
+   * - ZTC
+     - the gate voltage where the -40 C and 125 C curves at \|VDS\| = 0.9 V cross, with ID/W there, or "none" with the hot over cold current at 1.95 V. Curves that cross more than once, or where the hot current rises above the cold one, fail.
+   * - corner ratio
+     - the current at ss or ff, 27 C and 0.9 V, at the gate voltage that carries 50 uA at tt, over 50 uA
+
+Every fit is a least-squares solve with Eigen and reports its residual as the rms relative current error over its window. A window with fewer than five points fails, and the temperature fits need the three grid temperatures. A model asked for a current below Vth + 0.1 V, with its own Vth, refuses with "outside the model's range".
+
+The step checks the following and fails the run when a check does not hold, after it has written its files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - limit
+   * - nfet_01v8 at W 0.65 um, Vth at tt between -40 C and 125 C
+     - more than 50 mV apart
+   * - greatest tempco of \|Vth\| over each flavour's geometries and corners
+     - negative
+
+The ZTC of the 5/0.5 NMOS at tt is a pass mark when it lies within 5 mV and 0.5 uA/um of the Lab 1 figures, 0.934 V and 24.7 uA/um, and is reported as compared only otherwise. It does not fail the run.
+
+Each model is played back in ``device_playback.sp`` at every condition of the grid, with the parameters that its temperature model gives there. A B source carries the model's current at the gate voltage of a transistor of the same flavour and geometry at the same drain bias, and ten gate voltages run evenly from the model's Vth + 0.1 V to the supply. A model whose range starts above the supply is not played back and is counted in the report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file in the output folder
+     - contents
+   * - ``devices.csv``
+     - one row per corner, supply, temperature and device: Vth, subthreshold slope, both fits with their residuals, and the temperature model of that device, corner and supply
+   * - ``playback.csv``
+     - one row per condition, device and model: where its range starts, its worst error with the gate voltage and both currents there, and its error at the supply
+   * - ``devices.md``
+     - the checks, the parameters of the cells' devices at the study's conditions, the ZTC and corner ratios, the run's figures beside those of Lab 1 (Table 18.2) and of the device reference, and the playback errors
 
 Timing groups and side states
 -----------------------------
@@ -113,7 +194,7 @@ Second simulations
 Study file
 ----------
 
-The study file is TOML with one ``[study]`` table. An unknown key fails.
+The study file is TOML with one ``[study]`` table. An unknown key fails. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +214,7 @@ The study file is TOML with one ``[study]`` table. An unknown key fails.
    * - ``index``
      - the folder of the frozen indexes
    * - ``output``
-     - the folder for Liberty and the report
+     - the folder for Liberty and the reports
 
 Prediction methods
 ------------------
@@ -143,4 +224,4 @@ The prediction methods are not built yet. When they are, a multi-stage arc (fa_1
 Results of the CI sample
 ------------------------
 
-The committed report ``reports/direct_ci.md`` and the Liberty sample ``reports/liberty/direct_tt_1v80_27c.lib`` come from one run of ``orvts run config/ci.toml``. The figures of sign-off, such as the kit medians, are those that ``signoff run signoff/direct.toml`` prints for that run.
+The committed report ``reports/direct_ci.md`` and the Liberty sample ``reports/liberty/direct_tt_1v80_27c.lib`` come from one run of ``orvts run config/ci.toml``. The figures of sign-off, such as the kit medians, are those that ``signoff run signoff/direct.toml`` prints for that run. ``reports/devices.md`` is the device report of a CI run. ``reports/README.md`` names the run of each file.

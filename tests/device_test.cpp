@@ -1,5 +1,6 @@
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -189,6 +190,21 @@ TEST(DeviceFit, ThresholdOfSyntheticCurveWithKnownAnswer)
     EXPECT_NEAR(threshold.gm, a * a / (3 * b), 1e-3 * a * a / (3 * b));
 }
 
+TEST(DeviceFit, ThresholdTakesTheGreaterGmPeakInBothOrders)
+{
+    // gm is two bumps, of 1 and 2 mS, at 0.6 and 1.2 V; ID is their integral
+    const auto two_peaks = [](double first, double second) {
+        return sampled(0, 1.95, [=](double gate) {
+            const auto bump = [](double height, double centre, double gate) {
+                return height * 0.05 * std::sqrt(M_PI) / 2 * (1 + std::erf((gate - centre) / 0.05));
+            };
+            return 1e-12 + bump(first, 0.6, gate) + bump(second, 1.2, gate);
+        });
+    };
+    EXPECT_NEAR(max_gm_threshold(two_peaks(1e-3, 2e-3)).gate, 1.2, 2e-3);
+    EXPECT_NEAR(max_gm_threshold(two_peaks(2e-3, 1e-3)).gate, 0.6, 2e-3);
+}
+
 TEST(DeviceFit, ThresholdWhereGmStillRisesAtTheEndFails)
 {
     const auto curve = sampled(0, 1.0, [](double gate) { return 1e-4 * gate * gate; });
@@ -287,17 +303,26 @@ TEST(DeviceModel, TemperatureFitsByHand)
 
 TEST(DeviceCrossing, KnownCrossingAndNone)
 {
+    // the lines cross at 0.9004 V, between two points of the sweep, where both carry 28.016 uA
     const auto cold = sampled(0, 1.95, [](double gate) { return -0.8e-5 + 4e-5 * gate; });
-    const auto hot = sampled(0, 1.95, [](double gate) { return 1e-5 + 2e-5 * gate; });
+    const auto hot = sampled(0, 1.95, [](double gate) { return 1.0008e-5 + 2e-5 * gate; });
     const auto crossing = temperature_crossing(cold, hot);
     ASSERT_TRUE(crossing.found);
-    EXPECT_NEAR(crossing.gate, 0.9, 1e-9);
-    EXPECT_NEAR(crossing.current, 2.8e-5, 1e-15);
+    EXPECT_NEAR(crossing.gate, 0.9004, 1e-9);
+    EXPECT_NEAR(crossing.current, 2.8016e-5, 1e-15);
+
+    // and in the last interval of the sweep, at 1.9496 V
+    const auto late = sampled(0, 1.95, [](double gate) { return 2e-5 * (gate - 1.9496) + 3e-5; });
+    const auto steep = sampled(0, 1.95, [](double gate) { return 5e-5 * (gate - 1.9496) + 3e-5; });
+    const auto last = temperature_crossing(steep, late);
+    ASSERT_TRUE(last.found);
+    EXPECT_NEAR(last.gate, 1.9496, 1e-9);
+    EXPECT_NEAR(last.current, 3e-5, 1e-15);
 
     const auto weak = sampled(0, 1.95, [](double gate) { return 1e-5 + 1e-5 * gate; });
     const auto none = temperature_crossing(weak, hot);
     EXPECT_FALSE(none.found);
-    EXPECT_NEAR(none.ratio, (1e-5 + 2e-5 * 1.95) / (1e-5 + 1e-5 * 1.95), 1e-12);
+    EXPECT_NEAR(none.ratio, (1.0008e-5 + 2e-5 * 1.95) / (1e-5 + 1e-5 * 1.95), 1e-12);
 }
 
 TEST(DeviceCrossing, HotRisingAboveColdOrTwoCrossingsFail)
@@ -393,6 +418,31 @@ TEST(DevicePlayback, WorstPointInBothOrdersAndRange)
     auto wrong_bias = result(false);
     wrong_bias.points[0].values["vds_0"] = 1.62;
     EXPECT_TRUE(has(error_of([&] { read_playback(wrong_bias, devices, models, 1.8); }), "planned 1.8"));
+}
+
+TEST(DevicePlayback, WorstRowInBothOrders)
+{
+    const auto row = [](std::size_t device, double error, double at_supply) {
+        study::PlaybackResult result;
+        result.condition = "tt_1v80_27c";
+        result.device = device;
+        result.error = PlaybackError{1.0, 1e-4, 1e-4 * (1 + error), error, at_supply};
+        return result;
+    };
+    const auto every = [](const study::PlaybackResult&) { return true; };
+    for (bool reversed : {false, true}) {
+        std::vector<study::PlaybackResult> rows{row(0, -0.20, 0.01), row(1, 0.15, -0.03)};
+        study::PlaybackResult skipped;
+        skipped.device = 2;
+        rows.push_back(skipped);
+        if (reversed)
+            std::reverse(rows.begin(), rows.end());
+        EXPECT_EQ(study::worst_playback(rows, every)->device, 0u);
+        EXPECT_EQ(study::worst_playback(rows, every, true)->device, 1u);
+        const auto only = [](const study::PlaybackResult& r) { return r.device == 1; };
+        EXPECT_EQ(study::worst_playback(rows, only)->device, 1u);
+    }
+    EXPECT_FALSE(study::worst_playback({}, every).has_value());
 }
 
 // devices from the kit

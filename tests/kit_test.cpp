@@ -119,6 +119,35 @@ TEST(KitModels, MalformedSectionsFail)
     EXPECT_TRUE(has(error_of([] { resolve_models(mini_pdk, "minikit", "unclosed"); }), "no .endl"));
 }
 
+TEST(KitModels, BinsOfASubcircuitsModel)
+{
+    ModelSection section;
+    section.kit = "case";
+    section.section = "tt";
+    section.digests[cases / "bins.spice"] = "";
+    const auto bins = model_bins(section, {"nfet_demo"}).at("nfet_demo");
+    ASSERT_EQ(bins.size(), 2u);
+    EXPECT_NEAR(bins[0].l_min, 0.15, 1e-12);
+    EXPECT_NEAR(bins[1].l_max, 8, 1e-12);
+    EXPECT_NEAR(bins[1].w_max, 10, 1e-12);
+    EXPECT_TRUE(bins[0].covers(0.42, 0.15));
+    EXPECT_FALSE(bins[0].covers(0.4199, 0.15));
+    EXPECT_FALSE(bins[0].covers(0.42, 0.1499));
+    EXPECT_FALSE(bins[0].covers(0.42, 1.0001));
+    EXPECT_FALSE(bins[0].covers(10.0001, 0.5));
+
+    EXPECT_TRUE(has(error_of([&] { model_bins(section, {"pfet_garbled"}); }), "cannot read lmax"));
+    EXPECT_TRUE(has(error_of([&] { model_bins(section, {"pfet_short"}); }), "lacks"));
+    EXPECT_TRUE(has(error_of([&] { model_bins(section, {"pfet_unbinned"}); }), "no binned card"));
+    EXPECT_TRUE(has(error_of([&] { model_bins(section, {"nfet_nokit"}); }), "no subcircuit"));
+    auto twice = section;
+    twice.digests[cases / "bins_again.spice"] = "";
+    EXPECT_TRUE(has(error_of([&] { model_bins(twice, {"nfet_demo"}); }), "defined twice"));
+    section.digests[cases / "pdk/minikit/libs.tech/combined/models/fet_tt.spice"] = "";
+    section.digests[cases / "no_such_file.spice"] = "";
+    EXPECT_TRUE(has(error_of([&] { model_bins(section, {"nfet_demo"}); }), "no_such_file.spice"));
+}
+
 TEST(KitModels, DigestsTellContentApart)
 {
     const auto some = sha256_file(cases / "some_content.txt");

@@ -492,58 +492,58 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         report += "|---";
     report += "|\n";
     std::size_t skipped = 0;
-    std::optional<PlaybackResult> overall;
+    for (const auto& row : rows)
+        skipped += row.error ? 0 : 1;
     for (std::size_t begin = 0; begin < rows.size(); begin += 2 * devices.size()) {
-        std::string line = "| " + rows[begin].condition;
+        const std::vector<PlaybackResult> condition(rows.begin() + begin, rows.begin() + begin + 2 * devices.size());
+        std::string line = "| " + condition.front().condition;
         for (const auto& flavour : device::flavours)
             for (auto method : {device::Method::alpha, device::Method::square}) {
-                std::optional<device::PlaybackError> worst;
-                for (std::size_t r = begin; r < begin + 2 * devices.size(); ++r) {
-                    const auto& row = rows[r];
-                    if (devices[row.device].flavour != flavour || row.method != method)
-                        continue;
-                    if (!row.error) {
-                        ++skipped;
-                        continue;
-                    }
-                    if (!worst || std::abs(row.error->error) > std::abs(worst->error))
-                        worst = row.error;
-                    if (!overall || std::abs(row.error->error) > std::abs(overall->error->error))
-                        overall = row;
-                }
-                line += worst ? " | " + percent(worst->error) : std::string(" | none in range");
+                const auto worst = worst_playback(condition, [&](const PlaybackResult& row) {
+                    return devices[row.device].flavour == flavour && row.method == method;
+                });
+                line += worst ? " | " + percent(worst->error->error) : std::string(" | none in range");
             }
         report += line + " |\n";
     }
-    if (overall)
+    const auto every = [](const PlaybackResult&) { return true; };
+    if (const auto overall = worst_playback(rows, every))
         report += fmt::format("\nThe largest error is {} for the {} model of {} at {}, at {:.3f} V. {} models start "
                               "their range above the supply and were not played back.\n",
                               percent(overall->error->error), device::method_name(overall->method),
                               devices[overall->device].label(), overall->condition, overall->error->gate, skipped);
     for (auto method : {device::Method::alpha, device::Method::square}) {
+        const auto of_method = [&](const PlaybackResult& row) { return row.method == method; };
         std::size_t played = 0;
         std::size_t at_start = 0;
-        std::optional<PlaybackResult> worst_at_supply;
         for (const auto& row : rows)
             if (row.method == method && row.error) {
                 ++played;
                 at_start += at_range_start(row) ? 1 : 0;
-                if (!worst_at_supply || std::abs(row.error->at_supply) > std::abs(worst_at_supply->error->at_supply))
-                    worst_at_supply = row;
             }
         report += fmt::format("{} of the {} {} playbacks have their worst error at Vth + 0.1 V, the start of the "
                               "range{}.",
                               at_start, played, device::method_name(method),
                               method == device::Method::alpha ? ", below the fit window that starts at Vth + 0.2 V" : "");
-        if (worst_at_supply)
+        if (const auto worst = worst_playback(rows, of_method, true))
             report += fmt::format(" At the supply itself its worst error is {}, for {} at {}.",
-                                  percent(worst_at_supply->error->at_supply), devices[worst_at_supply->device].label(),
-                                  worst_at_supply->condition);
+                                  percent(worst->error->at_supply), devices[worst->device].label(), worst->condition);
         report += "\n";
     }
     return report;
 }
 
+}
+
+std::optional<PlaybackResult> worst_playback(const std::vector<PlaybackResult>& rows,
+                                             const std::function<bool(const PlaybackResult&)>& take, bool at_supply)
+{
+    std::optional<PlaybackResult> worst;
+    const auto error = [&](const PlaybackResult& row) { return std::abs(at_supply ? row.error->at_supply : row.error->error); };
+    for (const auto& row : rows)
+        if (row.error && take(row) && (!worst || error(row) > error(*worst)))
+            worst = row;
+    return worst;
 }
 
 bool vth_spread_holds(double cold_vth, double hot_vth)

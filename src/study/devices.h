@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <functional>
 #include <optional>
 #include <string>
 #include <vector>
@@ -55,6 +56,12 @@ struct DeviceData {
     std::vector<PlaybackResult> playback;                    // every model at every condition of the grid
     bool holds = true;                                       // the step's own checks
 };
+
+// the played-back row of greatest error magnitude that `take` accepts, the first of equals; at_supply
+// compares the errors at the supply instead of the worst ones
+std::optional<PlaybackResult> worst_playback(const std::vector<PlaybackResult>& rows,
+                                             const std::function<bool(const PlaybackResult&)>& take,
+                                             bool at_supply = false);
 
 constexpr double least_vth_spread = 0.050;  // V, nfet_01v8 at W 0.65 um between -40 and 125 C at tt
 bool vth_spread_holds(double cold, double hot);
