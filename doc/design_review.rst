@@ -51,12 +51,12 @@ Each finding of the shared design review of the architecture is listed below wit
      - ``reset`` returns the temperature to 27 C and ``alterparam`` without ``reset`` changes nothing, so curves at three temperatures come out equal.
      - high
      - Decks fix the temperature with ``.temp`` and loop with ``alter``. The parser checks every TEMP line and each point's applied supply and slew.
-     - ``SpiceParse.ResetTempCaseFails`` and ``SpiceParse.AlterparamCaseFails`` on the two decks in ``tests/cases/spice``. With ngspice 45 here, ``reset`` drops only a temperature set inside the control block, so the reset deck sets it with ``option temp``. Every run checks that nfet_01v8 at W 0.65 um moves its Vth by more than 50 mV between -40 and 125 C at tt (``DeviceChecks.VthSpreadJustPastItsLimitInBothOrders`` for the limit). In the two-core CI run of commit da12c3f it went from 0.8162 V to 0.6983 V, 117.9 mV apart.
+     - ``SpiceParse.ResetTempCaseFails`` and ``SpiceParse.AlterparamCaseFails`` on the two decks in ``tests/cases/spice``. With ngspice 45 here, ``reset`` drops only a temperature set inside the control block, so the reset deck sets it with ``option temp``. Every run checks that nfet_01v8 at W 0.65 um moves its Vth by more than 50 mV between -40 and 125 C at tt (``DeviceChecks.VthSpreadJustPastItsLimitInBothOrders`` for the limit). In the two-core CI run of commit e0d9b08 it went from 0.8162 V to 0.6983 V, 117.9 mV apart.
    * - 9
      - The ZTC and the Lab 1 saturation figures are defined at 0.9 V, which the plan did not sweep.
      - medium
      - A 0.9 V curve for the Lab 1 devices, and "no crossing" as a result.
-     - Every device gets the 0.9 V curve, so that the cells' geometries have a ZTC too. In the two-core CI run of commit da12c3f the 5/0.5 NMOS at tt crossed at 0.9363 V and 24.72 uA/um, within the pass mark, and pfet_01v8_hvt at W 1 um did not cross at tt. ``DeviceCrossing.KnownCrossingAndNone`` covers both results on synthetic curves.
+     - Every device gets the 0.9 V curve, so that the cells' geometries have a ZTC too. In the two-core CI run of commit e0d9b08 the 5/0.5 NMOS at tt crossed at 0.9363 V and 24.72 uA/um, within the pass mark, and pfet_01v8_hvt at W 1 um did not cross at tt. ``DeviceCrossing.KnownCrossingAndNone`` covers both results on synthetic curves.
    * - 10
      - Magic writes ``.ext`` files into the kit's layout folder.
      - medium

@@ -13,7 +13,7 @@ On a fresh Debian 13 machine with the chip tools and `$PDK_ROOT`, each of these 
 | `bash scripts/study.sh` | runs the study on its default configuration, `config/ci.toml` |
 | `bash scripts/test.sh` | runs the unit and deck tests that `.ci/run` calls |
 
-`build/main/orvts run CONFIG -j N` extracts the device parameters and characterises the cells, `orvts devices CONFIG` extracts the device parameters alone, `orvts refine CONFIG` refines and freezes each timing group's index at the anchor, and `orvts kit CONFIG` reports the flavours, geometries and timing groups that the readers find. Results go to the configuration's `output` folder: `liberty/direct/<condition>.lib` and `report.md` from the cells, and `devices.csv`, `playback.csv` and `devices.md` from the devices.
+`build/main/orvts run CONFIG -j N` extracts the device parameters and characterises the cells, `orvts devices CONFIG` extracts the device parameters alone, `orvts refine CONFIG` refines and freezes each timing group's index at the anchor, and `orvts kit CONFIG` reports the flavours, geometries and timing groups that the readers find. Results go to the configuration's `output` folder: `liberty/direct/<condition>.lib` and `report.md` from the cells, and `devices.csv`, `playback.csv` and `devices.md` from the devices. The committed reports of a CI run are in `reports/`, with `reports/README.md` naming the run of each.
 
 ## Sign-off
 
