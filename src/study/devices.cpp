@@ -403,6 +403,12 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
                 list.push_back(d);
         return list;
     };
+    const auto over_flavour = [&](const std::string& flavour, auto figure) {
+        std::vector<double> values;
+        for (auto d : flavour_devices(flavour))
+            values.push_back(figure(d));
+        return values;
+    };
     const std::size_t v180 = supply_index(1.80);
     const auto off_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).id.front() / devices[d].w; };
     const auto on_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).current_at(1.80); };
@@ -425,29 +431,19 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
          std::vector<std::pair<std::string, std::string>>{{"nfet_01v8_lvt", "0.43 to 0.55 V (L 0.15 to 3 um)"},
                                                           {"pfet_01v8_lvt", "0.17 to 0.33 V"},
                                                           {"pfet_01v8_hvt", "0.98 to 1.05 V"}}) {
-        std::vector<double> values;
-        for (auto d : flavour_devices(flavour))
-            values.push_back(vth_of(tt, d));
         report += fmt::format("| \\|Vth\\| tt, over the run's geometries | {} | {} | {} V |\n", flavour, document,
-                              range(values, "{:.3f}"));
+                              range(over_flavour(flavour, [&](std::size_t d) { return vth_of(tt, d); }), "{:.3f}"));
     }
     for (const auto& [flavour, document] :
          std::vector<std::pair<std::string, std::string>>{{"nfet_01v8", "80 to 90 mV/decade"},
                                                           {"nfet_01v8_lvt", "75 to 85 mV/decade"},
                                                           {"pfet_01v8", "80 to 95 mV/decade"}}) {
-        std::vector<double> values;
-        for (auto d : flavour_devices(flavour))
-            values.push_back(data.fits[tt][t_anchor][d].supplies[v180].slope);
+        const auto slopes = over_flavour(flavour, [&](std::size_t d) { return data.fits[tt][t_anchor][d].supplies[v180].slope; });
         report += fmt::format("| subthreshold slope, over the run's geometries | {} | {} | {} mV/decade |\n", flavour,
-                              document, range(values, "{:.1f}"));
+                              document, range(slopes, "{:.1f}"));
     }
-    {
-        std::vector<double> values;
-        for (auto d : flavour_devices("nfet_01v8"))
-            values.push_back(1e12 * off_current(d));
-        report += fmt::format("| off current at VDS = 1.8 V | nfet_01v8 | below 1 pA/um | {} pA/um |\n",
-                              range(values, "{:.3g}"));
-    }
+    report += fmt::format("| off current at VDS = 1.8 V | nfet_01v8 | below 1 pA/um | {} pA/um |\n",
+                          range(over_flavour("nfet_01v8", [&](std::size_t d) { return 1e12 * off_current(d); }), "{:.3g}"));
     const auto compare = [&](const std::string& quantity, const std::string& flavour, const std::string& base,
                              const std::string& document, auto figure, const std::string& format) {
         std::vector<double> values;
