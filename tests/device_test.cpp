@@ -416,8 +416,12 @@ TEST(DevicePlayback, WorstPointInBothOrdersAndRange)
     }
 
     auto wrong_bias = result(false);
-    wrong_bias.points[0].values["vds_0"] = 1.62;
+    wrong_bias.points[0].values["vds_0"] = 1.8 * (1 + 1.1e-4);
     EXPECT_TRUE(has(error_of([&] { read_playback(wrong_bias, devices, models, 1.8); }), "planned 1.8"));
+    wrong_bias.points[0].values["vds_0"] = 1.8 * (1 - 0.9e-4);
+    EXPECT_NO_THROW(read_playback(wrong_bias, devices, models, 1.8));
+    wrong_bias.points[0].values.erase("vds_0");
+    EXPECT_TRUE(has(error_of([&] { read_playback(wrong_bias, devices, models, 1.8); }), "no value vds_0"));
 }
 
 TEST(DevicePlayback, WorstRowInBothOrders)
