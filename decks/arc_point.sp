@@ -1,34 +1,49 @@
 let m_ramp = @ramp@
 alter cload c = @load@
 @side_levels@
-alter @vin[pulse] = [ 0 @vdd@ @start@ $&m_ramp $&m_ramp 1 2 ]
-let m_tmax = @window@/200
+set short = 0
+alter @vin[pulse] = [ 0 @vdd@ @start@ $&m_ramp $&m_ramp @hold@ @period@ ]
+let m_tmax = @window@/@coarse_points@
 tran $&m_tmax @window@ 0 $&m_tmax
-@measures_rising@
-let m_stop = @start@ + m_ramp + abs(m_d1) + 4*m_t1
-let m_tmax = m_t1/@steps@
-tran $&m_tmax $&m_stop 0 $&m_tmax
-@measures_rising@
-meas tran m_slew trig v(@input@) val=@slew_low@ rise=1 targ v(@input@) val=@slew_high@ rise=1
-let m_vdd = v(vpwr)[0]
-set first_delay = "$&m_d1"
-set first_transition = "$&m_t1"
-set applied_slew = "$&m_slew"
-set applied_vdd = "$&m_vdd"
-alter @vin[pulse] = [ @vdd@ 0 @start@ $&m_ramp $&m_ramp 1 2 ]
-let m_tmax = @window@/200
+if @first_settled@
+  @measures_rising@
+  let m_stop = @start@ + m_ramp + abs(m_d1) + @tail_transitions@*m_t1
+  let m_tmax = m_t1/@steps@
+  tran $&m_tmax $&m_stop 0 $&m_tmax
+  @measures_rising@
+  meas tran m_slew trig v(@input@) val=@slew_low@ rise=1 targ v(@input@) val=@slew_high@ rise=1
+  let m_vdd = v(vpwr)[0]
+  set first_delay = "$&m_d1"
+  set first_transition = "$&m_t1"
+  set applied_slew = "$&m_slew"
+  set applied_vdd = "$&m_vdd"
+else
+  set short = 1
+end
+alter @vin[pulse] = [ @vdd@ 0 @start@ $&m_ramp $&m_ramp @hold@ @period@ ]
+let m_tmax = @window@/@coarse_points@
 tran $&m_tmax @window@ 0 $&m_tmax
-@measures_falling@
-let m_stop = @start@ + m_ramp + abs(m_d2) + 4*m_t2
-let m_tmax = m_t2/@steps@
-tran $&m_tmax $&m_stop 0 $&m_tmax
-@measures_falling@
+if @second_settled@
+  @measures_falling@
+  let m_stop = @start@ + m_ramp + abs(m_d2) + @tail_transitions@*m_t2
+  let m_tmax = m_t2/@steps@
+  tran $&m_tmax $&m_stop 0 $&m_tmax
+  @measures_falling@
+  set second_delay = "$&m_d2"
+  set second_transition = "$&m_t2"
+else
+  set short = 1
+end
 echo "point = @index@"
-echo "vdd_applied = $applied_vdd"
-echo "slew_applied = $applied_slew"
-echo "@first_delay@ = $first_delay"
-echo "@first_transition@ = $first_transition"
-echo "@second_delay@ = $&m_d2"
-echo "@second_transition@ = $&m_t2"
+if $short
+  echo "window_short = 1"
+else
+  echo "vdd_applied = $applied_vdd"
+  echo "slew_applied = $applied_slew"
+  echo "@first_delay@ = $first_delay"
+  echo "@first_transition@ = $first_transition"
+  echo "@second_delay@ = $second_delay"
+  echo "@second_transition@ = $second_transition"
+end
 * ngspice slows down as the plots of finished analyses pile up, so each point drops them
 destroy all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second review of the plan that held when simulated.
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated, and rows 16 to 18 are the findings of a fresh reviewer of the changed plan, which the next releases answer.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Each finding of the shared design review of the architecture is listed below wit
    * - 1
      - A fault patch built with ``cmake --build build`` in signoff's copy keeps the clean binary, so neither fault is planted.
      - high
-     - Each fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no paths.
+     - Each fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no path of the project. The kit's model paths are part of the deck text and so of the key.
      - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The faults themselves wait in ``orvts:fault:vth_tempco_sign`` and ``orvts:fault:hvt_as_svt``.
    * - 2
      - ``abc -liberty`` stops on a library of the six cells, so mapping fails on every library.
@@ -87,3 +87,18 @@ Each finding of the shared design review of the architecture is listed below wit
      - medium
      - The refined index of each cell is a generated file under ``index/``, made by ``orvts refine`` outside CI. CI simulates the frozen index at every condition, the anchor included, together with the centres of the two intervals with the largest anchor miss.
      - For the two cells of this release, ``orvts refine config/ci.toml -j 2`` on two cores of a clean clone took 80 s for 2,627 points (155 s of ngspice). In the two-core CI run of commit 20cf3a1 the frozen tables at three conditions took 3,777 points and 206 s of ngspice, and the whole study step 121 s. Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.
+   * - 16
+     - With the residual scaled by the load-term ratio, a prediction cannot follow a stage whose delay changes sign, such as the mux2i_2 select stage at 1.5 ns, which is +41 ps at the anchor and -65.5 ps at ff_1v95_n40c. The slow-ramp delay is set by the stage's switching threshold, which depends on both flavours.
+     - high
+     - The table model carries the threshold term (Vm/V - 1/2) times the full ramp time, with Vm solved from both flavours' currents at the condition and its coefficient fixed at one, and a crossover term in the current at Vm.
+     - ``orvts:method:alpha``, ``orvts:method:square`` and ``orvts:method:stages``. The cases of clkinv_8 ``cell_fall`` at 1.5 ns and of the mux2i_2 select stage at ss_1v62_125c and ff_1v95_n40c are written with the methods.
+   * - 17
+     - An operating point, a coarse and a fine transient per input edge cost 4 to 8 times the one-pulse scheme of the budgets. A few-picosecond output under a 2.5 ns ramp forces a step near 0.1 ps, and six cells would take about 45 min of CI tables on two cores.
+     - high
+     - The fine step is bounded by the window as well, the coarse transient is kept only where the anchor and the current ratio cannot size the window, decks are split into jobs of a fixed point count, and the budgets are recomputed from measured per-point costs.
+     - ``orvts:study`` until the four other cells are characterised. The two-core CI run of that release reports the ngspice seconds per point of each cell.
+   * - 18
+     - A method at -3% at both ends of an interval is admitted, but where bilinear interpolation misses the direct midpoint by -2.3% the library is -5.3% between them, and sign-off fails the arc.
+     - high
+     - Grid entries are admitted within half the allowed error, and simulated midpoints within the whole of it.
+     - ``orvts:ledger``, which holds the admission test with an entry at half the allowance and one 0.1 ps past it. Signoff's arcs check runs on every method library once the methods are built.

@@ -6,7 +6,9 @@ Design
 
 orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Liberty at each condition of a study. The direct characterisation described here is the reference that the prediction methods of later releases are measured against, and the device parameters extracted beside it are what those methods are built from. A study file names the kit, the cells, the conditions and the anchor. ``orvts run`` reads the kit, extracts the device parameters, renders one deck per cell, condition and timing group from the templates in ``decks/``, runs them through a job pool with a result cache, and writes one Liberty file per condition with short reports.
 
-Conditions are named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, as in ``tt_1v80_27c``, ``ss_1v62_125c`` and ``ff_1v95_n40c``. The anchor is ``tt_1v80_27c``.
+Conditions are named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, as in ``tt_1v80_27c``, ``ss_1v62_125c`` and ``ff_1v95_n40c``. The anchor is ``tt_1v80_27c``. The process is tt, ss or ff. The kit's other model corners (sf, fs, ll, hh, hl and lh) are refused as not supported yet. A supply above 1.95 V, the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), is refused.
+
+Every error ends the command with one line that starts with ``orvts:`` and exit status 1.
 
 Inputs from the kit
 -------------------
@@ -32,7 +34,7 @@ Decks include the section's files directly and carry the cell's ``.subckt`` inli
 Job pool and cache
 ------------------
 
-A job is one rendered deck. Its key is the SHA-256 of the deck text, the digests of the model files it reaches and the ngspice version line, so two copies of the project share their cache. A job whose key is in ``build/cache/`` is read back and parsed again instead of being run. Each worker has its own folder under ``build/run/`` with a ``.spiceinit`` that sets one thread, ``ngbehavior=hsa`` and ``ng_nomodcheck``. The pool runs two workers unless ``-j`` says otherwise.
+A job is one rendered deck. Its key is the SHA-256 of the deck text, the digests of the model files it reaches and the ngspice version line. The deck text holds the absolute paths of the kit's model files, so a kit installed elsewhere gives other keys, while the project's own path is in no deck and two copies of the project share their cache. A job whose key is in ``build/cache/`` is read back and parsed again instead of being run. Each worker has its own folder under ``build/run/`` with a ``.spiceinit`` that sets one thread, ``ngbehavior=hsa`` and ``ng_nomodcheck``. The pool runs two workers unless ``-j`` says otherwise.
 
 A deck may also write tables with ``wrdata`` under ``wr_singlescale`` and ``wr_vecnames``. The job's plan names each such file with its column names and its sweep, and the file is held to them: a header that differs, a row with a missing or garbled number, a sweep value off its step, a row count other than the plan's and a last line without a newline all fail the job. The files are cached beside the log, which is written last, so that an entry with a log is complete. An entry whose file is missing is simulated again.
 
@@ -151,14 +153,14 @@ Transients
 
 The input is a straight ramp whose full swing lasts the table slew times ``slew_derate_from_library`` over the 20 to 80% span. Each input edge is a transient of its own that starts from the operating point at the edge's initial level, so that no internal node of a stack carries charge left over from the other edge. Delays run between 50% crossings and transitions between 20% and 80%, as the kit's header gives them.
 
-Each edge is simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The second transient lasts until the output has had its delay and four transition times to settle, with a step of a fortieth of the output transition that the coarse run measured. A point whose output does not cross inside the coarse window fails its deck, and the deck is run again with the window doubled, at most three times. The integration is gear with ``reltol`` 1e-3. Each point ends with ``destroy all``, because ngspice slows down as the plots of finished analyses accumulate. The Y_B1_neg deck of a21oi_1 at tt_1v80_27c, 708 points, took 210 s in one ``ngspice -b`` run with the plots kept and 33 s with them dropped, both while a CI run used two of the eight cores.
+Each edge is simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The second transient lasts until the output has had its delay and four transition times to settle, with a step of a fortieth of the output transition that the coarse run measured. Where the output has not passed its far slew threshold by the end of the coarse window, the point measures nothing and prints ``window_short = 1``. A log that is clean but for such points fails its job as a short window, and only such a job is run again with the window doubled, at most three times. Any other failure, an ngspice error or a TEMP line that differs included, stops the step at once with its own reason. The integration is gear with ``reltol`` 1e-3. Each point ends with ``destroy all``, because ngspice slows down as the plots of finished analyses accumulate. The Y_B1_neg deck of a21oi_1 at tt_1v80_27c, 708 points, took 210 s in one ``ngspice -b`` run with the plots kept and 33 s with them dropped, both while a CI run used two of the eight cores.
 
 Index refinement
 ----------------
 
 ``orvts refine`` starts each timing group at the kit's 7 by 7 index at the anchor and simulates the centre of every cell of the grid. A centre that bilinear interpolation misses by more than half the arc bound, 2.5% of the value or 1 ps whichever is larger, adds its slew to ``index_1`` and its load to ``index_2``. The test is repeated on the new index for at most three passes. The result is written to ``index/<cell>.toml`` as a generated file, with the centres of the two intervals of largest anchor miss as the group's checks.
 
-``orvts run`` reads the frozen index and simulates it at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
+``orvts refine`` rewrites the committed files under ``index/``. ``orvts run`` reads the frozen index and simulates it at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
 
 Pin capacitance and leakage
 ---------------------------
@@ -168,7 +170,7 @@ Pin capacitance is the charge drawn from the input's source over a full swing an
 Liberty output
 --------------
 
-``<output>/liberty/direct/<condition>.lib`` carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and ``voltage_map`` at the condition, and the kit's cell, pin and pg_pin names and areas. Each timing group is written with its own ``index_1`` and ``index_2``. The library holds no internal power yet. The NLDM table class interpolates bilinearly inside its grid and refuses a point outside it.
+``<output>/liberty/direct/<condition>.lib`` carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and ``voltage_map`` at the condition, and the kit's cell, pin and pg_pin names, footprints and areas. Its opening comments say which values were simulated at the condition and which were read from the kit. Each timing group is written with its own ``index_1`` and ``index_2``. The library holds no internal power yet. The NLDM table class interpolates bilinearly inside its grid and refuses a point outside it.
 
 Second simulations
 ------------------
@@ -194,7 +196,7 @@ Second simulations
 Study file
 ----------
 
-The study file is TOML with one ``[study]`` table. An unknown key fails. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions.
+The study file is TOML with one ``[study]`` table. An unknown key fails, and every error in the file names its line. The project root is the nearest folder above the study file that holds ``decks/`` and ``index/``. The ``index`` and ``output`` folders are taken relative to it, whatever the working folder, and must lie below it. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +222,11 @@ Prediction methods
 ------------------
 
 The prediction methods are not built yet. When they are, a multi-stage arc (fa_1, xnor2_1 and the select path of mux2i_2) is predicted stage by stage. The anchor run records each stage's input and output slew, the slew-and-load model with its scaled residual is applied to each stage at the new condition, and the stage delays are summed. Scaling a stage's share of the anchor delay by a current ratio is not used, because it cannot follow a share that changes with the input slew or changes sign.
+
+Output files
+------------
+
+The files of a run are planned before its first job. The output folder and each of its subfolders are made, and a trial file is written and removed in each, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation. Each file is then written under a temporary name beside its target and renamed only when every file of the run has been written, so that a failed run leaves no file of its own behind and keeps those of the run before. ``orvts devices`` and ``orvts refine`` write their files in the same way.
 
 Results of the CI sample
 ------------------------

@@ -1,8 +1,9 @@
 #include <CLI/CLI.hpp>
+#include <exception>
 #include <filesystem>
 #include <iostream>
 
-#include "common/error.h"
+#include "spice/deck.h"
 #include "study/config.h"
 #include "study/devices.h"
 #include "study/run.h"
@@ -14,10 +15,10 @@ int main(int argc, char** argv)
 
     std::string config_file;
     int workers = 2;
+    std::string label;
     auto* run = app.add_subcommand("run", "characterise the study's cells at its conditions and write Liberty");
     run->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     run->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
-    std::string label;
     run->add_option("--label", label, "names the run in the Liberty comments and the report");
     auto* refine = app.add_subcommand("refine", "refine each timing group's index at the anchor and freeze it");
     refine->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
@@ -29,14 +30,24 @@ int main(int argc, char** argv)
     auto* kit = app.add_subcommand("kit", "report the cells' flavours, geometries and timing groups");
     kit->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
 
-    CLI11_PARSE(app, argc, argv);
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::Success& help) {
+        return app.exit(help);
+    } catch (const CLI::ParseError& error) {
+        std::cerr << "orvts: " << error.what() << "; orvts --help lists the commands\n";
+        return 1;
+    }
 
+    // Every failure, a library's or the system's included, ends here with one line and status 1.
     try {
         orvts::study::Options options;
-        options.root = std::filesystem::current_path();
+        options.root = orvts::study::project_root_of(config_file);
         options.workers = workers;
         options.label = label;
+        orvts::spice::set_project_root(options.root);
         auto config = orvts::study::read_config(config_file);
+        config.file = std::filesystem::absolute(config_file).lexically_normal().lexically_proximate(options.root);
         if (run->parsed())
             return orvts::study::run_study(config, options);
         if (refine->parsed())
@@ -44,8 +55,11 @@ int main(int argc, char** argv)
         if (devices->parsed())
             return orvts::study::devices_study(config, options);
         return orvts::study::report_kit(config);
-    } catch (const orvts::Error& error) {
+    } catch (const std::exception& error) {
         std::cerr << "orvts: " << error.what() << "\n";
+        return 1;
+    } catch (...) {
+        std::cerr << "orvts: an unknown failure\n";
         return 1;
     }
 }

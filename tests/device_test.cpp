@@ -11,6 +11,7 @@
 
 #include "cell/condition.h"
 #include "common/error.h"
+#include "common/text.h"
 #include "device/extract.h"
 #include "device/sweeps.h"
 #include "kit/model_library.h"
@@ -27,15 +28,8 @@ namespace {
 
 const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "device";
 
-std::string read_case(const std::string& name)
-{
-    std::ifstream in(cases / name, std::ios::binary);
-    if (!in)
-        throw std::runtime_error("cannot open case " + name);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+std::string read_case(const std::string& name) { return read_whole_file(cases / name); }
+
 
 template <typename Action>
 std::string error_of(Action action)

@@ -13,6 +13,7 @@
 #include <vector>
 
 #include "common/error.h"
+#include "common/text.h"
 #include "kit/liberty_reader.h"
 #include "liberty/parser.h"
 #include "liberty/table.h"
@@ -43,13 +44,6 @@ std::string error_of(const std::function<void()>& action) {
     return "no error";
 }
 
-std::string read_text(const fs::path& file) {
-    std::ifstream stream(file);
-    if (!stream) throw Error("cannot open " + file.string());
-    std::ostringstream buffer;
-    buffer << stream.rdbuf();
-    return buffer.str();
-}
 
 void write_text(const fs::path& file, const std::string& text) {
     std::ofstream stream(file);
@@ -58,7 +52,7 @@ void write_text(const fs::path& file, const std::string& text) {
 }
 
 std::size_t line_holding(const fs::path& file, const std::string& needle) {
-    std::istringstream lines(read_text(file));
+    std::istringstream lines(orvts::read_whole_file(file));
     std::string line;
     for (std::size_t number = 1; std::getline(lines, line); ++number)
         if (line.find(needle) != std::string::npos) return number;
@@ -390,7 +384,7 @@ TEST(LibertyReader, MissingFileFails) {
 
 TEST(LibertyReader, BrokenHeaderOrCellFails) {
     Scratch scratch;
-    const std::string original = read_text(case_file("cells.lib"));
+    const std::string original = orvts::read_whole_file(case_file("cells.lib"));
     struct Edit {
         const char* what;
         std::string from;
@@ -440,7 +434,7 @@ TEST(LibertyReader, BrokenHeaderOrCellFails) {
 
 TEST(LibertyReader, IndexThatDiffersInOneTableFails) {
     Scratch scratch;
-    std::string text = read_text(case_file("cells.lib"));
+    std::string text = orvts::read_whole_file(case_file("cells.lib"));
     const std::string fall_table = "                fall_transition (\"del_1_3_3\") {\n"
                                    "                    index_1(\"0.0100000000, 0.1000000000, 1.0000000000\");\n"
                                    "                    index_2(\"0.0010000000, 0.0100000000, 0.1000000000\");";

@@ -8,6 +8,7 @@
 #include <gtest/gtest.h>
 
 #include "common/error.h"
+#include "common/text.h"
 #include "spice/deck.h"
 #include "spice/pool.h"
 #include "spice/result.h"
@@ -18,13 +19,6 @@ using namespace orvts::spice;
 
 namespace {
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw std::runtime_error("cannot open " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 void write_text(const fs::path& path, const std::string& text) {
     fs::create_directories(path.parent_path());
@@ -33,7 +27,7 @@ void write_text(const fs::path& path, const std::string& text) {
 }
 
 std::string case_log(const std::string& name) {
-    return read_text(fs::path(ORVTS_SOURCE_DIR) / "tests/cases/spice" / name);
+    return read_whole_file(fs::path(ORVTS_SOURCE_DIR) / "tests/cases/spice" / name);
 }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
@@ -195,6 +189,7 @@ TEST(SpiceParse, AlterparamCaseFails) {
 
 TEST(SpiceParse, FailedMeasurementFails) {
     Expectation expect;
+    expect.temperature = 27;
     expect.points = {{}};
     const auto message =
         error_of([&] { parse_output(case_log("measure_failed.out"), expect, "measure_failed"); });
@@ -334,6 +329,52 @@ TEST(SpiceParse, SlewLimitIsOnePercent) {
     }
 }
 
+TEST(SpiceParse, PlanWithoutTemperatureFails) {
+    auto plan = good_plan();
+    plan.temperature.reset();
+    const auto message = error_of([&] { parse_output(case_log("good_two_points.out"), plan, "job"); });
+    EXPECT_NE(message.find("no temperature"), std::string::npos) << message;
+}
+
+TEST(SpiceParse, ShortWindowIsNoCrossingOnlyInAnOtherwiseCleanLog) {
+    const auto good = case_log("good_two_points.out");
+    const auto values = "vdd_applied = 1.62\nslew_applied = 5.00002E-11\ncell_fall = 5.87854E-11\ncharge = -2.5e-15\n";
+    const auto short_log = replaced(good, values, "window_short = 1\n");
+    try {
+        parse_output(short_log, good_plan(), "job");
+        ADD_FAILURE() << "a short window parsed";
+    } catch (const NoCrossing& error) {
+        EXPECT_NE(std::string(error.what()).find("point 1"), std::string::npos) << error.what();
+    }
+
+    // an error line anywhere makes it an ordinary failure
+    const auto with_error = replaced(short_log, "point = 1\n", "Error: TSTOP is invalid, must be greater than zero.\npoint = 1\n");
+    EXPECT_THROW(parse_output(with_error, good_plan(), "job"), Error);
+    try {
+        parse_output(with_error, good_plan(), "job");
+    } catch (const NoCrossing&) {
+        ADD_FAILURE() << "an ngspice error was taken for a short window";
+    } catch (const Error&) {
+    }
+
+    // a failed measurement is no short window either
+    Expectation one;
+    one.temperature = 27;
+    one.points = {{}};
+    try {
+        parse_output(case_log("measure_failed.out"), one, "measure_failed");
+        ADD_FAILURE() << "a failed measurement parsed";
+    } catch (const NoCrossing&) {
+        ADD_FAILURE() << "a failed measurement was taken for a short window";
+    } catch (const Error&) {
+    }
+
+    // window_short beside measured values is garbled
+    const auto mixed = replaced(good, "charge = -2.5e-15\n", "charge = -2.5e-15\nwindow_short = 1\n");
+    const auto message = error_of([&] { parse_output(mixed, good_plan(), "job"); });
+    EXPECT_NE(message.find("window_short"), std::string::npos) << message;
+}
+
 TEST(SpiceParse, EmptyAndGarbledLogsFail) {
     EXPECT_THROW(parse_output("", good_plan(), "job"), Error);
     Expectation none;
@@ -360,7 +401,7 @@ TEST(SpiceKey, SameForTwoCopiesOfAProject) {
     const auto job_in = [&](const std::string& copy, bool reversed) {
         Job job;
         job.name = "divider";
-        job.deck = read_text(scratch.path / copy / "decks/divider.sp");
+        job.deck = read_whole_file(scratch.path / copy / "decks/divider.sp");
         job.inputs = {scratch.path / copy / "parts/lower.inc", scratch.path / copy / "parts/upper.inc"};
         if (reversed) std::swap(job.inputs[0], job.inputs[1]);
         return job;
@@ -445,7 +486,7 @@ TEST(SpicePool, GoodJobRunsAndIsCached) {
     EXPECT_NEAR(first[0].result.points.at(0).value("vout"), 0.9, 1e-9);
     const auto entry = scratch.path / "build/cache" / (first[0].key + ".log");
     ASSERT_TRUE(fs::exists(entry));
-    EXPECT_EQ(read_text(entry), first[0].log);
+    EXPECT_EQ(read_whole_file(entry), first[0].log);
     EXPECT_FALSE(fs::exists(scratch.path / "build/failed" / first[0].key));
     EXPECT_TRUE(fs::exists(scratch.path / "build/run/w0/.spiceinit"));
 
@@ -504,9 +545,9 @@ TEST(SpicePool, FailingJobIsKeptAndNotCached) {
         EXPECT_TRUE(outcome.result.points.empty());
         const auto folder = scratch.path / "build/failed" / outcome.key;
         ASSERT_TRUE(fs::exists(folder / "reason.txt")) << folder;
-        EXPECT_EQ(read_text(folder / "deck.sp"), i == 1 ? broken.deck : mismatched.deck);
-        EXPECT_EQ(read_text(folder / "run.log"), outcome.log);
-        EXPECT_EQ(read_text(folder / "reason.txt"), outcome.error + "\n");
+        EXPECT_EQ(read_whole_file(folder / "deck.sp"), i == 1 ? broken.deck : mismatched.deck);
+        EXPECT_EQ(read_whole_file(folder / "run.log"), outcome.log);
+        EXPECT_EQ(read_whole_file(folder / "reason.txt"), outcome.error + "\n");
         EXPECT_FALSE(fs::exists(scratch.path / "build/cache" / (outcome.key + ".log")));
     }
     EXPECT_NE(outcomes[1].error.find("broken"), std::string::npos) << outcomes[1].error;

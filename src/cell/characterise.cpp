@@ -14,6 +14,24 @@ namespace {
 constexpr double nano = 1e-9;
 constexpr double pico = 1e-12;
 
+// transients
+constexpr double edge_start = 20 * pico;  // s, the input edge starts after the operating point has settled
+constexpr double window_base = 4 * nano;  // s
+constexpr double window_per_ramp = 4;
+constexpr double window_per_pf = 80 * nano;  // s of window per pF of load
+constexpr int coarse_points = 200;           // time steps over the coarse window
+constexpr int tail_transitions = 4;          // output transitions simulated past the delay in the fine transient
+// The input pulse stays at its second level for far longer than any window, so that a transient sees one edge.
+constexpr double pulse_hold = 1;  // s
+
+// pin capacitance
+constexpr double settle_time = 3 * nano;  // s after the input edge, for the charge to come in
+constexpr int ramp_steps = 20;
+constexpr double largest_step = 1 * pico;  // s
+
+// truth table
+constexpr double rail_fraction = 0.1;  // an output settles within this fraction of the supply from a rail
+
 struct Thresholds {
     double input_rise, input_fall, output_rise, output_fall;
     double slew_lower, slew_upper;  // fractions of the supply
@@ -110,7 +128,7 @@ double arc_window(double ramp, double load_pf, int doublings)
     if (doublings < 0 || doublings > max_window_doublings)
         throw Error("the output did not cross within " + std::to_string(max_window_doublings)
                     + " doublings of its window");
-    return (4 * nano + 4 * ramp + 80 * nano * load_pf) * std::pow(2.0, doublings);
+    return (window_base + window_per_ramp * ramp + window_per_pf * load_pf) * std::pow(2.0, doublings);
 }
 
 spice::Job arc_job(const Context& context, const ArcPlan& plan)
@@ -130,6 +148,11 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
     const std::string out_second = rises_first ? "fall" : "rise";
     auto crossing = [&](const std::string& edge) {
         return spice_number((edge == "rise" ? t.output_rise : t.output_fall) * vdd);
+    };
+    // an edge whose coarse transient leaves the output short of its far slew threshold is not measured
+    auto settled = [&](const std::string& edge) {
+        return edge == "rise" ? "vecmax(v(" + group.output + ")) > " + spice_number(t.slew_upper * vdd)
+                              : "vecmin(v(" + group.output + ")) < " + spice_number(t.slew_lower * vdd);
     };
     auto transition = [&](const std::string& edge) {
         double from = edge == "rise" ? t.slew_lower : t.slew_upper;
@@ -167,9 +190,15 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
                                      {"load", spice_number(load * pico)},
                                      {"side_levels", side_levels},
                                      {"vdd", spice_number(vdd)},
-                                     {"start", spice_number(20 * pico)},
+                                     {"start", spice_number(edge_start)},
+                                     {"coarse_points", std::to_string(coarse_points)},
+                                     {"tail_transitions", std::to_string(tail_transitions)},
+                                     {"hold", spice_number(pulse_hold)},
+                                     {"period", spice_number(2 * pulse_hold)},
                                      {"measures_rising", rising},
                                      {"measures_falling", falling},
+                                     {"first_settled", settled(out_first)},
+                                     {"second_settled", settled(out_second)},
                                      {"steps", std::to_string(plan.steps)},
                                      {"input", group.input},
                                      {"slew_low", spice_number(t.slew_lower * vdd)},
@@ -281,9 +310,9 @@ void confirm_truth_table(const Context& context, const LeakageRun& run)
             const double volts = run.output_voltage[k].at(pin.name);
             const std::string where = context.cell.name + "/" + pin.name + " at " + when_expression(run.states[k]);
             bool high;
-            if (volts >= 0.9 * vdd)
+            if (volts >= (1 - rail_fraction) * vdd)
                 high = true;
-            else if (volts <= 0.1 * vdd)
+            else if (volts <= rail_fraction * vdd)
                 high = false;
             else
                 throw Error(where + ": output settles at " + spice_number(volts) + " V, within neither 10% of a rail");
@@ -331,8 +360,8 @@ spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& pl
         for (const auto& [pin, high] : plan.state.levels)
             levels += "alter @" + source_name(pin) + "[pwl] = [ 0 " + level(high, vdd) + " 1 " + level(high, vdd) + " ]\n";
         const double ramp = full_ramp(t, plan.slew);
-        const double start = 20 * pico;
-        const double stop = start + ramp + 3 * nano;
+        const double start = edge_start;
+        const double stop = start + ramp + settle_time;
         for (bool rise : {true, false}) {
             points += spice::render(point_template,
                                     {{"levels", levels},
@@ -342,7 +371,7 @@ spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& pl
                                      {"start", spice_number(start)},
                                      {"end", spice_number(start + ramp)},
                                      {"stop", spice_number(stop)},
-                                     {"step", spice_number(std::min(ramp / 20, 1 * pico))},
+                                     {"step", spice_number(std::min(ramp / ramp_steps, largest_step))},
                                      {"source", source_name(plan.pin)},
                                      {"pin", plan.pin},
                                      {"slew_first", spice_number((rise ? t.slew_lower : t.slew_upper) * vdd)},

@@ -48,7 +48,8 @@ struct ArcPlan {
 };
 
 constexpr int max_window_doublings = 3;
-// the coarse window of a point (s): 4 ns, four ramps and 80 ns per pF of load, doubled on each retry
+// the coarse window of a point (s): 4 ns, four ramps and 80 ns per pF of load, doubled each time the
+// output did not cross
 double arc_window(double ramp, double load_pf, int doublings);
 
 spice::Job arc_job(const Context& context, const ArcPlan& plan);

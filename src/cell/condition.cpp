@@ -1,5 +1,6 @@
 #include "cell/condition.h"
 
+#include <algorithm>
 #include <cmath>
 #include <regex>
 
@@ -11,9 +12,13 @@ namespace orvts::cell {
 
 Condition Condition::parse(const std::string& name)
 {
-    static const std::regex pattern("^(tt|ss|ff)_([0-9])v([0-9]{2})_(n?)([0-9]+)c$");
+    static const std::regex pattern("^([a-z]{2})_([0-9])v([0-9]{2})_(n?)([0-9]+)c$");
     std::smatch match;
-    if (!std::regex_match(name, match, pattern))
+    const bool formed = std::regex_match(name, match, pattern);
+    if (formed && std::count(later_processes.begin(), later_processes.end(), match[1].str()))
+        throw Error("condition " + name + ": the kit's " + match[1].str()
+                    + " corner is not supported yet; the study supports tt, ss and ff");
+    if (!formed || std::count(grid_processes.begin(), grid_processes.end(), match[1].str()) == 0)
         throw Error("condition " + name + ": not of the form <tt|ss|ff>_<volts>v<hundredths>_<temp>c");
     Condition condition;
     condition.name = name;
@@ -22,6 +27,9 @@ Condition Condition::parse(const std::string& name)
     condition.temperature = std::stoi(match[5]) * (match[4].length() ? -1.0 : 1.0);
     if (match[4].length() && condition.temperature == 0)
         throw Error("condition " + name + ": n0c is not a temperature");
+    if (condition.vdd > absolute_maximum_supply + 1e-9)
+        throw Error(fmt::format("condition {}: {:.2f} V is above {:.2f} V, the absolute maximum of the 1.8 V devices",
+                                name, condition.vdd, absolute_maximum_supply));
     return condition;
 }
 

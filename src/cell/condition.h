@@ -15,6 +15,12 @@ struct Condition {
     static std::string name_of(const std::string& process, double vdd, double temperature);
 };
 
+// SkyWater SKY130 MOSFET Device Reference, instance parameter limits: Vds absolute maximum of the 1.8 V devices
+constexpr double absolute_maximum_supply = 1.95;  // V
+
+// the kit's other model corners, which the study does not support yet
+inline const std::array<std::string, 6> later_processes{"sf", "fs", "ll", "hh", "hl", "lh"};
+
 // the study grid
 inline const std::array<std::string, 3> grid_processes{"tt", "ss", "ff"};
 constexpr std::array<double, 3> grid_supplies{1.62, 1.80, 1.95};

@@ -1,6 +1,11 @@
 #include "common/text.h"
 
+#include <algorithm>
+#include <cctype>
+#include <fstream>
 #include <sstream>
+
+#include "common/error.h"
 
 namespace orvts {
 
@@ -14,6 +19,35 @@ std::vector<std::string> split_lines(const std::string& text)
         lines.push_back(line);
     }
     return lines;
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+std::string_view trim(std::string_view text)
+{
+    const auto blank = [](char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\v' || c == '\f'; };
+    while (!text.empty() && blank(text.front()))
+        text.remove_prefix(1);
+    while (!text.empty() && blank(text.back()))
+        text.remove_suffix(1);
+    return text;
+}
+
+std::string read_whole_file(const std::filesystem::path& file)
+{
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw Error("cannot open " + file.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (in.bad())
+        throw Error("cannot read " + file.string());
+    return text.str();
 }
 
 }

@@ -51,30 +51,9 @@ std::string finish_sha256(EVP_MD_CTX* context)
     return text;
 }
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return {};
-    const auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
-
 std::vector<std::string> read_lines(const fs::path& file, std::string& content)
 {
-    std::ifstream in(file, std::ios::binary);
-    if (!in)
-        throw Error("cannot open " + file.string());
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    content = buffer.str();
+    content = read_whole_file(file);
     return split_lines(content);
 }
 
@@ -145,7 +124,7 @@ public:
         std::string open_section;
         bool found = section.empty();
         for (std::size_t i = 0; i < lines.size(); ++i) {
-            const std::string line = trim(lines[i]);
+            const std::string line(trim(lines[i]));
             const std::string word = keyword(line);
             const auto words = operands(line);
 
@@ -222,7 +201,7 @@ ModelSection resolve_models(const fs::path& pdk_root, const std::string& kit, co
     // locate the section
     std::size_t at = 0;
     for (; at < lines.size(); ++at) {
-        const std::string line = trim(lines[at]);
+        const std::string line(trim(lines[at]));
         const auto words = operands(line);
         if (keyword(line) == ".lib" && words.size() == 1 && words[0] == section)
             break;
@@ -234,7 +213,7 @@ ModelSection resolve_models(const fs::path& pdk_root, const std::string& kit, co
     IncludeWalk walk(models.digests);
     bool in_param = false;
     for (++at; at < lines.size(); ++at) {
-        const std::string line = trim(lines[at]);
+        const std::string line(trim(lines[at]));
         const std::string word = keyword(line);
         const auto words = operands(line);
         const std::string place = where(models.library, at + 1);
@@ -297,15 +276,15 @@ std::vector<ModelBin> bins_of(const ModelSection& models, const std::map<fs::pat
     std::string found_at;
     for (const auto& [file, lines] : files) {
         for (std::size_t i = 0; i < lines.size(); ++i) {
-            const auto line = trim(lines[i]);
+            const auto line = std::string(trim(lines[i]));
             const auto words = operands(line);
             if (keyword(line) != ".subckt" || words.empty() || lower(words[0]) != subckt)
                 continue;
             if (!found_at.empty())
                 throw Error(subckt + " is defined twice, at " + found_at + " and " + where(file, i + 1));
             found_at = where(file, i + 1);
-            for (std::size_t j = i + 1; j < lines.size() && keyword(trim(lines[j])) != ".ends"; ++j) {
-                const auto device = trim(lines[j]);
+            for (std::size_t j = i + 1; j < lines.size() && keyword(std::string(trim(lines[j]))) != ".ends"; ++j) {
+                const auto device = std::string(trim(lines[j]));
                 if (device.empty() || (device[0] != 'M' && device[0] != 'm'))
                     continue;
                 std::istringstream stream(device);
@@ -328,7 +307,7 @@ std::vector<ModelBin> bins_of(const ModelSection& models, const std::map<fs::pat
     std::vector<ModelBin> bins;
     for (const auto& [file, lines] : files) {
         for (std::size_t i = 0; i < lines.size(); ++i) {
-            const auto line = trim(lines[i]);
+            const auto line = std::string(trim(lines[i]));
             const auto words = operands(line);
             if (keyword(line) != ".model" || words.empty())
                 continue;
@@ -340,7 +319,7 @@ std::vector<ModelBin> bins_of(const ModelSection& models, const std::map<fs::pat
 
             std::string card = line;
             for (std::size_t j = i + 1; j < lines.size() && !trim(lines[j]).empty() && trim(lines[j])[0] == '+'; ++j)
-                card += " " + trim(lines[j]).substr(1);
+                card += " " + std::string(trim(lines[j]).substr(1));
             std::string spaced;
             for (char c : card)
                 spaced += c == '=' ? std::string(" = ") : std::string(1, c);

@@ -18,13 +18,6 @@ namespace {
 
 const std::string model_prefix = "sky130_fd_pr__";
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 std::vector<std::string> split(const std::string& line)
 {
     std::istringstream stream(line);
@@ -323,12 +316,7 @@ CellNetlist parse_subckt(const std::string& text, const std::string& source_name
 
 std::map<std::string, CellNetlist> read_netlists(const fs::path& spice_file, const std::vector<std::string>& cells)
 {
-    std::ifstream in(spice_file);
-    if (!in)
-        throw Error("cannot open netlist " + spice_file.string());
-    std::vector<std::string> lines;
-    for (std::string line; std::getline(in, line);)
-        lines.push_back(line);
+    const auto lines = split_lines(read_whole_file(spice_file));
 
     const std::set<std::string> wanted(cells.begin(), cells.end());
     std::map<std::string, CellNetlist> found;

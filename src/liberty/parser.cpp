@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace orvts::liberty {
 
@@ -246,12 +247,6 @@ private:
     std::size_t previous_line_ = 0;
 };
 
-std::string_view trim(std::string_view text) {
-    while (!text.empty() && is_space(text.front())) text.remove_prefix(1);
-    while (!text.empty() && is_space(text.back())) text.remove_suffix(1);
-    return text;
-}
-
 double number_in(std::string_view text, const std::string& source, std::size_t line, const std::string& owner) {
     std::string_view digits = text;
     if (digits.size() > 1 && digits.front() == '+' && digits[1] != '-') digits.remove_prefix(1);
@@ -301,12 +296,7 @@ Document parse_liberty(std::string_view text, const std::string& source) {
 }
 
 Document read_liberty(const std::filesystem::path& file) {
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream) throw Error("cannot open Liberty file " + file.string());
-    std::ostringstream buffer;
-    buffer << stream.rdbuf();
-    if (stream.bad()) throw Error("cannot read Liberty file " + file.string());
-    return parse_liberty(buffer.str(), file.string());
+    return parse_liberty(read_whole_file(file), file.string());
 }
 
 void fail_at(const std::string& source, std::size_t line, const std::string& message) {

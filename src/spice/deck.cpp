@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace orvts::spice {
 
@@ -58,17 +59,24 @@ std::string render(const std::string& text, const std::map<std::string, std::str
     return out;
 }
 
+namespace {
+
+std::filesystem::path& project_root() {
+    static std::filesystem::path root;
+    return root;
+}
+
+}
+
+void set_project_root(const std::filesystem::path& root) { project_root() = root; }
+
 std::string read_template(const std::string& name) {
-    const auto path = std::filesystem::current_path() / "decks" / name;
+    const auto root = project_root().empty() ? std::filesystem::current_path() : project_root();
+    const auto path = root / "decks" / name;
     if (!std::filesystem::is_regular_file(path))
         throw Error("deck template " + name + ": no file " + path.string());
 
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("deck template " + name + ": cannot open " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (in.bad()) throw Error("deck template " + name + ": cannot read " + path.string());
-    return text.str();
+    return read_whole_file(path);
 }
 
 }

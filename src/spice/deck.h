@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <map>
 #include <string>
 
@@ -9,6 +10,8 @@ namespace orvts::spice {
 std::string render(const std::string& text, const std::map<std::string, std::string>& values,
                    const std::string& template_name);
 
-std::string read_template(const std::string& name);  // decks/<name> below the project root
+// decks/<name> below the project root, which is the working folder until set
+std::string read_template(const std::string& name);
+void set_project_root(const std::filesystem::path& root);
 
 }

@@ -19,6 +19,7 @@
 #include <reproc++/reproc.hpp>
 
 #include "common/error.h"
+#include "common/text.h"
 #include "kit/model_library.h"
 
 namespace orvts::spice {
@@ -62,14 +63,6 @@ Capture capture(const std::vector<std::string>& arguments, const fs::path& folde
     return result;
 }
 
-std::string read_file(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("cannot open " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (in.bad()) throw Error("cannot read " + path.string());
-    return text.str();
-}
 
 void write_file(const fs::path& path, const std::string& text) {
     std::ofstream out(path, std::ios::binary | std::ios::trunc);
@@ -237,6 +230,7 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
             outcome.seconds = n == 0 ? seconds : 0;
             outcome.log = log;
             std::string parse_error;
+            bool no_crossing = false;
             try {
                 outcome.result = parse_output(log, job.expect, job.name);
                 for (const auto& plan : job.expect.sweeps) {
@@ -245,6 +239,10 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                         throw Error(fmt::format("spice job {}: the deck wrote no {}", job.name, plan.file));
                     outcome.result.sweeps[plan.file] = parse_sweep(file->second, plan, job.name);
                 }
+            } catch (const NoCrossing& error) {
+                outcome.result = {};
+                parse_error = error.what();
+                no_crossing = true;
             } catch (const Error& error) {
                 outcome.result = {};
                 parse_error = error.what();
@@ -255,6 +253,7 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                 if (!parse_error.empty()) outcome.error += "; " + parse_error;
             } else {
                 outcome.error = parse_error;
+                outcome.no_crossing = no_crossing;
             }
             outcome.ok = outcome.error.empty();
             if (!outcome.ok) reasons += (reasons.empty() ? "" : "\n") + outcome.error;
@@ -274,14 +273,14 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                 complete = false;
                 break;
             }
-            files[name] = read_file(file);
+            files[name] = read_whole_file(file);
         }
         if (!complete) {
             fs::remove(entry);
             pending.push_back(&task);
             continue;
         }
-        const auto log = read_file(entry);
+        const auto log = read_whole_file(entry);
         const auto reasons = settle(task, log, files, 0, 0, true);
         if (!reasons.empty()) {
             // A cached log that the parser now rejects leaves the cache, so that only accepted logs stay there.
@@ -311,7 +310,7 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                 const auto run = capture({options_.ngspice, "-b", "deck.sp"}, folder);
                 Files files;
                 for (const auto& name : written(task))
-                    if (fs::is_regular_file(folder / name)) files[name] = read_file(folder / name);
+                    if (fs::is_regular_file(folder / name)) files[name] = read_whole_file(folder / name);
                 const auto reasons = settle(task, run.output, files, run.status, run.seconds, false);
                 if (reasons.empty()) {
                     // the log goes last, so that an entry with a log is complete

@@ -23,6 +23,7 @@ struct Outcome {
     double seconds = 0;  // ngspice wall time, 0 when cached
     std::string log;
     std::string error;   // why it failed
+    bool no_crossing = false;  // it failed only because some points found their window too short
     Result result;
 };
 

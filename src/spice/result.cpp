@@ -9,6 +9,7 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace orvts::spice {
 
@@ -33,12 +34,6 @@ constexpr double scale_tolerance = 1e-3;        // of the sweep's step
 
 bool is_space(char c) {
     return c == ' ' || c == '\t' || c == '\r' || c == '\v' || c == '\f';
-}
-
-std::string_view trim(std::string_view text) {
-    while (!text.empty() && is_space(text.front())) text.remove_prefix(1);
-    while (!text.empty() && is_space(text.back())) text.remove_suffix(1);
-    return text;
 }
 
 bool starts_with(std::string_view text, std::string_view prefix) {
@@ -212,6 +207,12 @@ public:
         if (result_.points.size() != expect_.points.size())
             fail_log(fmt::format("{} points in the log, {} planned", result_.points.size(), expect_.points.size()));
         if (!temperature_seen_) fail_log("no 'Doing analysis at TEMP' line in the log");
+        if (!short_points_.empty()) {
+            std::string list;
+            for (const int index : short_points_) list += (list.empty() ? "" : ", ") + std::to_string(index);
+            throw NoCrossing(fmt::format("spice job {}: the output did not settle inside the window at point {}",
+                                         job_name_, list));
+        }
         return std::move(result_);
     }
 
@@ -237,8 +238,8 @@ private:
             words[7] != "TNOM" || words[8] != "=" || !parse_number(words[9], nominal))
             unknown(raw);
         // ngspice's reset returns to 27 C without a word, so every analysis is held to the deck's own temperature.
-        if (std::abs(temperature - expect_.temperature) > temperature_tolerance)
-            fail(fmt::format("analysis at {} C, the deck sets {} C", temperature, expect_.temperature));
+        if (std::abs(temperature - *expect_.temperature) > temperature_tolerance)
+            fail(fmt::format("analysis at {} C, the deck sets {} C", temperature, *expect_.temperature));
         temperature_seen_ = true;
     }
 
@@ -266,6 +267,16 @@ private:
     void close_point() {
         if (!current_) return;
         const auto& plan = expect_.points.at(current_->index);
+        const auto short_window = current_->values.find("window_short");
+        if (short_window != current_->values.end()) {
+            if (short_window->second != 1 || current_->values.size() != 1)
+                fail_log(fmt::format("point {} prints window_short = {:g} beside {} other values", current_->index,
+                                     short_window->second, current_->values.size() - 1));
+            short_points_.push_back(current_->index);
+            result_.points.push_back(std::move(*current_));
+            current_.reset();
+            return;
+        }
         if (plan.supply) check_applied("vdd_applied", *plan.supply, supply_tolerance, "V");
         if (plan.slew) check_applied("slew_applied", *plan.slew, slew_tolerance, "s");
         result_.points.push_back(std::move(*current_));
@@ -286,12 +297,14 @@ private:
     int number_ = 0;
     bool temperature_seen_ = false;
     std::optional<Point> current_;
+    std::vector<int> short_points_;  // points whose deck found its window too short
     Result result_;
 };
 
 }
 
 Result parse_output(const std::string& log, const Expectation& expect, const std::string& job_name) {
+    if (!expect.temperature) throw Error(fmt::format("spice job {}: the plan gives no temperature", job_name));
     Reader reader(expect, job_name);
     std::size_t start = 0;
     int number = 0;

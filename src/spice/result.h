@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "common/error.h"
+
 namespace orvts::spice {
 
 // What a deck promised to apply at each of its points; the parser holds the log to it.
@@ -25,7 +27,7 @@ struct SweepPlan {
 };
 
 struct Expectation {
-    double temperature = 27;        // C, every "Doing analysis at TEMP" line must show it
+    std::optional<double> temperature;  // C, every "Doing analysis at TEMP" line must show it
     std::vector<PointPlan> points;  // one per "point = k" block, in order
     std::vector<SweepPlan> sweeps;  // files the deck writes besides its log
 };
@@ -47,8 +49,17 @@ struct Result {
     std::map<std::string, Sweep> sweeps;  // by file
 };
 
+// A log that is clean but for points that print window_short = 1: their decks found the output short of
+// its far slew threshold at the end of the coarse window, and measured nothing. Only this failure is
+// worth a run with a longer window.
+class NoCrossing : public Error {
+public:
+    using Error::Error;
+};
+
 // Strict: an error line, an unrecognised line, a failed measurement, a wrong TEMP,
-// a point whose applied supply or slew differs from the plan, or a missing point throws.
+// a point whose applied supply or slew differs from the plan, a missing point or a plan with no
+// temperature throws.
 Result parse_output(const std::string& log, const Expectation& expect, const std::string& job_name);
 
 // Strict as well: a header that differs from the plan, a row with a missing, extra or garbled number,

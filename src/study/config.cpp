@@ -11,30 +11,71 @@ namespace orvts::study {
 
 namespace {
 
-std::string text(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<std::string>();
-    if (!value || value->empty())
-        throw Error(where + ": " + key + " must be a non-empty string");
-    return *value;
-}
+class Reader {
+public:
+    Reader(std::filesystem::path file, const toml::table& study) : file_(std::move(file)), study_(study) {}
 
-std::vector<std::string> list(const toml::table& table, const std::string& key, const std::string& where)
-{
-    const toml::array* array = table[key].as_array();
-    if (!array || array->empty())
-        throw Error(where + ": " + key + " must be a non-empty list of strings");
-    std::vector<std::string> items;
-    for (const auto& node : *array) {
-        auto value = node.value<std::string>();
-        if (!value)
-            throw Error(where + ": " + key + " holds something that is not a string");
-        if (std::find(items.begin(), items.end(), *value) != items.end())
-            throw Error(where + ": " + key + " names " + *value + " twice");
-        items.push_back(*value);
+    [[noreturn]] void fail(const toml::node* node, const std::string& message) const
+    {
+        const auto line = node ? node->source().begin.line : study_.source().begin.line;
+        throw Error(file_.string() + ":" + std::to_string(line) + ": " + message);
     }
-    return items;
-}
+
+    std::string text(const std::string& key) const
+    {
+        const auto* node = study_.get(key);
+        auto value = node ? node->value<std::string>() : std::nullopt;
+        if (!value || value->empty())
+            fail(node, "study." + key + " must be a non-empty string");
+        return *value;
+    }
+
+    std::vector<std::string> list(const std::string& key) const
+    {
+        const auto* node = study_.get(key);
+        const toml::array* array = node ? node->as_array() : nullptr;
+        if (!array || array->empty())
+            fail(node, "study." + key + " must be a non-empty list of strings");
+        std::vector<std::string> items;
+        for (const auto& item : *array) {
+            auto value = item.value<std::string>();
+            if (!value)
+                fail(&item, "study." + key + " holds something that is not a string");
+            if (std::find(items.begin(), items.end(), *value) != items.end())
+                fail(&item, "study." + key + " names " + *value + " twice");
+            items.push_back(*value);
+        }
+        return items;
+    }
+
+    // a condition name, reported at the line that gives it
+    void condition(const std::string& key, const std::string& name) const
+    {
+        try {
+            cell::Condition::parse(name);
+        } catch (const Error& error) {
+            const toml::node* at = study_.get(key);
+            if (const auto* array = at ? at->as_array() : nullptr)
+                for (const auto& item : *array)
+                    if (item.value<std::string>() == name)
+                        at = &item;
+            fail(at, error.what());
+        }
+    }
+
+    // a folder of the project, relative to its root
+    std::filesystem::path folder(const std::string& key) const
+    {
+        std::filesystem::path path = text(key);
+        if (path.is_absolute() || path.lexically_normal().begin()->string() == "..")
+            fail(study_.get(key), "study." + key + " must be a folder below the project root");
+        return path.lexically_normal();
+    }
+
+private:
+    std::filesystem::path file_;
+    const toml::table& study_;
+};
 
 }
 
@@ -44,35 +85,48 @@ Config read_config(const std::filesystem::path& file)
     try {
         document = toml::parse_file(file.string());
     } catch (const toml::parse_error& error) {
-        throw Error(file.string() + ": " + std::string(error.description()));
+        throw Error(file.string() + ":" + std::to_string(error.source().begin.line) + ": "
+                    + std::string(error.description()));
     }
-    const std::string where = file.string();
-    static const std::set<std::string> known{"name", "kit", "anchor", "cells", "conditions", "index", "output"};
     const toml::table* study = document["study"].as_table();
     if (!study)
-        throw Error(where + ": no [study] table");
+        throw Error(file.string() + ": no [study] table");
+    Reader reader(file, *study);
     for (const auto& [key, node] : document)
         if (key.str() != "study")
-            throw Error(where + ": unknown table or key " + std::string(key.str()));
+            reader.fail(&node, "unknown table or key " + std::string(key.str()));
+    static const std::set<std::string> known{"name", "kit", "anchor", "cells", "conditions", "index", "output"};
     for (const auto& [key, node] : *study)
         if (!known.count(std::string(key.str())))
-            throw Error(where + ": unknown key study." + std::string(key.str()));
+            reader.fail(&node, "unknown key study." + std::string(key.str()));
 
     Config config;
     config.file = file;
-    config.name = text(*study, "name", where);
-    config.kit = text(*study, "kit", where);
-    config.anchor = text(*study, "anchor", where);
-    config.cells = list(*study, "cells", where);
-    config.conditions = list(*study, "conditions", where);
-    config.index = text(*study, "index", where);
-    config.output = text(*study, "output", where);
+    config.name = reader.text("name");
+    config.kit = reader.text("kit");
+    config.anchor = reader.text("anchor");
+    config.cells = reader.list("cells");
+    config.conditions = reader.list("conditions");
+    config.index = reader.folder("index");
+    config.output = reader.folder("output");
     for (const auto& condition : config.conditions)
-        cell::Condition::parse(condition);
-    cell::Condition::parse(config.anchor);
+        reader.condition("conditions", condition);
+    reader.condition("anchor", config.anchor);
     if (std::find(config.conditions.begin(), config.conditions.end(), config.anchor) == config.conditions.end())
-        throw Error(where + ": the anchor " + config.anchor + " is not among the conditions");
+        reader.fail(study->get("anchor"), "the anchor " + config.anchor + " is not among the conditions");
     return config;
+}
+
+std::filesystem::path project_root_of(const std::filesystem::path& study_file)
+{
+    const auto start = std::filesystem::absolute(study_file).lexically_normal().parent_path();
+    for (auto folder = start;; folder = folder.parent_path()) {
+        if (std::filesystem::is_directory(folder / "decks") && std::filesystem::is_directory(folder / "index"))
+            return folder;
+        if (folder == folder.root_path() || folder.empty())
+            break;
+    }
+    throw Error(study_file.string() + ": no folder above it holds decks/ and index/, so the project root is unknown");
 }
 
 }

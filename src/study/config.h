@@ -18,10 +18,14 @@ struct Config {
     std::string anchor;
     std::vector<std::string> cells;       // full kit names
     std::vector<std::string> conditions;
-    std::filesystem::path index;          // folder of the frozen indexes, from the project root
-    std::filesystem::path output;         // from the project root
+    std::filesystem::path index;          // folder of the frozen indexes, relative to the project root
+    std::filesystem::path output;         // relative to the project root
 };
 
+// Errors name the file and line. index and output must be folders below the project root.
 Config read_config(const std::filesystem::path& file);
+
+// the nearest folder above the study file that holds decks/ and index/
+std::filesystem::path project_root_of(const std::filesystem::path& study_file);
 
 }

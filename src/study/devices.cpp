@@ -564,7 +564,14 @@ bool meets_ztc_mark(double gate, double current_per_um)
            && std::abs(current_per_um - ztc_mark_current) <= ztc_current_tolerance;
 }
 
-DeviceData run_devices(const Config& config, const Options& options, const Setup& setup, spice::Pool& pool)
+const std::vector<std::filesystem::path>& device_outputs()
+{
+    static const std::vector<std::filesystem::path> files{"devices.csv", "playback.csv", "devices.md"};
+    return files;
+}
+
+DeviceData run_devices(const Config& config, const Options& options, const Setup& setup, spice::Pool& pool,
+                       Outputs& outputs)
 {
     StepTimer timer("devices");
     DeviceData data;
@@ -655,12 +662,11 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
                 rows[r].error = errors[row_of[r].first][row_of[r].second];
     }
 
-    write_text(options.root / config.output / "devices.csv", devices_csv(data));
-    write_text(options.root / config.output / "playback.csv", playback_csv(data));
+    outputs.set("devices.csv", devices_csv(data));
+    outputs.set("playback.csv", playback_csv(data));
     std::string ztc_line;
-    write_text(options.root / config.output / "devices.md", device_report(config, options, data, ztc_line));
-    std::cout << "devices: " << config.output.string() << "/devices.md, devices.csv and playback.csv written\n"
-              << ztc_line;
+    outputs.set("devices.md", device_report(config, options, data, ztc_line));
+    std::cout << ztc_line;
     if (!data.holds)
         std::cerr << "orvts: a device check fails; see " << config.output.string() << "/devices.md\n";
     return data;
@@ -668,9 +674,12 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
 
 int devices_study(const Config& config, const Options& options)
 {
+    Outputs outputs(options.root / config.output, device_outputs());
     Setup setup = load_setup(config);
     spice::Pool pool(pool_options(options));
-    const auto data = run_devices(config, options, setup, pool);
+    const auto data = run_devices(config, options, setup, pool, outputs);
+    outputs.commit();
+    std::cout << "devices: devices.md, devices.csv and playback.csv written to " << config.output.string() << "\n";
     return data.holds ? 0 : 1;
 }
 

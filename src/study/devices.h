@@ -9,6 +9,7 @@
 #include "device/sweeps.h"
 #include "study/config.h"
 #include "study/run.h"
+#include "study/steps.h"
 
 namespace orvts::study {
 
@@ -81,8 +82,12 @@ constexpr double ztc_gate_tolerance = 0.005;     // V
 constexpr double ztc_current_tolerance = 0.5;    // uA/um
 bool meets_ztc_mark(double gate, double current_per_um);
 
-// curves, fits, temperature models, playback, devices.csv, playback.csv and devices.md
-DeviceData run_devices(const Config& config, const Options& options, const Setup& setup, spice::Pool& pool);
+// devices.csv, playback.csv and devices.md, in the output folder
+const std::vector<std::filesystem::path>& device_outputs();
+
+// curves, fits, temperature models and playback, with the device outputs set in outputs
+DeviceData run_devices(const Config& config, const Options& options, const Setup& setup, spice::Pool& pool,
+                       Outputs& outputs);
 int devices_study(const Config& config, const Options& options);
 
 }

@@ -81,28 +81,23 @@ std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path
     return result;
 }
 
-void write_frozen_index(const std::filesystem::path& file, const std::string& cell,
-                        const std::vector<FrozenGroup>& groups, const std::string& generator)
+std::string frozen_index_text(const std::string& cell, const std::vector<FrozenGroup>& groups,
+                              const std::string& generator)
 {
-    std::filesystem::create_directories(file.parent_path());
-    std::ofstream out(file);
-    if (!out)
-        throw Error(file.string() + ": cannot write");
-    out << "# " << generator << "\n";
-    out << "# frozen index of " << cell << "; regenerate rather than edit\n";
+    std::string text = "# " + generator + "\n";
+    text += "# frozen index of " + cell + "; regenerate rather than edit\n";
     for (const auto& group : groups) {
-        out << "\n[[group]]\n";
-        out << "id = \"" << group.id << "\"\n";
-        out << "index_1 = " << list(group.index_1) << "\n";
-        out << "index_2 = " << list(group.index_2) << "\n";
+        text += "\n[[group]]\n";
+        text += "id = \"" + group.id + "\"\n";
+        text += "index_1 = " + list(group.index_1) + "\n";
+        text += "index_2 = " + list(group.index_2) + "\n";
         std::string checks;
         for (const auto& [slew, load] : group.checks)
             checks += (checks.empty() ? "" : ", ") + fmt::format("[{:.17g}, {:.17g}]", slew, load);
-        out << "checks = [" << checks << "]\n";
-        out << "check_ratios = " << list(group.check_ratios) << "\n";
+        text += "checks = [" + checks + "]\n";
+        text += "check_ratios = " + list(group.check_ratios) + "\n";
     }
-    if (!out)
-        throw Error(file.string() + ": write failed");
+    return text;
 }
 
 }

@@ -18,7 +18,7 @@ struct FrozenGroup {
 };
 
 std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path& file);
-void write_frozen_index(const std::filesystem::path& file, const std::string& cell,
-                        const std::vector<FrozenGroup>& groups, const std::string& generator);
+std::string frozen_index_text(const std::string& cell, const std::vector<FrozenGroup>& groups,
+                              const std::string& generator);
 
 }

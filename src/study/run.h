@@ -18,6 +18,7 @@ struct Options {
 
 struct Setup {
     std::filesystem::path pdk_root;
+    std::filesystem::path shipped_liberty;  // the kit's Liberty that gives headers, areas and functions
     kit::ShippedLibrary library;
     std::map<std::string, kit::CellNetlist> netlists;
     std::map<std::string, std::vector<cell::TimingGroup>> groups;

@@ -3,6 +3,8 @@
 #include <fmt/format.h>
 #include <fstream>
 #include <iostream>
+#include <set>
+#include <unistd.h>
 
 #include "common/error.h"
 
@@ -28,13 +30,132 @@ std::vector<spice::Outcome> run_all(spice::Pool& pool, const std::vector<spice::
     return outcomes;
 }
 
-void write_text(const std::filesystem::path& file, const std::string& text)
+std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
+                                        const std::function<spice::Job(std::size_t item, int doublings)>& job_of,
+                                        const std::string& step, int max_doublings)
 {
-    std::filesystem::create_directories(file.parent_path());
-    std::ofstream out(file);
+    std::vector<spice::Result> results(count);
+    std::vector<std::size_t> pending(count);
+    for (std::size_t k = 0; k < count; ++k)
+        pending[k] = k;
+    for (int doublings = 0; !pending.empty(); ++doublings) {
+        std::vector<spice::Job> jobs;
+        for (std::size_t item : pending)
+            jobs.push_back(job_of(item, doublings));
+        auto outcomes = pool.run(jobs, doublings == 0 ? step : fmt::format("{} (window doubled {}x)", step, doublings));
+
+        std::vector<std::size_t> again;
+        std::string failures, crossings;
+        for (std::size_t n = 0; n < pending.size(); ++n) {
+            const auto line = "\n  " + jobs[n].name + " (build/failed/" + outcomes[n].key + "): " + outcomes[n].error;
+            if (outcomes[n].ok)
+                results[pending[n]] = std::move(outcomes[n].result);
+            else if (outcomes[n].no_crossing)
+                again.push_back(pending[n]), crossings += line;
+            else
+                failures += line;
+        }
+        if (!failures.empty())
+            throw Error(step + ": runs failed, and nothing that depends on them is written:" + failures);
+        if (!again.empty() && doublings == max_doublings)
+            throw Error(fmt::format("{}: outputs did not cross within {} doublings of their windows, and nothing "
+                                    "that depends on them is written:{}",
+                                    step, max_doublings, crossings));
+        pending = again;
+    }
+    return results;
+}
+
+namespace {
+
+void write_file(const std::filesystem::path& file, const std::string& text)
+{
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    if (!out)
+        throw Error(file.string() + ": cannot be written");
     out << text;
+    out.close();
     if (!out)
         throw Error(file.string() + ": write failed");
+}
+
+std::filesystem::path temporary_of(const std::filesystem::path& file)
+{
+    return file.parent_path() / ("." + file.filename().string() + "." + std::to_string(getpid()) + ".tmp");
+}
+
+}
+
+Outputs::Outputs(std::filesystem::path folder, const std::vector<std::filesystem::path>& files)
+    : folder_(std::move(folder))
+{
+    namespace fs = std::filesystem;
+    std::set<fs::path> folders;
+    for (const auto& file : files) {
+        if (file.empty() || file.is_absolute() || !file.has_filename())
+            throw Error("output " + file.string() + ": not a file name inside the output folder");
+        const auto target = folder_ / file;
+        std::error_code error;
+        fs::create_directories(target.parent_path(), error);
+        if (error || !fs::is_directory(target.parent_path()))
+            throw Error("output folder " + target.parent_path().string() + " cannot be made: "
+                        + (error ? error.message() : "a file is in the way"));
+        if (fs::exists(fs::symlink_status(target)) && !fs::is_regular_file(fs::symlink_status(target)))
+            throw Error("output " + target.string() + " is in the way: it is not a plain file");
+        folders.insert(target.parent_path());
+        texts_[file];
+    }
+    for (const auto& place : folders) {
+        const auto trial = temporary_of(place / "trial");
+        write_file(trial, "");
+        fs::remove(trial);
+    }
+}
+
+Outputs::~Outputs()
+{
+    if (committed_)
+        return;
+    std::error_code ignored;
+    for (const auto& temporary : temporaries_)
+        std::filesystem::remove(temporary, ignored);
+}
+
+void Outputs::set(const std::filesystem::path& file, std::string text)
+{
+    const auto found = texts_.find(file);
+    if (found == texts_.end())
+        throw Error("output " + file.string() + " was not planned");
+    found->second = std::move(text);
+}
+
+void Outputs::commit()
+{
+    if (committed_)
+        throw Error("outputs of " + folder_.string() + " were written already");
+    for (const auto& [file, text] : texts_)
+        if (!text)
+            throw Error("output " + (folder_ / file).string() + " was planned and never made");
+    for (const auto& [file, text] : texts_) {
+        const auto temporary = temporary_of(folder_ / file);
+        temporaries_.push_back(temporary);
+        write_file(temporary, *text);
+    }
+
+    // a folder that appeared in a target's place since the plan would take only some of the files
+    for (const auto& [file, text] : texts_) {
+        const auto status = std::filesystem::symlink_status(folder_ / file);
+        if (std::filesystem::exists(status) && !std::filesystem::is_regular_file(status))
+            throw Error("output " + (folder_ / file).string() + " is in the way: it is not a plain file");
+    }
+    std::size_t n = 0;
+    for (const auto& [file, text] : texts_) {
+        std::error_code error;
+        std::filesystem::rename(temporaries_[n++], folder_ / file, error);
+        if (error)
+            throw Error("output " + (folder_ / file).string() + " cannot be replaced: " + error.message());
+    }
+    committed_ = true;
 }
 
 }

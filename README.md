@@ -1,19 +1,49 @@
 # orvts
 
-orvts asks whether the NLDM delay and slew tables of a standard cell at a supply, temperature and process corner that was never characterised can be predicted from a few device parameters, and measures every prediction against direct characterisation at the same condition. It covers the sky130 1.8 V devices and six sky130_fd_sc_hd cells (a21oi_1, mux2i_2, fa_1, xnor2_1, nor3_4 and clkinv_8) over tt, ss and ff, 1.62, 1.80 and 1.95 V, and -40, 27 and 125 C. Every number it writes comes from its own ngspice runs. The shipped Liberty of the kit is read for its header, index grids and pin functions only.
+orvts asks whether the NLDM delay and slew tables of a standard cell at a supply, temperature and process corner that was never characterised can be predicted from a few device parameters, and measures every prediction against direct characterisation at the same condition. It covers the sky130 1.8 V devices and six sky130_fd_sc_hd cells (a21oi_1, mux2i_2, fa_1, xnor2_1, nor3_4 and clkinv_8) over tt, ss and ff, 1.62, 1.80 and 1.95 V, and -40, 27 and 125 C. Every number it writes comes from its own ngspice runs. The shipped Liberty of the kit is read for its header, index grids, pin functions, cell areas, footprints and pg_pin names only.
 
 This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises clkinv_8 and a21oi_1 directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c, with one Liberty file per condition. What is not built yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
-On a fresh Debian 13 machine with the chip tools and `$PDK_ROOT`, each of these commands installs the packages, builds and then does its work.
+orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosys and `signoff`) on PATH and the kits in `$PDK_ROOT`. The scripts below install the Debian packages that orvts builds with, which needs root, then build it in `build/main` and do their work.
 
 | command | what it does |
 |---|---|
 | `bash scripts/study.sh` | runs the study on its default configuration, `config/ci.toml` |
 | `bash scripts/test.sh` | runs the unit and deck tests that `.ci/run` calls |
+| `bash .ci/run` | runs the tests, the CI study and sign-off, and prints `signoff/pending` and the step times |
 
-`build/main/orvts run CONFIG -j N` extracts the device parameters and characterises the cells, `orvts devices CONFIG` extracts the device parameters alone, `orvts refine CONFIG` refines and freezes each timing group's index at the anchor, and `orvts kit CONFIG` reports the flavours, geometries and timing groups that the readers find. Results go to the configuration's `output` folder: `liberty/direct/<condition>.lib` and `report.md` from the cells, and `devices.csv`, `playback.csv` and `devices.md` from the devices. The committed reports of a CI run are in `reports/`, with `reports/README.md` naming the run of each.
+The CI sample, `bash .ci/run` on two cores of a clean clone, took 488 s in all in the CI run of commit f3c871f: 147 s for the build and tests, 330 s for the study and 11 s for sign-off.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `orvts run CONFIG -j N` | extracts the device parameters, characterises the cells at every condition and writes Liberty and reports |
+| `orvts devices CONFIG` | extracts the device parameters alone |
+| `orvts refine CONFIG` | refines each timing group's index at the anchor and rewrites the committed files under `index/` |
+| `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, and simulates nothing |
+
+`-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
+
+`orvts run` prints one progress line per step to standard error, the job count and ngspice time of each batch and each step's wall time to standard output, and at the end the report that it also writes. Its files go to the study's `output` folder.
+
+| file in the output folder | contents |
+|---|---|
+| `liberty/direct/<condition>.lib` | the directly characterised library of each condition |
+| `report.md` | check centres, second simulations and run totals |
+| `devices.csv`, `playback.csv`, `devices.md` | device parameters, model playback and the device report |
+
+The committed reports of a CI run are in `reports/`, with `reports/README.md` naming the run of each.
+
+## Choosing cells and conditions
+
+A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
+
+## Cache
+
+Each ngspice run is cached in `build/cache/` under the SHA-256 of its deck text, the model files it reaches and the ngspice version, so a changed deck, model or ngspice is simulated again and an unchanged one is read back. A failed run is kept in `build/failed/<key>/` with its deck, log and reason, and is never cached. To force fresh runs, remove `build/cache/`.
 
 ## Sign-off
 
