@@ -28,8 +28,10 @@ namespace {
 
 const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "device";
 
-std::string read_case(const std::string& name) { return read_whole_file(cases / name); }
-
+std::string read_case(const std::string& name)
+{
+    return read_whole_file(cases / name);
+}
 
 template <typename Action>
 std::string error_of(Action action)
@@ -100,8 +102,8 @@ TEST(DeviceSweepFile, CaseParses)
 
 TEST(DeviceSweepFile, TruncatedGarbledOrShortFails)
 {
-    EXPECT_TRUE(has(error_of([] { spice::parse_sweep(read_case("sweep_truncated.txt"), case_plan(), "case"); }),
-                    "no newline"));
+    EXPECT_TRUE(
+        has(error_of([] { spice::parse_sweep(read_case("sweep_truncated.txt"), case_plan(), "case"); }), "no newline"));
     EXPECT_TRUE(has(error_of([] { spice::parse_sweep(read_case("sweep_garbled.txt"), case_plan(), "case"); }),
                     "sweep_0.txt:4"));
     EXPECT_TRUE(has(error_of([] { spice::parse_sweep(read_case("sweep_short.txt"), case_plan(), "case"); }),
@@ -207,7 +209,8 @@ TEST(DeviceFit, ThresholdWhereGmStillRisesAtTheEndFails)
 
 TEST(DeviceFit, AlphaPowerOfSyntheticLaw)
 {
-    const auto curve = sampled(0, 1.95, [](double gate) { return gate > 0.6 ? 2.5e-4 * std::pow(gate - 0.6, 1.35) : 1e-12; });
+    const auto curve
+        = sampled(0, 1.95, [](double gate) { return gate > 0.6 ? 2.5e-4 * std::pow(gate - 0.6, 1.35) : 1e-12; });
     const auto fit = fit_alpha_power(curve, 0.6, 1.8);
     EXPECT_NEAR(fit.k, 2.5e-4, 2.5e-4 * 1e-6);
     EXPECT_NEAR(fit.alpha, 1.35, 1e-6);
@@ -218,7 +221,8 @@ TEST(DeviceFit, AlphaPowerOfSyntheticLaw)
 
 TEST(DeviceFit, SquareLawOfSyntheticLaw)
 {
-    const auto curve = sampled(0, 1.95, [](double gate) { return gate > 0.55 ? 1.5e-4 * (gate - 0.55) * (gate - 0.55) : 0.0; });
+    const auto curve
+        = sampled(0, 1.95, [](double gate) { return gate > 0.55 ? 1.5e-4 * (gate - 0.55) * (gate - 0.55) : 0.0; });
     const auto fit = fit_square_law(curve, 0.6);
     EXPECT_NEAR(fit.k, 1.5e-4, 1.5e-4 * 1e-9);
     EXPECT_NEAR(fit.vth, 0.55, 1e-9);
@@ -333,8 +337,10 @@ TEST(DeviceCrossing, HotRisingAboveColdOrTwoCrossingsFail)
 
 TEST(DeviceCorners, RatioAtTheTypicalBiasByHand)
 {
-    const auto typical = sampled(0, 1.95, [](double gate) { return gate > 0.5 ? 1e-4 * (gate - 0.5) * (gate - 0.5) : 0.0; });
-    const auto slow = sampled(0, 1.95, [](double gate) { return gate > 0.55 ? 1e-4 * (gate - 0.55) * (gate - 0.55) : 0.0; });
+    const auto typical
+        = sampled(0, 1.95, [](double gate) { return gate > 0.5 ? 1e-4 * (gate - 0.5) * (gate - 0.5) : 0.0; });
+    const auto slow
+        = sampled(0, 1.95, [](double gate) { return gate > 0.55 ? 1e-4 * (gate - 0.55) * (gate - 0.55) : 0.0; });
     // 50 uA at 0.5 + sqrt(0.5) V at tt; the slow curve there carries 1e-4 (sqrt(0.5) - 0.05)^2
     const double gate = 0.5 + std::sqrt(0.5);
     const double expected = 1e-4 * (gate - 0.55) * (gate - 0.55) / 50e-6;

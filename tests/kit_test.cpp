@@ -15,8 +15,14 @@ using namespace orvts::kit;
 namespace {
 
 // both throw when PDK_ROOT is unset, which fails the test that asks
-fs::path pdk_root() { return orvts::study::pdk_root_from_environment(); }
-fs::path kit_cells() { return orvts::study::cell_netlist_file(pdk_root(), "sky130A"); }
+fs::path pdk_root()
+{
+    return orvts::study::pdk_root_from_environment();
+}
+fs::path kit_cells()
+{
+    return orvts::study::cell_netlist_file(pdk_root(), "sky130A");
+}
 const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "kit";
 const fs::path mini_pdk = cases / "pdk";
 
@@ -77,8 +83,8 @@ TEST(KitModels, SmallLibraryFollowsNestedIncludesAndSections)
     EXPECT_EQ(models.lines[2], "+ process_factor=1");
     EXPECT_EQ(models.lines[3], ".include \"" + (combined / "models" / "fet_tt.spice").string() + "\"");
     EXPECT_EQ(models.lines[4], ".include \"" + (combined / "models" / "res_nom.spice").string() + "\"");
-    EXPECT_EQ(models.text(), models.lines[0] + "\n" + models.lines[1] + "\n" + models.lines[2] + "\n" +
-                                 models.lines[3] + "\n" + models.lines[4] + "\n");
+    EXPECT_EQ(models.text(), models.lines[0] + "\n" + models.lines[1] + "\n" + models.lines[2] + "\n" + models.lines[3]
+                                 + "\n" + models.lines[4] + "\n");
 
     // the nested .lib reaches its typical section only
     EXPECT_EQ(models.digests.size(), 6u);
@@ -114,7 +120,7 @@ TEST(KitModels, MissingNestedIncludeFails)
 
 TEST(KitModels, MalformedSectionsFail)
 {
-    EXPECT_TRUE(has(error_of([] { resolve_models(mini_pdk, "minikit", "stray"); }), ".option")) ;
+    EXPECT_TRUE(has(error_of([] { resolve_models(mini_pdk, "minikit", "stray"); }), ".option"));
     EXPECT_TRUE(has(error_of([] { resolve_models(mini_pdk, "minikit", "misnamed"); }), "closed as 'tt'"));
     EXPECT_TRUE(has(error_of([] { resolve_models(mini_pdk, "minikit", "unclosed"); }), "no .endl"));
 }
@@ -162,9 +168,9 @@ TEST(KitModels, DigestsTellContentApart)
 
 TEST(KitNetlist, RealCellsUseTwoFlavours)
 {
-    const std::vector<std::string> names = {
-        "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1",
-        "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
+    const std::vector<std::string> names
+        = {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1",
+           "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
     const auto cells = read_netlists(kit_cells(), names);
     ASSERT_EQ(cells.size(), names.size());
 
@@ -276,14 +282,15 @@ TEST(KitNetlist, GarbledLinesFailWithLineNumber)
 TEST(KitNetlist, MalformedBlocksFail)
 {
     const std::string good = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15";
-    EXPECT_TRUE(has(error_of([] { parse_subckt(demo_cell("X0 Y A VGND VNB sky130_fd_xx__nfet_01v8 w=1 l=0.15"), "m"); }),
-                    "m:2:"));
-    EXPECT_TRUE(has(error_of([] { parse_subckt(demo_cell("X0 Y A VGND VNB sky130_fd_pr__res_generic_po w=1 l=1"), "m"); }),
-                    "m:2:"));
-    EXPECT_TRUE(has(error_of([] { parse_subckt(demo_cell("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 w=1"), "m"); }),
-                    "m:2:"));
-    EXPECT_TRUE(has(error_of([] { parse_subckt(demo_cell("M0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1"), "m"); }),
-                    "m:2:"));
+    EXPECT_TRUE(has(
+        error_of([] { parse_subckt(demo_cell("X0 Y A VGND VNB sky130_fd_xx__nfet_01v8 w=1 l=0.15"), "m"); }), "m:2:"));
+    EXPECT_TRUE(
+        has(error_of([] { parse_subckt(demo_cell("X0 Y A VGND VNB sky130_fd_pr__res_generic_po w=1 l=1"), "m"); }),
+            "m:2:"));
+    EXPECT_TRUE(
+        has(error_of([] { parse_subckt(demo_cell("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 w=1"), "m"); }), "m:2:"));
+    EXPECT_TRUE(
+        has(error_of([] { parse_subckt(demo_cell("M0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1"), "m"); }), "m:2:"));
     EXPECT_TRUE(has(error_of([&] { parse_subckt(demo_cell(good + " m=2"), "m"); }), "m:2:"));
     EXPECT_TRUE(has(error_of([&] { parse_subckt(demo_cell(good + "\n" + good), "m"); }), "m:3:"));
     EXPECT_TRUE(has(error_of([&] { parse_subckt(".subckt demo A Y\n" + good + "\n", "m"); }), "no .ends"));

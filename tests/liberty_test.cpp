@@ -25,17 +25,21 @@ using namespace orvts::liberty;
 
 namespace {
 
-fs::path case_file(const std::string& name) {
+fs::path case_file(const std::string& name)
+{
     return fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "liberty" / name;
 }
 
-fs::path kit_library() {
+fs::path kit_library()
+{
     const char* root = std::getenv("PDK_ROOT");
-    if (root == nullptr) throw Error("PDK_ROOT is not set");
+    if (root == nullptr)
+        throw Error("PDK_ROOT is not set");
     return fs::path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-std::string error_of(const std::function<void()>& action) {
+std::string error_of(const std::function<void()>& action)
+{
     try {
         action();
     } catch (const Error& error) {
@@ -44,22 +48,26 @@ std::string error_of(const std::function<void()>& action) {
     return "no error";
 }
 
-
-void write_text(const fs::path& file, const std::string& text) {
+void write_text(const fs::path& file, const std::string& text)
+{
     std::ofstream stream(file);
     stream << text;
-    if (!stream) throw Error("cannot write " + file.string());
+    if (!stream)
+        throw Error("cannot write " + file.string());
 }
 
-std::size_t line_holding(const fs::path& file, const std::string& needle) {
+std::size_t line_holding(const fs::path& file, const std::string& needle)
+{
     std::istringstream lines(orvts::read_whole_file(file));
     std::string line;
     for (std::size_t number = 1; std::getline(lines, line); ++number)
-        if (line.find(needle) != std::string::npos) return number;
+        if (line.find(needle) != std::string::npos)
+            return number;
     throw Error(file.string() + " does not hold " + needle);
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
     std::size_t at = text.find(from);
     if (at == std::string::npos || text.find(from, at + 1) != std::string::npos)
         throw Error("test edit needs exactly one '" + from + "'");
@@ -69,14 +77,16 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 // a scratch folder per test, removed at the end
 class Scratch {
 public:
-    Scratch() {
+    Scratch()
+    {
         const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
         path_ = fs::temp_directory_path()
-            / ("orvts_liberty_" + std::to_string(::getpid()) + "_" + info->test_suite_name() + "_" + info->name());
+                / ("orvts_liberty_" + std::to_string(::getpid()) + "_" + info->test_suite_name() + "_" + info->name());
         fs::remove_all(path_);
         fs::create_directories(path_);
     }
-    ~Scratch() {
+    ~Scratch()
+    {
         std::error_code ignored;
         fs::remove_all(path_, ignored);
     }
@@ -91,22 +101,27 @@ struct Finished {
     std::string output;
 };
 
-Finished run(const std::string& command) {
+Finished run(const std::string& command)
+{
     Finished result;
     FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
-    if (pipe == nullptr) throw Error("cannot start: " + command);
+    if (pipe == nullptr)
+        throw Error("cannot start: " + command);
     char buffer[4096];
-    while (std::size_t count = std::fread(buffer, 1, sizeof buffer, pipe)) result.output.append(buffer, count);
+    while (std::size_t count = std::fread(buffer, 1, sizeof buffer, pipe))
+        result.output.append(buffer, count);
     result.status = ::pclose(pipe);
     return result;
 }
 
 // table: index_1 {0.1, 0.3, 0.7}, index_2 {0.01, 0.05, 0.13}; no row or column is linear
-Table sample_table() {
+Table sample_table()
+{
     Table table({0.1, 0.3, 0.7}, {0.01, 0.05, 0.13});
     const double values[3][3] = {{1, 2, 6}, {3, 5, 9}, {8, 12, 17}};
     for (std::size_t i = 0; i < 3; ++i)
-        for (std::size_t j = 0; j < 3; ++j) table.at(i, j) = values[i][j];
+        for (std::size_t j = 0; j < 3; ++j)
+            table.at(i, j) = values[i][j];
     return table;
 }
 
@@ -114,7 +129,8 @@ Table sample_table() {
 
 // table
 
-TEST(LibertyTable, SizesValuesToIndex) {
+TEST(LibertyTable, SizesValuesToIndex)
+{
     Table table({0.1, 0.2, 0.3}, {0.01, 0.02, 0.03, 0.04});
     EXPECT_EQ(table.values.size(), 12u);
     table.at(2, 3) = 7.5;
@@ -123,7 +139,8 @@ TEST(LibertyTable, SizesValuesToIndex) {
     EXPECT_THROW(table.at(0, 4), Error);
 }
 
-TEST(LibertyTable, RefusesShortOrNonIncreasingIndex) {
+TEST(LibertyTable, RefusesShortOrNonIncreasingIndex)
+{
     EXPECT_NO_THROW(Table({0.1, 0.2}, {0.01, 0.02}));
     EXPECT_THROW(Table({0.1}, {0.01, 0.02}), Error);
     EXPECT_THROW(Table({0.1, 0.2}, {0.01}), Error);
@@ -135,7 +152,8 @@ TEST(LibertyTable, RefusesShortOrNonIncreasingIndex) {
     EXPECT_THROW(Table({0.1, std::nan("")}, {0.01, 0.02}), Error);
 }
 
-TEST(LibertyTable, BilinearOffGridInBothAxes) {
+TEST(LibertyTable, BilinearOffGridInBothAxes)
+{
     Table table = sample_table();
 
     // slew 0.15: t = (0.15 - 0.1) / (0.3 - 0.1) = 0.25; load 0.03: u = (0.03 - 0.01) / (0.05 - 0.01) = 0.5
@@ -148,7 +166,8 @@ TEST(LibertyTable, BilinearOffGridInBothAxes) {
     EXPECT_NEAR(table.interpolate(0.2, 0.09), 5.5, 1e-12);
 }
 
-TEST(LibertyTable, BilinearInLastIntervalOfBothAxes) {
+TEST(LibertyTable, BilinearInLastIntervalOfBothAxes)
+{
     Table table = sample_table();
 
     // slew 0.6: t = (0.6 - 0.3) / (0.7 - 0.3) = 0.75; load 0.07: u = (0.07 - 0.05) / (0.13 - 0.05) = 0.25
@@ -163,14 +182,16 @@ TEST(LibertyTable, BilinearInLastIntervalOfBothAxes) {
     EXPECT_NEAR(table.interpolate(0.5, 0.13), 13.0, 1e-12);
 }
 
-TEST(LibertyTable, GridPointsAreExact) {
+TEST(LibertyTable, GridPointsAreExact)
+{
     Table table = sample_table();
     for (std::size_t i = 0; i < 3; ++i)
         for (std::size_t j = 0; j < 3; ++j)
             EXPECT_EQ(table.interpolate(table.index_1[i], table.index_2[j]), table.at(i, j)) << i << "," << j;
 }
 
-TEST(LibertyTable, RefusesPointJustOutsideEachEdge) {
+TEST(LibertyTable, RefusesPointJustOutsideEachEdge)
+{
     Table table = sample_table();
     EXPECT_THROW(table.interpolate(std::nextafter(0.1, 0.0), 0.05), Error);
     EXPECT_THROW(table.interpolate(std::nextafter(0.7, 1.0), 0.05), Error);
@@ -180,7 +201,8 @@ TEST(LibertyTable, RefusesPointJustOutsideEachEdge) {
     EXPECT_NO_THROW(table.interpolate(0.1, 0.13));
 }
 
-TEST(LibertyTable, RefusesValuesThatDoNotFitTheIndex) {
+TEST(LibertyTable, RefusesValuesThatDoNotFitTheIndex)
+{
     Table table = sample_table();
     table.values.pop_back();
     EXPECT_THROW(table.interpolate(0.2, 0.03), Error);
@@ -189,21 +211,21 @@ TEST(LibertyTable, RefusesValuesThatDoNotFitTheIndex) {
 
 // parser
 
-TEST(LibertyParser, ReadsGroupsAndAttributes) {
-    const std::string text =
-        "library (demo) {\n"
-        "  /* a comment\n"
-        "     over two lines */\n"
-        "  time_unit : \"1ns\" ;\n"
-        "  default_wire_load_mode : top;\n"
-        "  capacitive_load_unit (1.0, \"pf\");\n"
-        "  cell (\"x\") {\n"
-        "    timing () {\n"
-        "      values (\"1, 2\", \\\n"
-        "              \"3, 4\");\n"
-        "    }\n"
-        "  }\n"
-        "}\n";
+TEST(LibertyParser, ReadsGroupsAndAttributes)
+{
+    const std::string text = "library (demo) {\n"
+                             "  /* a comment\n"
+                             "     over two lines */\n"
+                             "  time_unit : \"1ns\" ;\n"
+                             "  default_wire_load_mode : top;\n"
+                             "  capacitive_load_unit (1.0, \"pf\");\n"
+                             "  cell (\"x\") {\n"
+                             "    timing () {\n"
+                             "      values (\"1, 2\", \\\n"
+                             "              \"3, 4\");\n"
+                             "    }\n"
+                             "  }\n"
+                             "}\n";
     Document document = parse_liberty(text, "inline.lib");
     const Group& library = document.library;
     EXPECT_EQ(library.type, "library");
@@ -236,7 +258,8 @@ TEST(LibertyParser, ReadsGroupsAndAttributes) {
     EXPECT_EQ(library.find("missing"), nullptr);
 }
 
-TEST(LibertyParser, FailsWithFileAndLine) {
+TEST(LibertyParser, FailsWithFileAndLine)
+{
     struct Case {
         const char* what;
         std::string text;
@@ -263,7 +286,8 @@ TEST(LibertyParser, FailsWithFileAndLine) {
     }
 }
 
-TEST(LibertyParser, NumbersAreStrict) {
+TEST(LibertyParser, NumbersAreStrict)
+{
     auto value = [](const std::string& text) { return Value{text, false, 7}; };
     EXPECT_EQ(to_number(value("-1.5e-3"), "n.lib"), -1.5e-3);
     EXPECT_EQ(to_number(value("+2"), "n.lib"), 2.0);
@@ -277,7 +301,8 @@ TEST(LibertyParser, NumbersAreStrict) {
     EXPECT_THROW(number_list(list, "n.lib"), Error);
 }
 
-TEST(LibertyParser, ReadsKitLibrary) {
+TEST(LibertyParser, ReadsKitLibrary)
+{
     Document document = read_liberty(kit_library());
     EXPECT_EQ(document.library.name(document.source), "sky130_fd_sc_hd__tt_025C_1v80");
     EXPECT_GT(document.library.children("cell").size(), 400u);
@@ -285,7 +310,8 @@ TEST(LibertyParser, ReadsKitLibrary) {
 
 // shipped Liberty reader
 
-TEST(LibertyReader, KitHeader) {
+TEST(LibertyReader, KitHeader)
+{
     orvts::kit::ShippedLibrary shipped = orvts::kit::read_shipped_liberty(kit_library(), {});
     const orvts::kit::LibertyHeader& header = shipped.header;
     EXPECT_EQ(header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
@@ -307,7 +333,8 @@ TEST(LibertyReader, KitHeader) {
     EXPECT_TRUE(shipped.cells.empty());
 }
 
-TEST(LibertyReader, KitClkinv8) {
+TEST(LibertyReader, KitClkinv8)
+{
     const std::string name = "sky130_fd_sc_hd__clkinv_8";
     orvts::kit::ShippedLibrary shipped = orvts::kit::read_shipped_liberty(kit_library(), {name});
     ASSERT_EQ(shipped.cells.count(name), 1u);
@@ -338,9 +365,10 @@ TEST(LibertyReader, KitClkinv8) {
     EXPECT_THROW(cell.pin("Z"), Error);
 }
 
-TEST(LibertyReader, CaseFileCells) {
-    orvts::kit::ShippedLibrary shipped =
-        orvts::kit::read_shipped_liberty(case_file("cells.lib"), {"demo__inv_2", "demo__and2_1"});
+TEST(LibertyReader, CaseFileCells)
+{
+    orvts::kit::ShippedLibrary shipped
+        = orvts::kit::read_shipped_liberty(case_file("cells.lib"), {"demo__inv_2", "demo__and2_1"});
     const orvts::kit::CellInfo& inverter = shipped.cells.at("demo__inv_2");
     EXPECT_EQ(inverter.area, 3.7536);
     EXPECT_EQ(inverter.pin("A").max_transition.value(), 1.5);
@@ -359,30 +387,36 @@ TEST(LibertyReader, CaseFileCells) {
     EXPECT_EQ(x.grids[1].index_2, (std::vector<double>{0.0005, 0.02, 0.08}));
 }
 
-TEST(LibertyReader, GarbledAttributeFailsWithItsLine) {
-    for (const auto& [file, needle] : {std::pair<std::string, std::string>{"garbled_capacitance.lib", "0.02x"},
-                                       {"garbled_index.lib", "abc"}}) {
+TEST(LibertyReader, GarbledAttributeFailsWithItsLine)
+{
+    for (const auto& [file, needle] :
+         {std::pair<std::string, std::string>{"garbled_capacitance.lib", "0.02x"}, {"garbled_index.lib", "abc"}}) {
         fs::path path = case_file(file);
         std::string place = path.string() + ":" + std::to_string(line_holding(path, needle)) + ":";
-        std::string message = error_of(
-            [&] { orvts::kit::read_shipped_liberty(path, {"demo__inv_2", "demo__and2_1"}); });
+        std::string message = error_of([&] {
+            orvts::kit::read_shipped_liberty(path, {"demo__inv_2", "demo__and2_1"});
+        });
         EXPECT_EQ(message.rfind(place, 0), 0u) << message;
     }
 }
 
-TEST(LibertyReader, MissingCellFails) {
-    std::string message = error_of(
-        [] { orvts::kit::read_shipped_liberty(case_file("cells.lib"), {"demo__inv_2", "demo__nor2_1"}); });
+TEST(LibertyReader, MissingCellFails)
+{
+    std::string message = error_of([] {
+        orvts::kit::read_shipped_liberty(case_file("cells.lib"), {"demo__inv_2", "demo__nor2_1"});
+    });
     EXPECT_NE(message.find("demo__nor2_1"), std::string::npos) << message;
     EXPECT_THROW(orvts::kit::read_shipped_liberty(kit_library(), {"sky130_fd_sc_hd__clkinv_3"}), Error);
 }
 
-TEST(LibertyReader, MissingFileFails) {
+TEST(LibertyReader, MissingFileFails)
+{
     std::string message = error_of([] { orvts::kit::read_shipped_liberty(case_file("absent.lib"), {}); });
     EXPECT_NE(message.find("absent.lib"), std::string::npos) << message;
 }
 
-TEST(LibertyReader, BrokenHeaderOrCellFails) {
+TEST(LibertyReader, BrokenHeaderOrCellFails)
+{
     Scratch scratch;
     const std::string original = orvts::read_whole_file(case_file("cells.lib"));
     struct Edit {
@@ -397,10 +431,10 @@ TEST(LibertyReader, BrokenHeaderOrCellFails) {
         {"garbled derate", "slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 1.0o;", "1.0o"},
         {"quoted garbled threshold", "input_threshold_pct_rise : 50.000000000;",
          "input_threshold_pct_rise : \"fifty\";", "fifty"},
-        {"load unit without unit", "capacitive_load_unit(1.0000000000, \"pf\");",
-         "capacitive_load_unit(1.0000000000);", "capacitive_load_unit"},
-        {"load scale not a number", "capacitive_load_unit(1.0000000000, \"pf\");",
-         "capacitive_load_unit(one, \"pf\");", "capacitive_load_unit"},
+        {"load unit without unit", "capacitive_load_unit(1.0000000000, \"pf\");", "capacitive_load_unit(1.0000000000);",
+         "capacitive_load_unit"},
+        {"load scale not a number", "capacitive_load_unit(1.0000000000, \"pf\");", "capacitive_load_unit(one, \"pf\");",
+         "capacitive_load_unit"},
         {"garbled area", "area : 3.7536000000;", "area : 3.75.36;", "3.75.36"},
         {"garbled leakage value", "value : 0.0031000000;", "value : 0.0031e;", "0.0031e"},
         {"output without function", "function : \"(!A)\";", "", "pin (\"Y\") {"},
@@ -414,16 +448,19 @@ TEST(LibertyReader, BrokenHeaderOrCellFails) {
          "cell_rise (\"del_1_3_3\") {\n                    index_1(\"0.0100000000, 0.1000000000, 1.0000000000\");",
          "cell_rise (\"del_1_3_3\") {\n                    index_1(\"0.1000000000, 0.0100000000, 1.0000000000\");",
          "cell_rise ("},
-        {"missing table", "                rise_transition (\"del_1_3_3\") {\n"
-                          "                    index_1(\"0.0100000000, 0.1000000000, 1.0000000000\");",
+        {"missing table",
+         "                rise_transition (\"del_1_3_3\") {\n"
+         "                    index_1(\"0.0100000000, 0.1000000000, 1.0000000000\");",
          "                other_table (\"del_1_3_3\") {\n"
-         "                    index_1(\"0.0100000000, 0.1000000000, 1.0000000000\");", "timing () {"},
+         "                    index_1(\"0.0100000000, 0.1000000000, 1.0000000000\");",
+         "timing () {"},
     };
     for (const Edit& edit : edits) {
         fs::path file = scratch.path() / "edited.lib";
         write_text(file, replaced(original, edit.from, edit.to));
-        std::string message =
-            error_of([&] { orvts::kit::read_shipped_liberty(file, {"demo__inv_2", "demo__and2_1"}); });
+        std::string message = error_of([&] {
+            orvts::kit::read_shipped_liberty(file, {"demo__inv_2", "demo__and2_1"});
+        });
         EXPECT_EQ(message.rfind(file.string() + ":", 0), 0u) << edit.what << ": " << message;
         if (!edit.needle.empty()) {
             std::string place = file.string() + ":" + std::to_string(line_holding(file, edit.needle)) + ":";
@@ -432,7 +469,8 @@ TEST(LibertyReader, BrokenHeaderOrCellFails) {
     }
 }
 
-TEST(LibertyReader, IndexThatDiffersInOneTableFails) {
+TEST(LibertyReader, IndexThatDiffersInOneTableFails)
+{
     Scratch scratch;
     std::string text = orvts::read_whole_file(case_file("cells.lib"));
     const std::string fall_table = "                fall_transition (\"del_1_3_3\") {\n"
@@ -457,7 +495,8 @@ TEST(LibertyReader, IndexThatDiffersInOneTableFails) {
 
 namespace {
 
-orvts::kit::LibertyHeader demo_header() {
+orvts::kit::LibertyHeader demo_header()
+{
     orvts::kit::LibertyHeader header;
     header.library_name = "demo";
     header.time_unit = "1ns";
@@ -481,17 +520,18 @@ orvts::kit::LibertyHeader demo_header() {
 }
 
 // made-up values, each distinct, with more digits than %.10g keeps
-Table demo_table(std::vector<double> slews, std::vector<double> loads, double base) {
+Table demo_table(std::vector<double> slews, std::vector<double> loads, double base)
+{
     Table table(std::move(slews), std::move(loads));
     for (std::size_t i = 0; i < table.index_1.size(); ++i)
         for (std::size_t j = 0; j < table.index_2.size(); ++j)
             table.at(i, j) = base + 0.0312345678912 * static_cast<double>(i) + 0.71234567891 * table.index_2[j]
-                + 1e-4 * static_cast<double>(i * j);
+                             + 1e-4 * static_cast<double>(i * j);
     return table;
 }
 
-TimingArc demo_arc(const std::string& related_pin, const std::string& sense, std::vector<double> loads,
-                   double base) {
+TimingArc demo_arc(const std::string& related_pin, const std::string& sense, std::vector<double> loads, double base)
+{
     std::vector<double> slews = {0.01, 0.0230506, 0.1224740, 1.5};
     TimingArc arc;
     arc.related_pin = related_pin;
@@ -503,14 +543,16 @@ TimingArc demo_arc(const std::string& related_pin, const std::string& sense, std
     return arc;
 }
 
-std::vector<orvts::kit::PgPin> demo_pg_pins() {
+std::vector<orvts::kit::PgPin> demo_pg_pins()
+{
     return {{"VGND", "primary_ground", "VGND"},
             {"VNB", "pwell", "VNB"},
             {"VPB", "nwell", "VPB"},
             {"VPWR", "primary_power", "VPWR"}};
 }
 
-Library demo_library() {
+Library demo_library()
+{
     Library library;
     library.name = "demo_direct_tt_1v80_27c";
     library.comments = {"made-up values for the writer's tests"};
@@ -546,42 +588,52 @@ Library demo_library() {
     return library;
 }
 
-void expect_close(double read, double written, const std::string& what) {
+void expect_close(double read, double written, const std::string& what)
+{
     EXPECT_LE(std::fabs(read - written), 1e-9 * std::fabs(written)) << what << ": " << read << " vs " << written;
 }
 
-double number_at(const Group& group, const std::string& name) {
+double number_at(const Group& group, const std::string& name)
+{
     const Attribute* attribute = group.find(name);
-    if (attribute == nullptr) throw Error(group.type + " has no " + name);
+    if (attribute == nullptr)
+        throw Error(group.type + " has no " + name);
     return number_of(*attribute, "written");
 }
 
-std::string text_at(const Group& group, const std::string& name) {
+std::string text_at(const Group& group, const std::string& name)
+{
     const Attribute* attribute = group.find(name);
-    if (attribute == nullptr) throw Error(group.type + " has no " + name);
+    if (attribute == nullptr)
+        throw Error(group.type + " has no " + name);
     return single_value(*attribute, "written").text;
 }
 
-const Group& child(const Group& group, const std::string& type, const std::string& name) {
+const Group& child(const Group& group, const std::string& type, const std::string& name)
+{
     for (const Group* candidate : group.children(type))
-        if (candidate->name("written") == name) return *candidate;
+        if (candidate->name("written") == name)
+            return *candidate;
     throw Error(group.type + " has no " + type + " " + name);
 }
 
-void expect_table(const Group& timing, const std::string& kind, const Table& written) {
+void expect_table(const Group& timing, const std::string& kind, const Table& written)
+{
     std::vector<const Group*> found = timing.children(kind);
     ASSERT_EQ(found.size(), 1u) << kind;
     const Group& table = *found.front();
-    EXPECT_EQ(table.name("written"), "del_" + std::to_string(written.index_1.size()) + "_"
-                                         + std::to_string(written.index_2.size()));
+    EXPECT_EQ(table.name("written"),
+              "del_" + std::to_string(written.index_1.size()) + "_" + std::to_string(written.index_2.size()));
     std::vector<double> index_1 = number_list(*table.find("index_1"), "written");
     std::vector<double> index_2 = number_list(*table.find("index_2"), "written");
     std::vector<std::vector<double>> rows = number_rows(*table.find("values"), "written");
     ASSERT_EQ(index_1.size(), written.index_1.size());
     ASSERT_EQ(index_2.size(), written.index_2.size());
     ASSERT_EQ(rows.size(), written.index_1.size());
-    for (std::size_t i = 0; i < index_1.size(); ++i) expect_close(index_1[i], written.index_1[i], kind + " index_1");
-    for (std::size_t j = 0; j < index_2.size(); ++j) expect_close(index_2[j], written.index_2[j], kind + " index_2");
+    for (std::size_t i = 0; i < index_1.size(); ++i)
+        expect_close(index_1[i], written.index_1[i], kind + " index_1");
+    for (std::size_t j = 0; j < index_2.size(); ++j)
+        expect_close(index_2[j], written.index_2[j], kind + " index_2");
     for (std::size_t i = 0; i < rows.size(); ++i) {
         ASSERT_EQ(rows[i].size(), written.index_2.size());
         for (std::size_t j = 0; j < rows[i].size(); ++j)
@@ -589,7 +641,8 @@ void expect_table(const Group& timing, const std::string& kind, const Table& wri
     }
 }
 
-fs::path write_demo(const Scratch& scratch) {
+fs::path write_demo(const Scratch& scratch)
+{
     fs::path file = scratch.path() / "demo.lib";
     write_text(file, write_liberty(demo_library()));
     return file;
@@ -597,7 +650,8 @@ fs::path write_demo(const Scratch& scratch) {
 
 }
 
-TEST(LibertyWriter, RoundTripGivesBackTheNumbers) {
+TEST(LibertyWriter, RoundTripGivesBackTheNumbers)
+{
     Library library = demo_library();
     Document document = parse_liberty(write_liberty(library), "written");
     const Group& root = document.library;
@@ -621,7 +675,8 @@ TEST(LibertyWriter, RoundTripGivesBackTheNumbers) {
     EXPECT_EQ(number_at(condition, "voltage"), 1.8);
     EXPECT_EQ(number_at(condition, "temperature"), 27.0);
     std::vector<std::string> templates;
-    for (const Group* group : root.children("lu_table_template")) templates.push_back(group->name("written"));
+    for (const Group* group : root.children("lu_table_template"))
+        templates.push_back(group->name("written"));
     EXPECT_EQ(templates, (std::vector<std::string>{"del_4_3", "del_4_4"}));
 
     // cells
@@ -669,18 +724,21 @@ TEST(LibertyWriter, RoundTripGivesBackTheNumbers) {
     }
 }
 
-TEST(LibertyWriter, OpenStaReadsWithoutWarning) {
+TEST(LibertyWriter, OpenStaReadsWithoutWarning)
+{
     Scratch scratch;
     fs::path library = write_demo(scratch);
     fs::path script = scratch.path() / "read.tcl";
-    write_text(script, "read_liberty " + library.string() + "\n"
-                       "puts \"cells [llength [get_lib_cells demo_direct_tt_1v80_27c/*]]\"\n");
+    write_text(script, "read_liberty " + library.string()
+                           + "\n"
+                             "puts \"cells [llength [get_lib_cells demo_direct_tt_1v80_27c/*]]\"\n");
     Finished result = run("sta -no_init -no_splash -exit " + script.string());
     EXPECT_EQ(result.status, 0) << result.output;
     EXPECT_EQ(result.output, "cells 2\n");
 }
 
-TEST(LibertyWriter, YosysReadsIt) {
+TEST(LibertyWriter, YosysReadsIt)
+{
     Scratch scratch;
     fs::path library = write_demo(scratch);
     Finished result = run("yosys -q -p \"read_liberty -lib " + library.string() + "\"");
@@ -688,7 +746,8 @@ TEST(LibertyWriter, YosysReadsIt) {
     EXPECT_EQ(result.output, "");
 }
 
-TEST(LibertyWriter, RefusesWhatItCannotWrite) {
+TEST(LibertyWriter, RefusesWhatItCannotWrite)
+{
     auto message = [](const std::function<void(Library&)>& spoil) {
         Library library = demo_library();
         spoil(library);

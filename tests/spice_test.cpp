@@ -19,32 +19,38 @@ using namespace orvts::spice;
 
 namespace {
 
-
-void write_text(const fs::path& path, const std::string& text) {
+void write_text(const fs::path& path, const std::string& text)
+{
     fs::create_directories(path.parent_path());
     std::ofstream out(path, std::ios::binary | std::ios::trunc);
     out << text;
 }
 
-std::string case_log(const std::string& name) {
+std::string case_log(const std::string& name)
+{
     return read_whole_file(fs::path(ORVTS_SOURCE_DIR) / "tests/cases/spice" / name);
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
     const auto at = text.find(from);
-    if (at == std::string::npos) throw std::runtime_error("no '" + from + "' in the log");
+    if (at == std::string::npos)
+        throw std::runtime_error("no '" + from + "' in the log");
     return text.replace(at, from.size(), to);
 }
 
-std::string removed_line(const std::string& text, const std::string& start) {
+std::string removed_line(const std::string& text, const std::string& start)
+{
     const auto at = text.find(start);
-    if (at == std::string::npos) throw std::runtime_error("no '" + start + "' in the log");
+    if (at == std::string::npos)
+        throw std::runtime_error("no '" + start + "' in the log");
     return text.substr(0, at) + text.substr(text.find('\n', at) + 1);
 }
 
 // message of the Error that f throws, or a test failure when it throws none
 template <typename F>
-std::string error_of(F&& f) {
+std::string error_of(F&& f)
+{
     try {
         f();
     } catch (const Error& error) {
@@ -55,7 +61,8 @@ std::string error_of(F&& f) {
 }
 
 // the plan of good_two_points.out
-Expectation good_plan() {
+Expectation good_plan()
+{
     Expectation expect;
     expect.temperature = 27;
     expect.points = {{1.8, 1.66667e-11}, {1.62, 5.00002e-11}};
@@ -64,7 +71,8 @@ Expectation good_plan() {
 
 struct Scratch {
     fs::path path;
-    explicit Scratch(const std::string& name) {
+    explicit Scratch(const std::string& name)
+    {
         path = fs::temp_directory_path() / ("orvts_spice_" + name + "_" + std::to_string(getpid()));
         fs::remove_all(path);
         fs::create_directories(path);
@@ -76,45 +84,48 @@ struct Scratch {
 
 // deck rendering
 
-TEST(SpiceRender, FillsPlaceholdersAndLeavesSpiceSyntax) {
-    const std::string text =
-        "* @cell@ at @vdd@ V\n"
-        ".param vdd=@vdd@\n"
-        "vdd vpwr 0 {vdd}\n"
-        "let t = @va[pulse]\n"
-        "* mail@host and a lone @ stay\n";
+TEST(SpiceRender, FillsPlaceholdersAndLeavesSpiceSyntax)
+{
+    const std::string text = "* @cell@ at @vdd@ V\n"
+                             ".param vdd=@vdd@\n"
+                             "vdd vpwr 0 {vdd}\n"
+                             "let t = @va[pulse]\n"
+                             "* mail@host and a lone @ stay\n";
     const auto out = render(text, {{"cell", "clkinv_8"}, {"vdd", "1.8"}}, "arc_table.sp");
-    EXPECT_EQ(out,
-              "* clkinv_8 at 1.8 V\n"
-              ".param vdd=1.8\n"
-              "vdd vpwr 0 {vdd}\n"
-              "let t = @va[pulse]\n"
-              "* mail@host and a lone @ stay\n");
+    EXPECT_EQ(out, "* clkinv_8 at 1.8 V\n"
+                   ".param vdd=1.8\n"
+                   "vdd vpwr 0 {vdd}\n"
+                   "let t = @va[pulse]\n"
+                   "* mail@host and a lone @ stay\n");
 }
 
-TEST(SpiceRender, InsertsValuesVerbatim) {
+TEST(SpiceRender, InsertsValuesVerbatim)
+{
     EXPECT_EQ(render("a @x@ b", {{"x", "@y@ {z}"}}, "t.sp"), "a @y@ {z} b");
 }
 
-TEST(SpiceRender, PlaceholderWithoutValueFails) {
+TEST(SpiceRender, PlaceholderWithoutValueFails)
+{
     const auto message = error_of([] { render("v1 a 0 @vdd@ @slew@", {{"vdd", "1.8"}}, "arc_table.sp"); });
     EXPECT_NE(message.find("arc_table.sp"), std::string::npos) << message;
     EXPECT_NE(message.find("slew"), std::string::npos) << message;
 }
 
-TEST(SpiceRender, ValueWithoutPlaceholderFails) {
-    const auto message =
-        error_of([] { render("v1 a 0 @vdd@", {{"vdd", "1.8"}, {"load", "5f"}}, "pin_cap.sp"); });
+TEST(SpiceRender, ValueWithoutPlaceholderFails)
+{
+    const auto message = error_of([] { render("v1 a 0 @vdd@", {{"vdd", "1.8"}, {"load", "5f"}}, "pin_cap.sp"); });
     EXPECT_NE(message.find("pin_cap.sp"), std::string::npos) << message;
     EXPECT_NE(message.find("load"), std::string::npos) << message;
 }
 
-TEST(SpiceRender, BracketEndsTheName) {
+TEST(SpiceRender, BracketEndsTheName)
+{
     // @va[pulse] is no placeholder, so the value for va finds none
     EXPECT_THROW(render("let t = @va[pulse]", {{"va", "x"}}, "t.sp"), Error);
 }
 
-TEST(SpiceTemplate, ReadsFromDecksBelowTheWorkingFolder) {
+TEST(SpiceTemplate, ReadsFromDecksBelowTheWorkingFolder)
+{
     Scratch scratch("template");
     write_text(scratch.path / "decks/probe.sp", "* probe @x@\n");
     const auto previous = fs::current_path();
@@ -135,7 +146,8 @@ TEST(SpiceTemplate, ReadsFromDecksBelowTheWorkingFolder) {
 
 // log parsing
 
-TEST(SpiceParse, GoodTwoPointLog) {
+TEST(SpiceParse, GoodTwoPointLog)
+{
     const auto result = parse_output(case_log("good_two_points.out"), good_plan(), "tt_1v80_27c/inv/Y_A");
     ASSERT_EQ(result.points.size(), 2u);
     EXPECT_EQ(result.points[0].index, 0);
@@ -149,7 +161,8 @@ TEST(SpiceParse, GoodTwoPointLog) {
     EXPECT_THROW(result.points[0].value("cell_rise"), Error);
 }
 
-TEST(SpiceParse, PlanWithoutSupplyOrSlewNeedsNoAppliedValues) {
+TEST(SpiceParse, PlanWithoutSupplyOrSlewNeedsNoAppliedValues)
+{
     auto log = case_log("good_two_points.out");
     log = removed_line(removed_line(log, "vdd_applied = 1.8"), "slew_applied = 1.66667E-11");
     auto expect = good_plan();
@@ -157,7 +170,8 @@ TEST(SpiceParse, PlanWithoutSupplyOrSlewNeedsNoAppliedValues) {
     EXPECT_EQ(parse_output(log, expect, "job").points.size(), 2u);
 }
 
-TEST(SpiceParse, ResetTempCaseFails) {
+TEST(SpiceParse, ResetTempCaseFails)
+{
     Expectation expect;
     expect.temperature = 125;
     expect.points = {{1.8, 1.66667e-11}, {1.8, 1.66667e-11}};
@@ -172,7 +186,8 @@ TEST(SpiceParse, ResetTempCaseFails) {
     EXPECT_NE(temperature.find("125 C"), std::string::npos) << temperature;
 }
 
-TEST(SpiceParse, AlterparamCaseFails) {
+TEST(SpiceParse, AlterparamCaseFails)
+{
     Expectation expect;
     expect.temperature = 27;
     expect.points = {{1.8, std::nullopt}, {1.62, std::nullopt}};
@@ -187,12 +202,12 @@ TEST(SpiceParse, AlterparamCaseFails) {
     EXPECT_EQ(parse_output(log, expect, "alterparam_noop").points.size(), 2u);
 }
 
-TEST(SpiceParse, FailedMeasurementFails) {
+TEST(SpiceParse, FailedMeasurementFails)
+{
     Expectation expect;
     expect.temperature = 27;
     expect.points = {{}};
-    const auto message =
-        error_of([&] { parse_output(case_log("measure_failed.out"), expect, "measure_failed"); });
+    const auto message = error_of([&] { parse_output(case_log("measure_failed.out"), expect, "measure_failed"); });
     EXPECT_NE(message.find("measure_failed"), std::string::npos) << message;
     EXPECT_NE(message.find("out of interval"), std::string::npos) << message;
 
@@ -202,7 +217,8 @@ TEST(SpiceParse, FailedMeasurementFails) {
     EXPECT_THROW(parse_output(log, good_plan(), "job"), Error);
 }
 
-TEST(SpiceParse, UnknownLineFails) {
+TEST(SpiceParse, UnknownLineFails)
+{
     const auto log = replaced(case_log("good_two_points.out"), "point = 1\n", "Trying gmin stepping\npoint = 1\n");
     const auto message = error_of([&] { parse_output(log, good_plan(), "tt_1v80_27c/inv/Y_A"); });
     EXPECT_NE(message.find("tt_1v80_27c/inv/Y_A"), std::string::npos) << message;
@@ -210,41 +226,47 @@ TEST(SpiceParse, UnknownLineFails) {
     EXPECT_NE(message.find("line 34"), std::string::npos) << message;
 }
 
-TEST(SpiceParse, ErrorAndWarningLinesFail) {
+TEST(SpiceParse, ErrorAndWarningLinesFail)
+{
     const auto good = case_log("good_two_points.out");
-    for (const std::string line : {"Error on line 5 or its substitute:", "Warning: node y is floating",
-                                   "  ERROR: fatal Error: in ngspice", "doAnalyses: TRAN:  Timestep too small; failed!"}) {
+    for (const std::string line :
+         {"Error on line 5 or its substitute:", "Warning: node y is floating", "  ERROR: fatal Error: in ngspice",
+          "doAnalyses: TRAN:  Timestep too small; failed!"}) {
         const auto log = replaced(good, "point = 1\n", line + "\npoint = 1\n");
         EXPECT_THROW(parse_output(log, good_plan(), "job"), Error) << line;
     }
 }
 
-TEST(SpiceParse, ValueThatIsNotANumberFails) {
+TEST(SpiceParse, ValueThatIsNotANumberFails)
+{
     const auto good = case_log("good_two_points.out");
-    for (const std::string line : {"tf = $&tf", "tf = ", "tf = 1.2.3", "tf = nan", "tf = inf", "tf = 1e", "tf = 0x10",
-                                   "tf = 1.8 V"}) {
+    for (const std::string line :
+         {"tf = $&tf", "tf = ", "tf = 1.2.3", "tf = nan", "tf = inf", "tf = 1e", "tf = 0x10", "tf = 1.8 V"}) {
         const auto log = replaced(good, "charge = 3.21E-15\n", line + "\n");
         EXPECT_THROW(parse_output(log, good_plan(), "job"), Error) << line;
     }
 }
 
-TEST(SpiceParse, GarbledMeasurementPrintoutFails) {
+TEST(SpiceParse, GarbledMeasurementPrintoutFails)
+{
     const auto good = case_log("good_two_points.out");
-    for (const std::string line : {"m_tf = $&m_tf", "m_tf = 3e-11 targ=", "m_tf = 3e-11 when= 1e-9",
-                                   "m_tf = 3e-11 targ= x"}) {
+    for (const std::string line :
+         {"m_tf = $&m_tf", "m_tf = 3e-11 targ=", "m_tf = 3e-11 when= 1e-9", "m_tf = 3e-11 targ= x"}) {
         const auto log = replaced(good, "point = 1\n", line + "\npoint = 1\n");
         EXPECT_THROW(parse_output(log, good_plan(), "job"), Error) << line;
     }
 }
 
-TEST(SpiceParse, RepeatedNameInOnePointFails) {
-    const auto log = replaced(case_log("good_two_points.out"), "charge = -2.5e-15\n",
-                              "charge = -2.5e-15\ncharge = -2.5e-15\n");
+TEST(SpiceParse, RepeatedNameInOnePointFails)
+{
+    const auto log
+        = replaced(case_log("good_two_points.out"), "charge = -2.5e-15\n", "charge = -2.5e-15\ncharge = -2.5e-15\n");
     const auto message = error_of([&] { parse_output(log, good_plan(), "job"); });
     EXPECT_NE(message.find("charge"), std::string::npos) << message;
 }
 
-TEST(SpiceParse, WrongPointCountFails) {
+TEST(SpiceParse, WrongPointCountFails)
+{
     auto three = good_plan();
     three.points.push_back({});
     EXPECT_THROW(parse_output(case_log("good_two_points.out"), three, "job"), Error);
@@ -254,7 +276,8 @@ TEST(SpiceParse, WrongPointCountFails) {
     EXPECT_THROW(parse_output(case_log("good_two_points.out"), one, "job"), Error);
 }
 
-TEST(SpiceParse, PointsOutOfOrderFail) {
+TEST(SpiceParse, PointsOutOfOrderFail)
+{
     const auto good = case_log("good_two_points.out");
     auto plan = good_plan();
     plan.points.push_back({});
@@ -264,12 +287,14 @@ TEST(SpiceParse, PointsOutOfOrderFail) {
     EXPECT_THROW(parse_output(replaced(good, "point = 1\n", "point = -1\n"), good_plan(), "job"), Error);
 }
 
-TEST(SpiceParse, ValueBeforeFirstPointFails) {
+TEST(SpiceParse, ValueBeforeFirstPointFails)
+{
     const auto log = replaced(case_log("good_two_points.out"), "point = 0\n", "cell_rise = 1e-11\npoint = 0\n");
     EXPECT_THROW(parse_output(log, good_plan(), "job"), Error);
 }
 
-TEST(SpiceParse, TemperatureMustMatchEveryAnalysis) {
+TEST(SpiceParse, TemperatureMustMatchEveryAnalysis)
+{
     const auto good = case_log("good_two_points.out");
     for (const double temperature : {26.999998, 27.000002, -40.0, 125.0}) {
         auto plan = good_plan();
@@ -287,23 +312,26 @@ TEST(SpiceParse, TemperatureMustMatchEveryAnalysis) {
     EXPECT_THROW(parse_output(log, good_plan(), "job"), Error);
 }
 
-TEST(SpiceParse, LogWithoutTemperatureLineFails) {
+TEST(SpiceParse, LogWithoutTemperatureLineFails)
+{
     auto log = case_log("good_two_points.out");
     log = removed_line(removed_line(log, "Doing analysis at TEMP"), "Doing analysis at TEMP");
     const auto message = error_of([&] { parse_output(log, good_plan(), "job"); });
     EXPECT_NE(message.find("TEMP"), std::string::npos) << message;
 }
 
-TEST(SpiceParse, MissingAppliedValuesFail) {
+TEST(SpiceParse, MissingAppliedValuesFail)
+{
     const auto good = case_log("good_two_points.out");
     const auto supply = error_of([&] { parse_output(removed_line(good, "vdd_applied = 1.62"), good_plan(), "job"); });
     EXPECT_NE(supply.find("vdd_applied"), std::string::npos) << supply;
-    const auto slew =
-        error_of([&] { parse_output(removed_line(good, "slew_applied = 5.00002E-11"), good_plan(), "job"); });
+    const auto slew
+        = error_of([&] { parse_output(removed_line(good, "slew_applied = 5.00002E-11"), good_plan(), "job"); });
     EXPECT_NE(slew.find("slew_applied"), std::string::npos) << slew;
 }
 
-TEST(SpiceParse, SupplyLimitIsOneTenThousandth) {
+TEST(SpiceParse, SupplyLimitIsOneTenThousandth)
+{
     const auto good = case_log("good_two_points.out");
     for (const double sign : {1.0, -1.0}) {
         auto past = good_plan();
@@ -316,7 +344,8 @@ TEST(SpiceParse, SupplyLimitIsOneTenThousandth) {
     }
 }
 
-TEST(SpiceParse, SlewLimitIsOnePercent) {
+TEST(SpiceParse, SlewLimitIsOnePercent)
+{
     const auto good = case_log("good_two_points.out");
     for (const double sign : {1.0, -1.0}) {
         auto past = good_plan();
@@ -329,14 +358,16 @@ TEST(SpiceParse, SlewLimitIsOnePercent) {
     }
 }
 
-TEST(SpiceParse, PlanWithoutTemperatureFails) {
+TEST(SpiceParse, PlanWithoutTemperatureFails)
+{
     auto plan = good_plan();
     plan.temperature.reset();
     const auto message = error_of([&] { parse_output(case_log("good_two_points.out"), plan, "job"); });
     EXPECT_NE(message.find("no temperature"), std::string::npos) << message;
 }
 
-TEST(SpiceParse, ShortWindowIsNoCrossingOnlyInAnOtherwiseCleanLog) {
+TEST(SpiceParse, ShortWindowIsNoCrossingOnlyInAnOtherwiseCleanLog)
+{
     const auto good = case_log("good_two_points.out");
     const auto values = "vdd_applied = 1.62\nslew_applied = 5.00002E-11\ncell_fall = 5.87854E-11\ncharge = -2.5e-15\n";
     const auto short_log = replaced(good, values, "window_short = 1\n");
@@ -348,7 +379,8 @@ TEST(SpiceParse, ShortWindowIsNoCrossingOnlyInAnOtherwiseCleanLog) {
     }
 
     // an error line anywhere makes it an ordinary failure
-    const auto with_error = replaced(short_log, "point = 1\n", "Error: TSTOP is invalid, must be greater than zero.\npoint = 1\n");
+    const auto with_error
+        = replaced(short_log, "point = 1\n", "Error: TSTOP is invalid, must be greater than zero.\npoint = 1\n");
     EXPECT_THROW(parse_output(with_error, good_plan(), "job"), Error);
     try {
         parse_output(with_error, good_plan(), "job");
@@ -375,7 +407,8 @@ TEST(SpiceParse, ShortWindowIsNoCrossingOnlyInAnOtherwiseCleanLog) {
     EXPECT_NE(message.find("window_short"), std::string::npos) << message;
 }
 
-TEST(SpiceParse, EmptyAndGarbledLogsFail) {
+TEST(SpiceParse, EmptyAndGarbledLogsFail)
+{
     EXPECT_THROW(parse_output("", good_plan(), "job"), Error);
     Expectation none;
     EXPECT_THROW(parse_output("", none, "job"), Error);
@@ -391,7 +424,8 @@ TEST(SpiceParse, EmptyAndGarbledLogsFail) {
 
 // job key
 
-TEST(SpiceKey, SameForTwoCopiesOfAProject) {
+TEST(SpiceKey, SameForTwoCopiesOfAProject)
+{
     Scratch scratch("key");
     for (const auto* copy : {"one", "two"}) {
         write_text(scratch.path / copy / "decks/divider.sp", "divider\n.include \"parts/lower.inc\"\n.end\n");
@@ -403,7 +437,8 @@ TEST(SpiceKey, SameForTwoCopiesOfAProject) {
         job.name = "divider";
         job.deck = read_whole_file(scratch.path / copy / "decks/divider.sp");
         job.inputs = {scratch.path / copy / "parts/lower.inc", scratch.path / copy / "parts/upper.inc"};
-        if (reversed) std::swap(job.inputs[0], job.inputs[1]);
+        if (reversed)
+            std::swap(job.inputs[0], job.inputs[1]);
         return job;
     };
     const std::string version = "** ngspice-45 : Circuit level simulation program";
@@ -425,7 +460,8 @@ TEST(SpiceKey, SameForTwoCopiesOfAProject) {
     EXPECT_THROW(job_key(missing, version), Error);
 }
 
-TEST(SpiceVersion, ReadsTheVersionLine) {
+TEST(SpiceVersion, ReadsTheVersionLine)
+{
     const auto version = ngspice_version("ngspice");
     EXPECT_NE(version.find("ngspice-"), std::string::npos) << version;
     EXPECT_EQ(version.find('\n'), std::string::npos);
@@ -437,22 +473,22 @@ TEST(SpiceVersion, ReadsTheVersionLine) {
 
 namespace {
 
-const char* divider_deck =
-    "resistor divider\n"
-    ".option noinit\n"
-    ".temp 27\n"
-    ".include \"parts/lower.inc\"\n"
-    "vdd in 0 1.8\n"
-    "r1 in out 1k\n"
-    ".control\n"
-    "op\n"
-    "echo \"point = 0\"\n"
-    "echo \"vdd_applied = $&v(in)\"\n"
-    "echo \"vout = $&v(out)\"\n"
-    ".endc\n"
-    ".end\n";
+const char* divider_deck = "resistor divider\n"
+                           ".option noinit\n"
+                           ".temp 27\n"
+                           ".include \"parts/lower.inc\"\n"
+                           "vdd in 0 1.8\n"
+                           "r1 in out 1k\n"
+                           ".control\n"
+                           "op\n"
+                           "echo \"point = 0\"\n"
+                           "echo \"vdd_applied = $&v(in)\"\n"
+                           "echo \"vout = $&v(out)\"\n"
+                           ".endc\n"
+                           ".end\n";
 
-Job divider_job(const fs::path& root) {
+Job divider_job(const fs::path& root)
+{
     Job job;
     job.name = "divider";
     job.deck = divider_deck;
@@ -462,7 +498,8 @@ Job divider_job(const fs::path& root) {
     return job;
 }
 
-PoolOptions pool_options(const fs::path& root, const std::string& ngspice = "ngspice") {
+PoolOptions pool_options(const fs::path& root, const std::string& ngspice = "ngspice")
+{
     PoolOptions options;
     options.root = root;
     options.build = root / "build";
@@ -473,7 +510,8 @@ PoolOptions pool_options(const fs::path& root, const std::string& ngspice = "ngs
 
 }
 
-TEST(SpicePool, GoodJobRunsAndIsCached) {
+TEST(SpicePool, GoodJobRunsAndIsCached)
+{
     Scratch scratch("pool_good");
     write_text(scratch.path / "parts/lower.inc", "r2 out 0 1k\n");
 
@@ -495,8 +533,10 @@ TEST(SpicePool, GoodJobRunsAndIsCached) {
     const auto mark = scratch.path / "simulated";
     write_text(stand_in, "#!/bin/sh\n"
                          "if [ \"$1\" = -v ]; then exec ngspice -v; fi\n"
-                         "touch '" + mark.string() + "'\n"
-                         "exit 1\n");
+                         "touch '"
+                             + mark.string()
+                             + "'\n"
+                               "exit 1\n");
     fs::permissions(stand_in, fs::perms::owner_all);
 
     Pool again(pool_options(scratch.path, stand_in.string()));
@@ -522,7 +562,8 @@ TEST(SpicePool, GoodJobRunsAndIsCached) {
     EXPECT_EQ(pool.totals().points, 1);
 }
 
-TEST(SpicePool, FailingJobIsKeptAndNotCached) {
+TEST(SpicePool, FailingJobIsKeptAndNotCached)
+{
     Scratch scratch("pool_failed");
     write_text(scratch.path / "parts/lower.inc", "r2 out 0 1k\n");
 
@@ -566,24 +607,24 @@ TEST(SpicePool, FailingJobIsKeptAndNotCached) {
     EXPECT_GT(again[0].seconds, 0);
 }
 
-TEST(SpicePool, SweepFileIsCachedWithItsLog) {
+TEST(SpicePool, SweepFileIsCachedWithItsLog)
+{
     Scratch scratch("pool_sweep");
     Job job;
     job.name = "sweep";
-    job.deck =
-        "resistor sweep\n"
-        ".option noinit\n"
-        ".temp 27\n"
-        "vin in 0 0\n"
-        "r1 in 0 1k\n"
-        ".control\n"
-        "set wr_singlescale\n"
-        "set wr_vecnames\n"
-        "dc vin 0 1 0.25\n"
-        "wrdata sweep.txt i(vin)\n"
-        "echo \"point = 0\"\n"
-        ".endc\n"
-        ".end\n";
+    job.deck = "resistor sweep\n"
+               ".option noinit\n"
+               ".temp 27\n"
+               "vin in 0 0\n"
+               "r1 in 0 1k\n"
+               ".control\n"
+               "set wr_singlescale\n"
+               "set wr_vecnames\n"
+               "dc vin 0 1 0.25\n"
+               "wrdata sweep.txt i(vin)\n"
+               "echo \"point = 0\"\n"
+               ".endc\n"
+               ".end\n";
     job.expect.temperature = 27;
     job.expect.points = {{}};
     SweepPlan plan;
@@ -619,7 +660,8 @@ TEST(SpicePool, SweepFileIsCachedWithItsLog) {
     EXPECT_NE(failed[0].error.find("wrote no sweep.txt"), std::string::npos) << failed[0].error;
 }
 
-TEST(SpicePool, MissingProjectRootFails) {
+TEST(SpicePool, MissingProjectRootFails)
+{
     EXPECT_THROW(Pool(pool_options(fs::temp_directory_path() / "orvts_spice_no_such_root")), Error);
     Scratch scratch("pool_options");
     auto options = pool_options(scratch.path);

@@ -56,7 +56,10 @@ std::string error_of(F&& f)
     return {};
 }
 
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+bool has(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
 
 // every entry of a folder, temporaries included
 std::vector<fs::path> everything_in(const fs::path& folder)
@@ -118,8 +121,8 @@ TEST(StudyDoubling, NoCrossingAfterTheLastDoublingFails)
     Scratch scratch("doubling_never");
     spice::Pool pool(pool_in(scratch.path));
     const auto message = error_of([&] {
-        study::run_doubling(pool, 1, [&](std::size_t, int doublings) { return rc_job("slow_rc", "100p", doublings); },
-                            "rc", 3);
+        study::run_doubling(
+            pool, 1, [&](std::size_t, int doublings) { return rc_job("slow_rc", "100p", doublings); }, "rc", 3);
     });
     EXPECT_TRUE(has(message, "did not cross within 3 doublings")) << message;
     EXPECT_TRUE(has(message, "slow_rc")) << message;
@@ -159,8 +162,8 @@ TEST(StudyDoubling, TemperatureMismatchIsNotRunAgain)
     Scratch scratch("doubling_temperature");
     spice::Pool pool(pool_in(scratch.path));
     const auto message = error_of([&] {
-        study::run_doubling(pool, 1, [&](std::size_t, int doublings) { return rc_job("warm", "1p", doublings, "28"); },
-                            "rc", 3);
+        study::run_doubling(
+            pool, 1, [&](std::size_t, int doublings) { return rc_job("warm", "1p", doublings, "28"); }, "rc", 3);
     });
     EXPECT_EQ(pool.totals().jobs, 1);
     EXPECT_TRUE(has(message, "28 C")) << message;
@@ -198,7 +201,9 @@ TEST(StudyOutputs, FolderInTheWayOfOneLibraryLeavesNothing)
     Scratch scratch("outputs_in_the_way");
     const auto folder = scratch.path / "out";
     fs::create_directories(folder / "liberty/ff.lib");
-    const auto message = error_of([&] { study::Outputs outputs(folder, {"liberty/tt.lib", "liberty/ff.lib", "report.md"}); });
+    const auto message = error_of([&] {
+        study::Outputs outputs(folder, {"liberty/tt.lib", "liberty/ff.lib", "report.md"});
+    });
     EXPECT_TRUE(has(message, "ff.lib")) << message;
     EXPECT_TRUE(everything_in(folder).empty());
 }

@@ -102,13 +102,13 @@ std::vector<TimingGroup> derive_groups(const kit::CellInfo& cell)
                         grid = &candidate;
                 if (group->states.empty()) {
                     if (grid)
-                        throw Error(cell.name + ": the kit times " + input + " to " + pin.name + " as "
-                                    + group->sense + ", which the function does not allow");
+                        throw Error(cell.name + ": the kit times " + input + " to " + pin.name + " as " + group->sense
+                                    + ", which the function does not allow");
                     continue;
                 }
                 if (!grid)
-                    throw Error(cell.name + ": the function makes " + input + " to " + pin.name + " "
-                                + group->sense + ", and the kit has no such timing group");
+                    throw Error(cell.name + ": the function makes " + input + " to " + pin.name + " " + group->sense
+                                + ", and the kit has no such timing group");
                 group->index_1 = grid->index_1;
                 group->index_2 = grid->index_2;
                 groups.push_back(*group);
@@ -117,8 +117,7 @@ std::vector<TimingGroup> derive_groups(const kit::CellInfo& cell)
 
         for (const auto& grid : pin.grids) {
             bool derived = std::any_of(groups.begin(), groups.end(), [&](const TimingGroup& group) {
-                return group.output == pin.name && group.input == grid.related_pin
-                    && group.sense == grid.timing_sense;
+                return group.output == pin.name && group.input == grid.related_pin && group.sense == grid.timing_sense;
             });
             if (!derived)
                 throw Error(cell.name + ": the kit's group " + grid.related_pin + " to " + pin.name + " "

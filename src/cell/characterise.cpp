@@ -62,7 +62,10 @@ double full_ramp(const Thresholds& t, double slew_ns)
     return slew_ns * t.derate / (t.slew_upper - t.slew_lower) * nano;
 }
 
-std::string source_name(const std::string& pin) { return "v_" + pin; }
+std::string source_name(const std::string& pin)
+{
+    return "v_" + pin;
+}
 
 std::map<std::string, std::string> common_values(const Context& context)
 {
@@ -77,7 +80,10 @@ std::map<std::string, std::string> common_values(const Context& context)
     };
 }
 
-std::string level(bool high, double vdd) { return high ? spice_number(vdd) : "0"; }
+std::string level(bool high, double vdd)
+{
+    return high ? spice_number(vdd) : "0";
+}
 
 // name, deck text, temperature and model files of a job whose points are already planned
 void complete(spice::Job& job, const Context& context, const std::string& template_name,
@@ -146,9 +152,8 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
     const bool rises_first = group.output_rises_first();
     const std::string out_first = rises_first ? "rise" : "fall";
     const std::string out_second = rises_first ? "fall" : "rise";
-    auto crossing = [&](const std::string& edge) {
-        return spice_number((edge == "rise" ? t.output_rise : t.output_fall) * vdd);
-    };
+    auto crossing
+        = [&](const std::string& edge) { return spice_number((edge == "rise" ? t.output_rise : t.output_fall) * vdd); };
     // an edge whose coarse transient leaves the output short of its far slew threshold is not measured
     auto settled = [&](const std::string& edge) {
         return edge == "rise" ? "vecmax(v(" + group.output + ")) > " + spice_number(t.slew_upper * vdd)
@@ -162,16 +167,14 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
     };
     // each input edge starts from the operating point at its initial level, so that no internal node
     // carries charge left over from the other edge
-    const std::string rising = fmt::format(
-        "meas tran m_d1 trig v({0}) val={2} rise=1 targ v({1}) val={3} {4}=1\n"
-        "meas tran m_t1 {5}",
-        group.input, group.output, spice_number(t.input_rise * vdd), crossing(out_first), out_first,
-        transition(out_first));
-    const std::string falling = fmt::format(
-        "meas tran m_d2 trig v({0}) val={2} fall=1 targ v({1}) val={3} {4}=1\n"
-        "meas tran m_t2 {5}",
-        group.input, group.output, spice_number(t.input_fall * vdd), crossing(out_second), out_second,
-        transition(out_second));
+    const std::string rising = fmt::format("meas tran m_d1 trig v({0}) val={2} rise=1 targ v({1}) val={3} {4}=1\n"
+                                           "meas tran m_t1 {5}",
+                                           group.input, group.output, spice_number(t.input_rise * vdd),
+                                           crossing(out_first), out_first, transition(out_first));
+    const std::string falling = fmt::format("meas tran m_d2 trig v({0}) val={2} fall=1 targ v({1}) val={3} {4}=1\n"
+                                            "meas tran m_t2 {5}",
+                                            group.input, group.output, spice_number(t.input_fall * vdd),
+                                            crossing(out_second), out_second, transition(out_second));
 
     const std::string point_template = spice::read_template("arc_point.sp");
     std::string points;
@@ -267,10 +270,10 @@ spice::Job leakage_job(const Context& context, double gmin)
         std::string outputs;
         for (const auto& pin : output_pins(context.cell))
             outputs += "let m_out_" + pin + " = v(" + pin + ")\necho \"output_" + pin + " = $&m_out_" + pin + "\"\n";
-        points += spice::render(point_template,
-                                {{"levels", levels}, {"power", power}, {"index", std::to_string(index++)},
-                                 {"outputs", outputs}},
-                                "leakage_point.sp");
+        points += spice::render(
+            point_template,
+            {{"levels", levels}, {"power", power}, {"index", std::to_string(index++)}, {"outputs", outputs}},
+            "leakage_point.sp");
         job.expect.points.push_back({vdd, std::nullopt});
     }
 
@@ -358,7 +361,8 @@ spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& pl
     for (const auto& plan : plans) {
         std::string levels;
         for (const auto& [pin, high] : plan.state.levels)
-            levels += "alter @" + source_name(pin) + "[pwl] = [ 0 " + level(high, vdd) + " 1 " + level(high, vdd) + " ]\n";
+            levels
+                += "alter @" + source_name(pin) + "[pwl] = [ 0 " + level(high, vdd) + " 1 " + level(high, vdd) + " ]\n";
         const double ramp = full_ramp(t, plan.slew);
         const double start = edge_start;
         const double stop = start + ramp + settle_time;
@@ -447,8 +451,8 @@ spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int in
 double read_pin_cap_ac(const spice::Result& result, double vdd, int intervals)
 {
     if (result.points.size() != static_cast<std::size_t>(intervals + 1))
-        throw Error("pin capacitance sweep: the run holds " + std::to_string(result.points.size()) + " points, and the plan "
-                    + std::to_string(intervals + 1));
+        throw Error("pin capacitance sweep: the run holds " + std::to_string(result.points.size())
+                    + " points, and the plan " + std::to_string(intervals + 1));
     double charge = 0;
     const double step = vdd / intervals;
     for (int k = 0; k < intervals; ++k)

@@ -17,8 +17,8 @@
 namespace orvts::cell {
 
 enum class TableKind { cell_rise, cell_fall, rise_transition, fall_transition };
-constexpr std::array<TableKind, 4> table_kinds{TableKind::cell_rise, TableKind::cell_fall,
-                                               TableKind::rise_transition, TableKind::fall_transition};
+constexpr std::array<TableKind, 4> table_kinds{TableKind::cell_rise, TableKind::cell_fall, TableKind::rise_transition,
+                                               TableKind::fall_transition};
 std::string table_name(TableKind kind);
 
 // one index point of a table: input slew (ns) and output load (pF)
@@ -58,8 +58,8 @@ Samples read_arc(const spice::Result& result, const ArcPlan& plan);
 
 struct LeakageRun {
     std::vector<std::map<std::string, bool>> states;
-    std::vector<double> power;                                 // nW, from every source
-    std::vector<std::map<std::string, double>> output_voltage; // V
+    std::vector<double> power;                                  // nW, from every source
+    std::vector<std::map<std::string, double>> output_voltage;  // V
 };
 
 spice::Job leakage_job(const Context& context, double gmin);

@@ -30,7 +30,7 @@ NodePtr make(char op, NodePtr left, NodePtr right = nullptr)
 
 class Parser {
 public:
-    Parser(const std::string& text, std::set<std::string>& pins) : text_(text), pins_(pins) {}
+    Parser(const std::string& text, std::set<std::string>& pins) : text_(text), pins_(pins) { }
 
     NodePtr parse()
     {
@@ -150,22 +150,17 @@ private:
 bool evaluate_node(const Function::Node& node, const std::map<std::string, bool>& inputs)
 {
     switch (node.op) {
-    case 'c':
-        return node.constant;
+    case 'c': return node.constant;
     case 'v': {
         auto found = inputs.find(node.pin);
         if (found == inputs.end())
             throw Error("function: no level given for pin " + node.pin);
         return found->second;
     }
-    case '!':
-        return !evaluate_node(*node.left, inputs);
-    case '&':
-        return evaluate_node(*node.left, inputs) && evaluate_node(*node.right, inputs);
-    case '|':
-        return evaluate_node(*node.left, inputs) || evaluate_node(*node.right, inputs);
-    default:
-        return evaluate_node(*node.left, inputs) != evaluate_node(*node.right, inputs);
+    case '!': return !evaluate_node(*node.left, inputs);
+    case '&': return evaluate_node(*node.left, inputs) && evaluate_node(*node.right, inputs);
+    case '|': return evaluate_node(*node.left, inputs) || evaluate_node(*node.right, inputs);
+    default: return evaluate_node(*node.left, inputs) != evaluate_node(*node.right, inputs);
     }
 }
 

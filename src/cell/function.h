@@ -16,6 +16,7 @@ public:
     const std::string& text() const { return text_; }
 
     struct Node;
+
 private:
     std::string text_;
     std::set<std::string> pins_;

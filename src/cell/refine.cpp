@@ -12,16 +12,16 @@ double half_bound(double value_ns)
     return std::max(0.025 * std::abs(value_ns), 0.001);
 }
 
-liberty::Table assemble(const Samples& samples, const std::vector<double>& index_1,
-                        const std::vector<double>& index_2, TableKind kind)
+liberty::Table assemble(const Samples& samples, const std::vector<double>& index_1, const std::vector<double>& index_2,
+                        TableKind kind)
 {
     liberty::Table table(index_1, index_2);
     for (std::size_t i = 0; i < index_1.size(); ++i)
         for (std::size_t j = 0; j < index_2.size(); ++j) {
             auto found = samples.find({index_1[i], index_2[j]});
             if (found == samples.end())
-                throw Error("table " + table_name(kind) + ": no simulated value at slew "
-                            + spice_number(index_1[i]) + " ns, load " + spice_number(index_2[j]) + " pF");
+                throw Error("table " + table_name(kind) + ": no simulated value at slew " + spice_number(index_1[i])
+                            + " ns, load " + spice_number(index_2[j]) + " pF");
             table.at(i, j) = found->second[kind];
         }
     return table;
@@ -51,8 +51,7 @@ std::vector<GridPoint> centres(const std::vector<double>& index_1, const std::ve
 }
 
 std::vector<CentreMiss> test_centres(const Samples& samples, const std::vector<double>& index_1,
-                                     const std::vector<double>& index_2,
-                                     const std::vector<GridPoint>& tested)
+                                     const std::vector<double>& index_2, const std::vector<GridPoint>& tested)
 {
     std::vector<liberty::Table> tables;
     for (TableKind kind : table_kinds)
@@ -66,13 +65,13 @@ std::vector<CentreMiss> test_centres(const Samples& samples, const std::vector<d
                 continue;
             auto found = samples.find(point);
             if (found == samples.end())
-                throw Error("centre at slew " + spice_number(point.first) + " ns, load "
-                            + spice_number(point.second) + " pF was not simulated");
+                throw Error("centre at slew " + spice_number(point.first) + " ns, load " + spice_number(point.second)
+                            + " pF was not simulated");
             CentreMiss miss{i, j, point, -1, TableKind::cell_rise};
             for (std::size_t k = 0; k < table_kinds.size(); ++k) {
                 double simulated = found->second.values[k];
-                double ratio = std::abs(tables[k].interpolate(point.first, point.second) - simulated)
-                               / half_bound(simulated);
+                double ratio
+                    = std::abs(tables[k].interpolate(point.first, point.second) - simulated) / half_bound(simulated);
                 if (ratio > miss.ratio) {
                     miss.ratio = ratio;
                     miss.table = table_kinds[k];

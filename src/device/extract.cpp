@@ -61,8 +61,9 @@ void window(const Curve& curve, double low, double high, std::vector<double>& ga
 void refuse_below(double gate, double vth, const std::string& model)
 {
     if (!std::isfinite(gate) || gate < vth + model_margin - gate_tolerance)
-        throw Error(fmt::format("{} model at {:.4f} V: outside the model's range, which starts at Vth + {:g} V = {:.4f} V",
-                                model, gate, model_margin, vth + model_margin));
+        throw Error(
+            fmt::format("{} model at {:.4f} V: outside the model's range, which starts at Vth + {:g} V = {:.4f} V",
+                        model, gate, model_margin, vth + model_margin));
 }
 
 double rms(const std::vector<double>& values)
@@ -93,8 +94,8 @@ double Curve::gate_for(double current) const
     if (!(current > 0))
         throw Error(fmt::format("no gate voltage for a current of {:g} A", current));
     if (id.front() >= current)
-        throw Error(fmt::format("the curve carries {:g} A already at {:g} V, the start of its sweep", current,
-                                vgs.front()));
+        throw Error(
+            fmt::format("the curve carries {:g} A already at {:g} V, the start of its sweep", current, vgs.front()));
     for (std::size_t i = 1; i < id.size(); ++i) {
         if (id[i] < current)
             continue;
@@ -108,9 +109,8 @@ double Curve::gm_at(double gate) const
 {
     check(*this, "gm_at");
     const std::size_t half = derivative_points / 2;
-    const auto nearest = std::min_element(vgs.begin(), vgs.end(), [&](double a, double b) {
-        return std::abs(a - gate) < std::abs(b - gate);
-    });
+    const auto nearest = std::min_element(vgs.begin(), vgs.end(),
+                                          [&](double a, double b) { return std::abs(a - gate) < std::abs(b - gate); });
     const auto i = static_cast<std::size_t>(nearest - vgs.begin());
     if (i < half || i + half >= vgs.size())
         throw Error(fmt::format("gm at {:g} V needs {} points centred there", gate, derivative_points));
@@ -176,7 +176,8 @@ double subthreshold_slope(const Curve& saturation, double vth)
     for (std::size_t i = half; i + half < saturation.vgs.size() && saturation.vgs[i] <= vth; ++i) {
         for (std::size_t k = i - half; k <= i + half; ++k)
             if (!(saturation.id[k] > 0))
-                throw Error(fmt::format("subthreshold slope: the current at {:g} V is not positive", saturation.vgs[k]));
+                throw Error(
+                    fmt::format("subthreshold slope: the current at {:g} V is not positive", saturation.vgs[k]));
         const double decades_per_volt = slope_at(saturation.vgs, logs, i);
         if (!(decades_per_volt > 0))
             continue;
@@ -327,8 +328,9 @@ Crossing temperature_crossing(const Curve& cold, const Curve& hot)
         return crossing;
     }
     if (changes.size() > 1)
-        throw Error(fmt::format("temperature crossing: the curves cross {} times, first near {:g} V and last near {:g} V",
-                                changes.size(), cold.vgs[changes.front()], cold.vgs[changes.back()]));
+        throw Error(
+            fmt::format("temperature crossing: the curves cross {} times, first near {:g} V and last near {:g} V",
+                        changes.size(), cold.vgs[changes.front()], cold.vgs[changes.back()]));
 
     // the point before the change where hot and cold last differ the other way
     std::size_t after = changes.front();
@@ -338,8 +340,8 @@ Crossing temperature_crossing(const Curve& cold, const Curve& hot)
     const double first = hot.id[before] - cold.id[before];
     const double second = hot.id[after] - cold.id[after];
     if (!(first > 0))
-        throw Error(fmt::format("temperature crossing: the hot curve rises above the cold one near {:g} V",
-                                cold.vgs[after]));
+        throw Error(
+            fmt::format("temperature crossing: the hot curve rises above the cold one near {:g} V", cold.vgs[after]));
     const double t = first / (first - second);
     crossing.found = true;
     crossing.gate = cold.vgs[before] + t * (cold.vgs[after] - cold.vgs[before]);

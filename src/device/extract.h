@@ -10,17 +10,17 @@ struct Curve {
     std::vector<double> vgs;  // V
     std::vector<double> id;   // A
 
-    double current_at(double gate) const;    // linear between points; throws outside the sweep
-    double gate_for(double current) const;   // first crossing, linear; throws where it is never reached
-    double gm_at(double gate) const;         // derivative_points slope at the nearest point
+    double current_at(double gate) const;   // linear between points; throws outside the sweep
+    double gate_for(double current) const;  // first crossing, linear; throws where it is never reached
+    double gm_at(double gate) const;        // derivative_points slope at the nearest point
 };
 
 constexpr int derivative_points = 21;
 constexpr int least_fit_points = 5;
-constexpr double model_margin = 0.1;          // V above Vth where a device model starts to answer
-constexpr double square_window_start = 0.1;   // V above Vth
+constexpr double model_margin = 0.1;         // V above Vth where a device model starts to answer
+constexpr double square_window_start = 0.1;  // V above Vth
 constexpr double square_window_end = 0.4;
-constexpr double alpha_window_start = 0.2;    // V above Vth, up to the supply
+constexpr double alpha_window_start = 0.2;  // V above Vth, up to the supply
 
 struct Line {
     double slope = 0;
@@ -55,7 +55,7 @@ struct SquareLaw {
 SquareLaw fit_square_law(const Curve& saturation, double vth);
 
 struct AlphaPower {
-    double k = 0;         // A/V^alpha, ID = k (VGS - vth)^alpha
+    double k = 0;  // A/V^alpha, ID = k (VGS - vth)^alpha
     double alpha = 0;
     double vth = 0;       // V, from the 50 mV curve
     double residual = 0;  // rms relative current error over the window

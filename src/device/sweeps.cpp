@@ -52,8 +52,8 @@ bool covered(const std::vector<kit::ModelBin>& bins, double w, double l)
 
 std::string device_lines(const Device& device, std::size_t k, const std::string& gate, double bias)
 {
-    return fmt::format("* {}: {}\nvd{} d{} 0 dc {}\nx{} d{} {} 0 0 sky130_fd_pr__{} w={} l={}\n", k, device.label(), k, k,
-                       number(device.pmos() ? -bias : bias), k, k, gate, device.flavour, number(device.w),
+    return fmt::format("* {}: {}\nvd{} d{} 0 dc {}\nx{} d{} {} 0 0 sky130_fd_pr__{} w={} l={}\n", k, device.label(), k,
+                       k, number(device.pmos() ? -bias : bias), k, k, gate, device.flavour, number(device.w),
                        number(device.l));
 }
 
@@ -193,7 +193,8 @@ spice::Job sweep_job(const kit::ModelSection& models, double temperature, const 
     for (std::size_t index = 0; index < biases.size(); ++index) {
         std::string alters;
         for (std::size_t k = 0; k < devices.size(); ++k)
-            alters += fmt::format("alter vd{} dc = {}\n", k, number(devices[k].pmos() ? -biases[index] : biases[index]));
+            alters
+                += fmt::format("alter vd{} dc = {}\n", k, number(devices[k].pmos() ? -biases[index] : biases[index]));
         spice::SweepPlan plan;
         plan.file = fmt::format("sweep_{}.txt", index);
         for (std::size_t k = 0; k < devices.size(); ++k)
@@ -255,7 +256,8 @@ double playback_gate(const Playback& model, double vdd, int k)
 {
     const double low = model.vth + model_margin;
     if (!(low < vdd))
-        throw Error(fmt::format("playback: the model's range starts at {:.4f} V, above the supply of {:g} V", low, vdd));
+        throw Error(
+            fmt::format("playback: the model's range starts at {:.4f} V, above the supply of {:g} V", low, vdd));
     return low + (vdd - low) * k / (playback_gates - 1);
 }
 

@@ -13,12 +13,12 @@
 namespace orvts::device {
 
 inline const std::array<std::string, 5> flavours{"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt",
-                                                  "pfet_01v8_hvt"};
+                                                 "pfet_01v8_hvt"};
 
 struct Device {
     std::string flavour;
-    double w = 0;  // um
-    double l = 0;  // um, as simulated
+    double w = 0;            // um
+    double l = 0;            // um, as simulated
     bool cell = false;       // a width and length that the cells use
     bool lab = false;        // a Lab 1 geometry
     bool reference = false;  // a geometry of the device reference's tables

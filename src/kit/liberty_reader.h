@@ -10,13 +10,13 @@ namespace orvts::kit {
 
 struct LibertyHeader {
     std::string library_name;
-    std::string time_unit;            // "1ns"
-    std::string voltage_unit;         // "1V"
-    std::string current_unit;         // "1mA"
-    std::string leakage_power_unit;   // "1nW"
+    std::string time_unit;           // "1ns"
+    std::string voltage_unit;        // "1V"
+    std::string current_unit;        // "1mA"
+    std::string leakage_power_unit;  // "1nW"
     std::string pulling_resistance_unit;
-    double capacitive_load_scale = 0; // 1.0
-    std::string capacitive_load_unit; // "pf"
+    double capacitive_load_scale = 0;  // 1.0
+    std::string capacitive_load_unit;  // "pf"
     double input_threshold_pct_rise = 0;
     double input_threshold_pct_fall = 0;
     double output_threshold_pct_rise = 0;

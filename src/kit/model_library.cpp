@@ -110,7 +110,7 @@ std::string where(const fs::path& file, std::size_t line)
 // Lines inside other sections are left alone, since a simulator only reads the section it is asked for.
 class IncludeWalk {
 public:
-    explicit IncludeWalk(std::map<fs::path, std::string>& digests) : digests_(digests) {}
+    explicit IncludeWalk(std::map<fs::path, std::string>& digests) : digests_(digests) { }
 
     void follow(const fs::path& file, const std::string& section)
     {
@@ -191,8 +191,8 @@ ModelSection resolve_models(const fs::path& pdk_root, const std::string& kit, co
     ModelSection models;
     models.kit = kit;
     models.section = section;
-    models.library = fs::absolute(kit_root(pdk_root, kit) / "libs.tech" / "combined" / "sky130.lib.spice")
-                         .lexically_normal();
+    models.library
+        = fs::absolute(kit_root(pdk_root, kit) / "libs.tech" / "combined" / "sky130.lib.spice").lexically_normal();
 
     std::string content;
     const auto lines = read_lines(models.library, content);

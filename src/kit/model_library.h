@@ -21,8 +21,7 @@ struct ModelSection {
 
 std::filesystem::path kit_root(const std::filesystem::path& pdk_root, const std::string& kit);
 
-ModelSection resolve_models(const std::filesystem::path& pdk_root, const std::string& kit,
-                            const std::string& section);
+ModelSection resolve_models(const std::filesystem::path& pdk_root, const std::string& kit, const std::string& section);
 
 // the size range of one binned model card, in um
 struct ModelBin {

@@ -95,8 +95,9 @@ struct LogicalLine {
 
 class SubcktParser {
 public:
-    SubcktParser(const std::string& source_name, std::size_t first_line)
-        : source_(source_name), first_line_(first_line) {}
+    SubcktParser(const std::string& source_name, std::size_t first_line) : source_(source_name), first_line_(first_line)
+    {
+    }
 
     CellNetlist parse(const std::string& text)
     {
@@ -173,8 +174,8 @@ private:
     Device parse_device(const LogicalLine& line, const std::vector<std::string>& words) const
     {
         if (words.size() != 8)
-            fail(line.number, "expected 'X<name> drain gate source bulk model w= l=', got " +
-                                  std::to_string(words.size()) + " fields: " + line.text);
+            fail(line.number, "expected 'X<name> drain gate source bulk model w= l=', got "
+                                  + std::to_string(words.size()) + " fields: " + line.text);
         if (words[0][0] != 'X' && words[0][0] != 'x')
             fail(line.number, "not a subcircuit instance: " + words[0]);
 
@@ -202,8 +203,7 @@ private:
             const auto equals = words[i].find('=');
             const std::string key = lower(words[i].substr(0, equals));
             double value = 0;
-            if (equals == std::string::npos || !parse_spice_number(words[i].substr(equals + 1), value) ||
-                value <= 0)
+            if (equals == std::string::npos || !parse_spice_number(words[i].substr(equals + 1), value) || value <= 0)
                 fail(line.number, "cannot read '" + words[i] + "'");
             if (key == "w" && !has_w) {
                 device.w_um = value;
@@ -325,8 +325,7 @@ std::map<std::string, CellNetlist> read_netlists(const fs::path& spice_file, con
         if (words.size() < 2 || lower(words[0]) != ".subckt" || !wanted.count(words[1]))
             continue;
         if (found.count(words[1]))
-            throw Error(spice_file.string() + ":" + std::to_string(i + 1) + ": cell " + words[1] +
-                        " defined twice");
+            throw Error(spice_file.string() + ":" + std::to_string(i + 1) + ": cell " + words[1] + " defined twice");
 
         // the block runs to the next .ends; a missing one is left for the parser to report
         std::string block;

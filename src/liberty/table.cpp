@@ -12,24 +12,28 @@ namespace orvts::liberty {
 
 namespace {
 
-std::string text(double x) {
+std::string text(double x)
+{
     char buffer[32];
     std::snprintf(buffer, sizeof buffer, "%.10g", x);
     return buffer;
 }
 
-void check_index(const std::vector<double>& index, const char* name) {
+void check_index(const std::vector<double>& index, const char* name)
+{
     if (index.size() < 2)
         throw Error(std::string("table ") + name + " needs at least 2 points, has " + std::to_string(index.size()));
     for (std::size_t i = 0; i < index.size(); ++i) {
-        if (!std::isfinite(index[i])) throw Error(std::string("table ") + name + " holds a value that is not finite");
+        if (!std::isfinite(index[i]))
+            throw Error(std::string("table ") + name + " holds a value that is not finite");
         if (i > 0 && !(index[i] > index[i - 1]))
             throw Error(std::string("table ") + name + " is not strictly increasing at point " + std::to_string(i));
     }
 }
 
 // interval [i, i+1] holding x and the fraction of the way across it; the last interval keeps its upper edge
-std::pair<std::size_t, double> locate(const std::vector<double>& index, double x, const char* axis) {
+std::pair<std::size_t, double> locate(const std::vector<double>& index, double x, const char* axis)
+{
     if (!(x >= index.front() && x <= index.back()))
         throw Error(std::string("table lookup outside the grid: ") + axis + " " + text(x) + " is not within ["
                     + text(index.front()) + ", " + text(index.back()) + "]");
@@ -38,7 +42,8 @@ std::pair<std::size_t, double> locate(const std::vector<double>& index, double x
     return {i, (x - index[i]) / (index[i + 1] - index[i])};
 }
 
-std::size_t position(const Table& table, std::size_t i, std::size_t j) {
+std::size_t position(const Table& table, std::size_t i, std::size_t j)
+{
     std::size_t rows = table.index_1.size();
     std::size_t columns = table.index_2.size();
     if (i >= rows || j >= columns || table.values.size() != rows * columns)
@@ -50,21 +55,25 @@ std::size_t position(const Table& table, std::size_t i, std::size_t j) {
 
 }
 
-Table::Table(std::vector<double> i1, std::vector<double> i2) : index_1(std::move(i1)), index_2(std::move(i2)) {
+Table::Table(std::vector<double> i1, std::vector<double> i2) : index_1(std::move(i1)), index_2(std::move(i2))
+{
     check_index(index_1, "index_1");
     check_index(index_2, "index_2");
     values.assign(index_1.size() * index_2.size(), 0.0);
 }
 
-double& Table::at(std::size_t i, std::size_t j) {
+double& Table::at(std::size_t i, std::size_t j)
+{
     return values[position(*this, i, j)];
 }
 
-double Table::at(std::size_t i, std::size_t j) const {
+double Table::at(std::size_t i, std::size_t j) const
+{
     return values[position(*this, i, j)];
 }
 
-double Table::interpolate(double slew, double load) const {
+double Table::interpolate(double slew, double load) const
+{
     check_index(index_1, "index_1");
     check_index(index_2, "index_2");
     if (values.size() != index_1.size() * index_2.size())
@@ -76,7 +85,7 @@ double Table::interpolate(double slew, double load) const {
 
     // weights rather than differences, so a grid point gives its value exactly
     return (1 - t) * (1 - u) * at(i, j) + t * (1 - u) * at(i + 1, j) + (1 - t) * u * at(i, j + 1)
-        + t * u * at(i + 1, j + 1);
+           + t * u * at(i + 1, j + 1);
 }
 
 }

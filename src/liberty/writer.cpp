@@ -3,8 +3,8 @@
 #include <cmath>
 #include <cstdio>
 #include <set>
-#include <string>
 #include <sstream>
+#include <string>
 #include <utility>
 
 #include "common/error.h"
@@ -15,12 +15,15 @@ namespace {
 
 const char* const supply_names[] = {"VPWR", "VPB", "VGND", "VNB"};
 
-double finite(double value, const std::string& what) {
-    if (!std::isfinite(value)) throw Error("Liberty writer: " + what + " is not finite");
+double finite(double value, const std::string& what)
+{
+    if (!std::isfinite(value))
+        throw Error("Liberty writer: " + what + " is not finite");
     return value;
 }
 
-std::string number(double value, const std::string& what) {
+std::string number(double value, const std::string& what)
+{
     finite(value, what);
     char buffer[32];
     std::snprintf(buffer, sizeof buffer, "%.10g", value);
@@ -28,44 +31,56 @@ std::string number(double value, const std::string& what) {
 }
 
 // names go out unquoted, so they must be plain identifiers
-const std::string& plain(const std::string& name, const std::string& what) {
-    if (name.empty()) throw Error("Liberty writer: " + what + " has no name");
+const std::string& plain(const std::string& name, const std::string& what)
+{
+    if (name.empty())
+        throw Error("Liberty writer: " + what + " has no name");
     for (char c : name) {
         bool letter = (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '_';
-        if (!letter) throw Error("Liberty writer: " + what + " '" + name + "' is not a plain name");
+        if (!letter)
+            throw Error("Liberty writer: " + what + " '" + name + "' is not a plain name");
     }
     return name;
 }
 
-std::string quoted(const std::string& text, const std::string& what) {
-    if (text.empty()) throw Error("Liberty writer: " + what + " is empty");
+std::string quoted(const std::string& text, const std::string& what)
+{
+    if (text.empty())
+        throw Error("Liberty writer: " + what + " is empty");
     if (text.find_first_of("\"\\\n") != std::string::npos)
         throw Error("Liberty writer: " + what + " holds a quote, backslash or newline");
     return "\"" + text + "\"";
 }
 
-std::string percent(double value, const std::string& what) {
-    if (!(value > 0 && value < 100)) throw Error("Liberty writer: " + what + " must lie between 0 and 100");
+std::string percent(double value, const std::string& what)
+{
+    if (!(value > 0 && value < 100))
+        throw Error("Liberty writer: " + what + " must lie between 0 and 100");
     return number(value, what);
 }
 
-std::string template_name(std::size_t rows, std::size_t columns) {
+std::string template_name(std::size_t rows, std::size_t columns)
+{
     return "del_" + std::to_string(rows) + "_" + std::to_string(columns);
 }
 
 std::string number_row(const std::vector<double>& numbers, std::size_t first, std::size_t count,
-                       const std::string& what) {
+                       const std::string& what)
+{
     std::string row;
     for (std::size_t k = 0; k < count; ++k) {
-        if (k > 0) row += ", ";
+        if (k > 0)
+            row += ", ";
         row += number(numbers[first + k], what);
     }
     return "\"" + row + "\"";
 }
 
-void check_table(const Table& table, const std::string& what) {
+void check_table(const Table& table, const std::string& what)
+{
     for (const std::vector<double>* index : {&table.index_1, &table.index_2}) {
-        if (index->size() < 2) throw Error("Liberty writer: " + what + " has an index of fewer than 2 points");
+        if (index->size() < 2)
+            throw Error("Liberty writer: " + what + " has an index of fewer than 2 points");
         // compared as written, since ten digits can merge two close points
         auto written = [&](std::size_t i) { return std::stod(number((*index)[i], what + " index")); };
         for (std::size_t i = 1; i < index->size(); ++i)
@@ -75,11 +90,13 @@ void check_table(const Table& table, const std::string& what) {
     if (table.values.size() != table.index_1.size() * table.index_2.size())
         throw Error("Liberty writer: " + what + " holds " + std::to_string(table.values.size()) + " values for a "
                     + std::to_string(table.index_1.size()) + "x" + std::to_string(table.index_2.size()) + " index");
-    for (double value : table.values) finite(value, what + " value");
+    for (double value : table.values)
+        finite(value, what + " value");
 }
 
 template <typename Visit>
-void each_table(const Library& library, Visit visit) {
+void each_table(const Library& library, Visit visit)
+{
     for (const Cell& cell : library.cells)
         for (const OutputPin& pin : cell.outputs)
             for (const TimingArc& arc : pin.arcs) {
@@ -93,9 +110,10 @@ void each_table(const Library& library, Visit visit) {
 
 class Writer {
 public:
-    explicit Writer(const Library& library) : library_(library) {}
+    explicit Writer(const Library& library) : library_(library) { }
 
-    std::string text() {
+    std::string text()
+    {
         each_table(library_, [](const Table& table, const std::string& what) { check_table(table, what); });
 
         out_ << "library (" << plain(library_.name, "library") << ") {\n";
@@ -105,7 +123,8 @@ public:
             line(1, "/* " + comment + " */");
         }
         header();
-        for (const Cell& cell : library_.cells) write_cell(cell);
+        for (const Cell& cell : library_.cells)
+            write_cell(cell);
         out_ << "}\n";
         return out_.str();
     }
@@ -113,11 +132,13 @@ public:
 private:
     void line(int depth, const std::string& text) { out_ << std::string(2 * depth, ' ') << text << "\n"; }
 
-    void simple(int depth, const std::string& name, const std::string& value) {
+    void simple(int depth, const std::string& name, const std::string& value)
+    {
         line(depth, name + " : " + value + ";");
     }
 
-    void header() {
+    void header()
+    {
         const kit::LibertyHeader& header = library_.header;
         const Condition& condition = library_.condition;
 
@@ -146,14 +167,16 @@ private:
             {"slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise},
             {"slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall},
         };
-        for (const auto& [name, value] : thresholds) simple(1, name, percent(value, name));
+        for (const auto& [name, value] : thresholds)
+            simple(1, name, percent(value, name));
         if (!(header.slew_derate_from_library > 0))
             throw Error("Liberty writer: slew_derate_from_library must be positive");
         simple(1, "slew_derate_from_library", number(header.slew_derate_from_library, "slew_derate_from_library"));
 
         // operating point
         const std::string& name = plain(condition.name, "operating condition");
-        if (!(condition.voltage > 0)) throw Error("Liberty writer: condition voltage must be positive");
+        if (!(condition.voltage > 0))
+            throw Error("Liberty writer: condition voltage must be positive");
         std::string voltage = number(condition.voltage, "condition voltage");
         std::string temperature = number(condition.temperature, "condition temperature");
         simple(1, "nom_process", "1");
@@ -185,25 +208,30 @@ private:
         }
     }
 
-    static std::string placeholder(std::size_t count) {
+    static std::string placeholder(std::size_t count)
+    {
         std::string text;
-        for (std::size_t k = 1; k <= count; ++k) text += (k > 1 ? ", " : "") + std::to_string(k);
+        for (std::size_t k = 1; k <= count; ++k)
+            text += (k > 1 ? ", " : "") + std::to_string(k);
         return "\"" + text + "\"";
     }
 
-    void write_cell(const Cell& cell) {
+    void write_cell(const Cell& cell)
+    {
         const std::string& name = plain(cell.name, "cell");
-        if (cell.outputs.empty()) throw Error("Liberty writer: cell " + name + " has no output pin");
+        if (cell.outputs.empty())
+            throw Error("Liberty writer: cell " + name + " has no output pin");
         if (!(finite(cell.area, name + " area") > 0))
             throw Error("Liberty writer: cell " + name + " area must be positive");
 
         std::set<std::string> supplies;
         for (const kit::PgPin& pg : cell.pg_pins) {
             bool known = false;
-            for (const char* supply : supply_names) known = known || pg.voltage_name == supply;
+            for (const char* supply : supply_names)
+                known = known || pg.voltage_name == supply;
             if (!known)
-                throw Error("Liberty writer: cell " + name + " pg_pin " + pg.name + " names voltage '"
-                            + pg.voltage_name + "', which has no voltage_map");
+                throw Error("Liberty writer: cell " + name + " pg_pin " + pg.name + " names voltage '" + pg.voltage_name
+                            + "', which has no voltage_map");
             if (!supplies.insert(plain(pg.name, "pg_pin of " + name)).second)
                 throw Error("Liberty writer: cell " + name + " has pg_pin " + pg.name + " twice");
         }
@@ -236,12 +264,15 @@ private:
             simple(3, "voltage_name", pg.voltage_name);
             line(2, "}");
         }
-        for (const InputPin& pin : cell.inputs) write_input(name, pin);
-        for (const OutputPin& pin : cell.outputs) write_output(name, pin, inputs);
+        for (const InputPin& pin : cell.inputs)
+            write_input(name, pin);
+        for (const OutputPin& pin : cell.outputs)
+            write_output(name, pin, inputs);
         line(1, "}");
     }
 
-    void write_input(const std::string& cell, const InputPin& pin) {
+    void write_input(const std::string& cell, const InputPin& pin)
+    {
         std::string where = cell + "/" + pin.name;
         for (double capacitance : {pin.capacitance, pin.rise_capacitance, pin.fall_capacitance})
             if (finite(capacitance, where + " capacitance") < 0)
@@ -256,10 +287,13 @@ private:
         line(2, "}");
     }
 
-    void write_output(const std::string& cell, const OutputPin& pin, const std::set<std::string>& inputs) {
+    void write_output(const std::string& cell, const OutputPin& pin, const std::set<std::string>& inputs)
+    {
         std::string where = cell + "/" + pin.name;
-        if (!(pin.max_capacitance > 0)) throw Error("Liberty writer: " + where + " max_capacitance must be positive");
-        if (!(pin.max_transition > 0)) throw Error("Liberty writer: " + where + " max_transition must be positive");
+        if (!(pin.max_capacitance > 0))
+            throw Error("Liberty writer: " + where + " max_capacitance must be positive");
+        if (!(pin.max_transition > 0))
+            throw Error("Liberty writer: " + where + " max_transition must be positive");
         line(2, "pin (" + pin.name + ") {");
         simple(3, "direction", "output");
         simple(3, "function", quoted(pin.function, where + " function"));
@@ -288,7 +322,8 @@ private:
         line(2, "}");
     }
 
-    void write_table(const std::string& kind, const Table& table) {
+    void write_table(const std::string& kind, const Table& table)
+    {
         std::size_t rows = table.index_1.size();
         std::size_t columns = table.index_2.size();
         line(4, kind + " (" + template_name(rows, columns) + ") {");
@@ -309,7 +344,8 @@ private:
 
 }
 
-std::string write_liberty(const Library& library) {
+std::string write_liberty(const Library& library)
+{
     return Writer(library).text();
 }
 

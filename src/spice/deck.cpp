@@ -12,18 +12,21 @@ namespace orvts::spice {
 
 namespace {
 
-bool starts_identifier(char c) {
+bool starts_identifier(char c)
+{
     return (c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z') || c == '_';
 }
 
-bool continues_identifier(char c) {
+bool continues_identifier(char c)
+{
     return starts_identifier(c) || (c >= '0' && c <= '9');
 }
 
 }
 
 std::string render(const std::string& text, const std::map<std::string, std::string>& values,
-                   const std::string& template_name) {
+                   const std::string& template_name)
+{
     std::string out;
     out.reserve(text.size());
     std::set<std::string> used;
@@ -36,7 +39,8 @@ std::string render(const std::string& text, const std::map<std::string, std::str
             continue;
         }
         std::size_t end = i + 1;
-        while (end < text.size() && continues_identifier(text[end])) ++end;
+        while (end < text.size() && continues_identifier(text[end]))
+            ++end;
         if (end >= text.size() || text[end] != '@') {
             out += text[i++];
             continue;
@@ -53,24 +57,28 @@ std::string render(const std::string& text, const std::map<std::string, std::str
 
     for (const auto& [name, value] : values) {
         if (!used.count(name))
-            throw Error("deck template " + template_name + ": value " + name + " has no placeholder @" +
-                        name + "@");
+            throw Error("deck template " + template_name + ": value " + name + " has no placeholder @" + name + "@");
     }
     return out;
 }
 
 namespace {
 
-std::filesystem::path& project_root() {
+std::filesystem::path& project_root()
+{
     static std::filesystem::path root;
     return root;
 }
 
 }
 
-void set_project_root(const std::filesystem::path& root) { project_root() = root; }
+void set_project_root(const std::filesystem::path& root)
+{
+    project_root() = root;
+}
 
-std::string read_template(const std::string& name) {
+std::string read_template(const std::string& name)
+{
     const auto root = project_root().empty() ? std::filesystem::current_path() : project_root();
     const auto path = root / "decks" / name;
     if (!std::filesystem::is_regular_file(path))

@@ -34,50 +34,59 @@ struct Capture {
     double seconds = 0;
 };
 
-Capture capture(const std::vector<std::string>& arguments, const fs::path& folder) {
+Capture capture(const std::vector<std::string>& arguments, const fs::path& folder)
+{
     reproc::options options;
     options.env.behavior = reproc::env::extend;
     options.env.extra = std::map<std::string, std::string>{{"OMP_NUM_THREADS", "1"}};
     options.redirect.in.type = reproc::redirect::discard;
     const std::string directory = folder.string();
-    if (!folder.empty()) options.working_directory = directory.c_str();
+    if (!folder.empty())
+        options.working_directory = directory.c_str();
 
     const auto start = std::chrono::steady_clock::now();
     reproc::process process;
     auto error = process.start(arguments, options);
-    if (error) throw Error(fmt::format("cannot start {}: {}", arguments.front(), error.message()));
+    if (error)
+        throw Error(fmt::format("cannot start {}: {}", arguments.front(), error.message()));
 
     // ngspice's stderr is unbuffered and would land inside its stdout lines, so the two are read
     // apart and joined whole
     Capture result;
     std::string errors;
     error = reproc::drain(process, reproc::sink::string(result.output), reproc::sink::string(errors));
-    if (error) throw Error(fmt::format("cannot read the output of {}: {}", arguments.front(), error.message()));
-    if (!result.output.empty() && result.output.back() != '\n') result.output += '\n';
+    if (error)
+        throw Error(fmt::format("cannot read the output of {}: {}", arguments.front(), error.message()));
+    if (!result.output.empty() && result.output.back() != '\n')
+        result.output += '\n';
     result.output += errors;
     int status = 0;
     std::tie(status, error) = process.wait(reproc::infinite);
-    if (error) throw Error(fmt::format("cannot wait for {}: {}", arguments.front(), error.message()));
+    if (error)
+        throw Error(fmt::format("cannot wait for {}: {}", arguments.front(), error.message()));
     result.status = status;
     result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return result;
 }
 
-
-void write_file(const fs::path& path, const std::string& text) {
+void write_file(const fs::path& path, const std::string& text)
+{
     std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    if (!out) throw Error("cannot create " + path.string());
+    if (!out)
+        throw Error("cannot create " + path.string());
     out << text;
     out.close();
-    if (!out) throw Error("cannot write " + path.string());
+    if (!out)
+        throw Error("cannot write " + path.string());
 }
 
-std::string spiceinit(const fs::path& root) {
+std::string spiceinit(const fs::path& root)
+{
     return "set num_threads=1\n"
            "set ngbehavior=hsa\n"
            "set ng_nomodcheck\n"
-           "set sourcepath = ( \"" +
-           root.string() + "\" )\n";
+           "set sourcepath = ( \""
+           + root.string() + "\" )\n";
 }
 
 using Files = std::map<std::string, std::string>;  // name in the run folder, text
@@ -91,9 +100,12 @@ struct Task {
 class Progress {
 public:
     Progress(std::string step, int total)
-        : step_(std::move(step)), total_(total), terminal_(isatty(fileno(stderr)) != 0) {}
+        : step_(std::move(step)), total_(total), terminal_(isatty(fileno(stderr)) != 0)
+    {
+    }
 
-    void finished(bool cached, bool failed) {
+    void finished(bool cached, bool failed)
+    {
         std::lock_guard<std::mutex> lock(mutex_);
         ++done_;
         cached_ += cached ? 1 : 0;
@@ -107,7 +119,8 @@ public:
         std::fflush(stderr);
     }
 
-    void end() {
+    void end()
+    {
         if (terminal_ && done_ > 0) {
             std::fputc('\n', stderr);
             std::fflush(stderr);
@@ -115,9 +128,11 @@ public:
     }
 
 private:
-    bool at_quarter() const {
+    bool at_quarter() const
+    {
         for (int quarter = 1; quarter <= 4; ++quarter) {
-            if (done_ == (quarter * total_ + 3) / 4) return true;
+            if (done_ == (quarter * total_ + 3) / 4)
+                return true;
         }
         return false;
     }
@@ -133,36 +148,46 @@ private:
 
 }
 
-std::string ngspice_version(const std::string& ngspice) {
+std::string ngspice_version(const std::string& ngspice)
+{
     const auto run = capture({ngspice, "-v"}, {});
-    if (run.status != 0) throw Error(fmt::format("{} -v exited with status {}", ngspice, run.status));
+    if (run.status != 0)
+        throw Error(fmt::format("{} -v exited with status {}", ngspice, run.status));
 
     std::istringstream lines(run.output);
     std::string line;
     while (std::getline(lines, line)) {
-        if (line.find("ngspice-") == std::string::npos) continue;
-        while (!line.empty() && (line.back() == '\r' || line.back() == ' ')) line.pop_back();
+        if (line.find("ngspice-") == std::string::npos)
+            continue;
+        while (!line.empty() && (line.back() == '\r' || line.back() == ' '))
+            line.pop_back();
         return line;
     }
     throw Error(fmt::format("{} -v prints no line with 'ngspice-'", ngspice));
 }
 
-std::string job_key(const Job& job, const std::string& version) {
+std::string job_key(const Job& job, const std::string& version)
+{
     std::vector<std::string> digests;
-    for (const auto& input : job.inputs) digests.push_back(kit::sha256_file(input));
+    for (const auto& input : job.inputs)
+        digests.push_back(kit::sha256_file(input));
     std::sort(digests.begin(), digests.end());
 
     std::string text = "deck " + kit::sha256_text(job.deck) + "\n";
-    for (const auto& digest : digests) text += "input " + digest + "\n";
+    for (const auto& digest : digests)
+        text += "input " + digest + "\n";
     text += "ngspice " + version + "\n";
     return kit::sha256_text(text);
 }
 
-Pool::Pool(PoolOptions options) : options_(std::move(options)) {
-    if (options_.workers < 1) throw Error(fmt::format("job pool: {} workers", options_.workers));
+Pool::Pool(PoolOptions options) : options_(std::move(options))
+{
+    if (options_.workers < 1)
+        throw Error(fmt::format("job pool: {} workers", options_.workers));
     if (options_.root.empty() || !fs::is_directory(options_.root))
         throw Error("job pool: project root " + options_.root.string() + " is not a folder");
-    if (options_.build.empty()) throw Error("job pool: no build folder");
+    if (options_.build.empty())
+        throw Error("job pool: no build folder");
     options_.root = fs::absolute(options_.root).lexically_normal();
     options_.build = fs::absolute(options_.build).lexically_normal();
 
@@ -174,7 +199,8 @@ Pool::Pool(PoolOptions options) : options_(std::move(options)) {
     version_ = ngspice_version(options_.ngspice);
 }
 
-std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& step) {
+std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& step)
+{
     const auto cache = options_.build / "cache";
     const auto failed = options_.build / "failed";
     const auto runs = options_.build / "run";
@@ -199,67 +225,71 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
     std::vector<Outcome> outcomes(jobs.size());
     Progress progress(step, static_cast<int>(jobs.size()));
 
-    const auto keep_failure = [&](const Task& task, const std::string& log, const Files& files,
-                                  const std::string& reason) {
-        const auto folder = failed / task.key;
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-        write_file(folder / "deck.sp", jobs[task.jobs.front()].deck);
-        write_file(folder / "run.log", log);
-        write_file(folder / "reason.txt", reason + "\n");
-        for (const auto& [name, text] : files) write_file(folder / name, text);
-    };
+    const auto keep_failure
+        = [&](const Task& task, const std::string& log, const Files& files, const std::string& reason) {
+              const auto folder = failed / task.key;
+              fs::remove_all(folder);
+              fs::create_directories(folder);
+              write_file(folder / "deck.sp", jobs[task.jobs.front()].deck);
+              write_file(folder / "run.log", log);
+              write_file(folder / "reason.txt", reason + "\n");
+              for (const auto& [name, text] : files)
+                  write_file(folder / name, text);
+          };
 
     // files that a task's deck writes besides its log
     const auto written = [&](const Task& task) {
         std::set<std::string> names;
         for (const auto index : task.jobs)
-            for (const auto& sweep : jobs[index].expect.sweeps) names.insert(sweep.file);
+            for (const auto& sweep : jobs[index].expect.sweeps)
+                names.insert(sweep.file);
         return names;
     };
 
     // settle every job of a task from one log and its files; a log is cached only when all of them accept it
-    const auto settle = [&](const Task& task, const std::string& log, const Files& files, int status,
-                            double seconds, bool cached) {
-        std::string reasons;
-        for (std::size_t n = 0; n < task.jobs.size(); ++n) {
-            const auto& job = jobs[task.jobs[n]];
-            auto& outcome = outcomes[task.jobs[n]];
-            outcome.key = task.key;
-            outcome.cached = cached;
-            outcome.seconds = n == 0 ? seconds : 0;
-            outcome.log = log;
-            std::string parse_error;
-            bool no_crossing = false;
-            try {
-                outcome.result = parse_output(log, job.expect, job.name);
-                for (const auto& plan : job.expect.sweeps) {
-                    const auto file = files.find(plan.file);
-                    if (file == files.end())
-                        throw Error(fmt::format("spice job {}: the deck wrote no {}", job.name, plan.file));
-                    outcome.result.sweeps[plan.file] = parse_sweep(file->second, plan, job.name);
-                }
-            } catch (const NoCrossing& error) {
-                outcome.result = {};
-                parse_error = error.what();
-                no_crossing = true;
-            } catch (const Error& error) {
-                outcome.result = {};
-                parse_error = error.what();
-            }
-            if (status != 0) {
-                outcome.result = {};
-                outcome.error = fmt::format("spice job {}: ngspice exited with status {}", job.name, status);
-                if (!parse_error.empty()) outcome.error += "; " + parse_error;
-            } else {
-                outcome.error = parse_error;
-                outcome.no_crossing = no_crossing;
-            }
-            outcome.ok = outcome.error.empty();
-            if (!outcome.ok) reasons += (reasons.empty() ? "" : "\n") + outcome.error;
-        }
-        return reasons;
-    };
+    const auto settle
+        = [&](const Task& task, const std::string& log, const Files& files, int status, double seconds, bool cached) {
+              std::string reasons;
+              for (std::size_t n = 0; n < task.jobs.size(); ++n) {
+                  const auto& job = jobs[task.jobs[n]];
+                  auto& outcome = outcomes[task.jobs[n]];
+                  outcome.key = task.key;
+                  outcome.cached = cached;
+                  outcome.seconds = n == 0 ? seconds : 0;
+                  outcome.log = log;
+                  std::string parse_error;
+                  bool no_crossing = false;
+                  try {
+                      outcome.result = parse_output(log, job.expect, job.name);
+                      for (const auto& plan : job.expect.sweeps) {
+                          const auto file = files.find(plan.file);
+                          if (file == files.end())
+                              throw Error(fmt::format("spice job {}: the deck wrote no {}", job.name, plan.file));
+                          outcome.result.sweeps[plan.file] = parse_sweep(file->second, plan, job.name);
+                      }
+                  } catch (const NoCrossing& error) {
+                      outcome.result = {};
+                      parse_error = error.what();
+                      no_crossing = true;
+                  } catch (const Error& error) {
+                      outcome.result = {};
+                      parse_error = error.what();
+                  }
+                  if (status != 0) {
+                      outcome.result = {};
+                      outcome.error = fmt::format("spice job {}: ngspice exited with status {}", job.name, status);
+                      if (!parse_error.empty())
+                          outcome.error += "; " + parse_error;
+                  } else {
+                      outcome.error = parse_error;
+                      outcome.no_crossing = no_crossing;
+                  }
+                  outcome.ok = outcome.error.empty();
+                  if (!outcome.ok)
+                      reasons += (reasons.empty() ? "" : "\n") + outcome.error;
+              }
+              return reasons;
+          };
 
     // cached jobs
     std::vector<const Task*> pending;
@@ -288,7 +318,8 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
             keep_failure(task, log, files,
                          reasons + "\n(the log was read from the cache and has been removed from it)");
         }
-        for (const auto index : task.jobs) progress.finished(true, !outcomes[index].ok);
+        for (const auto index : task.jobs)
+            progress.finished(true, !outcomes[index].ok);
     }
 
     // simulated jobs
@@ -299,7 +330,8 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
         const auto folder = runs / ("w" + std::to_string(worker));
         for (;;) {
             const auto n = next++;
-            if (n >= pending.size()) return;
+            if (n >= pending.size())
+                return;
             const auto& task = *pending[n];
             try {
                 fs::remove_all(folder);
@@ -310,7 +342,8 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                 const auto run = capture({options_.ngspice, "-b", "deck.sp"}, folder);
                 Files files;
                 for (const auto& name : written(task))
-                    if (fs::is_regular_file(folder / name)) files[name] = read_whole_file(folder / name);
+                    if (fs::is_regular_file(folder / name))
+                        files[name] = read_whole_file(folder / name);
                 const auto reasons = settle(task, run.output, files, run.status, run.seconds, false);
                 if (reasons.empty()) {
                     // the log goes last, so that an entry with a log is complete
@@ -324,10 +357,12 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
                 } else {
                     keep_failure(task, run.output, files, reasons);
                 }
-                for (const auto index : task.jobs) progress.finished(false, !outcomes[index].ok);
+                for (const auto index : task.jobs)
+                    progress.finished(false, !outcomes[index].ok);
             } catch (...) {
                 std::lock_guard<std::mutex> lock(error_mutex);
-                if (!first_error) first_error = std::current_exception();
+                if (!first_error)
+                    first_error = std::current_exception();
                 next = pending.size();
                 return;
             }
@@ -336,10 +371,13 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
 
     const int count = static_cast<int>(std::min<std::size_t>(options_.workers, pending.size()));
     std::vector<std::thread> workers;
-    for (int worker = 0; worker < count; ++worker) workers.emplace_back(work, worker);
-    for (auto& worker : workers) worker.join();
+    for (int worker = 0; worker < count; ++worker)
+        workers.emplace_back(work, worker);
+    for (auto& worker : workers)
+        worker.join();
     progress.end();
-    if (first_error) std::rethrow_exception(first_error);
+    if (first_error)
+        std::rethrow_exception(first_error);
 
     // totals
     int cached = 0;
@@ -349,7 +387,8 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
     for (const auto& outcome : outcomes) {
         cached += outcome.cached ? 1 : 0;
         failures += outcome.ok ? 0 : 1;
-        if (outcome.ok && !outcome.cached) points += static_cast<int>(outcome.result.points.size());
+        if (outcome.ok && !outcome.cached)
+            points += static_cast<int>(outcome.result.points.size());
         seconds += outcome.seconds;
     }
     totals_.jobs += static_cast<int>(jobs.size());

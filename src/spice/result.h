@@ -28,8 +28,8 @@ struct SweepPlan {
 
 struct Expectation {
     std::optional<double> temperature;  // C, every "Doing analysis at TEMP" line must show it
-    std::vector<PointPlan> points;  // one per "point = k" block, in order
-    std::vector<SweepPlan> sweeps;  // files the deck writes besides its log
+    std::vector<PointPlan> points;      // one per "point = k" block, in order
+    std::vector<SweepPlan> sweeps;      // files the deck writes besides its log
 };
 
 struct Point {

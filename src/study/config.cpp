@@ -13,7 +13,7 @@ namespace {
 
 class Reader {
 public:
-    Reader(std::filesystem::path file, const toml::table& study) : file_(std::move(file)), study_(study) {}
+    Reader(std::filesystem::path file, const toml::table& study) : file_(std::move(file)), study_(study) { }
 
     [[noreturn]] void fail(const toml::node* node, const std::string& message) const
     {

@@ -16,10 +16,10 @@ struct Config {
     std::string name;
     std::string kit;
     std::string anchor;
-    std::vector<std::string> cells;       // full kit names
+    std::vector<std::string> cells;  // full kit names
     std::vector<std::string> conditions;
-    std::filesystem::path index;          // folder of the frozen indexes, relative to the project root
-    std::filesystem::path output;         // relative to the project root
+    std::filesystem::path index;   // folder of the frozen indexes, relative to the project root
+    std::filesystem::path output;  // relative to the project root
 };
 
 // Errors name the file and line. index and output must be folders below the project root.

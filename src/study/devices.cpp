@@ -152,16 +152,15 @@ std::string devices_csv(const DeviceData& data)
                     const auto& supply = fit.supplies[v];
                     const auto& model = data.models[p][d];
                     const auto& supply_model = model.supplies[v];
-                    csv += fmt::format("{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
-                                       "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
-                                       cell::grid_processes[p], cell::grid_supplies[v], cell::grid_temperatures[t],
-                                       devices[d].flavour, devices[d].w, devices[d].l, fit.threshold.vth, supply.slope,
-                                       supply.alpha.k, supply.alpha.alpha, supply.alpha.residual, supply.square.k,
-                                       supply.square.vth, supply.square.residual, model.vth.at_27, model.vth.per_kelvin,
-                                       supply_model.alpha_k.at_27, supply_model.alpha_k.m, supply_model.alpha.at_27,
-                                       supply_model.alpha.per_kelvin, supply_model.square_k.at_27,
-                                       supply_model.square_k.m, supply_model.square_vth.at_27,
-                                       supply_model.square_vth.per_kelvin);
+                    csv += fmt::format(
+                        "{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
+                        "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
+                        cell::grid_processes[p], cell::grid_supplies[v], cell::grid_temperatures[t], devices[d].flavour,
+                        devices[d].w, devices[d].l, fit.threshold.vth, supply.slope, supply.alpha.k, supply.alpha.alpha,
+                        supply.alpha.residual, supply.square.k, supply.square.vth, supply.square.residual,
+                        model.vth.at_27, model.vth.per_kelvin, supply_model.alpha_k.at_27, supply_model.alpha_k.m,
+                        supply_model.alpha.at_27, supply_model.alpha.per_kelvin, supply_model.square_k.at_27,
+                        supply_model.square_k.m, supply_model.square_vth.at_27, supply_model.square_vth.per_kelvin);
                 }
     return csv;
 }
@@ -170,8 +169,8 @@ std::string playback_csv(const DeviceData& data)
 {
     const auto& devices = data.devices;
     const auto& rows = data.playback;
-    std::string playback_csv =
-        "condition,flavour,w_um,l_um,method,range_from,worst_gate,transistor,model,error,error_at_supply\n";
+    std::string playback_csv
+        = "condition,flavour,w_um,l_um,method,range_from,worst_gate,transistor,model,error,error_at_supply\n";
     for (const auto& row : rows) {
         const auto& device = devices[row.device];
         if (row.error)
@@ -204,8 +203,8 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
               + (options.label.empty() ? std::string(".") : " in the " + options.label + ".") + " "
               + fmt::format("{} devices at {} corners and {} temperatures, curves at |VDS| = 50 mV, at each grid "
                             "supply and at 0.9 V, gate swept from 0 to {:g} V in {:g} mV steps.\n\n",
-                            devices.size(), cell::grid_processes.size(), cell::grid_temperatures.size(), device::sweep_stop,
-                            device::sweep_step * 1000);
+                            devices.size(), cell::grid_processes.size(), cell::grid_temperatures.size(),
+                            device::sweep_stop, device::sweep_step * 1000);
 
     // checks
     report += "## Checks\n\n| check | figure | limit | result |\n|---|---|---|---|\n";
@@ -225,8 +224,8 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
             for (std::size_t d = 0; d < devices.size(); ++d)
                 if (devices[d].flavour == flavour)
-                    tempcos.push_back({devices[d].label() + " at " + cell::grid_processes[p],
-                                       data.models[p][d].vth.per_kelvin});
+                    tempcos.push_back(
+                        {devices[d].label() + " at " + cell::grid_processes[p], data.models[p][d].vth.per_kelvin});
         const auto worst = greatest(tempcos);
         const bool ok = worst.value < 0;
         data.holds = data.holds && ok;
@@ -235,21 +234,22 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
     }
     {
         const auto d = find_device(devices, "nfet_01v8", 5, 0.5);
-        const auto crossing = device::temperature_crossing(data.curves[tt][t_cold][lab_point][d],
-                                                           data.curves[tt][t_hot][lab_point][d]);
+        const auto crossing
+            = device::temperature_crossing(data.curves[tt][t_cold][lab_point][d], data.curves[tt][t_hot][lab_point][d]);
         if (crossing.found) {
             const double per_um = crossing.current * 1e6 / devices[d].w;
             const bool met = meets_ztc_mark(crossing.gate, per_um);
-            ztc_line = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | {:.4f} V, {:.2f} uA/um | within "
-                                   "{:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | {} |\n",
-                                   crossing.gate, per_um, 1000 * ztc_gate_tolerance, ztc_current_tolerance,
-                                   ztc_mark_gate, ztc_mark_current, met ? "pass mark met" : "compared only, outside");
+            ztc_line
+                = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | {:.4f} V, {:.2f} uA/um | within "
+                              "{:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | {} |\n",
+                              crossing.gate, per_um, 1000 * ztc_gate_tolerance, ztc_current_tolerance, ztc_mark_gate,
+                              ztc_mark_current, met ? "pass mark met" : "compared only, outside");
         } else {
             ztc_line = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | no crossing from 0 to {:g} V, "
                                    "ratio {:.3f} | within {:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | compared "
                                    "only, no crossing |\n",
-                                   device::sweep_stop, crossing.ratio, 1000 * ztc_gate_tolerance,
-                                   ztc_current_tolerance, ztc_mark_gate, ztc_mark_current);
+                                   device::sweep_stop, crossing.ratio, 1000 * ztc_gate_tolerance, ztc_current_tolerance,
+                                   ztc_mark_gate, ztc_mark_current);
         }
         report += ztc_line;
     }
@@ -270,12 +270,11 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
             const auto v = supply_index(condition.vdd);
             const auto& fit = data.fits[p][t][d];
             const auto& model = data.models[p][d];
-            report += fmt::format("| {}{} | {} | {:.4f} | {:+.3f} | {:.3f} | {:.3f} | {:.1f} | {:.2f}% |\n",
-                                  devices[d].label(),
-                                  devices[d].cell_l > 0 ? fmt::format(" (cells: L {:g})", devices[d].cell_l) : "",
-                                  name, fit.threshold.vth, 1000 * model.vth.per_kelvin, model.supplies[v].alpha_k.m,
-                                  fit.supplies[v].alpha.alpha, 1e6 * fit.supplies[v].alpha.k,
-                                  100 * fit.supplies[v].alpha.residual);
+            report += fmt::format(
+                "| {}{} | {} | {:.4f} | {:+.3f} | {:.3f} | {:.3f} | {:.1f} | {:.2f}% |\n", devices[d].label(),
+                devices[d].cell_l > 0 ? fmt::format(" (cells: L {:g})", devices[d].cell_l) : "", name,
+                fit.threshold.vth, 1000 * model.vth.per_kelvin, model.supplies[v].alpha_k.m,
+                fit.supplies[v].alpha.alpha, 1e6 * fit.supplies[v].alpha.k, 100 * fit.supplies[v].alpha.residual);
         }
     }
 
@@ -291,19 +290,21 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         for (std::size_t p : {tt, ss, ff}) {
             const auto crossing = device::temperature_crossing(data.curves[p][t_cold][lab_point][d],
                                                                data.curves[p][t_hot][lab_point][d]);
-            line += crossing.found ? fmt::format(" | {:.3f} V, {:.2f} uA/um", crossing.gate,
-                                                 crossing.current * 1e6 / devices[d].w)
-                                   : fmt::format(" | none, {:.2f}x", crossing.ratio);
+            line += crossing.found
+                        ? fmt::format(" | {:.3f} V, {:.2f} uA/um", crossing.gate, crossing.current * 1e6 / devices[d].w)
+                        : fmt::format(" | none, {:.2f}x", crossing.ratio);
         }
         const auto& typical = data.curves[tt][t_anchor][lab_point][d];
         if (typical.id.back() < bias_current) {
-            line += fmt::format(" | not reached, {} uA at {:g} V | | |\n", micro(typical.id.back()), device::sweep_stop);
+            line
+                += fmt::format(" | not reached, {} uA at {:g} V | | |\n", micro(typical.id.back()), device::sweep_stop);
         } else {
             line += fmt::format(" | {:.4f} V", typical.gate_for(bias_current));
             for (std::size_t p : {ss, ff})
-                line += fmt::format(" | {:.3f}x ({:+.1f} mV)",
-                                    device::corner_ratio(typical, data.curves[p][t_anchor][lab_point][d], bias_current),
-                                    1000 * (data.fits[p][t_anchor][d].threshold.vth - data.fits[tt][t_anchor][d].threshold.vth));
+                line += fmt::format(
+                    " | {:.3f}x ({:+.1f} mV)",
+                    device::corner_ratio(typical, data.curves[p][t_anchor][lab_point][d], bias_current),
+                    1000 * (data.fits[p][t_anchor][d].threshold.vth - data.fits[tt][t_anchor][d].threshold.vth));
             line += " |\n";
         }
         report += line;
@@ -330,10 +331,10 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
     }
     report += fmt::format("| \\|Vth\\| by extrapolation | pfet_01v8 5/0.5 | 0.979 V | {:.3f} V |\n",
                           lab_fits[pmos].threshold.vth);
-    std::vector<double> threshold_offsets{
-        lab_fits[find_device(devices, "nfet_01v8", 5, 0.15)].threshold.vth - 0.724,
-        lab_fits[nmos].threshold.vth - 0.638, lab_fits[find_device(devices, "nfet_01v8", 5, 2)].threshold.vth - 0.576,
-        lab_fits[pmos].threshold.vth - 0.979};
+    std::vector<double> threshold_offsets{lab_fits[find_device(devices, "nfet_01v8", 5, 0.15)].threshold.vth - 0.724,
+                                          lab_fits[nmos].threshold.vth - 0.638,
+                                          lab_fits[find_device(devices, "nfet_01v8", 5, 2)].threshold.vth - 0.576,
+                                          lab_fits[pmos].threshold.vth - 0.979};
     for (auto [d, document] : {std::pair{nmos, "215 uA/V^2, 0.595 V"}, std::pair{pmos, "60 uA/V^2, 0.941 V"}}) {
         const auto& fit = lab_fits[d].lab_square;
         report += fmt::format("| square-law fit uCox, Vth | {} | {} | {:.0f} uA/V^2, {:.3f} V |\n", devices[d].label(),
@@ -342,11 +343,13 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
     for (auto [d, document] : {std::pair{nmos, "0.810 / 0.811 V"}, std::pair{pmos, "1.347 / 1.347 V"}})
         report += fmt::format("| \\|VGS\\| for 50 uA, square law / simulated | {} | {} | {:.3f} / {:.3f} V |\n",
                               devices[d].label(), document, bias_of(d).gate, lab_curve(d).gate_for(bias_current));
-    report += fmt::format("| gm at 50 uA, 2 ID / VOV / DC derivative | {} | 473.2 uS (DC derivative) | {:.1f} / {:.1f} uS |\n",
-                          devices[nmos].label(), 1e6 * bias_of(nmos).gm,
-                          1e6 * lab_curve(nmos).gm_at(lab_curve(nmos).gate_for(bias_current)));
-    report += fmt::format("| subthreshold slope, NMOS / PMOS | 5/0.5 | 86 / 79 mV/decade | {:.1f} / {:.1f} mV/decade |\n",
-                          lab_fits[nmos].lab_slope, lab_fits[pmos].lab_slope);
+    report += fmt::format(
+        "| gm at 50 uA, 2 ID / VOV / DC derivative | {} | 473.2 uS (DC derivative) | {:.1f} / {:.1f} uS |\n",
+        devices[nmos].label(), 1e6 * bias_of(nmos).gm,
+        1e6 * lab_curve(nmos).gm_at(lab_curve(nmos).gate_for(bias_current)));
+    report
+        += fmt::format("| subthreshold slope, NMOS / PMOS | 5/0.5 | 86 / 79 mV/decade | {:.1f} / {:.1f} mV/decade |\n",
+                       lab_fits[nmos].lab_slope, lab_fits[pmos].lab_slope);
     {
         const auto crossing = device::temperature_crossing(data.curves[tt][t_cold][lab_point][nmos],
                                                            data.curves[tt][t_hot][lab_point][nmos]);
@@ -359,31 +362,34 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
                               devices[nmos].label(),
                               percent(data.curves[tt][t_hot][lab_point][nmos].current_at(gate) / bias_current - 1),
                               percent(data.curves[tt][t_cold][lab_point][nmos].current_at(gate) / bias_current - 1));
-        report += fmt::format("| NMOS current ss / ff relative to tt (dVth) | {} | 0.74x / 1.32x (+21 / -22 mV) | "
-                              "{:.2f}x / {:.2f}x ({:+.0f} / {:+.0f} mV) |\n",
-                              devices[nmos].label(),
-                              device::corner_ratio(lab_curve(nmos), data.curves[ss][t_anchor][lab_point][nmos], bias_current),
-                              device::corner_ratio(lab_curve(nmos), data.curves[ff][t_anchor][lab_point][nmos], bias_current),
-                              1000 * (data.fits[ss][t_anchor][nmos].threshold.vth - lab_fits[nmos].threshold.vth),
-                              1000 * (data.fits[ff][t_anchor][nmos].threshold.vth - lab_fits[nmos].threshold.vth));
+        report += fmt::format(
+            "| NMOS current ss / ff relative to tt (dVth) | {} | 0.74x / 1.32x (+21 / -22 mV) | "
+            "{:.2f}x / {:.2f}x ({:+.0f} / {:+.0f} mV) |\n",
+            devices[nmos].label(),
+            device::corner_ratio(lab_curve(nmos), data.curves[ss][t_anchor][lab_point][nmos], bias_current),
+            device::corner_ratio(lab_curve(nmos), data.curves[ff][t_anchor][lab_point][nmos], bias_current),
+            1000 * (data.fits[ss][t_anchor][nmos].threshold.vth - lab_fits[nmos].threshold.vth),
+            1000 * (data.fits[ff][t_anchor][nmos].threshold.vth - lab_fits[nmos].threshold.vth));
     }
     {
         const auto worked = bias_of(pmos);
         const auto ucox = device::mobility_capacitance(lab_fits[pmos].lab_square, 5, 0.5);
-        report += fmt::format("\nThe worked example for the 5/0.5 PMOS at 50 uA, with this run's uCox = {:.1f} uA/V^2 and "
-                              "\\|Vth\\| = {:.4f} V: VOV = sqrt(2 ID / (uCox W/L)) = {:.4f} V, \\|VGS\\| = \\|Vth\\| + VOV = "
-                              "{:.4f} V against {:.4f} V simulated, and gm = 2 ID / VOV = {:.1f} uS against {:.1f} uS "
-                              "from the curve.\n",
-                              1e6 * ucox, lab_fits[pmos].lab_square.vth, worked.overdrive, worked.gate,
-                              lab_curve(pmos).gate_for(bias_current), 1e6 * worked.gm,
-                              1e6 * lab_curve(pmos).gm_at(lab_curve(pmos).gate_for(bias_current)));
+        report += fmt::format(
+            "\nThe worked example for the 5/0.5 PMOS at 50 uA, with this run's uCox = {:.1f} uA/V^2 and "
+            "\\|Vth\\| = {:.4f} V: VOV = sqrt(2 ID / (uCox W/L)) = {:.4f} V, \\|VGS\\| = \\|Vth\\| + VOV = "
+            "{:.4f} V against {:.4f} V simulated, and gm = 2 ID / VOV = {:.1f} uS against {:.1f} uS "
+            "from the curve.\n",
+            1e6 * ucox, lab_fits[pmos].lab_square.vth, worked.overdrive, worked.gate,
+            lab_curve(pmos).gate_for(bias_current), 1e6 * worked.gm,
+            1e6 * lab_curve(pmos).gm_at(lab_curve(pmos).gate_for(bias_current)));
     }
     {
         const auto [low, high] = std::minmax_element(threshold_offsets.begin(), threshold_offsets.end());
-        report += fmt::format("\nThe extrapolated thresholds of this run lie {:+.0f} to {:+.0f} mV from the document's. "
-                              "The construction here ends where the tangent meets zero current and carries no VDS/2 "
-                              "term, which would be {:g} mV at this bias.\n",
-                              1000 * *low, 1000 * *high, 1000 * device::linear_bias / 2);
+        report
+            += fmt::format("\nThe extrapolated thresholds of this run lie {:+.0f} to {:+.0f} mV from the document's. "
+                           "The construction here ends where the tangent meets zero current and carries no VDS/2 "
+                           "term, which would be {:g} mV at this bias.\n",
+                           1000 * *low, 1000 * *high, 1000 * device::linear_bias / 2);
     }
     report += "\nNot run, so not compared: the body effect, gds, Cgg, fT and the sf corner.\n";
 
@@ -412,11 +418,12 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
     const std::size_t v180 = supply_index(1.80);
     const auto off_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).id.front() / devices[d].w; };
     const auto on_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).current_at(1.80); };
-    report += "\n## Against SkyWater SKY130 MOSFET Device Reference, Key Electrical Parameters\n\nThe document's "
-              "tables are at 25 C and, for Vth, at |VDS| = 0.05 V. The run's figures are at 27 C. Where the document "
-              "gives a range without a geometry, the run gives the range over its devices of that flavour. Subthreshold "
-              "slopes and off currents are taken on the 1.80 V curve at tt.\n\n"
-              "| quantity | device | document | this run |\n|---|---|---|---|\n";
+    report
+        += "\n## Against SkyWater SKY130 MOSFET Device Reference, Key Electrical Parameters\n\nThe document's "
+           "tables are at 25 C and, for Vth, at |VDS| = 0.05 V. The run's figures are at 27 C. Where the document "
+           "gives a range without a geometry, the run gives the range over its devices of that flavour. Subthreshold "
+           "slopes and off currents are taken on the 1.80 V curve at tt.\n\n"
+           "| quantity | device | document | this run |\n|---|---|---|---|\n";
     for (const auto& [flavour, l, document] :
          std::vector<std::tuple<std::string, double, std::string>>{{"nfet_01v8", 8, "0.557 / 0.541 / 0.520 V"},
                                                                    {"nfet_01v8", 0.15, "0.739 / 0.700 / 0.661 V"},
@@ -438,12 +445,14 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
          std::vector<std::pair<std::string, std::string>>{{"nfet_01v8", "80 to 90 mV/decade"},
                                                           {"nfet_01v8_lvt", "75 to 85 mV/decade"},
                                                           {"pfet_01v8", "80 to 95 mV/decade"}}) {
-        const auto slopes = over_flavour(flavour, [&](std::size_t d) { return data.fits[tt][t_anchor][d].supplies[v180].slope; });
+        const auto slopes
+            = over_flavour(flavour, [&](std::size_t d) { return data.fits[tt][t_anchor][d].supplies[v180].slope; });
         report += fmt::format("| subthreshold slope, over the run's geometries | {} | {} | {} mV/decade |\n", flavour,
                               document, range(slopes, "{:.1f}"));
     }
-    report += fmt::format("| off current at VDS = 1.8 V | nfet_01v8 | below 1 pA/um | {} pA/um |\n",
-                          range(over_flavour("nfet_01v8", [&](std::size_t d) { return 1e12 * off_current(d); }), "{:.3g}"));
+    report += fmt::format(
+        "| off current at VDS = 1.8 V | nfet_01v8 | below 1 pA/um | {} pA/um |\n",
+        range(over_flavour("nfet_01v8", [&](std::size_t d) { return 1e12 * off_current(d); }), "{:.3g}"));
     const auto compare = [&](const std::string& quantity, const std::string& flavour, const std::string& base,
                              const std::string& document, auto figure, const std::string& format) {
         std::vector<double> values;
@@ -459,17 +468,22 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         report += fmt::format("| {} | {} against {} at {} | {} | {} |\n", quantity, flavour, base, where, document,
                               range(values, format));
     };
-    compare("off current over the standard device's", "nfet_01v8_lvt", "nfet_01v8", "2 to 5x",
-            [&](std::size_t d, std::size_t b) { return off_current(d) / off_current(b); }, "{:.3g}x");
-    compare("\\|Vth\\| less the standard device's", "pfet_01v8_lvt", "pfet_01v8", "-80 to -200 mV",
-            [&](std::size_t d, std::size_t b) { return 1000 * (vth_of(tt, d) - vth_of(tt, b)); }, "{:+.0f} mV");
-    compare("\\|Vth\\| less the standard device's", "pfet_01v8_hvt", "pfet_01v8", "+130 to +150 mV",
-            [&](std::size_t d, std::size_t b) { return 1000 * (vth_of(tt, d) - vth_of(tt, b)); }, "{:+.0f} mV");
-    compare("standard device's off current over this one's", "pfet_01v8_hvt", "pfet_01v8", "10 to 50x",
-            [&](std::size_t d, std::size_t b) { return off_current(b) / off_current(d); }, "{:.3g}x");
-    compare("saturation current at \\|VGS\\| = \\|VDS\\| = 1.8 V below the standard device's", "pfet_01v8_hvt",
-            "pfet_01v8", "10 to 15%", [&](std::size_t d, std::size_t b) { return 100 * (1 - on_current(d) / on_current(b)); },
-            "{:.1f}%");
+    compare(
+        "off current over the standard device's", "nfet_01v8_lvt", "nfet_01v8", "2 to 5x",
+        [&](std::size_t d, std::size_t b) { return off_current(d) / off_current(b); }, "{:.3g}x");
+    compare(
+        "\\|Vth\\| less the standard device's", "pfet_01v8_lvt", "pfet_01v8", "-80 to -200 mV",
+        [&](std::size_t d, std::size_t b) { return 1000 * (vth_of(tt, d) - vth_of(tt, b)); }, "{:+.0f} mV");
+    compare(
+        "\\|Vth\\| less the standard device's", "pfet_01v8_hvt", "pfet_01v8", "+130 to +150 mV",
+        [&](std::size_t d, std::size_t b) { return 1000 * (vth_of(tt, d) - vth_of(tt, b)); }, "{:+.0f} mV");
+    compare(
+        "standard device's off current over this one's", "pfet_01v8_hvt", "pfet_01v8", "10 to 50x",
+        [&](std::size_t d, std::size_t b) { return off_current(b) / off_current(d); }, "{:.3g}x");
+    compare(
+        "saturation current at \\|VGS\\| = \\|VDS\\| = 1.8 V below the standard device's", "pfet_01v8_hvt", "pfet_01v8",
+        "10 to 15%", [&](std::size_t d, std::size_t b) { return 100 * (1 - on_current(d) / on_current(b)); },
+        "{:.1f}%");
     for (const auto& device : devices)
         if (device.cell_l > 0)
             report += fmt::format("\nThe kit has no {} model bin at L {:g} um, so the cells' width {:g} um runs at "
@@ -517,10 +531,11 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
                 ++played;
                 at_start += at_range_start(row) ? 1 : 0;
             }
-        report += fmt::format("{} of the {} {} playbacks have their worst error at Vth + 0.1 V, the start of the "
-                              "range{}.",
-                              at_start, played, device::method_name(method),
-                              method == device::Method::alpha ? ", below the fit window that starts at Vth + 0.2 V" : "");
+        report
+            += fmt::format("{} of the {} {} playbacks have their worst error at Vth + 0.1 V, the start of the "
+                           "range{}.",
+                           at_start, played, device::method_name(method),
+                           method == device::Method::alpha ? ", below the fit window that starts at Vth + 0.2 V" : "");
         if (const auto worst = worst_playback(rows, of_method, true))
             report += fmt::format(" At the supply itself its worst error is {}, for {} at {}.",
                                   percent(worst->error->at_supply), devices[worst->device].label(), worst->condition);
@@ -535,7 +550,8 @@ std::optional<PlaybackResult> worst_playback(const std::vector<PlaybackResult>& 
                                              const std::function<bool(const PlaybackResult&)>& take, bool at_supply)
 {
     std::optional<PlaybackResult> worst;
-    const auto error = [&](const PlaybackResult& row) { return std::abs(at_supply ? row.error->at_supply : row.error->error); };
+    const auto error
+        = [&](const PlaybackResult& row) { return std::abs(at_supply ? row.error->at_supply : row.error->error); };
     for (const auto& row : rows)
         if (row.error && take(row) && (!worst || error(row) > error(*worst)))
             worst = row;
@@ -613,8 +629,8 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
         for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t) {
             data.fits[p].emplace_back();
             for (std::size_t d = 0; d < devices.size(); ++d)
-                data.fits[p][t].push_back(fit_device(devices[d], data.curves[p][t], d, cell::grid_processes[p],
-                                                     cell::grid_temperatures[t]));
+                data.fits[p][t].push_back(
+                    fit_device(devices[d], data.curves[p][t], d, cell::grid_processes[p], cell::grid_temperatures[t]));
         }
         for (std::size_t d = 0; d < devices.size(); ++d)
             data.models[p].push_back(temperature_model(data.fits[p], d, devices[d], cell::grid_processes[p]));

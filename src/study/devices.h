@@ -20,9 +20,9 @@ struct SupplyFits {
 };
 
 struct DeviceFits {
-    device::Threshold threshold;          // on the 50 mV curve
-    std::array<SupplyFits, 3> supplies;   // on the curve at each grid supply
-    double lab_slope = 0;                 // on the 0.9 V curve, Lab 1 devices only
+    device::Threshold threshold;         // on the 50 mV curve
+    std::array<SupplyFits, 3> supplies;  // on the curve at each grid supply
+    double lab_slope = 0;                // on the 0.9 V curve, Lab 1 devices only
     device::SquareLaw lab_square;
 };
 
@@ -45,7 +45,7 @@ struct PlaybackResult {
     std::size_t device = 0;
     device::Method method = device::Method::alpha;
     std::optional<device::PlaybackError> error;  // none where the model's range starts above the supply
-    double low = 0;                               // V, where the range starts
+    double low = 0;                              // V, where the range starts
 };
 
 struct DeviceData {
@@ -76,10 +76,10 @@ struct Labelled {
 Labelled greatest(const std::vector<Labelled>& values);
 
 // Lab 1, Table 18.2: the ZTC point of the 5/0.5 NMOS at tt
-constexpr double ztc_mark_gate = 0.934;          // V
-constexpr double ztc_mark_current = 24.7;        // uA/um
-constexpr double ztc_gate_tolerance = 0.005;     // V
-constexpr double ztc_current_tolerance = 0.5;    // uA/um
+constexpr double ztc_mark_gate = 0.934;        // V
+constexpr double ztc_mark_current = 24.7;      // uA/um
+constexpr double ztc_gate_tolerance = 0.005;   // V
+constexpr double ztc_current_tolerance = 0.5;  // uA/um
 bool meets_ztc_mark(double gate, double current_per_um);
 
 // devices.csv, playback.csv and devices.md, in the output folder

@@ -15,7 +15,7 @@ namespace orvts::study {
 struct CellResult {
     std::vector<cell::PinCapacitance> caps;
     cell::LeakageRun leakage;
-    std::map<std::string, cell::Samples> samples;                  // by group id
+    std::map<std::string, cell::Samples> samples;                 // by group id
     std::map<std::string, std::vector<double>> index_1, index_2;  // by group id, this condition's index
 };
 

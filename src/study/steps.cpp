@@ -10,7 +10,9 @@
 
 namespace orvts::study {
 
-StepTimer::StepTimer(std::string name) : name_(std::move(name)), start_(std::chrono::steady_clock::now()) {}
+StepTimer::StepTimer(std::string name) : name_(std::move(name)), start_(std::chrono::steady_clock::now())
+{
+}
 
 StepTimer::~StepTimer()
 {
@@ -98,8 +100,8 @@ Outputs::Outputs(std::filesystem::path folder, const std::vector<std::filesystem
         std::error_code error;
         fs::create_directories(target.parent_path(), error);
         if (error || !fs::is_directory(target.parent_path()))
-            throw Error("output folder " + target.parent_path().string() + " cannot be made: "
-                        + (error ? error.message() : "a file is in the way"));
+            throw Error("output folder " + target.parent_path().string()
+                        + " cannot be made: " + (error ? error.message() : "a file is in the way"));
         if (fs::exists(fs::symlink_status(target)) && !fs::is_regular_file(fs::symlink_status(target)))
             throw Error("output " + target.string() + " is in the way: it is not a plain file");
         folders.insert(target.parent_path());
