@@ -19,8 +19,10 @@
 #include "spice/pool.h"
 #include "study/devices.h"
 #include "study/run.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
+using namespace orvts::testing;
 using namespace orvts;
 using namespace orvts::device;
 
@@ -31,23 +33,6 @@ const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "device"
 std::string read_case(const std::string& name)
 {
     return read_whole_file(cases / name);
-}
-
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no orvts::Error thrown";
-    return {};
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 // a curve on a 1 mV grid from `from` to `to`
@@ -74,17 +59,6 @@ spice::SweepPlan case_plan()
     plan.rows = 5;
     return plan;
 }
-
-struct Scratch {
-    fs::path path;
-    explicit Scratch(const std::string& name)
-    {
-        path = fs::temp_directory_path() / ("orvts_device_" + name + "_" + std::to_string(getpid()));
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~Scratch() { fs::remove_all(path); }
-};
 
 }
 

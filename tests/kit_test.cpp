@@ -2,6 +2,7 @@
 #include "kit/model_library.h"
 #include "kit/netlist.h"
 #include "study/run.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
@@ -10,6 +11,7 @@
 #include <string>
 
 namespace fs = std::filesystem;
+using namespace orvts::testing;
 using namespace orvts::kit;
 
 namespace {
@@ -25,22 +27,6 @@ fs::path kit_cells()
 }
 const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "kit";
 const fs::path mini_pdk = cases / "pdk";
-
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const orvts::Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 std::string demo_cell(const std::string& device_line)
 {

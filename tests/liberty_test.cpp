@@ -18,8 +18,10 @@
 #include "liberty/parser.h"
 #include "liberty/table.h"
 #include "liberty/writer.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
+using namespace orvts::testing;
 using orvts::Error;
 using namespace orvts::liberty;
 
@@ -36,24 +38,6 @@ fs::path kit_library()
     if (root == nullptr)
         throw Error("PDK_ROOT is not set");
     return fs::path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-void write_text(const fs::path& file, const std::string& text)
-{
-    std::ofstream stream(file);
-    stream << text;
-    if (!stream)
-        throw Error("cannot write " + file.string());
 }
 
 std::size_t line_holding(const fs::path& file, const std::string& needle)
@@ -75,27 +59,6 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 }
 
 // a scratch folder per test, removed at the end
-class Scratch {
-public:
-    Scratch()
-    {
-        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        path_ = fs::temp_directory_path()
-                / ("orvts_liberty_" + std::to_string(::getpid()) + "_" + info->test_suite_name() + "_" + info->name());
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~Scratch()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
 struct Finished {
     int status = -1;
     std::string output;
@@ -456,7 +419,7 @@ TEST(LibertyReader, BrokenHeaderOrCellFails)
          "timing () {"},
     };
     for (const Edit& edit : edits) {
-        fs::path file = scratch.path() / "edited.lib";
+        fs::path file = scratch.path / "edited.lib";
         write_text(file, replaced(original, edit.from, edit.to));
         std::string message = error_of([&] {
             orvts::kit::read_shipped_liberty(file, {"demo__inv_2", "demo__and2_1"});
@@ -482,7 +445,7 @@ TEST(LibertyReader, IndexThatDiffersInOneTableFails)
         std::size_t at = edited_table.find(from);
         ASSERT_NE(at, std::string::npos);
         edited_table.replace(at, from.size(), to);
-        fs::path file = scratch.path() / "edited.lib";
+        fs::path file = scratch.path / "edited.lib";
         write_text(file, replaced(text, fall_table, edited_table));
         std::string place = file.string() + ":" + std::to_string(line_holding(file, "fall_transition (")) + ":";
         std::string message = error_of([&] { orvts::kit::read_shipped_liberty(file, {"demo__inv_2"}); });
@@ -643,7 +606,7 @@ void expect_table(const Group& timing, const std::string& kind, const Table& wri
 
 fs::path write_demo(const Scratch& scratch)
 {
-    fs::path file = scratch.path() / "demo.lib";
+    fs::path file = scratch.path / "demo.lib";
     write_text(file, write_liberty(demo_library()));
     return file;
 }
@@ -728,7 +691,7 @@ TEST(LibertyWriter, OpenStaReadsWithoutWarning)
 {
     Scratch scratch;
     fs::path library = write_demo(scratch);
-    fs::path script = scratch.path() / "read.tcl";
+    fs::path script = scratch.path / "read.tcl";
     write_text(script, "read_liberty " + library.string()
                            + "\n"
                              "puts \"cells [llength [get_lib_cells demo_direct_tt_1v80_27c/*]]\"\n");

@@ -12,19 +12,14 @@
 #include "spice/deck.h"
 #include "spice/pool.h"
 #include "spice/result.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
+using namespace orvts::testing;
 using namespace orvts;
 using namespace orvts::spice;
 
 namespace {
-
-void write_text(const fs::path& path, const std::string& text)
-{
-    fs::create_directories(path.parent_path());
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-}
 
 std::string case_log(const std::string& name)
 {
@@ -47,19 +42,6 @@ std::string removed_line(const std::string& text, const std::string& start)
     return text.substr(0, at) + text.substr(text.find('\n', at) + 1);
 }
 
-// message of the Error that f throws, or a test failure when it throws none
-template <typename F>
-std::string error_of(F&& f)
-{
-    try {
-        f();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no orvts::Error thrown";
-    return {};
-}
-
 // the plan of good_two_points.out
 Expectation good_plan()
 {
@@ -68,17 +50,6 @@ Expectation good_plan()
     expect.points = {{1.8, 1.66667e-11}, {1.62, 5.00002e-11}};
     return expect;
 }
-
-struct Scratch {
-    fs::path path;
-    explicit Scratch(const std::string& name)
-    {
-        path = fs::temp_directory_path() / ("orvts_spice_" + name + "_" + std::to_string(getpid()));
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~Scratch() { fs::remove_all(path); }
-};
 
 }
 

@@ -17,49 +17,16 @@
 #include "study/library.h"
 #include "study/run.h"
 #include "study/steps.h"
+#include "support.h"
 
 using namespace orvts;
 namespace fs = std::filesystem;
+using namespace orvts::testing;
 
 namespace {
 
 const fs::path source_dir{ORVTS_SOURCE_DIR};
 const fs::path cases = source_dir / "tests" / "cases";
-
-struct Scratch {
-    fs::path path;
-    explicit Scratch(const std::string& name)
-    {
-        path = fs::temp_directory_path() / ("orvts_study_" + name + "_" + std::to_string(getpid()));
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~Scratch() { fs::remove_all(path); }
-};
-
-void write_text(const fs::path& file, const std::string& text)
-{
-    fs::create_directories(file.parent_path());
-    std::ofstream out(file, std::ios::binary | std::ios::trunc);
-    out << text;
-}
-
-template <typename F>
-std::string error_of(F&& f)
-{
-    try {
-        f();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no orvts::Error thrown";
-    return {};
-}
-
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // every entry of a folder, temporaries included
 std::vector<fs::path> everything_in(const fs::path& folder)

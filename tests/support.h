@@ -1,0 +1,66 @@
+#pragma once
+
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "common/error.h"
+
+namespace orvts::testing {
+
+// the message of the Error that action throws, or a test failure when it throws none
+template <typename Action>
+std::string error_of(Action&& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no orvts::Error thrown";
+    return "no error";
+}
+
+inline bool has(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// a fresh folder under the system's temporary folder, removed with its contents at the end of the test
+struct Scratch {
+    std::filesystem::path path;
+    Scratch() : Scratch(current_test()) { }
+    explicit Scratch(const std::string& name)
+    {
+        path = std::filesystem::temp_directory_path() / ("orvts_" + name + "_" + std::to_string(getpid()));
+        std::filesystem::remove_all(path);
+        std::filesystem::create_directories(path);
+    }
+    ~Scratch()
+    {
+        std::error_code ignored;
+        std::filesystem::remove_all(path, ignored);
+    }
+
+private:
+    static std::string current_test()
+    {
+        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+        return std::string(info->test_suite_name()) + "_" + info->name();
+    }
+};
+
+inline void write_text(const std::filesystem::path& file, const std::string& text)
+{
+    if (file.has_parent_path())
+        std::filesystem::create_directories(file.parent_path());
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    out << text;
+    if (!out)
+        throw Error("cannot write " + file.string());
+}
+
+}
