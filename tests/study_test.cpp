@@ -5,8 +5,10 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 
 #include "cell/arcs.h"
+#include "cell/characterise.h"
 #include "cell/refine.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -122,6 +124,62 @@ TEST(StudyDoubling, NgspiceErrorIsNotRunAgain)
     EXPECT_TRUE(has(message, "unknown_model")) << message;
     EXPECT_TRUE(has(message, "status")) << message;
     EXPECT_FALSE(has(message, "doublings")) << message;
+}
+
+TEST(StudyDoubling, ArcDeckWithAnNgspiceErrorIsNotRunAgain)
+{
+    Scratch scratch("doubling_arc");
+    spice::set_project_root(source_dir);
+    const auto config = study::read_config(source_dir / "config/ci.toml");
+    const auto setup = study::load_setup(config);
+    const auto context = study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c");
+    const auto& group = setup.groups.at("sky130_fd_sc_hd__clkinv_8").front();
+    spice::Pool pool(pool_in(scratch.path));
+    int asked = 0;
+    const auto message = error_of([&] {
+        study::run_doubling(
+            pool, 1,
+            [&](std::size_t, int doublings) {
+                ++asked;
+                auto job
+                    = cell::arc_job(context, {group, {{group.index_1.front(), group.index_2.front()}}, doublings, 40});
+                const auto at = job.deck.find("xcell ");
+                job.deck.insert(at, "m_stray Y A 0 0 nokit_nfet w=1u l=0.15u\n");
+                return job;
+            },
+            "tables", 3);
+    });
+    EXPECT_EQ(asked, 1);
+    EXPECT_EQ(pool.totals().jobs, 1);
+    EXPECT_TRUE(has(message, "clkinv_8")) << message;
+    EXPECT_FALSE(has(message, "doublings")) << message;
+}
+
+TEST(StudyDoubling, ArcDeckWithAShortWindowSaysSo)
+{
+    Scratch scratch("short_arc");
+    spice::set_project_root(source_dir);
+    const auto config = study::read_config(source_dir / "config/ci.toml");
+    const auto setup = study::load_setup(config);
+    const auto context = study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c");
+    const auto& group = setup.groups.at("sky130_fd_sc_hd__clkinv_8").front();
+    const auto normal = cell::arc_job(context, {group, {{group.index_1.front(), group.index_2.back()}}, 0, 40});
+
+    // both coarse windows cut to 40 ps, which the output at the largest load cannot settle in
+    auto cut = normal;
+    cut.name = "cut";
+    const std::regex step(R"(let m_tmax = [0-9.e+-]+/)");
+    const std::regex stop(R"(tran \$&m_tmax [0-9.e+-]+ 0 )");
+    cut.deck = std::regex_replace(normal.deck, step, "let m_tmax = 40e-12/");
+    cut.deck = std::regex_replace(cut.deck, stop, "tran $$&m_tmax 40e-12 0 ");
+    ASSERT_NE(cut.deck, normal.deck);
+
+    spice::Pool pool(pool_in(scratch.path));
+    const auto outcomes = pool.run({normal, cut}, "tables");
+    EXPECT_TRUE(outcomes[0].ok) << outcomes[0].error;
+    EXPECT_FALSE(outcomes[1].ok);
+    EXPECT_TRUE(outcomes[1].no_crossing) << outcomes[1].error;
+    EXPECT_TRUE(has(outcomes[1].error, "did not settle")) << outcomes[1].error;
 }
 
 TEST(StudyDoubling, TemperatureMismatchIsNotRunAgain)
