@@ -1,6 +1,6 @@
 # Direct characterisation, ci
 
-Made by `orvts run config/ci.toml` in the CI run of commit 20cf3a1.
+Made by `orvts run config/ci.toml` in the CI run of commit 2d06a40.
 
 ## Check centres
 
@@ -72,4 +72,4 @@ Made by `orvts run config/ci.toml` in the CI run of commit 20cf3a1.
 
 ## Runs
 
-37 jobs, 0 from the cache, 5431 points simulated, 233 s of ngspice.
+73 jobs, 0 from the cache, 5503 points simulated, 610 s of ngspice.
