@@ -96,7 +96,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - An operating point, a coarse and a fine transient per input edge cost 4 to 8 times the one-pulse scheme of the budgets. A few-picosecond output under a 2.5 ns ramp forces a step near 0.1 ps, and six cells would take about 45 min of CI tables on two cores.
      - high
      - The fine step is bounded by the window as well, the coarse transient is kept only where the anchor and the current ratio cannot size the window, decks are split into jobs of a fixed point count, and the budgets are recomputed from measured per-point costs.
-     - ``orvts:study`` until the four other cells are characterised. The two-core CI run of that release reports the ngspice seconds per point of each cell.
+     - The measured transient's step is bounded by a thousandth of its length, conditions other than the anchor are sized from the anchor and the device on-currents with the coarse transient as the fallback, and decks are split into jobs of at most 120 transient pairs. ``reports/direct_ci.md`` gives the ngspice seconds per point of each cell and condition in the two-core CI run that made it, and ``reports/README.md`` the step times.
    * - 18
      - A method at -3% at both ends of an interval is admitted, but where bilinear interpolation misses the direct midpoint by -2.3% the library is -5.3% between them, and sign-off fails the arc.
      - high

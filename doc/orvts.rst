@@ -57,9 +57,15 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
    * - ``leakage.sp`` with ``leakage_point.sp``
      - cell, condition and gmin
      - every input state, as an operating point
+   * - ``arc_table.sp`` with ``arc_point_sized.sp``
+     - cell, condition other than the anchor and timing group
+     - as above, each point sized from the anchor
    * - ``pin_cap.sp`` with ``pin_cap_point.sp``
      - cell and condition
      - each input pin, rising and falling
+   * - ``input_power.sp`` with ``input_power_point.sp``
+     - cell and condition
+     - each input pin that can switch with the outputs still, rising and falling at each slew of its kit index
    * - ``pin_cap_ac.sp`` with ``pin_cap_ac_point.sp``
      - cell and input pin, at the anchor
      - 361 bias points of a DC sweep from 0 to VDD
@@ -146,14 +152,18 @@ Each model is played back in ``device_playback.sp`` at every condition of the gr
 Timing groups and side states
 -----------------------------
 
-Each output's function is read from the shipped Liberty. An input has a timing group for each sense in which some state of the other inputs makes the output follow it, and those states are the group's side states. A derived group that the kit does not have, or a kit group that the function does not give, stops the run. The anchor's leakage run doubles as the truth table: each output must settle within 10% of a rail at every input state and agree with its function. A table entry is the largest value over the group's side states.
+Each output's function is read from the shipped Liberty. An input has a timing group for each sense in which some state of the other inputs makes the output follow it, and those states are the group's side states. A derived group that the kit does not have, or a kit group that the function does not give, stops the run. The leakage run of every condition doubles as the truth table: each output must settle within 10% of a rail at every input state and agree with its function. A table entry is the largest value over the group's side states. The six cells have 24 timing groups with 37 side states, and fa_1 has two outputs, COUT and SUM.
 
 Transients
 ----------
 
 The input is a straight ramp whose full swing lasts the table slew times ``slew_derate_from_library`` over the 20 to 80% span. Each input edge is a transient of its own that starts from the operating point at the edge's initial level, so that no internal node of a stack carries charge left over from the other edge. Delays run between 50% crossings and transitions between 20% and 80%, as the kit's header gives them.
 
-Each edge is simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The second transient lasts until the output has had its delay and four transition times to settle, with a step of a fortieth of the output transition that the coarse run measured. Where the output has not passed its far slew threshold by the end of the coarse window, the point measures nothing and prints ``window_short = 1``. A log that is clean but for such points fails its job as a short window, and only such a job is run again with the window doubled, at most three times. Any other failure, an ngspice error or a TEMP line that differs included, stops the step at once with its own reason. The integration is gear with ``reltol`` 1e-3. Each point ends with ``destroy all``, because ngspice slows down as the plots of finished analyses accumulate. The Y_B1_neg deck of a21oi_1 at tt_1v80_27c, 708 points, took 210 s in one ``ngspice -b`` run with the plots kept and 33 s with them dropped, both while a CI run used two of the eight cores.
+At the anchor each edge is simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The measured transient lasts until the output has had its delay and four transition times to settle. Its largest step is a fortieth of the output transition that the coarse run measured, or a thousandth of its length where that is longer, because a fast output under a slow ramp would otherwise force a step near 0.1 ps over the whole ramp.
+
+At the other conditions the anchor's tables are simulated first, and each point of each side state is sized from the anchor's values at the same point and state. The on-current of the flavour that drives the edge, nfet_01v8 for a falling output and pfet_01v8_hvt for a rising one at the cells' geometries, is taken from the device curves at the anchor and at the condition, and their ratio scales the anchor's transition for the step. The window is the ramp plus 1.5 times the anchor's delay and four transitions, scaled by the ratio where it is above one. A faster condition keeps the anchor's window, because a slow ramp's delay follows the switching threshold rather than the current. The measured transient then runs without a coarse one. Where the output has not passed its far slew threshold, or its delay and four transitions end after the window, the point prints ``window_short = 1`` and the job is run again with the coarse transient.
+
+A deck's points are split into jobs of at most 120 transient pairs (points times side states), so that a long timing group does not leave the other workers idle at the end of a step. Where the output has not passed its far slew threshold by the end of the coarse window, the point measures nothing and prints ``window_short = 1``. A log that is clean but for such points fails its job as a short window, and only such a job is run again with the window doubled, at most three times after the first coarse run. Any other failure, an ngspice error or a TEMP line that differs included, stops the step at once with its own reason. The integration is gear with ``reltol`` 1e-3. Each point ends with ``destroy all``, because ngspice slows down as the plots of finished analyses accumulate. The Y_B1_neg deck of a21oi_1 at tt_1v80_27c, 708 points, took 210 s in one ``ngspice -b`` run with the plots kept and 33 s with them dropped, both while a CI run used two of the eight cores.
 
 Index refinement
 ----------------
@@ -161,6 +171,13 @@ Index refinement
 ``orvts refine`` starts each timing group at the kit's 7 by 7 index at the anchor and simulates the centre of every cell of the grid. A centre that bilinear interpolation misses by more than half the arc bound, 2.5% of the value or 1 ps whichever is larger, adds its slew to ``index_1`` and its load to ``index_2``. The test is repeated on the new index for at most three passes. The result is written to ``index/<cell>.toml`` as a generated file, with the centres of the two intervals of largest anchor miss as the group's checks.
 
 ``orvts refine`` rewrites the committed files under ``index/``. ``orvts run`` reads the frozen index and simulates it at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
+
+Internal power
+--------------
+
+The internal energy of an output edge is the energy drawn from the supply between the start of the input edge and the end of the measured transient, less the static supply current at the transient's operating point over the same time and, where the output rises, less the load's C V^2. It is measured in the transients of the timing tables, from the integral of the supply current, and each entry is the largest over the group's side states. Each output pin has an ``internal_power`` group per related input with ``rise_power`` and ``fall_power`` on the timing group's own index, in pJ. An input with a timing group of each sense (xnor2_1 A and B, fa_1's SUM inputs and mux2i_2 S) has one group per sense, told apart by a ``when`` of its side states. A negative energy, as on the falling output of clkinv_8, where the supply takes back more charge over the edge than it gives, is written as it comes.
+
+An input pin that can switch while every output stays still has an ``internal_power`` group of its own, on the slews of the kit's index of its first timing group. Its other inputs are held at the first state, in the order of the truth table, that leaves the outputs still, and each edge is one transient of the ramp and 3 ns. The energy drawn from the supply less the static current over that time is ``rise_power`` for the rising input and ``fall_power`` for the falling one. A run in which an output moves by more than a tenth of the supply fails. Each input pin's ``max_transition`` is the last ``index_1`` value of the tables that it is related to.
 
 Pin capacitance and leakage
 ---------------------------
@@ -170,12 +187,12 @@ Pin capacitance is the charge drawn from the input's source over a full swing an
 Liberty output
 --------------
 
-``<output>/liberty/direct/<condition>.lib`` carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and ``voltage_map`` at the condition, and the kit's cell, pin and pg_pin names, footprints and areas. Its opening comments say which values were simulated at the condition and which were read from the kit. Each timing group is written with its own ``index_1`` and ``index_2``. The library holds no internal power yet. The NLDM table class interpolates bilinearly inside its grid and refuses a point outside it.
+``<output>/liberty/direct/<condition>.lib`` carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and ``voltage_map`` at the condition, and the kit's cell, pin and pg_pin names, footprints and areas. Its opening comments say which values were simulated at the condition and which were read from the kit. Each timing group is written with its own ``index_1`` and ``index_2``. The NLDM table class interpolates bilinearly inside its grid and refuses a point outside it.
 
 Second simulations
 ------------------
 
-``orvts run`` compares the following figures at the anchor with a second simulation and fails when one differs by more than its tolerance. The comparisons are printed in the report.
+``orvts run`` compares the following figures at the anchor with a second simulation and fails when one differs by more than its tolerance, unless the miss stands in ``signoff/pending`` as a row ``orvts:second:<cell>/<item>``, where the item is the timing group, the pin or ``leakage``. A listed item that has no miss fails the run too. The comparisons are printed in the report, a listed miss as "DIFFERS, listed".
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +203,9 @@ Second simulations
    * - the four tables of every timing group at the kit's fourth slew and fourth load
      - the same point with a step 100 times finer
      - 1% or 0.5 ps, whichever is larger
+   * - the rise and fall internal energy of every timing group at the same point
+     - the same run
+     - 2% or 0.0005 pJ, whichever is larger
    * - rising and falling pin capacitance of every input
      - small-signal capacitance at 1 MHz over a DC sweep of the pin, integrated over the swing
      - 10%

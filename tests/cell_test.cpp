@@ -38,15 +38,19 @@ kit::TimingGrid grid(const std::string& pin, const std::string& sense)
     return {pin, sense, {0.01, 0.1, 1.0, 1.5}, {0.001, 0.01, 0.1, 1.0}};
 }
 
-spice::Result arc_result(const std::vector<std::array<double, 4>>& rows)
+// rows of cell_rise, cell_fall, rise_transition, fall_transition, first_charge and second_charge, with no
+// static current and the transients ending at 1 ns
+spice::Result arc_result(const std::vector<std::array<double, 6>>& rows)
 {
     spice::Result result;
     int index = 0;
     for (const auto& row : rows) {
         spice::Point point;
         point.index = index++;
-        point.values
-            = {{"cell_rise", row[0]}, {"cell_fall", row[1]}, {"rise_transition", row[2]}, {"fall_transition", row[3]}};
+        point.values = {{"cell_rise", row[0]},       {"cell_fall", row[1]},    {"rise_transition", row[2]},
+                        {"fall_transition", row[3]}, {"first_charge", row[4]}, {"second_charge", row[5]},
+                        {"first_static", 0},         {"second_static", 0},     {"first_stop", 1e-9},
+                        {"second_stop", 1e-9}};
         result.points.push_back(point);
     }
     return result;
@@ -181,16 +185,23 @@ TEST(CellArcs, ReadArcTakesWorstStatePerTable)
     plan.group.sense = "negative_unate";
     plan.group.states = {cell::SideState{{{"A1", false}}}, cell::SideState{{{"A1", true}}}};
     plan.points = {{0.01, 0.001}};
-    auto forward = cell::read_arc(arc_result({{1e-11, 5e-11, 3e-11, 2e-11}, {4e-11, 2e-11, 1e-11, 6e-11}}), plan);
-    auto backward = cell::read_arc(arc_result({{4e-11, 2e-11, 1e-11, 6e-11}, {1e-11, 5e-11, 3e-11, 2e-11}}), plan);
+    const std::array<double, 6> first{1e-11, 5e-11, 3e-11, 2e-11, -1e-14, -3e-14};
+    const std::array<double, 6> second{4e-11, 2e-11, 1e-11, 6e-11, -2e-14, -1e-14};
+    auto forward = cell::read_arc(arc_result({first, second}), plan, 1.8);
+    auto backward = cell::read_arc(arc_result({second, first}), plan, 1.8);
     for (const auto* samples : {&forward, &backward}) {
         const auto& entry = samples->at({0.01, 0.001});
         EXPECT_NEAR(entry[cell::TableKind::cell_rise], 0.04, 1e-12);
         EXPECT_NEAR(entry[cell::TableKind::cell_fall], 0.05, 1e-12);
         EXPECT_NEAR(entry[cell::TableKind::rise_transition], 0.03, 1e-12);
         EXPECT_NEAR(entry[cell::TableKind::fall_transition], 0.06, 1e-12);
+
+        // the input rises first, so the first edge is the output's fall: 1.8 V x 2e-14 C = 0.036 pJ,
+        // and the rise 1.8 V x 3e-14 C less 0.001 pF x 1.8^2 V^2 = 0.05076 pJ
+        EXPECT_NEAR(entry.fall_energy, 0.036, 1e-12);
+        EXPECT_NEAR(entry.rise_energy, 0.05076, 1e-12);
     }
-    EXPECT_THROW(cell::read_arc(arc_result({{1e-11, 5e-11, 3e-11, 2e-11}}), plan), Error);
+    EXPECT_THROW(cell::read_arc(arc_result({first}), plan, 1.8), Error);
 }
 
 TEST(CellRefine, HalfBound)

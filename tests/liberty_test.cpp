@@ -506,6 +506,13 @@ TimingArc demo_arc(const std::string& related_pin, const std::string& sense, std
     return arc;
 }
 
+InternalPower demo_power(const std::string& related_pin, const std::string& when, std::vector<double> loads,
+                         double base)
+{
+    std::vector<double> slews = {0.01, 0.0230506, 0.1224740, 1.5};
+    return {related_pin, when, demo_table(slews, loads, base), demo_table(slews, loads, base - 0.002)};
+}
+
 std::vector<orvts::kit::PgPin> demo_pg_pins()
 {
     return {{"VGND", "primary_ground", "VGND"},
@@ -527,9 +534,10 @@ Library demo_library()
     inverter.area = 16.2656;
     inverter.footprint = "sky130_fd_sc_hd__clkinv";
     inverter.pg_pins = demo_pg_pins();
-    inverter.inputs = {{"A", 0.02021123456, 0.02158123456, 0.01884123456}};
-    OutputPin y{"Y", "(!A)", 1.38154, 1.4998770001, {}};
+    inverter.inputs = {{"A", 0.02021123456, 0.02158123456, 0.01884123456, 1.5, {}, {}, {}}};
+    OutputPin y{"Y", "(!A)", 1.38154, 1.4998770001, {}, {}};
     y.arcs.push_back(demo_arc("A", "negative_unate", {0.0005, 0.0070162, 0.0984538, 1.38154}, 0.0177579123));
+    y.power.push_back(demo_power("A", "", {0.0005, 0.0070162, 0.0984538, 1.38154}, -0.0229377123));
     inverter.outputs = {y};
     inverter.leakage = {{"A", 0.0094544123}, {"!A", 0.0043300456}};
     inverter.cell_leakage_power = 0.0068922289;
@@ -539,10 +547,21 @@ Library demo_library()
     and_gate.area = 6.256;
     and_gate.footprint = "sky130_fd_sc_hd__and2";
     and_gate.pg_pins = demo_pg_pins();
-    and_gate.inputs = {{"A", 0.0015, 0.00155, 0.00145}, {"B", 0.0016, 0.00165, 0.00155}};
-    OutputPin x{"X", "(A&B)", 0.3, 1.5, {}};
+    const std::vector<double> slews{0.01, 0.0230506, 0.1224740, 1.5};
+    and_gate.inputs = {{"A",
+                        0.0015,
+                        0.00155,
+                        0.00145,
+                        1.5,
+                        slews,
+                        {0.0012, 0.0013, 0.0015, 0.0021},
+                        {-0.0011, -0.0012, -0.0014, -0.0019}},
+                       {"B", 0.0016, 0.00165, 0.00155, 1.5, {}, {}, {}}};
+    OutputPin x{"X", "(A&B)", 0.3, 1.5, {}, {}};
     x.arcs.push_back(demo_arc("A", "positive_unate", {0.0005, 0.02, 0.3}, 0.09123456789));
     x.arcs.push_back(demo_arc("B", "positive_unate", {0.0005, 0.0123, 0.04, 0.3}, 0.10987654321));
+    x.power.push_back(demo_power("A", "", {0.0005, 0.02, 0.3}, 0.0031234567));
+    x.power.push_back(demo_power("B", "A", {0.0005, 0.0123, 0.04, 0.3}, 0.0041234567));
     and_gate.outputs = {x};
     and_gate.leakage = {{"!A&!B", 0.0021}, {"!A&B", 0.0022}, {"A&!B", 0.0023}, {"A&B", 0.0024}};
     and_gate.cell_leakage_power = 0.00225;
@@ -585,8 +604,9 @@ void expect_table(const Group& timing, const std::string& kind, const Table& wri
     std::vector<const Group*> found = timing.children(kind);
     ASSERT_EQ(found.size(), 1u) << kind;
     const Group& table = *found.front();
+    const std::string prefix = kind == "rise_power" || kind == "fall_power" ? "power_" : "del_";
     EXPECT_EQ(table.name("written"),
-              "del_" + std::to_string(written.index_1.size()) + "_" + std::to_string(written.index_2.size()));
+              prefix + std::to_string(written.index_1.size()) + "_" + std::to_string(written.index_2.size()));
     std::vector<double> index_1 = number_list(*table.find("index_1"), "written");
     std::vector<double> index_2 = number_list(*table.find("index_2"), "written");
     std::vector<std::vector<double>> rows = number_rows(*table.find("values"), "written");
@@ -641,6 +661,10 @@ TEST(LibertyWriter, RoundTripGivesBackTheNumbers)
     for (const Group* group : root.children("lu_table_template"))
         templates.push_back(group->name("written"));
     EXPECT_EQ(templates, (std::vector<std::string>{"del_4_3", "del_4_4"}));
+    std::vector<std::string> power_templates;
+    for (const Group* group : root.children("power_lut_template"))
+        power_templates.push_back(group->name("written"));
+    EXPECT_EQ(power_templates, (std::vector<std::string>{"power_4_3", "power_4_4", "power_4"}));
 
     // cells
     ASSERT_EQ(root.children("cell").size(), library.cells.size());
@@ -664,6 +688,26 @@ TEST(LibertyWriter, RoundTripGivesBackTheNumbers)
             expect_close(number_at(read, "capacitance"), pin.capacitance, pin.name + " capacitance");
             expect_close(number_at(read, "rise_capacitance"), pin.rise_capacitance, pin.name + " rise");
             expect_close(number_at(read, "fall_capacitance"), pin.fall_capacitance, pin.name + " fall");
+            expect_close(number_at(read, "max_transition"), pin.max_transition, pin.name + " max_transition");
+            std::vector<const Group*> powers = read.children("internal_power");
+            ASSERT_EQ(powers.size(), pin.power_index.empty() ? 0u : 1u) << pin.name;
+            if (powers.empty())
+                continue;
+            for (const auto& [kind, values] :
+                 {std::pair<std::string, std::vector<double>>{"rise_power", pin.rise_power},
+                  {"fall_power", pin.fall_power}}) {
+                const std::vector<const Group*> tables = powers.front()->children(kind);
+                ASSERT_EQ(tables.size(), 1u) << kind;
+                EXPECT_EQ(tables.front()->name("written"), "power_4");
+                const auto index = number_list(*tables.front()->find("index_1"), "written");
+                const auto written = number_list(*tables.front()->find("values"), "written");
+                ASSERT_EQ(index.size(), pin.power_index.size());
+                ASSERT_EQ(written.size(), values.size());
+                for (std::size_t k = 0; k < values.size(); ++k) {
+                    expect_close(index[k], pin.power_index[k], pin.name + " power index");
+                    expect_close(written[k], values[k], pin.name + " " + kind);
+                }
+            }
         }
         for (const OutputPin& pin : cell.outputs) {
             const Group& read = child(group, "pin", pin.name);
@@ -682,6 +726,18 @@ TEST(LibertyWriter, RoundTripGivesBackTheNumbers)
                 expect_table(*timings[k], "cell_fall", arc.cell_fall);
                 expect_table(*timings[k], "rise_transition", arc.rise_transition);
                 expect_table(*timings[k], "fall_transition", arc.fall_transition);
+            }
+            std::vector<const Group*> powers = read.children("internal_power");
+            ASSERT_EQ(powers.size(), pin.power.size());
+            for (std::size_t k = 0; k < powers.size(); ++k) {
+                const InternalPower& power = pin.power[k];
+                EXPECT_EQ(text_at(*powers[k], "related_pin"), power.related_pin);
+                if (power.when.empty())
+                    EXPECT_EQ(powers[k]->find("when"), nullptr);
+                else
+                    EXPECT_EQ(text_at(*powers[k], "when"), power.when);
+                expect_table(*powers[k], "rise_power", power.rise_power);
+                expect_table(*powers[k], "fall_power", power.fall_power);
             }
         }
     }
@@ -733,6 +789,11 @@ TEST(LibertyWriter, RefusesWhatItCannotWrite)
     fails([](Library& l) { l.cells[0].outputs[0].arcs[0].cell_fall.index_2[2] = 1e-4; }, "index out of order");
     fails([](Library& l) { l.cells[0].outputs[0].arcs[0].cell_fall.index_1[1] = 0.01 + 1e-13; }, "merged as written");
     fails([](Library& l) { l.cells[0].outputs.clear(); }, "no output pin");
+    fails([](Library& l) { l.cells[0].inputs[0].max_transition = 0; }, "no input max_transition");
+    fails([](Library& l) { l.cells[1].inputs[0].rise_power.pop_back(); }, "input power short");
+    fails([](Library& l) { l.cells[1].inputs[0].power_index[2] = 0.01; }, "input power index out of order");
+    fails([](Library& l) { l.cells[0].outputs[0].power[0].rise_power.at(1, 1) = std::nan(""); }, "NaN energy");
+    fails([](Library& l) { l.cells[0].outputs[0].power[0].related_pin = "C"; }, "power from no input");
     fails([](Library& l) { l.cells[0].area = std::nan(""); }, "NaN area");
     fails([](Library& l) { l.cells[0].inputs[0].rise_capacitance = std::nan(""); }, "NaN capacitance");
     fails([](Library& l) { l.cells[0].leakage[1].value = -HUGE_VAL; }, "inf leakage");

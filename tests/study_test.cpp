@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <regex>
+#include <set>
 
 #include "cell/arcs.h"
 #include "cell/characterise.h"
@@ -19,6 +20,7 @@
 #include "study/library.h"
 #include "study/run.h"
 #include "study/steps.h"
+#include "study/tables.h"
 #include "support.h"
 
 using namespace orvts;
@@ -63,6 +65,21 @@ spice::Job rc_job(const std::string& name, const std::string& capacitance, int d
     job.expect.temperature = 27;
     job.expect.points = {{}};
     return job;
+}
+
+// clkinv_8 at tt_1v80_27c from the kit, with its one timing group
+struct ClkinvKit {
+    cell::Context context;
+    cell::TimingGroup group;
+};
+
+ClkinvKit clkinv_at_anchor()
+{
+    spice::set_project_root(source_dir);
+    const auto config = study::read_config(source_dir / "config/ci.toml");
+    const auto setup = study::load_setup(config);
+    return {study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c"),
+            setup.groups.at("sky130_fd_sc_hd__clkinv_8").front()};
 }
 
 }
@@ -129,11 +146,9 @@ TEST(StudyDoubling, NgspiceErrorIsNotRunAgain)
 TEST(StudyDoubling, ArcDeckWithAnNgspiceErrorIsNotRunAgain)
 {
     Scratch scratch("doubling_arc");
-    spice::set_project_root(source_dir);
-    const auto config = study::read_config(source_dir / "config/ci.toml");
-    const auto setup = study::load_setup(config);
-    const auto context = study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c");
-    const auto& group = setup.groups.at("sky130_fd_sc_hd__clkinv_8").front();
+    const auto kit = clkinv_at_anchor();
+    const auto& context = kit.context;
+    const auto& group = kit.group;
     spice::Pool pool(pool_in(scratch.path));
     int asked = 0;
     const auto message = error_of([&] {
@@ -158,11 +173,9 @@ TEST(StudyDoubling, ArcDeckWithAnNgspiceErrorIsNotRunAgain)
 TEST(StudyDoubling, ArcDeckWithAShortWindowSaysSo)
 {
     Scratch scratch("short_arc");
-    spice::set_project_root(source_dir);
-    const auto config = study::read_config(source_dir / "config/ci.toml");
-    const auto setup = study::load_setup(config);
-    const auto context = study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c");
-    const auto& group = setup.groups.at("sky130_fd_sc_hd__clkinv_8").front();
+    const auto kit = clkinv_at_anchor();
+    const auto& context = kit.context;
+    const auto& group = kit.group;
     const auto normal = cell::arc_job(context, {group, {{group.index_1.front(), group.index_2.back()}}, 0, 40});
 
     // both coarse windows cut to 40 ps, which the output at the largest load cannot settle in
@@ -363,4 +376,129 @@ TEST(StudyLibrary, CommentNamesWhatIsReadFromTheKit)
     EXPECT_TRUE(has(comments, "Read from the kit's cells.lib")) << comments;
     EXPECT_TRUE(has(comments, "cell area, footprint")) << comments;
     EXPECT_TRUE(has(comments, "pg_pin names")) << comments;
+}
+
+// internal power
+
+TEST(StudyPower, ClkinvRiseEnergyAtItsLargestLoadByHand)
+{
+    const auto kit = clkinv_at_anchor();
+    const auto& context = kit.context;
+    const auto& group = kit.group;
+    const cell::ArcPlan plan{group, {{0.1224745, 1.38154}}, 0, 40, 1000, {}};
+    const auto job = cell::arc_job(context, plan);
+    const auto log = read_whole_file(cases / "spice/clkinv_8_largest_load.out");
+    const auto samples = cell::read_arc(spice::parse_output(log, job.expect, job.name), plan, 1.8);
+    const auto& entry = samples.at({0.1224745, 1.38154});
+
+    // hand, from the log: the output rises on the second edge, which draws 2.5132e-12 C from the 1.8 V
+    // supply, 4.52376e-12 J. The load takes 1.38154 pF x 1.8^2 V^2 = 4.47619e-12 J, and the standing current
+    // of 3.97776e-11 A over 6.11397 ns takes 4.4e-19 J, which leaves 0.04757 pJ.
+    EXPECT_NEAR(entry.rise_energy, 0.04757, 0.00002);
+
+    // the fall returns 8.96989e-15 C to the supply: -1.8 x 8.96989e-15 J = -0.016146 pJ
+    EXPECT_NEAR(entry.fall_energy, -0.016146, 0.00001);
+}
+
+TEST(StudyPower, MissingOrUndefinedChargeNamesCellArcAndEntry)
+{
+    const auto kit = clkinv_at_anchor();
+    const auto& context = kit.context;
+    const auto& group = kit.group;
+    const auto job = cell::arc_job(context, {group, {{0.1224745, 1.38154}}, 0, 40, 1000, {}});
+    const auto log = read_whole_file(cases / "spice/clkinv_8_largest_load.out");
+    const auto line = std::string("second_charge = -2.5132E-12\n");
+    ASSERT_NE(log.find(line), std::string::npos);
+
+    auto missing = log;
+    missing.erase(missing.find(line), line.size());
+    auto undefined = log;
+    undefined.replace(undefined.find(line), line.size(), "second_charge = \n");
+    for (const auto& [text, what] :
+         {std::pair{missing, "does not print second_charge"}, std::pair{undefined, "second_charge is not a number"}}) {
+        const auto message = error_of([&] { spice::parse_output(text, job.expect, job.name); });
+        EXPECT_TRUE(has(message, "sky130_fd_sc_hd__clkinv_8")) << message;
+        EXPECT_TRUE(has(message, "Y_A_neg")) << message;
+        EXPECT_TRUE(has(message, "slew 0.122475 ns, load 1.38154 pF")) << message;
+        EXPECT_TRUE(has(message, what)) << message;
+    }
+}
+
+TEST(StudyLibrary, InputMaxTransitionIsTheLastSlewOfItsTables)
+{
+    cell::TimingGroup a_pos{"Y", "A", "positive_unate", {}, {}, {}};
+    cell::TimingGroup a_neg{"Y", "A", "negative_unate", {}, {}, {}};
+    cell::TimingGroup b_neg{"Y", "B", "negative_unate", {}, {}, {}};
+    study::CellResult result;
+    result.index_1[a_pos.id()] = {0.01, 0.3, 1.2};
+    result.index_1[a_neg.id()] = {0.01, 0.5, 1.5};
+    result.index_1[b_neg.id()] = {0.01, 0.9};
+    EXPECT_DOUBLE_EQ(study::input_max_transition({a_pos, a_neg, b_neg}, result, "A"), 1.5);
+    EXPECT_DOUBLE_EQ(study::input_max_transition({b_neg, a_neg, a_pos}, result, "A"), 1.5);
+    EXPECT_DOUBLE_EQ(study::input_max_transition({a_pos, a_neg, b_neg}, result, "B"), 0.9);
+    EXPECT_THROW(study::input_max_transition({a_pos, a_neg, b_neg}, result, "C"), Error);
+}
+
+TEST(StudyTables, SplitDeckGivesTheWholeDecksTable)
+{
+    Scratch scratch("split");
+    const auto kit = clkinv_at_anchor();
+    const auto& context = kit.context;
+    const auto& group = kit.group;
+
+    // three points, one past a split of two transient pairs per job
+    const std::vector<cell::GridPoint> points{{0.01, 0.0005}, {0.0230506, 0.0018730}, {0.0531329, 0.0070162}};
+    std::vector<study::ArcRequest> whole{{&context, {group, points, 0, 40, 1000, {}}, {}, {}}};
+    auto split = whole;
+    spice::Pool pool(pool_in(scratch.path));
+    study::run_arcs(pool, whole, "whole", 3);
+    const int jobs = pool.totals().jobs;
+    study::run_arcs(pool, split, "split", 2);
+    EXPECT_EQ(jobs, 1);
+    EXPECT_EQ(pool.totals().jobs - jobs, 2);
+    ASSERT_EQ(whole[0].samples.size(), 3u);
+    ASSERT_EQ(split[0].samples.size(), 3u);
+    for (const auto& point : points) {
+        const auto& a = whole[0].samples.at(point);
+        const auto& b = split[0].samples.at(point);
+        for (auto kind : cell::table_kinds)
+            EXPECT_NEAR(a[kind], b[kind], 1e-6 * std::abs(a[kind])) << cell::table_name(kind);
+        EXPECT_NEAR(a.rise_energy, b.rise_energy, 1e-6 * std::abs(a.rise_energy));
+        EXPECT_NEAR(a.fall_energy, b.fall_energy, 1e-6 * std::abs(a.fall_energy));
+    }
+}
+
+// listed misses
+
+TEST(StudyPending, ItemsOfRowsWithAPrefix)
+{
+    Scratch scratch("pending");
+    write_text(scratch.path / "pending", "direct:liberty:x/*/present  not built\n"
+                                         "orvts:second:fa_1/CIN  differs\n"
+                                         "orvts:second:nor3_4/A\tdiffers too\n"
+                                         "orvts:study  not run\n");
+    EXPECT_EQ(study::pending_items(scratch.path / "pending", "orvts:second:"),
+              (std::set<std::string>{"fa_1/CIN", "nor3_4/A"}));
+    write_text(scratch.path / "bare", "orvts:second:fa_1/CIN\n");
+    EXPECT_THROW(study::pending_items(scratch.path / "bare", "orvts:second:"), Error);
+    write_text(scratch.path / "empty_item", "orvts:second:  differs\n");
+    EXPECT_THROW(study::pending_items(scratch.path / "empty_item", "orvts:second:"), Error);
+    EXPECT_THROW(study::pending_items(scratch.path / "missing", "orvts:second:"), Error);
+}
+
+TEST(StudyPending, MissesMustBeListedAndListsMustMiss)
+{
+    std::string problems;
+    EXPECT_TRUE(study::misses_listed({{"fa_1/CIN", false}, {"fa_1/A", true}}, {"fa_1/CIN"}, problems));
+    EXPECT_TRUE(
+        study::misses_listed({{"fa_1/A", true}, {"fa_1/CIN", false}, {"fa_1/CIN", true}}, {"fa_1/CIN"}, problems));
+    EXPECT_EQ(problems, "");
+    EXPECT_FALSE(study::misses_listed({{"fa_1/CIN", false}, {"fa_1/A", false}}, {"fa_1/CIN"}, problems));
+    EXPECT_TRUE(has(problems, "fa_1/A misses and is not listed")) << problems;
+    problems.clear();
+    EXPECT_FALSE(study::misses_listed({{"fa_1/A", false}, {"fa_1/CIN", false}}, {"fa_1/CIN"}, problems));
+    EXPECT_TRUE(has(problems, "fa_1/A misses and is not listed")) << problems;
+    problems.clear();
+    EXPECT_FALSE(study::misses_listed({{"fa_1/CIN", true}, {"fa_1/A", true}}, {"fa_1/CIN"}, problems));
+    EXPECT_TRUE(has(problems, "fa_1/CIN is listed and has no miss")) << problems;
 }

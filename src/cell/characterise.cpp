@@ -29,6 +29,9 @@ constexpr double settle_time = 3 * nano;  // s after the input edge, for the cha
 constexpr int ramp_steps = 20;
 constexpr double largest_step = 1 * pico;  // s
 
+// input power
+constexpr double input_settle_time = 1 * nano;  // s after the input edge
+
 // truth table
 constexpr double rail_fraction = 0.1;  // an output settles within this fraction of the supply from a rail
 
@@ -83,6 +86,32 @@ std::map<std::string, std::string> common_values(const Context& context)
 std::string level(bool high, double vdd)
 {
     return high ? spice_number(vdd) : "0";
+}
+
+// pwl sources held at a side state's levels
+std::string held_levels(const SideState& state, double vdd)
+{
+    std::string levels;
+    for (const auto& [pin, high] : state.levels)
+        levels += "alter @" + source_name(pin) + "[pwl] = [ 0 " + level(high, vdd) + " 1 " + level(high, vdd) + " ]\n";
+    return levels;
+}
+
+// the placeholders of one straight edge of a pin's pwl source, with its applied slew measured
+std::map<std::string, std::string> pwl_edge(const Thresholds& t, const std::string& pin, bool rise, double vdd,
+                                            double ramp, double stop, double step)
+{
+    return {{"pwl_vector", "@" + source_name(pin) + "[pwl]"},
+            {"from", level(!rise, vdd)},
+            {"to", level(rise, vdd)},
+            {"start", spice_number(edge_start)},
+            {"end", spice_number(edge_start + ramp)},
+            {"stop", spice_number(stop)},
+            {"step", spice_number(step)},
+            {"pin", pin},
+            {"slew_first", spice_number((rise ? t.slew_lower : t.slew_upper) * vdd)},
+            {"slew_second", spice_number((rise ? t.slew_upper : t.slew_lower) * vdd)},
+            {"edge", rise ? "rise" : "fall"}};
 }
 
 // name, deck text, temperature and model files of a job whose points are already planned
@@ -177,42 +206,69 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
                                             crossing(out_second), out_second, transition(out_second));
 
     const std::string point_template = spice::read_template("arc_point.sp");
+    const std::string sized_template = spice::read_template("arc_point_sized.sp");
     std::string points;
     spice::Job job;
+    std::vector<std::string> arc_values;
+    for (TableKind kind : table_kinds)
+        arc_values.push_back(table_name(kind));
+    for (const char* edge : {"first", "second"})
+        for (const char* value : {"charge", "static", "stop"})
+            arc_values.push_back(std::string(edge) + "_" + value);
+    for (const auto& [point, sizes] : plan.sizes)
+        if (sizes.size() != group.states.size())
+            throw Error(context.cell.name + " " + group.id() + ": a point is sized for " + std::to_string(sizes.size())
+                        + " side states of " + std::to_string(group.states.size()));
     int index = 0;
-    for (const auto& state : group.states) {
+    for (std::size_t state_index = 0; state_index < group.states.size(); ++state_index) {
+        const auto& state = group.states[state_index];
         std::string side_levels;
         for (const auto& [pin, high] : state.levels)
             side_levels += "alter " + source_name(pin) + " dc = " + level(high, vdd) + "\n";
         for (const auto& [slew, load] : plan.points) {
             const double ramp = full_ramp(t, slew);
-            const double window = arc_window(ramp, load, plan.window_doublings);
-            points += spice::render(point_template,
-                                    {{"ramp", spice_number(ramp)},
-                                     {"window", spice_number(window)},
-                                     {"load", spice_number(load * pico)},
-                                     {"side_levels", side_levels},
-                                     {"vdd", spice_number(vdd)},
-                                     {"start", spice_number(edge_start)},
-                                     {"coarse_points", std::to_string(coarse_points)},
-                                     {"tail_transitions", std::to_string(tail_transitions)},
-                                     {"hold", spice_number(pulse_hold)},
-                                     {"period", spice_number(2 * pulse_hold)},
-                                     {"measures_rising", rising},
-                                     {"measures_falling", falling},
-                                     {"first_settled", settled(out_first)},
-                                     {"second_settled", settled(out_second)},
-                                     {"steps", std::to_string(plan.steps)},
-                                     {"input", group.input},
-                                     {"slew_low", spice_number(t.slew_lower * vdd)},
-                                     {"slew_high", spice_number(t.slew_upper * vdd)},
-                                     {"index", std::to_string(index++)},
-                                     {"first_delay", rises_first ? "cell_rise" : "cell_fall"},
-                                     {"first_transition", rises_first ? "rise_transition" : "fall_transition"},
-                                     {"second_delay", rises_first ? "cell_fall" : "cell_rise"},
-                                     {"second_transition", rises_first ? "fall_transition" : "rise_transition"}},
-                                    "arc_point.sp");
-            job.expect.points.push_back({vdd, slew * t.derate * nano});
+            std::map<std::string, std::string> sizing;
+            const auto sized = plan.sizes.find({slew, load});
+            if (sized != plan.sizes.end()) {
+                const auto& size = sized->second.at(state_index);
+                sizing = {{"first_stop", spice_number(size.first.stop)},
+                          {"first_step", spice_number(size.first.step)},
+                          {"second_stop", spice_number(size.second.stop)},
+                          {"second_step", spice_number(size.second.step)}};
+            } else {
+                sizing = {{"window", spice_number(arc_window(ramp, load, plan.window_doublings))},
+                          {"coarse_points", std::to_string(coarse_points)},
+                          {"steps", std::to_string(plan.steps)},
+                          {"window_steps", std::to_string(plan.window_steps)}};
+            }
+            std::map<std::string, std::string> values{
+                {"ramp", spice_number(ramp)},
+                {"load", spice_number(load * pico)},
+                {"side_levels", side_levels},
+                {"vdd", spice_number(vdd)},
+                {"start", spice_number(edge_start)},
+                {"tail_transitions", std::to_string(tail_transitions)},
+                {"hold", spice_number(pulse_hold)},
+                {"period", spice_number(2 * pulse_hold)},
+                {"measures_rising", rising},
+                {"measures_falling", falling},
+                {"first_settled", settled(out_first)},
+                {"second_settled", settled(out_second)},
+                {"input", group.input},
+                {"slew_low", spice_number(t.slew_lower * vdd)},
+                {"slew_high", spice_number(t.slew_upper * vdd)},
+                {"index", std::to_string(index++)},
+                {"first_delay", rises_first ? "cell_rise" : "cell_fall"},
+                {"first_transition", rises_first ? "rise_transition" : "fall_transition"},
+                {"second_delay", rises_first ? "cell_fall" : "cell_rise"},
+                {"second_transition", rises_first ? "fall_transition" : "rise_transition"}};
+            values.insert(sizing.begin(), sizing.end());
+            const bool short_cut = sized != plan.sizes.end();
+            points += spice::render(short_cut ? sized_template : point_template, values,
+                                    short_cut ? "arc_point_sized.sp" : "arc_point.sp");
+            job.expect.points.push_back({vdd, slew * t.derate * nano,
+                                         fmt::format("slew {:g} ns, load {:g} pF, {}", slew, load, state.label()),
+                                         arc_values});
         }
     }
 
@@ -226,24 +282,91 @@ spice::Job arc_job(const Context& context, const ArcPlan& plan)
     return job;
 }
 
-Samples read_arc(const spice::Result& result, const ArcPlan& plan)
+double internal_energy(double charge, double static_current, double span, double vdd, double load_pf, bool output_rises)
+{
+    if (!std::isfinite(charge) || !std::isfinite(static_current) || !(span > 0) || !(vdd > 0) || !(load_pf >= 0))
+        throw Error("internal energy: a charge, current, time, supply or load is unusable");
+    const double drawn = -vdd * charge;
+    const double standing = -vdd * static_current * span;
+    const double load = output_rises ? load_pf * pico * vdd * vdd : 0;
+    return (drawn - standing - load) / pico;
+}
+
+StateSamples read_arc_states(const spice::Result& result, const ArcPlan& plan, double vdd)
 {
     const std::size_t count = plan.points.size();
     if (result.points.size() != count * plan.group.states.size())
         throw Error(plan.group.id() + ": the run holds " + std::to_string(result.points.size())
                     + " points, and the plan " + std::to_string(count * plan.group.states.size()));
-    Samples samples;
+    const bool rises_first = plan.group.output_rises_first();
+    StateSamples samples;
     for (std::size_t p = 0; p < count; ++p) {
+        auto& states = samples[plan.points[p]];
+        for (std::size_t s = 0; s < plan.group.states.size(); ++s) {
+            const auto& point = result.points[s * count + p];
+            Entry entry;
+            for (TableKind kind : table_kinds)
+                entry[kind] = point.value(table_name(kind)) / nano;
+            for (const std::string edge : {"first", "second"}) {
+                const bool rises = (edge == "first") == rises_first;
+                (rises ? entry.rise_energy : entry.fall_energy)
+                    = internal_energy(point.value(edge + "_charge"), point.value(edge + "_static"),
+                                      point.value(edge + "_stop") - edge_start, vdd, plan.points[p].second, rises);
+            }
+            states.push_back(entry);
+        }
+    }
+    return samples;
+}
+
+Samples worst_of_states(const StateSamples& states)
+{
+    Samples samples;
+    for (const auto& [point, entries] : states) {
         Entry entry;
         for (TableKind kind : table_kinds) {
             std::vector<double> values;
-            for (std::size_t s = 0; s < plan.group.states.size(); ++s)
-                values.push_back(result.points[s * count + p].value(table_name(kind)) / nano);
+            for (const auto& state : entries)
+                values.push_back(state[kind]);
             entry[kind] = worst(values);
         }
-        samples[plan.points[p]] = entry;
+        std::vector<double> rising, falling;
+        for (const auto& state : entries) {
+            rising.push_back(state.rise_energy);
+            falling.push_back(state.fall_energy);
+        }
+        entry.rise_energy = worst(rising);
+        entry.fall_energy = worst(falling);
+        samples[point] = entry;
     }
     return samples;
+}
+
+Samples read_arc(const spice::Result& result, const ArcPlan& plan, double vdd)
+{
+    return worst_of_states(read_arc_states(result, plan, vdd));
+}
+
+PointSize size_from_anchor(const Context& context, const ArcPlan& plan, double slew, const Entry& anchor,
+                           double fall_ratio, double rise_ratio)
+{
+    if (!(fall_ratio > 0) || !(rise_ratio > 0))
+        throw Error(context.cell.name + " " + plan.group.id() + ": on-current ratios must be positive");
+    const double ramp = full_ramp(thresholds(context.header), slew);
+    // A faster condition does not shorten the window, because a slow ramp's delay follows the switching
+    // threshold rather than the current.
+    auto edge = [&](bool rises) {
+        const double ratio = rises ? rise_ratio : fall_ratio;
+        const double delay = anchor[rises ? TableKind::cell_rise : TableKind::cell_fall] * nano;
+        const double transition = anchor[rises ? TableKind::rise_transition : TableKind::fall_transition] * nano;
+        EdgeSize size;
+        size.stop = edge_start + ramp
+                    + size_margin * std::max(ratio, 1.0) * (std::abs(delay) + tail_transitions * transition);
+        size.step = std::max(transition * ratio / plan.steps, size.stop / plan.window_steps);
+        return size;
+    };
+    const bool rises_first = plan.group.output_rises_first();
+    return {edge(rises_first), edge(!rises_first)};
 }
 
 spice::Job leakage_job(const Context& context, double gmin)
@@ -359,31 +482,16 @@ spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& pl
     spice::Job job;
     int index = 0;
     for (const auto& plan : plans) {
-        std::string levels;
-        for (const auto& [pin, high] : plan.state.levels)
-            levels
-                += "alter @" + source_name(pin) + "[pwl] = [ 0 " + level(high, vdd) + " 1 " + level(high, vdd) + " ]\n";
+        const std::string levels = held_levels(plan.state, vdd);
         const double ramp = full_ramp(t, plan.slew);
-        const double start = edge_start;
-        const double stop = start + ramp + settle_time;
+        const double stop = edge_start + ramp + settle_time;
         for (bool rise : {true, false}) {
-            points += spice::render(point_template,
-                                    {{"levels", levels},
-                                     {"pwl_vector", "@" + source_name(plan.pin) + "[pwl]"},
-                                     {"from", level(!rise, vdd)},
-                                     {"to", level(rise, vdd)},
-                                     {"start", spice_number(start)},
-                                     {"end", spice_number(start + ramp)},
-                                     {"stop", spice_number(stop)},
-                                     {"step", spice_number(std::min(ramp / ramp_steps, largest_step))},
-                                     {"source", source_name(plan.pin)},
-                                     {"pin", plan.pin},
-                                     {"slew_first", spice_number((rise ? t.slew_lower : t.slew_upper) * vdd)},
-                                     {"slew_second", spice_number((rise ? t.slew_upper : t.slew_lower) * vdd)},
-                                     {"edge", rise ? "rise" : "fall"},
-                                     {"vdd", spice_number(vdd)},
-                                     {"index", std::to_string(index++)}},
-                                    "pin_cap_point.sp");
+            auto values = pwl_edge(t, plan.pin, rise, vdd, ramp, stop, std::min(ramp / ramp_steps, largest_step));
+            values.insert({{"levels", levels},
+                           {"source", source_name(plan.pin)},
+                           {"vdd", spice_number(vdd)},
+                           {"index", std::to_string(index++)}});
+            points += spice::render(point_template, values, "pin_cap_point.sp");
             job.expect.points.push_back({vdd, plan.slew * t.derate * nano});
         }
     }
@@ -413,6 +521,138 @@ std::vector<PinCapacitance> read_pin_cap(const spice::Result& result, const std:
         caps.push_back(cap);
     }
     return caps;
+}
+
+std::vector<InputPowerPlan> input_power_plans(const Context& context, const std::vector<TimingGroup>& groups)
+{
+    std::vector<InputPowerPlan> plans;
+    const auto inputs = input_pins(context.cell);
+    std::vector<Function> functions;
+    for (const auto& output : output_pins(context.cell))
+        functions.emplace_back(context.cell.pin(output).function);
+    for (const auto& pin : inputs) {
+        std::vector<std::string> others;
+        for (const auto& other : inputs)
+            if (other != pin)
+                others.push_back(other);
+        const TimingGroup* first = nullptr;
+        for (const auto& group : groups)
+            if (group.input == pin && !first)
+                first = &group;
+        if (!first)
+            throw Error(context.cell.name + "/" + pin + ": no timing group, so no slews for its input power");
+        for (const auto& levels : all_states(others)) {
+            auto low = levels;
+            auto high = levels;
+            low[pin] = false;
+            high[pin] = true;
+            bool still = true;
+            for (const auto& function : functions)
+                still = still && function.evaluate(low) == function.evaluate(high);
+            if (still) {
+                plans.push_back({pin, SideState{levels}, first->index_1});
+                break;
+            }
+        }
+    }
+    return plans;
+}
+
+spice::Job input_power_job(const Context& context, const std::vector<InputPowerPlan>& plans)
+{
+    const auto t = thresholds(context.header);
+    const double vdd = context.condition.vdd;
+    if (plans.empty())
+        throw Error(context.cell.name + ": no pin to measure input power on");
+    std::string sources;
+    for (const auto& pin : input_pins(context.cell))
+        sources += source_name(pin) + " " + pin + " 0 pwl(0 0 1 0)\n";
+    std::string loads, measures, echoes;
+    for (const auto& output : output_pins(context.cell)) {
+        double least = 0;
+        for (const auto& grid : context.cell.pin(output).grids)
+            least = least == 0 ? grid.index_2.front() : std::min(least, grid.index_2.front());
+        loads += "cload_" + output + " " + output + " 0 " + spice_number(least * pico) + "\n";
+        measures += "let m_begin_" + output + " = v(" + output + ")[0]\nlet m_end_" + output + " = v(" + output
+                    + ")[length(v(" + output + ")) - 1]\n";
+        echoes += "echo \"begin_" + output + " = $&m_begin_" + output + "\"\necho \"end_" + output + " = $&m_end_"
+                  + output + "\"\n";
+    }
+
+    const std::string point_template = spice::read_template("input_power_point.sp");
+    std::string points;
+    spice::Job job;
+    int index = 0;
+    for (const auto& plan : plans) {
+        const std::string levels = held_levels(plan.state, vdd);
+        for (double slew : plan.slews) {
+            const double ramp = full_ramp(t, slew);
+            const double stop = edge_start + ramp + input_settle_time;
+            for (bool rise : {true, false}) {
+                auto values = pwl_edge(t, plan.pin, rise, vdd, ramp, stop, ramp / ramp_steps);
+                values.insert({{"levels", levels},
+                               {"output_measures", measures},
+                               {"output_echoes", echoes},
+                               {"index", std::to_string(index++)}});
+                points += spice::render(point_template, values, "input_power_point.sp");
+                std::vector<std::string> names{"charge", "static"};
+                for (const auto& output : output_pins(context.cell)) {
+                    names.push_back("begin_" + output);
+                    names.push_back("end_" + output);
+                }
+                job.expect.points.push_back({vdd, slew * t.derate * nano,
+                                             fmt::format("{} {} at slew {:g} ns, {}", plan.pin,
+                                                         rise ? "rising" : "falling", slew, plan.state.label()),
+                                             names});
+            }
+        }
+    }
+
+    auto values = common_values(context);
+    values["input_sources"] = sources;
+    values["loads"] = loads;
+    values["points"] = points;
+    complete(job, context, "input_power.sp", values, "input_power");
+    return job;
+}
+
+std::vector<InputPower> read_input_power(const spice::Result& result, const Context& context,
+                                         const std::vector<InputPowerPlan>& plans)
+{
+    const double vdd = context.condition.vdd;
+    std::size_t count = 0;
+    for (const auto& plan : plans)
+        count += 2 * plan.slews.size();
+    if (result.points.size() != count)
+        throw Error(context.cell.name + " input power: the run holds " + std::to_string(result.points.size())
+                    + " points, and the plan " + std::to_string(count));
+    std::vector<InputPower> powers;
+    std::size_t k = 0;
+    for (const auto& plan : plans) {
+        InputPower power{plan.pin, plan.slews, {}, {}};
+        for (double slew : plan.slews) {
+            for (bool rise : {true, false}) {
+                const auto& point = result.points[k++];
+                // an output may glitch on the way, but it must start and end at the same rail
+                for (const auto& output : output_pins(context.cell)) {
+                    const double begin = point.value("begin_" + output);
+                    const double end = point.value("end_" + output);
+                    const bool low = begin <= rail_fraction * vdd && end <= rail_fraction * vdd;
+                    const bool high = begin >= (1 - rail_fraction) * vdd && end >= (1 - rail_fraction) * vdd;
+                    if (!low && !high)
+                        throw Error(fmt::format("{}/{} goes from {:.3g} V to {:.3g} V while {} {} at slew {:g} ns with "
+                                                "{}, which should leave it still",
+                                                context.cell.name, output, begin, end, plan.pin,
+                                                rise ? "rises" : "falls", slew, plan.state.label()));
+                }
+                const double span = full_ramp(thresholds(context.header), slew) + input_settle_time;
+                (rise ? power.rise : power.fall)
+                    .push_back(internal_energy(point.value("charge"), point.value("static"), span, vdd, 0, false));
+            }
+        }
+        powers.push_back(power);
+    }
+    return powers;
 }
 
 spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int intervals)

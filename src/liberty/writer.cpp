@@ -108,6 +108,28 @@ void each_table(const Library& library, Visit visit)
             }
 }
 
+template <typename Visit>
+void each_power_table(const Library& library, Visit visit)
+{
+    for (const Cell& cell : library.cells)
+        for (const OutputPin& pin : cell.outputs)
+            for (const InternalPower& power : pin.power) {
+                std::string where = cell.name + "/" + pin.name + " power from " + power.related_pin + " ";
+                visit(power.rise_power, where + "rise_power");
+                visit(power.fall_power, where + "fall_power");
+            }
+}
+
+std::string power_template_name(std::size_t rows, std::size_t columns)
+{
+    return "power_" + std::to_string(rows) + "_" + std::to_string(columns);
+}
+
+std::string input_power_template_name(std::size_t rows)
+{
+    return "power_" + std::to_string(rows);
+}
+
 class Writer {
 public:
     explicit Writer(const Library& library) : library_(library) { }
@@ -115,6 +137,7 @@ public:
     std::string text()
     {
         each_table(library_, [](const Table& table, const std::string& what) { check_table(table, what); });
+        each_power_table(library_, [](const Table& table, const std::string& what) { check_table(table, what); });
 
         out_ << "library (" << plain(library_.name, "library") << ") {\n";
         for (const std::string& comment : library_.comments) {
@@ -198,14 +221,37 @@ private:
         each_table(library_, [&sizes](const Table& table, const std::string&) {
             sizes.emplace(table.index_1.size(), table.index_2.size());
         });
-        for (const auto& [rows, columns] : sizes) {
-            line(1, "lu_table_template (" + template_name(rows, columns) + ") {");
-            simple(2, "variable_1", "input_net_transition");
-            simple(2, "variable_2", "total_output_net_capacitance");
+        for (const auto& [rows, columns] : sizes)
+            table_template("lu_table_template", template_name(rows, columns), "input_net_transition", rows, columns);
+        std::set<std::pair<std::size_t, std::size_t>> power_sizes;
+        each_power_table(library_, [&power_sizes](const Table& table, const std::string&) {
+            power_sizes.emplace(table.index_1.size(), table.index_2.size());
+        });
+        for (const auto& [rows, columns] : power_sizes)
+            table_template("power_lut_template", power_template_name(rows, columns), "input_transition_time", rows,
+                           columns);
+        std::set<std::size_t> input_sizes;
+        for (const Cell& cell : library_.cells)
+            for (const InputPin& pin : cell.inputs)
+                if (!pin.power_index.empty())
+                    input_sizes.insert(pin.power_index.size());
+        for (std::size_t rows : input_sizes) {
+            line(1, "power_lut_template (" + input_power_template_name(rows) + ") {");
+            simple(2, "variable_1", "input_transition_time");
             line(2, "index_1 (" + placeholder(rows) + ");");
-            line(2, "index_2 (" + placeholder(columns) + ");");
             line(1, "}");
         }
+    }
+
+    void table_template(const std::string& group, const std::string& name, const std::string& slew_variable,
+                        std::size_t rows, std::size_t columns)
+    {
+        line(1, group + " (" + name + ") {");
+        simple(2, "variable_1", slew_variable);
+        simple(2, "variable_2", "total_output_net_capacitance");
+        line(2, "index_1 (" + placeholder(rows) + ");");
+        line(2, "index_2 (" + placeholder(columns) + ");");
+        line(1, "}");
     }
 
     static std::string placeholder(std::size_t count)
@@ -282,8 +328,29 @@ private:
         simple(3, "capacitance", number(pin.capacitance, where + " capacitance"));
         simple(3, "rise_capacitance", number(pin.rise_capacitance, where + " rise_capacitance"));
         simple(3, "fall_capacitance", number(pin.fall_capacitance, where + " fall_capacitance"));
+        if (!(pin.max_transition > 0))
+            throw Error("Liberty writer: " + where + " max_transition must be positive");
+        simple(3, "max_transition", number(pin.max_transition, where + " max_transition"));
         simple(3, "related_power_pin", "VPWR");
         simple(3, "related_ground_pin", "VGND");
+        if (!pin.power_index.empty()) {
+            const std::size_t rows = pin.power_index.size();
+            if (rows < 2 || pin.rise_power.size() != rows || pin.fall_power.size() != rows)
+                throw Error("Liberty writer: " + where + " input power needs two or more slews and a value at each");
+            for (std::size_t k = 1; k < rows; ++k)
+                if (!(pin.power_index[k] > pin.power_index[k - 1]))
+                    throw Error("Liberty writer: " + where + " input power index is not strictly increasing");
+            line(3, "internal_power () {");
+            for (const auto& [kind, values] :
+                 {std::pair<const char*, const std::vector<double>*>{"rise_power", &pin.rise_power},
+                  {"fall_power", &pin.fall_power}}) {
+                line(4, std::string(kind) + " (" + input_power_template_name(rows) + ") {");
+                line(5, "index_1 (" + number_row(pin.power_index, 0, rows, where + " " + kind) + ");");
+                line(5, "values (" + number_row(*values, 0, rows, where + " " + kind) + ");");
+                line(4, "}");
+            }
+            line(3, "}");
+        }
         line(2, "}");
     }
 
@@ -319,14 +386,27 @@ private:
             write_table("fall_transition", arc.fall_transition);
             line(3, "}");
         }
+        for (const InternalPower& power : pin.power) {
+            if (inputs.count(power.related_pin) == 0)
+                throw Error("Liberty writer: " + where + " has internal power from '" + power.related_pin
+                            + "', which is not an input pin of the cell");
+            line(3, "internal_power () {");
+            simple(4, "related_pin", quoted(power.related_pin, where + " related_pin"));
+            if (!power.when.empty())
+                simple(4, "when", quoted(power.when, where + " when"));
+            write_table("rise_power", power.rise_power, power_template_name);
+            write_table("fall_power", power.fall_power, power_template_name);
+            line(3, "}");
+        }
         line(2, "}");
     }
 
-    void write_table(const std::string& kind, const Table& table)
+    void write_table(const std::string& kind, const Table& table,
+                     std::string (*name_of)(std::size_t, std::size_t) = template_name)
     {
         std::size_t rows = table.index_1.size();
         std::size_t columns = table.index_2.size();
-        line(4, kind + " (" + template_name(rows, columns) + ") {");
+        line(4, kind + " (" + name_of(rows, columns) + ") {");
         line(5, "index_1 (" + number_row(table.index_1, 0, rows, kind) + ");");
         line(5, "index_2 (" + number_row(table.index_2, 0, columns, kind) + ");");
         for (std::size_t i = 0; i < rows; ++i) {

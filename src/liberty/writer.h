@@ -17,11 +17,26 @@ struct TimingArc {
     Table fall_transition;
 };
 
+// energy per output edge (pJ) on the timing group's index; when is empty unless the related pin has a
+// timing group of each sense
+struct InternalPower {
+    std::string related_pin;
+    std::string when;
+    Table rise_power;
+    Table fall_power;
+};
+
 struct InputPin {
     std::string name;
     double capacitance = 0;  // pF, mean of rise and fall
     double rise_capacitance = 0;
     double fall_capacitance = 0;
+    double max_transition = 0;  // ns, the largest slew of the tables that the pin is related to
+    // energy per input edge (pJ) over input slew (ns) where the pin can switch with the outputs still;
+    // empty where it cannot
+    std::vector<double> power_index;
+    std::vector<double> rise_power;
+    std::vector<double> fall_power;
 };
 
 struct OutputPin {
@@ -30,6 +45,7 @@ struct OutputPin {
     double max_capacitance = 0;  // pF, the largest characterised load
     double max_transition = 0;   // ns
     std::vector<TimingArc> arcs;
+    std::vector<InternalPower> power;
 };
 
 struct LeakageState {

@@ -317,7 +317,7 @@ private:
             fail(fmt::format("value before the first point: '{}'", printable(raw)));
         double value = 0;
         if (!parse_number(rest, value))
-            fail(fmt::format("{} is not a number: '{}'", std::string(name), printable(raw)));
+            fail(fmt::format("{}{} is not a number: '{}'", where(), std::string(name), printable(raw)));
         if (!current_->values.emplace(std::string(name), value).second)
             fail(fmt::format("{} printed twice in point {}", std::string(name), current_->index));
     }
@@ -337,6 +337,9 @@ private:
             current_.reset();
             return;
         }
+        for (const auto& name : plan.values)
+            if (!current_->values.count(name))
+                fail_log(fmt::format("{}does not print {}", where(), name));
         if (plan.supply)
             check_applied("vdd_applied", *plan.supply, supply_tolerance, "V");
         if (plan.slew)
@@ -345,14 +348,23 @@ private:
         current_.reset();
     }
 
+    // "point k (label): ", the current point as the messages name it
+    std::string where() const
+    {
+        if (!current_)
+            return {};
+        const auto& label = expect_.points.at(current_->index).label;
+        return fmt::format("point {}{}: ", current_->index, label.empty() ? "" : " (" + label + ")");
+    }
+
     void check_applied(const std::string& name, double planned, double tolerance, const char* unit) const
     {
         const auto found = current_->values.find(name);
         if (found == current_->values.end())
-            fail_log(fmt::format("point {} does not print {}", current_->index, name));
+            fail_log(fmt::format("{}does not print {}", where(), name));
         if (std::abs(found->second - planned) > tolerance * std::abs(planned))
-            fail_log(fmt::format("point {} applied {} = {:g} {}, planned {:g} {}", current_->index, name, found->second,
-                                 unit, planned, unit));
+            fail_log(fmt::format("{}applied {} = {:g} {}, planned {:g} {}", where(), name, found->second, unit, planned,
+                                 unit));
     }
 
     const Expectation& expect_;

@@ -13,6 +13,8 @@ namespace orvts::spice {
 struct PointPlan {
     std::optional<double> supply;  // V, compared with the point's vdd_applied
     std::optional<double> slew;    // s, compared with the point's slew_applied
+    std::string label;             // names the point in messages, e.g. its slew, load and side state
+    std::vector<std::string> values;  // names that the point must print
 };
 
 // A table that a deck writes with wrdata under wr_singlescale and wr_vecnames: a header line of

@@ -580,6 +580,27 @@ bool meets_ztc_mark(double gate, double current_per_um)
            && std::abs(current_per_um - ztc_mark_current) <= ztc_current_tolerance;
 }
 
+double on_current(const DeviceData& data, const std::string& flavour, const cell::Condition& condition)
+{
+    const auto p = std::find(cell::grid_processes.begin(), cell::grid_processes.end(), condition.process);
+    const auto t = std::find(cell::grid_temperatures.begin(), cell::grid_temperatures.end(), condition.temperature);
+    if (p == cell::grid_processes.end() || t == cell::grid_temperatures.end())
+        throw Error("condition " + condition.name + " is not on the device grid");
+    for (std::size_t d = 0; d < data.devices.size(); ++d) {
+        if (data.devices[d].flavour != flavour || !data.devices[d].cell)
+            continue;
+        const auto& curve = data.curves.at(p - cell::grid_processes.begin())
+                                .at(t - cell::grid_temperatures.begin())
+                                .at(device::bias_point(condition.vdd))
+                                .at(d);
+        const double current = std::abs(curve.current_at(condition.vdd));
+        if (!(current > 0))
+            throw Error(data.devices[d].label() + " draws no current at " + condition.name);
+        return current;
+    }
+    throw Error("no cell geometry of " + flavour + " among the devices");
+}
+
 const std::vector<std::filesystem::path>& device_outputs()
 {
     static const std::vector<std::filesystem::path> files{"devices.csv", "playback.csv", "devices.md"};

@@ -82,6 +82,9 @@ constexpr double ztc_gate_tolerance = 0.005;   // V
 constexpr double ztc_current_tolerance = 0.5;  // uA/um
 bool meets_ztc_mark(double gate, double current_per_um);
 
+// |ID| of the first cell geometry of a flavour at |VGS| = |VDS| = the supply of a condition of the grid
+double on_current(const DeviceData& data, const std::string& flavour, const cell::Condition& condition);
+
 // devices.csv, playback.csv and devices.md, in the output folder
 const std::vector<std::filesystem::path>& device_outputs();
 

@@ -17,7 +17,12 @@ struct CellResult {
     cell::LeakageRun leakage;
     std::map<std::string, cell::Samples> samples;                 // by group id
     std::map<std::string, std::vector<double>> index_1, index_2;  // by group id, this condition's index
+    std::vector<cell::InputPower> input_power;                    // pins that can switch with the outputs still
 };
+
+// the last index_1 value over the tables that the pin is related to, at this condition's index
+double input_max_transition(const std::vector<cell::TimingGroup>& groups, const CellResult& result,
+                            const std::string& pin);
 
 // The library of one condition, with cell_leakage_power the mean of the per-state leakage.
 liberty::Library build_library(const Config& config, const Options& options, const Setup& setup,

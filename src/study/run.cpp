@@ -16,6 +16,7 @@
 #include "study/frozen_index.h"
 #include "study/library.h"
 #include "study/steps.h"
+#include "study/tables.h"
 
 namespace orvts::study {
 
@@ -28,7 +29,8 @@ namespace {
 // Leakage runs at gmin 1e-15 S, and the second simulation at 1e-17 S shows that gmin adds nothing to it.
 constexpr double leakage_gmin = 1e-15;
 constexpr double second_gmin = 1e-17;
-constexpr int normal_steps = 40;  // time points over the output transition
+constexpr int normal_steps = 40;           // time points over the output transition
+constexpr int normal_window_steps = 1000;  // time points over the measured transient at least
 constexpr int finer_factor = 100;
 constexpr int refine_passes = 3;
 constexpr std::size_t check_centres = 2;  // the centres with the largest anchor miss, checked at every condition
@@ -38,33 +40,10 @@ constexpr int ac_intervals = 360;
 constexpr std::size_t finer_point = 3;  // the kit's fourth slew and fourth load
 constexpr double finer_relative = 0.01;
 constexpr double finer_absolute = 0.0005;  // ns
+constexpr double energy_relative = 0.02;
+constexpr double energy_absolute = 0.0005;  // pJ
 constexpr double capacitance_relative = 0.10;
 constexpr double leakage_relative = 0.10;
-
-struct ArcRequest {
-    const cell::Context* context;
-    cell::ArcPlan plan;
-    Samples samples;
-};
-
-void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::string& step)
-{
-    // the decks with the most transients go first, so that no worker is left with a long one at the end
-    std::vector<std::size_t> order;
-    for (std::size_t k = 0; k < requests.size(); ++k)
-        order.push_back(k);
-    auto cost = [&](std::size_t k) { return requests[k].plan.points.size() * requests[k].plan.group.states.size(); };
-    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return cost(a) > cost(b); });
-
-    auto job_of = [&](std::size_t n, int doublings) {
-        auto plan = requests[order[n]].plan;
-        plan.window_doublings = doublings;
-        return cell::arc_job(*requests[order[n]].context, plan);
-    };
-    auto results = run_doubling(pool, order.size(), job_of, step, cell::max_window_doublings);
-    for (std::size_t n = 0; n < order.size(); ++n)
-        requests[order[n]].samples = cell::read_arc(results[n], requests[order[n]].plan);
-}
 
 std::vector<GridPoint> missing(const std::vector<GridPoint>& wanted, const Samples& have)
 {
@@ -208,8 +187,9 @@ int refine_study(const Config& config, const Options& options)
             auto wanted = cell::grid_points(work[k].index_1, work[k].index_2);
             auto middle = cell::centres(work[k].index_1, work[k].index_2);
             wanted.insert(wanted.end(), middle.begin(), middle.end());
-            requests.push_back(
-                {&contexts.at(work[k].cell), {work[k].group, missing(wanted, work[k].samples), 0, normal_steps}, {}});
+            requests.push_back({&contexts.at(work[k].cell),
+                                {work[k].group, missing(wanted, work[k].samples), 0, normal_steps, normal_window_steps},
+                                {}});
             owners.push_back(k);
         }
         if (requests.empty())
@@ -294,8 +274,7 @@ int run_study(const Config& config, const Options& options)
         auto outcomes = run_all(pool, jobs, "leakage");
         for (std::size_t k = 0; k < jobs.size(); ++k) {
             auto run = cell::read_leakage(outcomes[k].result, *owners[k]);
-            if (owners[k]->condition.name == config.anchor)
-                cell::confirm_truth_table(*owners[k], run);
+            cell::confirm_truth_table(*owners[k], run);
             results[owners[k]->condition.name][owners[k]->cell.name].leakage = run;
         }
     }
@@ -312,10 +291,42 @@ int run_study(const Config& config, const Options& options)
                 auto points = cell::grid_points(found->second.index_1, found->second.index_2);
                 for (const auto& point : found->second.checks)
                     points.push_back(point);
-                requests.push_back({&context, {group, points, 0, normal_steps}, {}});
+                requests.push_back({&context, {group, points, 0, normal_steps, normal_window_steps}, {}, {}});
             }
         }
-        run_arcs(pool, requests, "tables");
+
+        // the anchor first, whose side states size the windows of the other conditions
+        std::vector<ArcRequest> anchor, others;
+        for (auto& request : requests)
+            (request.context->condition.name == config.anchor ? anchor : others).push_back(std::move(request));
+        run_arcs(pool, anchor, "tables at the anchor");
+        std::map<std::pair<std::string, std::string>, const ArcRequest*> at_anchor;  // (cell, group)
+        for (const auto& request : anchor)
+            at_anchor[{request.context->cell.name, request.plan.group.id()}] = &request;
+        for (auto& request : others) {
+            const auto& source = *at_anchor.at({request.context->cell.name, request.plan.group.id()});
+            const auto ratio = [&](bool pmos) {
+                for (const auto& [flavour, sizes] : request.context->netlist.geometries())
+                    if ((flavour.compare(0, 5, "pfet_") == 0) == pmos)
+                        return on_current(devices, flavour, source.context->condition)
+                               / on_current(devices, flavour, request.context->condition);
+                throw Error(request.context->cell.name + " has no " + (pmos ? "PMOS" : "NMOS") + " device");
+            };
+            const double fall_ratio = ratio(false);
+            const double rise_ratio = ratio(true);
+            for (const auto& point : request.plan.points) {
+                std::vector<cell::PointSize> sizes;
+                for (const auto& entry : source.states.at(point))
+                    sizes.push_back(cell::size_from_anchor(*request.context, request.plan, point.first, entry,
+                                                           fall_ratio, rise_ratio));
+                request.plan.sizes[point] = sizes;
+            }
+        }
+        run_arcs(pool, others, "tables");
+        requests.clear();
+        for (auto* part : {&anchor, &others})
+            for (auto& request : *part)
+                requests.push_back(std::move(request));
     }
 
     // check centres; a miss adds the centre to this condition's index
@@ -341,10 +352,10 @@ int run_study(const Config& config, const Options& options)
             result.index_1[group.id()] = index_1;
             result.index_2[group.id()] = index_2;
             if (added) {
-                additions.push_back(
-                    {request.context,
-                     {group, missing(cell::grid_points(index_1, index_2), request.samples), 0, normal_steps},
-                     {}});
+                additions.push_back({request.context,
+                                     {group, missing(cell::grid_points(index_1, index_2), request.samples), 0,
+                                      normal_steps, normal_window_steps},
+                                     {}});
                 owners.push_back(k);
             }
         }
@@ -373,9 +384,28 @@ int run_study(const Config& config, const Options& options)
                 = cell::read_pin_cap(outcomes[k].result, owners[k].second);
     }
 
+    // input power, where a pin can switch with the outputs still
+    {
+        StepTimer timer("input power");
+        std::vector<spice::Job> jobs;
+        std::vector<std::pair<const cell::Context*, std::vector<cell::InputPowerPlan>>> owners;
+        for (auto& [key, context] : contexts) {
+            auto plans = cell::input_power_plans(context, setup.groups.at(key.second));
+            if (plans.empty())
+                continue;
+            jobs.push_back(cell::input_power_job(context, plans));
+            owners.emplace_back(&context, plans);
+        }
+        auto outcomes = run_all(pool, jobs, "input power");
+        for (std::size_t k = 0; k < jobs.size(); ++k)
+            results[owners[k].first->condition.name][owners[k].first->cell.name].input_power
+                = cell::read_input_power(outcomes[k].result, *owners[k].first, owners[k].second);
+    }
+
     // second simulations at the anchor
     std::vector<std::string> second_lines;
     bool second_ok = true;
+    std::string second_problems;
     {
         StepTimer timer("second simulations");
         std::vector<ArcRequest> finer;
@@ -390,7 +420,8 @@ int run_study(const Config& config, const Options& options)
                                  {group,
                                   {{group.index_1.at(finer_point), group.index_2.at(finer_point)}},
                                   0,
-                                  normal_steps * finer_factor},
+                                  normal_steps * finer_factor,
+                                  normal_window_steps * finer_factor},
                                  {}});
             for (const auto& plan : cell::pin_cap_plans(context, setup.groups.at(cell))) {
                 jobs.push_back(cell::pin_cap_ac_job(context, plan, ac_intervals));
@@ -406,44 +437,58 @@ int run_study(const Config& config, const Options& options)
         run_arcs(pool, finer, "finer step");
         auto outcomes = run_all(pool, jobs, "second simulations");
 
-        auto line = [&](const std::string& cell, const std::string& what, double value, double second, double relative,
-                        double absolute, const std::string& unit) {
-            bool ok = agrees(value, second, relative, absolute);
-            second_ok = second_ok && ok;
+        // a miss listed under orvts:second: in signoff/pending is reported as listed and does not fail the run
+        const auto listed = pending_items(options.root / "signoff/pending", "orvts:second:");
+        std::vector<std::pair<std::string, bool>> outcomes_by_item;
+        auto line = [&](const std::string& cell, const std::string& item, const std::string& what, double value,
+                        double second, double relative, double absolute, const std::string& unit) {
+            const bool ok = agrees(value, second, relative, absolute);
+            const std::string key = short_name(cell) + "/" + item;
+            outcomes_by_item.emplace_back(key, ok);
             second_lines.push_back(fmt::format("| {} | {} | {:.6g} | {:.6g} | {} | {:+.2f}% | {} |", short_name(cell),
                                                what, value, second, unit, 100 * (value - second) / std::abs(second),
-                                               ok ? "agrees" : "DIFFERS"));
+                                               ok                  ? "agrees"
+                                               : listed.count(key) ? "DIFFERS, listed"
+                                                                   : "DIFFERS"));
         };
         for (auto& request : finer) {
             const auto& cell = request.context->cell.name;
             const auto& point = request.plan.points.front();
             const auto& normal = results[config.anchor][cell].samples.at(request.plan.group.id()).at(point);
             for (cell::TableKind kind : cell::table_kinds)
-                line(cell,
+                line(cell, request.plan.group.id(),
                      fmt::format("{} {} at ({:g} ns, {:g} pF), step 1/{}", request.plan.group.id(),
                                  cell::table_name(kind), point.first, point.second, finer_factor),
                      normal[kind], request.samples.at(point)[kind], finer_relative, finer_absolute, "ns");
+            const auto& fine = request.samples.at(point);
+            const auto where = fmt::format("{} internal energy at ({:g} ns, {:g} pF), step 1/{}",
+                                           request.plan.group.id(), point.first, point.second, finer_factor);
+            line(cell, request.plan.group.id(), "rise " + where, normal.rise_energy, fine.rise_energy, energy_relative,
+                 energy_absolute, "pJ");
+            line(cell, request.plan.group.id(), "fall " + where, normal.fall_energy, fine.fall_energy, energy_relative,
+                 energy_absolute, "pJ");
         }
         for (std::size_t k = 0; k < ac_count; ++k) {
             const auto& [context, plan] = ac_owners[k];
             double ac = cell::read_pin_cap_ac(outcomes[k].result, context->condition.vdd, ac_intervals);
             for (const auto& cap : results[config.anchor][context->cell.name].caps)
                 if (cap.pin == plan.pin) {
-                    line(context->cell.name, plan.pin + " rise capacitance against small-signal AC", cap.rise, ac,
-                         capacitance_relative, 0, "pF");
-                    line(context->cell.name, plan.pin + " fall capacitance against small-signal AC", cap.fall, ac,
-                         capacitance_relative, 0, "pF");
+                    line(context->cell.name, plan.pin, plan.pin + " rise capacitance against small-signal AC", cap.rise,
+                         ac, capacitance_relative, 0, "pF");
+                    line(context->cell.name, plan.pin, plan.pin + " fall capacitance against small-signal AC", cap.fall,
+                         ac, capacitance_relative, 0, "pF");
                 }
         }
         for (std::size_t k = 0; k < leak_owners.size(); ++k) {
             auto second = cell::read_leakage(outcomes[ac_count + k].result, *leak_owners[k]);
             const auto& first = results[config.anchor][leak_owners[k]->cell.name].leakage;
             for (std::size_t s = 0; s < first.states.size(); ++s)
-                line(leak_owners[k]->cell.name,
+                line(leak_owners[k]->cell.name, "leakage",
                      fmt::format("leakage at {}, gmin {:g} against {:g}", cell::when_expression(first.states[s]),
                                  leakage_gmin, second_gmin),
                      first.power[s], second.power[s], leakage_relative, 0, "nW");
         }
+        second_ok = misses_listed(outcomes_by_item, listed, second_problems);
     }
 
     // liberty
@@ -467,6 +512,18 @@ int run_study(const Config& config, const Options& options)
               + "\n\n| cell | figure | value | second | unit | difference | result |\n|---|---|---|---|---|---|---|\n";
     for (const auto& text : second_lines)
         report += text + "\n";
+    report += "\n## Cost of the tables\n\nA point is one slew and load in one side state, both edges. Points read "
+              "from the cache cost nothing here.\n\n| cell | condition | points | ngspice (s) | s per point |\n"
+              "|---|---|---|---|---|\n";
+    std::map<std::pair<std::string, std::string>, std::pair<std::size_t, double>> costs;  // (cell, condition)
+    for (const auto& request : requests) {
+        auto& cost = costs[{short_name(request.context->cell.name), request.context->condition.name}];
+        cost.first += request.plan.points.size() * request.plan.group.states.size();
+        cost.second += request.seconds;
+    }
+    for (const auto& [key, cost] : costs)
+        report += fmt::format("| {} | {} | {} | {:.1f} | {:.3f} |\n", key.first, key.second, cost.first, cost.second,
+                              cost.second / cost.first);
     const auto& totals = pool.totals();
     report += fmt::format("\n## Runs\n\n{} jobs, {} from the cache, {} points simulated, {:.0f} s of ngspice.\n",
                           totals.jobs, totals.cached, totals.points, totals.seconds);
@@ -476,7 +533,7 @@ int run_study(const Config& config, const Options& options)
     std::cout << fmt::format("run: report.md, liberty/direct/ for {} conditions and the device files written to {}\n",
                              config.conditions.size(), config.output.string());
     if (!second_ok) {
-        std::cerr << "orvts: a second simulation differs from its figure beyond its tolerance\n";
+        std::cerr << "orvts: second simulations and signoff/pending disagree:" << second_problems << "\n";
         return 1;
     }
     return devices.holds ? 0 : 1;

@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace orvts::study {
 
@@ -34,9 +35,11 @@ std::vector<spice::Outcome> run_all(spice::Pool& pool, const std::vector<spice::
 
 std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
                                         const std::function<spice::Job(std::size_t item, int doublings)>& job_of,
-                                        const std::string& step, int max_doublings)
+                                        const std::string& step, int max_doublings, std::vector<double>* seconds)
 {
     std::vector<spice::Result> results(count);
+    if (seconds)
+        seconds->assign(count, 0);
     std::vector<std::size_t> pending(count);
     for (std::size_t k = 0; k < count; ++k)
         pending[k] = k;
@@ -49,6 +52,8 @@ std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
         std::vector<std::size_t> again;
         std::string failures, crossings;
         for (std::size_t n = 0; n < pending.size(); ++n) {
+            if (seconds)
+                (*seconds)[pending[n]] += outcomes[n].seconds;
             const auto line = "\n  " + jobs[n].name + " (build/failed/" + outcomes[n].key + "): " + outcomes[n].error;
             if (outcomes[n].ok)
                 results[pending[n]] = std::move(outcomes[n].result);
@@ -66,6 +71,42 @@ std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
         pending = again;
     }
     return results;
+}
+
+std::set<std::string> pending_items(const std::filesystem::path& file, const std::string& prefix)
+{
+    std::set<std::string> items;
+    for (const auto& line : split_lines(read_whole_file(file))) {
+        const auto key = line.substr(0, line.find_first_of(" \t"));
+        if (key.compare(0, prefix.size(), prefix) != 0)
+            continue;
+        if (key.size() == prefix.size() || key.size() == line.size())
+            throw Error(file.string() + ": row '" + line + "' names no item or gives no reason");
+        items.insert(key.substr(prefix.size()));
+    }
+    return items;
+}
+
+bool misses_listed(const std::vector<std::pair<std::string, bool>>& outcomes, const std::set<std::string>& listed,
+                   std::string& problems)
+{
+    std::set<std::string> missed;
+    bool holds = true;
+    for (const auto& [item, ok] : outcomes) {
+        if (ok)
+            continue;
+        missed.insert(item);
+        if (!listed.count(item)) {
+            problems += "\n  " + item + " misses and is not listed";
+            holds = false;
+        }
+    }
+    for (const auto& item : listed)
+        if (!missed.count(item)) {
+            problems += "\n  " + item + " is listed and has no miss";
+            holds = false;
+        }
+    return holds;
 }
 
 namespace {

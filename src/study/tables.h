@@ -1,0 +1,28 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cell/characterise.h"
+#include "spice/pool.h"
+
+namespace orvts::study {
+
+struct ArcRequest {
+    const cell::Context* context = nullptr;
+    cell::ArcPlan plan;
+    cell::Samples samples;      // the worst over the side states
+    cell::StateSamples states;  // each side state's values
+    double seconds = 0;         // ngspice time of its jobs, none when they came from the cache
+};
+
+// A deck's points are split into jobs of at most this many transient pairs (points times side states), so
+// that a long timing group does not leave the other workers idle at the end of a step.
+constexpr std::size_t job_transients = 120;
+
+// Runs every request and fills its samples. A sized point whose window turns out short is run again with
+// a coarse transient, and a coarse one with its window doubled, up to cell::max_window_doublings times.
+void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::string& step,
+              std::size_t transients_per_job = job_transients);
+
+}
