@@ -14,7 +14,7 @@ orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosy
 | `bash scripts/test.sh` | runs the unit and deck tests that `.ci/run` calls |
 | `bash .ci/run` | runs the tests, the CI study and sign-off, and prints `signoff/pending` and the step times |
 
-The CI sample, `bash .ci/run` on two cores of a clean clone, took 516 s in all in the CI run of commit 2d06a40: 188 s for the build and tests, 314 s for the study and 14 s for sign-off.
+The CI sample, `bash .ci/run` on two cores of a clean clone, took 2,522 s in all in the CI run of commit edad63d: 213 s for the build and tests, 2,253 s for the study and 56 s for sign-off.
 
 ## Commands
 
