@@ -395,3 +395,115 @@ TEST(CellRefine, PointThatIsNoCentreFails)
     EXPECT_NO_THROW(cell::test_centres(samples, index_1, index_2, {{0.2, 0.02}}));
     EXPECT_THROW(cell::test_centres(samples, index_1, index_2, {{0.2, 0.03}}), Error);
 }
+
+namespace {
+
+kit::LibertyHeader kit_thresholds()
+{
+    kit::LibertyHeader header;
+    header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+    header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+    header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
+    header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
+    header.slew_derate_from_library = 1;
+    return header;
+}
+
+// one pin, one slew: a rising and a falling point with the output at begin and end
+spice::Result input_power_result(double begin, double end)
+{
+    spice::Result result;
+    for (int k = 0; k < 2; ++k) {
+        spice::Point point;
+        point.index = k;
+        point.values = {{"charge", -1e-15}, {"static", 0}, {"begin_Y", begin}, {"end_Y", end}};
+        result.points.push_back(point);
+    }
+    return result;
+}
+
+}
+
+TEST(CellInputPower, FirstStateThatLeavesTheOutputsStill)
+{
+    cell::Context context;
+    context.cell = made_up_cell(
+        "(!A1&!B1) | (!A2&!B1)",
+        {grid("A1", "negative_unate"), grid("A2", "negative_unate"), grid("B1", "negative_unate")}, {"A1", "A2", "B1"});
+    const auto plans = cell::input_power_plans(context, cell::derive_groups(context.cell));
+    ASSERT_EQ(plans.size(), 3u);
+    EXPECT_EQ(plans[0].pin, "A1");
+    EXPECT_EQ(plans[0].state.label(), "A2=0 B1=0");
+    EXPECT_EQ(plans[1].state.label(), "A1=0 B1=0");
+    EXPECT_EQ(plans[2].pin, "B1");
+    EXPECT_EQ(plans[2].state.label(), "A1=1 A2=1");
+    EXPECT_EQ(plans[2].slews, (std::vector<double>{0.01, 0.1, 1.0, 1.5}));
+
+    cell::Context inverter;
+    inverter.cell = made_up_cell("(!A)", {grid("A", "negative_unate")}, {"A"});
+    EXPECT_TRUE(cell::input_power_plans(inverter, cell::derive_groups(inverter.cell)).empty());
+}
+
+TEST(CellInputPower, OutputStartsAndEndsAtOneRail)
+{
+    cell::Context context;
+    context.cell = made_up_cell("(!A&!B)", {grid("A", "negative_unate"), grid("B", "negative_unate")}, {"A", "B"});
+    context.header = kit_thresholds();
+    context.condition = cell::Condition::parse("tt_1v80_27c");
+    const std::vector<cell::InputPowerPlan> plans{{"A", cell::SideState{{{"B", true}}}, {0.01}}};
+
+    // 1.8 V x 1e-15 C drawn, with no static current, is 0.0018 pJ
+    const auto powers = cell::read_input_power(input_power_result(0.0, 0.17), context, plans);
+    ASSERT_EQ(powers.size(), 1u);
+    EXPECT_NEAR(powers[0].rise.at(0), 0.0018, 1e-12);
+    EXPECT_NEAR(powers[0].fall.at(0), 0.0018, 1e-12);
+
+    // a tenth of the supply from the rail is the limit, at either end and either rail
+    EXPECT_THROW(cell::read_input_power(input_power_result(0.0, 0.19), context, plans), Error);
+    EXPECT_THROW(cell::read_input_power(input_power_result(0.19, 0.0), context, plans), Error);
+    EXPECT_NO_THROW(cell::read_input_power(input_power_result(1.8, 1.63), context, plans));
+    EXPECT_THROW(cell::read_input_power(input_power_result(1.8, 1.61), context, plans), Error);
+    EXPECT_THROW(cell::read_input_power(input_power_result(1.8, 0.0), context, plans), Error);
+
+    auto missing = input_power_result(0.0, 0.0);
+    missing.points[1].values.erase("end_Y");
+    EXPECT_THROW(cell::read_input_power(missing, context, plans), Error);
+    auto short_run = input_power_result(0.0, 0.0);
+    short_run.points.pop_back();
+    EXPECT_THROW(cell::read_input_power(short_run, context, plans), Error);
+}
+
+TEST(CellSizing, FromTheAnchorByHand)
+{
+    cell::Context context;
+    context.cell = made_up_cell("(!A)", {grid("A", "negative_unate")}, {"A"});
+    context.header = kit_thresholds();
+    cell::ArcPlan plan;
+    plan.group = cell::derive_groups(context.cell).front();
+    plan.steps = 40;
+    plan.window_steps = 1000;
+    cell::Entry anchor;
+    anchor[cell::TableKind::cell_fall] = 0.1;
+    anchor[cell::TableKind::fall_transition] = 0.08;
+    anchor[cell::TableKind::cell_rise] = 0.12;
+    anchor[cell::TableKind::rise_transition] = 0.1;
+
+    // a 0.6 ns slew is a 1 ns ramp. The output falls first, twice as slow: 20 ps + 1 ns + 1.5 x 2 x
+    // (0.1 + 4 x 0.08) ns = 2.28 ns, step 2 x 0.08 ns / 40 = 4 ps. It rises at half the time, which keeps the
+    // anchor's window: 20 ps + 1 ns + 1.5 x (0.12 + 4 x 0.1) ns = 1.8 ns, step 1.8 ns / 1000 = 1.8 ps.
+    const auto size = cell::size_from_anchor(context, plan, 0.6, anchor, 2.0, 0.5);
+    EXPECT_NEAR(size.first.stop, 2.28e-9, 1e-15);
+    EXPECT_NEAR(size.first.step, 4e-12, 1e-18);
+    EXPECT_NEAR(size.second.stop, 1.8e-9, 1e-15);
+    EXPECT_NEAR(size.second.step, 1.8e-12, 1e-18);
+    EXPECT_THROW(cell::size_from_anchor(context, plan, 0.6, anchor, 0.0, 0.5), Error);
+    EXPECT_THROW(cell::size_from_anchor(context, plan, 0.6, anchor, 2.0, -1.0), Error);
+}
+
+TEST(CellEnergy, UnusableFiguresFail)
+{
+    EXPECT_NEAR(cell::internal_energy(-1e-15, 0, 1e-9, 1.8, 0, false), 0.0018, 1e-12);
+    EXPECT_THROW(cell::internal_energy(std::nan(""), 0, 1e-9, 1.8, 0, false), Error);
+    EXPECT_THROW(cell::internal_energy(-1e-15, 0, 0, 1.8, 0, false), Error);
+    EXPECT_THROW(cell::internal_energy(-1e-15, 0, 1e-9, 1.8, -0.001, true), Error);
+}
