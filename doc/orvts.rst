@@ -246,7 +246,7 @@ The prediction methods are not built yet. When they are, a multi-stage arc (fa_1
 Output files
 ------------
 
-The files of a run are planned before its first job. The output folder and each of its subfolders are made, and a trial file is written and removed in each, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation. Each file is then written under a temporary name beside its target and renamed only when every file of the run has been written, so that a failed run leaves no file of its own behind and keeps those of the run before. ``orvts devices`` and ``orvts refine`` write their files in the same way.
+The files of a run are planned before its first job. The output folder and each of its subfolders are made, and a trial file is written and removed in each, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation. Each file is then written under a temporary name beside its target and renamed only when every file of the run has been written, so that a run that fails before then leaves no file of its own behind and keeps those of the run before. The renames follow a last check that no target has become a folder; a rename that fails after that leaves the files renamed before it in place. ``orvts devices`` and ``orvts refine`` write their files in the same way.
 
 Results of the CI sample
 ------------------------

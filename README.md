@@ -32,7 +32,7 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 2,522 s in all
 | file in the output folder | contents |
 |---|---|
 | `liberty/direct/<condition>.lib` | the directly characterised library of each condition |
-| `report.md` | check centres, second simulations and run totals |
+| `report.md` | check centres, second simulations, the ngspice cost per point of each cell and condition, and run totals |
 | `devices.csv`, `playback.csv`, `devices.md` | device parameters, model playback and the device report |
 
 The committed reports of a CI run are in `reports/`, with `reports/README.md` naming the run of each.
