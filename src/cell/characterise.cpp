@@ -397,7 +397,10 @@ spice::Job leakage_job(const Context& context, double gmin)
             point_template,
             {{"levels", levels}, {"power", power}, {"index", std::to_string(index++)}, {"outputs", outputs}},
             "leakage_point.sp");
-        job.expect.points.push_back({vdd, std::nullopt});
+        std::vector<std::string> names{"leakage"};
+        for (const auto& pin : output_pins(context.cell))
+            names.push_back("output_" + pin);
+        job.expect.points.push_back({vdd, std::nullopt, "inputs " + when_expression(state), names});
     }
 
     auto values = common_values(context);
@@ -492,7 +495,10 @@ spice::Job pin_cap_job(const Context& context, const std::vector<PinCapPlan>& pl
                            {"vdd", spice_number(vdd)},
                            {"index", std::to_string(index++)}});
             points += spice::render(point_template, values, "pin_cap_point.sp");
-            job.expect.points.push_back({vdd, plan.slew * t.derate * nano});
+            job.expect.points.push_back({vdd,
+                                         plan.slew * t.derate * nano,
+                                         plan.pin + (rise ? " rising" : " falling") + " with " + plan.state.label(),
+                                         {"capacitance"}});
         }
     }
 
@@ -676,7 +682,8 @@ spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int in
                                  {"bias", spice_number(vdd * k / intervals)},
                                  {"index", std::to_string(k)}},
                                 "pin_cap_ac_point.sp");
-        job.expect.points.push_back({std::nullopt, std::nullopt});
+        job.expect.points.push_back(
+            {std::nullopt, std::nullopt, fmt::format("{} at {:g} V", plan.pin, vdd * k / intervals), {"capacitance"}});
     }
     auto values = common_values(context);
     values["input_sources"] = sources;
