@@ -270,6 +270,7 @@ TEST(CellRefine, MissingSampleFails)
 {
     cell::Samples samples;
     EXPECT_THROW(cell::assemble(samples, {0.1, 0.2}, {0.01, 0.02}, cell::TableKind::cell_rise), Error);
+    EXPECT_THROW(cell::assemble_energy(samples, {0.1, 0.2}, {0.01, 0.02}, true), Error);
 }
 
 TEST(CellPinCap, SweepIntegratesByTrapezoid)

@@ -47,7 +47,7 @@ Expectation good_plan()
 {
     Expectation expect;
     expect.temperature = 27;
-    expect.points = {{1.8, 1.66667e-11}, {1.62, 5.00002e-11}};
+    expect.points = {{1.8, 1.66667e-11, "", {}}, {1.62, 5.00002e-11, "", {}}};
     return expect;
 }
 
@@ -145,7 +145,7 @@ TEST(SpiceParse, ResetTempCaseFails)
 {
     Expectation expect;
     expect.temperature = 125;
-    expect.points = {{1.8, 1.66667e-11}, {1.8, 1.66667e-11}};
+    expect.points = {{1.8, 1.66667e-11, "", {}}, {1.8, 1.66667e-11, "", {}}};
     const auto log = case_log("reset_temp.out");
     const auto message = error_of([&] { parse_output(log, expect, "reset_temp"); });
     EXPECT_NE(message.find("reset_temp"), std::string::npos) << message;
@@ -161,7 +161,7 @@ TEST(SpiceParse, AlterparamCaseFails)
 {
     Expectation expect;
     expect.temperature = 27;
-    expect.points = {{1.8, std::nullopt}, {1.62, std::nullopt}};
+    expect.points = {{1.8, std::nullopt, "", {}}, {1.62, std::nullopt, "", {}}};
     const auto log = case_log("alterparam_noop.out");
     const auto message = error_of([&] { parse_output(log, expect, "alterparam_noop"); });
     EXPECT_NE(message.find("alterparam_noop"), std::string::npos) << message;
@@ -465,7 +465,7 @@ Job divider_job(const fs::path& root)
     job.deck = divider_deck;
     job.inputs = {root / "parts/lower.inc"};
     job.expect.temperature = 27;
-    job.expect.points = {{1.8, std::nullopt}};
+    job.expect.points = {{1.8, std::nullopt, "", {}}};
     return job;
 }
 

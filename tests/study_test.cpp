@@ -156,8 +156,8 @@ TEST(StudyDoubling, ArcDeckWithAnNgspiceErrorIsNotRunAgain)
             pool, 1,
             [&](std::size_t, int doublings) {
                 ++asked;
-                auto job
-                    = cell::arc_job(context, {group, {{group.index_1.front(), group.index_2.front()}}, doublings, 40});
+                auto job = cell::arc_job(
+                    context, {group, {{group.index_1.front(), group.index_2.front()}}, doublings, 40, 1000, {}});
                 const auto at = job.deck.find("xcell ");
                 job.deck.insert(at, "m_stray Y A 0 0 nokit_nfet w=1u l=0.15u\n");
                 return job;
@@ -176,7 +176,8 @@ TEST(StudyDoubling, ArcDeckWithAShortWindowSaysSo)
     const auto kit = clkinv_at_anchor();
     const auto& context = kit.context;
     const auto& group = kit.group;
-    const auto normal = cell::arc_job(context, {group, {{group.index_1.front(), group.index_2.back()}}, 0, 40});
+    const auto normal
+        = cell::arc_job(context, {group, {{group.index_1.front(), group.index_2.back()}}, 0, 40, 1000, {}});
 
     // both coarse windows cut to 40 ps, which the output at the largest load cannot settle in
     auto cut = normal;

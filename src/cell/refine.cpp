@@ -12,19 +12,37 @@ double half_bound(double value_ns)
     return std::max(0.025 * std::abs(value_ns), 0.001);
 }
 
-liberty::Table assemble(const Samples& samples, const std::vector<double>& index_1, const std::vector<double>& index_2,
-                        TableKind kind)
+namespace {
+
+template <typename Value>
+liberty::Table gather(const Samples& samples, const std::vector<double>& index_1, const std::vector<double>& index_2,
+                      const std::string& what, Value value)
 {
     liberty::Table table(index_1, index_2);
     for (std::size_t i = 0; i < index_1.size(); ++i)
         for (std::size_t j = 0; j < index_2.size(); ++j) {
             auto found = samples.find({index_1[i], index_2[j]});
             if (found == samples.end())
-                throw Error("table " + table_name(kind) + ": no simulated value at slew " + spice_number(index_1[i])
-                            + " ns, load " + spice_number(index_2[j]) + " pF");
-            table.at(i, j) = found->second[kind];
+                throw Error("table " + what + ": no simulated value at slew " + spice_number(index_1[i]) + " ns, load "
+                            + spice_number(index_2[j]) + " pF");
+            table.at(i, j) = value(found->second);
         }
     return table;
+}
+
+}
+
+liberty::Table assemble(const Samples& samples, const std::vector<double>& index_1, const std::vector<double>& index_2,
+                        TableKind kind)
+{
+    return gather(samples, index_1, index_2, table_name(kind), [kind](const Entry& entry) { return entry[kind]; });
+}
+
+liberty::Table assemble_energy(const Samples& samples, const std::vector<double>& index_1,
+                               const std::vector<double>& index_2, bool rise)
+{
+    return gather(samples, index_1, index_2, rise ? "rise_power" : "fall_power",
+                  [rise](const Entry& entry) { return rise ? entry.rise_energy : entry.fall_energy; });
 }
 
 std::vector<GridPoint> grid_points(const std::vector<double>& index_1, const std::vector<double>& index_2)

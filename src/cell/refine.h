@@ -12,6 +12,9 @@ double half_bound(double value_ns);
 
 liberty::Table assemble(const Samples& samples, const std::vector<double>& index_1, const std::vector<double>& index_2,
                         TableKind kind);
+// rise_power or fall_power from the entries' internal energies (pJ)
+liberty::Table assemble_energy(const Samples& samples, const std::vector<double>& index_1,
+                               const std::vector<double>& index_2, bool rise);
 
 std::vector<GridPoint> grid_points(const std::vector<double>& index_1, const std::vector<double>& index_2);
 // the centre of every cell of the grid

@@ -1,7 +1,6 @@
 #include "study/library.h"
 
 #include <algorithm>
-#include <fmt/format.h>
 
 #include "cell/refine.h"
 #include "common/error.h"
@@ -21,21 +20,6 @@ double input_max_transition(const std::vector<cell::TimingGroup>& groups, const 
 }
 
 namespace {
-
-liberty::Table energy_table(const cell::Samples& samples, const std::vector<double>& index_1,
-                            const std::vector<double>& index_2, bool rise)
-{
-    liberty::Table table(index_1, index_2);
-    for (std::size_t i = 0; i < index_1.size(); ++i)
-        for (std::size_t j = 0; j < index_2.size(); ++j) {
-            const auto found = samples.find({index_1[i], index_2[j]});
-            if (found == samples.end())
-                throw Error(fmt::format("no sample at slew {:g} ns and load {:g} pF for an internal power table",
-                                        index_1[i], index_2[j]));
-            table.at(i, j) = rise ? found->second.rise_energy : found->second.fall_energy;
-        }
-    return table;
-}
 
 std::string states_expression(const std::vector<cell::SideState>& states)
 {
@@ -79,7 +63,11 @@ liberty::Library build_library(const Config& config, const Options& options, con
         cell.footprint = info.footprint;
         cell.pg_pins = info.pg_pins;
         for (const auto& cap : result.caps) {
-            liberty::InputPin pin{cap.pin, cap.mean(), cap.rise, cap.fall};
+            liberty::InputPin pin;
+            pin.name = cap.pin;
+            pin.capacitance = cap.mean();
+            pin.rise_capacitance = cap.rise;
+            pin.fall_capacitance = cap.fall;
             pin.max_transition = input_max_transition(setup.groups.at(cell_name), result, cap.pin);
             for (const auto& power : result.input_power)
                 if (power.pin == cap.pin) {
@@ -117,8 +105,8 @@ liberty::Library build_library(const Config& config, const Options& options, con
                 liberty::InternalPower power;
                 power.related_pin = group.input;
                 power.when = senses > 1 ? states_expression(group.states) : "";
-                power.rise_power = energy_table(samples, index_1, index_2, true);
-                power.fall_power = energy_table(samples, index_1, index_2, false);
+                power.rise_power = cell::assemble_energy(samples, index_1, index_2, true);
+                power.fall_power = cell::assemble_energy(samples, index_1, index_2, false);
                 pin.power.push_back(power);
             }
             cell.outputs.push_back(pin);

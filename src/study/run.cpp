@@ -45,6 +45,19 @@ constexpr double energy_absolute = 0.0005;  // pJ
 constexpr double capacitance_relative = 0.10;
 constexpr double leakage_relative = 0.10;
 
+// a request for points of one group, measured with the given time steps
+ArcRequest arc_request(const cell::Context* context, const cell::TimingGroup& group, std::vector<GridPoint> points,
+                       int steps = normal_steps, int window_steps = normal_window_steps)
+{
+    ArcRequest request;
+    request.context = context;
+    request.plan.group = group;
+    request.plan.points = std::move(points);
+    request.plan.steps = steps;
+    request.plan.window_steps = window_steps;
+    return request;
+}
+
 std::vector<GridPoint> missing(const std::vector<GridPoint>& wanted, const Samples& have)
 {
     std::vector<GridPoint> points;
@@ -187,9 +200,8 @@ int refine_study(const Config& config, const Options& options)
             auto wanted = cell::grid_points(work[k].index_1, work[k].index_2);
             auto middle = cell::centres(work[k].index_1, work[k].index_2);
             wanted.insert(wanted.end(), middle.begin(), middle.end());
-            requests.push_back({&contexts.at(work[k].cell),
-                                {work[k].group, missing(wanted, work[k].samples), 0, normal_steps, normal_window_steps},
-                                {}});
+            requests.push_back(
+                arc_request(&contexts.at(work[k].cell), work[k].group, missing(wanted, work[k].samples)));
             owners.push_back(k);
         }
         if (requests.empty())
@@ -291,7 +303,7 @@ int run_study(const Config& config, const Options& options)
                 auto points = cell::grid_points(found->second.index_1, found->second.index_2);
                 for (const auto& point : found->second.checks)
                     points.push_back(point);
-                requests.push_back({&context, {group, points, 0, normal_steps, normal_window_steps}, {}, {}});
+                requests.push_back(arc_request(&context, group, points));
             }
         }
 
@@ -352,10 +364,8 @@ int run_study(const Config& config, const Options& options)
             result.index_1[group.id()] = index_1;
             result.index_2[group.id()] = index_2;
             if (added) {
-                additions.push_back({request.context,
-                                     {group, missing(cell::grid_points(index_1, index_2), request.samples), 0,
-                                      normal_steps, normal_window_steps},
-                                     {}});
+                additions.push_back(
+                    arc_request(request.context, group, missing(cell::grid_points(index_1, index_2), request.samples)));
                 owners.push_back(k);
             }
         }
@@ -416,13 +426,9 @@ int run_study(const Config& config, const Options& options)
         for (const auto& cell : config.cells) {
             const auto& context = contexts.at({config.anchor, cell});
             for (const auto& group : setup.groups.at(cell))
-                finer.push_back({&context,
-                                 {group,
-                                  {{group.index_1.at(finer_point), group.index_2.at(finer_point)}},
-                                  0,
-                                  normal_steps * finer_factor,
-                                  normal_window_steps * finer_factor},
-                                 {}});
+                finer.push_back(arc_request(&context, group,
+                                            {{group.index_1.at(finer_point), group.index_2.at(finer_point)}},
+                                            normal_steps * finer_factor, normal_window_steps * finer_factor));
             for (const auto& plan : cell::pin_cap_plans(context, setup.groups.at(cell))) {
                 jobs.push_back(cell::pin_cap_ac_job(context, plan, ac_intervals));
                 ac_owners.emplace_back(&context, plan);
