@@ -16,7 +16,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - A fault patch built with ``cmake --build build`` in signoff's copy keeps the clean binary, so neither fault is planted.
      - high
      - Each fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no path of the project. The kit's model paths are part of the deck text and so of the key.
-     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The faults themselves wait in ``orvts:fault:vth_tempco_sign`` and ``orvts:fault:hvt_as_svt``.
+     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The two ``[[fault]]`` entries of ``hvt_as_svt.patch`` in ``signoff/alpha.toml`` build ``build/fault`` in signoff's copy, and ``signoff run signoff/alpha.toml`` runs them in CI. ``vth_tempco_sign.patch`` waits in ``orvts:fault:vth_tempco_sign``.
    * - 2
      - ``abc -liberty`` stops on a library of the six cells, so mapping fails on every library.
      - high
@@ -26,7 +26,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - A table entry changes sign between conditions, so a ratio of values cannot follow it and 5% of a negative value is negative.
      - high
      - Additive residuals scaled by the load term, and an allowance on the magnitude.
-     - ``orvts:method:alpha``, ``orvts:ledger``. The sign change itself is seen in this project's runs: clkinv_8 ``cell_fall`` at 1.5 ns and 0.5 fF is -22.3 ps at tt_1v80_27c.
+     - ``PredictAdmission.AllowanceIsTheLargerOfFivePercentAndTwoPicoseconds`` (negative entries) and ``PredictModel.FitRecoversAModelTableThatCrossesZero``. In the runs here clkinv_8 ``cell_fall`` at 1.5 ns and 0.5 fF is -22.3 ps at tt_1v80_27c, +112.3 ps at ss_1v62_125c and -99.4 ps at ff_1v95_n40c, and ``predictions.md`` prints both methods' terms there.
    * - 4
      - Project rows that start with a configuration's name make ``signoff run`` stop with SIGNOFF ERROR.
      - high
@@ -46,7 +46,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - With the hvt fault, a ledger that compares names only sees no change.
      - high
      - Rows carry the worst error to 0.1 point, and a hand check of one rise prediction stands beside them.
-     - ``orvts:ledger``, ``orvts:fault:hvt_as_svt``
+     - The ledger compares the worst error to 0.1 point, its table and its entry (``PredictLedger.RowWhoseFigureDiffersFails``). ``PredictHand.AlphaCellRiseOfClkinv8FromTheHvtRow`` is the hand check, and both are ``[[fault]]`` entries of ``signoff/alpha.toml``.
    * - 8
      - ``reset`` returns the temperature to 27 C and ``alterparam`` without ``reset`` changes nothing, so curves at three temperatures come out equal.
      - high
@@ -91,7 +91,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - With the residual scaled by the load-term ratio, a prediction cannot follow a stage whose delay changes sign, such as the mux2i_2 select stage at 1.5 ns, which is +41 ps at the anchor and -65.5 ps at ff_1v95_n40c. The slow-ramp delay is set by the stage's switching threshold, which depends on both flavours.
      - high
      - The table model carries the threshold term (Vm/V - 1/2) times the full ramp time, with Vm solved from both flavours' currents at the condition and its coefficient fixed at one, and a crossover term in the current at Vm.
-     - ``orvts:method:alpha``, ``orvts:method:square`` and ``orvts:method:stages``. The cases of clkinv_8 ``cell_fall`` at 1.5 ns and of the mux2i_2 select stage at ss_1v62_125c and ff_1v95_n40c are written with the methods.
+     - Methods (a) and (b) carry both terms (``PredictModel.*``, ``PredictStage.*``), and ``predictions.md`` prints clkinv_8 ``cell_fall`` at 1.5 ns and 0.5 fF term by term at ss_1v62_125c and ff_1v95_n40c. Fitted over a whole table, the model misses that entry by tens of picoseconds (``reports/predictions_ci.md``). The mux2i_2 select stage waits in ``orvts:method:stages``.
    * - 17
      - An operating point, a coarse and a fine transient per input edge cost 4 to 8 times the one-pulse scheme of the budgets. A few-picosecond output under a 2.5 ns ramp forces a step near 0.1 ps, and six cells would take about 45 min of CI tables on two cores.
      - high
@@ -101,4 +101,4 @@ Each finding of the shared design review of the architecture is listed below wit
      - A method at -3% at both ends of an interval is admitted, but where bilinear interpolation misses the direct midpoint by -2.3% the library is -5.3% between them, and sign-off fails the arc.
      - high
      - Grid entries are admitted within half the allowed error, and simulated midpoints within the whole of it.
-     - ``orvts:ledger``, which holds the admission test with an entry at half the allowance and one 0.1 ps past it. Signoff's arcs check runs on every method library once the methods are built.
+     - ``PredictAdmission.GridEntryAtHalfItsAllowanceIsAdmittedAndATenthOfAPicosecondPastIsNot`` and ``PredictAdmission.MidpointAtItsWholeAllowanceIsAdmittedAndATenthOfAPicosecondPastIsNot``. A midpoint is judged at the bilinear value of the method's table. ``signoff run`` of ``signoff/alpha.toml`` and ``signoff/square.toml`` runs in CI; no arc is admitted yet, so its arcs check has nothing to judge.

@@ -4,7 +4,7 @@ orvts reference manual
 Design
 ------
 
-orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Liberty at each condition of a study. The direct characterisation described here is the reference that the prediction methods of later releases are measured against, and the device parameters extracted beside it are what those methods are built from. A study file names the kit, the cells, the conditions and the anchor. ``orvts run`` reads the kit, extracts the device parameters, renders one deck per cell, condition and timing group from the templates in ``decks/``, runs them through a job pool with a result cache, and writes one Liberty file per condition with short reports.
+orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Liberty at each condition of a study. The direct characterisation is the reference that the prediction methods are measured against, and the device parameters extracted beside it are what those methods are built from. A study file names the kit, the cells, the conditions and the anchor. ``orvts run`` reads the kit, extracts the device parameters, renders one deck per cell, condition and timing group from the templates in ``decks/``, runs them through a job pool with a result cache, and writes one Liberty file per condition with short reports. It then predicts the tables of every other condition from the anchor and the device parameters, and writes each method's admitted arcs to a Liberty file of their own.
 
 Conditions are named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, as in ``tt_1v80_27c``, ``ss_1v62_125c`` and ``ff_1v95_n40c``. The anchor is ``tt_1v80_27c``. The process is tt, ss or ff. The kit's other model corners (sf, fs, ll, hh, hl and lh) are refused as not supported yet. A supply above 1.95 V, the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), is refused.
 
@@ -241,7 +241,60 @@ The study file is TOML with one ``[study]`` table. An unknown key fails, and eve
 Prediction methods
 ------------------
 
-The prediction methods are not built yet. When they are, a multi-stage arc (fa_1, xnor2_1 and the select path of mux2i_2) is predicted stage by stage. The anchor run records each stage's input and output slew, the slew-and-load model with its scaled residual is applied to each stage at the new condition, and the stage delays are summed. Scaling a stage's share of the anchor delay by a current ratio is not used, because it cannot follow a share that changes with the input slew or changes sign.
+At every condition of the study other than the anchor, ``orvts run`` predicts each single-stage arc by two methods, (a) alpha power and (b) square law, and compares every prediction with the direct tables of that condition. A prediction reads the anchor's direct tables and the device parameters of ``devices.csv``, and nothing of the condition's own tables. An arc is single-stage when its input is a gate of the stage that drives its output and of no stage whose outputs lead to that stage. clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2 are single-stage. fa_1, xnor2_1 and the select input of mux2i_2 are not, and they wait in ``orvts:method:stages``.
+
+Device parameters
+~~~~~~~~~~~~~~~~~
+
+A flavour's parameters at a condition come from the temperature model columns of its ``devices.csv`` rows at the condition's process and supply: Vth linear in temperature, K as a power of absolute temperature, and alpha linear in temperature. Method (a) uses Vth from the 50 mV curve with K and alpha of the alpha-power fit. Method (b) uses Vth and K of the square-law fit with alpha of 2. The subthreshold slope is taken linear in temperature over the three rows. A missing flavour or geometry, a missing grid temperature, a garbled number or model columns that differ between the three rows fail the run. Where the supply is below Vth + 0.1 V of the flavour that drives an edge, at the anchor or at the condition, the arc is reported as outside the model's range and gets no prediction.
+
+The output stage
+~~~~~~~~~~~~~~~~
+
+Each table is modelled in one side state of its group, the one that is slowest in that table at the most grid entries of the anchor. With the side state applied, the levels of internal nets follow by switch-level evaluation, and the pull-down and the pull-up of the output stage are the devices that conduct with the arc's input on. Each side's strength is the conductance of its network between the output and its rail, each device taken as W/L, over that of the switching device, so that parallel fingers add and a stack of two halves it. The driving flavour and geometry of an edge are those of the switching device on the side that pulls the output that way.
+
+A side's current is its strength times K (V - Vth)^alpha of its switching device above Vth + 0.1 V, and the subthreshold exponential with the extracted slope below, joined at Vth + 0.1 V. The stage's switching threshold Vm is the input voltage where the pull-down current at VGS = Vm equals the pull-up current at VGS = V - Vm, found by bisection.
+
+Table model
+~~~~~~~~~~~
+
+Each entry at slew s and load c is the sum of the terms below, with T the full ramp time of the slew, V the supply, v = Vth / V and alpha of the driving flavour, I the driving side's current at VGS = V and Im the current at Vm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value
+     - fitted
+   * - threshold
+     - (Vm / V - 1/2) T for a rising input, (1/2 - Vm / V) T for a falling one, in delay tables only
+     - no
+   * - slope
+     - p s (1/2 - (1 - v) / (1 + alpha))
+     - p
+   * - crossover
+     - x sqrt((c + c0) T V / Im)
+     - x, c0
+   * - load
+     - q (c + c0) V / I
+     - q, c0
+   * - residual
+     - the anchor's value less the model there, times (V / I at the condition) / (V / I at the anchor)
+     - no
+
+A transition table carries no threshold term, which moves the output's crossing and not its slope. p, x and q are fitted by unweighted least squares over the anchor's grid entries for each c0, and c0 by a scan of 41 points from zero to the table's largest load followed by 60 golden-section steps about the best of them. A table with fewer entries than the four fitted parameters fails. Currents are in mA, times in ns and loads in pF.
+
+Comparison and admission
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A method's tables at a condition use the anchor's index, which every condition simulates. Each of the condition's direct points is compared in all four tables. At a grid point the prediction is the table's entry. At a point off the method's grid, a check centre or a point that the condition's check added, it is the bilinear value of the method's table, as a timer reads the library. The error is the prediction less the direct value, and the allowance is the larger of 5% of the direct value's magnitude and 2 ps. An arc is admitted when every grid entry lies within half its allowance and every other point within the whole of it. The worst entry of an arc is the one farthest past its limit, as a share of the limit.
+
+``liberty/alpha/<condition>.lib`` and ``liberty/square/<condition>.lib`` hold the admitted arcs only, with the predicted delay and transition tables. Their pin capacitances, leakage and internal power are the direct ones of the condition. A cell with no admitted arc is left out, and a library may hold no cell.
+
+Ledger
+~~~~~~
+
+``orvts ledger <study file>`` reads the run's ``admission.csv`` and ``signoff/pending``. Each arc that is not admitted needs the row ``orvts:<method>:<condition>:<cell>/<arc>``, whose reason starts with its worst error to 0.1 percentage point of the direct value, the table and the entry, in the form ``worst error <signed percent>% in <table> at <slew> ns and <load> pF``. An arc outside the model's range needs its reason instead. Each cell without an admitted arc needs the sign-off row ``<method>:liberty:<cell>/<condition>/present``. The ledger fails on a miss with no row, a row with no miss, a row whose figure, table or entry differs, and a row whose figure it cannot read. Rows of conditions that the run did not cover are printed as not run. ``orvts ledger --update`` rewrites the ledger's rows of the run's conditions and keeps every other row.
 
 Output files
 ------------

@@ -6,6 +6,7 @@
 #include "spice/deck.h"
 #include "study/config.h"
 #include "study/devices.h"
+#include "study/ledger.h"
 #include "study/run.h"
 
 int main(int argc, char** argv)
@@ -27,6 +28,10 @@ int main(int argc, char** argv)
     devices->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     devices->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
     devices->add_option("--label", label, "names the run in the report");
+    bool update = false;
+    auto* ledger = app.add_subcommand("ledger", "compare the run's unadmitted arcs with the rows of signoff/pending");
+    ledger->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
+    ledger->add_flag("--update", update, "rewrite the ledger's rows of signoff/pending from the run");
     auto* kit = app.add_subcommand("kit", "report the cells' flavours, geometries and timing groups");
     kit->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
 
@@ -52,6 +57,8 @@ int main(int argc, char** argv)
             return orvts::study::run_study(config, options);
         if (refine->parsed())
             return orvts::study::refine_study(config, options);
+        if (ledger->parsed())
+            return orvts::study::ledger_study(config, options.root, update);
         if (devices->parsed())
             return orvts::study::devices_study(config, options);
         return orvts::study::report_kit(config);

@@ -765,6 +765,27 @@ TEST(LibertyWriter, YosysReadsIt)
     EXPECT_EQ(result.output, "");
 }
 
+// a method's library where no arc is admitted holds its header alone
+TEST(LibertyWriter, LibraryWithNoCellIsReadByOpenStaAndYosys)
+{
+    Scratch scratch;
+    Library library = demo_library();
+    library.name = "demo_alpha_ss_1v62_125c";
+    library.cells.clear();
+    const fs::path file = scratch.path / "empty.lib";
+    write_text(file, write_liberty(library));
+    const fs::path script = scratch.path / "read.tcl";
+    write_text(script, "read_liberty " + file.string()
+                           + "\n"
+                             "puts \"libraries [llength [get_libs demo_alpha_ss_1v62_125c]]\"\n");
+    Finished sta = run("sta -no_init -no_splash -exit " + script.string());
+    EXPECT_EQ(sta.status, 0) << sta.output;
+    EXPECT_EQ(sta.output, "libraries 1\n");
+    Finished yosys = run("yosys -q -p \"read_liberty -lib " + file.string() + "\"");
+    EXPECT_EQ(yosys.status, 0) << yosys.output;
+    EXPECT_EQ(yosys.output, "");
+}
+
 TEST(LibertyWriter, RefusesWhatItCannotWrite)
 {
     auto message = [](const std::function<void(Library&)>& spoil) {

@@ -347,8 +347,9 @@ TEST(StudyLibrary, CellLeakagePowerIsTheMeanOfTheWrittenStates)
         result.samples[group.id()][point] = entry;
     }
 
-    const auto library = study::build_library(config, options, setup, cell::Condition::parse("tt_1v80_27c"),
-                                              {{"demo__inv_2", result}});
+    const auto condition = cell::Condition::parse("tt_1v80_27c");
+    const auto library = study::build_library(config, setup, condition, {{"demo__inv_2", result}}, "direct",
+                                              study::direct_comments(config, options, setup, condition));
     const auto document = liberty::parse_liberty(liberty::write_liberty(library), "written");
     const auto cells = document.library.children("cell");
     ASSERT_EQ(cells.size(), 1u);
@@ -369,9 +370,9 @@ TEST(StudyLibrary, CommentNamesWhatIsReadFromTheKit)
     study::Setup setup;
     setup.shipped_liberty = cases / "liberty/cells.lib";
     setup.library = kit::read_shipped_liberty(setup.shipped_liberty, {});
-    const auto library = study::build_library(config, {}, setup, cell::Condition::parse("ss_1v62_125c"), {});
+    const auto comments_of = study::direct_comments(config, {}, setup, cell::Condition::parse("ss_1v62_125c"));
     std::string comments;
-    for (const auto& line : library.comments)
+    for (const auto& line : comments_of)
         comments += line + "\n";
     EXPECT_TRUE(has(comments, "Simulated at ss_1v62_125c")) << comments;
     EXPECT_TRUE(has(comments, "Read from the kit's cells.lib")) << comments;

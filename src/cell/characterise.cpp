@@ -137,6 +137,11 @@ std::string table_name(TableKind kind)
     }
 }
 
+double ramp_per_slew(const kit::LibertyHeader& header)
+{
+    return full_ramp(thresholds(header), 1) / nano;
+}
+
 std::string spice_number(double value)
 {
     if (!std::isfinite(value))

@@ -73,6 +73,9 @@ constexpr double size_margin = 1.5;
 PointSize size_from_anchor(const Context& context, const ArcPlan& plan, double slew, const Entry& anchor,
                            double fall_ratio, double rise_ratio);
 
+// the full-swing ramp of a straight input per unit of its library slew, by the header's thresholds and derate
+double ramp_per_slew(const kit::LibertyHeader& header);
+
 constexpr int max_window_doublings = 3;
 // the coarse window of a point (s): 4 ns, four ramps and 80 ns per pF of load, doubled each time the
 // output did not cross

@@ -9,6 +9,12 @@
 
 namespace orvts::study {
 
+std::string short_name(const std::string& cell)
+{
+    const auto position = cell.rfind("__");
+    return position == std::string::npos ? cell : cell.substr(position + 2);
+}
+
 namespace {
 
 class Reader {

@@ -22,6 +22,9 @@ struct Config {
     std::filesystem::path output;  // relative to the project root
 };
 
+// the kit's cell name without its library prefix, as in clkinv_8
+std::string short_name(const std::string& cell);
+
 // Errors name the file and line. index and output must be folders below the project root.
 Config read_config(const std::filesystem::path& file);
 

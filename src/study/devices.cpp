@@ -138,33 +138,6 @@ bool at_range_start(const PlaybackResult& row)
     return row.error && std::abs(row.error->gate - row.low) < 1e-9;
 }
 
-std::string devices_csv(const DeviceData& data)
-{
-    const auto& devices = data.devices;
-    std::string csv = "process,vdd,temperature,flavour,w_um,l_um,vth,subthreshold_mv_dec,alpha_k,alpha,alpha_residual,"
-                      "square_k,square_vth,square_residual,vth_27,vth_per_k,alpha_k_27,alpha_k_m,alpha_27,alpha_per_k,"
-                      "square_k_27,square_k_m,square_vth_27,square_vth_per_k\n";
-    for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
-        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
-            for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
-                for (std::size_t d = 0; d < devices.size(); ++d) {
-                    const auto& fit = data.fits[p][t][d];
-                    const auto& supply = fit.supplies[v];
-                    const auto& model = data.models[p][d];
-                    const auto& supply_model = model.supplies[v];
-                    csv += fmt::format(
-                        "{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
-                        "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
-                        cell::grid_processes[p], cell::grid_supplies[v], cell::grid_temperatures[t], devices[d].flavour,
-                        devices[d].w, devices[d].l, fit.threshold.vth, supply.slope, supply.alpha.k, supply.alpha.alpha,
-                        supply.alpha.residual, supply.square.k, supply.square.vth, supply.square.residual,
-                        model.vth.at_27, model.vth.per_kelvin, supply_model.alpha_k.at_27, supply_model.alpha_k.m,
-                        supply_model.alpha.at_27, supply_model.alpha.per_kelvin, supply_model.square_k.at_27,
-                        supply_model.square_k.m, supply_model.square_vth.at_27, supply_model.square_vth.per_kelvin);
-                }
-    return csv;
-}
-
 std::string playback_csv(const DeviceData& data)
 {
     const auto& devices = data.devices;
@@ -546,6 +519,33 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
 
 }
 
+std::string devices_csv(const DeviceData& data)
+{
+    const auto& devices = data.devices;
+    std::string csv = "process,vdd,temperature,flavour,w_um,l_um,vth,subthreshold_mv_dec,alpha_k,alpha,alpha_residual,"
+                      "square_k,square_vth,square_residual,vth_27,vth_per_k,alpha_k_27,alpha_k_m,alpha_27,alpha_per_k,"
+                      "square_k_27,square_k_m,square_vth_27,square_vth_per_k\n";
+    for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
+        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
+            for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
+                for (std::size_t d = 0; d < devices.size(); ++d) {
+                    const auto& fit = data.fits[p][t][d];
+                    const auto& supply = fit.supplies[v];
+                    const auto& model = data.models[p][d];
+                    const auto& supply_model = model.supplies[v];
+                    csv += fmt::format(
+                        "{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
+                        "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
+                        cell::grid_processes[p], cell::grid_supplies[v], cell::grid_temperatures[t], devices[d].flavour,
+                        devices[d].w, devices[d].l, fit.threshold.vth, supply.slope, supply.alpha.k, supply.alpha.alpha,
+                        supply.alpha.residual, supply.square.k, supply.square.vth, supply.square.residual,
+                        model.vth.at_27, model.vth.per_kelvin, supply_model.alpha_k.at_27, supply_model.alpha_k.m,
+                        supply_model.alpha.at_27, supply_model.alpha.per_kelvin, supply_model.square_k.at_27,
+                        supply_model.square_k.m, supply_model.square_vth.at_27, supply_model.square_vth.per_kelvin);
+                }
+    return csv;
+}
+
 std::optional<PlaybackResult> worst_playback(const std::vector<PlaybackResult>& rows,
                                              const std::function<bool(const PlaybackResult&)>& take, bool at_supply)
 {
@@ -635,6 +635,7 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
     for (std::size_t p = 0; p < sections.size(); ++p)
         for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t) {
             const auto& outcome = outcomes[p * cell::grid_temperatures.size() + t];
+            data.sweep_seconds[{cell::grid_processes[p], cell::grid_temperatures[t]}] = outcome.seconds;
             try {
                 data.curves[p].push_back(device::read_sweeps(outcome.result, devices));
             } catch (const Error& error) {

@@ -2,6 +2,7 @@
 
 #include <array>
 #include <functional>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -52,10 +53,11 @@ struct DeviceData {
     std::vector<device::Device> devices;
     // [process][temperature][point][device], processes and temperatures in the grid's order
     std::vector<std::vector<std::vector<std::vector<device::Curve>>>> curves;
-    std::vector<std::vector<std::vector<DeviceFits>>> fits;  // [process][temperature][device]
-    std::vector<std::vector<DeviceModel>> models;            // [process][device]
-    std::vector<PlaybackResult> playback;                    // every model at every condition of the grid
-    bool holds = true;                                       // the step's own checks
+    std::vector<std::vector<std::vector<DeviceFits>>> fits;          // [process][temperature][device]
+    std::vector<std::vector<DeviceModel>> models;                    // [process][device]
+    std::vector<PlaybackResult> playback;                            // every model at every condition of the grid
+    std::map<std::pair<std::string, double>, double> sweep_seconds;  // (process, temperature), none when cached
+    bool holds = true;                                               // the step's own checks
 };
 
 // the played-back row of greatest error magnitude that `take` accepts, the first of equals; at_supply
@@ -84,6 +86,9 @@ bool meets_ztc_mark(double gate, double current_per_um);
 
 // |ID| of the first cell geometry of a flavour at |VGS| = |VDS| = the supply of a condition of the grid
 double on_current(const DeviceData& data, const std::string& flavour, const cell::Condition& condition);
+
+// the fitted parameters and temperature models of every device at every condition of the grid
+std::string devices_csv(const DeviceData& data);
 
 // devices.csv, playback.csv and devices.md, in the output folder
 const std::vector<std::filesystem::path>& device_outputs();

@@ -6,6 +6,7 @@
 
 #include "cell/characterise.h"
 #include "liberty/writer.h"
+#include "predict/parameters.h"
 #include "study/config.h"
 #include "study/run.h"
 
@@ -18,14 +19,25 @@ struct CellResult {
     std::map<std::string, cell::Samples> samples;                 // by group id
     std::map<std::string, std::vector<double>> index_1, index_2;  // by group id, this condition's index
     std::vector<cell::InputPower> input_power;                    // pins that can switch with the outputs still
+    std::map<std::string, cell::StateSamples> states;             // by group id, each side state's, at the anchor
 };
 
 // the last index_1 value over the tables that the pin is related to, at this condition's index
 double input_max_transition(const std::vector<cell::TimingGroup>& groups, const CellResult& result,
                             const std::string& pin);
 
-// The library of one condition, with cell_leakage_power the mean of the per-state leakage.
-liberty::Library build_library(const Config& config, const Options& options, const Setup& setup,
-                               const cell::Condition& condition, const std::map<std::string, CellResult>& results);
+// the comments of a directly characterised library
+std::vector<std::string> direct_comments(const Config& config, const Options& options, const Setup& setup,
+                                         const cell::Condition& condition);
+
+// the comments of a method's library: timing predicted, the rest simulated at the condition
+std::vector<std::string> method_comments(const Config& config, const Options& options, const Setup& setup,
+                                         const cell::Condition& condition, predict::Method method);
+
+// A library of one condition, named orvts_<kind>_<condition>, with cell_leakage_power the mean of the per-state
+// leakage. Cells missing from results and timing groups missing from a cell's samples are left out.
+liberty::Library build_library(const Config& config, const Setup& setup, const cell::Condition& condition,
+                               const std::map<std::string, CellResult>& results, const std::string& kind,
+                               std::vector<std::string> comments);
 
 }

@@ -7,6 +7,27 @@
 
 namespace orvts::study {
 
+ArcRequest arc_request(const cell::Context* context, const cell::TimingGroup& group,
+                       std::vector<cell::GridPoint> points, int steps, int window_steps)
+{
+    ArcRequest request;
+    request.context = context;
+    request.plan.group = group;
+    request.plan.points = std::move(points);
+    request.plan.steps = steps;
+    request.plan.window_steps = window_steps;
+    return request;
+}
+
+std::vector<cell::GridPoint> missing(const std::vector<cell::GridPoint>& wanted, const cell::Samples& have)
+{
+    std::vector<cell::GridPoint> points;
+    for (const auto& point : wanted)
+        if (!have.count(point) && std::find(points.begin(), points.end(), point) == points.end())
+            points.push_back(point);
+    return points;
+}
+
 void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::string& step,
               std::size_t transients_per_job)
 {

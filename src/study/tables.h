@@ -20,6 +20,17 @@ struct ArcRequest {
 // that a long timing group does not leave the other workers idle at the end of a step.
 constexpr std::size_t job_transients = 120;
 
+constexpr int normal_steps = 40;           // time points over the output transition
+constexpr int normal_window_steps = 1000;  // time points over the measured transient at least
+
+// a request for points of one group, measured with the given time steps
+ArcRequest arc_request(const cell::Context* context, const cell::TimingGroup& group,
+                       std::vector<cell::GridPoint> points, int steps = normal_steps,
+                       int window_steps = normal_window_steps);
+
+// the wanted points that have no sample yet, each once
+std::vector<cell::GridPoint> missing(const std::vector<cell::GridPoint>& wanted, const cell::Samples& have);
+
 // Runs every request and fills its samples. A sized point whose window turns out short is run again with
 // a coarse transient, and a coarse one with its window doubled, up to cell::max_window_doublings times.
 void run_arcs(spice::Pool& pool, std::vector<ArcRequest>& requests, const std::string& step,

@@ -1,0 +1,44 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "study/admission.h"
+#include "study/config.h"
+
+namespace orvts::study {
+
+struct LedgerRow {
+    std::string key;
+    std::string reason;
+};
+
+// The rows that a run's verdicts need: one orvts:<method>:<condition>:<cell>/<arc> row for each arc that is not
+// admitted, and a sign-off <method>:liberty:<cell>/<condition>/present row for each cell of the study with no
+// admitted arc at a predicted condition.
+std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVerdict>& verdicts);
+
+// true where a pending key belongs to the ledger
+bool ledger_key(const std::string& key);
+
+// the condition that a ledger key names
+std::string ledger_condition(const std::string& key);
+
+struct LedgerCheck {
+    std::vector<std::string> problems;  // a miss with no row, a row with no miss, a row whose figure differs
+    std::vector<std::string> not_run;   // ledger rows of conditions that the run did not cover
+    std::size_t matched = 0;
+};
+
+// compares the ledger rows of signoff/pending with those that the run needs, over the run's conditions
+LedgerCheck check_ledger(const std::vector<LedgerRow>& expected, const std::string& pending,
+                         const std::vector<std::string>& conditions);
+
+// the pending list with the ledger rows of the run's conditions replaced by the expected ones
+std::string update_ledger(const std::vector<LedgerRow>& expected, const std::string& pending,
+                          const std::vector<std::string>& conditions);
+
+// orvts ledger: reads the run's admission.csv and signoff/pending; update rewrites the pending list
+int ledger_study(const Config& config, const std::filesystem::path& root, bool update);
+
+}

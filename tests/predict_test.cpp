@@ -1,0 +1,726 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+#include "common/text.h"
+#include "liberty/parser.h"
+#include "predict/model.h"
+#include "predict/parameters.h"
+#include "predict/stage.h"
+#include "study/admission.h"
+#include "study/ledger.h"
+#include "study/predictions.h"
+#include "study/report.h"
+#include "support.h"
+
+using namespace orvts;
+namespace fs = std::filesystem;
+using namespace orvts::testing;
+using cell::TableKind;
+
+namespace {
+
+const fs::path source_dir = ORVTS_SOURCE_DIR;
+const fs::path cases = source_dir / "tests" / "cases";
+
+predict::DeviceTable device_case()
+{
+    const auto file = cases / "predict/devices.csv";
+    return predict::DeviceTable::parse(read_whole_file(file), file.string());
+}
+
+// clkinv_8: eight nfet_01v8 0.42/0.15 and twelve pfet_01v8_hvt 1/0.15, all in parallel
+predict::StageDrive inverter_drive()
+{
+    return {{"nfet_01v8", 0.42, 0.15, 8}, {"pfet_01v8_hvt", 1, 0.15, 12}};
+}
+
+cell::TimingGroup inverter_group()
+{
+    cell::TimingGroup group;
+    group.output = "Y";
+    group.input = "A";
+    group.sense = "negative_unate";
+    group.states = {cell::SideState{}};
+    return group;
+}
+
+// the kit's thresholds: 50% delays, 20 to 80% slews, no derate
+kit::LibertyHeader kit_header()
+{
+    kit::LibertyHeader header;
+    header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+    header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+    header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
+    header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
+    header.slew_derate_from_library = 1;
+    return header;
+}
+
+struct AnchorTable {
+    std::vector<double> index_1, index_2;
+    cell::Samples samples;
+};
+
+// one table of clkinv_8 from the committed sample of the direct library at tt_1v80_27c
+AnchorTable committed_inverter_table(TableKind kind)
+{
+    const auto document = liberty::read_liberty(source_dir / "reports/liberty/direct_tt_1v80_27c.lib");
+    for (const auto* cell : document.library.children("cell")) {
+        if (cell->name(document.source) != "sky130_fd_sc_hd__clkinv_8")
+            continue;
+        for (const auto* pin : cell->children("pin"))
+            for (const auto* timing : pin->children("timing")) {
+                const auto* group = timing->children(cell::table_name(kind)).front();
+                AnchorTable table;
+                table.index_1 = liberty::number_list(*group->find("index_1"), document.source);
+                table.index_2 = liberty::number_list(*group->find("index_2"), document.source);
+                const auto rows = liberty::number_rows(*group->find("values"), document.source);
+                for (std::size_t i = 0; i < table.index_1.size(); ++i)
+                    for (std::size_t j = 0; j < table.index_2.size(); ++j)
+                        table.samples[{table.index_1[i], table.index_2[j]}][kind] = rows.at(i).at(j);
+                return table;
+            }
+    }
+    throw Error("the committed sample has no clkinv_8 timing");
+}
+
+// parameters by hand from a temperature model row of devices.csv
+struct Hand {
+    double vth = 0, k = 0, alpha = 0, slope = 0;  // V, A/V^alpha, -, V/decade
+
+    double current(double gate) const
+    {
+        const double join = vth + 0.1;
+        if (gate >= join)
+            return k * std::pow(gate - vth, alpha);
+        return k * std::pow(0.1, alpha) * std::pow(10.0, (gate - join) / slope);
+    }
+};
+
+// least-squares line through the three grid temperatures, read at t
+double slope_at(double cold, double room, double hot, double t)
+{
+    const double xs[3] = {-40 - 27, 0, 125 - 27};
+    const double ys[3] = {cold, room, hot};
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (int k = 0; k < 3; ++k) {
+        sx += xs[k];
+        sy += ys[k];
+        sxx += xs[k] * xs[k];
+        sxy += xs[k] * ys[k];
+    }
+    const double b = (3 * sxy - sx * sy) / (3 * sxx - sx * sx);
+    const double a = (sy - b * sx) / 3;
+    return (a + b * (t - 27)) / 1000;
+}
+
+double kelvin_ratio(double t)
+{
+    return (t + 273.15) / 300.15;
+}
+
+// the switching threshold by bisection on the log of the current ratio
+double hand_vm(const Hand& n, double n_strength, const Hand& p, double p_strength, double vdd)
+{
+    double low = 0, high = vdd;
+    for (int k = 0; k < 200; ++k) {
+        const double vin = (low + high) / 2;
+        if (n_strength * n.current(vin) < p_strength * p.current(vdd - vin))
+            low = vin;
+        else
+            high = vin;
+    }
+    return (low + high) / 2;
+}
+
+struct HandTerms {
+    double model = 0;
+    double load = 0;  // V / I, ns per pF
+};
+
+// one entry of the table model by hand, in ns
+HandTerms hand_model(const predict::TableFit& fit, bool input_rises, const Hand& driving, double driving_strength,
+                     const Hand& n, const Hand& p, double vdd, double slew, double load)
+{
+    const double ramp = slew / 0.6;
+    const double vm = hand_vm(n, 8, p, 12, vdd);
+    const double share = vm / vdd - 0.5;
+    const double threshold = (input_rises ? share : -share) * ramp;
+    const double on = 1e3 * driving_strength * driving.k * std::pow(vdd - driving.vth, driving.alpha);
+    const double at_vm = 1e3 * 8 * n.current(vm);
+    const double c = load + fit.c0;
+    const double slope = fit.p * slew * (0.5 - (1 - driving.vth / vdd) / (1 + driving.alpha));
+    const double crossover = fit.x * std::sqrt(c * ramp * vdd / at_vm);
+    return {threshold + slope + crossover + fit.q * c * vdd / on, vdd / on};
+}
+
+// the kit's fourth slew and fourth load of clkinv_8
+constexpr double fourth_slew = 0.122474;
+constexpr double fourth_load = 0.0262825;
+
+// a device by hand from the temperature model columns of its row, and the three subthreshold slopes
+Hand hand_device(double t, double vth_27, double vth_per_k, double k_27, double m, double alpha_27, double alpha_per_k,
+                 double cold, double room, double hot)
+{
+    return {vth_27 + vth_per_k * (t - 27), k_27 * std::pow(kelvin_ratio(t), -m), alpha_27 + alpha_per_k * (t - 27),
+            slope_at(cold, room, hot, t)};
+}
+
+// the same for the square law, whose alpha is two
+Hand hand_square(double t, double k_27, double m, double vth_27, double vth_per_k, double cold, double room, double hot)
+{
+    return {vth_27 + vth_per_k * (t - 27), k_27 * std::pow(kelvin_ratio(t), -m), 2, slope_at(cold, room, hot, t)};
+}
+
+}
+
+// The rows are those of tests/cases/predict/devices.csv: pfet_01v8_hvt 1/0.15 and nfet_01v8 0.42/0.15 at tt 1.80 V
+// and ss 1.62 V. Only p, x, q and c0 come from the product's fit.
+TEST(PredictHand, AlphaCellRiseOfClkinv8FromTheHvtRow)
+{
+    const auto anchor_table = committed_inverter_table(TableKind::cell_rise);
+    const auto table = study::predict_table(
+        device_case(), predict::Method::alpha, cell::Condition::parse("tt_1v80_27c"),
+        cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(), TableKind::cell_rise, kit_header(),
+        anchor_table.samples, anchor_table.index_1, anchor_table.index_2);
+    ASSERT_TRUE(table.outside.empty()) << table.outside;
+    const double product
+        = predict::predict_entry(table.shape, table.fit, table.anchor, table.at, fourth_slew, fourth_load).total();
+
+    const Hand p_anchor
+        = hand_device(27, 0.887331, -0.00188899, 0.000152152, 0.474024, 1.3619, 0.000423926, 68.63, 83.05, 107.6);
+    const Hand p_at
+        = hand_device(125, 0.949057, -0.00186366, 0.000138431, 0.579086, 1.49376, 0.000356423, 69.31, 82.81, 106.5);
+    const Hand n_anchor
+        = hand_device(27, 0.77056, -0.000778611, 0.000179392, 0.637652, 1.13369, 0.000542622, 67.61, 86.6, 114.6);
+    const Hand n_at
+        = hand_device(125, 0.830782, -0.000808995, 0.000148205, 0.719091, 1.18667, 0.00064386, 59.78, 76.14, 100.5);
+
+    // a rising output follows a falling input; twelve pull-up devices drive it
+    const double direct = anchor_table.samples.at({fourth_slew, fourth_load})[TableKind::cell_rise];
+    const auto anchor = hand_model(table.fit, false, p_anchor, 12, n_anchor, p_anchor, 1.80, fourth_slew, fourth_load);
+    const auto at = hand_model(table.fit, false, p_at, 12, n_at, p_at, 1.62, fourth_slew, fourth_load);
+    const double hand = at.model + (direct - anchor.model) * at.load / anchor.load;
+    EXPECT_NEAR(product, hand, 1e-6) << "product " << product << " ns, hand " << hand << " ns";
+    std::cout << "clkinv_8 cell_rise at ss_1v62_125c, " << fourth_slew << " ns, " << fourth_load
+              << " pF: " << 1000 * hand << " ps by hand, " << 1000 * product << " ps by the product\n";
+}
+
+TEST(PredictHand, SquareCellFallOfClkinv8FromTheNfetRow)
+{
+    const auto anchor_table = committed_inverter_table(TableKind::cell_fall);
+    const auto table = study::predict_table(
+        device_case(), predict::Method::square, cell::Condition::parse("tt_1v80_27c"),
+        cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(), TableKind::cell_fall, kit_header(),
+        anchor_table.samples, anchor_table.index_1, anchor_table.index_2);
+    ASSERT_TRUE(table.outside.empty()) << table.outside;
+    const double product
+        = predict::predict_entry(table.shape, table.fit, table.anchor, table.at, fourth_slew, fourth_load).total();
+
+    // square_k_27, square_k_m, square_vth_27 and square_vth_per_k of the same rows
+    const Hand p_anchor = hand_square(27, 0.000147022, 0.852174, 0.743807, -0.00205623, 68.63, 83.05, 107.6);
+    const Hand p_at = hand_square(125, 0.000137571, 0.906629, 0.844402, -0.00199535, 69.31, 82.81, 106.5);
+    const Hand n_anchor = hand_square(27, 0.000194063, 0.568805, 0.588207, -0.00056298, 67.61, 86.6, 114.6);
+    const Hand n_at = hand_square(125, 0.000157688, 0.748888, 0.659631, -0.000649807, 59.78, 76.14, 100.5);
+
+    // a falling output follows a rising input; eight pull-down devices drive it
+    const double direct = anchor_table.samples.at({fourth_slew, fourth_load})[TableKind::cell_fall];
+    const auto anchor = hand_model(table.fit, true, n_anchor, 8, n_anchor, p_anchor, 1.80, fourth_slew, fourth_load);
+    const auto at = hand_model(table.fit, true, n_at, 8, n_at, p_at, 1.62, fourth_slew, fourth_load);
+    const double hand = at.model + (direct - anchor.model) * at.load / anchor.load;
+    EXPECT_NEAR(product, hand, 1e-6) << "product " << product << " ns, hand " << hand << " ns";
+}
+
+namespace {
+
+predict::Operating operating(double vdd, double v, double alpha, double current, double vm, double crossover)
+{
+    return {vdd, v, alpha, current, vm, crossover};
+}
+
+predict::TableShape fall_delay()
+{
+    predict::TableShape shape;
+    shape.delay = true;
+    shape.input_rises = true;
+    shape.input_threshold = 0.5;
+    shape.ramp_per_slew = 1 / 0.6;
+    return shape;
+}
+
+// a table made by the model itself, with entries that cross zero at slow ramps
+std::vector<predict::Sample> model_table(const predict::TableShape& shape, const predict::TableFit& fit,
+                                         const predict::Operating& at)
+{
+    std::vector<predict::Sample> entries;
+    for (double slew : {0.01, 0.1, 0.5, 1.0, 1.5})
+        for (double load : {0.0005, 0.005, 0.05, 0.2})
+            entries.push_back({slew, load, predict::model_terms(shape, fit, at, slew, load).total()});
+    return entries;
+}
+
+study::EntryError entry(double direct, double predicted, bool midpoint = false)
+{
+    study::EntryError e;
+    e.method = "alpha";
+    e.condition = "ss_1v62_125c";
+    e.cell = "clkinv_8";
+    e.arc = "Y_A_neg";
+    e.table = TableKind::cell_fall;
+    e.slew = 1.5;
+    e.load = 0.0005;
+    e.direct = direct;
+    e.predicted = predicted;
+    e.midpoint = midpoint;
+    return e;
+}
+
+study::Config ledger_config()
+{
+    study::Config config;
+    config.anchor = "tt_1v80_27c";
+    config.conditions = {"tt_1v80_27c", "ss_1v62_125c"};
+    config.cells = {"sky130_fd_sc_hd__clkinv_8"};
+    return config;
+}
+
+// the sign-off row of the square-law library, whose method these cases leave without an arc
+const std::string square_present = "square:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n";
+
+study::ArcVerdict verdict(bool admitted, double predicted)
+{
+    study::ArcVerdict v;
+    v.method = "alpha";
+    v.condition = "ss_1v62_125c";
+    v.cell = "clkinv_8";
+    v.arc = "Y_A_neg";
+    v.admitted = admitted;
+    v.worst = entry(0.1123, predicted);
+    v.entries = 1;
+    return v;
+}
+
+const kit::CellNetlist& kit_netlist(const std::string& cell)
+{
+    static std::map<std::string, kit::CellNetlist> netlists;
+    if (netlists.empty()) {
+        const char* root = std::getenv("PDK_ROOT");
+        if (!root)
+            throw Error("PDK_ROOT is not set");
+        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
+    }
+    return netlists.at("sky130_fd_sc_hd__" + cell);
+}
+
+cell::TimingGroup group_of(const std::string& output, const std::string& input, const std::string& sense)
+{
+    cell::TimingGroup group;
+    group.output = output;
+    group.input = input;
+    group.sense = sense;
+    return group;
+}
+
+cell::SideState state_of(std::map<std::string, bool> levels)
+{
+    cell::SideState state;
+    state.levels = std::move(levels);
+    return state;
+}
+
+}
+
+TEST(PredictModel, FitOverFewerEntriesThanParametersFails)
+{
+    const auto at = operating(1.8, 0.43, 1.13, 1.5, 0.83, 0.04);
+    const std::vector<predict::Sample> three{{0.01, 0.001, 0.012}, {0.1, 0.01, 0.03}, {1.5, 0.1, 0.2}};
+    EXPECT_TRUE(has(error_of([&] { predict::fit_table(fall_delay(), at, three); }), "4 parameters"));
+    auto four = three;
+    four.push_back({0.5, 0.05, 0.1});
+    EXPECT_NO_THROW(predict::fit_table(fall_delay(), at, four));
+}
+
+// design review row 3: the table crosses zero with the slew, and the prediction follows its sign
+TEST(PredictModel, FitRecoversAModelTableThatCrossesZero)
+{
+    const auto anchor = operating(1.8, 0.43, 1.13, 1.5, 0.78, 0.04);
+    const auto at = operating(1.62, 0.46, 1.25, 0.8, 0.85, 0.016);
+    const predict::TableFit made{0.30, 0.05, 0.40, 0.004, 0, {}};
+    const auto entries = model_table(fall_delay(), made, anchor);
+    bool negative = false, positive = false;
+    for (const auto& e : entries)
+        (e.value < 0 ? negative : positive) = true;
+    ASSERT_TRUE(negative && positive);
+
+    const auto fit = predict::fit_table(fall_delay(), anchor, entries);
+    EXPECT_NEAR(fit.p, 0.30, 1e-6);
+    EXPECT_NEAR(fit.x, 0.05, 1e-6);
+    EXPECT_NEAR(fit.q, 0.40, 1e-6);
+    EXPECT_NEAR(fit.c0, 0.004, 1e-6);
+    EXPECT_LT(fit.rms, 1e-9);
+
+    // hand: at 1.5 ns and 0.5 fF the threshold term is (0.85 / 1.62 - 0.5) 2.5 ns = 61.73 ps, the slope term
+    // 0.3 1.5 (0.5 - 0.54 / 2.25) = 117.00 ps, the crossover term 0.05 sqrt(0.0045 2.5 1.62 / 0.016) = 53.37 ps
+    // and the load term 0.4 0.0045 1.62 / 0.8 = 3.645 ps
+    const auto terms = predict::predict_entry(fall_delay(), fit, anchor, at, 1.5, 0.0005);
+    EXPECT_NEAR(terms.threshold, (0.85 / 1.62 - 0.5) * 2.5, 1e-9);
+    EXPECT_NEAR(terms.slope, 0.3 * 1.5 * (0.5 - 0.54 / 2.25), 1e-6);
+    EXPECT_NEAR(terms.crossover, 0.05 * std::sqrt(0.0045 * 2.5 * 1.62 / 0.016), 1e-6);
+    EXPECT_NEAR(terms.load, 0.4 * 0.0045 * 1.62 / 0.8, 1e-6);
+    EXPECT_NEAR(terms.residual, 0, 1e-9);
+    const double anchor_value = predict::model_terms(fall_delay(), made, anchor, 1.5, 0.0005).total();
+    EXPECT_LT(anchor_value, 0);
+    EXPECT_GT(terms.total(), 0);
+}
+
+TEST(PredictModel, ResidualScalingAtOneEntryByHand)
+{
+    const auto anchor = operating(1.8, 0.43, 1.13, 1.5, 0.78, 0.04);
+    const auto at = operating(1.95, 0.40, 0.98, 2.4, 0.88, 0.2);
+    predict::TableFit fit{0.3, 0.05, 0.4, 0.004, 0, {{{0.1225, 0.0263}, 0.0031}}};
+
+    // hand: (1.95 / 2.4) / (1.8 / 1.5) = 0.8125 / 1.2 = 0.677083, so 3.1 ps becomes 2.0990 ps
+    EXPECT_NEAR(predict::residual_scale(anchor, at), 0.677083333, 1e-9);
+    const auto terms = predict::predict_entry(fall_delay(), fit, anchor, at, 0.1225, 0.0263);
+    EXPECT_NEAR(terms.residual, 0.0020989583, 1e-10);
+    EXPECT_TRUE(
+        has(error_of([&] { predict::predict_entry(fall_delay(), fit, anchor, at, 0.1225, 0.03); }), "no residual"));
+}
+
+TEST(PredictStage, EqualSidesSwitchAtHalfTheSupply)
+{
+    const predict::Parameters device{0.6, 2e-4, 1.3, 0.09};
+    EXPECT_NEAR(predict::switching_threshold(device, 1, device, 1, 1.8), 0.9, 1e-9);
+}
+
+TEST(PredictStage, AStrongerSideMovesTheThresholdItsWay)
+{
+    const predict::Parameters device{0.6, 2e-4, 1.3, 0.09};
+    const double even = predict::switching_threshold(device, 1, device, 1, 1.8);
+    EXPECT_LT(predict::switching_threshold(device, 2, device, 1, 1.8), even);
+    EXPECT_GT(predict::switching_threshold(device, 1, device, 2, 1.8), even);
+    const predict::Parameters weak_up{0.8, 2e-4, 1.3, 0.09};
+    EXPECT_LT(predict::switching_threshold(device, 1, weak_up, 1, 1.8), even);
+}
+
+TEST(PredictStage, SubthresholdCurrentJoinsTheSaturationModel)
+{
+    const predict::Parameters device{0.6, 2e-4, 1.3, 0.09};
+    const double join = 0.7;
+    EXPECT_NEAR(device.current(join), device.saturation(join), 1e-18);
+    EXPECT_NEAR(device.current(join - 0.09) / device.current(join), 0.1, 1e-9);
+    EXPECT_NO_THROW(device.saturation(0.7));
+    EXPECT_TRUE(has(error_of([&] { device.saturation(0.6999); }), "outside the model's range"));
+}
+
+TEST(PredictStage, SingleStageArcsOfTheKitCells)
+{
+    EXPECT_TRUE(predict::single_stage(kit_netlist("clkinv_8"), group_of("Y", "A", "negative_unate")));
+    EXPECT_TRUE(predict::single_stage(kit_netlist("mux2i_2"), group_of("Y", "A0", "negative_unate")));
+    EXPECT_FALSE(predict::single_stage(kit_netlist("mux2i_2"), group_of("Y", "S", "negative_unate")));
+    EXPECT_FALSE(predict::single_stage(kit_netlist("xnor2_1"), group_of("Y", "A", "positive_unate")));
+    EXPECT_FALSE(predict::single_stage(kit_netlist("fa_1"), group_of("SUM", "CIN", "positive_unate")));
+}
+
+TEST(PredictStage, DriveOfTheKitCellsByHand)
+{
+    // clkinv_8: eight pull-down and twelve pull-up devices in parallel
+    const auto inverter = predict::stage_drive(kit_netlist("clkinv_8"), group_of("Y", "A", "negative_unate"), {});
+    EXPECT_EQ(inverter.pull_down.flavour, "nfet_01v8");
+    EXPECT_DOUBLE_EQ(inverter.pull_down.w, 0.42);
+    EXPECT_NEAR(inverter.pull_down.strength, 8, 1e-9);
+    EXPECT_EQ(inverter.pull_up.flavour, "pfet_01v8_hvt");
+    EXPECT_NEAR(inverter.pull_up.strength, 12, 1e-9);
+
+    // a21oi_1 B1 with A1 high: B1 alone pulls down, and its pull-up is in series with A2's device
+    const auto b1 = predict::stage_drive(kit_netlist("a21oi_1"), group_of("Y", "B1", "negative_unate"),
+                                         state_of({{"A1", true}, {"A2", false}}));
+    EXPECT_NEAR(b1.pull_down.strength, 1, 1e-9);
+    EXPECT_NEAR(b1.pull_up.strength, 0.5, 1e-9);
+
+    // with both A inputs low the two pull-up devices share the series path
+    const auto both = predict::stage_drive(kit_netlist("a21oi_1"), group_of("Y", "B1", "negative_unate"),
+                                           state_of({{"A1", false}, {"A2", false}}));
+    EXPECT_NEAR(both.pull_up.strength, 2.0 / 3.0, 1e-9);
+
+    // mux2i_2 A0 with S low: the select inverter's output turns on the lower pull-down pair
+    const auto levels = predict::net_levels(kit_netlist("mux2i_2"), {{"A1", false}, {"S", false}});
+    EXPECT_TRUE(levels.at("a_27_47#"));
+    const auto a0 = predict::stage_drive(kit_netlist("mux2i_2"), group_of("Y", "A0", "negative_unate"),
+                                         state_of({{"A1", false}, {"S", false}}));
+    EXPECT_NEAR(a0.pull_down.strength, 1, 1e-9);
+    EXPECT_NEAR(a0.pull_up.strength, 1, 1e-9);
+}
+
+TEST(PredictParameters, TemperatureModelOfOneRowByHand)
+{
+    const auto p
+        = device_case().at(predict::Method::alpha, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1, 0.15);
+    EXPECT_NEAR(p.vth, 0.949057 - 0.00186366 * 98, 1e-9);
+    EXPECT_NEAR(p.k, 0.000138431 * std::pow(398.15 / 300.15, -0.579086), 1e-15);
+    EXPECT_NEAR(p.alpha, 1.49376 + 0.000356423 * 98, 1e-9);
+    EXPECT_NEAR(p.slope, slope_at(69.31, 82.81, 106.5, 125), 1e-12);
+    const auto square
+        = device_case().at(predict::Method::square, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1, 0.15);
+    EXPECT_NEAR(square.vth, 0.844402 - 0.00199535 * 98, 1e-9);
+    EXPECT_EQ(square.alpha, 2);
+}
+
+TEST(PredictParameters, MissingFlavourFails)
+{
+    std::string text;
+    for (const auto& line : split_lines(read_whole_file(cases / "predict/devices.csv")))
+        if (line.find(",pfet_01v8_hvt,") == std::string::npos)
+            text += line + "\n";
+    const auto table = predict::DeviceTable::parse(text, "no_hvt.csv");
+    EXPECT_TRUE(has(error_of([&] {
+                        table.at(predict::Method::alpha, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1,
+                                 0.15);
+                    }),
+                    "no row of pfet_01v8_hvt 1/0.15 at ss 1.62 V at -40 C"));
+}
+
+TEST(PredictParameters, MissingTemperatureFails)
+{
+    std::string text;
+    for (const auto& line : split_lines(read_whole_file(cases / "predict/devices.csv")))
+        if (line.rfind("ss,1.62,27,", 0) != 0)
+            text += line + "\n";
+    const auto table = predict::DeviceTable::parse(text, "no_27.csv");
+    EXPECT_TRUE(has(error_of([&] {
+                        table.at(predict::Method::alpha, cell::Condition::parse("ss_1v62_125c"), "nfet_01v8", 0.42,
+                                 0.15);
+                    }),
+                    "at 27 C"));
+}
+
+TEST(PredictParameters, GarbledNumberFails)
+{
+    auto text = read_whole_file(cases / "predict/devices.csv");
+    const auto at = text.find("0.949057");
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, 8, "0.94x057");
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(text, "garbled.csv"); }), "'0.94x057' is not a number"));
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse("process,vdd\ntt,1.8\n", "short.csv"); }),
+                    "not that of devices.csv"));
+}
+
+TEST(PredictRange, SupplyBelowThresholdAndMarginIsOutsideTheModel)
+{
+    // pfet_01v8_hvt at ss 1.62 V with vth_27 raised to 1.75 V: Vth(125 C) = 1.567 V, so the model starts at 1.667 V
+    std::string text;
+    for (auto line : split_lines(read_whole_file(cases / "predict/devices.csv"))) {
+        if (line.rfind("ss,1.62,", 0) == 0 && line.find(",pfet_01v8_hvt,1,0.15,") != std::string::npos) {
+            const auto at = line.find(",0.949057,");
+            ASSERT_NE(at, std::string::npos);
+            line.replace(at, 10, ",1.75,");
+        }
+        text += line + "\n";
+    }
+    const auto devices = predict::DeviceTable::parse(text, "high_vth.csv");
+    const auto anchor_table = committed_inverter_table(TableKind::cell_rise);
+    const auto table = study::predict_table(devices, predict::Method::alpha, cell::Condition::parse("tt_1v80_27c"),
+                                            cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(),
+                                            TableKind::cell_rise, kit_header(), anchor_table.samples,
+                                            anchor_table.index_1, anchor_table.index_2);
+    EXPECT_TRUE(has(table.outside, "outside the model's range")) << table.outside;
+    EXPECT_TRUE(table.fit.residuals.empty());
+
+    study::ArcPrediction arc;
+    arc.condition = "ss_1v62_125c";
+    arc.cell = "sky130_fd_sc_hd__clkinv_8";
+    arc.group = "Y_A_neg";
+    arc.outside = table.outside;
+    const auto v = study::admit(arc, {});
+    EXPECT_FALSE(v.admitted);
+    const auto rows = study::ledger_rows(ledger_config(), {v});
+    ASSERT_FALSE(rows.empty());
+    EXPECT_EQ(rows.front().key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
+    EXPECT_TRUE(has(rows.front().reason, "outside the model's range"));
+}
+
+TEST(PredictAdmission, AllowanceIsTheLargerOfFivePercentAndTwoPicoseconds)
+{
+    EXPECT_DOUBLE_EQ(study::allowance(0.1), 0.005);
+    EXPECT_DOUBLE_EQ(study::allowance(-0.1), 0.005);
+    EXPECT_DOUBLE_EQ(study::allowance(-0.01), 0.002);
+    EXPECT_DOUBLE_EQ(study::allowance(0.03), 0.002);
+}
+
+TEST(PredictAdmission, GridEntryAtHalfItsAllowanceIsAdmittedAndATenthOfAPicosecondPastIsNot)
+{
+    EXPECT_TRUE(entry(0.2, 0.205).within());
+    EXPECT_FALSE(entry(0.2, 0.2051).within());
+    EXPECT_TRUE(entry(0.2, 0.195).within());
+    EXPECT_FALSE(entry(0.2, 0.1949).within());
+    EXPECT_TRUE(entry(-0.01, -0.011).within());
+    EXPECT_FALSE(entry(-0.01, -0.0111).within());
+}
+
+TEST(PredictAdmission, MidpointAtItsWholeAllowanceIsAdmittedAndATenthOfAPicosecondPastIsNot)
+{
+    EXPECT_TRUE(entry(0.2, 0.21, true).within());
+    EXPECT_FALSE(entry(0.2, 0.2101, true).within());
+    EXPECT_TRUE(entry(0.01, 0.008, true).within());
+    EXPECT_FALSE(entry(0.01, 0.0079, true).within());
+}
+
+TEST(PredictAdmission, WorstEntryIsFoundInBothOrders)
+{
+    // 4 ps on 0.2 ns is 0.8 of its limit; 1.5 ps on 0.01 ns is 1.5 of its 1 ps limit; 6 ps at a midpoint is 0.6
+    const std::vector<study::EntryError> entries{entry(0.2, 0.204), entry(0.01, 0.0115), entry(0.2, 0.206, true)};
+    const std::vector<study::EntryError> reversed(entries.rbegin(), entries.rend());
+    for (const auto* list : {&entries, &reversed}) {
+        const auto worst = study::worst_entry(*list);
+        ASSERT_TRUE(worst);
+        EXPECT_DOUBLE_EQ(worst->direct, 0.01);
+    }
+    EXPECT_FALSE(study::worst_entry({}));
+}
+
+TEST(PredictAdmission, ErrorsCsvRowByHand)
+{
+    // hand: 104 - 100 ps = +4 ps against an allowance of 5 ps; -30 ps direct and -33 ps predicted is -3 ps against 2
+    const auto csv = study::errors_csv({entry(0.1, 0.104), entry(-0.03, -0.033, true)});
+    const auto lines = split_lines(csv);
+    ASSERT_EQ(lines.size(), 3u);
+    EXPECT_EQ(lines[0], "method,condition,cell,arc,table,slew_ns,load_pf,entry,direct_ns,predicted_ns,error_ns,"
+                        "allowance_ns");
+    EXPECT_EQ(lines[1], "alpha,ss_1v62_125c,clkinv_8,Y_A_neg,cell_fall,1.5,0.0005,grid,0.1,0.104,0.004,0.005");
+    EXPECT_EQ(lines[2], "alpha,ss_1v62_125c,clkinv_8,Y_A_neg,cell_fall,1.5,0.0005,midpoint,-0.03,-0.033,-0.003,0.002");
+}
+
+TEST(PredictAdmission, AdmissionFileReadsBackAndGarbledFails)
+{
+    const std::vector<study::ArcVerdict> verdicts{verdict(false, 0.1201), verdict(true, 0.1124)};
+    const auto back = study::read_admission_csv(study::admission_csv(verdicts), "admission.csv");
+    ASSERT_EQ(back.size(), 2u);
+    EXPECT_FALSE(back[0].admitted);
+    EXPECT_DOUBLE_EQ(back[0].worst->predicted, 0.1201);
+    EXPECT_TRUE(back[1].admitted);
+
+    auto text = study::admission_csv(verdicts);
+    text.replace(text.find("missed"), 6, "passed");
+    EXPECT_TRUE(has(error_of([&] { study::read_admission_csv(text, "garbled.csv"); }), "'passed' is not a result"));
+    auto wrong = study::admission_csv({verdict(true, 0.1201)});
+    EXPECT_TRUE(has(error_of([&] { study::read_admission_csv(wrong, "wrong.csv"); }), "disagrees"));
+    EXPECT_TRUE(has(error_of([&] { study::read_admission_csv("", "empty.csv"); }), "header"));
+}
+
+TEST(PredictLedger, RowsThatAgreePass)
+{
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    ASSERT_EQ(expected.size(), 3u);
+    EXPECT_EQ(expected[0].key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
+    EXPECT_TRUE(has(expected[0].reason, "worst error +6.9% in cell_fall at 1.5 ns and 0.0005 pF"))
+        << expected[0].reason;
+    EXPECT_EQ(expected[1].key, "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present");
+    EXPECT_EQ(expected[2].key, "square:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present");
+    const std::string pending = "orvts:study  the full study is not run\n"
+                                "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +6.9% in cell_fall at 1.5 "
+                                "ns and 0.0005 pF, as the last run found\n"
+                                "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n"
+                                + square_present;
+    const auto check = study::check_ledger(expected, pending, {"ss_1v62_125c"});
+    EXPECT_TRUE(check.problems.empty()) << check.problems.front();
+    EXPECT_EQ(check.matched, 3u);
+}
+
+TEST(PredictLedger, MissWithNoRowFails)
+{
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const std::string pending
+        = "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n" + square_present;
+    const auto check = study::check_ledger(expected, pending, {"ss_1v62_125c"});
+    ASSERT_EQ(check.problems.size(), 1u);
+    EXPECT_TRUE(has(check.problems.front(), "a miss with no row: orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg"));
+}
+
+TEST(PredictLedger, RowWithNoMissFails)
+{
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(true, 0.1124)});
+    ASSERT_EQ(expected.size(), 1u);
+    const std::string pending = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +0.1% in cell_fall at 1.5 "
+                                "ns and 0.0005 pF\n"
+                                + square_present;
+    const auto check = study::check_ledger(expected, pending, {"ss_1v62_125c"});
+    ASSERT_EQ(check.problems.size(), 1u);
+    EXPECT_TRUE(has(check.problems.front(), "a row with no miss: orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg"));
+}
+
+TEST(PredictLedger, RowWhoseFigureDiffersFails)
+{
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const std::string pending = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +7.0% in cell_fall at 1.5 "
+                                "ns and 0.0005 pF\n"
+                                "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n"
+                                + square_present;
+    const auto check = study::check_ledger(expected, pending, {"ss_1v62_125c"});
+    ASSERT_EQ(check.problems.size(), 1u);
+    EXPECT_TRUE(has(check.problems.front(), "differs: the row says '+7.0 cell_fall 1.5 0.0005', the run '+6.9"));
+    const std::string unreadable = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  about seven percent\n";
+    EXPECT_TRUE(
+        has(error_of([&] { study::check_ledger(expected, unreadable, {"ss_1v62_125c"}); }), "gives no worst error"));
+}
+
+TEST(PredictLedger, RowsOfConditionsNotRunAreOnlyPrinted)
+{
+    const std::string pending = "orvts:square:ss_1v80_125c:nor3_4/Y_A_neg  worst error -3.1% in cell_rise at 0.5 ns "
+                                "and 0.01 pF\n"
+                                "square:liberty:sky130_fd_sc_hd__fa_1/ff_1v62_n40c/present  left out\n";
+    const auto check = study::check_ledger({}, pending, {"ss_1v62_125c"});
+    EXPECT_TRUE(check.problems.empty());
+    EXPECT_EQ(check.not_run.size(), 2u);
+}
+
+TEST(PredictLedger, UpdateReplacesTheRowsOfTheRunOnly)
+{
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const std::string pending = "orvts:study  the full study is not run\n"
+                                "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A1_neg  worst error +1.0% in cell_fall at 1.5 "
+                                "ns and 0.0005 pF\n"
+                                "orvts:alpha:ff_1v95_n40c:clkinv_8/Y_A_neg  worst error +2.0% in cell_fall at 1.5 ns "
+                                "and 0.0005 pF\n";
+    const auto updated = study::update_ledger(expected, pending, {"ss_1v62_125c"});
+    EXPECT_TRUE(has(updated, "orvts:study  the full study is not run\n"));
+    EXPECT_FALSE(has(updated, "Y_A1_neg"));
+    EXPECT_TRUE(has(updated, "orvts:alpha:ff_1v95_n40c:clkinv_8/Y_A_neg"));
+    EXPECT_TRUE(study::check_ledger(expected, updated, {"ss_1v62_125c"}).problems.empty());
+}
+
+TEST(PredictStates, ModelStateIsTheSlowestAtMostEntriesInBothOrders)
+{
+    cell::StateSamples states;
+    const std::vector<double> index_1{0.1, 0.2}, index_2{0.01, 0.02};
+    for (double s : index_1)
+        for (double c : index_2) {
+            cell::Entry fast, slow;
+            fast[TableKind::cell_rise] = 0.1;
+            slow[TableKind::cell_rise] = s == 0.1 && c == 0.01 ? 0.05 : 0.2;
+            states[{s, c}] = {fast, slow};
+        }
+    EXPECT_EQ(study::model_state(states, index_1, index_2, TableKind::cell_rise), 1u);
+    for (auto& [point, entries] : states)
+        std::swap(entries[0], entries[1]);
+    EXPECT_EQ(study::model_state(states, index_1, index_2, TableKind::cell_rise), 0u);
+}
+
+TEST(PredictCost, DeviceDecksAgainstTheDirectTablesByHand)
+{
+    study::DeviceData devices;
+    devices.sweep_seconds = {{{"ss", -40}, 1.0}, {{"ss", 27}, 2.0}, {{"ss", 125}, 3.0}, {{"tt", 125}, 40.0}};
+    study::DirectRun direct;
+    direct.costs[{"clkinv_8", "ss_1v62_125c"}] = {10, 100.0};
+    direct.costs[{"a21oi_1", "ss_1v62_125c"}] = {5, 50.0};
+    direct.costs[{"clkinv_8", "tt_1v80_27c"}] = {10, 999.0};
+
+    // hand: 3 s at 125 C, 1 + 2 + 3 = 6 s over the process, 100 + 50 = 150 s of tables
+    const auto cost = study::prediction_cost(devices, direct, cell::Condition::parse("ss_1v62_125c"));
+    EXPECT_DOUBLE_EQ(cost.device_decks, 3.0);
+    EXPECT_DOUBLE_EQ(cost.process_decks, 6.0);
+    EXPECT_DOUBLE_EQ(cost.direct, 150.0);
+    EXPECT_TRUE(has(error_of([&] { study::prediction_cost(devices, direct, cell::Condition::parse("ff_1v95_n40c")); }),
+                    "no device deck was run at ff_1v95_n40c"));
+}
