@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -36,6 +37,33 @@ std::string_view trim(std::string_view text)
     while (!text.empty() && blank(text.back()))
         text.remove_suffix(1);
     return text;
+}
+
+std::vector<std::string> split_fields(const std::string& line, char separator)
+{
+    std::vector<std::string> fields;
+    std::size_t start = 0;
+    while (true) {
+        const auto at = line.find(separator, start);
+        fields.push_back(line.substr(start, at - start));
+        if (at == std::string::npos)
+            return fields;
+        start = at + 1;
+    }
+}
+
+double field_number(const std::string& field, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(field, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (field.empty() || used != field.size() || !std::isfinite(value))
+        throw Error(where + ": '" + field + "' is not a number");
+    return value;
 }
 
 std::string read_whole_file(const std::filesystem::path& file)

@@ -32,33 +32,6 @@ enum Model {
     square_vth_per_k
 };
 
-std::vector<std::string> split_fields(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::size_t start = 0;
-    while (true) {
-        const auto comma = line.find(',', start);
-        fields.emplace_back(trim(line.substr(start, comma - start)));
-        if (comma == std::string::npos)
-            return fields;
-        start = comma + 1;
-    }
-}
-
-double number(const std::string& field, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(field, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (field.empty() || used != field.size() || !std::isfinite(value))
-        throw Error(where + ": '" + field + "' is not a number");
-    return value;
-}
-
 bool same(double a, double b)
 {
     return std::abs(a - b) < 1e-6;
@@ -92,25 +65,27 @@ DeviceTable DeviceTable::parse(const std::string& text, const std::string& sourc
     DeviceTable table;
     table.source_ = source;
     const auto lines = split_lines(text);
-    if (lines.empty() || split_fields(lines.front()) != columns)
+    if (lines.empty() || split_fields(lines.front(), ',') != columns)
         throw Error(source + ": the header is not that of devices.csv");
     for (std::size_t n = 1; n < lines.size(); ++n) {
         if (trim(lines[n]).empty())
             continue;
         const auto where = fmt::format("{}:{}", source, n + 1);
-        const auto fields = split_fields(lines[n]);
+        auto fields = split_fields(lines[n], ',');
+        for (auto& field : fields)
+            field = std::string(trim(field));
         if (fields.size() != columns.size())
             throw Error(fmt::format("{}: {} fields where devices.csv has {}", where, fields.size(), columns.size()));
         Row row;
         row.process = fields[0];
-        row.vdd = number(fields[1], where);
-        row.temperature = number(fields[2], where);
+        row.vdd = field_number(fields[1], where);
+        row.temperature = field_number(fields[2], where);
         row.flavour = fields[3];
-        row.w = number(fields[4], where);
-        row.l = number(fields[5], where);
-        row.slope = number(fields[7], where);
+        row.w = field_number(fields[4], where);
+        row.l = field_number(fields[5], where);
+        row.slope = field_number(fields[7], where);
         for (std::size_t k = 0; k < row.model.size(); ++k)
-            row.model[k] = number(fields[first_model_column + k], where);
+            row.model[k] = field_number(fields[first_model_column + k], where);
         table.rows_.push_back(row);
     }
     return table;

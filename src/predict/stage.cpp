@@ -56,32 +56,31 @@ double conductance(const kit::CellNetlist& netlist, const std::vector<std::size_
                                        std::pair{netlist.devices[d].source, netlist.devices[d].drain}})
                 if (a == nets[k] && !kit::is_rail(b) && std::find(nets.begin(), nets.end(), b) == nets.end())
                     nets.push_back(b);
+    constexpr int rail_node = -1;
+    constexpr int elsewhere = -2;
     const auto index = [&](const std::string& net) -> int {
         if (net == rail)
-            return -1;
+            return rail_node;
         const auto found = std::find(nets.begin(), nets.end(), net);
-        return found == nets.end() ? -2 : static_cast<int>(found - nets.begin());
+        return found == nets.end() ? elsewhere : static_cast<int>(found - nets.begin());
     };
 
     // node voltages with the output at one and the rail at zero; the free nodes are those after the output
     const int n = static_cast<int>(nets.size());
     Eigen::MatrixXd laplacian = Eigen::MatrixXd::Zero(n, n);
-    Eigen::VectorXd to_rail = Eigen::VectorXd::Zero(n);
     for (auto d : devices) {
         const auto& device = netlist.devices[d];
         const double g = device.w_um / device.l_um;
         const int a = index(device.drain);
         const int b = index(device.source);
-        if (a == b || a == -2 || b == -2)
+        if (a == b || a == elsewhere || b == elsewhere)
             continue;
         for (const auto& [i, j] : {std::pair{a, b}, std::pair{b, a}}) {
-            if (i < 0)
+            if (i == rail_node)
                 continue;
             laplacian(i, i) += g;
-            if (j >= 0)
+            if (j != rail_node)
                 laplacian(i, j) -= g;
-            else
-                to_rail(i) += g;
         }
     }
     Eigen::VectorXd voltage = Eigen::VectorXd::Ones(n);
@@ -89,6 +88,7 @@ double conductance(const kit::CellNetlist& netlist, const std::vector<std::size_
         voltage.tail(n - 1) = laplacian.bottomRightCorner(n - 1, n - 1)
                                   .fullPivLu()
                                   .solve(Eigen::VectorXd(-laplacian.bottomLeftCorner(n - 1, 1)));
+    // the current into the output node at one volt
     double current = laplacian(0, 0);
     for (int j = 1; j < n; ++j)
         current += laplacian(0, j) * voltage(j);

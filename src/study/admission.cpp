@@ -19,33 +19,6 @@ const std::string admission_header
     = "method,condition,cell,arc,result,worst_table,worst_slew_ns,worst_load_pf,worst_direct_ns,"
       "worst_predicted_ns,worst_midpoint,entries,outside";
 
-std::vector<std::string> fields_of(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::size_t start = 0;
-    while (true) {
-        const auto comma = line.find(',', start);
-        fields.emplace_back(line.substr(start, comma - start));
-        if (comma == std::string::npos)
-            return fields;
-        start = comma + 1;
-    }
-}
-
-double number(const std::string& field, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(field, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (field.empty() || used != field.size() || !std::isfinite(value))
-        throw Error(where + ": '" + field + "' is not a number");
-    return value;
-}
-
 cell::TableKind kind_of(const std::string& name, const std::string& where)
 {
     for (auto kind : cell::table_kinds)
@@ -192,7 +165,7 @@ std::vector<ArcVerdict> read_admission_csv(const std::string& text, const std::s
         if (trim(lines[n]).empty())
             continue;
         const auto where = fmt::format("{}:{}", source, n + 1);
-        auto fields = fields_of(lines[n]);
+        auto fields = split_fields(lines[n], ',');
         if (fields.size() < 13)
             throw Error(where + ": too few fields");
         if (fields.size() > 13) {
@@ -212,7 +185,7 @@ std::vector<ArcVerdict> read_admission_csv(const std::string& text, const std::s
         if (result != "admitted" && result != "missed" && result != "outside")
             throw Error(where + ": '" + result + "' is not a result");
         v.admitted = result == "admitted";
-        v.entries = static_cast<std::size_t>(number(fields[11], where));
+        v.entries = static_cast<std::size_t>(field_number(fields[11], where));
         if (result == "outside") {
             v.outside = fields[12];
             if (v.outside.empty())
@@ -224,10 +197,10 @@ std::vector<ArcVerdict> read_admission_csv(const std::string& text, const std::s
             e.cell = v.cell;
             e.arc = v.arc;
             e.table = kind_of(fields[5], where);
-            e.slew = number(fields[6], where);
-            e.load = number(fields[7], where);
-            e.direct = number(fields[8], where);
-            e.predicted = number(fields[9], where);
+            e.slew = field_number(fields[6], where);
+            e.load = field_number(fields[7], where);
+            e.direct = field_number(fields[8], where);
+            e.predicted = field_number(fields[9], where);
             if (fields[10] != "0" && fields[10] != "1")
                 throw Error(where + ": '" + fields[10] + "' is not 0 or 1");
             e.midpoint = fields[10] == "1";

@@ -24,19 +24,6 @@ std::string worst_text(const EntryError& e)
                        1000 * e.direct, e.midpoint ? "midpoint" : "grid entry", 1000 * e.limit());
 }
 
-std::vector<std::string> split(const std::string& text, char separator)
-{
-    std::vector<std::string> parts;
-    std::size_t start = 0;
-    while (true) {
-        const auto at = text.find(separator, start);
-        parts.push_back(text.substr(start, at - start));
-        if (at == std::string::npos)
-            return parts;
-        start = at + 1;
-    }
-}
-
 bool is_method(const std::string& name)
 {
     for (auto method : predict::methods)
@@ -71,7 +58,7 @@ std::string compared_part(const LedgerRow& row)
 
 bool ledger_key(const std::string& key)
 {
-    const auto parts = split(key, ':');
+    const auto parts = split_fields(key, ':');
     if (parts.size() == 4 && parts[0] == "orvts" && is_method(parts[1]))
         return true;
     return parts.size() == 3 && is_method(parts[0]) && parts[1] == "liberty" && parts[2].size() > 8
@@ -80,10 +67,10 @@ bool ledger_key(const std::string& key)
 
 std::string ledger_condition(const std::string& key)
 {
-    const auto parts = split(key, ':');
+    const auto parts = split_fields(key, ':');
     if (parts.size() == 4)
         return parts[2];
-    const auto items = split(parts.at(2), '/');
+    const auto items = split_fields(parts.at(2), '/');
     if (items.size() != 3)
         throw Error("signoff/pending: " + key + " names no cell and condition");
     return items[1];

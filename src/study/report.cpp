@@ -136,6 +136,27 @@ std::string predictions_report(const Config& config, const Options& options, con
                               100 * v.worst->relative(), share_of_limit(*v.worst));
     }
 
+    // the corner where the load term carries the table
+    report += "\n## At the smallest slew and the largest load\n\nThe load term V / I carries most of these "
+              "entries, so their error shows how well the device model's current ratio between the anchor and the "
+              "condition follows the cell. Errors in % of the direct value.\n\n| method | condition | cell | arc | "
+              "slew (ns) | load (pF) | cell_rise | "
+              "cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& arc : run.arcs) {
+        if (!arc.outside.empty())
+            continue;
+        const cell::GridPoint corner{arc.index_1.front(), arc.index_2.back()};
+        std::string line = fmt::format("| {} | {} | {} | {} | {:g} | {:g} |", predict::method_name(arc.method),
+                                       arc.condition, short_name(arc.cell), arc.group, corner.first, corner.second);
+        for (auto kind : cell::table_kinds)
+            for (const auto& e : run.errors)
+                if (e.method == predict::method_name(arc.method) && e.condition == arc.condition
+                    && e.cell == short_name(arc.cell) && e.arc == arc.group && e.table == kind && e.slew == corner.first
+                    && e.load == corner.second)
+                    line += fmt::format(" {:+.1f} |", 100 * e.relative());
+        report += line + "\n";
+    }
+
     // the slow-ramp case of the switching threshold
     report += "\n## clkinv_8 cell_fall at 1.5 ns and the smallest load\n\nThe direct value changes sign between "
               "conditions here, so the threshold term carries the prediction. Terms in ps.\n\n"
