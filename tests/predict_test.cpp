@@ -3,8 +3,10 @@
 #include <cmath>
 #include <filesystem>
 
+#include "cell/refine.h"
 #include "common/text.h"
 #include "liberty/parser.h"
+#include "liberty/writer.h"
 #include "predict/model.h"
 #include "predict/parameters.h"
 #include "predict/stage.h"
@@ -723,4 +725,100 @@ TEST(PredictCost, DeviceDecksAgainstTheDirectTablesByHand)
     EXPECT_DOUBLE_EQ(cost.direct, 150.0);
     EXPECT_TRUE(has(error_of([&] { study::prediction_cost(devices, direct, cell::Condition::parse("ff_1v95_n40c")); }),
                     "no device deck was run at ff_1v95_n40c"));
+}
+
+TEST(PredictAdmission, SummaryCountsAndMedianByHandInBothOrders)
+{
+    // magnitudes 2%, 10% and 40%: the median is 10%; the 2% grid entry alone lies within half its 5 ps allowance
+    const std::vector<study::EntryError> entries{entry(0.1, 0.102), entry(0.1, 0.11), entry(0.1, 0.06)};
+    const std::vector<study::EntryError> reversed(entries.rbegin(), entries.rend());
+    for (const auto* list : {&entries, &reversed}) {
+        const auto summary = study::summarise(*list);
+        EXPECT_EQ(summary.entries, 3u);
+        EXPECT_EQ(summary.within, 1u);
+        EXPECT_NEAR(summary.median_magnitude, 0.10, 1e-12);
+    }
+    auto four = entries;
+    four.push_back(entry(0.1, 0.095));
+    EXPECT_NEAR(study::summarise(four).median_magnitude, 0.075, 1e-12);
+    EXPECT_TRUE(has(error_of([] { study::summarise({}); }), "no entries"));
+}
+
+TEST(PredictLibrary, MethodLibraryHoldsTheAdmittedArcsOnly)
+{
+    study::Config config;
+    config.file = "config/made_up.toml";
+    config.anchor = "tt_1v80_27c";
+    config.cells = {"demo__inv_2", "demo__and2_1"};
+    study::Setup setup;
+    setup.shipped_liberty = cases / "liberty/cells.lib";
+    setup.library = kit::read_shipped_liberty(setup.shipped_liberty, config.cells);
+    for (const auto& cell : config.cells)
+        setup.groups[cell] = cell::derive_groups(setup.library.cells.at(cell));
+
+    // direct results with the direct value 0.1 ns in every table and 0.01 pJ of energy
+    study::ResultsByCondition results;
+    for (const auto& cell : config.cells) {
+        auto& result = results["ss_1v62_125c"][cell];
+        for (const auto& pin : cell::input_pins(setup.library.cells.at(cell)))
+            result.caps.push_back({pin, 0.0021, 0.0023});
+        result.leakage.states.push_back({{"A", false}});
+        result.leakage.power.push_back(1.5);
+        for (const auto& group : setup.groups.at(cell)) {
+            result.index_1[group.id()] = group.index_1;
+            result.index_2[group.id()] = group.index_2;
+            for (const auto& point : cell::grid_points(group.index_1, group.index_2)) {
+                cell::Entry entry;
+                entry.values = {0.1, 0.1, 0.1, 0.1};
+                entry.rise_energy = entry.fall_energy = 0.01;
+                result.samples[group.id()][point] = entry;
+            }
+        }
+    }
+
+    // and2 A is admitted at 0.101 ns, and2 B and the inverter are not
+    study::PredictionRun run;
+    for (const auto& cell : config.cells)
+        for (const auto& group : setup.groups.at(cell)) {
+            study::ArcPrediction arc;
+            arc.condition = "ss_1v62_125c";
+            arc.cell = cell;
+            arc.group = group.id();
+            arc.index_1 = group.index_1;
+            arc.index_2 = group.index_2;
+            arc.samples = results["ss_1v62_125c"][cell].samples[group.id()];
+            const bool admitted = cell == "demo__and2_1" && group.input == "A";
+            for (auto& [point, entry] : arc.samples)
+                entry.values = {0.101, 0.101, 0.101, 0.101};
+            run.arcs.push_back(arc);
+            study::ArcVerdict verdict;
+            verdict.admitted = admitted;
+            run.verdicts.push_back(verdict);
+        }
+
+    const auto cells = study::admitted_cells(run, predict::Method::alpha, "ss_1v62_125c", results);
+    ASSERT_EQ(cells.size(), 1u);
+    ASSERT_EQ(cells.count("demo__and2_1"), 1u);
+    const auto library
+        = study::build_library(config, setup, cell::Condition::parse("ss_1v62_125c"), cells, "alpha", {"test"});
+    EXPECT_EQ(library.name, "orvts_alpha_ss_1v62_125c");
+    const auto document = liberty::parse_liberty(liberty::write_liberty(library), "written");
+    const auto written = document.library.children("cell");
+    ASSERT_EQ(written.size(), 1u);
+    EXPECT_EQ(written.front()->name("written"), "demo__and2_1");
+    for (const auto* pin : written.front()->children("pin")) {
+        if (pin->name("written") != "X") {
+            EXPECT_NEAR(liberty::number_of(*pin->find("capacitance"), "written"), 0.0022, 1e-12);
+            continue;
+        }
+        const auto timings = pin->children("timing");
+        ASSERT_EQ(timings.size(), 1u);
+        EXPECT_EQ(liberty::single_value(*timings.front()->find("related_pin"), "written").text, "A");
+        const auto rows
+            = liberty::number_rows(*timings.front()->children("cell_rise").front()->find("values"), "written");
+        EXPECT_NEAR(rows.front().front(), 0.101, 1e-12);
+        const auto powers = pin->children("internal_power");
+        ASSERT_EQ(powers.size(), 1u);
+        EXPECT_EQ(liberty::single_value(*powers.front()->find("related_pin"), "written").text, "A");
+    }
 }

@@ -94,6 +94,24 @@ ArcVerdict admit(const ArcPrediction& arc, const std::vector<EntryError>& entrie
     return verdict;
 }
 
+ErrorSummary summarise(const std::vector<EntryError>& entries)
+{
+    if (entries.empty())
+        throw Error("no entries to summarise");
+    ErrorSummary summary;
+    summary.entries = entries.size();
+    std::vector<double> magnitudes;
+    for (const auto& e : entries) {
+        summary.within += e.within() ? 1 : 0;
+        magnitudes.push_back(std::abs(e.relative()));
+    }
+    std::sort(magnitudes.begin(), magnitudes.end());
+    const auto middle = magnitudes.size() / 2;
+    summary.median_magnitude
+        = magnitudes.size() % 2 ? magnitudes[middle] : (magnitudes[middle - 1] + magnitudes[middle]) / 2;
+    return summary;
+}
+
 PredictionRun predict_and_admit(const Config& config, const Setup& setup, const predict::DeviceTable& devices,
                                 const ResultsByCondition& results)
 {

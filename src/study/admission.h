@@ -56,6 +56,15 @@ std::vector<EntryError> compare_arc(const ArcPrediction& arc, const CellResult& 
 // An arc is admitted where each grid entry lies within half its allowance and each midpoint within the whole.
 ArcVerdict admit(const ArcPrediction& arc, const std::vector<EntryError>& entries);
 
+struct ErrorSummary {
+    std::size_t entries = 0;
+    std::size_t within = 0;       // entries within their limit
+    double median_magnitude = 0;  // of |error| / |direct|, the mean of the middle two for an even count
+};
+
+// fails on an empty list
+ErrorSummary summarise(const std::vector<EntryError>& entries);
+
 struct PredictionRun {
     std::vector<ArcPrediction> arcs;
     std::vector<EntryError> errors;

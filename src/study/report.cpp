@@ -85,8 +85,8 @@ std::string predictions_report(const Config& config, const Options& options, con
                 "2 ps, and every simulated midpoint within the whole of it. A share of the limit above 1 is a miss.\n";
 
     // admission
-    report += "\n## Admission\n\n| method | condition | admitted | predicted | outside the model's range |\n"
-              "|---|---|---|---|---|\n";
+    report += "\n## Admission\n\n| method | condition | arcs admitted | arcs predicted | outside the model's range | "
+              "entries | entries within their limit | median \\|error\\| (%) |\n|---|---|---|---|---|---|---|---|\n";
     std::vector<std::pair<std::string, std::string>> keys;
     for (const auto& v : run.verdicts)
         if (std::find(keys.begin(), keys.end(), std::pair{v.method, v.condition}) == keys.end())
@@ -99,7 +99,18 @@ std::string predictions_report(const Config& config, const Options& options, con
                 predicted += v.outside.empty() ? 1 : 0;
                 outside += v.outside.empty() ? 0 : 1;
             }
-        report += fmt::format("| {} | {} | {} | {} | {} |\n", method, condition, admitted, predicted, outside);
+        std::vector<EntryError> entries;
+        for (const auto& e : run.errors)
+            if (e.method == method && e.condition == condition)
+                entries.push_back(e);
+        std::string figures = "| | |";
+        if (!entries.empty()) {
+            const auto summary = summarise(entries);
+            figures
+                = fmt::format("{} | {} | {:.1f} |", summary.entries, summary.within, 100 * summary.median_magnitude);
+        }
+        report
+            += fmt::format("| {} | {} | {} | {} | {} | {}\n", method, condition, admitted, predicted, outside, figures);
     }
 
     // worst error by arc class

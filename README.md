@@ -2,7 +2,24 @@
 
 orvts asks whether the NLDM delay and slew tables of a standard cell at a supply, temperature and process corner that was never characterised can be predicted from a few device parameters, and measures every prediction against direct characterisation at the same condition. It covers the sky130 1.8 V devices and six sky130_fd_sc_hd cells (a21oi_1, mux2i_2, fa_1, xnor2_1, nor3_4 and clkinv_8) over tt, ss and ff, 1.62, 1.80 and 1.95 V, and -40, 27 and 125 C. Every number it writes comes from its own ngspice runs. The shipped Liberty of the kit is read for its header, index grids, pin functions, cell areas, footprints and pg_pin names only.
 
-This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. What is not built yet is listed in `signoff/pending`.
+This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. What is not built yet is listed in `signoff/pending`.
+
+## Can the tables be predicted?
+
+Not to the sign-off's accuracy by either method, at either unseen condition of the CI sample. An arc is admitted into a method's Liberty only when every grid entry of its four tables lies within half of the allowed error (the larger of 5% and 2 ps) and every simulated midpoint within the whole of it. In the RUN_NAME no arc was admitted.
+
+| method | condition | arcs admitted | arcs predicted | median \|error\| | entries within their limit |
+|---|---|---|---|---|---|
+| (a) alpha power | ss_1v62_125c | 0 | 9 | 4.7% | 1,844 of 6,944 |
+| (a) alpha power | ff_1v95_n40c | 0 | 9 | 7.0% | 1,583 of 7,376 |
+| (b) square law | ss_1v62_125c | 0 | 9 | 7.1% | 1,195 of 6,944 |
+| (b) square law | ff_1v95_n40c | 0 | 9 | 10.5% | 697 of 7,376 |
+
+The worst entries lie at the slowest ramp, 1.5 ns, and the smallest loads, where the delay is set by the stage's switching threshold and the output's crossover rather than by the drive current. There method (a) misses clkinv_8's `cell_fall` at 0.5 fF by -80.5 ps at ss_1v62_125c (31.9 ps predicted against 112.3 ps) and +37.3 ps at ff_1v95_n40c. Fitted over a whole table, the four-parameter model leaves an rms residual of 4.7 to 33.4 ps at the anchor, and that residual, scaled with the load term, does not follow the slow-ramp region to the new condition. Even at the smallest slew and the largest load, where the load term V / I carries the table, method (a) misses by 1.5 to 11.8% and method (b) by 0.2 to 19.5%, because the device model's current ratio between the anchor and the condition does not follow the cell's, most of all for the stacked pull-downs of a21oi_1 and mux2i_2. `reports/predictions_ci.md` gives the worst entry of each table kind, every arc's worst error, the fits and clkinv_8's slow-ramp entry term by term.
+
+Each arc that is not admitted stands in `signoff/pending` as a row `orvts:<method>:<condition>:<cell>/<arc>` with its worst error, and each cell left out of a method's library as `<method>:liberty:<cell>/<condition>/present`. `orvts ledger` keeps these rows equal to the run. The method libraries hold no cell, and the signoff checks that cannot judge an empty library stand as `tool:` rows. A method's Liberty takes the predicted delay and transition tables of its admitted arcs only; the pin capacitances, leakage and internal power of its cells are the direct ones of the same condition.
+
+A prediction costs the ngspice time of the device decks, which is PREDICTION_COST of the direct tables' at the same condition in the RUN_NAME.
 
 ## Setting up and running
 
@@ -23,6 +40,8 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 2,522 s in all
 | `orvts run CONFIG -j N` | extracts the device parameters, characterises the cells at every condition and writes Liberty and reports |
 | `orvts devices CONFIG` | extracts the device parameters alone |
 | `orvts refine CONFIG` | refines each timing group's index at the anchor and rewrites the committed files under `index/` |
+| `orvts ledger CONFIG` | compares the run's unadmitted arcs with the rows of `signoff/pending`, and fails on any difference |
+| `orvts ledger CONFIG --update` | rewrites the ledger's rows of `signoff/pending` from the run |
 | `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, and simulates nothing |
 
 `-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
@@ -32,6 +51,10 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 2,522 s in all
 | file in the output folder | contents |
 |---|---|
 | `liberty/direct/<condition>.lib` | the directly characterised library of each condition |
+| `liberty/alpha/<condition>.lib`, `liberty/square/<condition>.lib` | each method's admitted arcs at each condition but the anchor |
+| `errors.csv` | every compared entry: method, condition, cell, arc, table, slew, load, grid entry or midpoint, direct, predicted, error and allowance |
+| `admission.csv` | each predicted arc's result and worst entry, which `orvts ledger` reads |
+| `predictions.md` | admission, the worst errors, the fits and the cost of a prediction |
 | `report.md` | check centres, second simulations, the ngspice cost per point of each cell and condition, and run totals |
 | `devices.csv`, `playback.csv`, `devices.md` | device parameters, model playback and the device report |
 
@@ -47,6 +70,6 @@ Each ngspice run is cached in `build/cache/` under the SHA-256 of its deck text,
 
 ## Sign-off
 
-orvts needs the `signoff` command of the machine. `signoff run signoff/direct.toml` judges the direct libraries against fresh ngspice runs and the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+orvts needs the `signoff` command of the machine. `signoff run signoff/direct.toml` judges the direct libraries against fresh ngspice runs and the kit's own tables, and `signoff/alpha.toml` and `signoff/square.toml` judge the method libraries at ss_1v62_125c and ff_1v95_n40c. `signoff/alpha.toml` also plants `tests/faults/hvt_as_svt.patch`, which must fail both the ledger and the hand calculation of a clkinv_8 prediction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The reference manual is in `doc/`.
