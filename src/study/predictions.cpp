@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <fmt/format.h>
-#include <functional>
 
 #include "cell/refine.h"
 #include "common/error.h"
@@ -26,20 +25,16 @@ bool is_delay(TableKind kind)
     return kind == TableKind::cell_rise || kind == TableKind::cell_fall;
 }
 
-std::vector<predict::Sample> samples_of(const cell::Samples& samples, TableKind kind,
-                                        const std::function<bool(const cell::GridPoint&)>& take)
+// the entries of one table at the grid points of an index
+std::vector<predict::Sample> grid_samples(const cell::Samples& samples, TableKind kind,
+                                          const std::vector<double>& index_1, const std::vector<double>& index_2)
 {
     std::vector<predict::Sample> list;
     for (const auto& [point, entry] : samples)
-        if (take(point))
+        if (std::find(index_1.begin(), index_1.end(), point.first) != index_1.end()
+            && std::find(index_2.begin(), index_2.end(), point.second) != index_2.end())
             list.push_back({point.first, point.second, entry[kind]});
     return list;
-}
-
-bool on_grid(const cell::GridPoint& point, const std::vector<double>& index_1, const std::vector<double>& index_2)
-{
-    return std::find(index_1.begin(), index_1.end(), point.first) != index_1.end()
-           && std::find(index_2.begin(), index_2.end(), point.second) != index_2.end();
 }
 
 }
@@ -123,9 +118,7 @@ TablePrediction predict_table(const predict::DeviceTable& devices, predict::Meth
     table.shape.input_threshold
         = (table.shape.input_rises ? header.input_threshold_pct_rise : header.input_threshold_pct_fall) / 100;
     table.shape.ramp_per_slew = cell::ramp_per_slew(header);
-    table.fit = predict::fit_table(
-        table.shape, table.anchor,
-        samples_of(anchor_samples, kind, [&](const cell::GridPoint& p) { return on_grid(p, index_1, index_2); }));
+    table.fit = predict::fit_table(table.shape, table.anchor, grid_samples(anchor_samples, kind, index_1, index_2));
     return table;
 }
 
