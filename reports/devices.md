@@ -1,6 +1,6 @@
 # Device extraction, ci
 
-Made by `orvts` from `config/ci.toml` in the CI run of commit edad63d. 23 devices at 3 corners and 3 temperatures, curves at |VDS| = 50 mV, at each grid supply and at 0.9 V, gate swept from 0 to 1.95 V in 1 mV steps.
+Made by `orvts` from `config/ci.toml` in the CI run of commit 6f63e37. 23 devices at 3 corners and 3 temperatures, curves at |VDS| = 50 mV, at each grid supply and at 0.9 V, gate swept from 0 to 1.95 V in 1 mV steps.
 
 ## Checks
 

@@ -1,6 +1,6 @@
 # Direct characterisation, ci
 
-Made by `orvts run config/ci.toml` in the CI run of commit edad63d.
+Made by `orvts run config/ci.toml` in the CI run of commit 6f63e37.
 
 ## Check centres
 
@@ -374,25 +374,25 @@ A point is one slew and load in one side state, both edges. Points read from the
 
 | cell | condition | points | ngspice (s) | s per point |
 |---|---|---|---|---|
-| a21oi_1 | ff_1v95_n40c | 985 | 92.8 | 0.094 |
-| a21oi_1 | ss_1v62_125c | 985 | 65.0 | 0.066 |
-| a21oi_1 | tt_1v80_27c | 985 | 105.3 | 0.107 |
-| clkinv_8 | ff_1v95_n40c | 274 | 76.1 | 0.278 |
-| clkinv_8 | ss_1v62_125c | 274 | 52.8 | 0.193 |
-| clkinv_8 | tt_1v80_27c | 274 | 74.5 | 0.272 |
-| fa_1 | ff_1v95_n40c | 1450 | 626.7 | 0.432 |
-| fa_1 | ss_1v62_125c | 1450 | 551.6 | 0.380 |
-| fa_1 | tt_1v80_27c | 1450 | 709.2 | 0.489 |
-| mux2i_2 | ff_1v95_n40c | 786 | 189.8 | 0.242 |
-| mux2i_2 | ss_1v62_125c | 786 | 130.8 | 0.166 |
-| mux2i_2 | tt_1v80_27c | 786 | 192.3 | 0.245 |
-| nor3_4 | ff_1v95_n40c | 659 | 232.1 | 0.352 |
-| nor3_4 | ss_1v62_125c | 659 | 145.2 | 0.220 |
-| nor3_4 | tt_1v80_27c | 659 | 212.9 | 0.323 |
-| xnor2_1 | ff_1v95_n40c | 526 | 81.7 | 0.155 |
-| xnor2_1 | ss_1v62_125c | 526 | 59.3 | 0.113 |
-| xnor2_1 | tt_1v80_27c | 526 | 79.5 | 0.151 |
+| a21oi_1 | ff_1v95_n40c | 985 | 57.7 | 0.059 |
+| a21oi_1 | ss_1v62_125c | 985 | 43.8 | 0.044 |
+| a21oi_1 | tt_1v80_27c | 985 | 63.5 | 0.064 |
+| clkinv_8 | ff_1v95_n40c | 274 | 47.6 | 0.174 |
+| clkinv_8 | ss_1v62_125c | 274 | 35.3 | 0.129 |
+| clkinv_8 | tt_1v80_27c | 274 | 49.5 | 0.181 |
+| fa_1 | ff_1v95_n40c | 1450 | 496.0 | 0.342 |
+| fa_1 | ss_1v62_125c | 1450 | 374.7 | 0.258 |
+| fa_1 | tt_1v80_27c | 1450 | 413.9 | 0.285 |
+| mux2i_2 | ff_1v95_n40c | 786 | 154.1 | 0.196 |
+| mux2i_2 | ss_1v62_125c | 786 | 91.8 | 0.117 |
+| mux2i_2 | tt_1v80_27c | 786 | 119.2 | 0.152 |
+| nor3_4 | ff_1v95_n40c | 659 | 172.2 | 0.261 |
+| nor3_4 | ss_1v62_125c | 659 | 102.1 | 0.155 |
+| nor3_4 | tt_1v80_27c | 659 | 161.7 | 0.245 |
+| xnor2_1 | ff_1v95_n40c | 526 | 53.4 | 0.101 |
+| xnor2_1 | ss_1v62_125c | 526 | 38.0 | 0.072 |
+| xnor2_1 | tt_1v80_27c | 526 | 54.7 | 0.104 |
 
 ## Runs
 
-289 jobs, 0 from the cache, 20539 points simulated, 4461 s of ngspice.
+289 jobs, 0 from the cache, 20539 points simulated, 3045 s of ngspice.
