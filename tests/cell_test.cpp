@@ -14,6 +14,7 @@
 #include "study/config.h"
 #include "study/frozen_index.h"
 #include "study/run.h"
+#include "support.h"
 
 using namespace orvts;
 namespace fs = std::filesystem;
@@ -399,17 +400,6 @@ TEST(CellRefine, PointThatIsNoCentreFails)
 
 namespace {
 
-kit::LibertyHeader kit_thresholds()
-{
-    kit::LibertyHeader header;
-    header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-    header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-    header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-    header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-    header.slew_derate_from_library = 1;
-    return header;
-}
-
 // one pin, one slew: a rising and a falling point with the output at begin and end
 spice::Result input_power_result(double begin, double end)
 {
@@ -449,7 +439,7 @@ TEST(CellInputPower, OutputStartsAndEndsAtOneRail)
 {
     cell::Context context;
     context.cell = made_up_cell("(!A&!B)", {grid("A", "negative_unate"), grid("B", "negative_unate")}, {"A", "B"});
-    context.header = kit_thresholds();
+    context.header = orvts::testing::kit_thresholds();
     context.condition = cell::Condition::parse("tt_1v80_27c");
     const std::vector<cell::InputPowerPlan> plans{{"A", cell::SideState{{{"B", true}}}, {0.01}}};
 
@@ -478,7 +468,7 @@ TEST(CellSizing, FromTheAnchorByHand)
 {
     cell::Context context;
     context.cell = made_up_cell("(!A)", {grid("A", "negative_unate")}, {"A"});
-    context.header = kit_thresholds();
+    context.header = orvts::testing::kit_thresholds();
     cell::ArcPlan plan;
     plan.group = cell::derive_groups(context.cell).front();
     plan.steps = 40;

@@ -48,18 +48,6 @@ cell::TimingGroup inverter_group()
     return group;
 }
 
-// the kit's thresholds: 50% delays, 20 to 80% slews, no derate
-kit::LibertyHeader kit_header()
-{
-    kit::LibertyHeader header;
-    header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
-    header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
-    header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
-    header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
-    header.slew_derate_from_library = 1;
-    return header;
-}
-
 struct AnchorTable {
     std::vector<double> index_1, index_2;
     cell::Samples samples;
@@ -185,8 +173,8 @@ TEST(PredictHand, AlphaCellRiseOfClkinv8FromTheHvtRow)
     const auto anchor_table = committed_inverter_table(TableKind::cell_rise);
     const auto table = study::predict_table(
         device_case(), predict::Method::alpha, cell::Condition::parse("tt_1v80_27c"),
-        cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(), TableKind::cell_rise, kit_header(),
-        anchor_table.samples, anchor_table.index_1, anchor_table.index_2);
+        cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(), TableKind::cell_rise,
+        kit_thresholds(), anchor_table.samples, anchor_table.index_1, anchor_table.index_2);
     ASSERT_TRUE(table.outside.empty()) << table.outside;
     const double product
         = predict::predict_entry(table.shape, table.fit, table.anchor, table.at, fourth_slew, fourth_load).total();
@@ -215,8 +203,8 @@ TEST(PredictHand, SquareCellFallOfClkinv8FromTheNfetRow)
     const auto anchor_table = committed_inverter_table(TableKind::cell_fall);
     const auto table = study::predict_table(
         device_case(), predict::Method::square, cell::Condition::parse("tt_1v80_27c"),
-        cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(), TableKind::cell_fall, kit_header(),
-        anchor_table.samples, anchor_table.index_1, anchor_table.index_2);
+        cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(), TableKind::cell_fall,
+        kit_thresholds(), anchor_table.samples, anchor_table.index_1, anchor_table.index_2);
     ASSERT_TRUE(table.outside.empty()) << table.outside;
     const double product
         = predict::predict_entry(table.shape, table.fit, table.anchor, table.at, fourth_slew, fourth_load).total();
@@ -525,7 +513,7 @@ TEST(PredictRange, SupplyBelowThresholdAndMarginIsOutsideTheModel)
     const auto anchor_table = committed_inverter_table(TableKind::cell_rise);
     const auto table = study::predict_table(devices, predict::Method::alpha, cell::Condition::parse("tt_1v80_27c"),
                                             cell::Condition::parse("ss_1v62_125c"), inverter_drive(), inverter_group(),
-                                            TableKind::cell_rise, kit_header(), anchor_table.samples,
+                                            TableKind::cell_rise, kit_thresholds(), anchor_table.samples,
                                             anchor_table.index_1, anchor_table.index_2);
     EXPECT_TRUE(has(table.outside, "outside the model's range")) << table.outside;
     EXPECT_TRUE(table.fit.residuals.empty());

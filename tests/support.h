@@ -8,6 +8,7 @@
 #include <string>
 
 #include "common/error.h"
+#include "kit/liberty_reader.h"
 
 namespace orvts::testing {
 
@@ -52,6 +53,18 @@ private:
         return std::string(info->test_suite_name()) + "_" + info->name();
     }
 };
+
+// the kit's thresholds: 50% delays, 20 to 80% slews, no derate
+inline kit::LibertyHeader kit_thresholds()
+{
+    kit::LibertyHeader header;
+    header.input_threshold_pct_rise = header.input_threshold_pct_fall = 50;
+    header.output_threshold_pct_rise = header.output_threshold_pct_fall = 50;
+    header.slew_lower_threshold_pct_rise = header.slew_lower_threshold_pct_fall = 20;
+    header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
+    header.slew_derate_from_library = 1;
+    return header;
+}
 
 inline void write_text(const std::filesystem::path& file, const std::string& text)
 {
