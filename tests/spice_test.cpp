@@ -639,3 +639,39 @@ TEST(SpicePool, MissingProjectRootFails)
     options.workers = 0;
     EXPECT_THROW(Pool{options}, Error);
 }
+
+TEST(SpicePool, DamagedCacheEntryIsSimulatedAgain)
+{
+    Scratch scratch("pool_damaged");
+    write_text(scratch.path / "parts/lower.inc", "r2 out 0 1k\n");
+
+    Pool pool(pool_options(scratch.path));
+    const auto first = pool.run({divider_job(scratch.path)}, "divider");
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    const auto entry = scratch.path / "build/cache" / (first[0].key + ".log");
+
+    for (const std::string damage : {"", "point = 0\nvout = garbage\n"}) {
+        write_text(entry, damage);
+        const auto again = pool.run({divider_job(scratch.path)}, "divider");
+        ASSERT_TRUE(again[0].ok) << again[0].error;
+        EXPECT_FALSE(again[0].cached);
+        EXPECT_GT(again[0].seconds, 0);
+        EXPECT_NEAR(again[0].result.points.at(0).value("vout"), 0.9, 1e-9);
+        EXPECT_EQ(read_whole_file(entry), again[0].log);
+        EXPECT_FALSE(fs::exists(scratch.path / "build/failed" / first[0].key));
+    }
+}
+
+TEST(SpiceSweepFile, EmptyFileNamesNoLineAndAnOpenLastLineNamesItsLine)
+{
+    SweepPlan plan;
+    plan.file = "sweep.txt";
+    plan.columns = {"i(vin)"};
+    plan.step = 0.25;
+    plan.rows = 2;
+    const auto empty = error_of([&] { parse_sweep("", plan, "job"); });
+    EXPECT_TRUE(has(empty, "sweep.txt: the file is empty")) << empty;
+    EXPECT_FALSE(has(empty, ":0")) << empty;
+    const auto open = error_of([&] { parse_sweep("v-sweep i(vin)\n0 1e-3\n0.25 2e-3", plan, "job"); });
+    EXPECT_TRUE(has(open, "sweep.txt:3: the last line has no newline")) << open;
+}

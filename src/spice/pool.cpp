@@ -313,13 +313,15 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs, const std::string& 
         const auto log = read_whole_file(entry);
         const auto reasons = settle(task, log, files, 0, 0, true);
         if (!reasons.empty()) {
-            // A cached log that the parser now rejects leaves the cache, so that only accepted logs stay there.
+            // a damaged entry, or one that the parser now rejects, leaves the cache and is simulated again
             fs::remove(entry);
-            keep_failure(task, log, files,
-                         reasons + "\n(the log was read from the cache and has been removed from it)");
+            std::fprintf(stderr, "%s: cache entry %s rejected, simulated again: %s\n", step.c_str(),
+                         task.key.c_str(), reasons.substr(0, reasons.find('\n')).c_str());
+            pending.push_back(&task);
+            continue;
         }
-        for (const auto index : task.jobs)
-            progress.finished(true, !outcomes[index].ok);
+        for (std::size_t n = 0; n < task.jobs.size(); ++n)
+            progress.finished(true, false);
     }
 
     // simulated jobs

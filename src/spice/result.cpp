@@ -400,13 +400,18 @@ Sweep parse_sweep(const std::string& text, const SweepPlan& plan, const std::str
     const auto fail = [&](int line, const std::string& message) -> void {
         throw Error(fmt::format("spice job {}: {}:{}: {}", job_name, plan.file, line, message));
     };
+    const auto fail_file = [&](const std::string& message) -> void {
+        throw Error(fmt::format("spice job {}: {}: {}", job_name, plan.file, message));
+    };
     if (plan.rows < 1 || !(plan.step > 0))
-        fail(0, "the sweep plan has no rows or no step");
+        fail_file("the sweep plan has no rows or no step");
     for (std::size_t c = 0; c < plan.columns.size(); ++c)
         if (std::count(plan.columns.begin(), plan.columns.end(), plan.columns[c]) > 1)
-            fail(0, "the sweep plan names column " + plan.columns[c] + " twice");
-    if (text.empty() || text.back() != '\n')
-        fail(0, "the file is empty or its last line has no newline");
+            fail_file("the sweep plan names column " + plan.columns[c] + " twice");
+    if (text.empty())
+        fail_file("the file is empty");
+    if (text.back() != '\n')
+        fail(static_cast<int>(std::count(text.begin(), text.end(), '\n')) + 1, "the last line has no newline");
 
     std::vector<std::string_view> lines;
     std::size_t start = 0;
