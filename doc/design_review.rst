@@ -81,7 +81,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - A multi-stage arc predicted by scaling each stage's share of the anchor delay misses by far more than the allowance. For mux2i_2 S to Y at 1.5 ns and 0.5 fF (A0 low, A1 high, S rising), the select inverter's share is 40.7 ps at tt_1v80_27c and 169 ps at ss_1v62_125c. The nfet_01v8 on-current at W 0.65 um falls by a factor of 1.71 between the two, so scaling gives 69.4 ps, 100 ps short on an arc of 186 ps. No sign change was seen at this point.
      - high
      - Each stage is predicted by the slew-and-load model from its own anchor input and output slews, and the stage delays are summed.
-     - ``orvts:method:stages``. The rule is part of the description of the methods in ``doc/orvts.rst``.
+     - The ledger rows ``orvts:<method>:<condition>:mux2i_2/Y_S_pos`` and ``Y_S_neg``, one for each method and condition, with the reason ``not predicted``. The rule is part of the description of the methods in ``doc/orvts.rst``.
    * - 15
      - The CI budget held only the final indexes. Refinement at the anchor and the extracted cells were left out of it, and moving fa_1 and mux2i_2 to another configuration saves no CI time.
      - medium
@@ -91,7 +91,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - With the residual scaled by the load-term ratio, a prediction cannot follow a stage whose delay changes sign, such as the mux2i_2 select stage at 1.5 ns, which is +41 ps at the anchor and -65.5 ps at ff_1v95_n40c. The slow-ramp delay is set by the stage's switching threshold, which depends on both flavours.
      - high
      - The table model carries the threshold term (Vm/V - 1/2) times the full ramp time, with Vm solved from both flavours' currents at the condition and its coefficient fixed at one, and a crossover term in the current at Vm.
-     - Methods (a) and (b) carry both terms (``PredictModel.*``, ``PredictStage.*``), and ``predictions.md`` prints clkinv_8 ``cell_fall`` at 1.5 ns and 0.5 fF term by term at ss_1v62_125c and ff_1v95_n40c. Fitted over a whole table, the model misses that entry by tens of picoseconds (``reports/predictions_ci.md``). The mux2i_2 select stage waits in ``orvts:method:stages``.
+     - Methods (a) and (b) carry both terms (``PredictModel.*``, ``PredictStage.*``), and ``predictions.md`` prints clkinv_8 ``cell_fall`` at 1.5 ns and 0.5 fF term by term at ss_1v62_125c and ff_1v95_n40c. Fitted over a whole table, the model misses that entry by tens of picoseconds (``reports/predictions_ci.md``). The mux2i_2 select stage is not predicted yet and stands in the ledger rows of its arcs.
    * - 17
      - An operating point, a coarse and a fine transient per input edge cost 4 to 8 times the one-pulse scheme of the budgets. A few-picosecond output under a 2.5 ns ramp forces a step near 0.1 ps, and six cells would take about 45 min of CI tables on two cores.
      - high

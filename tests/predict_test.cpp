@@ -53,15 +53,18 @@ struct AnchorTable {
     cell::Samples samples;
 };
 
-// one table of clkinv_8 from the committed sample of the direct library at tt_1v80_27c
-AnchorTable committed_inverter_table(TableKind kind)
+// one table of a cell's timing group with a related pin, from the committed sample of the direct library at
+// tt_1v80_27c
+AnchorTable committed_table(const std::string& cell_name, const std::string& related_pin, TableKind kind)
 {
-    const auto document = liberty::read_liberty(source_dir / "reports/liberty/direct_tt_1v80_27c.lib");
+    static const auto document = liberty::read_liberty(source_dir / "reports/liberty/direct_tt_1v80_27c.lib");
     for (const auto* cell : document.library.children("cell")) {
-        if (cell->name(document.source) != "sky130_fd_sc_hd__clkinv_8")
+        if (cell->name(document.source) != cell_name)
             continue;
         for (const auto* pin : cell->children("pin"))
             for (const auto* timing : pin->children("timing")) {
+                if (liberty::single_value(*timing->find("related_pin"), document.source).text != related_pin)
+                    continue;
                 const auto* group = timing->children(cell::table_name(kind)).front();
                 AnchorTable table;
                 table.index_1 = liberty::number_list(*group->find("index_1"), document.source);
@@ -73,7 +76,12 @@ AnchorTable committed_inverter_table(TableKind kind)
                 return table;
             }
     }
-    throw Error("the committed sample has no clkinv_8 timing");
+    throw Error("the committed sample has no " + cell_name + " timing related to " + related_pin);
+}
+
+AnchorTable committed_inverter_table(TableKind kind)
+{
+    return committed_table("sky130_fd_sc_hd__clkinv_8", "A", kind);
 }
 
 // parameters by hand from a temperature model row of devices.csv
@@ -522,7 +530,8 @@ TEST(PredictRange, SupplyBelowThresholdAndMarginIsOutsideTheModel)
     arc.condition = "ss_1v62_125c";
     arc.cell = "sky130_fd_sc_hd__clkinv_8";
     arc.group = "Y_A_neg";
-    arc.outside = table.outside;
+    arc.omission = study::Omission::outside;
+    arc.reason = table.outside;
     const auto v = study::admit(arc, {});
     EXPECT_FALSE(v.admitted);
     const auto rows = study::ledger_rows(ledger_config(), {v});
@@ -809,4 +818,591 @@ TEST(PredictLibrary, MethodLibraryHoldsTheAdmittedArcsOnly)
         ASSERT_EQ(powers.size(), 1u);
         EXPECT_EQ(liberty::single_value(*powers.front()->find("related_pin"), "written").text, "A");
     }
+}
+
+namespace {
+
+// the rows of tests/cases/predict/devices.csv with one column set to a value in the rows that start with a process,
+// supply and temperature prefix and name a device, as in "ss,1.62," and "nfet_01v8,0.42,0.15"
+std::string device_case_with(const std::string& prefix, const std::string& device, const std::string& column,
+                             const std::string& value)
+{
+    const auto lines = split_lines(read_whole_file(cases / "predict/devices.csv"));
+    const auto header = split_fields(lines.front(), ',');
+    const auto at = std::find(header.begin(), header.end(), column);
+    if (at == header.end())
+        throw Error("devices.csv has no column " + column);
+    std::string text = lines.front() + "\n";
+    for (std::size_t n = 1; n < lines.size(); ++n) {
+        auto fields = split_fields(lines[n], ',');
+        if (lines[n].rfind(prefix, 0) == 0 && lines[n].find("," + device + ",") != std::string::npos)
+            fields[at - header.begin()] = value;
+        std::string line;
+        for (const auto& field : fields)
+            line += (line.empty() ? "" : ",") + field;
+        text += line + "\n";
+    }
+    return text;
+}
+
+std::string admission_header()
+{
+    return split_lines(study::admission_csv({})).front() + "\n";
+}
+
+}
+
+TEST(PredictParameters, DeviceThatStandsTwiceFailsNamingBothLines)
+{
+    const auto text = read_whole_file(cases / "predict/devices.csv");
+    const auto first = split_lines(text).at(1);
+    ASSERT_EQ(first.rfind("tt,1.80,-40,nfet_01v8,0.42,0.15,", 0), 0u);
+
+    // the second row writes the width another way, so the comparison is by value
+    auto again = first;
+    again.replace(again.find(",0.42,"), 6, ",0.420,");
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(text + again + "\n", "twice.csv"); }),
+                    "twice.csv: lines 2 and 38 both hold nfet_01v8 0.42/0.15 at tt 1.80 V and -40 C"));
+
+    // the same figures at another width are another device
+    auto other = first;
+    other.replace(other.find(",0.42,"), 6, ",0.43,");
+    EXPECT_NO_THROW(predict::DeviceTable::parse(text + other + "\n", "other.csv"));
+}
+
+TEST(PredictParameters, ModelColumnsThatDifferBetweenTheRowsFail)
+{
+    // vth_per_k of the 27 C row a unit in its last digit off the other two
+    const auto text = device_case_with("ss,1.62,27,", "nfet_01v8,0.42,0.15", "vth_per_k", "-0.000808996");
+    const auto table = predict::DeviceTable::parse(text, "differs.csv");
+    EXPECT_TRUE(has(error_of([&] {
+                        table.at(predict::Method::alpha, cell::Condition::parse("ss_1v62_125c"), "nfet_01v8", 0.42,
+                                 0.15);
+                    }),
+                    "differs.csv: the temperature model of nfet_01v8 0.42/0.15 at ss 1.62 V differs between its rows"));
+    EXPECT_NO_THROW(table.at(predict::Method::alpha, cell::Condition::parse("tt_1v80_27c"), "nfet_01v8", 0.42, 0.15));
+}
+
+TEST(PredictParameters, ParametersThatAreNotPositiveFail)
+{
+    // at 27 C K, alpha and the slope are their 27 C columns
+    const auto condition = cell::Condition::parse("ss_1v62_27c");
+    const auto parameters = [&](predict::Method method, const std::string& text) {
+        return predict::DeviceTable::parse(text, "edited.csv").at(method, condition, "nfet_01v8", 0.42, 0.15);
+    };
+    const auto edited = [](const std::string& column, const std::string& value) {
+        return device_case_with("ss,1.62,", "nfet_01v8,0.42,0.15", column, value);
+    };
+    const auto unusable = [](predict::Method method) {
+        return "edited.csv: the " + predict::method_name(method)
+               + " parameters of nfet_01v8 0.42/0.15 at ss 1.62 V are unusable";
+    };
+
+    // each at zero and just above it
+    EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::alpha, edited("alpha_k_27", "0")); }),
+                    unusable(predict::Method::alpha)));
+    EXPECT_DOUBLE_EQ(parameters(predict::Method::alpha, edited("alpha_k_27", "1e-12")).k, 1e-12);
+    EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::square, edited("square_k_27", "0")); }),
+                    unusable(predict::Method::square)));
+    EXPECT_DOUBLE_EQ(parameters(predict::Method::square, edited("square_k_27", "1e-12")).k, 1e-12);
+    EXPECT_NO_THROW(parameters(predict::Method::alpha, edited("square_k_27", "0")));
+    EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::alpha, edited("alpha_27", "0")); }),
+                    unusable(predict::Method::alpha)));
+    EXPECT_DOUBLE_EQ(parameters(predict::Method::alpha, edited("alpha_27", "1e-9")).alpha, 1e-9);
+    EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::alpha, edited("subthreshold_mv_dec", "0")); }),
+                    unusable(predict::Method::alpha)));
+    EXPECT_NEAR(parameters(predict::Method::alpha, edited("subthreshold_mv_dec", "0.001")).slope, 1e-6, 1e-15);
+}
+
+TEST(PredictRange, SupplyAMillivoltEitherSideOfThresholdAndMargin)
+{
+    // at the anchor Vth is vth_27 itself, so the pull-up's model starts at vth_27 + 0.1 V against 1.80 V
+    const auto anchor = cell::Condition::parse("tt_1v80_27c");
+    for (const auto& [vth, outside] : {std::pair{"1.701", true}, std::pair{"1.699", false}}) {
+        const auto devices = predict::DeviceTable::parse(
+            device_case_with("tt,1.80,", "pfet_01v8_hvt,1,0.15", "vth_27", vth), "vth.csv");
+        const auto rising = study::operating_point(devices, predict::Method::alpha, anchor, inverter_drive(), true);
+        EXPECT_EQ(!rising.outside.empty(), outside) << "vth_27 " << vth << ": " << rising.outside;
+        if (outside) {
+            EXPECT_TRUE(has(rising.outside, "outside the model's range: pfet_01v8_hvt has Vth 1.701 V by method "
+                                            "alpha at tt_1v80_27c, so the model starts at 1.801 V, above the supply"))
+                << rising.outside;
+        }
+
+        // nfet_01v8 drives the falling output, and the pull-up's threshold leaves its range alone
+        const auto falling = study::operating_point(devices, predict::Method::alpha, anchor, inverter_drive(), false);
+        EXPECT_TRUE(falling.outside.empty()) << falling.outside;
+        EXPECT_EQ(falling.flavour, "nfet_01v8");
+    }
+}
+
+TEST(PredictStage, GateOfUnknownLevelFails)
+{
+    // A2 gates a pull-down device of a21oi_1's output stage and the side state leaves it out
+    EXPECT_TRUE(has(error_of([] {
+                        predict::stage_drive(kit_netlist("a21oi_1"), group_of("Y", "B1", "negative_unate"),
+                                             state_of({{"A1", true}}));
+                    }),
+                    "sky130_fd_sc_hd__a21oi_1: the level of A2 at X0 is not known"));
+}
+
+TEST(PredictStage, SideWithNoConductingPathFails)
+{
+    // with A1 and A2 high, both pull-up devices in series with B1's are off
+    EXPECT_TRUE(has(error_of([] {
+                        predict::stage_drive(kit_netlist("a21oi_1"), group_of("Y", "B1", "negative_unate"),
+                                             state_of({{"A1", true}, {"A2", true}}));
+                    }),
+                    "sky130_fd_sc_hd__a21oi_1 Y_B1_neg: no conducting path from Y to VPWR"));
+}
+
+TEST(PredictStage, InputThatGatesNoDeviceToTheRailFails)
+{
+    const auto netlists = kit::read_netlists(cases / "predict/stages.spice", {"demo_one_sided"});
+    const auto& netlist = netlists.at("demo_one_sided");
+    EXPECT_TRUE(has(error_of([&] {
+                        predict::stage_drive(netlist, group_of("Y", "A", "negative_unate"), state_of({{"B", false}}));
+                    }),
+                    "demo_one_sided Y_A_neg: A gates no device to VPWR"));
+    const auto b = predict::stage_drive(netlist, group_of("Y", "B", "negative_unate"), state_of({{"A", false}}));
+    EXPECT_NEAR(b.pull_up.strength, 1, 1e-9);
+}
+
+TEST(PredictStage, FloatingAndContendedNetsFail)
+{
+    const auto netlists = kit::read_netlists(cases / "predict/stages.spice", {"demo_contention"});
+    const auto& netlist = netlists.at("demo_contention");
+    EXPECT_TRUE(has(error_of([&] { predict::net_levels(netlist, {{"A", false}, {"B", true}}); }),
+                    "demo_contention: net n1 floats in switch-level evaluation"));
+    EXPECT_TRUE(has(error_of([&] { predict::net_levels(netlist, {{"A", true}, {"B", false}}); }),
+                    "demo_contention: net n1 is driven both ways in switch-level evaluation"));
+    const auto levels = predict::net_levels(netlist, {{"A", true}, {"B", true}});
+    EXPECT_FALSE(levels.at("n1"));
+    EXPECT_TRUE(levels.at("Y"));
+}
+
+TEST(PredictStage, CurrentsThatDoNotCrossFailJustPastEitherEnd)
+{
+    // a strength ratio of r puts the crossing at an end of the supply: the pull-down's current at 0 V against the
+    // pull-up's at the full supply, and the other way about
+    const predict::Parameters device{0.6, 2e-4, 1.3, 0.09};
+    const double r = device.current(1.8) / device.current(0);
+    const std::string message = "the pull-down and pull-up currents do not cross between 0 and the supply";
+    EXPECT_LT(predict::switching_threshold(device, r * (1 - 1e-6), device, 1, 1.8), 0.01);
+    EXPECT_TRUE(has(error_of([&] { predict::switching_threshold(device, r * (1 + 1e-6), device, 1, 1.8); }), message));
+    EXPECT_GT(predict::switching_threshold(device, 1, device, r * (1 - 1e-6), 1.8), 1.79);
+    EXPECT_TRUE(has(error_of([&] { predict::switching_threshold(device, 1, device, r * (1 + 1e-6), 1.8); }), message));
+}
+
+TEST(PredictAdmission, MidpointInTheLastIntervalOfBothAxesIsTheBilinearValue)
+{
+    // the method's table; the last interval of both axes has the corners 0.20, 0.36, 0.50 and 0.71 ns
+    const std::vector<double> index_1{0.1, 0.4, 1.2}, index_2{0.001, 0.01, 0.05};
+    const double values[3][3] = {{0.02, 0.05, 0.15}, {0.07, 0.20, 0.36}, {0.30, 0.50, 0.71}};
+    study::ArcPrediction arc;
+    arc.condition = "ss_1v62_125c";
+    arc.cell = "sky130_fd_sc_hd__clkinv_8";
+    arc.group = "Y_A_neg";
+    arc.index_1 = index_1;
+    arc.index_2 = index_2;
+    study::CellResult direct;
+    for (std::size_t i = 0; i < 3; ++i)
+        for (std::size_t j = 0; j < 3; ++j) {
+            cell::Entry entry;
+            for (std::size_t k = 0; k < 4; ++k)
+                entry.values[k] = values[i][j] + 0.001 * k;
+            arc.samples[{index_1[i], index_2[j]}] = entry;
+            direct.samples["Y_A_neg"][{index_1[i], index_2[j]}] = entry;
+        }
+    cell::Entry centre;
+    centre.values = {0.44, 0.44, 0.44, 0.44};
+    direct.samples["Y_A_neg"][{0.9, 0.02}] = centre;
+
+    // hand: 0.9 ns lies 0.625 of the way from 0.4 to 1.2 ns and 0.02 pF 0.25 of the way from 0.01 to 0.05 pF, so
+    // 0.375 0.75 0.20 + 0.375 0.25 0.36 + 0.625 0.75 0.50 + 0.625 0.25 0.71 = 0.4353125 ns
+    const auto entries = study::compare_arc(arc, direct);
+    ASSERT_EQ(entries.size(), 40u);
+    std::size_t midpoints = 0;
+    for (const auto& e : entries) {
+        const auto k = static_cast<std::size_t>(e.table);
+        if (e.slew == 0.9) {
+            ++midpoints;
+            EXPECT_TRUE(e.midpoint);
+            EXPECT_NEAR(e.predicted, 0.4353125 + 0.001 * k, 1e-12) << cell::table_name(e.table);
+            EXPECT_DOUBLE_EQ(e.direct, 0.44);
+        } else {
+            EXPECT_FALSE(e.midpoint);
+            EXPECT_DOUBLE_EQ(e.predicted, arc.samples.at({e.slew, e.load}).values[k]);
+        }
+    }
+    EXPECT_EQ(midpoints, 4u);
+
+    auto broken = arc;
+    broken.samples[{0.4, 0.01}][TableKind::cell_fall] = std::nan("");
+    EXPECT_TRUE(has(error_of([&] { study::compare_arc(broken, direct); }),
+                    "clkinv_8 Y_A_neg cell_fall at ss_1v62_125c: a value at 0.4 ns and 0.01 pF is not finite"));
+    auto unfinished = direct;
+    unfinished.samples["Y_A_neg"][{0.9, 0.02}][TableKind::rise_transition] = INFINITY;
+    EXPECT_TRUE(has(error_of([&] { study::compare_arc(arc, unfinished); }),
+                    "rise_transition at ss_1v62_125c: a value at 0.9 ns and 0.02 pF is not finite"));
+}
+
+TEST(PredictLedger, RowThatStandsTwiceFails)
+{
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const std::string row = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +6.9% in cell_fall at 1.5 ns and "
+                            "0.0005 pF\n";
+    const std::string present = "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n";
+    const auto check = study::check_ledger(expected, row + present + square_present + row, {"ss_1v62_125c"});
+    ASSERT_EQ(check.problems.size(), 1u);
+    EXPECT_EQ(check.problems.front(), "the row orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg stands twice");
+    const auto again = study::check_ledger(expected, row + present + square_present + present, {"ss_1v62_125c"});
+    ASSERT_EQ(again.problems.size(), 1u);
+    EXPECT_TRUE(has(again.problems.front(), "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present stands"));
+}
+
+TEST(PredictAdmission, GarbledAdmissionRowsFailNamingTheirLine)
+{
+    const std::string missed = "alpha,ss_1v62_125c,clkinv_8,Y_A_neg,missed,cell_fall,1.5,0.0005,0.1123,0.1201,0,1,\n";
+    const auto read = [&](const std::string& row) {
+        return error_of([&] { study::read_admission_csv(admission_header() + missed + row, "admission.csv"); });
+    };
+    EXPECT_NO_THROW(study::read_admission_csv(admission_header() + missed, "admission.csv"));
+
+    EXPECT_TRUE(has(read("alpha,ss_1v62_125c,clkinv_8,Y_A_neg,missed,cell_fall,1.5,0.0005,0.1123,0.1201,0,1\n"),
+                    "admission.csv:3: too few fields"));
+    EXPECT_TRUE(has(read("gamma,ss_1v62_125c,clkinv_8,Y_A_neg,missed,cell_fall,1.5,0.0005,0.1123,0.1201,0,1,\n"),
+                    "admission.csv:3: 'gamma' is not a method"));
+    EXPECT_TRUE(has(read("alpha,ss_1v62_125c,clkinv_8,Y_A_neg,outside,,,,,,,0,\n"),
+                    "admission.csv:3: an arc that is outside needs its reason"));
+    EXPECT_TRUE(has(read("alpha,ss_1v62_125c,mux2i_2,Y_S_neg,stages,,,,,,,0,\n"),
+                    "admission.csv:3: an arc that is stages needs its reason"));
+    EXPECT_TRUE(has(read("alpha,ss_1v62_125c,clkinv_8,Y_A_neg,missed,cell_fall,1.5,0.0005,0.1123,0.1201,2,1,\n"),
+                    "admission.csv:3: '2' is not 0 or 1"));
+    EXPECT_TRUE(has(read("alpha,ss_1v62_125c,clkinv_8,Y_A_neg,missed,cell_fall,1.5,0.0005,0.1123,0.1201,,1,\n"),
+                    "admission.csv:3: '' is not 0 or 1"));
+}
+
+namespace {
+
+const std::string stages_reason = "not predicted: S reaches Y through more than one stage";
+
+study::Config mux_config()
+{
+    auto config = ledger_config();
+    config.cells = {"sky130_fd_sc_hd__mux2i_2"};
+    return config;
+}
+
+study::ArcVerdict stages_verdict()
+{
+    study::ArcVerdict v;
+    v.method = "alpha";
+    v.condition = "ss_1v62_125c";
+    v.cell = "mux2i_2";
+    v.arc = "Y_S_neg";
+    v.omission = study::Omission::stages;
+    v.reason = stages_reason;
+    return v;
+}
+
+const std::string mux_present = "alpha:liberty:sky130_fd_sc_hd__mux2i_2/ss_1v62_125c/present  left out\n"
+                                "square:liberty:sky130_fd_sc_hd__mux2i_2/ss_1v62_125c/present  left out\n";
+
+}
+
+TEST(PredictLedger, MultiStageArcHasItsRowWithTheWholeReasonCompared)
+{
+    const auto expected = study::ledger_rows(mux_config(), {stages_verdict()});
+    ASSERT_EQ(expected.size(), 3u);
+    EXPECT_EQ(expected[0].key, "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg");
+    EXPECT_EQ(expected[0].reason, stages_reason);
+
+    const std::string row = "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg  " + stages_reason + "\n";
+    const auto agrees = study::check_ledger(expected, row + mux_present, {"ss_1v62_125c"});
+    EXPECT_TRUE(agrees.problems.empty()) << agrees.problems.front();
+    EXPECT_EQ(agrees.matched, 3u);
+
+    const auto missing = study::check_ledger(expected, mux_present, {"ss_1v62_125c"});
+    ASSERT_EQ(missing.problems.size(), 1u);
+    EXPECT_EQ(missing.problems.front(),
+              "a miss with no row: orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg  " + stages_reason);
+
+    const auto other = "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg  not predicted: A0 reaches Y through more than one "
+                       "stage\n";
+    const auto differs = study::check_ledger(expected, other + mux_present, {"ss_1v62_125c"});
+    ASSERT_EQ(differs.problems.size(), 1u);
+    EXPECT_TRUE(has(differs.problems.front(), "the figure of orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg differs"));
+
+    // an arc that the run predicts and misses against a row that says it is not predicted, and the other way about
+    auto predicted = verdict(false, 0.1201);
+    predicted.cell = "mux2i_2";
+    predicted.arc = "Y_S_neg";
+    const auto now_predicted
+        = study::check_ledger(study::ledger_rows(mux_config(), {predicted}), row + mux_present, {"ss_1v62_125c"});
+    ASSERT_EQ(now_predicted.problems.size(), 1u);
+    EXPECT_TRUE(has(now_predicted.problems.front(), "the row says '" + stages_reason + "', the run '+6.9 cell_fall"));
+    const auto figure = "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg  worst error +6.9% in cell_fall at 1.5 ns and "
+                        "0.0005 pF\n";
+    const auto no_longer = study::check_ledger(expected, figure + mux_present, {"ss_1v62_125c"});
+    ASSERT_EQ(no_longer.problems.size(), 1u);
+    EXPECT_TRUE(has(no_longer.problems.front(), "the row says '+6.9 cell_fall 1.5 0.0005', the run 'not predicted"));
+
+    // one that the run admits leaves its row with no miss
+    predicted.admitted = true;
+    predicted.worst = entry(0.1123, 0.1124);
+    const auto admitted = study::check_ledger(study::ledger_rows(mux_config(), {predicted}),
+                                              row + "square:liberty:sky130_fd_sc_hd__mux2i_2/ss_1v62_125c/present  "
+                                                    "left out\n",
+                                              {"ss_1v62_125c"});
+    ASSERT_EQ(admitted.problems.size(), 1u);
+    EXPECT_EQ(admitted.problems.front(), "a row with no miss: orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg");
+}
+
+TEST(PredictAdmission, MultiStageRowReadsBackAndNeedsItsReason)
+{
+    const auto csv = study::admission_csv({stages_verdict(), verdict(false, 0.1201)});
+    const auto lines = split_lines(csv);
+    ASSERT_EQ(lines.size(), 3u);
+    EXPECT_EQ(lines[0].substr(lines[0].rfind(',')), ",reason");
+    EXPECT_EQ(lines[1], "alpha,ss_1v62_125c,mux2i_2,Y_S_neg,stages,,,,,,,0," + stages_reason);
+    const auto back = study::read_admission_csv(csv, "admission.csv");
+    ASSERT_EQ(back.size(), 2u);
+    EXPECT_EQ(back[0].omission, study::Omission::stages);
+    EXPECT_EQ(back[0].reason, stages_reason);
+    EXPECT_FALSE(back[0].admitted);
+    EXPECT_FALSE(back[0].worst);
+    EXPECT_EQ(back[1].omission, study::Omission::none);
+    EXPECT_EQ(study::ledger_rows(mux_config(), back).front().reason, stages_reason);
+
+    EXPECT_TRUE(has(error_of([&] {
+                        study::read_admission_csv(admission_header() + "alpha,ss_1v62_125c,clkinv_8,Y_A_neg,missed,"
+                                                                       "cell_fall,1.5,0.0005,0.1123,0.1201,0,1,"
+                                                      + stages_reason + "\n",
+                                                  "admission.csv");
+                    }),
+                    "admission.csv:2: an arc that is missed has no reason"));
+}
+
+namespace {
+
+// A study of clkinv_8 and mux2i_2 from the kit's netlist and shipped Liberty, at tt_1v80_27c and ss_1v62_125c. The
+// anchor's tables are those of the committed sample of the direct library, and the condition's direct tables are
+// the anchor's with 0.01 pJ of energy. Side states after the first are a tenth faster than the first at every
+// entry but the first, where they are twice as slow.
+struct ArcsCase {
+    study::Config config;
+    study::Setup setup;
+    study::ResultsByCondition results;
+};
+
+ArcsCase arcs_case()
+{
+    ArcsCase c;
+    c.config.anchor = "tt_1v80_27c";
+    c.config.conditions = {"tt_1v80_27c", "ss_1v62_125c"};
+    c.config.cells = {"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__mux2i_2"};
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw Error("PDK_ROOT is not set");
+    static const auto library
+        = kit::read_shipped_liberty(study::shipped_liberty_file(root, "sky130A"), c.config.cells);
+    c.setup.library = library;
+    for (const auto& cell : c.config.cells) {
+        c.setup.netlists[cell] = kit_netlist(study::short_name(cell));
+        c.setup.groups[cell] = cell::derive_groups(c.setup.library.cells.at(cell));
+    }
+
+    // no single-stage group of the kit is positive-unate, so clkinv_8 gets one by hand to hold the input's sense
+    auto& inverter = c.setup.groups.at("sky130_fd_sc_hd__clkinv_8");
+    auto twin = inverter.front();
+    twin.sense = "positive_unate";
+    inverter.push_back(twin);
+
+    for (const auto& cell : c.config.cells)
+        for (const auto& group : c.setup.groups.at(cell)) {
+            if (!study::predicted_group(c.setup.netlists.at(cell), group))
+                continue;
+            const auto id = group.id();
+            auto& anchor = c.results["tt_1v80_27c"][cell];
+            auto& direct = c.results["ss_1v62_125c"][cell];
+            for (auto kind : cell::table_kinds) {
+                const auto table = committed_table(cell, group.input, kind);
+                anchor.index_1[id] = direct.index_1[id] = table.index_1;
+                anchor.index_2[id] = direct.index_2[id] = table.index_2;
+                for (const auto& [point, entry] : table.samples) {
+                    anchor.samples[id][point][kind] = entry[kind];
+                    direct.samples[id][point][kind] = entry[kind];
+                    direct.samples[id][point].rise_energy = direct.samples[id][point].fall_energy = 0.01;
+                    auto& states = anchor.states[id][point];
+                    states.resize(group.states.size());
+                    const bool first = point == cell::GridPoint{table.index_1.front(), table.index_2.front()};
+                    states[0][kind] = entry[kind];
+                    for (std::size_t s = 1; s < states.size(); ++s)
+                        states[s][kind] = (first ? 2.0 : 0.9) * entry[kind];
+                }
+            }
+        }
+    return c;
+}
+
+const study::ArcPrediction& arc_of(const std::vector<study::ArcPrediction>& arcs, predict::Method method,
+                                   const std::string& group)
+{
+    for (const auto& arc : arcs)
+        if (arc.method == method && arc.group == group)
+            return arc;
+    throw Error("no prediction of " + group + " by " + predict::method_name(method));
+}
+
+}
+
+TEST(PredictArcs, EveryGroupOfEveryCellMethodAndConditionHasAnArc)
+{
+    const auto c = arcs_case();
+    const auto arcs = study::predict_arcs(c.config, c.setup, device_case(), c.results);
+
+    // clkinv_8 Y_A_neg and its twin Y_A_pos, and the four groups of mux2i_2, by both methods at ss_1v62_125c
+    ASSERT_EQ(arcs.size(), 12u);
+    for (auto method : predict::methods)
+        for (const auto& cell : c.config.cells)
+            for (const auto& group : c.setup.groups.at(cell)) {
+                const auto& arc = arc_of(arcs, method, group.id());
+                EXPECT_EQ(arc.condition, "ss_1v62_125c");
+                EXPECT_EQ(arc.cell, cell);
+                if (group.input == "S") {
+                    EXPECT_EQ(arc.omission, study::Omission::stages) << group.id();
+                    EXPECT_EQ(arc.reason, stages_reason);
+                    EXPECT_TRUE(arc.tables.empty());
+                    EXPECT_TRUE(arc.samples.empty());
+                    continue;
+                }
+                EXPECT_EQ(arc.omission, study::Omission::none) << group.id() << ": " << arc.reason;
+                EXPECT_TRUE(arc.reason.empty());
+                EXPECT_EQ(arc.tables.size(), 4u);
+                EXPECT_EQ(arc.samples.size(), arc.index_1.size() * arc.index_2.size());
+            }
+    std::size_t stages = 0;
+    for (const auto& arc : arcs)
+        stages += arc.omission == study::Omission::stages ? 1 : 0;
+    EXPECT_EQ(stages, 4u);
+}
+
+TEST(PredictArcs, InputSenseFollowsTheGroupsUnateness)
+{
+    const auto c = arcs_case();
+    const auto arcs = study::predict_arcs(c.config, c.setup, device_case(), c.results);
+    for (auto method : predict::methods) {
+        // a negative-unate output rises as its input falls, a positive-unate one as its input rises
+        for (const auto& [group, rising_input_rises] : {std::pair{"Y_A_neg", false}, std::pair{"Y_A_pos", true}}) {
+            const auto& arc = arc_of(arcs, method, group);
+            ASSERT_EQ(arc.tables.size(), 4u);
+            for (const auto& table : arc.tables) {
+                const bool output_rises
+                    = table.kind == TableKind::cell_rise || table.kind == TableKind::rise_transition;
+                EXPECT_EQ(table.shape.input_rises, output_rises == rising_input_rises)
+                    << group << " " << cell::table_name(table.kind);
+            }
+        }
+
+        // the sense moves the threshold term of the delay tables alone
+        const auto& negative = arc_of(arcs, method, "Y_A_neg");
+        const auto& positive = arc_of(arcs, method, "Y_A_pos");
+        const cell::GridPoint slow{1.5, negative.index_2.front()};
+        EXPECT_NE(negative.samples.at(slow)[TableKind::cell_fall], positive.samples.at(slow)[TableKind::cell_fall]);
+        EXPECT_DOUBLE_EQ(negative.samples.at(slow)[TableKind::fall_transition],
+                         positive.samples.at(slow)[TableKind::fall_transition]);
+    }
+}
+
+TEST(PredictArcs, ModelStateIsTheSlowestAtMostEntriesInBothOrders)
+{
+    auto c = arcs_case();
+    const auto& group = c.setup.groups.at("sky130_fd_sc_hd__mux2i_2").front();
+    ASSERT_EQ(group.id(), "Y_A0_neg");
+    ASSERT_EQ(group.states.size(), 2u);
+    ASSERT_NE(group.states[0].label(), group.states[1].label());
+    for (std::size_t order = 0; order < 2; ++order) {
+        const auto arcs = study::predict_arcs(c.config, c.setup, device_case(), c.results);
+        for (auto method : predict::methods) {
+            const auto& arc = arc_of(arcs, method, "Y_A0_neg");
+            ASSERT_EQ(arc.tables.size(), 4u);
+            for (const auto& table : arc.tables)
+                EXPECT_EQ(table.state, group.states[order].label()) << cell::table_name(table.kind);
+        }
+        for (auto& [point, states] : c.results.at("tt_1v80_27c").at("sky130_fd_sc_hd__mux2i_2").states.at("Y_A0_neg"))
+            std::swap(states[0], states[1]);
+    }
+}
+
+TEST(PredictArcs, PredictAndAdmitJudgesEachArcAgainstTheConditionsTables)
+{
+    auto c = arcs_case();
+    const auto arcs = study::predict_arcs(c.config, c.setup, device_case(), c.results);
+
+    // the condition's tables become the alpha prediction, exactly for clkinv_8 Y_A_neg and a tenth above it for
+    // mux2i_2 Y_A0_neg, with a midpoint at the bilinear value of the prediction
+    const auto alpha_inverter = arc_of(arcs, predict::Method::alpha, "Y_A_neg");
+    const auto alpha_mux = arc_of(arcs, predict::Method::alpha, "Y_A0_neg");
+    for (const auto& [arc, scale] : {std::pair{&alpha_inverter, 1.0}, std::pair{&alpha_mux, 1.1}}) {
+        auto& direct = c.results.at("ss_1v62_125c").at(arc->cell);
+        auto& samples = direct.samples.at(arc->group);
+        for (auto& [point, entry] : samples)
+            for (auto kind : cell::table_kinds)
+                entry[kind] = scale * arc->samples.at(point)[kind];
+        const cell::GridPoint centre{(arc->index_1[0] + arc->index_1[1]) / 2, (arc->index_2[0] + arc->index_2[1]) / 2};
+        for (auto kind : cell::table_kinds)
+            samples[centre][kind]
+                = scale * cell::assemble(arc->samples, arc->index_1, arc->index_2, kind).interpolate(centre.first,
+                                                                                                    centre.second);
+    }
+
+    const auto run = study::predict_and_admit(c.config, c.setup, device_case(), c.results);
+    ASSERT_EQ(run.arcs.size(), 12u);
+    ASSERT_EQ(run.verdicts.size(), run.arcs.size());
+    std::size_t compared = 0;
+    for (std::size_t k = 0; k < run.arcs.size(); ++k) {
+        const auto& arc = run.arcs[k];
+        const auto& v = run.verdicts[k];
+        EXPECT_EQ(v.method, predict::method_name(arc.method));
+        EXPECT_EQ(v.cell, study::short_name(arc.cell));
+        EXPECT_EQ(v.arc, arc.group);
+        EXPECT_EQ(v.omission, arc.omission);
+        EXPECT_EQ(v.reason, arc.reason);
+        if (arc.omission == study::Omission::stages) {
+            EXPECT_EQ(v.result(), "stages");
+            EXPECT_EQ(v.entries, 0u);
+            continue;
+        }
+        const auto points = c.results.at("ss_1v62_125c").at(arc.cell).samples.at(arc.group).size();
+        EXPECT_EQ(v.entries, 4 * points) << arc.group;
+        compared += v.entries;
+    }
+    EXPECT_EQ(run.errors.size(), compared);
+
+    const auto verdict_of = [&](predict::Method method, const std::string& group) {
+        for (std::size_t k = 0; k < run.arcs.size(); ++k)
+            if (run.arcs[k].method == method && run.arcs[k].group == group)
+                return run.verdicts[k];
+        throw Error("no verdict of " + group);
+    };
+    const auto inverter = verdict_of(predict::Method::alpha, "Y_A_neg");
+    EXPECT_TRUE(inverter.admitted);
+    EXPECT_NEAR(inverter.worst->error(), 0, 1e-12);
+    const auto mux = verdict_of(predict::Method::alpha, "Y_A0_neg");
+    EXPECT_FALSE(mux.admitted);
+    EXPECT_EQ(mux.result(), "missed");
+    std::size_t midpoints = 0;
+    for (const auto& e : run.errors)
+        if (e.method == "alpha" && e.arc == "Y_A0_neg") {
+            midpoints += e.midpoint ? 1 : 0;
+            EXPECT_NEAR(e.error() / e.direct, -0.1 / 1.1, 1e-9);
+        }
+    EXPECT_EQ(midpoints, 4u);
+
+    const auto cells = study::admitted_cells(run, predict::Method::alpha, "ss_1v62_125c", c.results);
+    ASSERT_EQ(cells.size(), 1u);
+    EXPECT_EQ(cells.begin()->first, "sky130_fd_sc_hd__clkinv_8");
+    EXPECT_EQ(cells.begin()->second.samples.count("Y_A_neg"), 1u);
+    EXPECT_EQ(cells.begin()->second.samples.count("Y_A_pos"), 0u);
 }

@@ -86,6 +86,13 @@ DeviceTable DeviceTable::parse(const std::string& text, const std::string& sourc
         row.slope = field_number(fields[7], where);
         for (std::size_t k = 0; k < row.model.size(); ++k)
             row.model[k] = field_number(fields[first_model_column + k], where);
+        row.line = n + 1;
+        for (const auto& other : table.rows_)
+            if (other.process == row.process && same(other.vdd, row.vdd) && same(other.temperature, row.temperature)
+                && other.flavour == row.flavour && same(other.w, row.w) && same(other.l, row.l))
+                throw Error(fmt::format("{}: lines {} and {} both hold {} {:g}/{:g} at {} {:.2f} V and {:g} C", source,
+                                        other.line, row.line, row.flavour, row.w, row.l, row.process, row.vdd,
+                                        row.temperature));
         table.rows_.push_back(row);
     }
     return table;

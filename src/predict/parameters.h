@@ -25,9 +25,9 @@ struct Parameters {
     double current(double gate) const;
 };
 
-// The rows of devices.csv. A condition's parameters come from the temperature model of its process and supply,
-// whose three grid temperatures must all have a row; the subthreshold slope is taken linear in temperature over
-// those rows.
+// The rows of devices.csv, each device (process, supply, temperature, flavour and geometry) once. A condition's
+// parameters come from the temperature model of its process and supply, whose three grid temperatures must all have
+// a row; the subthreshold slope is taken linear in temperature over those rows.
 class DeviceTable {
 public:
     static DeviceTable parse(const std::string& text, const std::string& source);
@@ -45,6 +45,7 @@ private:
         double l = 0;
         double slope = 0;  // mV/decade
         std::array<double, 10> model{};
+        std::size_t line = 0;
     };
     std::string source_;
     std::vector<Row> rows_;

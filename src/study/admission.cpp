@@ -17,7 +17,7 @@ constexpr double rounding = 1e-12;  // ns
 
 const std::string admission_header
     = "method,condition,cell,arc,result,worst_table,worst_slew_ns,worst_load_pf,worst_direct_ns,"
-      "worst_predicted_ns,worst_midpoint,entries,outside";
+      "worst_predicted_ns,worst_midpoint,entries,reason";
 
 cell::TableKind kind_of(const std::string& name, const std::string& where)
 {
@@ -37,6 +37,19 @@ double allowance(double direct)
 bool EntryError::within() const
 {
     return std::abs(error()) <= limit() + rounding;
+}
+
+std::string ArcVerdict::result() const
+{
+    switch (omission) {
+    case Omission::outside:
+        return "outside";
+    case Omission::stages:
+        return "stages";
+    case Omission::none:
+        break;
+    }
+    return admitted ? "admitted" : "missed";
 }
 
 std::optional<EntryError> worst_entry(const std::vector<EntryError>& entries)
@@ -83,9 +96,10 @@ ArcVerdict admit(const ArcPrediction& arc, const std::vector<EntryError>& entrie
     verdict.condition = arc.condition;
     verdict.cell = short_name(arc.cell);
     verdict.arc = arc.group;
-    verdict.outside = arc.outside;
+    verdict.omission = arc.omission;
+    verdict.reason = arc.reason;
     verdict.entries = entries.size();
-    if (!arc.outside.empty())
+    if (arc.omission != Omission::none)
         return verdict;
     if (entries.empty())
         throw Error(verdict.cell + " " + arc.group + " at " + arc.condition + " has no entries to compare");
@@ -118,8 +132,8 @@ PredictionRun predict_and_admit(const Config& config, const Setup& setup, const 
     PredictionRun run;
     run.arcs = predict_arcs(config, setup, devices, results);
     for (const auto& arc : run.arcs) {
-        const auto entries = arc.outside.empty() ? compare_arc(arc, results.at(arc.condition).at(arc.cell))
-                                                 : std::vector<EntryError>{};
+        const auto entries = arc.omission == Omission::none ? compare_arc(arc, results.at(arc.condition).at(arc.cell))
+                                                            : std::vector<EntryError>{};
         run.errors.insert(run.errors.end(), entries.begin(), entries.end());
         run.verdicts.push_back(admit(arc, entries));
     }
@@ -161,14 +175,14 @@ std::string admission_csv(const std::vector<ArcVerdict>& verdicts)
 {
     std::string csv = admission_header + "\n";
     for (const auto& v : verdicts) {
-        const std::string result = !v.outside.empty() ? "outside" : v.admitted ? "admitted" : "missed";
         if (v.worst)
             csv += fmt::format("{},{},{},{},{},{},{:.17g},{:.17g},{:.17g},{:.17g},{},{},\n", v.method, v.condition,
-                               v.cell, v.arc, result, cell::table_name(v.worst->table), v.worst->slew, v.worst->load,
-                               v.worst->direct, v.worst->predicted, v.worst->midpoint ? 1 : 0, v.entries);
+                               v.cell, v.arc, v.result(), cell::table_name(v.worst->table), v.worst->slew,
+                               v.worst->load, v.worst->direct, v.worst->predicted, v.worst->midpoint ? 1 : 0,
+                               v.entries);
         else
-            csv += fmt::format("{},{},{},{},{},,,,,,,{},{}\n", v.method, v.condition, v.cell, v.arc, result, v.entries,
-                               v.outside);
+            csv += fmt::format("{},{},{},{},{},,,,,,,{},{}\n", v.method, v.condition, v.cell, v.arc, v.result(),
+                               v.entries, v.reason);
     }
     return csv;
 }
@@ -187,7 +201,7 @@ std::vector<ArcVerdict> read_admission_csv(const std::string& text, const std::s
         if (fields.size() < 13)
             throw Error(where + ": too few fields");
         if (fields.size() > 13) {
-            // the reason of an arc outside the model's range may hold commas
+            // a reason may hold commas
             for (std::size_t k = 13; k < fields.size(); ++k)
                 fields[12] += "," + fields[k];
             fields.resize(13);
@@ -200,15 +214,19 @@ std::vector<ArcVerdict> read_admission_csv(const std::string& text, const std::s
         const auto& result = fields[4];
         if (v.method != "alpha" && v.method != "square")
             throw Error(where + ": '" + v.method + "' is not a method");
-        if (result != "admitted" && result != "missed" && result != "outside")
+        if (result != "admitted" && result != "missed" && result != "outside" && result != "stages")
             throw Error(where + ": '" + result + "' is not a result");
         v.admitted = result == "admitted";
         v.entries = static_cast<std::size_t>(field_number(fields[11], where));
-        if (result == "outside") {
-            v.outside = fields[12];
-            if (v.outside.empty())
-                throw Error(where + ": an arc outside the model's range needs its reason");
+        v.reason = fields[12];
+        if (result == "outside" || result == "stages") {
+            v.omission = result == "outside" ? Omission::outside : Omission::stages;
+            if (v.reason.empty())
+                throw Error(where + ": an arc that is " + result + " needs its reason");
         } else {
+            if (!v.reason.empty())
+                throw Error(where + ": an arc that is " + result + " has no reason, yet the row gives '" + v.reason
+                            + "'");
             EntryError e;
             e.method = v.method;
             e.condition = v.condition;

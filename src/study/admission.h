@@ -42,10 +42,13 @@ struct ArcVerdict {
     std::string condition;
     std::string cell;  // short name
     std::string arc;
-    std::string outside;  // why there is no prediction; empty where there is one
+    Omission omission = Omission::none;
+    std::string reason;  // why there is no prediction; empty where there is one
     bool admitted = false;
     std::optional<EntryError> worst;
     std::size_t entries = 0;
+
+    std::string result() const;  // admitted, missed, outside or stages
 };
 
 // Every point of the condition's direct samples in all four tables. At a point off the method's grid, a check

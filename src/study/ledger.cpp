@@ -41,12 +41,13 @@ LedgerRow parse_row(const std::string& line)
     return {text.substr(0, space), std::string(trim(text.substr(space)))};
 }
 
-// the part of a reason that must agree: the figure, table and entry, or that the arc lies outside the range
+// the part of a reason that must agree: the figure, table and entry, or the whole reason of an arc that has no
+// prediction
 std::string compared_part(const LedgerRow& row)
 {
     if (row.key.find(":liberty:") != std::string::npos)
         return "";
-    if (row.reason.rfind("outside the model's range", 0) == 0)
+    if (row.reason.rfind("outside the model's range", 0) == 0 || row.reason.rfind("not predicted: ", 0) == 0)
         return row.reason;
     std::smatch match;
     if (!std::regex_search(row.reason, match, worst_pattern))
@@ -83,7 +84,7 @@ std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVe
         if (v.admitted)
             continue;
         const auto key = "orvts:" + v.method + ":" + v.condition + ":" + v.cell + "/" + v.arc;
-        rows.push_back({key, v.outside.empty() ? worst_text(*v.worst) : v.outside});
+        rows.push_back({key, v.omission == Omission::none ? worst_text(*v.worst) : v.reason});
     }
     for (auto method : predict::methods)
         for (const auto& condition : config.conditions) {

@@ -14,8 +14,9 @@ struct LedgerRow {
 };
 
 // The rows that a run's verdicts need: one orvts:<method>:<condition>:<cell>/<arc> row for each arc that is not
-// admitted, and a sign-off <method>:liberty:<cell>/<condition>/present row for each cell of the study with no
-// admitted arc at a predicted condition.
+// admitted, with its worst error or the reason that it has no prediction, and a sign-off
+// <method>:liberty:<cell>/<condition>/present row for each cell of the study with no admitted arc at a predicted
+// condition.
 std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVerdict>& verdicts);
 
 // true where a pending key belongs to the ledger

@@ -44,6 +44,11 @@ bool predicted_group(const kit::CellNetlist& netlist, const cell::TimingGroup& g
     return predict::single_stage(netlist, group);
 }
 
+std::string stages_reason(const cell::TimingGroup& group)
+{
+    return "not predicted: " + group.input + " reaches " + group.output + " through more than one stage";
+}
+
 std::size_t model_state(const cell::StateSamples& states, const std::vector<double>& index_1,
                         const std::vector<double>& index_2, TableKind kind)
 {
@@ -138,13 +143,24 @@ std::vector<ArcPrediction> predict_arcs(const Config& config, const Setup& setup
                 const auto& anchor = results.at(config.anchor).at(cell);
                 const auto& direct = results.at(name).at(cell);
                 for (const auto& group : setup.groups.at(cell)) {
-                    if (!predicted_group(netlist, group))
-                        continue;
                     const auto id = group.id();
+                    ArcPrediction arc;
+                    arc.method = method;
+                    arc.condition = name;
+                    arc.cell = cell;
+                    arc.group = id;
+                    if (!predicted_group(netlist, group)) {
+                        arc.omission = Omission::stages;
+                        arc.reason = stages_reason(group);
+                        arcs.push_back(arc);
+                        continue;
+                    }
+
                     const auto& index_1 = anchor.index_1.at(id);
                     const auto& index_2 = anchor.index_2.at(id);
                     const auto& anchor_samples = anchor.samples.at(id);
-                    ArcPrediction arc{method, name, cell, id, {}, index_1, index_2, {}, {}};
+                    arc.index_1 = index_1;
+                    arc.index_2 = index_2;
                     for (const auto& point : cell::grid_points(index_1, index_2)) {
                         const auto found = direct.samples.at(id).find(point);
                         if (found == direct.samples.at(id).end())
@@ -159,7 +175,8 @@ std::vector<ArcPrediction> predict_arcs(const Config& config, const Setup& setup
                                                    anchor_samples, index_1, index_2);
                         table.state = state.label();
                         if (!table.outside.empty()) {
-                            arc.outside = table.outside;
+                            arc.omission = Omission::outside;
+                            arc.reason = table.outside;
                             break;
                         }
                         for (auto& [point, entry] : arc.samples)
@@ -168,7 +185,7 @@ std::vector<ArcPrediction> predict_arcs(const Config& config, const Setup& setup
                                               .total();
                         arc.tables.push_back(table);
                     }
-                    if (!arc.outside.empty()) {
+                    if (arc.omission != Omission::none) {
                         arc.samples.clear();
                         arc.tables.clear();
                     }

@@ -26,12 +26,17 @@ struct TablePrediction {
     std::string outside;  // why the table has no model, empty where it has one
 };
 
+// why an arc has no prediction: it lies outside the model's range, or its input reaches the output through more
+// than one stage
+enum class Omission { none, outside, stages };
+
 struct ArcPrediction {
     predict::Method method = predict::Method::alpha;
     std::string condition;
-    std::string cell;             // full kit name
-    std::string group;            // Y_A_neg
-    std::string outside;          // why the arc has no prediction, empty where it has one
+    std::string cell;   // full kit name
+    std::string group;  // Y_A_neg
+    Omission omission = Omission::none;
+    std::string reason;           // why the arc has no prediction, empty where it has one
     std::vector<double> index_1;  // the anchor's index, which every condition simulates
     std::vector<double> index_2;
     cell::Samples samples;  // predicted timing at each grid point, with the condition's direct energies
@@ -40,6 +45,9 @@ struct ArcPrediction {
 
 // the groups that the methods predict: those whose input drives the output stage alone
 bool predicted_group(const kit::CellNetlist& netlist, const cell::TimingGroup& group);
+
+// the reason of a group that passes more than one stage, as in "not predicted: S reaches Y through more than one stage"
+std::string stages_reason(const cell::TimingGroup& group);
 
 // the side state of the group that is slowest in one table at the most grid entries of the anchor, the first of equals
 std::size_t model_state(const cell::StateSamples& states, const std::vector<double>& index_1,
@@ -62,9 +70,9 @@ TablePrediction predict_table(const predict::DeviceTable& devices, predict::Meth
                               const kit::LibertyHeader& header, const cell::Samples& anchor_samples,
                               const std::vector<double>& index_1, const std::vector<double>& index_2);
 
-// Every predicted group of every cell at every condition but the anchor, by both methods, on the anchor's
-// index. Predictions read the anchor's results and the device table only; a condition's own results give the
-// energies that the Liberty carries beside the predicted timing.
+// Every group of every cell at every condition but the anchor, by both methods, on the anchor's index. A group
+// that is not predicted carries its reason and no tables. Predictions read the anchor's results and the device
+// table only; a condition's own results give the energies that the Liberty carries beside the predicted timing.
 std::vector<ArcPrediction> predict_arcs(const Config& config, const Setup& setup, const predict::DeviceTable& devices,
                                         const ResultsByCondition& results);
 

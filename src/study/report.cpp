@@ -96,8 +96,8 @@ std::string predictions_report(const Config& config, const Options& options, con
         for (const auto& v : run.verdicts)
             if (v.method == method && v.condition == condition) {
                 admitted += v.admitted ? 1 : 0;
-                predicted += v.outside.empty() ? 1 : 0;
-                outside += v.outside.empty() ? 0 : 1;
+                predicted += v.omission == Omission::none ? 1 : 0;
+                outside += v.omission == Omission::outside ? 1 : 0;
             }
         std::vector<EntryError> entries;
         for (const auto& e : run.errors)
@@ -137,9 +137,9 @@ std::string predictions_report(const Config& config, const Options& options, con
     report += "\n## Arcs\n\n| method | condition | cell | arc | result | worst entry | error (%) | share of limit |\n"
               "|---|---|---|---|---|---|---|---|\n";
     for (const auto& v : run.verdicts) {
-        if (!v.outside.empty()) {
-            report += fmt::format("| {} | {} | {} | {} | outside | {} | | |\n", v.method, v.condition, v.cell, v.arc,
-                                  v.outside);
+        if (v.omission != Omission::none) {
+            report += fmt::format("| {} | {} | {} | {} | {} | {} | | |\n", v.method, v.condition, v.cell, v.arc,
+                                  v.result(), v.reason);
             continue;
         }
         report += fmt::format("| {} | {} | {} | {} | {} | {} | {:+.1f} | {:.2f} |\n", v.method, v.condition, v.cell,
@@ -154,7 +154,7 @@ std::string predictions_report(const Config& config, const Options& options, con
               "slew (ns) | load (pF) | cell_rise | "
               "cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& arc : run.arcs) {
-        if (!arc.outside.empty())
+        if (arc.omission != Omission::none)
             continue;
         const cell::GridPoint corner{arc.index_1.front(), arc.index_2.back()};
         std::string line = fmt::format("| {} | {} | {} | {} | {:g} | {:g} |", predict::method_name(arc.method),
@@ -175,7 +175,7 @@ std::string predictions_report(const Config& config, const Options& options, con
               "direct | error |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
     const std::string inverter = "sky130_fd_sc_hd__clkinv_8";
     for (const auto& arc : run.arcs) {
-        if (arc.cell != inverter || !arc.outside.empty())
+        if (arc.cell != inverter || arc.omission != Omission::none)
             continue;
         for (const auto& table : arc.tables) {
             if (table.kind != cell::TableKind::cell_fall)

@@ -2,3 +2,5 @@
 
     head -1 build/ci/devices.csv
     grep -E '^(tt,1\.80|ss,1\.62|ff,1\.95),[-0-9]+,(nfet_01v8,(0\.42|0\.65)|pfet_01v8,1|pfet_01v8_hvt,1),0\.15,' build/ci/devices.csv
+
+`stages.spice` is hand-written. Its two made-up cells reach the failure paths of the stage model: in `demo_one_sided` the input A gates no pull-up device, and in `demo_contention` the internal net n1 floats or is driven both ways for some input states.
