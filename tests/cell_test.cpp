@@ -464,6 +464,69 @@ TEST(CellInputPower, OutputStartsAndEndsAtOneRail)
     EXPECT_THROW(cell::read_input_power(short_run, context, plans), Error);
 }
 
+namespace {
+
+// one pin at two slews, rising then falling at each, with the charge that each edge draws from the supply
+spice::Result input_charges(const std::vector<double>& charges)
+{
+    spice::Result result;
+    for (std::size_t k = 0; k < charges.size(); ++k) {
+        spice::Point point;
+        point.index = static_cast<int>(k);
+        point.values = {{"charge", charges[k]}, {"static", 0}, {"begin_Y", 0}, {"end_Y", 0}};
+        result.points.push_back(point);
+    }
+    return result;
+}
+
+}
+
+TEST(CellInputPower, EachEdgeHeldToItsOwnCharge)
+{
+    cell::Context context;
+    context.cell = made_up_cell("(!A&!B)", {grid("A", "negative_unate"), grid("B", "negative_unate")}, {"A", "B"});
+    context.header = orvts::testing::kit_thresholds();
+    context.condition = cell::Condition::parse("tt_1v80_27c");
+    const std::vector<cell::InputPowerPlan> plans{{"A", cell::SideState{{{"B", true}}}, {0.01, 0.1}}};
+
+    // 1.8 V times the charge drawn: 1e-15 C drawn is 0.0018 pJ, and 2e-15 C returned to the supply is -0.0036 pJ
+    for (const auto& [rise, fall] : {std::pair{-1e-15, 2e-15}, std::pair{2e-15, -1e-15}}) {
+        const auto powers = cell::read_input_power(input_charges({rise, fall, 3 * rise, 3 * fall}), context, plans);
+        ASSERT_EQ(powers.size(), 1u);
+        ASSERT_EQ(powers[0].rise.size(), 2u);
+        ASSERT_EQ(powers[0].fall.size(), 2u);
+        EXPECT_NEAR(powers[0].rise[0], -1.8e12 * rise, 1e-12);
+        EXPECT_NEAR(powers[0].fall[0], -1.8e12 * fall, 1e-12);
+        EXPECT_NEAR(powers[0].rise[1], -5.4e12 * rise, 1e-12);
+        EXPECT_NEAR(powers[0].fall[1], -5.4e12 * fall, 1e-12);
+    }
+}
+
+TEST(CellInputPower, OneTransientOfBothEdges)
+{
+    cell::Context context;
+    context.header = orvts::testing::kit_thresholds();
+
+    // a 0.6 ns slew is a 1 ns ramp, and each window lasts 3 ns. 2 fJ drawn less 1 uW standing over 3 ns is
+    // -0.001 pJ, and -1 fJ less 0.5 uW over 3 ns is -0.0025 pJ.
+    for (const auto& [rise, fall] : {std::pair{0, 1}, std::pair{1, 0}}) {
+        const std::array<std::pair<double, double>, 2> figures{std::pair{2e-15, 1e-6}, std::pair{-1e-15, 0.5e-6}};
+        const std::array<double, 2> expected{-0.001, -0.0025};
+        spice::Result result;
+        for (int edge : {rise, fall}) {
+            spice::Point point;
+            point.index = static_cast<int>(result.points.size());
+            point.values = {{"energy", figures[edge].first}, {"standing", figures[edge].second}};
+            result.points.push_back(point);
+        }
+        const auto edges = cell::read_input_edges(result, context, 0.6);
+        EXPECT_NEAR(edges.rise, expected[rise], 1e-12);
+        EXPECT_NEAR(edges.fall, expected[fall], 1e-12);
+        result.points.pop_back();
+        EXPECT_THROW(cell::read_input_edges(result, context, 0.6), Error);
+    }
+}
+
 TEST(CellSizing, FromTheAnchorByHand)
 {
     cell::Context context;

@@ -426,6 +426,45 @@ TEST(StudyPower, MissingOrUndefinedChargeNamesCellArcAndEntry)
     }
 }
 
+// leakage from the source currents
+
+TEST(StudyLeakage, SourceCurrentsSummedByHand)
+{
+    const auto kit = clkinv_at_anchor();
+    const auto job = cell::leakage_currents_job(kit.context, 1e-17);
+    const auto log = read_whole_file(cases / "spice/clkinv_8_leakage_currents.out");
+    const auto power = cell::read_leakage_currents(spice::parse_output(log, job.expect, job.name), kit.context);
+
+    // hand, from the log: with A low the 1.8 V supply delivers 3.62173e-13 A, 0.651911 pW, and with A high
+    // 1.81785e-11 A, 32.7213 pW. The gate draws nothing from the input source in either state.
+    ASSERT_EQ(power.size(), 2u);
+    EXPECT_NEAR(power[0], 0.000651911, 1e-9);
+    EXPECT_NEAR(power[1], 0.0327213, 1e-7);
+
+    // an input source that delivers 2 pA at 1.8 V adds 3.6 pW, and at 0 V nothing
+    const std::string high = "voltage_A = 1.8\ncurrent_A = 0\n";
+    const std::string low = "voltage_A = 0\ncurrent_A = 0\n";
+    ASSERT_NE(log.find(high), std::string::npos);
+    ASSERT_NE(log.find(low), std::string::npos);
+    auto drawing = log;
+    drawing.replace(drawing.find(high), high.size(), "voltage_A = 1.8\ncurrent_A = -2E-12\n");
+    drawing.replace(drawing.find(low), low.size(), "voltage_A = 0\ncurrent_A = -2E-12\n");
+    const auto more = cell::read_leakage_currents(spice::parse_output(drawing, job.expect, job.name), kit.context);
+    EXPECT_NEAR(more[0], 0.000651911, 1e-9);
+    EXPECT_NEAR(more[1], 0.0363213, 1e-7);
+
+    // a missing current, a garbled one and a missing state fail
+    auto missing = log;
+    missing.erase(missing.find(high) + 16, 14);
+    EXPECT_THROW(spice::parse_output(missing, job.expect, job.name), Error);
+    auto garbled = log;
+    garbled.replace(garbled.find(high), high.size(), "voltage_A = 1.8\ncurrent_A = -2E-1x2\n");
+    EXPECT_THROW(spice::parse_output(garbled, job.expect, job.name), Error);
+    auto one_state = spice::parse_output(log, job.expect, job.name);
+    one_state.points.pop_back();
+    EXPECT_THROW(cell::read_leakage_currents(one_state, kit.context), Error);
+}
+
 TEST(StudyLibrary, InputMaxTransitionIsTheLastSlewOfItsTables)
 {
     cell::TimingGroup a_pos{"Y", "A", "positive_unate", {}, {}, {}};
@@ -480,27 +519,106 @@ TEST(StudyPending, ItemsOfRowsWithAPrefix)
                                          "orvts:second:nor3_4/A\tdiffers too\n"
                                          "orvts:study  not run\n");
     EXPECT_EQ(study::pending_items(scratch.path / "pending", "orvts:second:"),
-              (std::set<std::string>{"fa_1/CIN", "nor3_4/A"}));
+              (std::map<std::string, std::string>{{"fa_1/CIN", "differs"}, {"nor3_4/A", "differs too"}}));
     write_text(scratch.path / "bare", "orvts:second:fa_1/CIN\n");
     EXPECT_THROW(study::pending_items(scratch.path / "bare", "orvts:second:"), Error);
+    write_text(scratch.path / "blank", "orvts:second:fa_1/CIN   \n");
+    EXPECT_THROW(study::pending_items(scratch.path / "blank", "orvts:second:"), Error);
     write_text(scratch.path / "empty_item", "orvts:second:  differs\n");
     EXPECT_THROW(study::pending_items(scratch.path / "empty_item", "orvts:second:"), Error);
+    write_text(scratch.path / "twice", "orvts:second:fa_1/CIN  differs\norvts:second:fa_1/CIN  differs again\n");
+    const auto message = error_of([&] { study::pending_items(scratch.path / "twice", "orvts:second:"); });
+    EXPECT_TRUE(has(message, "orvts:second:fa_1/CIN stands twice")) << message;
     EXPECT_THROW(study::pending_items(scratch.path / "missing", "orvts:second:"), Error);
+}
+
+namespace {
+
+// fa_1's CIN misses both capacitances, by -14.3% and -13.9%, and its A agrees
+std::vector<study::SecondComparison> cin_misses(double rise = 0.0024)
+{
+    return {{"fa_1/A", "A rise capacitance against small-signal AC", 0.0017, 0.0018, "pF", true},
+            {"fa_1/CIN", "CIN rise capacitance against small-signal AC", rise, 0.0028, "pF", false},
+            {"fa_1/CIN", "CIN fall capacitance against small-signal AC", 0.00241, 0.0028, "pF", false}};
+}
+
+const std::string cin_figures = "CIN rise capacitance against small-signal AC: 0.0024 against 0.0028 pF (-14.3%); "
+                                "CIN fall capacitance against small-signal AC: 0.00241 against 0.0028 pF (-13.9%).";
+
+}
+
+TEST(StudyPending, MissFiguresInTheirFixedForm)
+{
+    EXPECT_EQ(study::miss_figures(cin_misses(), "fa_1/CIN"), cin_figures);
+    EXPECT_EQ(study::miss_figures(cin_misses(), "fa_1/A"), "");
+    EXPECT_EQ(study::miss_figures({{"a21oi_1/leakage", "leakage at A1", 0.000677794, 0.000561911, "nW", false}},
+                                  "a21oi_1/leakage"),
+              "leakage at A1: 0.0006778 against 0.0005619 nW (+20.6%).");
 }
 
 TEST(StudyPending, MissesMustBeListedAndListsMustMiss)
 {
+    const std::map<std::string, std::string> listed{{"fa_1/CIN", cin_figures + " The two methods differ there"}};
     std::string problems;
-    EXPECT_TRUE(study::misses_listed({{"fa_1/CIN", false}, {"fa_1/A", true}}, {"fa_1/CIN"}, problems));
-    EXPECT_TRUE(
-        study::misses_listed({{"fa_1/A", true}, {"fa_1/CIN", false}, {"fa_1/CIN", true}}, {"fa_1/CIN"}, problems));
+    EXPECT_TRUE(study::misses_listed(cin_misses(), listed, problems));
     EXPECT_EQ(problems, "");
-    EXPECT_FALSE(study::misses_listed({{"fa_1/CIN", false}, {"fa_1/A", false}}, {"fa_1/CIN"}, problems));
-    EXPECT_TRUE(has(problems, "fa_1/A misses and is not listed")) << problems;
+
+    auto unlisted = cin_misses();
+    unlisted[0].agrees = false;
+    EXPECT_FALSE(study::misses_listed(unlisted, listed, problems));
+    EXPECT_TRUE(has(problems, "fa_1/A misses and has no row orvts:second:fa_1/A, whose reason would start with: A rise "
+                              "capacitance against small-signal AC: 0.0017 against 0.0018 pF (-5.6%)."))
+        << problems;
+
     problems.clear();
-    EXPECT_FALSE(study::misses_listed({{"fa_1/A", false}, {"fa_1/CIN", false}}, {"fa_1/CIN"}, problems));
-    EXPECT_TRUE(has(problems, "fa_1/A misses and is not listed")) << problems;
+    auto agreeing = cin_misses();
+    agreeing[1].agrees = agreeing[2].agrees = true;
+    EXPECT_FALSE(study::misses_listed(agreeing, listed, problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN stands, and fa_1/CIN has no miss")) << problems;
+}
+
+TEST(StudyPending, ListedMissIsHeldToItsFigures)
+{
+    const std::map<std::string, std::string> listed{{"fa_1/CIN", cin_figures + " The two methods differ there"}};
+    std::string problems;
+
+    // 0.1 percentage point further off, -14.4%
+    EXPECT_FALSE(study::misses_listed(cin_misses(0.002397), listed, problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN gives other figures than the run")) << problems;
+    EXPECT_TRUE(has(problems, "the run expects 'CIN rise capacitance against small-signal AC: 0.002397 against 0.0028 "
+                              "pF (-14.4%); CIN fall"))
+        << problems;
+
+    // 0.1 percentage point nearer, -14.2%
     problems.clear();
-    EXPECT_FALSE(study::misses_listed({{"fa_1/CIN", true}, {"fa_1/A", true}}, {"fa_1/CIN"}, problems));
-    EXPECT_TRUE(has(problems, "fa_1/CIN is listed and has no miss")) << problems;
+    EXPECT_FALSE(study::misses_listed(cin_misses(0.002403), listed, problems));
+    EXPECT_TRUE(has(problems, "(-14.2%)")) << problems;
+
+    // twice the miss
+    problems.clear();
+    EXPECT_FALSE(study::misses_listed(cin_misses(0.0012), listed, problems));
+    EXPECT_TRUE(has(problems, "0.0012 against 0.0028 pF (-57.1%)")) << problems;
+
+    // one miss of the two
+    problems.clear();
+    auto one = cin_misses();
+    one[2].agrees = true;
+    EXPECT_FALSE(study::misses_listed(one, listed, problems));
+    EXPECT_TRUE(has(problems, "the run expects 'CIN rise capacitance against small-signal AC: 0.0024 against 0.0028 "
+                              "pF (-14.3%).'"))
+        << problems;
+
+    // the row's figures must come first
+    problems.clear();
+    EXPECT_FALSE(study::misses_listed(cin_misses(), {{"fa_1/CIN", "See below. " + cin_figures}}, problems));
+    EXPECT_TRUE(has(problems, "gives other figures than the run")) << problems;
+}
+
+TEST(StudyPending, ListedRowWithoutFiguresFails)
+{
+    std::string problems;
+    EXPECT_FALSE(study::misses_listed(
+        cin_misses(), {{"fa_1/CIN", "CIN is 14% and 13% below its small-signal capacitance"}}, problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN gives no figures, and the run expects: " + cin_figures))
+        << problems;
 }

@@ -114,6 +114,19 @@ std::map<std::string, std::string> pwl_edge(const Thresholds& t, const std::stri
             {"edge", rise ? "rise" : "fall"}};
 }
 
+// each output at the smallest load of its kit index
+std::string least_loads(const Context& context)
+{
+    std::string loads;
+    for (const auto& output : output_pins(context.cell)) {
+        double least = 0;
+        for (const auto& grid : context.cell.pin(output).grids)
+            least = least == 0 ? grid.index_2.front() : std::min(least, grid.index_2.front());
+        loads += "cload_" + output + " " + output + " 0 " + spice_number(least * pico) + "\n";
+    }
+    return loads;
+}
+
 // name, deck text, temperature and model files of a job whose points are already planned
 void complete(spice::Job& job, const Context& context, const std::string& template_name,
               const std::map<std::string, std::string>& values, const std::string& name)
@@ -457,6 +470,62 @@ void confirm_truth_table(const Context& context, const LeakageRun& run)
     }
 }
 
+spice::Job leakage_currents_job(const Context& context, double gmin)
+{
+    const double vdd = context.condition.vdd;
+    const auto inputs = input_pins(context.cell);
+    std::string sources, measures;
+    for (const auto& pin : inputs) {
+        sources += source_name(pin) + " " + pin + " 0 dc 0\n";
+        measures += fmt::format("let m_v_{0} = v({0})\nlet m_i_{0} = i({1})\necho \"voltage_{0} = $&m_v_{0}\"\n"
+                                "echo \"current_{0} = $&m_i_{0}\"\n",
+                                pin, source_name(pin));
+    }
+
+    const std::string point_template = spice::read_template("leakage_currents_point.sp");
+    std::string points;
+    spice::Job job;
+    int index = 0;
+    for (const auto& state : all_states(inputs)) {
+        std::string levels;
+        for (const auto& [pin, high] : state)
+            levels += "alter " + source_name(pin) + " dc = " + level(high, vdd) + "\n";
+        points += spice::render(point_template,
+                                {{"levels", levels}, {"inputs", measures}, {"index", std::to_string(index++)}},
+                                "leakage_currents_point.sp");
+        std::vector<std::string> names{"supply_current"};
+        for (const auto& pin : inputs) {
+            names.push_back("voltage_" + pin);
+            names.push_back("current_" + pin);
+        }
+        job.expect.points.push_back({vdd, std::nullopt, "inputs " + when_expression(state), names});
+    }
+
+    auto values = common_values(context);
+    values["gmin"] = spice_number(gmin);
+    values["input_sources"] = sources;
+    values["points"] = points;
+    complete(job, context, "leakage.sp", values, "leakage_currents_gmin" + spice_number(gmin));
+    return job;
+}
+
+std::vector<double> read_leakage_currents(const spice::Result& result, const Context& context)
+{
+    const auto inputs = input_pins(context.cell);
+    const auto states = all_states(inputs).size();
+    if (result.points.size() != states)
+        throw Error(context.cell.name + ": the leakage current run holds " + std::to_string(result.points.size())
+                    + " states, and the cell has " + std::to_string(states));
+    std::vector<double> power;
+    for (const auto& point : result.points) {
+        double delivered = -point.value("vdd_applied") * point.value("supply_current");
+        for (const auto& pin : inputs)
+            delivered -= point.value("voltage_" + pin) * point.value("current_" + pin);
+        power.push_back(delivered / nano);  // nW
+    }
+    return power;
+}
+
 std::vector<PinCapPlan> pin_cap_plans(const Context& context, const std::vector<TimingGroup>& groups)
 {
     std::vector<PinCapPlan> plans;
@@ -578,12 +647,9 @@ spice::Job input_power_job(const Context& context, const std::vector<InputPowerP
     std::string sources;
     for (const auto& pin : input_pins(context.cell))
         sources += source_name(pin) + " " + pin + " 0 pwl(0 0 1 0)\n";
-    std::string loads, measures, echoes;
+    const std::string loads = least_loads(context);
+    std::string measures, echoes;
     for (const auto& output : output_pins(context.cell)) {
-        double least = 0;
-        for (const auto& grid : context.cell.pin(output).grids)
-            least = least == 0 ? grid.index_2.front() : std::min(least, grid.index_2.front());
-        loads += "cload_" + output + " " + output + " 0 " + spice_number(least * pico) + "\n";
         measures += "let m_begin_" + output + " = v(" + output + ")[0]\nlet m_end_" + output + " = v(" + output
                     + ")[length(v(" + output + ")) - 1]\n";
         echoes += "echo \"begin_" + output + " = $&m_begin_" + output + "\"\necho \"end_" + output + " = $&m_end_"
@@ -664,6 +730,60 @@ std::vector<InputPower> read_input_power(const spice::Result& result, const Cont
         powers.push_back(power);
     }
     return powers;
+}
+
+spice::Job input_edges_job(const Context& context, const InputPowerPlan& plan, double slew)
+{
+    const auto t = thresholds(context.header);
+    const double vdd = context.condition.vdd;
+    const double ramp = full_ramp(t, slew);
+    const double rise_from = edge_start;
+    const double fall_from = rise_from + ramp + input_edge_settle;
+    const double stop = fall_from + ramp + input_edge_settle;
+
+    std::string sources;
+    for (const auto& pin : input_pins(context.cell)) {
+        if (pin == plan.pin)
+            sources += fmt::format("{0} {1} 0 pwl(0 0 {2} 0 {3} {4} {5} {4} {6} 0)\n", source_name(pin), pin,
+                                   spice_number(rise_from), spice_number(rise_from + ramp), spice_number(vdd),
+                                   spice_number(fall_from), spice_number(fall_from + ramp));
+        else if (!plan.state.levels.count(pin))
+            throw Error(context.cell.name + "/" + plan.pin + ": the held state gives no level for " + pin);
+        else
+            sources += source_name(pin) + " " + pin + " 0 dc " + level(plan.state.levels.at(pin), vdd) + "\n";
+    }
+
+    spice::Job job;
+    for (const char* edge : {"rising", "falling"})
+        job.expect.points.push_back({vdd, slew * t.derate * nano,
+                                     fmt::format("{} {} at slew {:g} ns, {}", plan.pin, edge, slew, plan.state.label()),
+                                     {"energy", "standing"}});
+    auto values = common_values(context);
+    values["pin"] = plan.pin;
+    values["input_sources"] = sources;
+    values["loads"] = least_loads(context);
+    values["step"] = spice_number(ramp / ramp_steps);
+    values["stop"] = spice_number(stop);
+    values["slew_low"] = spice_number(t.slew_lower * vdd);
+    values["slew_high"] = spice_number(t.slew_upper * vdd);
+    values["rise_from"] = spice_number(rise_from);
+    values["rise_to"] = spice_number(fall_from);
+    values["fall_from"] = spice_number(fall_from);
+    values["fall_to"] = spice_number(stop);
+    complete(job, context, "input_edges.sp", values, fmt::format("input_edges_{}_{:g}", plan.pin, slew));
+    return job;
+}
+
+EdgeEnergies read_input_edges(const spice::Result& result, const Context& context, double slew)
+{
+    if (result.points.size() != 2)
+        throw Error(context.cell.name + " input edges: the run holds " + std::to_string(result.points.size())
+                    + " points, and the plan 2");
+    const double span = full_ramp(thresholds(context.header), slew) + input_edge_settle;
+    auto energy = [&](const spice::Point& point) {
+        return (point.value("energy") - point.value("standing") * span) / pico;
+    };
+    return {energy(result.points[0]), energy(result.points[1])};
 }
 
 spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int intervals)

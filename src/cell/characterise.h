@@ -107,6 +107,12 @@ LeakageRun read_leakage(const spice::Result& result, const Context& context);
 // each output settles within 10% of a rail and agrees with its function
 void confirm_truth_table(const Context& context, const LeakageRun& run);
 
+// An operating point of every input state, in the order of all_states, that prints the voltage and current
+// of the supply and of each input source apart.
+spice::Job leakage_currents_job(const Context& context, double gmin);
+// nW per state: the power that the sources deliver, -V I of each summed
+std::vector<double> read_leakage_currents(const spice::Result& result, const Context& context);
+
 struct PinCapacitance {
     std::string pin;
     double rise = 0;  // pF
@@ -148,6 +154,17 @@ spice::Job input_power_job(const Context& context, const std::vector<InputPowerP
 // fails where an output does not start and end within a tenth of the supply of the same rail
 std::vector<InputPower> read_input_power(const spice::Result& result, const Context& context,
                                          const std::vector<InputPowerPlan>& plans);
+
+// One transient in which the planned pin rises and then falls at one slew, each edge measured over its own
+// window of the ramp and input_edge_settle, with the supply's power integrated in the deck.
+constexpr double input_edge_settle = 2e-9;  // s
+spice::Job input_edges_job(const Context& context, const InputPowerPlan& plan, double slew);
+struct EdgeEnergies {
+    double rise = 0;  // pJ
+    double fall = 0;
+};
+// each edge's energy less the power standing at its window's start over the window
+EdgeEnergies read_input_edges(const spice::Result& result, const Context& context, double slew);
 
 // small-signal capacitance over a DC sweep of the pin, integrated over the swing
 spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int intervals);

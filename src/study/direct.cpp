@@ -30,6 +30,12 @@ constexpr double energy_relative = 0.02;
 constexpr double energy_absolute = 0.0005;  // pJ
 constexpr double capacitance_relative = 0.10;
 constexpr double leakage_relative = 0.10;
+// A2 of a21oi_1 with A1 and B1 low, whose rise and fall energies are of opposite sign. Its rising edge drives
+// every inner node of the cell to a rail, so the falling edge after it starts from the table's own state.
+constexpr const char* edges_cell = "sky130_fd_sc_hd__a21oi_1";
+constexpr const char* edges_pin = "A2";
+constexpr double input_energy_relative = 0.02;
+constexpr double input_energy_absolute = 0.0001;  // pJ
 
 }
 
@@ -192,7 +198,6 @@ DirectRun characterise(const Config& config, const Options& options, const Setup
         StepTimer timer("second simulations");
         std::vector<ArcRequest> finer;
         std::vector<spice::Job> jobs;
-        std::vector<std::string> kinds;
         std::vector<std::pair<const cell::Context*, cell::PinCapPlan>> ac_owners;
         std::vector<const cell::Context*> leak_owners;
         for (const auto& cell : config.cells) {
@@ -206,68 +211,98 @@ DirectRun characterise(const Config& config, const Options& options, const Setup
                 ac_owners.emplace_back(&context, plan);
             }
         }
-        std::size_t ac_count = jobs.size();
+        const std::size_t ac_count = jobs.size();
         for (const auto& cell : config.cells) {
             const auto& context = contexts.at({config.anchor, cell});
-            jobs.push_back(cell::leakage_job(context, second_gmin));
+            jobs.push_back(cell::leakage_currents_job(context, second_gmin));
             leak_owners.push_back(&context);
+        }
+
+        // input power of one pin at one slew, both edges in one transient
+        const cell::Context* edges_owner = nullptr;
+        const cell::InputPower* edges_power = nullptr;
+        if (std::find(config.cells.begin(), config.cells.end(), edges_cell) != config.cells.end()) {
+            edges_owner = &contexts.at({config.anchor, edges_cell});
+            for (const auto& power : results[config.anchor][edges_cell].input_power)
+                if (power.pin == edges_pin)
+                    edges_power = &power;
+            const auto plans = cell::input_power_plans(*edges_owner, setup.groups.at(edges_cell));
+            const auto plan
+                = std::find_if(plans.begin(), plans.end(), [](const auto& p) { return p.pin == edges_pin; });
+            if (!edges_power || plan == plans.end() || edges_power->slews.size() <= finer_point)
+                throw Error(std::string(edges_cell) + "/" + edges_pin + " has no input power at the kit's fourth slew");
+            jobs.push_back(cell::input_edges_job(*edges_owner, *plan, edges_power->slews[finer_point]));
         }
         run_arcs(pool, finer, "finer step");
         auto outcomes = run_all(pool, jobs, "second simulations");
 
-        // a miss listed under orvts:second: in signoff/pending is reported as listed and does not fail the run
-        const auto listed = pending_items(options.root / "signoff/pending", "orvts:second:");
-        std::vector<std::pair<std::string, bool>> outcomes_by_item;
-        auto line = [&](const std::string& cell, const std::string& item, const std::string& what, double value,
-                        double second, double relative, double absolute, const std::string& unit) {
+        std::vector<SecondComparison> comparisons;
+        auto compare = [&](const std::string& cell, const std::string& item, const std::string& figure, double value,
+                           double second, double relative, double absolute, const std::string& unit) {
             const bool ok = agrees(value, second, relative, absolute);
-            const std::string key = short_name(cell) + "/" + item;
-            outcomes_by_item.emplace_back(key, ok);
-            run.second_rows.push_back(fmt::format("| {} | {} | {:.6g} | {:.6g} | {} | {:+.2f}% | {} |",
-                                                  short_name(cell), what, value, second, unit,
-                                                  100 * (value - second) / std::abs(second),
-                                                  ok                  ? "agrees"
-                                                  : listed.count(key) ? "DIFFERS, listed"
-                                                                      : "DIFFERS"));
+            comparisons.push_back({short_name(cell) + "/" + item, figure, value, second, unit, ok});
         };
         for (auto& request : finer) {
             const auto& cell = request.context->cell.name;
             const auto& point = request.plan.points.front();
             const auto& normal = results[config.anchor][cell].samples.at(request.plan.group.id()).at(point);
             for (cell::TableKind kind : cell::table_kinds)
-                line(cell, request.plan.group.id(),
-                     fmt::format("{} {} at ({:g} ns, {:g} pF), step 1/{}", request.plan.group.id(),
-                                 cell::table_name(kind), point.first, point.second, finer_factor),
-                     normal[kind], request.samples.at(point)[kind], finer_relative, finer_absolute, "ns");
+                compare(cell, request.plan.group.id(),
+                        fmt::format("{} {} at ({:g} ns, {:g} pF), step 1/{}", request.plan.group.id(),
+                                    cell::table_name(kind), point.first, point.second, finer_factor),
+                        normal[kind], request.samples.at(point)[kind], finer_relative, finer_absolute, "ns");
             const auto& fine = request.samples.at(point);
             const auto where = fmt::format("{} internal energy at ({:g} ns, {:g} pF), step 1/{}",
                                            request.plan.group.id(), point.first, point.second, finer_factor);
-            line(cell, request.plan.group.id(), "rise " + where, normal.rise_energy, fine.rise_energy, energy_relative,
-                 energy_absolute, "pJ");
-            line(cell, request.plan.group.id(), "fall " + where, normal.fall_energy, fine.fall_energy, energy_relative,
-                 energy_absolute, "pJ");
+            compare(cell, request.plan.group.id(), "rise " + where, normal.rise_energy, fine.rise_energy,
+                    energy_relative, energy_absolute, "pJ");
+            compare(cell, request.plan.group.id(), "fall " + where, normal.fall_energy, fine.fall_energy,
+                    energy_relative, energy_absolute, "pJ");
         }
         for (std::size_t k = 0; k < ac_count; ++k) {
             const auto& [context, plan] = ac_owners[k];
             double ac = cell::read_pin_cap_ac(outcomes[k].result, context->condition.vdd, ac_intervals);
             for (const auto& cap : results[config.anchor][context->cell.name].caps)
                 if (cap.pin == plan.pin) {
-                    line(context->cell.name, plan.pin, plan.pin + " rise capacitance against small-signal AC", cap.rise,
-                         ac, capacitance_relative, 0, "pF");
-                    line(context->cell.name, plan.pin, plan.pin + " fall capacitance against small-signal AC", cap.fall,
-                         ac, capacitance_relative, 0, "pF");
+                    compare(context->cell.name, plan.pin, plan.pin + " rise capacitance against small-signal AC",
+                            cap.rise, ac, capacitance_relative, 0, "pF");
+                    compare(context->cell.name, plan.pin, plan.pin + " fall capacitance against small-signal AC",
+                            cap.fall, ac, capacitance_relative, 0, "pF");
                 }
         }
         for (std::size_t k = 0; k < leak_owners.size(); ++k) {
-            auto second = cell::read_leakage(outcomes[ac_count + k].result, *leak_owners[k]);
+            const auto second = cell::read_leakage_currents(outcomes[ac_count + k].result, *leak_owners[k]);
             const auto& first = results[config.anchor][leak_owners[k]->cell.name].leakage;
             for (std::size_t s = 0; s < first.states.size(); ++s)
-                line(leak_owners[k]->cell.name, "leakage",
-                     fmt::format("leakage at {}, gmin {:g} against {:g}", cell::when_expression(first.states[s]),
-                                 leakage_gmin, second_gmin),
-                     first.power[s], second.power[s], leakage_relative, 0, "nW");
+                compare(leak_owners[k]->cell.name, "leakage",
+                        fmt::format("leakage at {} against the source currents at gmin {:g}",
+                                    cell::when_expression(first.states[s]), second_gmin),
+                        first.power[s], second.at(s), leakage_relative, 0, "nW");
         }
-        misses_listed(outcomes_by_item, listed, run.second_problems);
+        if (edges_owner) {
+            const double slew = edges_power->slews[finer_point];
+            const auto edges = cell::read_input_edges(outcomes.back().result, *edges_owner, slew);
+            const auto where = fmt::format("input energy at {:g} ns, one transient of both edges", slew);
+            compare(edges_cell, edges_pin, std::string(edges_pin) + " rise " + where,
+                    edges_power->rise[finer_point], edges.rise, input_energy_relative, input_energy_absolute, "pJ");
+            compare(edges_cell, edges_pin, std::string(edges_pin) + " fall " + where,
+                    edges_power->fall[finer_point], edges.fall, input_energy_relative, input_energy_absolute, "pJ");
+        }
+
+        // a miss listed under orvts:second: in signoff/pending with the run's figures does not fail the run
+        const auto listed = pending_items(options.root / "signoff/pending", "orvts:second:");
+        misses_listed(comparisons, listed, run.second_problems);
+        for (const auto& c : comparisons)
+            run.second_rows.push_back(fmt::format("| {} | {} | {:.6g} | {:.6g} | {} | {:+.2f}% | {} |",
+                                                  c.item.substr(0, c.item.find('/')), c.figure, c.value, c.second,
+                                                  c.unit, 100 * (c.value - c.second) / std::abs(c.second),
+                                                  c.agrees              ? "agrees"
+                                                  : listed.count(c.item) ? "DIFFERS, listed"
+                                                                         : "DIFFERS"));
+        if (!edges_owner)
+            run.second_rows.push_back(fmt::format("| {0} | {1} rise and fall input energy, one transient of both edges "
+                                                  "| | | | | not run, the study holds no {0} |",
+                                                  short_name(edges_cell), edges_pin));
     }
 
     for (const auto& request : requests) {

@@ -1,5 +1,6 @@
 #include "study/steps.h"
 
+#include <cmath>
 #include <fmt/format.h>
 #include <fstream>
 #include <iostream>
@@ -73,37 +74,64 @@ std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
     return results;
 }
 
-std::set<std::string> pending_items(const std::filesystem::path& file, const std::string& prefix)
+std::map<std::string, std::string> pending_items(const std::filesystem::path& file, const std::string& prefix)
 {
-    std::set<std::string> items;
+    std::map<std::string, std::string> items;
     for (const auto& line : split_lines(read_whole_file(file))) {
         const auto key = line.substr(0, line.find_first_of(" \t"));
         if (key.compare(0, prefix.size(), prefix) != 0)
             continue;
-        if (key.size() == prefix.size() || key.size() == line.size())
+        const auto reason = std::string(trim(line.substr(key.size())));
+        if (key.size() == prefix.size() || reason.empty())
             throw Error(file.string() + ": row '" + line + "' names no item or gives no reason");
-        items.insert(key.substr(prefix.size()));
+        if (!items.emplace(key.substr(prefix.size()), reason).second)
+            throw Error(file.string() + ": the row " + key + " stands twice");
     }
     return items;
 }
 
-bool misses_listed(const std::vector<std::pair<std::string, bool>>& outcomes, const std::set<std::string>& listed,
+std::string miss_figures(const std::vector<SecondComparison>& comparisons, const std::string& item)
+{
+    std::string text;
+    for (const auto& c : comparisons)
+        if (c.item == item && !c.agrees)
+            text += fmt::format("{}{}: {:.4g} against {:.4g} {} ({:+.1f}%)", text.empty() ? "" : "; ", c.figure,
+                                c.value, c.second, c.unit, 100 * (c.value - c.second) / std::abs(c.second));
+    return text.empty() ? text : text + ".";
+}
+
+bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
                    std::string& problems)
 {
     std::set<std::string> missed;
+    for (const auto& c : comparisons)
+        if (!c.agrees)
+            missed.insert(c.item);
     bool holds = true;
-    for (const auto& [item, ok] : outcomes) {
-        if (ok)
+    for (const auto& item : missed) {
+        const auto figures = miss_figures(comparisons, item);
+        const auto row = listed.find(item);
+        if (row == listed.end()) {
+            problems += "\n  " + item + " misses and has no row orvts:second:" + item
+                        + ", whose reason would start with: " + figures;
+            holds = false;
             continue;
-        missed.insert(item);
-        if (!listed.count(item)) {
-            problems += "\n  " + item + " misses and is not listed";
+        }
+
+        // the row's figures end at the first "%).", as the run writes them
+        const auto end = row->second.find("%).");
+        if (end == std::string::npos) {
+            problems += "\n  the row orvts:second:" + item + " gives no figures, and the run expects: " + figures;
+            holds = false;
+        } else if (row->second.substr(0, end + 3) != figures) {
+            problems += "\n  the row orvts:second:" + item + " gives other figures than the run: it says '"
+                        + row->second.substr(0, end + 3) + "', and the run expects '" + figures + "'";
             holds = false;
         }
     }
-    for (const auto& item : listed)
+    for (const auto& [item, reason] : listed)
         if (!missed.count(item)) {
-            problems += "\n  " + item + " is listed and has no miss";
+            problems += "\n  the row orvts:second:" + item + " stands, and " + item + " has no miss";
             holds = false;
         }
     return holds;
@@ -199,6 +227,18 @@ void Outputs::commit()
             throw Error("output " + (folder_ / file).string() + " cannot be replaced: " + error.message());
     }
     committed_ = true;
+}
+
+void promote(Outputs& outputs, const std::string& run, const std::vector<std::string>& failures)
+{
+    if (failures.empty()) {
+        outputs.commit();
+        return;
+    }
+    std::string list;
+    for (const auto& failure : failures)
+        list += "\n  " + failure;
+    throw Error(run + " fails its checks, so none of its files is written:" + list);
 }
 
 }

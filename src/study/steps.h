@@ -36,12 +36,30 @@ std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
                                         const std::string& step, int max_doublings,
                                         std::vector<double>* seconds = nullptr);
 
-// the items of the rows of a pending list whose key starts with prefix, as in orvts:second:fa_1/CIN
-std::set<std::string> pending_items(const std::filesystem::path& file, const std::string& prefix);
+// The rows of a pending list whose key starts with prefix, by item, with their reasons: the row
+// "orvts:second:fa_1/CIN  CIN rise ..." gives fa_1/CIN. A row with no item or no reason, or an item that stands
+// twice, throws.
+std::map<std::string, std::string> pending_items(const std::filesystem::path& file, const std::string& prefix);
 
-// One outcome per compared figure, by item. A miss whose item is listed passes as listed; a miss that is not
-// listed, or a listed item with no miss, fails and is named in problems.
-bool misses_listed(const std::vector<std::pair<std::string, bool>>& outcomes, const std::set<std::string>& listed,
+// one figure of a second simulation against its tolerance
+struct SecondComparison {
+    std::string item;    // cell and item, as in fa_1/CIN
+    std::string figure;  // what is compared, as in CIN rise capacitance against small-signal AC
+    double value = 0;    // the characterisation's
+    double second = 0;   // the second simulation's
+    std::string unit;
+    bool agrees = false;
+};
+
+// The item's missed comparisons in the fixed form that a listed row's reason starts with, as in
+// "CIN rise capacitance against small-signal AC: 0.002375 against 0.002773 pF (-14.3%).", each to four
+// significant figures and its difference to 0.1 percentage point, joined by "; ". Empty where none missed.
+std::string miss_figures(const std::vector<SecondComparison>& comparisons, const std::string& item);
+
+// A miss whose item is listed passes when the row's reason starts with the item's miss_figures. A miss that
+// is not listed, a listed row with other figures or none, and a listed item with no miss fail and are named in
+// problems with the figures that the run expects.
+bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
                    std::string& problems);
 
 // The files of a run, planned before any simulation and written together at the end. The constructor makes
@@ -64,5 +82,9 @@ private:
     std::vector<std::filesystem::path> temporaries_;
     bool committed_ = false;
 };
+
+// Writes the files of a run whose checks all hold. Where any check fails, none of them is written, the failures
+// are thrown, and the files of the run before stay as they were.
+void promote(Outputs& outputs, const std::string& run, const std::vector<std::string>& failures);
 
 }
