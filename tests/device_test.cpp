@@ -4,6 +4,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 
@@ -351,6 +352,185 @@ TEST(DeviceChecks, GreatestInBothOrders)
     EXPECT_THROW(study::greatest({}), Error);
 }
 
+namespace {
+
+study::CornerFigures sensed(const std::string& label, double ss_ratio, double ff_ratio, double ss_shift,
+                            double ff_shift)
+{
+    study::CornerFigures figures;
+    figures.label = label;
+    figures.w = 1;
+    figures.ratios = study::CornerRatios{1.0, ss_ratio, ff_ratio};
+    figures.ss_shift = ss_shift;
+    figures.ff_shift = ff_shift;
+    return figures;
+}
+
+}
+
+TEST(DeviceChecks, CornerSenseJustPastEachLimit)
+{
+    EXPECT_TRUE(study::corner_sense_holds(sensed("a", 0.9999, 1.0001, 1e-6, -1e-6)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", 1.0, 1.0001, 1e-6, -1e-6)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", 0.9999, 1.0, 1e-6, -1e-6)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", 0.9999, 1.0001, 0.0, -1e-6)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", 0.9999, 1.0001, 1e-6, 0.0)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", 1.2, 0.8, 1e-6, -1e-6)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", 0.8, 1.2, -1e-6, 1e-6)));
+    EXPECT_FALSE(study::corner_sense_holds(sensed("a", std::nan(""), 1.2, 1e-6, -1e-6)));
+
+    // no ratio where the tt curve never reaches the bias, and the shifts are still held
+    auto unreached = sensed("a", 0.8, 1.2, 1e-6, -1e-6);
+    unreached.ratios.reset();
+    EXPECT_TRUE(study::corner_sense_holds(unreached));
+    unreached.ss_shift = 0;
+    EXPECT_FALSE(study::corner_sense_holds(unreached));
+    unreached.ss_shift = 1e-6;
+    unreached.ff_shift = 0;
+    EXPECT_FALSE(study::corner_sense_holds(unreached));
+}
+
+TEST(DeviceChecks, CornerRowPutsEachCornerUnderItsColumn)
+{
+    study::CornerFigures figures;
+    figures.label = "nfet_01v8 0.42/0.15";
+    figures.w = 0.42;
+    figures.ztc[0] = {true, 1.151, 116.96e-6 * 0.42, 0};
+    figures.ztc[1] = {false, 0, 0, 1.09};
+    figures.ztc[2] = {true, 1.100, 141.20e-6 * 0.42, 0};
+    figures.reach = 3e-4;
+    figures.ratios = study::CornerRatios{1.1582, 0.652, 1.409};
+    figures.ss_shift = 0.0623;
+    figures.ff_shift = -0.0415;
+    const auto row = study::corner_row(figures);
+    EXPECT_EQ(row, "| nfet_01v8 0.42/0.15 | 1.151 V, 116.96 uA/um | none, 1.09x | 1.100 V, 141.20 uA/um | 1.1582 V | "
+                   "0.652x (+62.3 mV) | 1.409x (-41.5 mV) |\n");
+
+    const auto head = split_lines(study::corner_table_head());
+    ASSERT_EQ(head.size(), 2u);
+    const auto columns = split_fields(head[0], '|');
+    const auto cells = split_fields(split_lines(row)[0], '|');
+    ASSERT_EQ(cells.size(), columns.size());
+    const auto cell_under = [&](const std::string& column) {
+        for (std::size_t k = 0; k < columns.size(); ++k)
+            if (trim(columns[k]) == column)
+                return std::string(trim(cells[k]));
+        return std::string("no column " + column);
+    };
+    EXPECT_EQ(cell_under("ZTC tt"), "1.151 V, 116.96 uA/um");
+    EXPECT_EQ(cell_under("ZTC ss"), "none, 1.09x");
+    EXPECT_EQ(cell_under("ZTC ff"), "1.100 V, 141.20 uA/um");
+    EXPECT_EQ(cell_under("tt gate for 50 uA"), "1.1582 V");
+    EXPECT_EQ(cell_under("ss ratio (dVth)"), "0.652x (+62.3 mV)");
+    EXPECT_EQ(cell_under("ff ratio (dVth)"), "1.409x (-41.5 mV)");
+
+    figures.label = "pfet_01v8 7/8";
+    figures.w = 7;
+    figures.ztc[1] = {true, 1.940, 3.10e-6 * 7, 0};
+    figures.ztc[2] = {true, 1.920, 3.17e-6 * 7, 0};
+    figures.ztc[0] = {true, 1.930, 3.13e-6 * 7, 0};
+    figures.reach = 22.5e-6;
+    figures.ratios.reset();
+    const auto unreached = study::corner_row(figures);
+    EXPECT_EQ(unreached, "| pfet_01v8 7/8 | 1.930 V, 3.13 uA/um | 1.940 V, 3.10 uA/um | 1.920 V, 3.17 uA/um | "
+                         "not reached, 22.5 uA at 1.95 V | | |\n");
+    EXPECT_EQ(split_fields(split_lines(unreached)[0], '|').size(), columns.size());
+}
+
+TEST(DeviceChecks, CornerFiguresTakeEachCornerFromItsOwnCurves)
+{
+    // one device on the square law with Vth 0.5 V at tt, 0.55 V at ss and 0.45 V at ff, and one with a hundredth
+    // of its current that never reaches 50 uA; the hot curve carries 0.9, 0.8 and 0.7 of the cold one
+    study::DeviceData data;
+    data.devices = {{"nfet_01v8", 5, 0.5}, {"nfet_01v8", 5, 2}};
+    const std::map<std::string, double> vth{{"tt", 0.5}, {"ss", 0.55}, {"ff", 0.45}};
+    const std::map<std::string, double> hot_share{{"tt", 0.9}, {"ss", 0.8}, {"ff", 0.7}};
+    for (const auto& process : cell::grid_processes) {
+        data.curves.emplace_back();
+        data.fits.emplace_back();
+        for (double temperature : cell::grid_temperatures) {
+            const double share = temperature == 125 ? hot_share.at(process) : 1.0;
+            std::vector<std::vector<Curve>> points;
+            for (std::size_t point = 0; point < sweep_biases().size(); ++point) {
+                std::vector<Curve> curves;
+                for (double scale : {1e-4, 1e-6})
+                    curves.push_back(sampled(0, 1.95, [&](double gate) {
+                        const double overdrive = std::max(gate - vth.at(process), 0.0);
+                        return share * (1e-12 + scale * overdrive * overdrive);
+                    }));
+                points.push_back(curves);
+            }
+            data.curves.back().push_back(points);
+            std::vector<study::DeviceFits> fits(2);
+            for (auto& fit : fits)
+                fit.threshold.vth = vth.at(process);
+            data.fits.back().push_back(fits);
+        }
+    }
+
+    const auto figures = study::corner_figures(data, 0);
+    EXPECT_EQ(figures.label, "nfet_01v8 5/0.5");
+    EXPECT_FALSE(figures.ztc[0].found);
+    EXPECT_NEAR(figures.ztc[0].ratio, 0.9, 1e-9);
+    EXPECT_NEAR(figures.ztc[1].ratio, 0.8, 1e-9);
+    EXPECT_NEAR(figures.ztc[2].ratio, 0.7, 1e-9);
+    ASSERT_TRUE(figures.ratios.has_value());
+    const double gate = 0.5 + std::sqrt(0.5);
+    EXPECT_NEAR(figures.ratios->gate, gate, 1e-5);
+    EXPECT_NEAR(figures.ratios->ss, 1e-4 * (gate - 0.55) * (gate - 0.55) / 50e-6, 1e-4);
+    EXPECT_NEAR(figures.ratios->ff, 1e-4 * (gate - 0.45) * (gate - 0.45) / 50e-6, 1e-4);
+    EXPECT_NEAR(figures.ss_shift, 0.05, 1e-12);
+    EXPECT_NEAR(figures.ff_shift, -0.05, 1e-12);
+    EXPECT_TRUE(study::corner_sense_holds(figures));
+
+    const auto weak = study::corner_figures(data, 1);
+    EXPECT_FALSE(weak.ratios.has_value());
+    EXPECT_NEAR(weak.reach, 1e-12 + 1e-6 * 1.45 * 1.45, 1e-12);
+    EXPECT_NEAR(weak.ss_shift, 0.05, 1e-12);
+    EXPECT_TRUE(study::corner_sense_holds(weak));
+    EXPECT_THROW(study::corner_figures(data, 2), std::out_of_range);
+}
+
+TEST(DeviceChecks, CornerSenseRowRangesInBothOrders)
+{
+    const auto first = sensed("nfet_01v8 0.42/0.15", 0.7, 1.3, 0.020, -0.030);
+    const auto second = sensed("pfet_01v8 1/0.15", 0.9, 1.1, 0.010, -0.010);
+    auto unreached = sensed("pfet_01v8 7/8", 0.5, 1.5, 0.015, -0.015);
+    unreached.ratios.reset();
+    unreached.reach = 22.5e-6;
+    for (bool reversed : {false, true}) {
+        std::vector<study::CornerFigures> corners{first, second, unreached};
+        if (reversed)
+            std::reverse(corners.begin(), corners.end());
+        const auto check = study::corner_sense_check(corners);
+        EXPECT_TRUE(check.holds);
+        EXPECT_TRUE(has(check.row, "ratio 0.700x to 0.900x at ss and 1.100x to 1.300x at ff")) << check.row;
+        EXPECT_TRUE(has(check.row, "dVth +10.0 to +20.0 mV at ss and -30.0 to -10.0 mV at ff")) << check.row;
+        EXPECT_TRUE(
+            has(check.row, "ratio not defined for pfet_01v8 7/8, whose tt curve reaches only 22.5 uA at 1.95 V"))
+            << check.row;
+        EXPECT_TRUE(has(check.row, "| holds |\n"));
+    }
+
+    // a swapped pair fails and is named
+    const auto swapped = sensed("nfet_01v8 5/0.5", 1.2, 0.8, -0.015, 0.015);
+    for (bool reversed : {false, true}) {
+        std::vector<study::CornerFigures> corners{first, swapped};
+        if (reversed)
+            std::reverse(corners.begin(), corners.end());
+        const auto check = study::corner_sense_check(corners);
+        EXPECT_FALSE(check.holds);
+        EXPECT_TRUE(has(check.row, "against the sense: nfet_01v8 5/0.5 | ")) << check.row;
+        EXPECT_TRUE(has(check.row, "| FAILS |\n"));
+    }
+
+    // a check with no ratio to judge fails
+    const auto none = study::corner_sense_check({unreached});
+    EXPECT_FALSE(none.holds);
+    EXPECT_TRUE(has(none.row, "no device with a ratio")) << none.row;
+    EXPECT_FALSE(study::corner_sense_check({}).holds);
+}
+
 // playback
 
 TEST(DevicePlayback, WorstPointInBothOrdersAndRange)
@@ -421,6 +601,51 @@ TEST(DevicePlayback, WorstRowInBothOrders)
         EXPECT_EQ(study::worst_playback(rows, only)->device, 1u);
     }
     EXPECT_FALSE(study::worst_playback({}, every).has_value());
+}
+
+TEST(DevicePlayback, AlphaAtTheSupplyJustInsideAndPastItsBound)
+{
+    const std::vector<Device> devices{{"nfet_01v8", 0.65, 0.15, true}, {"pfet_01v8_hvt", 1, 0.15, true}};
+    const auto row = [](std::size_t device, Method method, double at_supply) {
+        study::PlaybackResult result;
+        result.condition = device ? "ff_1v95_n40c" : "ss_1v62_125c";
+        result.device = device;
+        result.method = method;
+        result.error = PlaybackError{1.0, 1e-4, 1e-4, -0.3, at_supply};
+        return result;
+    };
+    const auto check = [&](double first, double second, bool reversed) {
+        std::vector<study::PlaybackResult> rows{row(0, Method::alpha, first), row(1, Method::alpha, second),
+                                                row(1, Method::square, 1.144)};
+        if (reversed)
+            std::reverse(rows.begin(), rows.end());
+        return study::alpha_supply_check(rows, devices);
+    };
+    for (bool reversed : {false, true}) {
+        const auto inside = check(0.0999, -0.05, reversed);
+        EXPECT_TRUE(inside.holds);
+        EXPECT_TRUE(has(inside.row, "| +10.0%, nfet_01v8 0.65/0.15 at ss_1v62_125c | within 10% either way | holds |"))
+            << inside.row;
+        const auto past = check(0.05, -0.1001, reversed);
+        EXPECT_FALSE(past.holds);
+        EXPECT_TRUE(has(past.row, "| -10.0%, pfet_01v8_hvt 1/0.15 at ff_1v95_n40c | within 10% either way | FAILS |"))
+            << past.row;
+        EXPECT_FALSE(check(-0.1001, 0.0999, reversed).holds);
+        EXPECT_TRUE(check(-0.0999, 0.05, reversed).holds);
+        EXPECT_TRUE(has(check(-0.086, 0.02, reversed).row, "| -8.6%, nfet_01v8 0.65/0.15"));
+    }
+
+    // no alpha-power playback, or one that is not a number, fails
+    study::PlaybackResult skipped;
+    skipped.condition = "ss_1v62_125c";
+    const auto none = study::alpha_supply_check({skipped, row(0, Method::square, 0.01)}, devices);
+    EXPECT_FALSE(none.holds);
+    EXPECT_TRUE(has(none.row, "no alpha-power model played back | within 10% either way | FAILS |")) << none.row;
+    EXPECT_FALSE(study::alpha_supply_check({}, devices).holds);
+    const auto garbled
+        = study::alpha_supply_check({row(0, Method::alpha, 0.01), row(1, Method::alpha, std::nan(""))}, devices);
+    EXPECT_FALSE(garbled.holds);
+    EXPECT_TRUE(has(garbled.row, "not a number for pfet_01v8_hvt 1/0.15")) << garbled.row;
 }
 
 // devices from the kit

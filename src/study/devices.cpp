@@ -8,6 +8,7 @@
 
 #include "cell/condition.h"
 #include "common/error.h"
+#include "common/text.h"
 #include "study/steps.h"
 
 namespace orvts::study {
@@ -205,6 +206,13 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         report += fmt::format("| greatest tempco of {} \\|Vth\\| | {:+.3f} mV/K, {} | negative | {} |\n", flavour,
                               1000 * worst.value, worst.label, ok ? "holds" : "FAILS");
     }
+    std::vector<CornerFigures> corners;
+    for (std::size_t d = 0; d < devices.size(); ++d)
+        corners.push_back(corner_figures(data, d));
+    for (const auto& check : {corner_sense_check(corners), alpha_supply_check(rows, devices)}) {
+        data.holds = data.holds && check.holds;
+        report += check.row;
+    }
     {
         const auto d = find_device(devices, "nfet_01v8", 5, 0.5);
         const auto crossing
@@ -256,32 +264,9 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
               "given as gate voltage and ID/W, or the hot over cold current at 1.95 V where they do not cross. The "
               "corner ratio is the current at ss or ff, 27 C and |VDS| = 0.9 V, at the gate voltage that gives 50 uA "
               "at tt, over 50 uA; dVth is the shift of the 50 mV extraction.\n\n"
-              "| device | ZTC tt | ZTC ss | ZTC ff | tt gate for 50 uA | ss ratio (dVth) | ff ratio (dVth) |\n"
-              "|---|---|---|---|---|---|---|\n";
-    for (std::size_t d = 0; d < devices.size(); ++d) {
-        std::string line = "| " + devices[d].label();
-        for (std::size_t p : {tt, ss, ff}) {
-            const auto crossing = device::temperature_crossing(data.curves[p][t_cold][lab_point][d],
-                                                               data.curves[p][t_hot][lab_point][d]);
-            line += crossing.found
-                        ? fmt::format(" | {:.3f} V, {:.2f} uA/um", crossing.gate, crossing.current * 1e6 / devices[d].w)
-                        : fmt::format(" | none, {:.2f}x", crossing.ratio);
-        }
-        const auto& typical = data.curves[tt][t_anchor][lab_point][d];
-        if (typical.id.back() < bias_current) {
-            line
-                += fmt::format(" | not reached, {} uA at {:g} V | | |\n", micro(typical.id.back()), device::sweep_stop);
-        } else {
-            line += fmt::format(" | {:.4f} V", typical.gate_for(bias_current));
-            for (std::size_t p : {ss, ff})
-                line += fmt::format(
-                    " | {:.3f}x ({:+.1f} mV)",
-                    device::corner_ratio(typical, data.curves[p][t_anchor][lab_point][d], bias_current),
-                    1000 * (data.fits[p][t_anchor][d].threshold.vth - data.fits[tt][t_anchor][d].threshold.vth));
-            line += " |\n";
-        }
-        report += line;
-    }
+              + corner_table_head();
+    for (const auto& figures : corners)
+        report += corner_row(figures);
 
     // Lab 1
     const auto nmos = find_device(devices, "nfet_01v8", 5, 0.5);
@@ -563,6 +548,136 @@ bool vth_spread_holds(double cold_vth, double hot_vth)
     return std::abs(cold_vth - hot_vth) > least_vth_spread;
 }
 
+CornerFigures corner_figures(const DeviceData& data, std::size_t d)
+{
+    const std::size_t tt = process_index("tt");
+    const std::size_t ss = process_index("ss");
+    const std::size_t ff = process_index("ff");
+    const std::size_t t_cold = temperature_index(cold);
+    const std::size_t t_hot = temperature_index(hot);
+    const std::size_t t_anchor = temperature_index(anchor_temperature);
+    const std::size_t lab_point = device::bias_point(device::lab_bias);
+    const auto curve = [&](std::size_t p, std::size_t t) -> const Curve& {
+        return data.curves.at(p).at(t).at(lab_point).at(d);
+    };
+    const auto vth = [&](std::size_t p) { return data.fits.at(p).at(t_anchor).at(d).threshold.vth; };
+
+    CornerFigures figures;
+    figures.label = data.devices.at(d).label();
+    figures.w = data.devices[d].w;
+    const std::array<std::size_t, 3> processes{tt, ss, ff};
+    for (std::size_t k = 0; k < processes.size(); ++k)
+        figures.ztc[k] = device::temperature_crossing(curve(processes[k], t_cold), curve(processes[k], t_hot));
+    const auto& typical = curve(tt, t_anchor);
+    figures.reach = typical.id.back();
+    if (!(figures.reach < bias_current))
+        figures.ratios = CornerRatios{typical.gate_for(bias_current),
+                                      device::corner_ratio(typical, curve(ss, t_anchor), bias_current),
+                                      device::corner_ratio(typical, curve(ff, t_anchor), bias_current)};
+    figures.ss_shift = vth(ss) - vth(tt);
+    figures.ff_shift = vth(ff) - vth(tt);
+    return figures;
+}
+
+bool corner_sense_holds(const CornerFigures& figures)
+{
+    const bool ratios = !figures.ratios || (figures.ratios->ss < 1 && figures.ratios->ff > 1);
+    return ratios && figures.ss_shift > 0 && figures.ff_shift < 0;
+}
+
+std::string corner_table_head()
+{
+    return "| device | ZTC tt | ZTC ss | ZTC ff | tt gate for 50 uA | ss ratio (dVth) | ff ratio (dVth) |\n"
+           "|---|---|---|---|---|---|---|\n";
+}
+
+std::string corner_row(const CornerFigures& figures)
+{
+    std::string row = "| " + figures.label;
+    for (const auto& crossing : figures.ztc)
+        row += crossing.found
+                   ? fmt::format(" | {:.3f} V, {:.2f} uA/um", crossing.gate, crossing.current * 1e6 / figures.w)
+                   : fmt::format(" | none, {:.2f}x", crossing.ratio);
+    if (!figures.ratios)
+        return row + fmt::format(" | not reached, {} uA at {:g} V | | |\n", micro(figures.reach), device::sweep_stop);
+    row += fmt::format(" | {:.4f} V", figures.ratios->gate);
+    row += fmt::format(" | {:.3f}x ({:+.1f} mV)", figures.ratios->ss, 1000 * figures.ss_shift);
+    row += fmt::format(" | {:.3f}x ({:+.1f} mV)", figures.ratios->ff, 1000 * figures.ff_shift);
+    return row + " |\n";
+}
+
+CheckLine corner_sense_check(const std::vector<CornerFigures>& corners)
+{
+    std::vector<double> ss_ratios;
+    std::vector<double> ff_ratios;
+    std::vector<double> ss_shifts;
+    std::vector<double> ff_shifts;
+    std::vector<std::string> undefined;
+    std::vector<std::string> against;
+    for (const auto& figures : corners) {
+        if (figures.ratios) {
+            ss_ratios.push_back(figures.ratios->ss);
+            ff_ratios.push_back(figures.ratios->ff);
+        } else {
+            undefined.push_back(fmt::format("{}, whose tt curve reaches only {} uA at {:g} V", figures.label,
+                                            micro(figures.reach), device::sweep_stop));
+        }
+        ss_shifts.push_back(1000 * figures.ss_shift);
+        ff_shifts.push_back(1000 * figures.ff_shift);
+        if (!corner_sense_holds(figures))
+            against.push_back(figures.label);
+    }
+    const auto range = [](const std::vector<double>& values, const char* format) {
+        const auto [low, high] = std::minmax_element(values.begin(), values.end());
+        return fmt::format(fmt::runtime(format), *low) + " to " + fmt::format(fmt::runtime(format), *high);
+    };
+    const auto list = [](const std::vector<std::string>& items) {
+        std::string text;
+        for (const auto& item : items)
+            text += (text.empty() ? "" : ", ") + item;
+        return text;
+    };
+
+    std::string figure;
+    if (!ss_ratios.empty())
+        figure = "ratio " + range(ss_ratios, "{:.3f}x") + " at ss and " + range(ff_ratios, "{:.3f}x") + " at ff";
+    else
+        figure = "no device with a ratio";
+    if (!ss_shifts.empty())
+        figure += ", dVth " + range(ss_shifts, "{:+.1f}") + " mV at ss and " + range(ff_shifts, "{:+.1f}")
+                  + " mV at ff";
+    if (!undefined.empty())
+        figure += "; ratio not defined for " + list(undefined);
+    if (!against.empty())
+        figure += "; against the sense: " + list(against);
+    const bool ok = !ss_ratios.empty() && against.empty();
+    return {"| corner ratio and dVth of every device at ss and ff, 27 C | " + figure
+                + " | ratio below 1 at ss and above 1 at ff, dVth positive at ss and negative at ff | "
+                + (ok ? "holds" : "FAILS") + " |\n",
+            ok};
+}
+
+CheckLine alpha_supply_check(const std::vector<PlaybackResult>& rows, const std::vector<device::Device>& devices)
+{
+    const std::string check = "| worst alpha-power playback error at the supply, every condition of the grid | ";
+    const auto limit = fmt::format(" | within {:g}% either way | ", 100 * alpha_supply_bound);
+    const auto alpha = [](const PlaybackResult& row) { return row.method == device::Method::alpha; };
+    for (const auto& row : rows)
+        if (alpha(row) && row.error && !std::isfinite(row.error->at_supply))
+            return {check + "not a number for " + devices.at(row.device).label() + " at " + row.condition + limit
+                        + "FAILS |\n",
+                    false};
+    const auto worst = worst_playback(rows, alpha, true);
+    if (!worst)
+        return {check + "no alpha-power model played back" + limit + "FAILS |\n", false};
+    const bool ok = std::abs(worst->error->at_supply) <= alpha_supply_bound;
+    return {check
+                + fmt::format("{}, {} at {}", percent(worst->error->at_supply), devices.at(worst->device).label(),
+                              worst->condition)
+                + limit + (ok ? "holds" : "FAILS") + " |\n",
+            ok};
+}
+
 Labelled greatest(const std::vector<Labelled>& values)
 {
     if (values.empty())
@@ -703,10 +818,16 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
     outputs.set("devices.csv", devices_csv(data));
     outputs.set("playback.csv", playback_csv(data));
     std::string ztc_line;
-    outputs.set("devices.md", device_report(config, options, data, ztc_line));
+    const auto report = device_report(config, options, data, ztc_line);
+    outputs.set("devices.md", report);
     std::cout << ztc_line;
-    if (!data.holds)
-        std::cerr << "orvts: a device check fails; see " << config.output.string() << "/devices.md\n";
+    if (!data.holds) {
+        for (const auto& line : split_lines(report))
+            if (line.size() > 10 && line.compare(line.size() - 10, 10, " | FAILS |") == 0)
+                data.failures.push_back(line);
+        if (data.failures.empty())
+            data.failures.push_back("a device check fails and the report names none");
+    }
     return data;
 }
 
@@ -716,9 +837,9 @@ int devices_study(const Config& config, const Options& options)
     Setup setup = load_setup(config);
     spice::Pool pool(pool_options(options));
     const auto data = run_devices(config, options, setup, pool, outputs);
-    outputs.commit();
+    promote(outputs, "the device step", data.failures);
     std::cout << "devices: devices.md, devices.csv and playback.csv written to " << config.output.string() << "\n";
-    return data.holds ? 0 : 1;
+    return 0;
 }
 
 }

@@ -58,6 +58,7 @@ struct DeviceData {
     std::vector<PlaybackResult> playback;                            // every model at every condition of the grid
     std::map<std::pair<std::string, double>, double> sweep_seconds;  // (process, temperature), none when cached
     bool holds = true;                                               // the step's own checks
+    std::vector<std::string> failures;                               // the report's rows of checks that fail
 };
 
 // the played-back row of greatest error magnitude that `take` accepts, the first of equals; at_supply
@@ -68,6 +69,47 @@ std::optional<PlaybackResult> worst_playback(const std::vector<PlaybackResult>& 
 
 constexpr double least_vth_spread = 0.050;  // V, nfet_01v8 at W 0.65 um between -40 and 125 C at tt
 bool vth_spread_holds(double cold, double hot);
+
+// ss and ff current at 27 C and |VDS| = 0.9 V, at the gate voltage that carries 50 uA at tt, over 50 uA
+struct CornerRatios {
+    double gate = 0;  // V, at tt
+    double ss = 0;
+    double ff = 0;
+};
+
+// the figures of one device's row of the ZTC and corner table
+struct CornerFigures {
+    std::string label;
+    double w = 0;                         // um
+    std::array<device::Crossing, 3> ztc;  // tt, ss and ff at |VDS| = 0.9 V
+    double reach = 0;                     // A, the tt current at 27 C at the end of the sweep
+    std::optional<CornerRatios> ratios;   // none where the tt curve never reaches 50 uA
+    double ss_shift = 0;                  // V, Vth at ss less Vth at tt, 50 mV curves at 27 C
+    double ff_shift = 0;                  // V, the same at ff
+};
+
+CornerFigures corner_figures(const DeviceData& data, std::size_t device);
+
+// the ss ratio below 1 and the ff ratio above it where they are defined, the ss shift positive and the ff one negative
+bool corner_sense_holds(const CornerFigures& figures);
+
+// the table's head and a device's row, both ending in a newline
+std::string corner_table_head();
+std::string corner_row(const CornerFigures& figures);
+
+// the alpha-power model's error at the supply, either way, over every playback of the grid
+constexpr double alpha_supply_bound = 0.10;
+
+struct CheckLine {
+    std::string row;  // a row of the report's table of checks
+    bool holds = false;
+};
+
+// every device in the corner sense; there must be one device with ratios
+CheckLine corner_sense_check(const std::vector<CornerFigures>& corners);
+
+// the worst alpha-power error at the supply within alpha_supply_bound; no alpha-power playback fails
+CheckLine alpha_supply_check(const std::vector<PlaybackResult>& rows, const std::vector<device::Device>& devices);
 
 struct Labelled {
     std::string label;
