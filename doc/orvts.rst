@@ -34,7 +34,7 @@ Decks include the section's files directly and carry the cell's ``.subckt`` inli
 Job pool and cache
 ------------------
 
-A job is one rendered deck. Its key is the SHA-256 of the deck text, the digests of the model files it reaches and the ngspice version line. The deck text holds the absolute paths of the kit's model files, so a kit installed elsewhere gives other keys, while the project's own path is in no deck and two copies of the project share their cache. A job whose key is in ``build/cache/`` is read back and parsed again instead of being run. Each worker has its own folder under ``build/run/`` with a ``.spiceinit`` that sets one thread, ``ngbehavior=hsa`` and ``ng_nomodcheck``. The pool runs two workers unless ``-j`` says otherwise.
+A job is one rendered deck. Its key is the SHA-256 of the deck text, the digests of the model files it reaches and the ngspice version line. The deck text holds the absolute paths of the kit's model files, so a kit installed elsewhere gives other keys, while the project's own path is in no deck and two copies of the project share their cache. A job whose key is in ``build/cache/`` is read back and parsed again instead of being run. An entry that the parser rejects, such as an empty or cut-off log, is removed from the cache, named on standard error and simulated again. Each worker has its own folder under ``build/run/`` with a ``.spiceinit`` that sets one thread, ``ngbehavior=hsa`` and ``ng_nomodcheck``. The pool runs two workers unless ``-j`` says otherwise.
 
 A deck may also write tables with ``wrdata`` under ``wr_singlescale`` and ``wr_vecnames``. The job's plan names each such file with its column names and its sweep, and the file is held to them: a header that differs, a row with a missing or garbled number, a sweep value off its step, a row count other than the plan's and a last line without a newline all fail the job. The files are cached beside the log, which is written last, so that an entry with a log is complete. An entry whose file is missing is simulated again.
 
@@ -55,7 +55,10 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
      - cell, condition and timing group
      - every side state of the group at every slew and load asked for
    * - ``leakage.sp`` with ``leakage_point.sp``
-     - cell, condition and gmin
+     - cell and condition
+     - every input state, as an operating point
+   * - ``leakage.sp`` with ``leakage_currents_point.sp``
+     - cell, at the anchor
      - every input state, as an operating point
    * - ``arc_table.sp`` with ``arc_point_sized.sp``
      - cell, condition other than the anchor and timing group
@@ -69,6 +72,9 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
    * - ``pin_cap_ac.sp`` with ``pin_cap_ac_point.sp``
      - cell and input pin, at the anchor
      - 361 bias points of a DC sweep from 0 to VDD
+   * - ``input_edges.sp``
+     - a21oi_1 A2, at the anchor
+     - one transient in which the pin rises and then falls
    * - ``device_iv.sp`` with ``device_iv_point.sp``
      - process corner and temperature
      - \|VDS\| = 50 mV, each grid supply and 0.9 V, each a gate sweep of every device
@@ -117,11 +123,13 @@ Each figure below is taken per device, corner and temperature, and per supply wh
    * - ZTC
      - the gate voltage where the -40 C and 125 C curves at \|VDS\| = 0.9 V cross, with ID/W there, or "none" with the hot over cold current at 1.95 V. Curves that cross more than once, or where the hot current rises above the cold one, fail.
    * - corner ratio
-     - the current at ss or ff, 27 C and 0.9 V, at the gate voltage that carries 50 uA at tt, over 50 uA
+     - the current at ss or ff, 27 C and 0.9 V, at the gate voltage that carries 50 uA at tt, over 50 uA. A device whose tt curve does not reach 50 uA by 1.95 V has none.
+   * - dVth
+     - Vth at ss or ff less Vth at tt, at 27 C
 
 Every fit is a least-squares solve with Eigen and reports its residual as the rms relative current error over its window. A window with fewer than five points fails, and the temperature fits need the three grid temperatures. A model asked for a current below Vth + 0.1 V, with its own Vth, refuses with "outside the model's range".
 
-The step checks the following and fails the run when a check does not hold, after it has written its files.
+The step checks the following. When a check does not hold, the run stops after the device step, writes none of its files and names the row of each failed check.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +140,18 @@ The step checks the following and fails the run when a check does not hold, afte
      - more than 50 mV apart
    * - greatest tempco of \|Vth\| over each flavour's geometries and corners
      - negative
+   * - corner ratio and dVth of every device
+     - ratio below 1 at ss and above 1 at ff, dVth positive at ss and negative at ff
+   * - worst alpha-power playback error at the supply over the grid
+     - within 10% either way
+
+A device without a corner ratio, pfet_01v8 7/8 in the CI run, is held to the sense of its dVth alone, and the check's row names it. The corner check fails when no device has a ratio.
 
 The ZTC of the 5/0.5 NMOS at tt is a pass mark when it lies within 5 mV and 0.5 uA/um of the Lab 1 figures, 0.934 V and 24.7 uA/um, and is reported as compared only otherwise. It does not fail the run.
 
 Each model is played back in ``device_playback.sp`` at every condition of the grid, with the parameters that its temperature model gives there. A B source carries the model's current at the gate voltage of a transistor of the same flavour and geometry at the same drain bias, and ten gate voltages run evenly from the model's Vth + 0.1 V to the supply. A model whose range starts above the supply is not played back and is counted in the report.
+
+The playback check bounds the alpha-power model's error at the supply, because the fit's window ends there and the on-current there sets the load-dominated delays of a prediction. A model that misses the on-current by that bound misses such a delay by twice the 5% that an arc is allowed. The check fails when no alpha-power model is played back or an error at the supply is not a number. The square law is fitted near threshold only, from Vth + 0.1 to Vth + 0.4 V, so its error at the supply, up to +114% in the CI run, is reported and not bounded.
 
 .. list-table::
    :header-rows: 1
@@ -177,12 +193,14 @@ Internal power
 
 The internal energy of an output edge is the energy drawn from the supply between the start of the input edge and the end of the measured transient, less the static supply current at the transient's operating point over the same time and, where the output rises, less the load's C V^2. It is measured in the transients of the timing tables, from the integral of the supply current, and each entry is the largest over the group's side states. Each output pin has an ``internal_power`` group per related input with ``rise_power`` and ``fall_power`` on the timing group's own index, in pJ. An input with a timing group of each sense (xnor2_1 A and B, fa_1's SUM inputs and mux2i_2 S) has one group per sense, told apart by a ``when`` of its side states. A negative energy, as on the falling output of clkinv_8, where the supply takes back more charge over the edge than it gives, is written as it comes.
 
-An input pin that can switch while every output stays still has an ``internal_power`` group of its own, on the slews of the kit's index of its first timing group. Its other inputs are held at the first state, in the order of the truth table, that leaves the outputs still, and each edge is one transient of the ramp and 3 ns. The energy drawn from the supply less the static current over that time is ``rise_power`` for the rising input and ``fall_power`` for the falling one. A run in which an output moves by more than a tenth of the supply fails. Each input pin's ``max_transition`` is the last ``index_1`` value of the tables that it is related to.
+An input pin that can switch while every output stays still has an ``internal_power`` group of its own, on the slews of the kit's index of its first timing group. Its other inputs are held at the first state, in the order of the truth table, that leaves the outputs still, and each edge is one transient from the operating point at its initial level that lasts the ramp and 1 ns. The energy drawn from the supply less the static current over that time is ``rise_power`` for the rising input and ``fall_power`` for the falling one. A run in which an output moves by more than a tenth of the supply fails. Each input pin's ``max_transition`` is the last ``index_1`` value of the tables that it is related to.
+
+The input pin's group carries no ``when``, so it stands for every state of the other inputs, but its energy is that of the one state it was measured in, and where the rising and falling energies nearly cancel, the state sets even the sign of their sum. On the direct libraries of the CI-sample run labelled "local cache fill" (the work tree over commit c9c121d), ``signoff run signoff/direct.toml --only arcs`` found -0.0091 fJ for rise plus fall of a21oi_1 A1 at ss_1v62_125c, 0.01 ns and 0.5 fF, measured with A2 low and B1 high, where the library holds 0.4053 fJ from A2 and B1 low and ``input_power.sp`` gives -0.0133 fJ in signoff's state. The other two, A2 at ss_1v62_125c with A1 low and B1 high (-0.0094 fJ by signoff, -0.0132 fJ by ``input_power.sp`` in that state, 0.0730 fJ written) and A2 at ff_1v95_n40c with A1 and B1 high (0.1752 fJ, 0.1541 fJ and -0.0002 fJ), differ by their state in the same way, and in the same state signoff's definition, the energy from the supplies less leakage over a 2.07 ns transient, and ours differ by 0.021 fJ at most.
 
 Pin capacitance and leakage
 ---------------------------
 
-Pin capacitance is the charge drawn from the input's source over a full swing and its settling, divided by the supply, with the other inputs at the first side state of the pin's first group and the output at the group's smallest load. The Liberty ``capacitance`` is the mean of the rising and falling values. Leakage is the power drawn from every source at an operating point with ``gmin`` 1e-15, for each input state. ``cell_leakage_power`` is the mean over the states.
+Pin capacitance is the charge drawn from the input's source over a full swing and its settling, divided by the supply, with the other inputs at the first side state of the pin's first group and the output at the group's smallest load. The Liberty ``capacitance`` is the mean of the rising and falling values. Leakage is the power drawn from every source at an operating point with ``gmin`` 1e-15, for each input state, which the deck forms in one expression of the supply's current and those of the high inputs. ``cell_leakage_power`` is the mean over the states.
 
 Liberty output
 --------------
@@ -192,7 +210,7 @@ Liberty output
 Second simulations
 ------------------
 
-``orvts run`` compares the following figures at the anchor with a second simulation and fails when one differs by more than its tolerance, unless the miss stands in ``signoff/pending`` as a row ``orvts:second:<cell>/<item>``, where the item is the timing group, the pin or ``leakage``. A listed item that has no miss fails the run too. The comparisons are printed in the report, a listed miss as "DIFFERS, listed".
+``orvts run`` compares the following figures at the anchor with a second simulation and fails when one differs by more than its tolerance, unless the miss stands in ``signoff/pending`` as a row ``orvts:second:<cell>/<item>``, where the item is the timing group, the pin or ``leakage``. The reason of such a row starts with the run's figures of every missed comparison of the item, each written ``<figure>: <value> against <second> <unit> (<difference>%)`` to four significant figures and the difference to 0.1 percentage point, joined by ``;`` and closed by a period, and goes on in free text. A row whose figures differ from the run's or that gives none fails the run, and so do a miss with no row and a listed item that has no miss. The run prints the figures that it expects. The comparisons are printed in the report, a listed miss as "DIFFERS, listed".
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +228,15 @@ Second simulations
      - small-signal capacitance at 1 MHz over a DC sweep of the pin, integrated over the swing
      - 10%
    * - leakage of every input state
-     - an operating point at ``gmin`` 1e-17
+     - an operating point at ``gmin`` 1e-17 that prints the voltage and current of the supply and of each input source apart, with the power summed by orvts as -V I of every source
      - 10%
+   * - rise and fall input energy of a21oi_1 A2 at the kit's fourth slew, 0.122474 ns
+     - one transient in which A2 rises and then falls, each edge over its own window of the ramp and 2 ns, with the supply's power integrated in the deck less the power standing at the window's start
+     - 2% or 0.0001 pJ, whichever is larger
+
+The leakage check shares neither the power expression nor the ``gmin`` of the characterisation, so a wrong factor in the expression shows, and so does any share of the leakage that gmin carries.
+
+The input energy is checked at one point, chosen so that a swap of the rise and fall figures shows. With A1 and B1 low, the rising and falling energies of A2 are of opposite sign, -0.003265 pJ and 0.003245 pJ, and a swap moves each by 65 times its tolerance. The rising edge of A2 drives every inner node of a21oi_1 to a rail, a_199_47 to ground through its NMOS and a_113_297 to VPWR through the A1 PMOS, so the falling edge in the same transient starts from the operating point of the table's own falling edge. At most other pins an inner node of a stack floats after the rising edge, and the falling energy that follows differs from the table's, by 73% at a21oi_1 B1 at the same slew. A study without a21oi_1 reports this check as not run.
 
 Study file
 ----------
@@ -241,12 +266,12 @@ The study file is TOML with one ``[study]`` table. An unknown key fails, and eve
 Prediction methods
 ------------------
 
-At every condition of the study other than the anchor, ``orvts run`` predicts each single-stage arc by two methods, (a) alpha power and (b) square law, and compares every prediction with the direct tables of that condition. A prediction reads the anchor's direct tables and the device parameters of ``devices.csv``, and nothing of the condition's own tables. An arc is single-stage when its input is a gate of the stage that drives its output and of no stage whose outputs lead to that stage. clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2 are single-stage. fa_1, xnor2_1 and the select input of mux2i_2 are not, and they wait in ``orvts:method:stages``.
+At every condition of the study other than the anchor, ``orvts run`` predicts each single-stage arc by two methods, (a) alpha power and (b) square law, and compares every prediction with the direct tables of that condition. A prediction reads the anchor's direct tables and the device parameters of ``devices.csv``, and nothing of the condition's own tables. An arc is single-stage when its input is a gate of the stage that drives its output and of no stage whose outputs lead to that stage. clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2 are single-stage. fa_1, xnor2_1 and the select input of mux2i_2 are not single-stage. Each of their arcs gets a verdict by each method at every predicted condition, with the result ``stages``, no tables and the reason ``not predicted: <input> reaches <output> through more than one stage``.
 
 Device parameters
 ~~~~~~~~~~~~~~~~~
 
-A flavour's parameters at a condition come from the temperature model columns of its ``devices.csv`` rows at the condition's process and supply: Vth linear in temperature, K as a power of absolute temperature, and alpha linear in temperature. Method (a) uses Vth from the 50 mV curve with K and alpha of the alpha-power fit. Method (b) uses Vth and K of the square-law fit with alpha of 2. The subthreshold slope is taken linear in temperature over the three rows. A missing flavour or geometry, a missing grid temperature, a garbled number or model columns that differ between the three rows fail the run. Where the supply is below Vth + 0.1 V of the flavour that drives an edge, at the anchor or at the condition, the arc is reported as outside the model's range and gets no prediction.
+A flavour's parameters at a condition come from the temperature model columns of its ``devices.csv`` rows at the condition's process and supply: Vth linear in temperature, K as a power of absolute temperature, and alpha linear in temperature. Method (a) uses Vth from the 50 mV curve with K and alpha of the alpha-power fit. Method (b) uses Vth and K of the square-law fit with alpha of 2. The subthreshold slope is taken linear in temperature over the three rows. A missing flavour or geometry, a missing grid temperature, a garbled number, model columns that differ between the three rows and a device that stands twice in ``devices.csv``, with the same process, supply, temperature, flavour, W and L, fail the run. Where the supply is below Vth + 0.1 V of the flavour that drives an edge, at the anchor or at the condition, the arc is reported as outside the model's range and gets no prediction.
 
 The output stage
 ~~~~~~~~~~~~~~~~
@@ -294,12 +319,12 @@ A method's tables at a condition use the anchor's index, which every condition s
 Ledger
 ~~~~~~
 
-``orvts ledger <study file>`` reads the run's ``admission.csv`` and ``signoff/pending``. Each arc that is not admitted needs the row ``orvts:<method>:<condition>:<cell>/<arc>``, whose reason starts with its worst error to 0.1 percentage point of the direct value, the table and the entry, in the form ``worst error <signed percent>% in <table> at <slew> ns and <load> pF``. An arc outside the model's range needs its reason instead. Each cell without an admitted arc needs the sign-off row ``<method>:liberty:<cell>/<condition>/present``. The ledger fails on a miss with no row, a row with no miss, a row whose figure, table or entry differs, and a row whose figure it cannot read. Rows of conditions that the run did not cover are printed as not run. ``orvts ledger --update`` rewrites the ledger's rows of the run's conditions and keeps every other row.
+``orvts ledger <study file>`` reads the run's ``admission.csv`` and ``signoff/pending``. Each arc that is not admitted needs the row ``orvts:<method>:<condition>:<cell>/<arc>``, whose reason starts with its worst error to 0.1 percentage point of the direct value, the table and the entry, in the form ``worst error <signed percent>% in <table> at <slew> ns and <load> pF``. An arc outside the model's range or through more than one stage needs its reason instead, and the ledger compares that reason whole. In ``admission.csv`` the result is ``admitted``, ``missed``, ``outside`` or ``stages``, and the last column, ``reason``, holds the reason of an outside or stages arc and is empty otherwise. A row of either kind without its reason, or an admitted or missed row with one, fails with its line. Each cell without an admitted arc needs the sign-off row ``<method>:liberty:<cell>/<condition>/present``. The ledger fails on a miss with no row, a row with no miss, a row whose figure, table or entry differs, and a row whose figure it cannot read. Rows of conditions that the run did not cover are printed as not run. ``orvts ledger --update`` rewrites the ledger's rows of the run's conditions and keeps every other row.
 
 Output files
 ------------
 
-The files of a run are planned before its first job. The output folder and each of its subfolders are made, and a trial file is written and removed in each, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation. Each file is then written under a temporary name beside its target and renamed only when every file of the run has been written, so that a run that fails before then leaves no file of its own behind and keeps those of the run before. The renames follow a last check that no target has become a folder; a rename that fails after that leaves the files renamed before it in place. ``orvts devices`` and ``orvts refine`` write their files in the same way.
+The files of a run are planned before its first job. The output folder and each of its subfolders are made, and a trial file is written and removed in each, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation. Each file is then written under a temporary name beside its target and renamed only when every file of the run has been written, so that a run that fails before then leaves no file of its own behind and keeps those of the run before. A run whose device checks or second simulations fail writes none of its files either, and its error names each failed check. The renames follow a last check that no target has become a folder; a rename that fails after that leaves the files renamed before it in place. ``orvts devices`` and ``orvts refine`` write their files in the same way.
 
 Results of the CI sample
 ------------------------

@@ -40,7 +40,13 @@ int run_study(const Config& config, const Options& options)
     }
     spice::Pool pool(pool_options(options));
     const auto devices = run_devices(config, options, setup, pool, outputs);
+    if (!devices.failures.empty())
+        promote(outputs, "the device step", devices.failures);
     const auto direct = characterise(config, options, setup, devices, pool);
+    if (!direct.second_problems.empty()) {
+        std::cout << direct_report(config, options, direct, pool.totals());
+        promote(outputs, "the run", {"second simulations and signoff/pending disagree:" + direct.second_problems});
+    }
 
     // direct libraries
     for (const auto& name : config.conditions) {
@@ -75,16 +81,12 @@ int run_study(const Config& config, const Options& options)
     const auto report = direct_report(config, options, direct, pool.totals());
     outputs.set("report.md", report);
     outputs.set("predictions.md", predictions_report(config, options, setup, predictions, devices, direct));
-    outputs.commit();
+    promote(outputs, "the run", {});
     std::cout << report;
     std::cout << fmt::format("run: report.md, predictions.md, Liberty of {} conditions, errors.csv, admission.csv and "
                              "the device files written to {}\n",
                              config.conditions.size(), config.output.string());
-    if (!direct.second_problems.empty()) {
-        std::cerr << "orvts: second simulations and signoff/pending disagree:" << direct.second_problems << "\n";
-        return 1;
-    }
-    return devices.holds ? 0 : 1;
+    return 0;
 }
 
 }

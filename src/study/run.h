@@ -38,6 +38,8 @@ bool agrees(double value, double second, double relative, double absolute);
 
 int run_study(const Config& config, const Options& options);
 int refine_study(const Config& config, const Options& options);
+// the flavours and geometries that drive a single-stage group's output up and down, as orvts kit prints them
+std::string drive_summary(const kit::CellNetlist& netlist, const cell::TimingGroup& group);
 int report_kit(const Config& config);
 
 }

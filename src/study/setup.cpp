@@ -7,6 +7,7 @@
 #include <set>
 
 #include "common/error.h"
+#include "predict/stage.h"
 
 namespace orvts::study {
 
@@ -74,6 +75,17 @@ bool agrees(double value, double second, double relative, double absolute)
     return std::abs(value - second) <= std::max(relative * std::abs(second), absolute);
 }
 
+std::string drive_summary(const kit::CellNetlist& netlist, const cell::TimingGroup& group)
+{
+    if (!predict::single_stage(netlist, group))
+        return "through more than one stage";
+    if (group.states.empty())
+        throw Error(netlist.name + " " + group.id() + " has no side state");
+    const auto stage = predict::stage_drive(netlist, group, group.states.front());
+    return fmt::format("rise by {} {:g}/{:g}, fall by {} {:g}/{:g}", stage.pull_up.flavour, stage.pull_up.w,
+                       stage.pull_up.l, stage.pull_down.flavour, stage.pull_down.w, stage.pull_down.l);
+}
+
 int report_kit(const Config& config)
 {
     Setup setup = load_setup(config);
@@ -90,7 +102,8 @@ int report_kit(const Config& config)
             std::string states;
             for (const auto& state : group.states)
                 states += " [" + state.label() + "]";
-            std::cout << "  " << group.id() << " " << group.sense << states << "\n";
+            std::cout << "  " << group.id() << " " << group.sense << states << " " << drive_summary(netlist, group)
+                      << "\n";
         }
     }
     std::string list;

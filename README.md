@@ -17,7 +17,7 @@ Not to the sign-off's accuracy by either method, at either unseen condition of t
 
 The worst entries lie at the slowest ramp, 1.5 ns, and the smallest loads, where the delay is set by the stage's switching threshold and the output's crossover rather than by the drive current. There method (a) misses clkinv_8's `cell_fall` at 0.5 fF by -80.5 ps at ss_1v62_125c (31.9 ps predicted against 112.3 ps) and +37.3 ps at ff_1v95_n40c. Fitted over a whole table, the four-parameter model leaves an rms residual of 4.7 to 33.4 ps at the anchor, and that residual, scaled with the load term, does not follow the slow-ramp region to the new condition. Even at the smallest slew and the largest load, where the load term V / I carries the table, method (a) misses by 1.5 to 11.8% and method (b) by 0.2 to 19.5%, because the device model's current ratio between the anchor and the condition does not follow the cell's, most of all for the stacked pull-downs of a21oi_1 and mux2i_2. `reports/predictions_ci.md` gives the worst entry of each table kind, every arc's worst error, the fits and clkinv_8's slow-ramp entry term by term.
 
-Each arc that is not admitted stands in `signoff/pending` as a row `orvts:<method>:<condition>:<cell>/<arc>` with its worst error, and each cell left out of a method's library as `<method>:liberty:<cell>/<condition>/present`. `orvts ledger` keeps these rows equal to the run. The method libraries hold no cell, and the signoff checks that cannot judge an empty library stand as `tool:` rows. A method's Liberty takes the predicted delay and transition tables of its admitted arcs only; the pin capacitances, leakage and internal power of its cells are the direct ones of the same condition.
+Each arc that is not admitted stands in `signoff/pending` as a row `orvts:<method>:<condition>:<cell>/<arc>` with its worst error, or with the reason that it is not predicted where it runs through more than one stage, and each cell left out of a method's library as `<method>:liberty:<cell>/<condition>/present`. `orvts ledger` keeps these rows equal to the run. The method libraries hold no cell, and the signoff checks that cannot judge an empty library stand as `tool:` rows. A method's Liberty takes the predicted delay and transition tables of its admitted arcs only; the pin capacitances, leakage and internal power of its cells are the direct ones of the same condition.
 
 A prediction costs the ngspice time of the device decks. In the same run the decks at ss_1v62_125c took 0.36% of the ngspice time of that condition's direct tables, and those at ff_1v95_n40c 0.25%. The temperature model reads all three temperatures of the process, whose decks took 1.25% and 0.74%.
 
@@ -46,14 +46,14 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,855 s in all
 
 `-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
 
-`orvts run` prints one progress line per step to standard error, the job count and ngspice time of each batch and each step's wall time to standard output, and at the end the report that it also writes. Its files go to the study's `output` folder.
+`orvts run` prints one progress line per step to standard error, the job count and ngspice time of each batch and each step's wall time to standard output, and at the end the report that it also writes. Its files go to the study's `output` folder, and a run whose device checks or second simulations fail writes none of them.
 
 | file in the output folder | contents |
 |---|---|
 | `liberty/direct/<condition>.lib` | the directly characterised library of each condition |
 | `liberty/alpha/<condition>.lib`, `liberty/square/<condition>.lib` | each method's admitted arcs at each condition but the anchor |
 | `errors.csv` | every compared entry: method, condition, cell, arc, table, slew, load, grid entry or midpoint, direct, predicted, error and allowance |
-| `admission.csv` | each predicted arc's result and worst entry, which `orvts ledger` reads |
+| `admission.csv` | each arc's result by each method (admitted, missed, outside the model's range or through more than one stage) with its worst entry or reason, which `orvts ledger` reads |
 | `predictions.md` | admission, the worst errors, the fits and the cost of a prediction |
 | `report.md` | check centres, second simulations, the ngspice cost per point of each cell and condition, and run totals |
 | `devices.csv`, `playback.csv`, `devices.md` | device parameters, model playback and the device report |
@@ -66,7 +66,7 @@ A study file is TOML with one `[study]` table. `cells` lists full kit cell names
 
 ## Cache
 
-Each ngspice run is cached in `build/cache/` under the SHA-256 of its deck text, the model files it reaches and the ngspice version, so a changed deck, model or ngspice is simulated again and an unchanged one is read back. A failed run is kept in `build/failed/<key>/` with its deck, log and reason, and is never cached. To force fresh runs, remove `build/cache/`.
+Each ngspice run is cached in `build/cache/` under the SHA-256 of its deck text, the model files it reaches and the ngspice version, so a changed deck, model or ngspice is simulated again and an unchanged one is read back. A failed run is kept in `build/failed/<key>/` with its deck, log and reason, and is never cached. A cache entry that cannot be read back, such as an empty log, is removed and simulated again. To force fresh runs, remove `build/cache/`.
 
 ## Sign-off
 
