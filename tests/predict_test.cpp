@@ -300,18 +300,6 @@ study::ArcVerdict verdict(bool admitted, double predicted)
     return v;
 }
 
-const kit::CellNetlist& kit_netlist(const std::string& cell)
-{
-    static std::map<std::string, kit::CellNetlist> netlists;
-    if (netlists.empty()) {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root)
-            throw Error("PDK_ROOT is not set");
-        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
-    }
-    return netlists.at("sky130_fd_sc_hd__" + cell);
-}
-
 cell::TimingGroup group_of(const std::string& output, const std::string& input, const std::string& sense)
 {
     cell::TimingGroup group;

@@ -1,11 +1,8 @@
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <filesystem>
 
 #include "common/text.h"
-#include "kit/netlist.h"
-#include "study/config.h"
 #include "study/run.h"
 #include "study/steps.h"
 #include "support.h"
@@ -15,18 +12,6 @@ namespace fs = std::filesystem;
 using namespace orvts::testing;
 
 namespace {
-
-const kit::CellNetlist& netlist_of(const std::string& cell)
-{
-    static std::map<std::string, kit::CellNetlist> netlists;
-    if (netlists.empty()) {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root)
-            throw Error("PDK_ROOT is not set");
-        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
-    }
-    return netlists.at("sky130_fd_sc_hd__" + cell);
-}
 
 cell::TimingGroup group_of(const std::string& output, const std::string& input, const std::string& sense,
                            std::map<std::string, bool> levels)
@@ -78,15 +63,15 @@ TEST(StudyPromote, FailedChecksWriteNoFileAndKeepTheRunBefore)
 
 TEST(StudyKit, DriveOfSingleStageGroupsAndNoneThroughTwoStages)
 {
-    EXPECT_EQ(study::drive_summary(netlist_of("clkinv_8"), group_of("Y", "A", "negative_unate", {})),
+    EXPECT_EQ(study::drive_summary(kit_netlist("clkinv_8"), group_of("Y", "A", "negative_unate", {})),
               "rise by pfet_01v8_hvt 1/0.15, fall by nfet_01v8 0.42/0.15");
-    EXPECT_EQ(study::drive_summary(netlist_of("a21oi_1"),
+    EXPECT_EQ(study::drive_summary(kit_netlist("a21oi_1"),
                                    group_of("Y", "B1", "negative_unate", {{"A1", true}, {"A2", false}})),
               "rise by pfet_01v8_hvt 1/0.15, fall by nfet_01v8 0.65/0.15");
-    EXPECT_EQ(study::drive_summary(netlist_of("fa_1"),
+    EXPECT_EQ(study::drive_summary(kit_netlist("fa_1"),
                                    group_of("SUM", "CIN", "positive_unate", {{"A", false}, {"B", false}})),
               "through more than one stage");
     auto stateless = group_of("Y", "A", "negative_unate", {});
     stateless.states.clear();
-    EXPECT_TRUE(has(error_of([&] { study::drive_summary(netlist_of("clkinv_8"), stateless); }), "no side state"));
+    EXPECT_TRUE(has(error_of([&] { study::drive_summary(kit_netlist("clkinv_8"), stateless); }), "no side state"));
 }

@@ -3,12 +3,17 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <string>
 
 #include "common/error.h"
 #include "kit/liberty_reader.h"
+#include "kit/netlist.h"
+#include "study/config.h"
+#include "study/run.h"
 
 namespace orvts::testing {
 
@@ -64,6 +69,19 @@ inline kit::LibertyHeader kit_thresholds()
     header.slew_upper_threshold_pct_rise = header.slew_upper_threshold_pct_fall = 80;
     header.slew_derate_from_library = 1;
     return header;
+}
+
+// a study cell's netlist from the kit, by its short name, read once
+inline const kit::CellNetlist& kit_netlist(const std::string& cell)
+{
+    static std::map<std::string, kit::CellNetlist> netlists;
+    if (netlists.empty()) {
+        const char* root = std::getenv("PDK_ROOT");
+        if (!root)
+            throw Error("PDK_ROOT is not set");
+        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
+    }
+    return netlists.at("sky130_fd_sc_hd__" + cell);
 }
 
 inline void write_text(const std::filesystem::path& file, const std::string& text)
