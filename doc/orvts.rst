@@ -195,7 +195,7 @@ The internal energy of an output edge is the energy drawn from the supply betwee
 
 An input pin that can switch while every output stays still has an ``internal_power`` group of its own, on the slews of the kit's index of its first timing group. Its other inputs are held at the first state, in the order of the truth table, that leaves the outputs still, and each edge is one transient from the operating point at its initial level that lasts the ramp and 1 ns. The energy drawn from the supply less the static current over that time is ``rise_power`` for the rising input and ``fall_power`` for the falling one. A run in which an output moves by more than a tenth of the supply fails. Each input pin's ``max_transition`` is the last ``index_1`` value of the tables that it is related to.
 
-The input pin's group carries no ``when``, so it stands for every state of the other inputs, but its energy is that of the one state it was measured in, and where the rising and falling energies nearly cancel, the state sets even the sign of their sum. On the direct libraries of the CI-sample run labelled "local cache fill" (the work tree over commit c9c121d), ``signoff run signoff/direct.toml --only arcs`` found -0.0091 fJ for rise plus fall of a21oi_1 A1 at ss_1v62_125c, 0.01 ns and 0.5 fF, measured with A2 low and B1 high, where the library holds 0.4053 fJ from A2 and B1 low and ``input_power.sp`` gives -0.0133 fJ in signoff's state. The other two, A2 at ss_1v62_125c with A1 low and B1 high (-0.0094 fJ by signoff, -0.0132 fJ by ``input_power.sp`` in that state, 0.0730 fJ written) and A2 at ff_1v95_n40c with A1 and B1 high (0.1752 fJ, 0.1541 fJ and -0.0002 fJ), differ by their state in the same way, and in the same state signoff's definition, the energy from the supplies less leakage over a 2.07 ns transient, and ours differ by 0.021 fJ at most.
+The input pin's group carries no ``when``, so it stands for every state of the other inputs, but its energy is that of the one state it was measured in, and where the rising and falling energies nearly cancel, the state sets even the sign of their sum. In the two-core CI run of commit fa78cf0, ``signoff run signoff/direct.toml`` found -0.0091 fJ for rise plus fall of a21oi_1 A1 at ss_1v62_125c, 0.01 ns and 0.5 fF, measured with A2 low and B1 high, where the library holds 0.4053 fJ from A2 and B1 low. A probe that ran ``input_power.sp`` in signoff's state gave -0.0133 fJ. The other two, A2 at ss_1v62_125c with A1 low and B1 high (-0.0094 fJ by signoff, -0.0132 fJ by ``input_power.sp`` in that state, 0.0730 fJ written) and A2 at ff_1v95_n40c with A1 and B1 high (0.1752 fJ, 0.1541 fJ and -0.0002 fJ), differ by their state in the same way, and in the same state signoff's definition, the energy from the supplies less leakage over a 2.07 ns transient, and ours differ by 0.021 fJ at most.
 
 Pin capacitance and leakage
 ---------------------------

@@ -6,7 +6,7 @@ This release extracts the parameters of the five 1.8 V device flavours (nfet_01v
 
 ## Can the tables be predicted?
 
-Not to the sign-off's accuracy by either method, at either unseen condition of the CI sample. An arc is admitted into a method's Liberty only when every grid entry of its four tables lies within half of the allowed error (the larger of 5% and 2 ps) and every simulated midpoint within the whole of it. In the two-core CI run of commit 6f63e37 no arc was admitted.
+Not to the sign-off's accuracy by either method, at either unseen condition of the CI sample. An arc is admitted into a method's Liberty only when every grid entry of its four tables lies within half of the allowed error (the larger of 5% and 2 ps) and every simulated midpoint within the whole of it. In the two-core CI run of commit fa78cf0 no arc was admitted.
 
 | method | condition | arcs admitted | arcs predicted | median \|error\| | entries within their limit |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ The worst entries lie at the slowest ramp, 1.5 ns, and the smallest loads, where
 
 Each arc that is not admitted stands in `signoff/pending` as a row `orvts:<method>:<condition>:<cell>/<arc>` with its worst error, or with the reason that it is not predicted where it runs through more than one stage, and each cell left out of a method's library as `<method>:liberty:<cell>/<condition>/present`. `orvts ledger` keeps these rows equal to the run. The method libraries hold no cell, and the signoff checks that cannot judge an empty library stand as `tool:` rows. A method's Liberty takes the predicted delay and transition tables of its admitted arcs only; the pin capacitances, leakage and internal power of its cells are the direct ones of the same condition.
 
-A prediction costs the ngspice time of the device decks. In the same run the decks at ss_1v62_125c took 0.36% of the ngspice time of that condition's direct tables, and those at ff_1v95_n40c 0.25%. The temperature model reads all three temperatures of the process, whose decks took 1.25% and 0.74%.
+A prediction costs the ngspice time of the device decks. In the same run the decks at ss_1v62_125c took 0.64% of the ngspice time of that condition's direct tables, and those at ff_1v95_n40c 0.43%. The temperature model reads all three temperatures of the process, whose decks took 2.00% and 1.33%.
 
 ## Setting up and running
 
@@ -31,7 +31,7 @@ orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosy
 | `bash scripts/test.sh` | runs the unit and deck tests that `.ci/run` calls |
 | `bash .ci/run` | runs the tests, the CI study and sign-off, and prints `signoff/pending` and the step times |
 
-The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,855 s in all in the CI run of commit 6f63e37: 181 s for the build and tests, 1,534 s for the study and 140 s for the ledger and the three sign-off runs. The same study took 2,557 s on two cores on another day, so the times vary with the machine.
+The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all in the CI run of commit fa78cf0: 194 s for the build and tests, 1,333 s for the study and 380 s for the ledger and the three sign-off runs, of which 342 s went to `signoff/alpha.toml`, whose fault check builds orvts twice. The same study took 2,557 s on two cores on another day, so the times vary with the machine.
 
 ## Commands
 

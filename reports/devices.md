@@ -1,6 +1,6 @@
 # Device extraction, ci
 
-Made by `orvts` from `config/ci.toml` in the CI run of commit 6f63e37. 23 devices at 3 corners and 3 temperatures, curves at |VDS| = 50 mV, at each grid supply and at 0.9 V, gate swept from 0 to 1.95 V in 1 mV steps.
+Made by `orvts` from `config/ci.toml` in the CI run of commit fa78cf0. 23 devices at 3 corners and 3 temperatures, curves at |VDS| = 50 mV, at each grid supply and at 0.9 V, gate swept from 0 to 1.95 V in 1 mV steps.
 
 ## Checks
 
@@ -12,6 +12,8 @@ Made by `orvts` from `config/ci.toml` in the CI run of commit 6f63e37. 23 device
 | greatest tempco of pfet_01v8 \|Vth\| | -1.574 mV/K, pfet_01v8 7/8 at ss | negative | holds |
 | greatest tempco of pfet_01v8_lvt \|Vth\| | -1.115 mV/K, pfet_01v8_lvt 0.42/0.35 at ff | negative | holds |
 | greatest tempco of pfet_01v8_hvt \|Vth\| | -1.598 mV/K, pfet_01v8_hvt 0.42/0.15 at ss | negative | holds |
+| corner ratio and dVth of every device at ss and ff, 27 C | ratio 0.436x to 0.949x at ss and 1.052x to 2.277x at ff, dVth +9.8 to +94.8 mV at ss and -100.5 to -4.0 mV at ff; ratio not defined for pfet_01v8 7/8, whose tt curve reaches only 22.5 uA at 1.95 V | ratio below 1 at ss and above 1 at ff, dVth positive at ss and negative at ff | holds |
+| worst alpha-power playback error at the supply, every condition of the grid | -8.6%, pfet_01v8_lvt 0.42/0.35 at ff_1v62_125c | within 10% either way | holds |
 | ZTC of nfet_01v8 5/0.5 at tt, \|VDS\| = 0.9 V | 0.9363 V, 24.72 uA/um | within 5 mV and 0.5 uA/um of 0.934 V and 24.7 uA/um | pass mark met |
 
 ## Parameters of the cells' devices

@@ -1,6 +1,6 @@
 # Direct characterisation, ci
 
-Made by `orvts run config/ci.toml` in the CI run of commit 6f63e37.
+Made by `orvts run config/ci.toml` in the CI run of commit fa78cf0.
 
 ## Check centres
 
@@ -329,44 +329,46 @@ Made by `orvts run config/ci.toml` in the CI run of commit 6f63e37.
 | nor3_4 | B fall capacitance against small-signal AC | 0.00815623 | 0.00812969 | pF | +0.33% | agrees |
 | nor3_4 | C rise capacitance against small-signal AC | 0.00823437 | 0.00823253 | pF | +0.02% | agrees |
 | nor3_4 | C fall capacitance against small-signal AC | 0.00823509 | 0.00823253 | pF | +0.03% | agrees |
-| clkinv_8 | leakage at !A, gmin 1e-15 against 1e-17 | 0.000677794 | 0.000651911 | nW | +3.97% | agrees |
-| clkinv_8 | leakage at A, gmin 1e-15 against 1e-17 | 0.0327597 | 0.0327214 | nW | +0.12% | agrees |
-| a21oi_1 | leakage at !A1&!A2&!B1, gmin 1e-15 against 1e-17 | 0.000321455 | 0.000314973 | nW | +2.06% | agrees |
-| a21oi_1 | leakage at !A1&!A2&B1, gmin 1e-15 against 1e-17 | 0.00272997 | 0.00272676 | nW | +0.12% | agrees |
-| a21oi_1 | leakage at !A1&A2&!B1, gmin 1e-15 against 1e-17 | 0.000512627 | 0.000506233 | nW | +1.26% | agrees |
-| a21oi_1 | leakage at !A1&A2&B1, gmin 1e-15 against 1e-17 | 0.00272997 | 0.00272676 | nW | +0.12% | agrees |
-| a21oi_1 | leakage at A1&!A2&!B1, gmin 1e-15 against 1e-17 | 0.00049719 | 0.000485749 | nW | +2.36% | agrees |
-| a21oi_1 | leakage at A1&!A2&B1, gmin 1e-15 against 1e-17 | 0.00272995 | 0.00272686 | nW | +0.11% | agrees |
-| a21oi_1 | leakage at A1&A2&!B1, gmin 1e-15 against 1e-17 | 0.000298511 | 0.000289181 | nW | +3.23% | agrees |
-| a21oi_1 | leakage at A1&A2&B1, gmin 1e-15 against 1e-17 | 0.00272818 | 0.00272492 | nW | +0.12% | agrees |
-| mux2i_2 | leakage at !A0&!A1&!S, gmin 1e-15 against 1e-17 | 0.000898297 | 0.000882123 | nW | +1.83% | agrees |
-| mux2i_2 | leakage at !A0&!A1&S, gmin 1e-15 against 1e-17 | 0.00337195 | 0.00335569 | nW | +0.48% | agrees |
-| mux2i_2 | leakage at !A0&A1&!S, gmin 1e-15 against 1e-17 | 0.00125 | 0.00122354 | nW | +2.16% | agrees |
-| mux2i_2 | leakage at !A0&A1&S, gmin 1e-15 against 1e-17 | 0.00856048 | 0.00853612 | nW | +0.29% | agrees |
-| mux2i_2 | leakage at A0&!A1&!S, gmin 1e-15 against 1e-17 | 0.00608704 | 0.00606294 | nW | +0.40% | agrees |
-| mux2i_2 | leakage at A0&!A1&S, gmin 1e-15 against 1e-17 | 0.0037235 | 0.00369697 | nW | +0.72% | agrees |
-| mux2i_2 | leakage at A0&A1&!S, gmin 1e-15 against 1e-17 | 0.0111706 | 0.0111546 | nW | +0.14% | agrees |
-| mux2i_2 | leakage at A0&A1&S, gmin 1e-15 against 1e-17 | 0.0136442 | 0.013628 | nW | +0.12% | agrees |
-| fa_1 | leakage at !A&!B&!CIN, gmin 1e-15 against 1e-17 | 0.00584177 | 0.00581209 | nW | +0.51% | agrees |
-| fa_1 | leakage at !A&!B&CIN, gmin 1e-15 against 1e-17 | 0.0113545 | 0.0113278 | nW | +0.24% | agrees |
-| fa_1 | leakage at !A&B&!CIN, gmin 1e-15 against 1e-17 | 0.00746359 | 0.00743531 | nW | +0.38% | agrees |
-| fa_1 | leakage at !A&B&CIN, gmin 1e-15 against 1e-17 | 0.0113685 | 0.011339 | nW | +0.26% | agrees |
-| fa_1 | leakage at A&!B&!CIN, gmin 1e-15 against 1e-17 | 0.00744815 | 0.00742 | nW | +0.38% | agrees |
-| fa_1 | leakage at A&!B&CIN, gmin 1e-15 against 1e-17 | 0.00746299 | 0.0074343 | nW | +0.39% | agrees |
-| fa_1 | leakage at A&B&!CIN, gmin 1e-15 against 1e-17 | 0.00756541 | 0.00754041 | nW | +0.33% | agrees |
-| fa_1 | leakage at A&B&CIN, gmin 1e-15 against 1e-17 | 0.0131836 | 0.0131568 | nW | +0.20% | agrees |
-| xnor2_1 | leakage at !A&!B, gmin 1e-15 against 1e-17 | 0.000498701 | 0.000484437 | nW | +2.94% | agrees |
-| xnor2_1 | leakage at !A&B, gmin 1e-15 against 1e-17 | 0.00570079 | 0.00568598 | nW | +0.26% | agrees |
-| xnor2_1 | leakage at A&!B, gmin 1e-15 against 1e-17 | 0.00317191 | 0.00315797 | nW | +0.44% | agrees |
-| xnor2_1 | leakage at A&B, gmin 1e-15 against 1e-17 | 0.00571597 | 0.00570632 | nW | +0.17% | agrees |
-| nor3_4 | leakage at !A&!B&!C, gmin 1e-15 against 1e-17 | 0.0030756 | 0.0030373 | nW | +1.26% | agrees |
-| nor3_4 | leakage at !A&!B&C, gmin 1e-15 against 1e-17 | 0.0109196 | 0.0109069 | nW | +0.12% | agrees |
-| nor3_4 | leakage at !A&B&!C, gmin 1e-15 against 1e-17 | 0.000741357 | 0.000712118 | nW | +4.11% | agrees |
-| nor3_4 | leakage at !A&B&C, gmin 1e-15 against 1e-17 | 0.0109089 | 0.0108963 | nW | +0.12% | agrees |
-| nor3_4 | leakage at A&!B&!C, gmin 1e-15 against 1e-17 | 0.000788157 | 0.000739621 | nW | +6.56% | agrees |
-| nor3_4 | leakage at A&!B&C, gmin 1e-15 against 1e-17 | 0.0109137 | 0.0109013 | nW | +0.11% | agrees |
-| nor3_4 | leakage at A&B&!C, gmin 1e-15 against 1e-17 | 0.000736898 | 0.000707584 | nW | +4.14% | agrees |
-| nor3_4 | leakage at A&B&C, gmin 1e-15 against 1e-17 | 0.0109093 | 0.0108964 | nW | +0.12% | agrees |
+| clkinv_8 | leakage at !A against the source currents at gmin 1e-17 | 0.000677794 | 0.000651911 | nW | +3.97% | agrees |
+| clkinv_8 | leakage at A against the source currents at gmin 1e-17 | 0.0327597 | 0.0327213 | nW | +0.12% | agrees |
+| a21oi_1 | leakage at !A1&!A2&!B1 against the source currents at gmin 1e-17 | 0.000321455 | 0.000314973 | nW | +2.06% | agrees |
+| a21oi_1 | leakage at !A1&!A2&B1 against the source currents at gmin 1e-17 | 0.00272997 | 0.00272675 | nW | +0.12% | agrees |
+| a21oi_1 | leakage at !A1&A2&!B1 against the source currents at gmin 1e-17 | 0.000512627 | 0.000506232 | nW | +1.26% | agrees |
+| a21oi_1 | leakage at !A1&A2&B1 against the source currents at gmin 1e-17 | 0.00272997 | 0.00272675 | nW | +0.12% | agrees |
+| a21oi_1 | leakage at A1&!A2&!B1 against the source currents at gmin 1e-17 | 0.00049719 | 0.00048575 | nW | +2.36% | agrees |
+| a21oi_1 | leakage at A1&!A2&B1 against the source currents at gmin 1e-17 | 0.00272995 | 0.00272686 | nW | +0.11% | agrees |
+| a21oi_1 | leakage at A1&A2&!B1 against the source currents at gmin 1e-17 | 0.000298511 | 0.000289181 | nW | +3.23% | agrees |
+| a21oi_1 | leakage at A1&A2&B1 against the source currents at gmin 1e-17 | 0.00272818 | 0.00272491 | nW | +0.12% | agrees |
+| mux2i_2 | leakage at !A0&!A1&!S against the source currents at gmin 1e-17 | 0.000898297 | 0.000882122 | nW | +1.83% | agrees |
+| mux2i_2 | leakage at !A0&!A1&S against the source currents at gmin 1e-17 | 0.00337195 | 0.00335569 | nW | +0.48% | agrees |
+| mux2i_2 | leakage at !A0&A1&!S against the source currents at gmin 1e-17 | 0.00125 | 0.00122354 | nW | +2.16% | agrees |
+| mux2i_2 | leakage at !A0&A1&S against the source currents at gmin 1e-17 | 0.00856048 | 0.00853612 | nW | +0.29% | agrees |
+| mux2i_2 | leakage at A0&!A1&!S against the source currents at gmin 1e-17 | 0.00608704 | 0.00606294 | nW | +0.40% | agrees |
+| mux2i_2 | leakage at A0&!A1&S against the source currents at gmin 1e-17 | 0.0037235 | 0.00369697 | nW | +0.72% | agrees |
+| mux2i_2 | leakage at A0&A1&!S against the source currents at gmin 1e-17 | 0.0111706 | 0.0111546 | nW | +0.14% | agrees |
+| mux2i_2 | leakage at A0&A1&S against the source currents at gmin 1e-17 | 0.0136442 | 0.013628 | nW | +0.12% | agrees |
+| fa_1 | leakage at !A&!B&!CIN against the source currents at gmin 1e-17 | 0.00584177 | 0.00581209 | nW | +0.51% | agrees |
+| fa_1 | leakage at !A&!B&CIN against the source currents at gmin 1e-17 | 0.0113545 | 0.0113278 | nW | +0.24% | agrees |
+| fa_1 | leakage at !A&B&!CIN against the source currents at gmin 1e-17 | 0.00746359 | 0.00743531 | nW | +0.38% | agrees |
+| fa_1 | leakage at !A&B&CIN against the source currents at gmin 1e-17 | 0.0113685 | 0.011339 | nW | +0.26% | agrees |
+| fa_1 | leakage at A&!B&!CIN against the source currents at gmin 1e-17 | 0.00744815 | 0.00742 | nW | +0.38% | agrees |
+| fa_1 | leakage at A&!B&CIN against the source currents at gmin 1e-17 | 0.00746299 | 0.00743429 | nW | +0.39% | agrees |
+| fa_1 | leakage at A&B&!CIN against the source currents at gmin 1e-17 | 0.00756541 | 0.00754042 | nW | +0.33% | agrees |
+| fa_1 | leakage at A&B&CIN against the source currents at gmin 1e-17 | 0.0131836 | 0.0131568 | nW | +0.20% | agrees |
+| xnor2_1 | leakage at !A&!B against the source currents at gmin 1e-17 | 0.000498701 | 0.000484438 | nW | +2.94% | agrees |
+| xnor2_1 | leakage at !A&B against the source currents at gmin 1e-17 | 0.00570079 | 0.00568598 | nW | +0.26% | agrees |
+| xnor2_1 | leakage at A&!B against the source currents at gmin 1e-17 | 0.00317191 | 0.00315797 | nW | +0.44% | agrees |
+| xnor2_1 | leakage at A&B against the source currents at gmin 1e-17 | 0.00571597 | 0.00570632 | nW | +0.17% | agrees |
+| nor3_4 | leakage at !A&!B&!C against the source currents at gmin 1e-17 | 0.0030756 | 0.0030373 | nW | +1.26% | agrees |
+| nor3_4 | leakage at !A&!B&C against the source currents at gmin 1e-17 | 0.0109196 | 0.0109068 | nW | +0.12% | agrees |
+| nor3_4 | leakage at !A&B&!C against the source currents at gmin 1e-17 | 0.000741357 | 0.000712118 | nW | +4.11% | agrees |
+| nor3_4 | leakage at !A&B&C against the source currents at gmin 1e-17 | 0.0109089 | 0.0108963 | nW | +0.12% | agrees |
+| nor3_4 | leakage at A&!B&!C against the source currents at gmin 1e-17 | 0.000788157 | 0.00073962 | nW | +6.56% | agrees |
+| nor3_4 | leakage at A&!B&C against the source currents at gmin 1e-17 | 0.0109137 | 0.0109013 | nW | +0.11% | agrees |
+| nor3_4 | leakage at A&B&!C against the source currents at gmin 1e-17 | 0.000736898 | 0.000707584 | nW | +4.14% | agrees |
+| nor3_4 | leakage at A&B&C against the source currents at gmin 1e-17 | 0.0109093 | 0.0108964 | nW | +0.12% | agrees |
+| a21oi_1 | A2 rise input energy at 0.122474 ns, one transient of both edges | -0.00326488 | -0.00326489 | pJ | +0.00% | agrees |
+| a21oi_1 | A2 fall input energy at 0.122474 ns, one transient of both edges | 0.00324487 | 0.00324675 | pJ | -0.06% | agrees |
 
 ## Cost of the tables
 
@@ -374,25 +376,25 @@ A point is one slew and load in one side state, both edges. Points read from the
 
 | cell | condition | points | ngspice (s) | s per point |
 |---|---|---|---|---|
-| a21oi_1 | ff_1v95_n40c | 985 | 57.7 | 0.059 |
-| a21oi_1 | ss_1v62_125c | 985 | 43.8 | 0.044 |
-| a21oi_1 | tt_1v80_27c | 985 | 63.5 | 0.064 |
-| clkinv_8 | ff_1v95_n40c | 274 | 47.6 | 0.174 |
-| clkinv_8 | ss_1v62_125c | 274 | 35.3 | 0.129 |
-| clkinv_8 | tt_1v80_27c | 274 | 49.5 | 0.181 |
-| fa_1 | ff_1v95_n40c | 1450 | 496.0 | 0.342 |
-| fa_1 | ss_1v62_125c | 1450 | 374.7 | 0.258 |
-| fa_1 | tt_1v80_27c | 1450 | 413.9 | 0.285 |
-| mux2i_2 | ff_1v95_n40c | 786 | 154.1 | 0.196 |
-| mux2i_2 | ss_1v62_125c | 786 | 91.8 | 0.117 |
-| mux2i_2 | tt_1v80_27c | 786 | 119.2 | 0.152 |
-| nor3_4 | ff_1v95_n40c | 659 | 172.2 | 0.261 |
-| nor3_4 | ss_1v62_125c | 659 | 102.1 | 0.155 |
-| nor3_4 | tt_1v80_27c | 659 | 161.7 | 0.245 |
-| xnor2_1 | ff_1v95_n40c | 526 | 53.4 | 0.101 |
-| xnor2_1 | ss_1v62_125c | 526 | 38.0 | 0.072 |
-| xnor2_1 | tt_1v80_27c | 526 | 54.7 | 0.104 |
+| a21oi_1 | ff_1v95_n40c | 985 | 58.3 | 0.059 |
+| a21oi_1 | ss_1v62_125c | 985 | 39.9 | 0.040 |
+| a21oi_1 | tt_1v80_27c | 985 | 63.7 | 0.065 |
+| clkinv_8 | ff_1v95_n40c | 274 | 46.4 | 0.169 |
+| clkinv_8 | ss_1v62_125c | 274 | 30.7 | 0.112 |
+| clkinv_8 | tt_1v80_27c | 274 | 50.0 | 0.182 |
+| fa_1 | ff_1v95_n40c | 1450 | 376.5 | 0.260 |
+| fa_1 | ss_1v62_125c | 1450 | 309.6 | 0.213 |
+| fa_1 | tt_1v80_27c | 1450 | 442.0 | 0.305 |
+| mux2i_2 | ff_1v95_n40c | 786 | 136.8 | 0.174 |
+| mux2i_2 | ss_1v62_125c | 786 | 69.4 | 0.088 |
+| mux2i_2 | tt_1v80_27c | 786 | 108.5 | 0.138 |
+| nor3_4 | ff_1v95_n40c | 659 | 146.9 | 0.223 |
+| nor3_4 | ss_1v62_125c | 659 | 83.1 | 0.126 |
+| nor3_4 | tt_1v80_27c | 659 | 119.2 | 0.181 |
+| xnor2_1 | ff_1v95_n40c | 526 | 49.9 | 0.095 |
+| xnor2_1 | ss_1v62_125c | 526 | 32.3 | 0.061 |
+| xnor2_1 | tt_1v80_27c | 526 | 46.2 | 0.088 |
 
 ## Runs
 
-289 jobs, 0 from the cache, 20539 points simulated, 3045 s of ngspice.
+290 jobs, 0 from the cache, 20541 points simulated, 2642 s of ngspice.

@@ -1,6 +1,6 @@
 # Predictions, ci
 
-Made by `orvts run config/ci.toml` in the CI run of commit 6f63e37.
+Made by `orvts run config/ci.toml` in the CI run of commit fa78cf0.
 
 Each method predicts every table of a single-stage arc at a condition from the tables at tt_1v80_27c and the device parameters of `devices.csv`. An arc is admitted where every grid entry of its four tables lies within half of its allowance, the larger of 5% of the direct value's magnitude and 2 ps, and every simulated midpoint within the whole of it. A share of the limit above 1 is a miss.
 
@@ -46,6 +46,21 @@ The worst entry of each table kind over all predicted arcs, by its share of the 
 | alpha | ss_1v62_125c | a21oi_1 | Y_B1_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -113.0 | 45.19 |
 | alpha | ss_1v62_125c | mux2i_2 | Y_A0_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -39.5 | 15.80 |
 | alpha | ss_1v62_125c | mux2i_2 | Y_A1_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -39.5 | 15.79 |
+| alpha | ss_1v62_125c | mux2i_2 | Y_S_pos | stages | not predicted: S reaches Y through more than one stage | | |
+| alpha | ss_1v62_125c | mux2i_2 | Y_S_neg | stages | not predicted: S reaches Y through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | COUT_A_pos | stages | not predicted: A reaches COUT through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | COUT_B_pos | stages | not predicted: B reaches COUT through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | COUT_CIN_pos | stages | not predicted: CIN reaches COUT through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | SUM_A_pos | stages | not predicted: A reaches SUM through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | SUM_A_neg | stages | not predicted: A reaches SUM through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | SUM_B_pos | stages | not predicted: B reaches SUM through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | SUM_B_neg | stages | not predicted: B reaches SUM through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | SUM_CIN_pos | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| alpha | ss_1v62_125c | fa_1 | SUM_CIN_neg | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| alpha | ss_1v62_125c | xnor2_1 | Y_A_pos | stages | not predicted: A reaches Y through more than one stage | | |
+| alpha | ss_1v62_125c | xnor2_1 | Y_A_neg | stages | not predicted: A reaches Y through more than one stage | | |
+| alpha | ss_1v62_125c | xnor2_1 | Y_B_pos | stages | not predicted: B reaches Y through more than one stage | | |
+| alpha | ss_1v62_125c | xnor2_1 | Y_B_neg | stages | not predicted: B reaches Y through more than one stage | | |
 | alpha | ss_1v62_125c | nor3_4 | Y_A_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -43.4 | 17.37 |
 | alpha | ss_1v62_125c | nor3_4 | Y_B_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -55.0 | 22.01 |
 | alpha | ss_1v62_125c | nor3_4 | Y_C_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -158.8 | 63.51 |
@@ -55,6 +70,21 @@ The worst entry of each table kind over all predicted arcs, by its share of the 
 | alpha | ff_1v95_n40c | a21oi_1 | Y_B1_neg | missed | cell_fall at 1.5 ns, 0.00436821 pF (grid) | +28.8 | 11.51 |
 | alpha | ff_1v95_n40c | mux2i_2 | Y_A0_neg | missed | cell_fall at 1.5 ns, 0.00300039 pF (grid) | +35.0 | 13.52 |
 | alpha | ff_1v95_n40c | mux2i_2 | Y_A1_neg | missed | cell_fall at 1.5 ns, 0.00300039 pF (grid) | +34.9 | 13.48 |
+| alpha | ff_1v95_n40c | mux2i_2 | Y_S_pos | stages | not predicted: S reaches Y through more than one stage | | |
+| alpha | ff_1v95_n40c | mux2i_2 | Y_S_neg | stages | not predicted: S reaches Y through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | COUT_A_pos | stages | not predicted: A reaches COUT through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | COUT_B_pos | stages | not predicted: B reaches COUT through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | COUT_CIN_pos | stages | not predicted: CIN reaches COUT through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | SUM_A_pos | stages | not predicted: A reaches SUM through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | SUM_A_neg | stages | not predicted: A reaches SUM through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | SUM_B_pos | stages | not predicted: B reaches SUM through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | SUM_B_neg | stages | not predicted: B reaches SUM through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | SUM_CIN_pos | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| alpha | ff_1v95_n40c | fa_1 | SUM_CIN_neg | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| alpha | ff_1v95_n40c | xnor2_1 | Y_A_pos | stages | not predicted: A reaches Y through more than one stage | | |
+| alpha | ff_1v95_n40c | xnor2_1 | Y_A_neg | stages | not predicted: A reaches Y through more than one stage | | |
+| alpha | ff_1v95_n40c | xnor2_1 | Y_B_pos | stages | not predicted: B reaches Y through more than one stage | | |
+| alpha | ff_1v95_n40c | xnor2_1 | Y_B_neg | stages | not predicted: B reaches Y through more than one stage | | |
 | alpha | ff_1v95_n40c | nor3_4 | Y_A_neg | missed | cell_fall at 1.5 ns, 0.00876979 pF (grid) | +48.9 | 18.76 |
 | alpha | ff_1v95_n40c | nor3_4 | Y_B_neg | missed | cell_fall at 1.07537 ns, 0.00337533 pF (grid) | +26.9 | 10.75 |
 | alpha | ff_1v95_n40c | nor3_4 | Y_C_neg | missed | cell_fall at 0.282311 ns, 0.153819 pF (grid) | -26.9 | 10.77 |
@@ -64,6 +94,21 @@ The worst entry of each table kind over all predicted arcs, by its share of the 
 | square | ss_1v62_125c | a21oi_1 | Y_B1_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -39.6 | 15.84 |
 | square | ss_1v62_125c | mux2i_2 | Y_A0_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -22.0 | 8.82 |
 | square | ss_1v62_125c | mux2i_2 | Y_A1_neg | missed | cell_fall at 1.5 ns, 0.0005 pF (grid) | -22.0 | 8.80 |
+| square | ss_1v62_125c | mux2i_2 | Y_S_pos | stages | not predicted: S reaches Y through more than one stage | | |
+| square | ss_1v62_125c | mux2i_2 | Y_S_neg | stages | not predicted: S reaches Y through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | COUT_A_pos | stages | not predicted: A reaches COUT through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | COUT_B_pos | stages | not predicted: B reaches COUT through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | COUT_CIN_pos | stages | not predicted: CIN reaches COUT through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | SUM_A_pos | stages | not predicted: A reaches SUM through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | SUM_A_neg | stages | not predicted: A reaches SUM through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | SUM_B_pos | stages | not predicted: B reaches SUM through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | SUM_B_neg | stages | not predicted: B reaches SUM through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | SUM_CIN_pos | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| square | ss_1v62_125c | fa_1 | SUM_CIN_neg | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| square | ss_1v62_125c | xnor2_1 | Y_A_pos | stages | not predicted: A reaches Y through more than one stage | | |
+| square | ss_1v62_125c | xnor2_1 | Y_A_neg | stages | not predicted: A reaches Y through more than one stage | | |
+| square | ss_1v62_125c | xnor2_1 | Y_B_pos | stages | not predicted: B reaches Y through more than one stage | | |
+| square | ss_1v62_125c | xnor2_1 | Y_B_neg | stages | not predicted: B reaches Y through more than one stage | | |
 | square | ss_1v62_125c | nor3_4 | Y_A_neg | missed | fall_transition at 0.650743 ns, 0.10651 pF (grid) | +18.0 | 7.22 |
 | square | ss_1v62_125c | nor3_4 | Y_B_neg | missed | fall_transition at 0.863057 ns, 0.153819 pF (grid) | +17.7 | 7.07 |
 | square | ss_1v62_125c | nor3_4 | Y_C_neg | missed | rise_transition at 1.5 ns, 0.0005 pF (grid) | -19.8 | 7.91 |
@@ -73,6 +118,21 @@ The worst entry of each table kind over all predicted arcs, by its share of the 
 | square | ff_1v95_n40c | a21oi_1 | Y_B1_neg | missed | cell_fall at 1.5 ns, 0.0100503 pF (grid) | -84.0 | 33.58 |
 | square | ff_1v95_n40c | mux2i_2 | Y_A0_neg | missed | cell_fall at 0.650743 ns, 0.108042 pF (grid) | -21.2 | 8.49 |
 | square | ff_1v95_n40c | mux2i_2 | Y_A1_neg | missed | cell_fall at 0.650743 ns, 0.108042 pF (grid) | -21.2 | 8.49 |
+| square | ff_1v95_n40c | mux2i_2 | Y_S_pos | stages | not predicted: S reaches Y through more than one stage | | |
+| square | ff_1v95_n40c | mux2i_2 | Y_S_neg | stages | not predicted: S reaches Y through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | COUT_A_pos | stages | not predicted: A reaches COUT through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | COUT_B_pos | stages | not predicted: B reaches COUT through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | COUT_CIN_pos | stages | not predicted: CIN reaches COUT through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | SUM_A_pos | stages | not predicted: A reaches SUM through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | SUM_A_neg | stages | not predicted: A reaches SUM through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | SUM_B_pos | stages | not predicted: B reaches SUM through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | SUM_B_neg | stages | not predicted: B reaches SUM through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | SUM_CIN_pos | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| square | ff_1v95_n40c | fa_1 | SUM_CIN_neg | stages | not predicted: CIN reaches SUM through more than one stage | | |
+| square | ff_1v95_n40c | xnor2_1 | Y_A_pos | stages | not predicted: A reaches Y through more than one stage | | |
+| square | ff_1v95_n40c | xnor2_1 | Y_A_neg | stages | not predicted: A reaches Y through more than one stage | | |
+| square | ff_1v95_n40c | xnor2_1 | Y_B_pos | stages | not predicted: B reaches Y through more than one stage | | |
+| square | ff_1v95_n40c | xnor2_1 | Y_B_neg | stages | not predicted: B reaches Y through more than one stage | | |
 | square | ff_1v95_n40c | nor3_4 | Y_A_neg | missed | cell_fall at 1.5 ns, 0.0227857 pF (grid) | -207.2 | 35.68 |
 | square | ff_1v95_n40c | nor3_4 | Y_B_neg | missed | cell_fall at 1.5 ns, 0.0227857 pF (grid) | -6008.3 | 42.83 |
 | square | ff_1v95_n40c | nor3_4 | Y_C_neg | missed | cell_fall at 1.5 ns, 0.0409938 pF (grid) | -141.3 | 56.52 |
@@ -218,5 +278,5 @@ ngspice time of the device decks against that of the direct tables at the same c
 
 | condition | device decks at the condition (s) | device decks of the process (s) | direct tables (s) | share, condition | share, process |
 |---|---|---|---|---|---|
-| ss_1v62_125c | 2.4 | 8.6 | 685.7 | 0.0036 | 0.0125 |
-| ff_1v95_n40c | 2.4 | 7.3 | 980.9 | 0.0025 | 0.0074 |
+| ss_1v62_125c | 3.6 | 11.3 | 564.9 | 0.0064 | 0.0200 |
+| ff_1v95_n40c | 3.5 | 10.9 | 814.8 | 0.0043 | 0.0133 |
