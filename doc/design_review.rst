@@ -16,7 +16,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - A fault patch built with ``cmake --build build`` in signoff's copy keeps the clean binary, so neither fault is planted.
      - high
      - Each fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no path of the project. The kit's model paths are part of the deck text and so of the key.
-     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The two ``[[fault]]`` entries of ``hvt_as_svt.patch`` in ``signoff/alpha.toml`` build ``build/fault`` in signoff's copy, and ``signoff run signoff/alpha.toml`` runs them in CI. ``vth_tempco_sign.patch`` waits in ``orvts:fault:vth_tempco_sign``.
+     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The ``[[fault]]`` entry of ``hvt_as_svt.patch`` in ``signoff/alpha.toml`` builds ``build/fault`` in signoff's copy with ``tests/faults/build.sh``, its command builds the clean copy with the same script, and ``signoff run signoff/alpha.toml`` runs both in CI. ``vth_tempco_sign.patch`` waits in ``orvts:fault:vth_tempco_sign``.
    * - 2
      - ``abc -liberty`` stops on a library of the six cells, so mapping fails on every library.
      - high
@@ -46,7 +46,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - With the hvt fault, a ledger that compares names only sees no change.
      - high
      - Rows carry the worst error to 0.1 point, and a hand check of one rise prediction stands beside them.
-     - The ledger compares the worst error to 0.1 point, its table and its entry (``PredictLedger.RowWhoseFigureDiffersFails``). ``PredictHand.AlphaCellRiseOfClkinv8FromTheHvtRow`` is the hand check, and both are ``[[fault]]`` entries of ``signoff/alpha.toml``.
+     - The ledger compares the worst error to 0.1 point, its table and its entry (``PredictLedger.RowWhoseFigureDiffersFails``). ``PredictHand.AlphaCellRiseOfClkinv8FromTheHvtRow`` is the hand check, and both are judged by the ``[[fault]]`` entry of ``signoff/alpha.toml``.
    * - 8
      - ``reset`` returns the temperature to 27 C and ``alterparam`` without ``reset`` changes nothing, so curves at three temperatures come out equal.
      - high

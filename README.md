@@ -42,7 +42,7 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all
 | `orvts refine CONFIG` | refines each timing group's index at the anchor and rewrites the committed files under `index/` |
 | `orvts ledger CONFIG` | compares the run's unadmitted arcs with the rows of `signoff/pending`, and fails on any difference |
 | `orvts ledger CONFIG --update` | rewrites the ledger's rows of `signoff/pending` from the run |
-| `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, and simulates nothing |
+| `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, with the flavour and geometry that drive each single-stage group's output up and down, and simulates nothing |
 
 `-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
 
@@ -70,6 +70,6 @@ Each ngspice run is cached in `build/cache/` under the SHA-256 of its deck text,
 
 ## Sign-off
 
-orvts needs the `signoff` command of the machine. `signoff run signoff/direct.toml` judges the direct libraries against fresh ngspice runs and the kit's own tables, and `signoff/alpha.toml` and `signoff/square.toml` judge the method libraries at ss_1v62_125c and ff_1v95_n40c. `signoff/alpha.toml` also plants `tests/faults/hvt_as_svt.patch`, which must fail both the ledger and the hand calculation of a clkinv_8 prediction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+orvts needs the `signoff` command of the machine. `signoff run signoff/direct.toml` judges the direct libraries against fresh ngspice runs and the kit's own tables, and `signoff/alpha.toml` and `signoff/square.toml` judge the method libraries at ss_1v62_125c and ff_1v95_n40c. `signoff/alpha.toml` also plants `tests/faults/hvt_as_svt.patch`, which must fail both the ledger and the hand calculations of clkinv_8 predictions. Its command, `tests/faults/hvt_checks.sh`, builds the planted and the clean copy alike with `tests/faults/build.sh`. It counts a catch only where both hand calculations miss their product and every ledger row that differs from the run belongs to an arc that pfet_01v8_hvt drives, as `orvts kit` prints it. Any other failure, such as a run that stops, ends it with status 2 and is no catch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The reference manual is in `doc/`.
