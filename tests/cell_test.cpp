@@ -113,6 +113,33 @@ TEST(CellCondition, SupplyAboveTheAbsoluteMaximumIsRefused)
     }
 }
 
+TEST(CellCondition, SupplyAndTemperatureOutsideTheDevicesRangeAreRefused)
+{
+    for (const char* name : {"tt_1v00_n40c", "ff_1v95_125c", "tt_1v70_85c", "ss_1v37_n5c"})
+        EXPECT_NO_THROW(cell::Condition::parse(name)) << name;
+    const std::vector<std::pair<const char*, const char*>> refused{{"tt_0v99_27c", "least supply"},
+                                                                   {"tt_1v80_126c", "span of the temperature model"},
+                                                                   {"tt_1v80_n41c", "span of the temperature model"}};
+    for (const auto& [name, reason] : refused) {
+        std::string message;
+        try {
+            cell::Condition::parse(name);
+        } catch (const Error& error) {
+            message = error.what();
+        }
+        EXPECT_NE(message.find(reason), std::string::npos) << name << ": " << message;
+    }
+}
+
+TEST(CellCondition, OnTheGridOnlyWithAGridSupplyAndTemperature)
+{
+    EXPECT_TRUE(cell::Condition::parse("ss_1v62_125c").on_grid());
+    EXPECT_TRUE(cell::Condition::parse("ff_1v95_n40c").on_grid());
+    EXPECT_FALSE(cell::Condition::parse("tt_1v70_27c").on_grid());
+    EXPECT_FALSE(cell::Condition::parse("tt_1v80_85c").on_grid());
+    EXPECT_FALSE(cell::Condition::parse("tt_1v70_85c").on_grid());
+}
+
 TEST(CellCondition, KitCornerNotSupportedYetSaysSo)
 {
     std::string message;

@@ -3,6 +3,9 @@
 #include <filesystem>
 
 #include "common/text.h"
+#include "predict/parameters.h"
+#include "study/config.h"
+#include "study/devices.h"
 #include "study/run.h"
 #include "study/steps.h"
 #include "support.h"
@@ -74,4 +77,82 @@ TEST(StudyKit, DriveOfSingleStageGroupsAndNoneThroughTwoStages)
     auto stateless = group_of("Y", "A", "negative_unate", {});
     stateless.states.clear();
     EXPECT_TRUE(has(error_of([&] { study::drive_summary(kit_netlist("clkinv_8"), stateless); }), "no side state"));
+}
+
+// a condition off the grid: tt at 1.70 V and 85 C
+
+namespace {
+
+const fs::path study_cases = fs::path(ORVTS_SOURCE_DIR) / "tests" / "cases" / "study";
+
+}
+
+TEST(StudyOffGrid, KitNamesTheDeviceDecksThatTheConditionAdds)
+{
+    const auto config = study::read_config(study_cases / "off_grid.toml");
+    ::testing::internal::CaptureStdout();
+    study::report_kit(config);
+    const auto printed = ::testing::internal::GetCapturedStdout();
+    EXPECT_TRUE(has(printed, "condition tt_1v80_27c: on the grid\n")) << printed;
+    EXPECT_TRUE(has(printed, "condition tt_1v70_85c: off the grid, device decks also at 1.70 V and 85 C\n"))
+        << printed;
+}
+
+TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
+{
+    const auto config = study::read_config(study_cases / "off_grid.toml");
+    const auto setup = study::load_setup(config);
+    Scratch scratch;
+    study::Options options;
+    options.root = ORVTS_SOURCE_DIR;
+    spice::PoolOptions pool_options;
+    pool_options.root = ORVTS_SOURCE_DIR;
+    pool_options.build = scratch.path / "build";
+    pool_options.workers = 2;
+    spice::Pool pool(pool_options);
+    study::Outputs outputs(scratch.path / "out", study::device_outputs());
+    const auto data = study::run_devices(config, options, setup, pool, outputs);
+    ASSERT_TRUE(data.holds);
+
+    // decks at 85 C for every corner, each with a curve at 1.70 V
+    EXPECT_EQ(data.supplies, (std::vector<double>{1.62, 1.80, 1.95, 1.70}));
+    EXPECT_EQ(data.temperatures, (std::vector<double>{-40, 27, 125, 85}));
+    for (const auto& process : cell::grid_processes)
+        EXPECT_EQ(data.sweep_seconds.count({process, 85.0}), 1u) << process;
+
+    // the on-current at the condition lies between its neighbours in supply and temperature
+    const auto current = [&](const std::string& name) {
+        return study::on_current(data, "nfet_01v8", cell::Condition::parse(name));
+    };
+    const double condition = current("tt_1v70_85c");
+    EXPECT_LT(current("tt_1v62_85c"), condition);
+    EXPECT_GT(current("tt_1v80_85c"), condition);
+    EXPECT_GT(current("tt_1v70_27c"), condition);
+    EXPECT_LT(current("tt_1v70_125c"), condition);
+
+    // The temperature model, fitted at -40, 27 and 125 C, is evaluated at 85 C. Its Vth must lie near the 85 C
+    // extraction and far from those at 27 and 125 C, and its alpha-power current at |VGS| = |VDS| = 1.70 V near
+    // the transistor's.
+    const auto table = predict::DeviceTable::parse(study::devices_csv(data), "devices.csv");
+    const auto model = table.at(predict::Method::alpha, cell::Condition::parse("tt_1v70_85c"), "nfet_01v8", 0.42, 0.15);
+    std::size_t d = 0;
+    while (!(data.devices[d].flavour == "nfet_01v8" && data.devices[d].cell && data.devices[d].w == 0.42))
+        ++d;
+    const auto vth_at = [&](double temperature) {
+        return data.fits[0][data.temperature_index(temperature)][d].threshold.vth;
+    };
+    EXPECT_NEAR(model.vth, vth_at(85), 0.005);
+    EXPECT_GT(std::abs(model.vth - vth_at(27)), 0.02);
+    EXPECT_GT(std::abs(model.vth - vth_at(125)), 0.02);
+    EXPECT_NEAR(model.saturation(1.70) / condition, 1.0, study::alpha_supply_bound);
+}
+
+TEST(StudyOffGrid, JustOutsideTheDevicesRangeFailsAtItsStudyFileLine)
+{
+    const auto supply = error_of([] { study::read_config(study_cases / "above_maximum.toml"); });
+    EXPECT_TRUE(has(supply, "above_maximum.toml:7:")) << supply;
+    EXPECT_TRUE(has(supply, "1.96 V")) << supply;
+    const auto hot = error_of([] { study::read_config(study_cases / "above_hottest.toml"); });
+    EXPECT_TRUE(has(hot, "above_hottest.toml:7:")) << hot;
+    EXPECT_TRUE(has(hot, "126 C is outside -40 to 125 C")) << hot;
 }

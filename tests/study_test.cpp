@@ -556,6 +556,21 @@ TEST(StudyPending, MissFiguresInTheirFixedForm)
               "leakage at A1: 0.0006778 against 0.0005619 nW (+20.6%).");
 }
 
+TEST(StudyPending, RowsOfCellsOutsideTheStudyAreNotHeld)
+{
+    const std::map<std::string, std::string> listed{{"fa_1/CIN", cin_figures}, {"a21oi_1/A2", "A2: 1 against 2 pF."}};
+    EXPECT_EQ(study::rows_of_cells(listed, {"a21oi_1"}),
+              (std::map<std::string, std::string>{{"a21oi_1/A2", "A2: 1 against 2 pF."}}));
+    EXPECT_EQ(study::rows_of_cells(listed, {"fa_1"}), (std::map<std::string, std::string>{{"fa_1/CIN", cin_figures}}));
+    EXPECT_TRUE(study::rows_of_cells(listed, {"clkinv_8"}).empty());
+
+    std::string problems;
+    EXPECT_TRUE(study::misses_listed({}, study::rows_of_cells(listed, {"clkinv_8"}), problems)) << problems;
+    for (const char* garbled : {"fa_1", "/CIN", "fa_1/"})
+        EXPECT_TRUE(has(error_of([&] { study::rows_of_cells({{garbled, "x"}}, {"fa_1"}); }), "is not <cell>/<figure>"))
+            << garbled;
+}
+
 TEST(StudyPending, MissesMustBeListedAndListsMustMiss)
 {
     const std::map<std::string, std::string> listed{{"fa_1/CIN", cin_figures + " The two methods differ there"}};

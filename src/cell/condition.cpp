@@ -30,7 +30,21 @@ Condition Condition::parse(const std::string& name)
     if (condition.vdd > absolute_maximum_supply + 1e-9)
         throw Error(fmt::format("condition {}: {:.2f} V is above {:.2f} V, the absolute maximum of the 1.8 V devices",
                                 name, condition.vdd, absolute_maximum_supply));
+    if (condition.vdd < least_supply - 1e-9)
+        throw Error(fmt::format("condition {}: {:.2f} V is below {:.2f} V, the least supply of the study", name,
+                                condition.vdd, least_supply));
+    if (condition.temperature < coldest || condition.temperature > hottest)
+        throw Error(fmt::format("condition {}: {:g} C is outside {:g} to {:g} C, the span of the temperature model",
+                                name, condition.temperature, coldest, hottest));
     return condition;
+}
+
+bool Condition::on_grid() const
+{
+    const auto near = [](double a, double b) { return std::abs(a - b) < 1e-9; };
+    return std::any_of(grid_supplies.begin(), grid_supplies.end(), [&](double v) { return near(v, vdd); })
+           && std::any_of(grid_temperatures.begin(), grid_temperatures.end(),
+                          [&](double t) { return near(t, temperature); });
 }
 
 std::string Condition::name_of(const std::string& process, double vdd, double temperature)

@@ -157,28 +157,34 @@ std::vector<Device> plan_devices(const std::map<std::string, kit::CellNetlist>& 
     return devices;
 }
 
-std::vector<double> sweep_biases()
+std::vector<double> sweep_biases(const std::vector<double>& other_supplies)
 {
     std::vector<double> biases{linear_bias};
     biases.insert(biases.end(), cell::grid_supplies.begin(), cell::grid_supplies.end());
     biases.push_back(lab_bias);
+    for (double supply : other_supplies) {
+        if (std::any_of(biases.begin(), biases.end(), [&](double bias) { return same(bias, supply); }))
+            throw Error(fmt::format("the device decks already have a curve at |VDS| = {:g} V", supply));
+        biases.push_back(supply);
+    }
     return biases;
 }
 
-std::size_t bias_point(double bias)
+std::size_t bias_point(double bias, const std::vector<double>& other_supplies)
 {
-    const auto biases = sweep_biases();
+    const auto biases = sweep_biases(other_supplies);
     for (std::size_t k = 0; k < biases.size(); ++k)
         if (same(biases[k], bias))
             return k;
     throw Error(fmt::format("no device curve at |VDS| = {:g} V", bias));
 }
 
-spice::Job sweep_job(const kit::ModelSection& models, double temperature, const std::vector<Device>& devices)
+spice::Job sweep_job(const kit::ModelSection& models, double temperature, const std::vector<Device>& devices,
+                     const std::vector<double>& other_supplies)
 {
     if (devices.empty())
         throw Error("a device deck needs devices");
-    const auto biases = sweep_biases();
+    const auto biases = sweep_biases(other_supplies);
     std::string device_text;
     std::string currents;
     for (std::size_t k = 0; k < devices.size(); ++k) {
@@ -225,9 +231,10 @@ spice::Job sweep_job(const kit::ModelSection& models, double temperature, const 
     return job;
 }
 
-std::vector<std::vector<Curve>> read_sweeps(const spice::Result& result, const std::vector<Device>& devices)
+std::vector<std::vector<Curve>> read_sweeps(const spice::Result& result, const std::vector<Device>& devices,
+                                            const std::vector<double>& other_supplies)
 {
-    const auto biases = sweep_biases();
+    const auto biases = sweep_biases(other_supplies);
     if (result.points.size() != biases.size())
         throw Error(fmt::format("device curves: {} points, planned {}", result.points.size(), biases.size()));
     std::vector<std::vector<Curve>> curves(biases.size());

@@ -38,13 +38,15 @@ constexpr double lab_bias = 0.9;      // V, the Lab 1 saturation bias, VDD/2
 constexpr double sweep_stop = 1.95;   // V
 constexpr double sweep_step = 0.001;  // V
 
-// |VDS| of each point of a sweep deck: 50 mV, the grid supplies, then 0.9 V
-std::vector<double> sweep_biases();
-std::size_t bias_point(double bias);
+// |VDS| of each point of a sweep deck: 50 mV, the grid supplies, 0.9 V, then the study's supplies off the grid
+std::vector<double> sweep_biases(const std::vector<double>& other_supplies = {});
+std::size_t bias_point(double bias, const std::vector<double>& other_supplies = {});
 
-spice::Job sweep_job(const kit::ModelSection& models, double temperature, const std::vector<Device>& devices);
+spice::Job sweep_job(const kit::ModelSection& models, double temperature, const std::vector<Device>& devices,
+                     const std::vector<double>& other_supplies = {});
 // curves[point][device]; each device's applied drain bias is held to the plan
-std::vector<std::vector<Curve>> read_sweeps(const spice::Result& result, const std::vector<Device>& devices);
+std::vector<std::vector<Curve>> read_sweeps(const spice::Result& result, const std::vector<Device>& devices,
+                                            const std::vector<double>& other_supplies = {});
 
 enum class Method { alpha, square };
 std::string method_name(Method method);

@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 #include <iostream>
 #include <optional>
+#include <set>
 
 #include "cell/condition.h"
 #include "common/error.h"
@@ -33,22 +34,6 @@ std::size_t process_index(const std::string& process)
     throw Error("no process corner " + process + " in the study grid");
 }
 
-std::size_t temperature_index(double temperature)
-{
-    for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
-        if (cell::grid_temperatures[t] == temperature)
-            return t;
-    throw Error(fmt::format("no temperature {:g} C in the study grid", temperature));
-}
-
-std::size_t supply_index(double vdd)
-{
-    for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
-        if (std::abs(cell::grid_supplies[v] - vdd) < 1e-9)
-            return v;
-    throw Error(fmt::format("no supply {:g} V in the study grid", vdd));
-}
-
 std::size_t find_device(const std::vector<Device>& devices, const std::string& flavour, double w, double l)
 {
     for (std::size_t d = 0; d < devices.size(); ++d)
@@ -62,20 +47,22 @@ std::string where(const Device& device, const std::string& process, double tempe
     return fmt::format("{} at {} {:g} C", device.label(), process, temperature);
 }
 
-DeviceFits fit_device(const Device& device, const std::vector<std::vector<Curve>>& curves, std::size_t d,
+DeviceFits fit_device(const DeviceData& data, const std::vector<std::vector<Curve>>& curves, std::size_t d,
                       const std::string& process, double temperature)
 {
+    const auto& device = data.devices[d];
     const auto place = where(device, process, temperature);
     try {
         DeviceFits fits;
         fits.threshold = device::max_gm_threshold(curves[linear_point][d]);
         const double vth = fits.threshold.vth;
-        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v) {
-            const double vdd = cell::grid_supplies[v];
-            const auto& curve = curves[device::bias_point(vdd)][d];
-            fits.supplies[v].slope = device::subthreshold_slope(curve, vth);
-            fits.supplies[v].alpha = device::fit_alpha_power(curve, vth, vdd);
-            fits.supplies[v].square = device::fit_square_law(curve, vth);
+        for (double vdd : data.supplies) {
+            const auto& curve = curves[device::bias_point(vdd, data.other_supplies())][d];
+            SupplyFits supply;
+            supply.slope = device::subthreshold_slope(curve, vth);
+            supply.alpha = device::fit_alpha_power(curve, vth, vdd);
+            supply.square = device::fit_square_law(curve, vth);
+            fits.supplies.push_back(supply);
         }
         if (device.lab) {
             const auto& curve = curves[device::bias_point(device::lab_bias)][d];
@@ -101,7 +88,8 @@ DeviceModel temperature_model(const std::vector<std::vector<DeviceFits>>& fits, 
     DeviceModel model;
     model.vth = device::fit_linear_in_temperature(samples([](const DeviceFits& f) { return f.threshold.vth; }),
                                                   what + ": Vth");
-    for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v) {
+    model.supplies.resize(fits.front()[d].supplies.size());
+    for (std::size_t v = 0; v < model.supplies.size(); ++v) {
         auto& supply = model.supplies[v];
         supply.alpha_k = device::fit_power_of_temperature(
             samples([&](const DeviceFits& f) { return f.supplies[v].alpha.k; }), what + ": alpha-power K");
@@ -159,29 +147,17 @@ std::string playback_csv(const DeviceData& data)
     return playback_csv;
 }
 
-// the report's text, with the ZTC line apart for the console; a failed check clears data.holds
-std::string device_report(const Config& config, const Options& options, DeviceData& data, std::string& ztc_line)
+// the table of checks; a failed check clears data.holds, and the ZTC line is also kept apart for the console
+std::string checks_section(DeviceData& data, const std::vector<CornerFigures>& corners, std::string& ztc_line)
 {
     const auto& devices = data.devices;
     const auto& rows = data.playback;
     const std::size_t tt = process_index("tt");
-    const std::size_t ss = process_index("ss");
-    const std::size_t ff = process_index("ff");
-    const std::size_t t_cold = temperature_index(cold);
-    const std::size_t t_hot = temperature_index(hot);
-    const std::size_t t_anchor = temperature_index(anchor_temperature);
+    const std::size_t t_cold = data.temperature_index(cold);
+    const std::size_t t_hot = data.temperature_index(hot);
     const std::size_t lab_point = device::bias_point(device::lab_bias);
 
-    std::string report = "# Device extraction, " + config.name + "\n\n";
-    report += "Made by `orvts` from `" + config.file.string() + "`"
-              + (options.label.empty() ? std::string(".") : " in the " + options.label + ".") + " "
-              + fmt::format("{} devices at {} corners and {} temperatures, curves at |VDS| = 50 mV, at each grid "
-                            "supply and at 0.9 V, gate swept from 0 to {:g} V in {:g} mV steps.\n\n",
-                            devices.size(), cell::grid_processes.size(), cell::grid_temperatures.size(),
-                            device::sweep_stop, device::sweep_step * 1000);
-
-    // checks
-    report += "## Checks\n\n| check | figure | limit | result |\n|---|---|---|---|\n";
+    std::string report = "## Checks\n\n| check | figure | limit | result |\n|---|---|---|---|\n";
     {
         const auto d = find_device(devices, "nfet_01v8", 0.65, 0.15);
         const double vth_cold = data.fits[tt][t_cold][d].threshold.vth;
@@ -206,9 +182,6 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         report += fmt::format("| greatest tempco of {} \\|Vth\\| | {:+.3f} mV/K, {} | negative | {} |\n", flavour,
                               1000 * worst.value, worst.label, ok ? "holds" : "FAILS");
     }
-    std::vector<CornerFigures> corners;
-    for (std::size_t d = 0; d < devices.size(); ++d)
-        corners.push_back(corner_figures(data, d));
     for (const auto& check : {corner_sense_check(corners), alpha_supply_check(rows, devices)}) {
         data.holds = data.holds && check.holds;
         report += check.row;
@@ -234,21 +207,28 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
         }
         report += ztc_line;
     }
+    return report;
+}
 
-    // parameters of the cells' devices at the run's conditions
-    report += "\n## Parameters of the cells' devices\n\nVth is the 50 mV extraction at the condition, kT its "
-              "temperature coefficient, m the exponent of the alpha-power K in absolute temperature, and alpha the "
-              "fit at the condition's supply. The temperature model is fitted per corner over -40, 27 and 125 C.\n\n"
-              "| device | condition | Vth (V) | kT (mV/K) | m | alpha | alpha-power K (uA/V^alpha) | fit residual |\n"
-              "|---|---|---|---|---|---|---|---|\n";
+std::string parameters_section(const Config& config, const DeviceData& data)
+{
+    const auto& devices = data.devices;
+
+    std::string report
+        = "\n## Parameters of the cells' devices\n\n"
+          "Vth is the 50 mV extraction at the condition, kT its "
+          "temperature coefficient, m the exponent of the alpha-power K in absolute temperature, and alpha the "
+          "fit at the condition's supply. The temperature model is fitted per corner over -40, 27 and 125 C.\n\n"
+          "| device | condition | Vth (V) | kT (mV/K) | m | alpha | alpha-power K (uA/V^alpha) | fit residual |\n"
+          "|---|---|---|---|---|---|---|---|\n";
     for (std::size_t d = 0; d < devices.size(); ++d) {
         if (!devices[d].cell)
             continue;
         for (const auto& name : config.conditions) {
             const auto condition = cell::Condition::parse(name);
             const auto p = process_index(condition.process);
-            const auto t = temperature_index(condition.temperature);
-            const auto v = supply_index(condition.vdd);
+            const auto t = data.temperature_index(condition.temperature);
+            const auto v = data.supply_index(condition.vdd);
             const auto& fit = data.fits[p][t][d];
             const auto& model = data.models[p][d];
             report += fmt::format(
@@ -258,17 +238,35 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
                 fit.supplies[v].alpha.alpha, 1e6 * fit.supplies[v].alpha.k, 100 * fit.supplies[v].alpha.residual);
         }
     }
+    return report;
+}
 
-    // ZTC and corner ratios
-    report += "\n## ZTC and corner ratios\n\nThe ZTC is where the -40 C and 125 C curves cross at |VDS| = 0.9 V, "
-              "given as gate voltage and ID/W, or the hot over cold current at 1.95 V where they do not cross. The "
-              "corner ratio is the current at ss or ff, 27 C and |VDS| = 0.9 V, at the gate voltage that gives 50 uA "
-              "at tt, over 50 uA; dVth is the shift of the 50 mV extraction.\n\n"
-              + corner_table_head();
+std::string corners_section(const std::vector<CornerFigures>& corners)
+{
+    std::string report
+        = "\n## ZTC and corner ratios\n\n"
+          "The ZTC is where the -40 C and 125 C curves cross at |VDS| = 0.9 V, "
+          "given as gate voltage and ID/W, or the hot over cold current at 1.95 V where they do not cross. The "
+          "corner ratio is the current at ss or ff, 27 C and |VDS| = 0.9 V, at the gate voltage that gives 50 uA "
+          "at tt, over 50 uA; dVth is the shift of the 50 mV extraction.\n\n"
+          + corner_table_head();
     for (const auto& figures : corners)
         report += corner_row(figures);
+    return report;
+}
 
-    // Lab 1
+std::string lab_section(const DeviceData& data)
+{
+    const auto& devices = data.devices;
+    const std::size_t tt = process_index("tt");
+    const std::size_t ss = process_index("ss");
+    const std::size_t ff = process_index("ff");
+    const std::size_t t_cold = data.temperature_index(cold);
+    const std::size_t t_hot = data.temperature_index(hot);
+    const std::size_t t_anchor = data.temperature_index(anchor_temperature);
+    const std::size_t lab_point = device::bias_point(device::lab_bias);
+
+    std::string report;
     const auto nmos = find_device(devices, "nfet_01v8", 5, 0.5);
     const auto pmos = find_device(devices, "pfet_01v8", 5, 0.5);
     const auto& lab_fits = data.fits[tt][t_anchor];
@@ -350,8 +348,18 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
                            1000 * *low, 1000 * *high, 1000 * device::linear_bias / 2);
     }
     report += "\nNot run, so not compared: the body effect, gds, Cgg, fT and the sf corner.\n";
+    return report;
+}
 
-    // device reference
+std::string reference_section(const DeviceData& data)
+{
+    const auto& devices = data.devices;
+    const std::size_t tt = process_index("tt");
+    const std::size_t ss = process_index("ss");
+    const std::size_t ff = process_index("ff");
+    const std::size_t t_anchor = data.temperature_index(anchor_temperature);
+
+    std::string report;
     const auto curve_at = [&](std::size_t p, std::size_t d, double bias) -> const Curve& {
         return data.curves[p][t_anchor][device::bias_point(bias)][d];
     };
@@ -373,7 +381,7 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
             values.push_back(figure(d));
         return values;
     };
-    const std::size_t v180 = supply_index(1.80);
+    const std::size_t v180 = data.supply_index(1.80);
     const auto off_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).id.front() / devices[d].w; };
     const auto on_current = [&](std::size_t d) { return curve_at(tt, d, 1.80).current_at(1.80); };
     report
@@ -447,12 +455,20 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
             report += fmt::format("\nThe kit has no {} model bin at L {:g} um, so the cells' width {:g} um runs at "
                                   "L {:g} um, the least length of its bins.\n",
                                   device.flavour, device.cell_l, device.w, device.l);
+    return report;
+}
 
-    // playback
-    report += "\n## Model playback\n\nEach model, through its temperature model at the condition, is played back in "
-              "ngspice as a B source at ten gate voltages from Vth + 0.1 V to the supply, beside its transistor at the "
-              "same bias. Each entry is the worst current error over the flavour's geometries, model over transistor "
-              "less one; `playback.csv` names the geometry and gate voltage.\n\n| condition";
+std::string playback_section(const DeviceData& data)
+{
+    const auto& devices = data.devices;
+    const auto& rows = data.playback;
+
+    std::string report
+        = "\n## Model playback\n\n"
+          "Each model, through its temperature model at the condition, is played back in "
+          "ngspice as a B source at ten gate voltages from Vth + 0.1 V to the supply, beside its transistor at the "
+          "same bias. Each entry is the worst current error over the flavour's geometries, model over transistor "
+          "less one; `playback.csv` names the geometry and gate voltage.\n\n| condition";
     for (const auto& flavour : device::flavours)
         report += " | " + flavour + " alpha | " + flavour + " square";
     report += " |\n|---";
@@ -502,6 +518,46 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
     return report;
 }
 
+// the report's text, with the ZTC line apart for the console; a failed check clears data.holds
+std::string device_report(const Config& config, const Options& options, DeviceData& data, std::string& ztc_line)
+{
+    std::vector<CornerFigures> corners;
+    for (std::size_t d = 0; d < data.devices.size(); ++d)
+        corners.push_back(corner_figures(data, d));
+
+    std::string report = "# Device extraction, " + config.name + "\n\n";
+    report += "Made by `orvts` from `" + config.file.string() + "`"
+              + (options.label.empty() ? std::string(".") : " in the " + options.label + ".") + " "
+              + fmt::format("{} devices at {} corners and {} temperatures, curves at |VDS| = 50 mV, at each grid "
+                            "supply and at 0.9 V, gate swept from 0 to {:g} V in {:g} mV steps.\n\n",
+                            data.devices.size(), cell::grid_processes.size(), cell::grid_temperatures.size(),
+                            device::sweep_stop, device::sweep_step * 1000);
+    const auto list = [](auto begin, auto end, const char* format) {
+        std::string text;
+        for (auto value = begin; value != end; ++value)
+            text += (text.empty() ? "" : ", ") + fmt::format(fmt::runtime(format), *value);
+        return text;
+    };
+    const auto others = data.other_supplies();
+    const auto hotter = data.temperatures.begin() + cell::grid_temperatures.size();
+    if (!others.empty())
+        report += "The study's conditions off the grid add curves at |VDS| = "
+                  + list(others.begin(), others.end(), "{:.2f} V") + " to every deck. ";
+    if (hotter != data.temperatures.end())
+        report += "They add decks at " + list(hotter, data.temperatures.end(), "{:g} C")
+                  + " at every corner, which the temperature model does not read. ";
+    if (!others.empty() || hotter != data.temperatures.end())
+        report += "The checks and the playback cover the grid only.\n\n";
+
+    report += checks_section(data, corners, ztc_line);
+    report += parameters_section(config, data);
+    report += corners_section(corners);
+    report += lab_section(data);
+    report += reference_section(data);
+    report += playback_section(data);
+    return report;
+}
+
 }
 
 std::string devices_csv(const DeviceData& data)
@@ -511,8 +567,8 @@ std::string devices_csv(const DeviceData& data)
                       "square_k,square_vth,square_residual,vth_27,vth_per_k,alpha_k_27,alpha_k_m,alpha_27,alpha_per_k,"
                       "square_k_27,square_k_m,square_vth_27,square_vth_per_k\n";
     for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
-        for (std::size_t v = 0; v < cell::grid_supplies.size(); ++v)
-            for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
+        for (std::size_t v = 0; v < data.supplies.size(); ++v)
+            for (std::size_t t = 0; t < data.temperatures.size(); ++t)
                 for (std::size_t d = 0; d < devices.size(); ++d) {
                     const auto& fit = data.fits[p][t][d];
                     const auto& supply = fit.supplies[v];
@@ -521,7 +577,7 @@ std::string devices_csv(const DeviceData& data)
                     csv += fmt::format(
                         "{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
                         "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
-                        cell::grid_processes[p], cell::grid_supplies[v], cell::grid_temperatures[t], devices[d].flavour,
+                        cell::grid_processes[p], data.supplies[v], data.temperatures[t], devices[d].flavour,
                         devices[d].w, devices[d].l, fit.threshold.vth, supply.slope, supply.alpha.k, supply.alpha.alpha,
                         supply.alpha.residual, supply.square.k, supply.square.vth, supply.square.residual,
                         model.vth.at_27, model.vth.per_kelvin, supply_model.alpha_k.at_27, supply_model.alpha_k.m,
@@ -543,6 +599,43 @@ std::optional<PlaybackResult> worst_playback(const std::vector<PlaybackResult>& 
     return worst;
 }
 
+void add_conditions_off_the_grid(DeviceData& data, const std::vector<std::string>& conditions)
+{
+    std::set<double> supplies;
+    std::set<double> temperatures;
+    for (const auto& name : conditions) {
+        const auto condition = cell::Condition::parse(name);
+        const auto near = [](double value) { return [value](double other) { return std::abs(value - other) < 1e-9; }; };
+        if (std::none_of(data.supplies.begin(), data.supplies.end(), near(condition.vdd)))
+            supplies.insert(condition.vdd);
+        if (std::none_of(data.temperatures.begin(), data.temperatures.end(), near(condition.temperature)))
+            temperatures.insert(condition.temperature);
+    }
+    data.supplies.insert(data.supplies.end(), supplies.begin(), supplies.end());
+    data.temperatures.insert(data.temperatures.end(), temperatures.begin(), temperatures.end());
+}
+
+std::vector<double> DeviceData::other_supplies() const
+{
+    return {supplies.begin() + cell::grid_supplies.size(), supplies.end()};
+}
+
+std::size_t DeviceData::supply_index(double vdd) const
+{
+    for (std::size_t v = 0; v < supplies.size(); ++v)
+        if (std::abs(supplies[v] - vdd) < 1e-9)
+            return v;
+    throw Error(fmt::format("the device decks ran at no supply of {:g} V", vdd));
+}
+
+std::size_t DeviceData::temperature_index(double temperature) const
+{
+    for (std::size_t t = 0; t < temperatures.size(); ++t)
+        if (std::abs(temperatures[t] - temperature) < 1e-9)
+            return t;
+    throw Error(fmt::format("the device decks ran at no temperature of {:g} C", temperature));
+}
+
 bool vth_spread_holds(double cold_vth, double hot_vth)
 {
     return std::abs(cold_vth - hot_vth) > least_vth_spread;
@@ -553,9 +646,9 @@ CornerFigures corner_figures(const DeviceData& data, std::size_t d)
     const std::size_t tt = process_index("tt");
     const std::size_t ss = process_index("ss");
     const std::size_t ff = process_index("ff");
-    const std::size_t t_cold = temperature_index(cold);
-    const std::size_t t_hot = temperature_index(hot);
-    const std::size_t t_anchor = temperature_index(anchor_temperature);
+    const std::size_t t_cold = data.temperature_index(cold);
+    const std::size_t t_hot = data.temperature_index(hot);
+    const std::size_t t_anchor = data.temperature_index(anchor_temperature);
     const std::size_t lab_point = device::bias_point(device::lab_bias);
     const auto curve = [&](std::size_t p, std::size_t t) -> const Curve& {
         return data.curves.at(p).at(t).at(lab_point).at(d);
@@ -697,17 +790,14 @@ bool meets_ztc_mark(double gate, double current_per_um)
 
 double on_current(const DeviceData& data, const std::string& flavour, const cell::Condition& condition)
 {
-    const auto p = std::find(cell::grid_processes.begin(), cell::grid_processes.end(), condition.process);
-    const auto t = std::find(cell::grid_temperatures.begin(), cell::grid_temperatures.end(), condition.temperature);
-    if (p == cell::grid_processes.end() || t == cell::grid_temperatures.end())
-        throw Error("condition " + condition.name + " is not on the device grid");
+    const auto p = process_index(condition.process);
+    const auto t = data.temperature_index(condition.temperature);
+    data.supply_index(condition.vdd);
     for (std::size_t d = 0; d < data.devices.size(); ++d) {
         if (data.devices[d].flavour != flavour || !data.devices[d].cell)
             continue;
-        const auto& curve = data.curves.at(p - cell::grid_processes.begin())
-                                .at(t - cell::grid_temperatures.begin())
-                                .at(device::bias_point(condition.vdd))
-                                .at(d);
+        const auto& curve
+            = data.curves.at(p).at(t).at(device::bias_point(condition.vdd, data.other_supplies())).at(d);
         const double current = std::abs(curve.current_at(condition.vdd));
         if (!(current > 0))
             throw Error(data.devices[d].label() + " draws no current at " + condition.name);
@@ -739,23 +829,25 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
     const auto netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), study_cells);
     data.devices = device::plan_devices(netlists, kit::model_bins(sections.front(), names));
     const auto& devices = data.devices;
+    add_conditions_off_the_grid(data, config.conditions);
 
     // curves, one deck per corner and temperature
+    const auto others = data.other_supplies();
+    const auto temperatures = data.temperatures.size();
     std::vector<spice::Job> jobs;
     for (const auto& section : sections)
-        for (double temperature : cell::grid_temperatures)
-            jobs.push_back(device::sweep_job(section, temperature, devices));
+        for (double temperature : data.temperatures)
+            jobs.push_back(device::sweep_job(section, temperature, devices, others));
     const auto outcomes = run_all(pool, jobs, "device curves");
     data.curves.resize(sections.size());
     for (std::size_t p = 0; p < sections.size(); ++p)
-        for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t) {
-            const auto& outcome = outcomes[p * cell::grid_temperatures.size() + t];
-            data.sweep_seconds[{cell::grid_processes[p], cell::grid_temperatures[t]}] = outcome.seconds;
+        for (std::size_t t = 0; t < temperatures; ++t) {
+            const auto& outcome = outcomes[p * temperatures + t];
+            data.sweep_seconds[{cell::grid_processes[p], data.temperatures[t]}] = outcome.seconds;
             try {
-                data.curves[p].push_back(device::read_sweeps(outcome.result, devices));
+                data.curves[p].push_back(device::read_sweeps(outcome.result, devices, others));
             } catch (const Error& error) {
-                throw Error(jobs[p * cell::grid_temperatures.size() + t].name + " (build/cache/" + outcome.key
-                            + "): " + error.what());
+                throw Error(jobs[p * temperatures + t].name + " (build/cache/" + outcome.key + "): " + error.what());
             }
         }
 
@@ -763,11 +855,11 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
     data.fits.resize(sections.size());
     data.models.resize(sections.size());
     for (std::size_t p = 0; p < sections.size(); ++p) {
-        for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t) {
+        for (std::size_t t = 0; t < temperatures; ++t) {
             data.fits[p].emplace_back();
             for (std::size_t d = 0; d < devices.size(); ++d)
                 data.fits[p][t].push_back(
-                    fit_device(devices[d], data.curves[p][t], d, cell::grid_processes[p], cell::grid_temperatures[t]));
+                    fit_device(data, data.curves[p][t], d, cell::grid_processes[p], data.temperatures[t]));
         }
         for (std::size_t d = 0; d < devices.size(); ++d)
             data.models[p].push_back(temperature_model(data.fits[p], d, devices[d], cell::grid_processes[p]));

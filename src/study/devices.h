@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "cell/condition.h"
 #include "device/sweeps.h"
 #include "study/config.h"
 #include "study/run.h"
@@ -21,9 +22,9 @@ struct SupplyFits {
 };
 
 struct DeviceFits {
-    device::Threshold threshold;         // on the 50 mV curve
-    std::array<SupplyFits, 3> supplies;  // on the curve at each grid supply
-    double lab_slope = 0;                // on the 0.9 V curve, Lab 1 devices only
+    device::Threshold threshold;       // on the 50 mV curve
+    std::vector<SupplyFits> supplies;  // on the curve at each supply of DeviceData::supplies
+    double lab_slope = 0;              // on the 0.9 V curve, Lab 1 devices only
     device::SquareLaw lab_square;
 };
 
@@ -34,10 +35,10 @@ struct SupplyModel {
     device::LinearInTemperature square_vth;
 };
 
-// the temperature model of one device at one process corner
+// the temperature model of one device at one process corner, fitted over the grid temperatures
 struct DeviceModel {
     device::LinearInTemperature vth;
-    std::array<SupplyModel, 3> supplies;
+    std::vector<SupplyModel> supplies;  // at each supply of DeviceData::supplies
 };
 
 // the worst playback error of one model at one condition
@@ -51,11 +52,17 @@ struct PlaybackResult {
 
 struct DeviceData {
     std::vector<device::Device> devices;
-    // [process][temperature][point][device], processes and temperatures in the grid's order
+    // the grid's supplies and temperatures first, then those of the study's conditions off the grid, ascending
+    std::vector<double> supplies{cell::grid_supplies.begin(), cell::grid_supplies.end()};
+    std::vector<double> temperatures{cell::grid_temperatures.begin(), cell::grid_temperatures.end()};
+    // [process][temperature][point][device], processes in the grid's order
     std::vector<std::vector<std::vector<std::vector<device::Curve>>>> curves;
     std::vector<std::vector<std::vector<DeviceFits>>> fits;          // [process][temperature][device]
     std::vector<std::vector<DeviceModel>> models;                    // [process][device]
     std::vector<PlaybackResult> playback;                            // every model at every condition of the grid
+    std::vector<double> other_supplies() const;                      // the supplies off the grid
+    std::size_t supply_index(double vdd) const;
+    std::size_t temperature_index(double temperature) const;
     std::map<std::pair<std::string, double>, double> sweep_seconds;  // (process, temperature), none when cached
     bool holds = true;                                               // the step's own checks
     std::vector<std::string> failures;                               // the report's rows of checks that fail
@@ -126,10 +133,15 @@ constexpr double ztc_gate_tolerance = 0.005;   // V
 constexpr double ztc_current_tolerance = 0.5;  // uA/um
 bool meets_ztc_mark(double gate, double current_per_um);
 
-// |ID| of the first cell geometry of a flavour at |VGS| = |VDS| = the supply of a condition of the grid
+// adds the supplies and temperatures of the conditions that lie off the grid, each once
+void add_conditions_off_the_grid(DeviceData& data, const std::vector<std::string>& conditions);
+
+// |ID| of the first cell geometry of a flavour at |VGS| = |VDS| = the supply of a condition whose supply and
+// temperature the device decks ran at
 double on_current(const DeviceData& data, const std::string& flavour, const cell::Condition& condition);
 
-// the fitted parameters and temperature models of every device at every condition of the grid
+// the fitted parameters and temperature models of every device at every process, supply and temperature of the
+// device decks
 std::string devices_csv(const DeviceData& data);
 
 // devices.csv, playback.csv and devices.md, in the output folder

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
+#include <set>
 
 #include "cell/refine.h"
 #include "common/error.h"
@@ -290,7 +291,10 @@ DirectRun characterise(const Config& config, const Options& options, const Setup
         }
 
         // a miss listed under orvts:second: in signoff/pending with the run's figures does not fail the run
-        const auto listed = pending_items(options.root / "signoff/pending", "orvts:second:");
+        std::set<std::string> cells;
+        for (const auto& cell : config.cells)
+            cells.insert(short_name(cell));
+        const auto listed = rows_of_cells(pending_items(options.root / "signoff/pending", "orvts:second:"), cells);
         misses_listed(comparisons, listed, run.second_problems);
         for (const auto& c : comparisons)
             run.second_rows.push_back(fmt::format("| {} | {} | {:.6g} | {:.6g} | {} | {:+.2f}% | {} |",

@@ -60,7 +60,8 @@ PredictionCost prediction_cost(const DeviceData& devices, const DirectRun& direc
     for (const auto& [key, seconds] : devices.sweep_seconds) {
         if (key.first != condition.process)
             continue;
-        cost.process_decks += seconds;
+        if (std::count(cell::grid_temperatures.begin(), cell::grid_temperatures.end(), key.second))
+            cost.process_decks += seconds;
         if (std::abs(key.second - condition.temperature) < 1e-9) {
             cost.device_decks = seconds;
             found = true;

@@ -112,6 +112,14 @@ int report_kit(const Config& config)
     std::cout << "flavours: " << list << "\n";
     for (const auto& [process, models] : setup.models)
         std::cout << "models " << process << ": " << models.digests.size() << " files\n";
+    for (const auto& name : config.conditions) {
+        const auto condition = cell::Condition::parse(name);
+        std::cout << "condition " << name << ": "
+                  << (condition.on_grid() ? std::string("on the grid")
+                                          : fmt::format("off the grid, device decks also at {:.2f} V and {:g} C",
+                                                        condition.vdd, condition.temperature))
+                  << "\n";
+    }
     return 0;
 }
 

@@ -100,6 +100,20 @@ std::string miss_figures(const std::vector<SecondComparison>& comparisons, const
     return text.empty() ? text : text + ".";
 }
 
+std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
+                                                 const std::set<std::string>& cells)
+{
+    std::map<std::string, std::string> rows;
+    for (const auto& [item, reason] : listed) {
+        const auto slash = item.find('/');
+        if (slash == std::string::npos || slash == 0 || slash + 1 == item.size())
+            throw Error("signoff/pending: the item of the row orvts:second:" + item + " is not <cell>/<figure>");
+        if (cells.count(item.substr(0, slash)))
+            rows[item] = reason;
+    }
+    return rows;
+}
+
 bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
                    std::string& problems)
 {

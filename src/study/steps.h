@@ -62,6 +62,10 @@ std::string miss_figures(const std::vector<SecondComparison>& comparisons, const
 bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
                    std::string& problems);
 
+// the listed rows whose item, <cell>/<figure>, names a cell of the study; other rows are not the run's to judge
+std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
+                                                 const std::set<std::string>& cells);
+
 // The files of a run, planned before any simulation and written together at the end. The constructor makes
 // the folders and writes a trial file in each, so that an output that cannot be written stops the run before
 // its first job. Each file is first written beside its target under a temporary name, and the targets are

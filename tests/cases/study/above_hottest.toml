@@ -1,0 +1,9 @@
+[study]
+name = "above_hottest"
+kit = "sky130A"
+anchor = "tt_1v80_27c"
+cells = ["sky130_fd_sc_hd__clkinv_8"]
+conditions = ["tt_1v80_27c",
+              "tt_1v80_126c"]
+index = "index"
+output = "build/above_hottest"
