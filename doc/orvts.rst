@@ -330,3 +330,39 @@ Results of the CI sample
 ------------------------
 
 The committed report ``reports/direct_ci.md`` and the Liberty sample ``reports/liberty/direct_tt_1v80_27c.lib`` come from one run of ``orvts run config/ci.toml``. The figures of sign-off, such as the kit medians, are those that ``signoff run signoff/direct.toml`` prints for that run. ``reports/predictions_ci.md`` is the prediction report of the same run, and the ledger rows of ``signoff/pending`` hold each arc's worst error from it. ``reports/devices.md`` is the device report of a CI run. ``reports/README.md`` names the run of each file.
+
+Source layout
+-------------
+
+Each folder under ``src/`` is one layer, and a layer builds on the layers below it only. A file includes the project headers of its own layer and of lower layers, and ``src/main.cpp`` stands above every layer. A type that two layers share is declared in the lower of them. The order is kept in ``src/layers.txt``, lowest first. The ctest ``Layers.Source`` runs ``tests/layers.sh`` over ``src/``, which fails on an include of a higher layer, on a folder that the order does not name and on a file that cannot be read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - folder
+     - contents
+   * - 1
+     - ``common``
+     - the error type and text helpers
+   * - 2
+     - ``spice``
+     - deck templates, the parser of ngspice logs and sweep files, SHA-256 digests and the job pool with its cache
+   * - 3
+     - ``liberty``
+     - the Liberty parser, NLDM tables, the library header and pg pins, and the writer
+   * - 4
+     - ``kit``
+     - the kit's model sections and bins, its cell netlists and the reader of its shipped Liberty
+   * - 5
+     - ``cell``
+     - conditions, pin functions, timing groups, the decks of a cell and the reading of their results, and index refinement
+   * - 6
+     - ``device``
+     - device sweeps and the extraction of device parameters
+   * - 7
+     - ``predict``
+     - the parameters of each method, the output stage and the table model
+   * - 8
+     - ``study``
+     - study files, the steps of each command, the libraries, reports and the ledger

@@ -1,9 +1,11 @@
 #include <unistd.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -674,4 +676,102 @@ TEST(SpiceSweepFile, EmptyFileNamesNoLineAndAnOpenLastLineNamesItsLine)
     EXPECT_FALSE(has(empty, ":0")) << empty;
     const auto open = error_of([&] { parse_sweep("v-sweep i(vin)\n0 1e-3\n0.25 2e-3", plan, "job"); });
     EXPECT_TRUE(has(open, "sweep.txt:3: the last line has no newline")) << open;
+}
+
+// time left of a batch
+
+TEST(SpiceTimeLeft, CachedJobsAreLeftOutOfTheMean)
+{
+    const std::vector<FinishedJob> finished{{true, 0}, {true, 0}, {false, 30}, {false, 50}};
+    // 40 s a simulated job, 6 jobs left on 2 workers; with the cached jobs in the mean it would be 60 s
+    const auto left = seconds_left(finished, 10, 2);
+    ASSERT_TRUE(left.has_value());
+    EXPECT_DOUBLE_EQ(*left, 120);
+    EXPECT_EQ(time_left_text(left, 6), "about 2 min left");
+
+    const std::vector<FinishedJob> reversed{{false, 50}, {false, 30}, {true, 0}, {true, 0}};
+    EXPECT_DOUBLE_EQ(seconds_left(reversed, 10, 2).value(), 120);
+}
+
+TEST(SpiceTimeLeft, NoSimulatedJobGivesNoEstimate)
+{
+    EXPECT_FALSE(seconds_left({}, 5, 2).has_value());
+    EXPECT_FALSE(seconds_left({{true, 0}, {true, 0}}, 5, 2).has_value());
+    EXPECT_EQ(time_left_text(std::nullopt, 3), "no estimate before a simulated job finishes");
+}
+
+TEST(SpiceTimeLeft, NoJobLeftIsNoneLeft)
+{
+    EXPECT_DOUBLE_EQ(seconds_left({{true, 0}, {true, 0}}, 2, 2).value(), 0);
+    EXPECT_DOUBLE_EQ(seconds_left({{false, 4}, {true, 0}}, 2, 2).value(), 0);
+    EXPECT_EQ(time_left_text(0.0, 0), "none left");
+    EXPECT_EQ(time_left_text(std::nullopt, 0), "none left");
+}
+
+TEST(SpiceTimeLeft, WorkersAboveTheJobsLeftCountAsTheJobsLeft)
+{
+    const std::vector<FinishedJob> finished(8, FinishedJob{false, 10});
+    EXPECT_DOUBLE_EQ(seconds_left(finished, 10, 1).value(), 20);
+    EXPECT_DOUBLE_EQ(seconds_left(finished, 10, 2).value(), 10);
+    EXPECT_DOUBLE_EQ(seconds_left(finished, 10, 3).value(), 10);
+    EXPECT_DOUBLE_EQ(seconds_left(finished, 10, 8).value(), 10);
+}
+
+TEST(SpiceTimeLeft, EstimateAgainstHandCalculation)
+{
+    // 5 simulated jobs of 62.0 s in all, 12.4 s each; 102 - 6 = 96 jobs left on 3 workers: 12.4 * 96 / 3 = 396.8 s
+    const std::vector<FinishedJob> finished{{false, 12.0}, {false, 15.5}, {true, 0},
+                                            {false, 9.5},  {false, 14.0}, {false, 11.0}};
+    const auto left = seconds_left(finished, 102, 3);
+    ASSERT_TRUE(left.has_value());
+    EXPECT_NEAR(*left, 396.8, 1e-9);
+    EXPECT_EQ(time_left_text(left, 96), "about 7 min left");
+}
+
+TEST(SpiceTimeLeft, TextChangesUnitWhereTheLowerWouldRoundTo60)
+{
+    EXPECT_EQ(time_left_text(0.2, 1), "about 1 s left");
+    EXPECT_EQ(time_left_text(59.4, 1), "about 59 s left");
+    EXPECT_EQ(time_left_text(59.5, 1), "about 1 min left");
+    EXPECT_EQ(time_left_text(720, 1), "about 12 min left");
+    EXPECT_EQ(time_left_text(3569, 1), "about 59 min left");
+    EXPECT_EQ(time_left_text(3570, 1), "about 1.0 h left");
+    EXPECT_EQ(time_left_text(9000, 1), "about 2.5 h left");
+}
+
+TEST(SpiceTimeLeft, GarbledCountsFail)
+{
+    EXPECT_THROW(seconds_left({{false, 1}}, 4, 0), Error);
+    EXPECT_THROW(seconds_left({{false, 1}, {false, 1}}, 1, 2), Error);
+    EXPECT_THROW(seconds_left({}, -1, 2), Error);
+    EXPECT_THROW(seconds_left({{false, -1}}, 4, 2), Error);
+    EXPECT_THROW(seconds_left({{false, std::nan("")}}, 4, 2), Error);
+    EXPECT_THROW(time_left_text(10.0, -1), Error);
+    EXPECT_THROW(time_left_text(-10.0, 1), Error);
+    EXPECT_THROW(time_left_text(std::nan(""), 1), Error);
+}
+
+TEST(SpicePool, ProgressLinesGiveTheTimeLeft)
+{
+    Scratch scratch("pool_progress");
+    write_text(scratch.path / "parts/lower.inc", "r2 out 0 1k\n");
+
+    // two jobs of one deck finish together, the first with the deck's ngspice time and the second with none
+    Pool pool(pool_options(scratch.path));
+    ::testing::internal::CaptureStderr();
+    const auto first = pool.run({divider_job(scratch.path), divider_job(scratch.path)}, "divider");
+    const auto simulated = ::testing::internal::GetCapturedStderr();
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    const auto lines = split_lines(simulated);
+    ASSERT_EQ(lines.size(), 2u) << simulated;
+    EXPECT_TRUE(has(lines[0], "divider: 1/2 jobs, 0 cached, 0 failed, about ")) << simulated;
+    EXPECT_TRUE(has(lines[0], " s left")) << simulated;
+    EXPECT_EQ(lines[1], "divider: 2/2 jobs, 0 cached, 0 failed, none left");
+
+    ::testing::internal::CaptureStderr();
+    pool.run({divider_job(scratch.path), divider_job(scratch.path), divider_job(scratch.path)}, "divider");
+    const auto cached = ::testing::internal::GetCapturedStderr();
+    EXPECT_EQ(cached, "divider: 1/3 jobs, 1 cached, 0 failed, no estimate before a simulated job finishes\n"
+                      "divider: 2/3 jobs, 2 cached, 0 failed, no estimate before a simulated job finishes\n"
+                      "divider: 3/3 jobs, 3 cached, 0 failed, none left\n");
 }

@@ -8,6 +8,7 @@
 
 #include "cell/arcs.h"
 #include "cell/condition.h"
+#include "cell/grid_point.h"
 #include "kit/liberty_reader.h"
 #include "kit/model_library.h"
 #include "kit/netlist.h"
@@ -20,9 +21,6 @@ enum class TableKind { cell_rise, cell_fall, rise_transition, fall_transition };
 constexpr std::array<TableKind, 4> table_kinds{TableKind::cell_rise, TableKind::cell_fall, TableKind::rise_transition,
                                                TableKind::fall_transition};
 std::string table_name(TableKind kind);
-
-// one index point of a table: input slew (ns) and output load (pF)
-using GridPoint = std::pair<double, double>;
 
 struct Entry {
     std::array<double, 4> values{};  // ns, in the order of table_kinds

@@ -5,7 +5,13 @@
 #include <string>
 #include <vector>
 
+#include "spice/digest.h"
+
 namespace orvts::kit {
+
+// the digests of a ModelSection, by the job pool's SHA-256
+using spice::sha256_file;
+using spice::sha256_text;
 
 struct ModelSection {
     std::string kit;
@@ -36,8 +42,5 @@ struct ModelBin {
 // section's files. A subcircuit that is missing or found twice, or a model with no bin, throws.
 std::map<std::string, std::vector<ModelBin>> model_bins(const ModelSection& models,
                                                         const std::vector<std::string>& flavours);
-
-std::string sha256_file(const std::filesystem::path& file);
-std::string sha256_text(const std::string& text);
 
 }

@@ -162,7 +162,7 @@ private:
 
     void header()
     {
-        const kit::LibertyHeader& header = library_.header;
+        const LibertyHeader& header = library_.header;
         const Condition& condition = library_.condition;
 
         line(1, "technology (cmos);");
@@ -271,7 +271,7 @@ private:
             throw Error("Liberty writer: cell " + name + " area must be positive");
 
         std::set<std::string> supplies;
-        for (const kit::PgPin& pg : cell.pg_pins) {
+        for (const PgPin& pg : cell.pg_pins) {
             bool known = false;
             for (const char* supply : supply_names)
                 known = known || pg.voltage_name == supply;
@@ -304,7 +304,7 @@ private:
             simple(3, "value", number(state.value, name + " leakage at " + state.when));
             line(2, "}");
         }
-        for (const kit::PgPin& pg : cell.pg_pins) {
+        for (const PgPin& pg : cell.pg_pins) {
             line(2, "pg_pin (" + pg.name + ") {");
             simple(3, "pg_type", plain(pg.pg_type, name + " pg_type of " + pg.name));
             simple(3, "voltage_name", pg.voltage_name);

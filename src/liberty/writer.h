@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-#include "kit/liberty_reader.h"
+#include "liberty/attributes.h"
 #include "liberty/table.h"
 
 namespace orvts::liberty {
@@ -57,7 +57,7 @@ struct Cell {
     std::string name;
     double area = 0;
     std::string footprint;
-    std::vector<kit::PgPin> pg_pins;
+    std::vector<PgPin> pg_pins;
     std::vector<InputPin> inputs;
     std::vector<OutputPin> outputs;
     std::vector<LeakageState> leakage;
@@ -74,7 +74,7 @@ struct Condition {
 struct Library {
     std::string name;
     std::vector<std::string> comments;  // written as /* */ lines after the library's opening line
-    kit::LibertyHeader header;
+    LibertyHeader header;
     Condition condition;
     std::vector<Cell> cells;
 };

@@ -3,7 +3,7 @@
 #include <map>
 #include <vector>
 
-#include "cell/characterise.h"
+#include "cell/grid_point.h"
 
 namespace orvts::predict {
 

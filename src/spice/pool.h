@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,13 +37,28 @@ struct PoolOptions {
 
 std::string ngspice_version(const std::string& ngspice);
 
+// a finished job of a batch, as the progress lines count it
+struct FinishedJob {
+    bool cached = false;
+    double seconds = 0;  // ngspice wall time, 0 when cached
+};
+
+// The time left of a batch of total jobs (s): the mean ngspice time of the finished jobs that were simulated,
+// times the jobs left, over the workers that the jobs left can keep busy. Empty where jobs are left and no
+// simulated job has finished; 0 where none is left.
+std::optional<double> seconds_left(const std::vector<FinishedJob>& finished, int total, int workers);
+
+// "about 12 min left", "none left", or that there is no estimate yet
+std::string time_left_text(std::optional<double> seconds, int jobs_left);
+
 // key = SHA-256 of the deck text, the digests of the inputs and the ngspice version line
 std::string job_key(const Job& job, const std::string& version);
 
 class Pool {
 public:
     explicit Pool(PoolOptions options);
-    // runs every job, cached ones excepted; outcomes in the jobs' order. Prints one progress line to stderr.
+    // Runs every job, cached ones excepted; outcomes in the jobs' order. Prints a progress line with the time left
+    // to stderr at each quarter of the jobs, or at every job on a terminal.
     std::vector<Outcome> run(const std::vector<Job>& jobs, const std::string& step);
     struct Totals {
         int jobs = 0;

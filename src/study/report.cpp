@@ -74,23 +74,26 @@ PredictionCost prediction_cost(const DeviceData& devices, const DirectRun& direc
     return cost;
 }
 
-std::string predictions_report(const Config& config, const Options& options, const Setup& setup,
-                               const PredictionRun& run, const DeviceData& devices, const DirectRun& direct)
-{
-    std::string report = "# Predictions, " + config.name + "\n\n" + made_by(config, options) + "\n\n";
-    report += "Each method predicts every table of a single-stage arc at a condition from the tables at "
-              + config.anchor
-              + " and the device parameters of `devices.csv`. An arc is admitted where every grid entry of its four "
-                "tables lies within half of its allowance, the larger of 5% of the direct value's magnitude and "
-                "2 ps, and every simulated midpoint within the whole of it. A share of the limit above 1 is a miss.\n";
+namespace {
 
-    // admission
-    report += "\n## Admission\n\n| method | condition | arcs admitted | arcs predicted | outside the model's range | "
-              "entries | entries within their limit | median \\|error\\| (%) |\n|---|---|---|---|---|---|---|---|\n";
-    std::vector<std::pair<std::string, std::string>> keys;
+using MethodCondition = std::pair<std::string, std::string>;
+
+// each method and condition of the run, in the order of the verdicts
+std::vector<MethodCondition> method_conditions(const PredictionRun& run)
+{
+    std::vector<MethodCondition> keys;
     for (const auto& v : run.verdicts)
         if (std::find(keys.begin(), keys.end(), std::pair{v.method, v.condition}) == keys.end())
             keys.emplace_back(v.method, v.condition);
+    return keys;
+}
+
+std::string admission_section(const PredictionRun& run, const std::vector<MethodCondition>& keys)
+{
+    std::string section
+        = "\n## Admission\n\n| method | condition | arcs admitted | arcs predicted | outside the model's "
+          "range | entries | entries within their limit | median \\|error\\| (%) |\n"
+          "|---|---|---|---|---|---|---|---|\n";
     for (const auto& [method, condition] : keys) {
         std::size_t admitted = 0, predicted = 0, outside = 0;
         for (const auto& v : run.verdicts)
@@ -109,14 +112,18 @@ std::string predictions_report(const Config& config, const Options& options, con
             figures
                 = fmt::format("{} | {} | {:.1f} |", summary.entries, summary.within, 100 * summary.median_magnitude);
         }
-        report
+        section
             += fmt::format("| {} | {} | {} | {} | {} | {}\n", method, condition, admitted, predicted, outside, figures);
     }
+    return section;
+}
 
-    // worst error by arc class
-    report += "\n## Worst error by arc class\n\nThe worst entry of each table kind over all predicted arcs, by its "
-              "share of the limit.\n\n| method | condition | table | error (%) | error (ps) | direct (ps) | share of "
-              "limit | cell | arc | entry |\n|---|---|---|---|---|---|---|---|---|---|\n";
+std::string worst_by_kind_section(const PredictionRun& run, const std::vector<MethodCondition>& keys)
+{
+    std::string section
+        = "\n## Worst error by arc class\n\nThe worst entry of each table kind over all predicted "
+          "arcs, by its share of the limit.\n\n| method | condition | table | error (%) | error (ps) | "
+          "direct (ps) | share of limit | cell | arc | entry |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& [method, condition] : keys)
         for (auto kind : cell::table_kinds) {
             std::vector<EntryError> entries;
@@ -126,33 +133,40 @@ std::string predictions_report(const Config& config, const Options& options, con
             const auto worst = worst_entry(entries);
             if (!worst)
                 continue;
-            report += fmt::format("| {} | {} | {} | {:+.1f} | {:+.1f} | {:.1f} | {:.2f} | {} | {} | {:g} ns, {:g} pF "
-                                  "({}) |\n",
-                                  method, condition, cell::table_name(kind), 100 * worst->relative(),
-                                  1000 * worst->error(), 1000 * worst->direct, share_of_limit(*worst), worst->cell,
-                                  worst->arc, worst->slew, worst->load, worst->midpoint ? "midpoint" : "grid");
+            section += fmt::format("| {} | {} | {} | {:+.1f} | {:+.1f} | {:.1f} | {:.2f} | {} | {} | {:g} ns, {:g} pF "
+                                   "({}) |\n",
+                                   method, condition, cell::table_name(kind), 100 * worst->relative(),
+                                   1000 * worst->error(), 1000 * worst->direct, share_of_limit(*worst), worst->cell,
+                                   worst->arc, worst->slew, worst->load, worst->midpoint ? "midpoint" : "grid");
         }
+    return section;
+}
 
-    // every arc
-    report += "\n## Arcs\n\n| method | condition | cell | arc | result | worst entry | error (%) | share of limit |\n"
-              "|---|---|---|---|---|---|---|---|\n";
+std::string arcs_section(const PredictionRun& run)
+{
+    std::string section = "\n## Arcs\n\n| method | condition | cell | arc | result | worst entry | error (%) | share "
+                          "of limit |\n|---|---|---|---|---|---|---|---|\n";
     for (const auto& v : run.verdicts) {
         if (v.omission != Omission::none) {
-            report += fmt::format("| {} | {} | {} | {} | {} | {} | | |\n", v.method, v.condition, v.cell, v.arc,
-                                  v.result(), v.reason);
+            section += fmt::format("| {} | {} | {} | {} | {} | {} | | |\n", v.method, v.condition, v.cell, v.arc,
+                                   v.result(), v.reason);
             continue;
         }
-        report += fmt::format("| {} | {} | {} | {} | {} | {} | {:+.1f} | {:.2f} |\n", v.method, v.condition, v.cell,
-                              v.arc, v.admitted ? "admitted" : "missed", entry_text(*v.worst),
-                              100 * v.worst->relative(), share_of_limit(*v.worst));
+        section += fmt::format("| {} | {} | {} | {} | {} | {} | {:+.1f} | {:.2f} |\n", v.method, v.condition, v.cell,
+                               v.arc, v.admitted ? "admitted" : "missed", entry_text(*v.worst),
+                               100 * v.worst->relative(), share_of_limit(*v.worst));
     }
+    return section;
+}
 
-    // the corner where the load term carries the table
-    report += "\n## At the smallest slew and the largest load\n\nThe load term V / I carries most of these "
-              "entries, so their error shows how well the device model's current ratio between the anchor and the "
-              "condition follows the cell. Errors in % of the direct value.\n\n| method | condition | cell | arc | "
-              "slew (ns) | load (pF) | cell_rise | "
-              "cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
+// the corner where the load term carries the table
+std::string load_corner_section(const PredictionRun& run)
+{
+    std::string section = "\n## At the smallest slew and the largest load\n\nThe load term V / I carries most of "
+                          "these entries, so their error shows how well the device model's current ratio between the "
+                          "anchor and the condition follows the cell. Errors in % of the direct value.\n\n| method | "
+                          "condition | cell | arc | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | "
+                          "fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& arc : run.arcs) {
         if (arc.omission != Omission::none)
             continue;
@@ -165,14 +179,18 @@ std::string predictions_report(const Config& config, const Options& options, con
                     && e.cell == short_name(arc.cell) && e.arc == arc.group && e.table == kind && e.slew == corner.first
                     && e.load == corner.second)
                     line += fmt::format(" {:+.1f} |", 100 * e.relative());
-        report += line + "\n";
+        section += line + "\n";
     }
+    return section;
+}
 
-    // the slow-ramp case of the switching threshold
-    report += "\n## clkinv_8 cell_fall at 1.5 ns and the smallest load\n\nThe direct value changes sign between "
-              "conditions here, so the threshold term carries the prediction. Terms in ps.\n\n"
-              "| method | condition | vm / vdd | threshold | slope | crossover | load | residual | predicted | "
-              "direct | error |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+// the slow-ramp case of the switching threshold
+std::string slow_ramp_section(const PredictionRun& run, const DirectRun& direct)
+{
+    std::string section = "\n## clkinv_8 cell_fall at 1.5 ns and the smallest load\n\nThe direct value changes sign "
+                          "between conditions here, so the threshold term carries the prediction. Terms in ps.\n\n"
+                          "| method | condition | vm / vdd | threshold | slope | crossover | load | residual | "
+                          "predicted | direct | error |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
     const std::string inverter = "sky130_fd_sc_hd__clkinv_8";
     for (const auto& arc : run.arcs) {
         if (arc.cell != inverter || arc.omission != Omission::none)
@@ -188,47 +206,56 @@ std::string predictions_report(const Config& config, const Options& options, con
             const auto terms
                 = predict::predict_entry(table.shape, table.fit, table.anchor, table.at, point.first, point.second);
             const double value = result.at(point)[table.kind];
-            report += fmt::format("| {} | {} | {:.4f} | {:+.1f} | {:+.1f} | {:+.1f} | {:+.1f} | {:+.1f} | {:+.1f} | "
-                                  "{:+.1f} | {:+.1f} |\n",
-                                  predict::method_name(arc.method), arc.condition, table.at.vm / table.at.vdd,
-                                  1000 * terms.threshold, 1000 * terms.slope, 1000 * terms.crossover, 1000 * terms.load,
-                                  1000 * terms.residual, 1000 * terms.total(), 1000 * value,
-                                  1000 * (terms.total() - value));
+            section += fmt::format("| {} | {} | {:.4f} | {:+.1f} | {:+.1f} | {:+.1f} | {:+.1f} | {:+.1f} | {:+.1f} | "
+                                   "{:+.1f} | {:+.1f} |\n",
+                                   predict::method_name(arc.method), arc.condition, table.at.vm / table.at.vdd,
+                                   1000 * terms.threshold, 1000 * terms.slope, 1000 * terms.crossover,
+                                   1000 * terms.load, 1000 * terms.residual, 1000 * terms.total(), 1000 * value,
+                                   1000 * (terms.total() - value));
         }
     }
+    return section;
+}
 
-    // fits at the anchor
-    report += "\n## Fits at " + config.anchor
-              + "\n\n| method | cell | arc | table | side state | driving flavour | vm / vdd | p | x | q | c0 (pF) | "
-                "rms (ps) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+std::string fits_section(const Config& config, const PredictionRun& run)
+{
+    std::string section = "\n## Fits at " + config.anchor
+                          + "\n\n| method | cell | arc | table | side state | driving flavour | vm / vdd | p | x | q | "
+                            "c0 (pF) | rms (ps) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     std::set<std::string> fitted;
     for (const auto& arc : run.arcs)
         for (const auto& table : arc.tables) {
             const auto key = predict::method_name(arc.method) + arc.cell + arc.group + cell::table_name(table.kind);
             if (!fitted.insert(key).second)
                 continue;
-            report += fmt::format("| {} | {} | {} | {} | {} | {} | {:.4f} | {:.4g} | {:.4g} | {:.4g} | {:.4g} | {:.2f} "
-                                  "|\n",
-                                  predict::method_name(arc.method), short_name(arc.cell), arc.group,
-                                  cell::table_name(table.kind), table.state, table.flavour,
-                                  table.anchor.vm / table.anchor.vdd, table.fit.p, table.fit.x, table.fit.q,
-                                  table.fit.c0, 1000 * table.fit.rms);
+            section += fmt::format("| {} | {} | {} | {} | {} | {} | {:.4f} | {:.4g} | {:.4g} | {:.4g} | {:.4g} | "
+                                   "{:.2f} |\n",
+                                   predict::method_name(arc.method), short_name(arc.cell), arc.group,
+                                   cell::table_name(table.kind), table.state, table.flavour,
+                                   table.anchor.vm / table.anchor.vdd, table.fit.p, table.fit.x, table.fit.q,
+                                   table.fit.c0, 1000 * table.fit.rms);
         }
+    return section;
+}
 
-    // what waits
-    report += "\n## Not predicted\n\nArcs through more than one stage wait for the stage-by-stage prediction:";
+std::string not_predicted_section(const Config& config, const Setup& setup)
+{
     std::string list;
     for (const auto& cell : config.cells)
         for (const auto& group : setup.groups.at(cell))
             if (!predicted_group(setup.netlists.at(cell), group))
                 list += (list.empty() ? " " : ", ") + short_name(cell) + " " + group.id();
-    report += list + ".\n";
+    return "\n## Not predicted\n\nArcs through more than one stage wait for the stage-by-stage prediction:" + list
+           + ".\n";
+}
 
-    // cost
-    report += "\n## Cost of a prediction\n\nngspice time of the device decks against that of the direct tables at "
-              "the same condition. The temperature model reads the decks of all three grid temperatures of the "
-              "condition's process.\n\n| condition | device decks at the condition (s) | device decks of the process "
-              "(s) | direct tables (s) | share, condition | share, process |\n|---|---|---|---|---|---|\n";
+std::string cost_section(const Config& config, const DeviceData& devices, const DirectRun& direct)
+{
+    std::string section = "\n## Cost of a prediction\n\nngspice time of the device decks against that of the direct "
+                          "tables at the same condition. The temperature model reads the decks of all three grid "
+                          "temperatures of the condition's process.\n\n| condition | device decks at the condition "
+                          "(s) | device decks of the process (s) | direct tables (s) | share, condition | share, "
+                          "process |\n|---|---|---|---|---|---|\n";
     for (const auto& name : config.conditions) {
         if (name == config.anchor)
             continue;
@@ -236,9 +263,33 @@ std::string predictions_report(const Config& config, const Options& options, con
         const auto share = [&](double seconds) {
             return cost.direct > 0 ? fmt::format("{:.4f}", seconds / cost.direct) : std::string("no fresh runs");
         };
-        report += fmt::format("| {} | {:.1f} | {:.1f} | {:.1f} | {} | {} |\n", name, cost.device_decks,
-                              cost.process_decks, cost.direct, share(cost.device_decks), share(cost.process_decks));
+        section += fmt::format("| {} | {:.1f} | {:.1f} | {:.1f} | {} | {} |\n", name, cost.device_decks,
+                               cost.process_decks, cost.direct, share(cost.device_decks), share(cost.process_decks));
     }
+    return section;
+}
+
+}
+
+std::string predictions_report(const Config& config, const Options& options, const Setup& setup,
+                               const PredictionRun& run, const DeviceData& devices, const DirectRun& direct)
+{
+    std::string report = "# Predictions, " + config.name + "\n\n" + made_by(config, options) + "\n\n";
+    report += "Each method predicts every table of a single-stage arc at a condition from the tables at "
+              + config.anchor
+              + " and the device parameters of `devices.csv`. An arc is admitted where every grid entry of its four "
+                "tables lies within half of its allowance, the larger of 5% of the direct value's magnitude and "
+                "2 ps, and every simulated midpoint within the whole of it. A share of the limit above 1 is a miss.\n";
+
+    const auto keys = method_conditions(run);
+    report += admission_section(run, keys);
+    report += worst_by_kind_section(run, keys);
+    report += arcs_section(run);
+    report += load_corner_section(run);
+    report += slow_ramp_section(run, direct);
+    report += fits_section(config, run);
+    report += not_predicted_section(config, setup);
+    report += cost_section(config, devices, direct);
     return report;
 }
 

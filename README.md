@@ -46,7 +46,7 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all
 
 `-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
 
-`orvts run` prints one progress line per step to standard error, the job count and ngspice time of each batch and each step's wall time to standard output, and at the end the report that it also writes. Its files go to the study's `output` folder, and a run whose device checks or second simulations fail writes none of them.
+`orvts run` prints to standard error a progress line at each quarter of a batch's jobs with the jobs done and the time left, estimated from the mean ngspice time of the jobs simulated so far, and to standard output the job count and ngspice time of each batch, each step's wall time and at the end the report that it also writes. Its files go to the study's `output` folder, and a run whose device checks or second simulations fail writes none of them.
 
 | file in the output folder | contents |
 |---|---|
