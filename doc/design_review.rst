@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated, and rows 16 to 18 are the findings of a fresh reviewer of the changed plan, which the next releases answer.
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 were found when the changed plan was reviewed again as a whole, and the releases after that review answer them.
 
 .. list-table::
    :header-rows: 1
@@ -13,10 +13,10 @@ Each finding of the shared design review of the architecture is listed below wit
      - fix
      - test, run or pending row
    * - 1
-     - A fault patch built with ``cmake --build build`` in signoff's copy keeps the clean binary, so neither fault is planted.
+     - A fault patch built with ``cmake --build build`` in signoff's copy keeps the clean binary, so the fault is not planted.
      - high
-     - Each fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no path of the project. The kit's model paths are part of the deck text and so of the key.
-     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The ``[[fault]]`` entry of ``hvt_as_svt.patch`` in ``signoff/alpha.toml`` builds ``build/fault`` in signoff's copy with ``tests/faults/build.sh``, its command builds the clean copy with the same script, and ``signoff run signoff/alpha.toml`` runs both in CI. ``vth_tempco_sign.patch`` waits in ``orvts:fault:vth_tempco_sign``.
+     - The fault configures ``build/fault`` by a relative path and calls ``build/fault/orvts``. Cache keys hold no path of the project. The kit's model paths are part of the deck text and so of the key.
+     - The key half is covered by ``SpiceKey.SameForTwoCopiesOfAProject``. The one ``[[fault]]`` entry of the ``signoff/*.toml`` files, that of ``hvt_as_svt.patch`` in ``signoff/alpha.toml``, builds ``build/fault`` in signoff's copy with ``tests/faults/build.sh``, its command builds the clean copy with the same script, and ``signoff run signoff/alpha.toml`` runs both in CI. A second fault, ``vth_tempco_sign.patch``, has no entry and waits in ``orvts:fault:vth_tempco_sign``.
    * - 2
      - ``abc -liberty`` stops on a library of the six cells, so mapping fails on every library.
      - high
@@ -31,7 +31,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - Project rows that start with a configuration's name make ``signoff run`` stop with SIGNOFF ERROR.
      - high
      - Project rows start with ``orvts:``.
-     - ``signoff run signoff/direct.toml`` in CI reads the list and ends SIGNOFF OPEN. The ledger tests wait in ``orvts:ledger``.
+     - Each ``signoff run`` of CI reads ``signoff/pending``, whose project rows all start with ``orvts:``. In the two-core CI run of commit fa78cf0, ``signoff/direct.toml`` ended SIGNOFF PASS and ``signoff/alpha.toml`` and ``signoff/square.toml`` ended SIGNOFF OPEN (``reports/README.md``). The ledger is held by the ``PredictLedger`` tests, such as ``PredictLedger.MissWithNoRowFails`` and ``PredictLedger.RowWhoseFigureDiffersFails``.
    * - 5
      - pfet_01v8_hvt at W 1.0 um has Vth near 1.016 V at -40 C, so the alpha-power current is undefined at 1.00 V, and nor3_4's rise there outlasts three window doublings.
      - high
@@ -45,8 +45,8 @@ Each finding of the shared design review of the architecture is listed below wit
    * - 7
      - With the hvt fault, a ledger that compares names only sees no change.
      - high
-     - Rows carry the worst error to 0.1 point, and a hand check of one rise prediction stands beside them.
-     - The ledger compares the worst error to 0.1 point, its table and its entry (``PredictLedger.RowWhoseFigureDiffersFails``). ``PredictHand.AlphaCellRiseOfClkinv8FromTheHvtRow`` is the hand check, and both are judged by the ``[[fault]]`` entry of ``signoff/alpha.toml``.
+     - Rows carry the worst error to 0.1 point, and hand checks of two clkinv_8 predictions stand beside them.
+     - The ledger compares the worst error to 0.1 point, its table and its entry (``PredictLedger.RowWhoseFigureDiffersFails``). ``PredictHand.AlphaCellRiseOfClkinv8FromTheHvtRow`` and ``PredictHand.SquareCellFallOfClkinv8FromTheNfetRow`` are the hand checks. The one ``[[fault]]`` entry, in ``signoff/alpha.toml``, runs ``tests/faults/hvt_checks.sh``, which counts a catch only where both hand checks and the ledger fail for the fault's reasons, as ``tests/faults/judge.sh`` decides.
    * - 8
      - ``reset`` returns the temperature to 27 C and ``alterparam`` without ``reset`` changes nothing, so curves at three temperatures come out equal.
      - high
@@ -86,7 +86,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - The CI budget held only the final indexes. Refinement at the anchor and the extracted cells were left out of it, and moving fa_1 and mux2i_2 to another configuration saves no CI time.
      - medium
      - The refined index of each cell is a generated file under ``index/``, made by ``orvts refine`` outside CI. CI simulates the frozen index at every condition, the anchor included, together with the centres of the two intervals with the largest anchor miss.
-     - For the two cells of this release, ``orvts refine config/ci.toml -j 2`` on two cores of a clean clone took 80 s for 2,627 points (155 s of ngspice). In the two-core CI run of commit 20cf3a1 the frozen tables at three conditions took 3,777 points and 206 s of ngspice, and the whole study step 121 s. Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.
+     - For the six cells, ``orvts refine config/ci.toml -j 2`` with an empty cache, on the eight-core machine while other runs shared it, took 886 s for 9,347 points (1,740 s of ngspice) and wrote the committed files of ``index/`` unchanged. In the two-core CI run of commit fa78cf0 the frozen tables of the six cells at three conditions took 14,040 points and 2,209 s of ngspice (``reports/direct_ci.md``), and the whole study step 1,333 s (``reports/README.md``). Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.
    * - 16
      - With the residual scaled by the load-term ratio, a prediction cannot follow a stage whose delay changes sign, such as the mux2i_2 select stage at 1.5 ns, which is +41 ps at the anchor and -65.5 ps at ff_1v95_n40c. The slow-ramp delay is set by the stage's switching threshold, which depends on both flavours.
      - high

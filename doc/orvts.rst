@@ -8,7 +8,7 @@ orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Libert
 
 Conditions are named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, as in ``tt_1v80_27c``, ``ss_1v62_125c`` and ``ff_1v95_n40c``. The anchor is ``tt_1v80_27c``. The process is tt, ss or ff. The kit's other model corners (sf, fs, ll, hh, hl and lh) are refused as not supported yet. A supply above 1.95 V, the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), is refused.
 
-Every error ends the command with one line that starts with ``orvts:`` and exit status 1.
+Every error ends the command with one line on standard error that starts with ``orvts:``, and with exit status 1. Where several jobs or checks fail together, that line names each of them, separated by semicolons.
 
 Inputs from the kit
 -------------------
@@ -186,7 +186,7 @@ Index refinement
 
 ``orvts refine`` starts each timing group at the kit's 7 by 7 index at the anchor and simulates the centre of every cell of the grid. A centre that bilinear interpolation misses by more than half the arc bound, 2.5% of the value or 1 ps whichever is larger, adds its slew to ``index_1`` and its load to ``index_2``. The test is repeated on the new index for at most three passes. The result is written to ``index/<cell>.toml`` as a generated file, with the centres of the two intervals of largest anchor miss as the group's checks.
 
-``orvts refine`` rewrites the committed files under ``index/``. ``orvts run`` reads the frozen index and simulates it at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
+``orvts refine`` rewrites the committed files under ``index/``. Before anything is simulated, ``orvts run`` reads the frozen index of every cell of the study and stops, naming each index at fault, where one is missing, cannot be read or has no group for one of the cell's timing groups. ``orvts kit`` prints each cell's index file, or what is wrong with it, and does not fail on it. ``orvts run`` simulates the frozen index at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
 
 Internal power
 --------------
@@ -241,7 +241,7 @@ The input energy is checked at one point, chosen so that a swap of the rise and 
 Study file
 ----------
 
-The study file is TOML with one ``[study]`` table. An unknown key fails, and every error in the file names its line. The project root is the nearest folder above the study file that holds ``decks/`` and ``index/``. The ``index`` and ``output`` folders are taken relative to it, whatever the working folder, and must lie below it. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions.
+The study file is TOML with one ``[study]`` table. An unknown key fails, and every error in the file names its line. A kit that is not installed under ``$PDK_ROOT`` and a cell that the kit's Liberty does not hold are found when the kit is read, and are named at their line too. The project root is the nearest folder above the study file that holds ``decks/`` and ``index/``. The ``index`` and ``output`` folders are taken relative to it, whatever the working folder, and must lie below it. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions for the same six cells.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +312,7 @@ A transition table carries no threshold term, which moves the output's crossing 
 Comparison and admission
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A method's tables at a condition use the anchor's index, which every condition simulates. Each of the condition's direct points is compared in all four tables. At a grid point the prediction is the table's entry. At a point off the method's grid, a check centre or a point that the condition's check added, it is the bilinear value of the method's table, as a timer reads the library. The error is the prediction less the direct value, and the allowance is the larger of 5% of the direct value's magnitude and 2 ps. An arc is admitted when every grid entry lies within half its allowance and every other point within the whole of it. The worst entry of an arc is the one farthest past its limit, as a share of the limit.
+A method's tables at a condition use the anchor's index, which is the frozen index with the slew and load of each check centre that missed at the anchor. Every condition simulates the frozen index and the check centres, and a condition adds the slews and loads of its own misses, so the two grids differ wherever a centre misses at one of them only. Each of the condition's direct points is compared in all four tables. At a grid point the prediction is the table's entry. At a point off the method's grid, a check centre or a point that the condition's check added, it is the bilinear value of the method's table, as a timer reads the library. The error is the prediction less the direct value, and the allowance is the larger of 5% of the direct value's magnitude and 2 ps. A grid entry of the method's table that the condition did not simulate, on a slew or load that the anchor added alone, is not compared. An arc is admitted when every compared grid entry lies within half its allowance and every other point within the whole of it. The worst entry of an arc is the one farthest past its limit, as a share of the limit.
 
 ``liberty/alpha/<condition>.lib`` and ``liberty/square/<condition>.lib`` hold the admitted arcs only, with the predicted delay and transition tables. Their pin capacitances, leakage and internal power are the direct ones of the condition. A cell with no admitted arc is left out, and a library may hold no cell.
 

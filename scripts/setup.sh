@@ -21,4 +21,9 @@ done
 [[ -n "${PDK_ROOT:-}" && -d "$PDK_ROOT/sky130A" ]] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
 cmake -S . -B build/main -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
-cmake --build build/main
+# the targets named as arguments, or every target with the tests
+if (($#)); then
+  cmake --build build/main --target "$@"
+else
+  cmake --build build/main
+fi

@@ -40,7 +40,7 @@ int main(int argc, char** argv)
     } catch (const CLI::Success& help) {
         return app.exit(help);
     } catch (const CLI::ParseError& error) {
-        std::cerr << "orvts: " << error.what() << "; orvts --help lists the commands\n";
+        std::cerr << orvts::study::error_line(std::string(error.what()) + "; orvts --help lists the commands") << "\n";
         return 1;
     }
 
@@ -61,9 +61,9 @@ int main(int argc, char** argv)
             return orvts::study::ledger_study(config, options.root, update);
         if (devices->parsed())
             return orvts::study::devices_study(config, options);
-        return orvts::study::report_kit(config);
+        return orvts::study::report_kit(config, options.root);
     } catch (const std::exception& error) {
-        std::cerr << "orvts: " << error.what() << "\n";
+        std::cerr << orvts::study::error_line(error.what()) << "\n";
         return 1;
     } catch (...) {
         std::cerr << "orvts: an unknown failure\n";

@@ -1,6 +1,7 @@
 #include "study/config.h"
 
 #include <algorithm>
+#include <map>
 #include <set>
 #include <toml++/toml.hpp>
 
@@ -52,6 +53,24 @@ public:
             items.push_back(*value);
         }
         return items;
+    }
+
+    std::size_t line(const std::string& key) const
+    {
+        const auto* node = study_.get(key);
+        return node ? node->source().begin.line : 0;
+    }
+
+    // the line of each string of a list
+    std::map<std::string, std::size_t> item_lines(const std::string& key) const
+    {
+        std::map<std::string, std::size_t> lines;
+        const auto* node = study_.get(key);
+        if (const auto* array = node ? node->as_array() : nullptr)
+            for (const auto& item : *array)
+                if (auto value = item.value<std::string>())
+                    lines[*value] = item.source().begin.line;
+        return lines;
     }
 
     // a condition name, reported at the line that gives it
@@ -115,12 +134,19 @@ Config read_config(const std::filesystem::path& file)
     config.conditions = reader.list("conditions");
     config.index = reader.folder("index");
     config.output = reader.folder("output");
+    config.kit_line = reader.line("kit");
+    config.cell_lines = reader.item_lines("cells");
     for (const auto& condition : config.conditions)
         reader.condition("conditions", condition);
     reader.condition("anchor", config.anchor);
     if (std::find(config.conditions.begin(), config.conditions.end(), config.anchor) == config.conditions.end())
         reader.fail(study->get("anchor"), "the anchor " + config.anchor + " is not among the conditions");
     return config;
+}
+
+std::string study_error(const Config& config, std::size_t line, const std::string& message)
+{
+    return config.file.string() + (line ? ":" + std::to_string(line) : std::string()) + ": " + message;
 }
 
 std::filesystem::path project_root_of(const std::filesystem::path& study_file)

@@ -1,6 +1,8 @@
 #pragma once
 
+#include <cstddef>
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -20,6 +22,10 @@ struct Config {
     std::vector<std::string> conditions;
     std::filesystem::path index;   // folder of the frozen indexes, relative to the project root
     std::filesystem::path output;  // relative to the project root
+
+    // the study file's lines, for errors found once the kit is read; zero where unknown
+    std::size_t kit_line = 0;
+    std::map<std::string, std::size_t> cell_lines;
 };
 
 // the kit's cell name without its library prefix, as in clkinv_8
@@ -27,6 +33,9 @@ std::string short_name(const std::string& cell);
 
 // Errors name the file and line. index and output must be folders below the project root.
 Config read_config(const std::filesystem::path& file);
+
+// the message prefixed with the study file and, where known, the line
+std::string study_error(const Config& config, std::size_t line, const std::string& message);
 
 // the nearest folder above the study file that holds decks/ and index/
 std::filesystem::path project_root_of(const std::filesystem::path& study_file);

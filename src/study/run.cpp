@@ -37,6 +37,7 @@ int run_study(const Config& config, const Options& options)
     {
         StepTimer timer("kit");
         setup = load_setup(config);
+        check_frozen_indexes(config, options.root, setup);
     }
     spice::Pool pool(pool_options(options));
     const auto devices = run_devices(config, options, setup, pool, outputs);

@@ -29,9 +29,20 @@ std::filesystem::path pdk_root_from_environment();
 std::filesystem::path cell_netlist_file(const std::filesystem::path& pdk_root, const std::string& kit);
 std::filesystem::path shipped_liberty_file(const std::filesystem::path& pdk_root, const std::string& kit);
 
+// Reads the kit for the study. A kit that is not installed and a cell that the kit does not hold are named at
+// their line of the study file.
 Setup load_setup(const Config& config);
+std::filesystem::path frozen_index_file(const Config& config, const std::filesystem::path& root,
+                                        const std::string& cell);
+// Every cell's frozen index must read and hold a group for each of the cell's timing groups. Throws naming every
+// index that does not; orvts run calls it before anything is simulated.
+void check_frozen_indexes(const Config& config, const std::filesystem::path& root, const Setup& setup);
 spice::PoolOptions pool_options(const Options& options);
 cell::Context make_context(const Setup& setup, const std::string& cell, const std::string& condition);
+
+// the one line that ends a failed command: "orvts:" and the message, its lines joined by "; ", or by a space
+// after a line that ends with a colon and so introduces a list
+std::string error_line(const std::string& message);
 
 // agreement of a figure with its second simulation: |a - b| within rel of |b| or abs, whichever is larger
 bool agrees(double value, double second, double relative, double absolute);
@@ -40,6 +51,6 @@ int run_study(const Config& config, const Options& options);
 int refine_study(const Config& config, const Options& options);
 // the flavours and geometries that drive a single-stage group's output up and down, as orvts kit prints them
 std::string drive_summary(const kit::CellNetlist& netlist, const cell::TimingGroup& group);
-int report_kit(const Config& config);
+int report_kit(const Config& config, const std::filesystem::path& root);
 
 }

@@ -7,7 +7,10 @@
 #include <set>
 
 #include "common/error.h"
+#include "common/text.h"
+#include "liberty/parser.h"
 #include "predict/stage.h"
+#include "study/frozen_index.h"
 
 namespace orvts::study {
 
@@ -40,12 +43,59 @@ fs::path shipped_liberty_file(const fs::path& pdk_root, const std::string& kit)
     return kit::kit_root(pdk_root, kit) / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
+namespace {
+
+// the first cell of the study that the kit's Liberty does not hold, named at its line of the study file
+void name_unknown_cell(const Config& config, const fs::path& shipped_liberty)
+{
+    const auto document = liberty::read_liberty(shipped_liberty);
+    std::set<std::string> names;
+    for (const auto* cell : document.library.children("cell"))
+        names.insert(cell->name(document.source));
+    for (const auto& cell : config.cells)
+        if (!names.count(cell)) {
+            const auto line = config.cell_lines.find(cell);
+            throw Error(study_error(config, line == config.cell_lines.end() ? 0 : line->second,
+                                    "study.cells names " + cell + ", which is not a cell of " + config.kit + " ("
+                                        + shipped_liberty.string() + ")"));
+        }
+}
+
+// what keeps a cell's frozen index from serving its timing groups, or nothing
+std::string frozen_index_problem(const fs::path& file, const std::vector<cell::TimingGroup>& groups)
+{
+    std::map<std::string, FrozenGroup> frozen;
+    try {
+        frozen = read_frozen_index(file);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    std::string missing;
+    for (const auto& group : groups)
+        if (!frozen.count(group.id()))
+            missing += " " + group.id();
+    if (missing.empty())
+        return {};
+    return file.string() + ": no group" + missing + "; make the index again with orvts refine";
+}
+
+}
+
 Setup load_setup(const Config& config)
 {
     Setup setup;
     setup.pdk_root = pdk_root_from_environment();
+    if (config.kit.empty() || !fs::is_directory(setup.pdk_root / config.kit))
+        throw Error(study_error(config, config.kit_line,
+                                "study.kit names " + config.kit + ", which is not installed: "
+                                    + (setup.pdk_root / config.kit).string() + " is not a folder"));
     setup.shipped_liberty = shipped_liberty_file(setup.pdk_root, config.kit);
-    setup.library = kit::read_shipped_liberty(setup.shipped_liberty, config.cells);
+    try {
+        setup.library = kit::read_shipped_liberty(setup.shipped_liberty, config.cells);
+    } catch (const Error&) {
+        name_unknown_cell(config, setup.shipped_liberty);
+        throw;
+    }
     setup.netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), config.cells);
     for (const auto& cell : config.cells)
         setup.groups[cell] = cell::derive_groups(setup.library.cells.at(cell));
@@ -57,6 +107,23 @@ Setup load_setup(const Config& config)
     return setup;
 }
 
+fs::path frozen_index_file(const Config& config, const fs::path& root, const std::string& cell)
+{
+    return root / config.index / (short_name(cell) + ".toml");
+}
+
+void check_frozen_indexes(const Config& config, const fs::path& root, const Setup& setup)
+{
+    std::string problems;
+    for (const auto& cell : config.cells) {
+        const auto problem = frozen_index_problem(frozen_index_file(config, root, cell), setup.groups.at(cell));
+        if (!problem.empty())
+            problems += (problems.empty() ? "" : "; ") + problem;
+    }
+    if (!problems.empty())
+        throw Error(problems);
+}
+
 cell::Context make_context(const Setup& setup, const std::string& cell, const std::string& condition)
 {
     cell::Context context;
@@ -66,6 +133,20 @@ cell::Context make_context(const Setup& setup, const std::string& cell, const st
     context.condition = cell::Condition::parse(condition);
     context.models = setup.models.at(context.condition.process);
     return context;
+}
+
+std::string error_line(const std::string& message)
+{
+    std::string line = "orvts:";
+    bool listing = true;
+    for (const auto& piece : split_lines(message)) {
+        const auto text = trim(piece);
+        if (text.empty())
+            continue;
+        line += (listing ? " " : "; ") + std::string(text);
+        listing = text.back() == ':';
+    }
+    return line == "orvts:" ? "orvts: a failure that gives no reason" : line;
 }
 
 bool agrees(double value, double second, double relative, double absolute)
@@ -86,7 +167,7 @@ std::string drive_summary(const kit::CellNetlist& netlist, const cell::TimingGro
                        stage.pull_up.l, stage.pull_down.flavour, stage.pull_down.w, stage.pull_down.l);
 }
 
-int report_kit(const Config& config)
+int report_kit(const Config& config, const fs::path& root)
 {
     Setup setup = load_setup(config);
     std::set<std::string> flavours;
@@ -105,6 +186,12 @@ int report_kit(const Config& config)
             std::cout << "  " << group.id() << " " << group.sense << states << " " << drive_summary(netlist, group)
                       << "\n";
         }
+        const auto index = frozen_index_file(config, root, name);
+        const auto problem = frozen_index_problem(index, setup.groups.at(name));
+        std::cout << "  frozen index: "
+                  << (problem.empty() ? (config.index / index.filename()).generic_string() + ", a grid for each group"
+                                      : problem)
+                  << "\n";
     }
     std::string list;
     for (const auto& flavour : flavours)

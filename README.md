@@ -23,13 +23,15 @@ A prediction costs the ngspice time of the device decks. In the same run the dec
 
 ## Setting up and running
 
-orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosys and `signoff`) on PATH and the kits in `$PDK_ROOT`. The scripts below install the Debian packages that orvts builds with, which needs root, then build it in `build/main` and do their work.
+orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosys and `signoff`) on PATH and the kits in `$PDK_ROOT`. The scripts below install the Debian packages that orvts builds with, which needs root, then build in `build/main` and do their work. `scripts/study.sh` builds the `orvts` binary alone, which is all that a study run needs, and `scripts/test.sh` builds it with the tests.
 
 | command | what it does |
 |---|---|
-| `bash scripts/study.sh` | runs the study on its default configuration, `config/ci.toml` |
+| `bash scripts/study.sh [STUDY_FILE] [OPTIONS]` | runs `orvts run` on the study file, `config/ci.toml` unless one is given, and passes the options on to it |
 | `bash scripts/test.sh` | runs the unit and deck tests that `.ci/run` calls |
 | `bash .ci/run` | runs the tests, the CI study and sign-off, and prints `signoff/pending` and the step times |
+
+`scripts/study.sh` runs two ngspice jobs side by side, the default of `orvts run`, unless `-j N` is given, as in `bash scripts/study.sh config/study.toml -j 4`.
 
 The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all in the CI run of commit fa78cf0: 194 s for the build and tests, 1,333 s for the study and 380 s for the ledger and the three sign-off runs, of which 342 s went to `signoff/alpha.toml`, whose fault check builds orvts twice. The same study took 2,557 s on two cores on another day, so the times vary with the machine.
 
@@ -62,7 +64,7 @@ The committed reports of a CI run are in `reports/`, with `reports/README.md` na
 
 ## Choosing cells and conditions
 
-A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
+A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
 
 ## Cache
 
