@@ -6,8 +6,6 @@ Design
 
 orvts characterises sky130_fd_sc_hd cells with ngspice 45 and writes NLDM Liberty at each condition of a study. The direct characterisation is the reference that the prediction methods are measured against, and the device parameters extracted beside it are what those methods are built from. A study file names the kit, the cells, the conditions and the anchor. ``orvts run`` reads the kit, extracts the device parameters, renders one deck per cell, condition and timing group from the templates in ``decks/``, runs them through a job pool with a result cache, and writes one Liberty file per condition with short reports. It then predicts the tables of every other condition from the anchor and the device parameters, and writes each method's admitted arcs to a Liberty file of their own.
 
-Conditions are named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, as in ``tt_1v80_27c``, ``ss_1v62_125c`` and ``ff_1v95_n40c``. The anchor is ``tt_1v80_27c``. The process is tt, ss or ff. The kit's other model corners (sf, fs, ll, hh, hl and lh) are refused as not supported yet. A supply above 1.95 V, the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), is refused.
-
 Every error ends the command with one line on standard error that starts with ``orvts:``, and with exit status 1. Where several jobs or checks fail together, that line names each of them, separated by semicolons.
 
 Inputs from the kit
@@ -262,6 +260,15 @@ The study file is TOML with one ``[study]`` table. An unknown key fails, and eve
      - the folder of the frozen indexes
    * - ``output``
      - the folder for Liberty and the reports
+
+Conditions
+----------
+
+A condition is named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` before a negative temperature, such as ``tt_1v80_27c``, the anchor, or ``ff_1v95_n40c``. The process is tt, ss or ff, and the kit's other model corners (sf, fs, ll, hh, hl and lh) are refused as not supported yet. The study grid is every combination of these processes with the supplies 1.62, 1.80 and 1.95 V and the temperatures -40, 27 and 125 C.
+
+A condition may also lie off the grid, anywhere within the devices' range of 1.00 to 1.95 V and -40 to 125 C. The upper supply is the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), the lower one is the foot of the temperature-inversion search, and the temperatures are the ends of the span over which the temperature model is fitted. A condition outside the range fails at its study-file line.
+
+A condition off the grid is characterised directly and predicted like any other. The device step adds its supply to every device deck as a curve at that \|VDS\|, and runs a deck of its own at its temperature for every corner. The fits on the added curves at the three grid temperatures give the temperature model of that supply, which is then evaluated at the condition's temperature. The decks at the added temperature give the on-currents that size the condition's transients and the condition's rows in the device report, and the temperature model does not read them. The checks, the playback and the corner figures cover the grid only, so that a study with conditions off the grid leaves them as they are. ``orvts kit`` prints each condition of the study with the device decks that it adds.
 
 Prediction methods
 ------------------

@@ -91,7 +91,7 @@ TEST(StudyOffGrid, KitNamesTheDeviceDecksThatTheConditionAdds)
 {
     const auto config = study::read_config(study_cases / "off_grid.toml");
     ::testing::internal::CaptureStdout();
-    study::report_kit(config);
+    study::report_kit(config, ORVTS_SOURCE_DIR);
     const auto printed = ::testing::internal::GetCapturedStdout();
     EXPECT_TRUE(has(printed, "condition tt_1v80_27c: on the grid\n")) << printed;
     EXPECT_TRUE(has(printed, "condition tt_1v70_85c: off the grid, device decks also at 1.70 V and 85 C\n"))

@@ -64,7 +64,7 @@ The committed reports of a CI run are in `reports/`, with `reports/README.md` na
 
 ## Choosing cells and conditions
 
-A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
+A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. A condition may also lie off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, and the device step then also runs at its own supply and temperature. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
 
 ## Cache
 
