@@ -615,6 +615,27 @@ TEST(PredictLedger, RowsThatAgreePass)
     EXPECT_EQ(check.matched, 3u);
 }
 
+TEST(PredictLedger, CommandEndsWithAnOrvtsErrorWhereRowsDisagree)
+{
+    Scratch scratch;
+    auto config = ledger_config();
+    config.output = "out";
+    write_text(scratch.path / "out/admission.csv", study::admission_csv({verdict(false, 0.1201)}));
+    const std::string rows = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +6.9% in cell_fall at 1.5 ns and "
+                             "0.0005 pF\n"
+                             "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n";
+    write_text(scratch.path / "signoff/pending", rows + square_present);
+    ::testing::internal::CaptureStdout();
+    EXPECT_EQ(study::ledger_study(config, scratch.path, false), 0);
+    EXPECT_TRUE(has(::testing::internal::GetCapturedStdout(), "3 rows agree with the run, 0 disagree"));
+
+    write_text(scratch.path / "signoff/pending", rows);
+    ::testing::internal::CaptureStdout();
+    const auto message = error_of([&] { study::ledger_study(config, scratch.path, false); });
+    ::testing::internal::GetCapturedStdout();
+    EXPECT_EQ(message, "ledger: signoff/pending and the run disagree in 1 place");
+}
+
 TEST(PredictLedger, MissWithNoRowFails)
 {
     const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});

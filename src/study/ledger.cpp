@@ -190,7 +190,11 @@ int ledger_study(const Config& config, const std::filesystem::path& root, bool u
         std::cout << "ledger: " << problem << "\n";
     std::cout << fmt::format("ledger: {} rows agree with the run, {} disagree, {} are of conditions not run\n",
                              check.matched, check.problems.size(), check.not_run.size());
-    return check.problems.empty() ? 0 : 1;
+    std::cout.flush();
+    if (!check.problems.empty())
+        throw Error(fmt::format("ledger: signoff/pending and the run disagree in {} place{}", check.problems.size(),
+                                check.problems.size() == 1 ? "" : "s"));
+    return 0;
 }
 
 }

@@ -48,6 +48,7 @@ case $kind in
     while IFS= read -r line; do
       case $line in
         "ledger: not run: "* | "ledger: "*" rows agree with the run, "*) continue ;;
+        "orvts: ledger: signoff/pending and the run disagree in "*) continue ;;
         "ledger: the figure of orvts:"*" differs: "*) key=${line#ledger: the figure of } key=${key%% *} ;;
         "ledger: a miss with no row: "* | "ledger: a row with no miss: "*) key=${line#*: *: } key=${key%% *} ;;
         *) others+=("$line"); continue ;;
