@@ -53,7 +53,7 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
      - points
    * - ``arc_table.sp`` with ``arc_point.sp``
      - cell, condition and timing group
-     - every side state of the group at every slew and load asked for
+     - every side state of the group at every slew and load asked for, each edge found by a coarse transient
    * - ``leakage.sp`` with ``leakage_point.sp``
      - cell and condition
      - every input state, as an operating point
@@ -61,8 +61,8 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
      - cell, at the anchor
      - every input state, as an operating point
    * - ``arc_table.sp`` with ``arc_point_sized.sp``
-     - cell, condition other than the anchor and timing group
-     - as above, each point sized from the anchor
+     - cell, condition and timing group
+     - as above, each point sized from its window in the frozen index at the anchor and from the anchor's values elsewhere
    * - ``pin_cap.sp`` with ``pin_cap_point.sp``
      - cell and condition
      - each input pin, rising and falling
@@ -175,9 +175,9 @@ Transients
 
 The input is a straight ramp whose full swing lasts the table slew times ``slew_derate_from_library`` over the 20 to 80% span. Each input edge is a transient of its own that starts from the operating point at the edge's initial level, so that no internal node of a stack carries charge left over from the other edge. Delays run between 50% crossings and transitions between 20% and 80%, as the kit's header gives them.
 
-At the anchor each edge is simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The measured transient lasts until the output has had its delay and four transition times to settle. Its largest step is a fortieth of the output transition that the coarse run measured, or a thousandth of its length where that is longer, because a fast output under a slow ramp would otherwise force a step near 0.1 ps over the whole ramp.
+A point whose window is not known has each edge simulated twice in the same deck. A coarse transient over a window of 4 ns plus four ramps plus 80 ns per pF of load finds the output edge. The measured transient lasts until the output has had its delay and four transition times to settle. Its largest step is a fortieth of the output transition that the coarse run measured, or a thousandth of its length where that is longer, because a fast output under a slow ramp would otherwise force a step near 0.1 ps over the whole ramp. ``orvts refine``, the points that a check centre adds and the second simulation with the finer step run this way.
 
-At the other conditions the anchor's tables are simulated first, and each point of each side state is sized from the anchor's values at the same point and state. The on-current of the flavour that drives the edge, nfet_01v8 for a falling output and pfet_01v8_hvt for a rising one at the cells' geometries, is taken from the device curves at the anchor and at the condition, and their ratio scales the anchor's transition for the step. The window is the ramp plus 1.5 times the anchor's delay and four transitions, scaled by the ratio where it is above one. A faster condition keeps the anchor's window, because a slow ramp's delay follows the switching threshold rather than the current. The measured transient then runs without a coarse one. Where the output has not passed its far slew threshold, or its delay and four transitions end after the window, the point prints ``window_short = 1`` and the job is run again with the coarse transient.
+``orvts run`` sizes every point of the frozen index instead and runs only the measured transient of each edge. At the anchor each point takes its window from the frozen index, the same for every side state, as the section on index refinement describes. The anchor's tables are simulated first, and at the other conditions each point of each side state is sized from the anchor's values at the same point and state. The on-current of the flavour that drives the edge, nfet_01v8 for a falling output and pfet_01v8_hvt for a rising one at the cells' geometries, is taken from the device curves at the anchor and at the condition, and their ratio scales the anchor's transition for the step. The window is the ramp plus 1.5 times the anchor's delay and four transitions, scaled by the ratio where it is above one. A faster condition keeps the anchor's window, because a slow ramp's delay follows the switching threshold rather than the current. Where the output has not passed its far slew threshold, or its delay and four transitions end after the window, the point prints ``window_short = 1`` and the job is run again with the coarse transient.
 
 A deck's points are split into jobs of at most 120 transient pairs (points times side states), so that a long timing group does not leave the other workers idle at the end of a step. Where the output has not passed its far slew threshold by the end of the coarse window, the point measures nothing and prints ``window_short = 1``. A log that is clean but for such points fails its job as a short window, and only such a job is run again with the window doubled, at most three times after the first coarse run. Any other failure, an ngspice error or a TEMP line that differs included, stops the step at once with its own reason. The integration is gear with ``reltol`` 1e-3. Each point ends with ``destroy all``, because ngspice slows down as the plots of finished analyses accumulate. The Y_B1_neg deck of a21oi_1 at tt_1v80_27c, 708 points, took 210 s in one ``ngspice -b`` run with the plots kept and 33 s with them dropped, both while a CI run used two of the eight cores.
 
@@ -187,6 +187,30 @@ Index refinement
 ``orvts refine`` starts each timing group at the kit's 7 by 7 index at the anchor and simulates the centre of every cell of the grid. A centre that bilinear interpolation misses by more than half the arc bound, 2.5% of the value or 1 ps whichever is larger, adds its slew to ``index_1`` and its load to ``index_2``. The test is repeated on the new index for at most three passes. The result is written to ``index/<cell>.toml`` as a generated file, with the centres of the two intervals of largest anchor miss as the group's checks.
 
 ``orvts refine`` rewrites the committed files under ``index/``. ``orvts run`` reads the frozen index and simulates it at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
+
+Each ``[[group]]`` of a frozen index holds the keys below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - contents
+   * - ``id``
+     - the timing group, as ``Y_A1_neg``
+   * - ``index_1``
+     - the input slews in ns, increasing
+   * - ``index_2``
+     - the output loads in pF, increasing
+   * - ``checks``
+     - the two check centres, each ``[slew, load]``
+   * - ``check_ratios``
+     - the anchor's miss at each check centre, in half bounds
+   * - ``windows``
+     - one entry per point, each ``[stop, step, stop, step]`` in ns for the first and the second input edge
+
+The points of ``windows`` are in the order in which the study simulates them, every load of ``index_2`` at the first slew of ``index_1``, then at the second, and the check centres last. Each side state of a point is sized from its own coarse run at the anchor as the other conditions are sized, at an on-current ratio of 1 and with 1.1 times the delay and four transitions in place of 1.5, because the window comes from a run at the same condition. The entry takes the longest stop and the shortest step of each edge over the group's side states. Stops are rounded up and steps down to four significant figures. ``orvts refine`` simulates the points that its last pass added before it writes the windows. A group whose windows are missing, not one per point, not four positive numbers or with a step not shorter than its stop stops ``orvts run`` with the file and the group.
+
+``orvts refine CONFIG --windows`` keeps every ``index_1``, ``index_2``, ``checks`` and ``check_ratios`` of the committed files and makes only their windows again, from a coarse run of the frozen points at the anchor. It splits the points into jobs as ``orvts run`` does, so that a repeated run finds every job in the cache, and it prints how many of its jobs were cached.
 
 Internal power
 --------------

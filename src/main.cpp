@@ -24,6 +24,8 @@ int main(int argc, char** argv)
     auto* refine = app.add_subcommand("refine", "refine each timing group's index at the anchor and freeze it");
     refine->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     refine->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
+    bool windows_only = false;
+    refine->add_flag("--windows", windows_only, "keep the frozen indexes and make only their windows at the anchor");
     auto* devices = app.add_subcommand("devices", "extract the device parameters and write devices.csv and devices.md");
     devices->add_option("config", config_file, "study file")->required()->check(CLI::ExistingFile);
     devices->add_option("-j,--jobs", workers, "ngspice runs side by side")->check(CLI::Range(1, 256));
@@ -56,7 +58,7 @@ int main(int argc, char** argv)
         if (run->parsed())
             return orvts::study::run_study(config, options);
         if (refine->parsed())
-            return orvts::study::refine_study(config, options);
+            return orvts::study::refine_study(config, options, windows_only);
         if (ledger->parsed())
             return orvts::study::ledger_study(config, options.root, update);
         if (devices->parsed())

@@ -366,10 +366,12 @@ Samples read_arc(const spice::Result& result, const ArcPlan& plan, double vdd)
 }
 
 PointSize size_from_anchor(const Context& context, const ArcPlan& plan, double slew, const Entry& anchor,
-                           double fall_ratio, double rise_ratio)
+                           double fall_ratio, double rise_ratio, double margin)
 {
     if (!(fall_ratio > 0) || !(rise_ratio > 0))
         throw Error(context.cell.name + " " + plan.group.id() + ": on-current ratios must be positive");
+    if (!(margin >= 1))
+        throw Error(context.cell.name + " " + plan.group.id() + ": a window's margin must be at least 1");
     const double ramp = full_ramp(thresholds(context.header), slew);
     // A faster condition does not shorten the window, because a slow ramp's delay follows the switching
     // threshold rather than the current.
@@ -379,7 +381,7 @@ PointSize size_from_anchor(const Context& context, const ArcPlan& plan, double s
         const double transition = anchor[rises ? TableKind::rise_transition : TableKind::fall_transition] * nano;
         EdgeSize size;
         size.stop = edge_start + ramp
-                    + size_margin * std::max(ratio, 1.0) * (std::abs(delay) + tail_transitions * transition);
+                    + margin * std::max(ratio, 1.0) * (std::abs(delay) + tail_transitions * transition);
         size.step = std::max(transition * ratio / plan.steps, size.stop / plan.window_steps);
         return size;
     };

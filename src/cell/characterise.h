@@ -71,7 +71,7 @@ struct ArcPlan {
 // longer.
 constexpr double size_margin = 1.5;
 PointSize size_from_anchor(const Context& context, const ArcPlan& plan, double slew, const Entry& anchor,
-                           double fall_ratio, double rise_ratio);
+                           double fall_ratio, double rise_ratio, double margin = size_margin);
 
 // the full-swing ramp of a straight input per unit of its library slew, by the header's thresholds and derate
 double ramp_per_slew(const kit::LibertyHeader& header);

@@ -1,14 +1,20 @@
 #include "study/frozen_index.h"
 
+#include <algorithm>
+#include <cmath>
 #include <fmt/format.h>
 #include <fstream>
+#include <string>
 #include <toml++/toml.hpp>
 
+#include "cell/refine.h"
 #include "common/error.h"
 
 namespace orvts::study {
 
 namespace {
+
+constexpr double nano = 1e-9;
 
 std::vector<double> numbers(const toml::node_view<const toml::node>& node, const std::string& where)
 {
@@ -35,9 +41,54 @@ std::string list(const std::vector<double>& values)
     return "[" + text + "]";
 }
 
+std::vector<cell::PointSize> read_windows(const toml::table& table, std::size_t points, const std::string& where)
+{
+    const toml::array* windows = table["windows"].as_array();
+    if (!windows)
+        throw Error(where + ": no windows; make them with orvts refine --windows");
+    if (windows->size() != points)
+        throw Error(fmt::format("{}: {} windows for {} points", where, windows->size(), points));
+    std::vector<cell::PointSize> sizes;
+    for (std::size_t k = 0; k < windows->size(); ++k) {
+        const toml::array* entry = (*windows)[k].as_array();
+        const auto which = fmt::format("{}: window {}", where, k + 1);
+        if (!entry || entry->size() != 4)
+            throw Error(which + " is not four numbers, each edge's stop and step");
+        double values[4];
+        for (std::size_t n = 0; n < 4; ++n) {
+            const auto value = (*entry)[n].value<double>();
+            if (!value)
+                throw Error(which + " holds something that is not a number");
+            if (!std::isfinite(*value) || !(*value > 0))
+                throw Error(which + " holds a value that is not positive");
+            values[n] = *value;
+        }
+        if (!(values[1] < values[0]) || !(values[3] < values[2]))
+            throw Error(which + " has a step that is not shorter than its stop");
+        sizes.push_back({{values[0], values[1]}, {values[2], values[3]}});
+    }
+    return sizes;
 }
 
-std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path& file)
+std::string windows_text(const std::vector<cell::PointSize>& windows)
+{
+    std::string text = "windows = [\n";
+    for (const auto& [first, second] : windows)
+        text += fmt::format("    [{}, {}, {}, {}],\n", four_figures(first.stop, true), four_figures(first.step, false),
+                            four_figures(second.stop, true), four_figures(second.step, false));
+    return text + "]\n";
+}
+
+}
+
+std::vector<cell::GridPoint> frozen_points(const FrozenGroup& group)
+{
+    auto points = cell::grid_points(group.index_1, group.index_2);
+    points.insert(points.end(), group.checks.begin(), group.checks.end());
+    return points;
+}
+
+std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path& file, Windows windows)
 {
     if (!std::filesystem::exists(file))
         throw Error(file.string() + ": no frozen index; make it with orvts refine");
@@ -75,6 +126,8 @@ std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path
             group.checks.emplace_back(*(*pair)[0].value<double>(), *(*pair)[1].value<double>());
             group.check_ratios.push_back(*ratio);
         }
+        if (windows == Windows::required)
+            group.windows = read_windows(*table, frozen_points(group).size(), where);
         if (!result.emplace(group.id, group).second)
             throw Error(where + ": named twice");
     }
@@ -87,6 +140,9 @@ std::string frozen_index_text(const std::string& cell, const std::vector<FrozenG
     std::string text = "# " + generator + "\n";
     text += "# frozen index of " + cell + "; regenerate rather than edit\n";
     for (const auto& group : groups) {
+        if (!group.windows.empty() && group.windows.size() != frozen_points(group).size())
+            throw Error(fmt::format("{} {}: {} windows for {} points", cell, group.id, group.windows.size(),
+                                    frozen_points(group).size()));
         text += "\n[[group]]\n";
         text += "id = \"" + group.id + "\"\n";
         text += "index_1 = " + list(group.index_1) + "\n";
@@ -96,8 +152,68 @@ std::string frozen_index_text(const std::string& cell, const std::vector<FrozenG
             checks += (checks.empty() ? "" : ", ") + fmt::format("[{:.17g}, {:.17g}]", slew, load);
         text += "checks = [" + checks + "]\n";
         text += "check_ratios = " + list(group.check_ratios) + "\n";
+        if (!group.windows.empty())
+            text += windows_text(group.windows);
     }
     return text;
+}
+
+cell::PointSize widest_window(const std::vector<cell::PointSize>& sizes)
+{
+    if (sizes.empty())
+        throw Error("a window over no side states");
+    const auto widen = [](cell::EdgeSize& into, const cell::EdgeSize& from) {
+        into.stop = std::max(into.stop, from.stop);
+        into.step = std::min(into.step, from.step);
+    };
+    auto widest = sizes.front();
+    for (const auto& size : sizes) {
+        widen(widest.first, size.first);
+        widen(widest.second, size.second);
+    }
+    return widest;
+}
+
+std::vector<cell::PointSize> anchor_windows(const cell::Context& context, const cell::ArcPlan& plan,
+                                            const std::vector<cell::GridPoint>& points,
+                                            const cell::StateSamples& states)
+{
+    std::vector<cell::PointSize> windows;
+    for (const auto& point : points) {
+        const auto found = states.find(point);
+        if (found == states.end() || found->second.size() != plan.group.states.size())
+            throw Error(fmt::format("{} {}: no anchor values of every side state at ({:g} ns, {:g} pF)",
+                                    context.cell.name, plan.group.id(), point.first, point.second));
+        std::vector<cell::PointSize> sizes;
+        for (const auto& entry : found->second)
+            sizes.push_back(cell::size_from_anchor(context, plan, point.first, entry, 1, 1, anchor_margin));
+        const auto widest = widest_window(sizes);
+        windows.push_back({{widest.first.stop / nano, widest.first.step / nano},
+                           {widest.second.stop / nano, widest.second.step / nano}});
+    }
+    return windows;
+}
+
+std::string four_figures(double value, bool up)
+{
+    if (!std::isfinite(value) || !(value > 0))
+        throw Error(fmt::format("a window's stop or step of {} is not positive", value));
+    const auto text = fmt::format("{:.3e}", value);
+    const auto mark = text.find('e');
+    long digits = std::lround(std::stod(text.substr(0, mark)) * 1000);
+    int exponent = std::stoi(text.substr(mark + 1)) - 3;
+    double rounded = std::stod(fmt::format("{}e{}", digits, exponent));
+
+    // where the nearest four figures would shorten the window, the next ones out
+    if (up ? rounded < value : rounded > value) {
+        digits += up ? 1 : -1;
+        if (digits == 999) {
+            digits = 9999;
+            exponent -= 1;
+        }
+        rounded = std::stod(fmt::format("{}e{}", digits, exponent));
+    }
+    return fmt::format("{:.4g}", rounded);
 }
 
 }

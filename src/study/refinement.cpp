@@ -3,6 +3,7 @@
 #include <map>
 
 #include "cell/refine.h"
+#include "common/error.h"
 #include "study/frozen_index.h"
 #include "study/run.h"
 #include "study/steps.h"
@@ -18,85 +19,194 @@ namespace {
 constexpr int refine_passes = 3;
 constexpr std::size_t check_centres = 2;  // the centres with the largest anchor miss, checked at every condition
 
+struct Work {
+    std::string cell;
+    const cell::Context* context = nullptr;
+    cell::TimingGroup group;
+    std::vector<double> index_1, index_2;
+    Samples samples;
+    cell::StateSamples states;
+    std::vector<cell::CentreMiss> last;
+    bool done = false;
+};
+
+std::vector<fs::path> index_files(const Config& config)
+{
+    std::vector<fs::path> files;
+    for (const auto& cell : config.cells)
+        files.push_back(short_name(cell) + ".toml");
+    return files;
 }
 
-int refine_study(const Config& config, const Options& options)
+std::map<std::string, cell::Context> anchor_contexts(const Config& config, const Setup& setup)
 {
-    std::vector<fs::path> index_files;
-    for (const auto& cell : config.cells)
-        index_files.push_back(short_name(cell) + ".toml");
-    Outputs outputs(options.root / config.index, index_files);
-    Setup setup = load_setup(config);
-    spice::Pool pool(pool_options(options));
     std::map<std::string, cell::Context> contexts;
     for (const auto& cell : config.cells)
         contexts[cell] = make_context(setup, cell, config.anchor);
+    return contexts;
+}
 
-    struct Work {
-        std::string cell;
-        cell::TimingGroup group;
-        std::vector<double> index_1, index_2;
-        Samples samples;
-        std::vector<cell::CentreMiss> last;
-        bool done = false;
-    };
-    std::vector<Work> work;
-    for (const auto& cell : config.cells)
-        for (const auto& group : setup.groups.at(cell))
-            work.push_back({cell, group, group.index_1, group.index_2, {}, {}, false});
+void keep(Work& item, const ArcRequest& request)
+{
+    item.samples.insert(request.samples.begin(), request.samples.end());
+    item.states.insert(request.states.begin(), request.states.end());
+}
 
-    for (int pass = 1; pass <= refine_passes; ++pass) {
-        StepTimer timer("refine pass " + std::to_string(pass));
-        std::vector<ArcRequest> requests;
-        std::vector<std::size_t> owners;
-        for (std::size_t k = 0; k < work.size(); ++k) {
-            if (work[k].done)
-                continue;
-            auto wanted = cell::grid_points(work[k].index_1, work[k].index_2);
-            auto middle = cell::centres(work[k].index_1, work[k].index_2);
-            wanted.insert(wanted.end(), middle.begin(), middle.end());
-            requests.push_back(
-                arc_request(&contexts.at(work[k].cell), work[k].group, missing(wanted, work[k].samples)));
-            owners.push_back(k);
-        }
-        if (requests.empty())
-            break;
-        run_arcs(pool, requests, "refine pass " + std::to_string(pass));
-        for (std::size_t n = 0; n < requests.size(); ++n) {
-            auto& item = work[owners[n]];
-            item.samples.insert(requests[n].samples.begin(), requests[n].samples.end());
-            item.last = cell::test_centres(item.samples, item.index_1, item.index_2,
-                                           cell::centres(item.index_1, item.index_2));
-            int added = cell::add_misses(item.last, item.index_1, item.index_2);
-            std::cout << fmt::format("{} {}: pass {}, {} of {} centres missed, worst {:.2f} half bounds, index {}x{}\n",
-                                     short_name(item.cell), item.group.id(), pass, added, item.last.size(),
-                                     item.last.front().ratio, item.index_1.size(), item.index_2.size());
-            item.done = added == 0;
-        }
+// one pass over the groups that still miss; false where none is left
+bool run_pass(spice::Pool& pool, std::vector<Work>& work, int pass)
+{
+    StepTimer timer("refine pass " + std::to_string(pass));
+    std::vector<ArcRequest> requests;
+    std::vector<std::size_t> owners;
+    for (std::size_t k = 0; k < work.size(); ++k) {
+        if (work[k].done)
+            continue;
+        auto wanted = cell::grid_points(work[k].index_1, work[k].index_2);
+        auto middle = cell::centres(work[k].index_1, work[k].index_2);
+        wanted.insert(wanted.end(), middle.begin(), middle.end());
+        requests.push_back(arc_request(work[k].context, work[k].group, missing(wanted, work[k].samples)));
+        owners.push_back(k);
     }
-
-    std::map<std::string, std::vector<FrozenGroup>> files;
-    for (auto& item : work) {
-        if (!item.done)
-            std::cout << fmt::format("{} {}: still missing after {} passes; the last additions are frozen untested\n",
-                                     short_name(item.cell), item.group.id(), refine_passes);
-        FrozenGroup frozen{item.group.id(), item.index_1, item.index_2, {}, {}};
-        for (std::size_t k = 0; k < item.last.size() && k < check_centres; ++k) {
-            frozen.checks.push_back(item.last[k].point);
-            frozen.check_ratios.push_back(item.last[k].ratio);
-        }
-        files[item.cell].push_back(frozen);
+    if (requests.empty())
+        return false;
+    run_arcs(pool, requests, "refine pass " + std::to_string(pass));
+    for (std::size_t n = 0; n < requests.size(); ++n) {
+        auto& item = work[owners[n]];
+        keep(item, requests[n]);
+        item.last = cell::test_centres(item.samples, item.index_1, item.index_2,
+                                       cell::centres(item.index_1, item.index_2));
+        int added = cell::add_misses(item.last, item.index_1, item.index_2);
+        std::cout << fmt::format("{} {}: pass {}, {} of {} centres missed, worst {:.2f} half bounds, index {}x{}\n",
+                                 short_name(item.cell), item.group.id(), pass, added, item.last.size(),
+                                 item.last.front().ratio, item.index_1.size(), item.index_2.size());
+        item.done = added == 0;
     }
+    return true;
+}
+
+FrozenGroup freeze(const Work& item)
+{
+    FrozenGroup frozen{item.group.id(), item.index_1, item.index_2, {}, {}, {}};
+    for (std::size_t k = 0; k < item.last.size() && k < check_centres; ++k) {
+        frozen.checks.push_back(item.last[k].point);
+        frozen.check_ratios.push_back(item.last[k].ratio);
+    }
+    return frozen;
+}
+
+void write_files(Outputs& outputs, const Config& config, const std::map<std::string, std::vector<FrozenGroup>>& files)
+{
     for (const auto& [cell, groups] : files)
         outputs.set(
             short_name(cell) + ".toml",
             frozen_index_text(cell, groups,
                               "generated by orvts refine " + config.file.generic_string() + " at " + config.anchor));
     outputs.commit();
+}
+
+void print_totals(const spice::Pool& pool, const std::string& command)
+{
     const auto& totals = pool.totals();
-    std::cout << fmt::format("refine: {} jobs, {} cached, {} points, {:.0f} s of ngspice\n", totals.jobs, totals.cached,
-                             totals.points, totals.seconds);
+    std::cout << fmt::format("{}: {} jobs, {} cached, {} points, {:.0f} s of ngspice\n", command, totals.jobs,
+                             totals.cached, totals.points, totals.seconds);
+}
+
+int refine_index(const Config& config, const Options& options)
+{
+    Outputs outputs(options.root / config.index, index_files(config));
+    Setup setup = load_setup(config);
+    spice::Pool pool(pool_options(options));
+    const auto contexts = anchor_contexts(config, setup);
+
+    std::vector<Work> work;
+    for (const auto& cell : config.cells)
+        for (const auto& group : setup.groups.at(cell))
+            work.push_back({cell, &contexts.at(cell), group, group.index_1, group.index_2, {}, {}, {}, false});
+    for (int pass = 1; pass <= refine_passes; ++pass)
+        if (!run_pass(pool, work, pass))
+            break;
+
+    // the points that the last pass added have no sample yet
+    std::vector<ArcRequest> requests;
+    std::vector<std::size_t> owners;
+    for (std::size_t k = 0; k < work.size(); ++k) {
+        const auto points = missing(frozen_points(freeze(work[k])), work[k].samples);
+        if (!points.empty()) {
+            requests.push_back(arc_request(work[k].context, work[k].group, points));
+            owners.push_back(k);
+        }
+    }
+    if (!requests.empty()) {
+        StepTimer timer("refine, the last additions");
+        run_arcs(pool, requests, "refine, the last additions");
+        for (std::size_t n = 0; n < requests.size(); ++n)
+            keep(work[owners[n]], requests[n]);
+    }
+
+    std::map<std::string, std::vector<FrozenGroup>> files;
+    for (const auto& item : work) {
+        if (!item.done)
+            std::cout << fmt::format("{} {}: still missing after {} passes; the last additions are frozen untested\n",
+                                     short_name(item.cell), item.group.id(), refine_passes);
+        auto frozen = freeze(item);
+        const auto plan = arc_request(item.context, item.group, {}).plan;
+        frozen.windows = anchor_windows(*item.context, plan, frozen_points(frozen), item.states);
+        files[item.cell].push_back(frozen);
+    }
+    write_files(outputs, config, files);
+    print_totals(pool, "refine");
     return 0;
+}
+
+int refine_windows(const Config& config, const Options& options)
+{
+    Outputs outputs(options.root / config.index, index_files(config));
+    Setup setup = load_setup(config);
+    spice::Pool pool(pool_options(options));
+    const auto contexts = anchor_contexts(config, setup);
+
+    std::map<std::string, std::vector<FrozenGroup>> files;
+    for (const auto& cell : config.cells) {
+        const auto file = options.root / config.index / (short_name(cell) + ".toml");
+        const auto frozen = read_frozen_index(file, Windows::ignored);
+        const auto& groups = setup.groups.at(cell);
+        if (frozen.size() != groups.size())
+            throw Error(fmt::format("{}: {} groups, where the kit gives {}", file.string(), frozen.size(),
+                                    groups.size()));
+        for (const auto& group : groups) {
+            const auto found = frozen.find(group.id());
+            if (found == frozen.end())
+                throw Error(file.string() + ": no group " + group.id());
+            files[cell].push_back(found->second);
+        }
+    }
+
+    // coarse runs of every frozen point, split into jobs as the study splits them
+    std::vector<ArcRequest> requests;
+    for (const auto& cell : config.cells)
+        for (std::size_t k = 0; k < files.at(cell).size(); ++k)
+            requests.push_back(
+                arc_request(&contexts.at(cell), setup.groups.at(cell)[k], frozen_points(files.at(cell)[k])));
+    {
+        StepTimer timer("windows at the anchor");
+        run_arcs(pool, requests, "windows at the anchor");
+    }
+    auto request = requests.begin();
+    for (const auto& cell : config.cells)
+        for (auto& frozen : files.at(cell)) {
+            frozen.windows = anchor_windows(*request->context, request->plan, request->plan.points, request->states);
+            ++request;
+        }
+    write_files(outputs, config, files);
+    print_totals(pool, "refine --windows");
+    return 0;
+}
+
+}
+
+int refine_study(const Config& config, const Options& options, bool windows_only)
+{
+    return windows_only ? refine_windows(config, options) : refine_index(config, options);
 }
 
 }

@@ -37,7 +37,8 @@ cell::Context make_context(const Setup& setup, const std::string& cell, const st
 bool agrees(double value, double second, double relative, double absolute);
 
 int run_study(const Config& config, const Options& options);
-int refine_study(const Config& config, const Options& options);
+// windows_only keeps every frozen index and check and makes the windows at the anchor again
+int refine_study(const Config& config, const Options& options, bool windows_only = false);
 // the flavours and geometries that drive a single-stage group's output up and down, as orvts kit prints them
 std::string drive_summary(const kit::CellNetlist& netlist, const cell::TimingGroup& group);
 int report_kit(const Config& config);

@@ -3,9 +3,16 @@
 #include <algorithm>
 #include <fmt/format.h>
 
+#include "common/error.h"
 #include "study/steps.h"
 
 namespace orvts::study {
+
+namespace {
+
+constexpr double nano = 1e-9;
+
+}
 
 ArcRequest arc_request(const cell::Context* context, const cell::TimingGroup& group,
                        std::vector<cell::GridPoint> points, int steps, int window_steps)
@@ -16,6 +23,22 @@ ArcRequest arc_request(const cell::Context* context, const cell::TimingGroup& gr
     request.plan.points = std::move(points);
     request.plan.steps = steps;
     request.plan.window_steps = window_steps;
+    return request;
+}
+
+ArcRequest anchor_request(const cell::Context* context, const cell::TimingGroup& group, const FrozenGroup& frozen)
+{
+    const auto points = frozen_points(frozen);
+    if (frozen.windows.size() != points.size())
+        throw Error(fmt::format("{} {}: {} windows for {} points of the frozen index", context->cell.name, group.id(),
+                                frozen.windows.size(), points.size()));
+    auto request = arc_request(context, group, points);
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const auto& window = frozen.windows[k];
+        const cell::PointSize size{{window.first.stop * nano, window.first.step * nano},
+                                   {window.second.stop * nano, window.second.step * nano}};
+        request.plan.sizes[points[k]].assign(group.states.size(), size);
+    }
     return request;
 }
 

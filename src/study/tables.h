@@ -5,6 +5,7 @@
 
 #include "cell/characterise.h"
 #include "spice/pool.h"
+#include "study/frozen_index.h"
 
 namespace orvts::study {
 
@@ -27,6 +28,10 @@ constexpr int normal_window_steps = 1000;  // time points over the measured tran
 ArcRequest arc_request(const cell::Context* context, const cell::TimingGroup& group,
                        std::vector<cell::GridPoint> points, int steps = normal_steps,
                        int window_steps = normal_window_steps);
+
+// A request for every point of a frozen group at the anchor, each side state sized by the point's window, so
+// that it runs without a coarse transient unless the window proves short.
+ArcRequest anchor_request(const cell::Context* context, const cell::TimingGroup& group, const FrozenGroup& frozen);
 
 // the wanted points that have no sample yet, each once
 std::vector<cell::GridPoint> missing(const std::vector<cell::GridPoint>& wanted, const cell::Samples& have);

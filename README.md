@@ -39,7 +39,8 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all
 |---|---|
 | `orvts run CONFIG -j N` | extracts the device parameters, characterises the cells at every condition and writes Liberty and reports |
 | `orvts devices CONFIG` | extracts the device parameters alone |
-| `orvts refine CONFIG` | refines each timing group's index at the anchor and rewrites the committed files under `index/` |
+| `orvts refine CONFIG` | refines each timing group's index at the anchor, sizes the window of each of its points there and rewrites the committed files under `index/` |
+| `orvts refine CONFIG --windows` | keeps the committed indexes and check centres and makes only their windows at the anchor again |
 | `orvts ledger CONFIG` | compares the run's unadmitted arcs with the rows of `signoff/pending`, and fails on any difference |
 | `orvts ledger CONFIG --update` | rewrites the ledger's rows of `signoff/pending` from the run |
 | `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, with the flavour and geometry that drive each single-stage group's output up and down, and simulates nothing |
