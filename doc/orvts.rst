@@ -184,7 +184,7 @@ Index refinement
 
 ``orvts refine`` starts each timing group at the kit's 7 by 7 index at the anchor and simulates the centre of every cell of the grid. A centre that bilinear interpolation misses by more than half the arc bound, 2.5% of the value or 1 ps whichever is larger, adds its slew to ``index_1`` and its load to ``index_2``. The test is repeated on the new index for at most three passes. The result is written to ``index/<cell>.toml`` as a generated file, with the centres of the two intervals of largest anchor miss as the group's checks.
 
-``orvts refine`` rewrites the committed files under ``index/``. Before anything is simulated, ``orvts run`` reads the frozen index of every cell of the study and stops, naming each index at fault, where one is missing, cannot be read or has no group for one of the cell's timing groups. ``orvts kit`` prints each cell's index file, or what is wrong with it, and does not fail on it. ``orvts run`` simulates the frozen index at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. The full refinement is run outside CI, and its files are committed.
+``orvts refine`` rewrites the committed files under ``index/``. Before anything is simulated, ``orvts run`` reads the frozen index of every cell of the study and stops, naming each index at fault, where one is missing, cannot be read or has no group for one of the cell's timing groups. ``orvts kit`` prints each cell's index file, or what is wrong with it, and does not fail on it. ``orvts run`` simulates the frozen index at every condition, the anchor included, together with the two check centres. A check centre that misses by more than half the bound at a condition adds its slew and load to that condition's index, and the new points are simulated. One that misses at the anchor adds its slew and load to the index of every condition, so that each condition simulates the whole of the anchor's index. The full refinement is run outside CI, and its files are committed.
 
 Each ``[[group]]`` of a frozen index holds the keys below.
 
@@ -343,7 +343,7 @@ A transition table carries no threshold term, which moves the output's crossing 
 Comparison and admission
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A method's tables at a condition use the anchor's index, which is the frozen index with the slew and load of each check centre that missed at the anchor. Every condition simulates the frozen index and the check centres, and a condition adds the slews and loads of its own misses, so the two grids differ wherever a centre misses at one of them only. Each of the condition's direct points is compared in all four tables. At a grid point the prediction is the table's entry. At a point off the method's grid, a check centre or a point that the condition's check added, it is the bilinear value of the method's table, as a timer reads the library. The error is the prediction less the direct value, and the allowance is the larger of 5% of the direct value's magnitude and 2 ps. A grid entry of the method's table that the condition did not simulate, on a slew or load that the anchor added alone, is not compared. An arc is admitted when every compared grid entry lies within half its allowance and every other point within the whole of it. The worst entry of an arc is the one farthest past its limit, as a share of the limit.
+A method's tables at a condition use the anchor's index, which is the frozen index with the slew and load of each check centre that missed at the anchor. Every condition simulates that index and the check centres, and adds the slews and loads of its own misses, so the condition's grid holds the anchor's and is finer where a centre missed at the condition alone. Each of the condition's direct points is compared in all four tables. At a grid point the prediction is the table's entry. At a point off the method's grid, a check centre or a point that the condition's check added, it is the bilinear value of the method's table, as a timer reads the library. The error is the prediction less the direct value, and the allowance is the larger of 5% of the direct value's magnitude and 2 ps. A grid entry of the method's table that the condition did not simulate would not be compared, but the check-centre step leaves none. An arc is admitted when every compared grid entry lies within half its allowance and every other point within the whole of it. The worst entry of an arc is the one farthest past its limit, as a share of the limit.
 
 ``liberty/alpha/<condition>.lib`` and ``liberty/square/<condition>.lib`` hold the admitted arcs only, with the predicted delay and transition tables. Their pin capacitances, leakage and internal power are the direct ones of the condition. A cell with no admitted arc is left out, and a library may hold no cell.
 

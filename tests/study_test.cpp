@@ -16,6 +16,7 @@
 #include "kit/liberty_reader.h"
 #include "liberty/parser.h"
 #include "spice/deck.h"
+#include "study/direct.h"
 #include "study/config.h"
 #include "study/library.h"
 #include "study/run.h"
@@ -636,4 +637,31 @@ TEST(StudyPending, ListedRowWithoutFiguresFails)
         cin_misses(), {{"fa_1/CIN", "CIN is 14% and 13% below its small-signal capacitance"}}, problems));
     EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN gives no figures, and the run expects: " + cin_figures))
         << problems;
+}
+
+// the index of a group at a condition
+
+TEST(StudyCentres, CentreThatMissedAtTheAnchorJoinsEveryConditionsIndex)
+{
+    study::FrozenGroup fixed;
+    fixed.id = "Y_A_neg";
+    fixed.index_1 = {0.01, 0.1, 1.5};
+    fixed.index_2 = {0.0005, 0.005, 0.05};
+    const auto miss = [](double slew, double load, double ratio) {
+        cell::CentreMiss centre;
+        centre.point = {slew, load};
+        centre.ratio = ratio;
+        return centre;
+    };
+    const std::vector<cell::CentreMiss> own{miss(0.05, 0.002, 1.0001), miss(0.8, 0.03, 1.0)};
+    const std::vector<cell::CentreMiss> at_anchor{miss(0.3, 0.02, 1.5), miss(0.7, 0.01, 0.9)};
+
+    const auto [index_1, index_2] = study::condition_index(fixed, own, at_anchor);
+    EXPECT_EQ(index_1, (std::vector<double>{0.01, 0.05, 0.1, 0.3, 1.5}));
+    EXPECT_EQ(index_2, (std::vector<double>{0.0005, 0.002, 0.005, 0.02, 0.05}));
+
+    const auto anchor = study::condition_index(fixed, at_anchor, {});
+    EXPECT_EQ(anchor.first, (std::vector<double>{0.01, 0.1, 0.3, 1.5}));
+    EXPECT_EQ(anchor.second, (std::vector<double>{0.0005, 0.005, 0.02, 0.05}));
+    EXPECT_EQ(study::condition_index(fixed, {}, {}).first, fixed.index_1);
 }

@@ -139,45 +139,76 @@ std::vector<ArcRequest> run_tables(const Config& config, const Setup& setup, con
     return requests;
 }
 
+}
+
+std::pair<std::vector<double>, std::vector<double>> condition_index(const FrozenGroup& fixed,
+                                                                    const std::vector<cell::CentreMiss>& own,
+                                                                    const std::vector<cell::CentreMiss>& at_anchor)
+{
+    auto index_1 = fixed.index_1;
+    auto index_2 = fixed.index_2;
+    cell::add_misses(own, index_1, index_2);
+    cell::add_misses(at_anchor, index_1, index_2);
+    return {index_1, index_2};
+}
+
+namespace {
+
 // Tests the request's check centres, keeps its condition's index and the report rows, and returns the grid
-// points that a miss added.
-std::vector<GridPoint> test_checks(const ArcRequest& request, const FrozenGroup& fixed, DirectRun& run)
+// points that the index gained and the condition has not simulated.
+std::vector<GridPoint> test_checks(const ArcRequest& request, const FrozenGroup& fixed,
+                                   const std::vector<cell::CentreMiss>& at_anchor, std::vector<cell::CentreMiss>& own,
+                                   DirectRun& run)
 {
     const auto& group = request.plan.group;
     const auto& condition = request.context->condition.name;
     const auto& cell = request.context->cell.name;
-    auto index_1 = fixed.index_1;
-    auto index_2 = fixed.index_2;
-    auto misses = cell::test_centres(request.samples, index_1, index_2, fixed.checks);
-    const int added = cell::add_misses(misses, index_1, index_2);
-    for (const auto& miss : misses)
+    own = cell::test_centres(request.samples, fixed.index_1, fixed.index_2, fixed.checks);
+    const auto row = [&](const cell::CentreMiss& miss, const char* result) {
         run.centre_rows.push_back(fmt::format("| {} | {} | {} | {:g} | {:g} | {:.2f} | {} |", condition,
                                               short_name(cell), group.id(), miss.point.first, miss.point.second,
-                                              miss.ratio, miss.ratio > 1 ? "added" : "held"));
+                                              miss.ratio, result));
+    };
+    for (const auto& miss : own)
+        row(miss, miss.ratio > 1 ? "added" : "held");
+    for (const auto& miss : at_anchor)
+        if (miss.ratio > 1)
+            row(miss, "added at the anchor");
+
+    const auto [index_1, index_2] = condition_index(fixed, own, at_anchor);
     auto& result = run.results[condition][cell];
     result.index_1[group.id()] = index_1;
     result.index_2[group.id()] = index_2;
-    if (!added)
-        return {};
     return missing(cell::grid_points(index_1, index_2), request.samples);
 }
 
-// a centre that misses at a condition adds its slew and load to that condition's index
-void run_check_centres(spice::Pool& pool, const FrozenIndexes& frozen, std::vector<ArcRequest>& requests,
-                       DirectRun& run)
+// A centre that misses at a condition adds its slew and load to that condition's index. One that misses at the
+// anchor adds them at every condition, so that each entry of a prediction on the anchor's index has its direct
+// value.
+void run_check_centres(spice::Pool& pool, const Config& config, const FrozenIndexes& frozen,
+                       std::vector<ArcRequest>& requests, DirectRun& run)
 {
     StepTimer timer("check centres");
+    std::map<std::pair<std::string, std::string>, std::vector<cell::CentreMiss>> anchor_misses;  // (cell, group)
     std::vector<ArcRequest> additions;
     std::vector<std::size_t> owners;
-    for (std::size_t k = 0; k < requests.size(); ++k) {
-        const auto& request = requests[k];
-        const auto& fixed = frozen.at(request.context->cell.name).at(request.plan.group.id());
-        auto added = test_checks(request, fixed, run);
-        if (!added.empty()) {
-            additions.push_back(arc_request(request.context, request.plan.group, std::move(added)));
-            owners.push_back(k);
+    for (bool anchor : {true, false})
+        for (std::size_t k = 0; k < requests.size(); ++k) {
+            const auto& request = requests[k];
+            if ((request.context->condition.name == config.anchor) != anchor)
+                continue;
+            const std::pair<std::string, std::string> key{request.context->cell.name, request.plan.group.id()};
+            const auto& fixed = frozen.at(key.first).at(key.second);
+            std::vector<cell::CentreMiss> own;
+            auto added = test_checks(request, fixed, anchor ? std::vector<cell::CentreMiss>{} : anchor_misses[key],
+                                     own, run);
+            if (anchor)
+                anchor_misses[key] = own;
+            if (!added.empty()) {
+                additions.push_back(arc_request(request.context, request.plan.group, std::move(added)));
+                owners.push_back(k);
+            }
         }
-    }
     if (!additions.empty())
         run_arcs(pool, additions, "added points");
     for (std::size_t n = 0; n < additions.size(); ++n) {
@@ -413,7 +444,7 @@ DirectRun characterise(const Config& config, const Options& options, const Setup
     DirectRun run;
     run_leakage(pool, contexts, run);
     auto requests = run_tables(config, setup, devices, frozen, contexts, pool);
-    run_check_centres(pool, frozen, requests, run);
+    run_check_centres(pool, config, frozen, requests, run);
     run_pin_capacitance(pool, setup, contexts, run);
     run_input_power(pool, setup, contexts, run);
     run_second_simulations(config, options, setup, contexts, pool, run);

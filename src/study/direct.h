@@ -5,7 +5,9 @@
 #include <utility>
 #include <vector>
 
+#include "cell/refine.h"
 #include "study/devices.h"
+#include "study/frozen_index.h"
 #include "study/library.h"
 #include "study/run.h"
 
@@ -23,6 +25,12 @@ struct DirectRun {
     std::string second_problems;  // second simulations that disagree with signoff/pending, empty where none do
     std::map<std::pair<std::string, std::string>, TableCost> costs;  // (cell, condition), of the tables
 };
+
+// The index of a group at a condition: the frozen one with the slews and loads of the centres that missed there,
+// and of those that missed at the anchor.
+std::pair<std::vector<double>, std::vector<double>> condition_index(const FrozenGroup& fixed,
+                                                                    const std::vector<cell::CentreMiss>& own,
+                                                                    const std::vector<cell::CentreMiss>& at_anchor);
 
 // Leakage and truth table, tables on the frozen index with the check centres, pin capacitance, input power
 // and the second simulations at the anchor, for every cell at every condition of the study.
