@@ -6,10 +6,10 @@ Each file here was written by a program of this project and is committed as that
 |---|---|---|
 | `direct_ci.md` | `orvts run config/ci.toml` | the two-core CI run (`taskset -c 0,1 bash .ci/run` in a clean clone) of commit fa78cf0 |
 | `predictions_ci.md` | `orvts run config/ci.toml` | the same run |
-| `liberty/direct_tt_1v80_27c.lib` | `orvts run config/ci.toml` | the same run, all six cells at tt_1v80_27c |
+| `liberty/direct_tt_1v80_27c.lib` | `orvts run config/ci.toml` | a run of commit e46116b at seven jobs, all six cells at tt_1v80_27c |
 | `devices.md` | `orvts run config/ci.toml` | the same run |
 
-`signoff run signoff/direct.toml` in that run ended SIGNOFF PASS, with the committed Liberty sample equal to the one just built. The tables are those of the CI run of commit 6f63e37, since no deck of the tables has changed, and so are the figures below. It gave kit medians of 16.37% at tt_1v80_27c and 12.74% at ff_1v95_n40c. The kit ships no table at ss_1v62_125c. Of the 576 delay and slew items that it simulated, the largest error against its allowance was the CIN to SUM rise delay of fa_1 (negative-unate group) at ff_1v95_n40c, 9.15 ps (3.3%) above ngspice on 276.8 ps, two thirds of the 13.8 ps allowed. The largest error in picoseconds was 28.3 ps (1.4%) on the B to SUM rise delay of fa_1 at ss_1v62_125c and 155.7 fF. Of the 48 energy items, every one passed. The output pins' rise plus fall energy lay within a factor of 1.19 of signoff's own runs (fa_1 COUT at tt_1v80_27c, 27.92 fJ against 33.15 fJ). The input pins' energies are below 1 fJ, and three of them (a21oi_1 A1 and A2 at ss_1v62_125c, A2 at ff_1v95_n40c) have the other sign from signoff's runs, which signoff passes as a rough comparison. Signoff measures them in another state of the other inputs, as the reference manual explains under Internal power.
+`signoff run signoff/direct.toml` in that run ended SIGNOFF PASS, with the Liberty sample then committed equal to the one it built. The sample now committed is from the run of commit e46116b, in which the anchor's points were sized from the windows of the frozen index instead of a coarse transient each. Each of the 38,708 delay and transition entries of its three libraries lies within 0.51% or 0.083 ps of the two-core CI run of commit 4e9cebf, and `signoff run signoff/direct.toml` on that run passed 730 of 730 arcs. The tables are those of the CI run of commit 6f63e37, since no deck of the tables has changed, and so are the figures below. It gave kit medians of 16.37% at tt_1v80_27c and 12.74% at ff_1v95_n40c. The kit ships no table at ss_1v62_125c. Of the 576 delay and slew items that it simulated, the largest error against its allowance was the CIN to SUM rise delay of fa_1 (negative-unate group) at ff_1v95_n40c, 9.15 ps (3.3%) above ngspice on 276.8 ps, two thirds of the 13.8 ps allowed. The largest error in picoseconds was 28.3 ps (1.4%) on the B to SUM rise delay of fa_1 at ss_1v62_125c and 155.7 fF. Of the 48 energy items, every one passed. The output pins' rise plus fall energy lay within a factor of 1.19 of signoff's own runs (fa_1 COUT at tt_1v80_27c, 27.92 fJ against 33.15 fJ). The input pins' energies are below 1 fJ, and three of them (a21oi_1 A1 and A2 at ss_1v62_125c, A2 at ff_1v95_n40c) have the other sign from signoff's runs, which signoff passes as a rough comparison. Signoff measures them in another state of the other inputs, as the reference manual explains under Internal power.
 
 `signoff run signoff/alpha.toml` and `signoff run signoff/square.toml` ended SIGNOFF OPEN. Neither method admitted an arc, so both method libraries of each hold no cell, and the checks that cannot judge an empty library stand open as `tool:` rows beside the ledger's rows. The fault `hvt_as_svt.patch` was caught there: with it, both hand calculations of `tests/predict_test.cpp` failed and `orvts ledger` found only rows of arcs that pfet_01v8_hvt drives differing from the run, while the clean copy passed both. `orvts ledger` found its 120 rows equal to the run, 60 of them for arcs through more than one stage.
 
