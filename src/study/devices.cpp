@@ -34,6 +34,22 @@ std::size_t process_index(const std::string& process)
     throw Error("no process corner " + process + " in the study grid");
 }
 
+// the places in the device data of the grid corners and temperatures and of the Lab 1 curve
+struct GridPlaces {
+    std::size_t tt, ss, ff, cold, hot, anchor, lab_point;
+};
+
+GridPlaces grid_places(const DeviceData& data)
+{
+    return {process_index("tt"),
+            process_index("ss"),
+            process_index("ff"),
+            data.temperature_index(cold),
+            data.temperature_index(hot),
+            data.temperature_index(anchor_temperature),
+            device::bias_point(device::lab_bias)};
+}
+
 std::size_t find_device(const std::vector<Device>& devices, const std::string& flavour, double w, double l)
 {
     for (std::size_t d = 0; d < devices.size(); ++d)
@@ -152,10 +168,8 @@ std::string checks_section(DeviceData& data, const std::vector<CornerFigures>& c
 {
     const auto& devices = data.devices;
     const auto& rows = data.playback;
-    const std::size_t tt = process_index("tt");
-    const std::size_t t_cold = data.temperature_index(cold);
-    const std::size_t t_hot = data.temperature_index(hot);
-    const std::size_t lab_point = device::bias_point(device::lab_bias);
+    const auto grid = grid_places(data);
+    const std::size_t tt = grid.tt, t_cold = grid.cold, t_hot = grid.hot, lab_point = grid.lab_point;
 
     std::string report = "## Checks\n\n| check | figure | limit | result |\n|---|---|---|---|\n";
     {
@@ -258,13 +272,9 @@ std::string corners_section(const std::vector<CornerFigures>& corners)
 std::string lab_section(const DeviceData& data)
 {
     const auto& devices = data.devices;
-    const std::size_t tt = process_index("tt");
-    const std::size_t ss = process_index("ss");
-    const std::size_t ff = process_index("ff");
-    const std::size_t t_cold = data.temperature_index(cold);
-    const std::size_t t_hot = data.temperature_index(hot);
-    const std::size_t t_anchor = data.temperature_index(anchor_temperature);
-    const std::size_t lab_point = device::bias_point(device::lab_bias);
+    const auto grid = grid_places(data);
+    const std::size_t tt = grid.tt, ss = grid.ss, ff = grid.ff, t_cold = grid.cold, t_hot = grid.hot,
+                      t_anchor = grid.anchor, lab_point = grid.lab_point;
 
     std::string report;
     const auto nmos = find_device(devices, "nfet_01v8", 5, 0.5);
@@ -354,10 +364,8 @@ std::string lab_section(const DeviceData& data)
 std::string reference_section(const DeviceData& data)
 {
     const auto& devices = data.devices;
-    const std::size_t tt = process_index("tt");
-    const std::size_t ss = process_index("ss");
-    const std::size_t ff = process_index("ff");
-    const std::size_t t_anchor = data.temperature_index(anchor_temperature);
+    const auto grid = grid_places(data);
+    const std::size_t tt = grid.tt, ss = grid.ss, ff = grid.ff, t_anchor = grid.anchor;
 
     std::string report;
     const auto curve_at = [&](std::size_t p, std::size_t d, double bias) -> const Curve& {
@@ -643,13 +651,9 @@ bool vth_spread_holds(double cold_vth, double hot_vth)
 
 CornerFigures corner_figures(const DeviceData& data, std::size_t d)
 {
-    const std::size_t tt = process_index("tt");
-    const std::size_t ss = process_index("ss");
-    const std::size_t ff = process_index("ff");
-    const std::size_t t_cold = data.temperature_index(cold);
-    const std::size_t t_hot = data.temperature_index(hot);
-    const std::size_t t_anchor = data.temperature_index(anchor_temperature);
-    const std::size_t lab_point = device::bias_point(device::lab_bias);
+    const auto grid = grid_places(data);
+    const std::size_t tt = grid.tt, ss = grid.ss, ff = grid.ff, t_cold = grid.cold, t_hot = grid.hot,
+                      t_anchor = grid.anchor, lab_point = grid.lab_point;
     const auto curve = [&](std::size_t p, std::size_t t) -> const Curve& {
         return data.curves.at(p).at(t).at(lab_point).at(d);
     };
