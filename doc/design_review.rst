@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 were found when the changed plan was reviewed again as a whole, and the releases after that review answer them.
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them.
 
 .. list-table::
    :header-rows: 1
