@@ -2,7 +2,7 @@
 
 orvts asks whether the NLDM delay and slew tables of a standard cell at a supply, temperature and process corner that was never characterised can be predicted from a few device parameters, and measures every prediction against direct characterisation at the same condition. It covers the sky130 1.8 V devices and six sky130_fd_sc_hd cells (a21oi_1, mux2i_2, fa_1, xnor2_1, nor3_4 and clkinv_8) over tt, ss and ff, 1.62, 1.80 and 1.95 V, and -40, 27 and 125 C. Every number it writes comes from its own ngspice runs. The shipped Liberty of the kit is read for its header, index grids, pin functions, cell areas, footprints and pg_pin names only.
 
-This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. What is not built yet is listed in `signoff/pending`.
+This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. A condition off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, is characterised and predicted the same way. What is not built yet is listed in `signoff/pending`.
 
 ## Can the tables be predicted?
 
@@ -65,7 +65,7 @@ The committed reports of a CI run are in `reports/`, with `reports/README.md` na
 
 ## Choosing cells and conditions
 
-A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. A condition may also lie off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, and the device step then also runs at its own supply and temperature. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
+A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. For a condition off the grid the device step also runs at the condition's own supply and temperature. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
 
 ## Cache
 
