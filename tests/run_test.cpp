@@ -101,7 +101,7 @@ TEST(StudyOffGrid, KitNamesTheDeviceDecksThatTheConditionAdds)
 TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
 {
     const auto config = study::read_config(study_cases / "off_grid.toml");
-    const auto setup = study::load_setup(config);
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
     Scratch scratch;
     study::Options options;
     options.root = ORVTS_SOURCE_DIR;

@@ -68,7 +68,7 @@ TEST(StudyIndex, IndexWithoutOneGroupFailsAndOneWithEveryGroupPasses)
     EXPECT_FALSE(has(message, "Y_A2_neg")) << message;
     EXPECT_FALSE(fs::exists(scratch.path / "build"));
 
-    const auto setup = study::load_setup(config);
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
     place_index(scratch.path, source_dir / "index/a21oi_1.toml", "a21oi_1");
     EXPECT_NO_THROW(study::check_frozen_indexes(config, scratch.path, setup));
 }
@@ -78,7 +78,7 @@ TEST(StudyIndex, GarbledAndMissingIndexesAreNamedTogether)
     Scratch scratch;
     place_index(scratch.path, cases / "study/garbled_index.toml", "clkinv_8");
     const auto config = study::read_config(cases / "study/index_missing.toml");
-    const auto setup = study::load_setup(config);
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
 
     const auto message = error_of([&] { study::check_frozen_indexes(config, scratch.path, setup); });
     EXPECT_TRUE(has(message, "clkinv_8.toml: group Y_A_neg index_1 does not increase; ")) << message;
@@ -104,9 +104,9 @@ TEST(StudyKit, PrintsEachCellsFrozenIndexOrWhatKeepsItFromServing)
 
 TEST(StudyConfig, UnknownCellAndKitNameTheirLines)
 {
-    const auto cell = error_of([] { study::load_setup(study::read_config(cases / "study/unknown_cell.toml")); });
+    const auto cell = error_of([] { study::load_setup(study::read_config(cases / "study/unknown_cell.toml"), std::filesystem::current_path()); });
     EXPECT_TRUE(has(cell, "unknown_cell.toml:6: study.cells names sky130_fd_sc_hd__nand9_1,")) << cell;
-    const auto kit = error_of([] { study::load_setup(study::read_config(cases / "study/nokit.toml")); });
+    const auto kit = error_of([] { study::load_setup(study::read_config(cases / "study/nokit.toml"), std::filesystem::current_path()); });
     EXPECT_TRUE(has(kit, "nokit.toml:3: study.kit names nokit, which is not installed")) << kit;
 }
 

@@ -78,7 +78,7 @@ ClkinvKit clkinv_at_anchor()
 {
     spice::set_project_root(source_dir);
     const auto config = study::read_config(source_dir / "config/ci.toml");
-    const auto setup = study::load_setup(config);
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
     return {study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c"),
             setup.groups.at("sky130_fd_sc_hd__clkinv_8").front()};
 }

@@ -223,7 +223,7 @@ TEST(StudyWindows, AnchorRequestFromAnIndexRunsTheSizedDeck)
 {
     spice::set_project_root(source_dir);
     const auto config = study::read_config(source_dir / "config/ci.toml");
-    const auto setup = study::load_setup(config);
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
     const auto context = study::make_context(setup, "sky130_fd_sc_hd__clkinv_8", "tt_1v80_27c");
     const auto& group = setup.groups.at("sky130_fd_sc_hd__clkinv_8").front();
     const auto frozen = two_by_two();
@@ -253,7 +253,7 @@ TEST(StudyWindows, CommittedIndexesWriteBackTheSame)
 {
     spice::set_project_root(source_dir);
     const auto config = study::read_config(source_dir / "config/ci.toml");
-    const auto setup = study::load_setup(config);
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
     for (const auto& cell : config.cells) {
         const auto file = source_dir / "index" / (study::short_name(cell) + ".toml");
         const auto read = study::read_frozen_index(file);

@@ -834,4 +834,33 @@ double read_pin_cap_ac(const spice::Result& result, double vdd, int intervals)
     return charge / vdd / pico;
 }
 
+spice::Job output_cap_ac_job(const Context& context, const std::string& output,
+                             const std::map<std::string, bool>& levels)
+{
+    const double vdd = context.condition.vdd;
+    std::string sources;
+    for (const auto& pin : input_pins(context.cell)) {
+        const auto found = levels.find(pin);
+        if (found == levels.end())
+            throw Error(context.cell.name + " output capacitance: no level for " + pin);
+        sources += source_name(pin) + " " + pin + " 0 dc " + level(found->second, vdd) + "\n";
+    }
+    spice::Job job;
+    job.expect.points.push_back({std::nullopt, std::nullopt, output + " at half the supply", {"capacitance"}});
+    auto values = common_values(context);
+    values["input_sources"] = sources;
+    values["output"] = output;
+    values["bias"] = spice_number(vdd / 2);
+    complete(job, context, "output_cap_ac.sp", values, "output_cap_ac_" + output);
+    return job;
+}
+
+double read_output_cap_ac(const spice::Result& result)
+{
+    if (result.points.size() != 1)
+        throw Error("output capacitance: the run holds " + std::to_string(result.points.size())
+                    + " points, and the plan 1");
+    return result.points.front().value("capacitance") / pico;
+}
+
 }

@@ -168,6 +168,12 @@ EdgeEnergies read_input_edges(const spice::Result& result, const Context& contex
 spice::Job pin_cap_ac_job(const Context& context, const PinCapPlan& plan, int intervals);
 double read_pin_cap_ac(const spice::Result& result, double vdd, int intervals);
 
+// The small-signal capacitance of an output held at half the supply, the inputs at the given levels (pF). The
+// conducting side adds only a real part, so the imaginary part is the output's capacitance to the AC ground.
+spice::Job output_cap_ac_job(const Context& context, const std::string& output,
+                             const std::map<std::string, bool>& levels);
+double read_output_cap_ac(const spice::Result& result);
+
 // netlist text helpers shared by the decks
 std::string spice_number(double value);
 std::string cell_connections(const kit::CellNetlist& netlist);

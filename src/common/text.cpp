@@ -78,4 +78,15 @@ std::string read_whole_file(const std::filesystem::path& file)
     return text.str();
 }
 
+void write_whole_file(const std::filesystem::path& file, const std::string& text)
+{
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    if (!out)
+        throw Error("cannot create " + file.string());
+    out << text;
+    out.close();
+    if (!out)
+        throw Error("cannot write " + file.string());
+}
+
 }

@@ -24,4 +24,7 @@ double field_number(const std::string& field, const std::string& where);
 // the whole file as it is on disk; a file that cannot be opened or read throws, naming it
 std::string read_whole_file(const std::filesystem::path& file);
 
+// replaces the file's contents; a file that cannot be created or written throws, naming it
+void write_whole_file(const std::filesystem::path& file, const std::string& text);
+
 }

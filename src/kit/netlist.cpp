@@ -106,6 +106,7 @@ public:
 
         bool open = false;
         bool closed = false;
+        std::set<std::string> names;
         for (const auto& line : join_continuations(text)) {
             const auto words = split(line.text);
             const std::string word = lower(words[0]);
@@ -130,10 +131,15 @@ public:
             } else {
                 if (!open)
                     fail(line.number, "device line outside .subckt: " + line.text);
-                cell.devices.push_back(parse_device(line, words));
-                for (std::size_t i = 0; i + 1 < cell.devices.size(); ++i)
-                    if (cell.devices[i].name == cell.devices.back().name)
-                        fail(line.number, "device " + cell.devices.back().name + " appears twice");
+                const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
+                if (kind == 'x')
+                    cell.devices.push_back(parse_device(line, words));
+                else if (kind == 'c')
+                    cell.capacitors.push_back(parse_capacitor(line, words));
+                else
+                    fail(line.number, "a line of an unknown form, neither a device nor a capacitor: " + line.text);
+                if (!names.insert(lower(words[0])).second)
+                    fail(line.number, "element " + words[0] + " appears twice");
             }
         }
         if (!open)
@@ -173,11 +179,9 @@ private:
 
     Device parse_device(const LogicalLine& line, const std::vector<std::string>& words) const
     {
-        if (words.size() != 8)
+        if (words.size() < 8)
             fail(line.number, "expected 'X<name> drain gate source bulk model w= l=', got "
                                   + std::to_string(words.size()) + " fields: " + line.text);
-        if (words[0][0] != 'X' && words[0][0] != 'x')
-            fail(line.number, "not a subcircuit instance: " + words[0]);
 
         Device device;
         device.name = words[0];
@@ -197,25 +201,38 @@ private:
             fail(line.number, "model " + device.model + " is not a MOSFET");
 
         // The kit writes its cells for '.option scale=1e-6', so w=650000u is 0.65 and the number is already in um.
-        bool has_w = false;
-        bool has_l = false;
-        for (std::size_t i = 6; i < 8; ++i) {
+        // Magic writes w=0.65 for the same scale, and its diffusion areas and perimeters are read only to be checked.
+        std::map<std::string, double> values;
+        for (std::size_t i = 6; i < words.size(); ++i) {
             const auto equals = words[i].find('=');
             const std::string key = lower(words[i].substr(0, equals));
             double value = 0;
-            if (equals == std::string::npos || !parse_spice_number(words[i].substr(equals + 1), value) || value <= 0)
+            if (equals == std::string::npos || !parse_spice_number(words[i].substr(equals + 1), value))
                 fail(line.number, "cannot read '" + words[i] + "'");
-            if (key == "w" && !has_w) {
-                device.w_um = value;
-                has_w = true;
-            } else if (key == "l" && !has_l) {
-                device.l_um = value;
-                has_l = true;
-            } else {
-                fail(line.number, "expected w= and l=, got '" + words[i] + "'");
-            }
+            const bool geometry = key == "w" || key == "l";
+            if (!geometry && key != "ad" && key != "pd" && key != "as" && key != "ps")
+                fail(line.number, "expected w=, l= and at most ad=, pd=, as=, ps=, got '" + words[i] + "'");
+            if ((geometry && value <= 0) || value < 0)
+                fail(line.number, "cannot read '" + words[i] + "'");
+            if (!values.emplace(key, value).second)
+                fail(line.number, key + "= given twice");
         }
+        if (!values.count("w") || !values.count("l"))
+            fail(line.number, "expected w= and l= on " + device.name);
+        device.w_um = values.at("w");
+        device.l_um = values.at("l");
         return device;
+    }
+
+    Capacitor parse_capacitor(const LogicalLine& line, const std::vector<std::string>& words) const
+    {
+        if (words.size() != 4)
+            fail(line.number, "expected 'C<name> net net value', got " + std::to_string(words.size()) + " fields: "
+                                  + line.text);
+        Capacitor capacitor{words[0], words[1], words[2], 0};
+        if (!parse_spice_number(words[3], capacitor.farads) || capacitor.farads < 0)
+            fail(line.number, "cannot read the capacitance '" + words[3] + "'");
+        return capacitor;
     }
 
     static std::vector<Stage> find_stages(const CellNetlist& cell)
@@ -296,6 +313,15 @@ std::map<std::string, std::set<std::pair<double, double>>> CellNetlist::geometri
     return sizes;
 }
 
+double CellNetlist::capacitance_on(const std::string& net) const
+{
+    double farads = 0;
+    for (const auto& capacitor : capacitors)
+        if ((capacitor.first == net) != (capacitor.second == net))
+            farads += capacitor.farads;
+    return farads;
+}
+
 const Stage& CellNetlist::stage_driving(const std::string& net) const
 {
     for (const auto& stage : stages)
@@ -347,6 +373,16 @@ std::map<std::string, CellNetlist> read_netlists(const fs::path& spice_file, con
     if (!missing.empty())
         throw Error(spice_file.string() + ": cells not found:" + missing);
     return found;
+}
+
+CellNetlist read_extracted_netlist(const fs::path& spice_file, const std::string& cell)
+{
+    if (!fs::is_regular_file(spice_file))
+        throw Error(spice_file.string() + ": no such netlist");
+    auto netlist = SubcktParser(spice_file.string(), 1).parse(read_whole_file(spice_file));
+    if (netlist.name != cell)
+        throw Error(spice_file.string() + ": holds " + netlist.name + ", not " + cell);
+    return netlist;
 }
 
 }

@@ -17,10 +17,9 @@
 #include <thread>
 
 #include <fmt/format.h>
-#include <reproc++/drain.hpp>
-#include <reproc++/reproc.hpp>
 
 #include "common/error.h"
+#include "common/process.h"
 #include "common/text.h"
 #include "spice/digest.h"
 
@@ -29,58 +28,6 @@ namespace orvts::spice {
 namespace fs = std::filesystem;
 
 namespace {
-
-struct Capture {
-    std::string output;
-    int status = 0;
-    double seconds = 0;
-};
-
-Capture capture(const std::vector<std::string>& arguments, const fs::path& folder)
-{
-    reproc::options options;
-    options.env.behavior = reproc::env::extend;
-    options.env.extra = std::map<std::string, std::string>{{"OMP_NUM_THREADS", "1"}};
-    options.redirect.in.type = reproc::redirect::discard;
-    const std::string directory = folder.string();
-    if (!folder.empty())
-        options.working_directory = directory.c_str();
-
-    const auto start = std::chrono::steady_clock::now();
-    reproc::process process;
-    auto error = process.start(arguments, options);
-    if (error)
-        throw Error(fmt::format("cannot start {}: {}", arguments.front(), error.message()));
-
-    // ngspice's stderr is unbuffered and would land inside its stdout lines, so the two are read
-    // apart and joined whole
-    Capture result;
-    std::string errors;
-    error = reproc::drain(process, reproc::sink::string(result.output), reproc::sink::string(errors));
-    if (error)
-        throw Error(fmt::format("cannot read the output of {}: {}", arguments.front(), error.message()));
-    if (!result.output.empty() && result.output.back() != '\n')
-        result.output += '\n';
-    result.output += errors;
-    int status = 0;
-    std::tie(status, error) = process.wait(reproc::infinite);
-    if (error)
-        throw Error(fmt::format("cannot wait for {}: {}", arguments.front(), error.message()));
-    result.status = status;
-    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    return result;
-}
-
-void write_file(const fs::path& path, const std::string& text)
-{
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    if (!out)
-        throw Error("cannot create " + path.string());
-    out << text;
-    out.close();
-    if (!out)
-        throw Error("cannot write " + path.string());
-}
 
 std::string spiceinit(const fs::path& root)
 {
@@ -220,11 +167,11 @@ void keep_failure(const Batch& batch, const Task& task, const std::string& log, 
     const auto folder = batch.folders.failed / task.key;
     fs::remove_all(folder);
     fs::create_directories(folder);
-    write_file(folder / "deck.sp", batch.jobs[task.jobs.front()].deck);
-    write_file(folder / "run.log", log);
-    write_file(folder / "reason.txt", reason + "\n");
+    write_whole_file(folder / "deck.sp", batch.jobs[task.jobs.front()].deck);
+    write_whole_file(folder / "run.log", log);
+    write_whole_file(folder / "reason.txt", reason + "\n");
     for (const auto& [name, text] : files)
-        write_file(folder / name, text);
+        write_whole_file(folder / name, text);
 }
 
 // one job's result from the task's log and files, or why it failed
@@ -322,10 +269,10 @@ void simulate(Batch& batch, const Task& task, int worker)
     const auto folder = batch.folders.runs / ("w" + std::to_string(worker));
     fs::remove_all(folder);
     fs::create_directories(folder);
-    write_file(folder / "deck.sp", batch.jobs[task.jobs.front()].deck);
-    write_file(folder / ".spiceinit", spiceinit(batch.options.root));
+    write_whole_file(folder / "deck.sp", batch.jobs[task.jobs.front()].deck);
+    write_whole_file(folder / ".spiceinit", spiceinit(batch.options.root));
 
-    const auto run = capture({batch.options.ngspice, "-b", "deck.sp"}, folder);
+    const auto run = run_program({batch.options.ngspice, "-b", "deck.sp"}, folder, {{"OMP_NUM_THREADS", "1"}});
     Files files;
     for (const auto& name : written_files(batch, task))
         if (fs::is_regular_file(folder / name))
@@ -336,10 +283,10 @@ void simulate(Batch& batch, const Task& task, int worker)
         const auto& cache = batch.folders.cache;
         const auto temporary = cache / fmt::format("{}.{}.w{}.tmp", task.key, getpid(), worker);
         for (const auto& [name, text] : files) {
-            write_file(temporary, text);
+            write_whole_file(temporary, text);
             fs::rename(temporary, cache / (task.key + "." + name));
         }
-        write_file(temporary, run.output);
+        write_whole_file(temporary, run.output);
         fs::rename(temporary, cache / (task.key + ".log"));
     } else {
         keep_failure(batch, task, run.output, files, reasons);
@@ -400,7 +347,7 @@ Pool::Totals batch_totals(const std::vector<Outcome>& outcomes)
 
 std::string ngspice_version(const std::string& ngspice)
 {
-    const auto run = capture({ngspice, "-v"}, {});
+    const auto run = run_program({ngspice, "-v"}, {}, {{"OMP_NUM_THREADS", "1"}});
     if (run.status != 0)
         throw Error(fmt::format("{} -v exited with status {}", ngspice, run.status));
 

@@ -55,6 +55,36 @@ public:
         return items;
     }
 
+    // method names, none allowed
+    std::vector<predict::Method> methods(const std::string& key) const
+    {
+        const auto* node = study_.get(key);
+        const toml::array* array = node->as_array();
+        if (!array)
+            fail(node, "study." + key + " must be a list of method names");
+        std::vector<predict::Method> items;
+        for (const auto& item : *array) {
+            const auto value = item.value<std::string>();
+            const auto known = std::find_if(predict::methods.begin(), predict::methods.end(),
+                                            [&](auto method) { return value == predict::method_name(method); });
+            if (known == predict::methods.end())
+                fail(&item, "study." + key + " holds " + (value ? *value : std::string("something")) + ", not one of "
+                                + method_list());
+            if (std::find(items.begin(), items.end(), *known) != items.end())
+                fail(&item, "study." + key + " names " + *value + " twice");
+            items.push_back(*known);
+        }
+        return items;
+    }
+
+    static std::string method_list()
+    {
+        std::string names;
+        for (auto method : predict::methods)
+            names += (names.empty() ? "" : ", ") + predict::method_name(method);
+        return names;
+    }
+
     std::size_t line(const std::string& key) const
     {
         const auto* node = study_.get(key);
@@ -120,7 +150,8 @@ Config read_config(const std::filesystem::path& file)
     for (const auto& [key, node] : document)
         if (key.str() != "study")
             reader.fail(&node, "unknown table or key " + std::string(key.str()));
-    static const std::set<std::string> known{"name", "kit", "anchor", "cells", "conditions", "index", "output"};
+    static const std::set<std::string> known{"name",  "kit",    "anchor",   "cells",  "conditions",
+                                             "index", "output", "netlists", "methods"};
     for (const auto& [key, node] : *study)
         if (!known.count(std::string(key.str())))
             reader.fail(&node, "unknown key study." + std::string(key.str()));
@@ -134,6 +165,15 @@ Config read_config(const std::filesystem::path& file)
     config.conditions = reader.list("conditions");
     config.index = reader.folder("index");
     config.output = reader.folder("output");
+    if (study->contains("netlists")) {
+        const auto netlists = reader.text("netlists");
+        if (netlists == "extracted")
+            config.netlists = Netlists::extracted;
+        else if (netlists != "kit")
+            reader.fail(study->get("netlists"), "study.netlists must be \"kit\" or \"extracted\", not " + netlists);
+    }
+    if (study->contains("methods"))
+        config.methods = reader.methods("methods");
     config.kit_line = reader.line("kit");
     config.cell_lines = reader.item_lines("cells");
     for (const auto& condition : config.conditions)
@@ -142,6 +182,11 @@ Config read_config(const std::filesystem::path& file)
     if (std::find(config.conditions.begin(), config.conditions.end(), config.anchor) == config.conditions.end())
         reader.fail(study->get("anchor"), "the anchor " + config.anchor + " is not among the conditions");
     return config;
+}
+
+std::filesystem::path extracted_netlist_folder(const Config& config)
+{
+    return config.output / "netlists";
 }
 
 std::string study_error(const Config& config, std::size_t line, const std::string& message)

@@ -6,12 +6,17 @@
 #include <string>
 #include <vector>
 
+#include "predict/parameters.h"
+
 namespace orvts::study {
 
 // the cells of the study, whose netlists give the device step its geometries
 inline const std::vector<std::string> study_cells{"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2",
                                                   "sky130_fd_sc_hd__fa_1",    "sky130_fd_sc_hd__xnor2_1",
                                                   "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
+
+// where the cells' netlists come from: the kit's SPICE, or Magic's C-only extraction of the kit's layouts
+enum class Netlists { kit, extracted };
 
 struct Config {
     std::filesystem::path file;
@@ -22,6 +27,8 @@ struct Config {
     std::vector<std::string> conditions;
     std::filesystem::path index;   // folder of the frozen indexes, relative to the project root
     std::filesystem::path output;  // relative to the project root
+    Netlists netlists = Netlists::kit;
+    std::vector<predict::Method> methods{predict::methods.begin(), predict::methods.end()};  // none: direct only
 
     // the study file's lines, for errors found once the kit is read; zero where unknown
     std::size_t kit_line = 0;
@@ -30,6 +37,9 @@ struct Config {
 
 // the kit's cell name without its library prefix, as in clkinv_8
 std::string short_name(const std::string& cell);
+
+// the folder of an extracted study's netlists, relative to the project root
+std::filesystem::path extracted_netlist_folder(const Config& config);
 
 // Errors name the file and line. index and output must be folders below the project root.
 Config read_config(const std::filesystem::path& file);

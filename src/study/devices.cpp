@@ -930,7 +930,7 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
 int devices_study(const Config& config, const Options& options)
 {
     Outputs outputs(options.root / config.output, device_outputs());
-    Setup setup = load_setup(config);
+    Setup setup = load_setup(config, options.root);
     spice::Pool pool(pool_options(options));
     const auto data = run_devices(config, options, setup, pool, outputs);
     promote(outputs, "the device step", data.failures);

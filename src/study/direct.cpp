@@ -3,10 +3,12 @@
 #include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
+#include <memory>
 #include <set>
 
 #include "cell/refine.h"
 #include "common/error.h"
+#include "predict/stage.h"
 #include "study/frozen_index.h"
 #include "study/steps.h"
 #include "study/tables.h"
@@ -38,6 +40,9 @@ constexpr const char* edges_cell = "sky130_fd_sc_hd__a21oi_1";
 constexpr const char* edges_pin = "A2";
 constexpr double input_energy_relative = 0.02;
 constexpr double input_energy_absolute = 0.0001;  // pJ
+// the delay that an extraction adds, against the kit netlist's slope times the output capacitance it adds
+constexpr double slope_step = 0.001;  // pF
+constexpr double explained_factor = 2;
 
 using Contexts = std::map<std::pair<std::string, std::string>, cell::Context>;   // (condition, cell)
 using FrozenIndexes = std::map<std::string, std::map<std::string, FrozenGroup>>;  // cell, group id
@@ -406,6 +411,91 @@ void record_second_rows(const Config& config, const Options& options, const Comp
                                               short_name(edges_cell), edges_pin));
 }
 
+// An extracted cell's first single-stage arc at the first entry of its table at the anchor, simulated again on
+// the kit's netlist at that load and one slope_step above it.
+struct ExtractionCheck {
+    const cell::Context* extracted = nullptr;
+    std::unique_ptr<cell::Context> plain;
+    cell::TimingGroup group;
+    GridPoint point;
+};
+
+std::vector<ExtractionCheck> plan_extraction_checks(const Config& config, const Setup& setup,
+                                                    const Contexts& contexts, const DirectRun& run,
+                                                    std::vector<std::string>& not_run)
+{
+    std::vector<ExtractionCheck> checks;
+    if (config.netlists != Netlists::extracted)
+        return checks;
+    const auto plain = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), config.cells);
+    for (const auto& cell : config.cells) {
+        const auto& groups = setup.groups.at(cell);
+        const auto group = std::find_if(groups.begin(), groups.end(), [&](const cell::TimingGroup& g) {
+            return predict::single_stage(setup.netlists.at(cell), g);
+        });
+        if (group == groups.end()) {
+            not_run.push_back(short_name(cell));
+            continue;
+        }
+        ExtractionCheck check;
+        check.extracted = &contexts.at({config.anchor, cell});
+        check.plain = std::make_unique<cell::Context>(*check.extracted);
+        check.plain->netlist = plain.at(cell);
+        check.group = *group;
+        check.point = run.results.at(config.anchor).at(cell).samples.at(group->id()).begin()->first;
+        checks.push_back(std::move(check));
+    }
+    return checks;
+}
+
+// the output low, so that the AC source sees the pull-down's diffusion as the falling edge ends
+std::map<std::string, bool> output_low_levels(const cell::TimingGroup& group)
+{
+    auto levels = group.states.front().levels;
+    levels[group.input] = group.sense != "positive_unate";
+    return levels;
+}
+
+void run_extraction_checks(spice::Pool& pool, std::vector<ExtractionCheck>& checks, const CellResults& anchor,
+                           Comparisons& comparisons)
+{
+    if (checks.empty())
+        return;
+    std::vector<ArcRequest> plain_arcs;
+    std::vector<spice::Job> capacitance_jobs;
+    for (const auto& check : checks) {
+        const GridPoint above{check.point.first, check.point.second + slope_step};
+        plain_arcs.push_back(arc_request(check.plain.get(), check.group, {check.point, above}, normal_steps,
+                                         normal_window_steps));
+        for (const auto* context : std::initializer_list<const cell::Context*>{check.plain.get(), check.extracted})
+            capacitance_jobs.push_back(cell::output_cap_ac_job(*context, check.group.output,
+                                                               output_low_levels(check.group)));
+    }
+    run_arcs(pool, plain_arcs, "kit netlists");
+    const auto outcomes = run_all(pool, capacitance_jobs, "output capacitance");
+
+    for (std::size_t k = 0; k < checks.size(); ++k) {
+        const auto& check = checks[k];
+        const auto fall = cell::TableKind::cell_fall;
+        const auto& samples = plain_arcs[k].samples;
+        const double plain = samples.at(check.point)[fall];
+        const GridPoint above{check.point.first, check.point.second + slope_step};
+        const double slope = (samples.at(above)[fall] - plain) / slope_step;
+        const double added = cell::read_output_cap_ac(outcomes[2 * k + 1].result)
+                             - cell::read_output_cap_ac(outcomes[2 * k].result);
+        const auto& table = anchor.at(check.extracted->cell.name).samples.at(check.group.id());
+        const double extracted = table.at(check.point)[fall];
+        const double measured = 1000 * (extracted - plain);
+        const double explained = 1000 * slope * added;
+        comparisons.rows.push_back(
+            {short_name(check.extracted->cell.name) + "/" + check.group.id(),
+             fmt::format("{} cell_fall added by the extraction at ({:g} ns, {:g} pF) against the kit netlist's slope "
+                         "times the {:.4g} fF that the extraction adds on {}",
+                         check.group.id(), check.point.first, check.point.second, 1000 * added, check.group.output),
+             measured, explained, "ps", explained_within(measured, explained, explained_factor)});
+    }
+}
+
 void run_second_simulations(const Config& config, const Options& options, const Setup& setup,
                             const Contexts& contexts, spice::Pool& pool, DirectRun& run)
 {
@@ -419,7 +509,14 @@ void run_second_simulations(const Config& config, const Options& options, const 
     Comparisons comparisons;
     compare_finer(finer, anchor, comparisons);
     compare_second_jobs(second, outcomes, anchor, comparisons);
+    std::vector<std::string> not_checked;
+    auto checks = plan_extraction_checks(config, setup, contexts, run, not_checked);
+    run_extraction_checks(pool, checks, anchor, comparisons);
     record_second_rows(config, options, comparisons, second.edges_owner != nullptr, run);
+    for (const auto& cell : not_checked)
+        run.second_rows.push_back(fmt::format("| {} | cell_fall added by the extraction | | | | | not run, the cell "
+                                              "has no single-stage arc |",
+                                              cell));
 }
 
 // the cost of each cell's tables at each condition, and the anchor's side states that predictions read

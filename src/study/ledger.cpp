@@ -86,7 +86,7 @@ std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVe
         const auto key = "orvts:" + v.method + ":" + v.condition + ":" + v.cell + "/" + v.arc;
         rows.push_back({key, v.omission == Omission::none ? worst_text(*v.worst) : v.reason});
     }
-    for (auto method : predict::methods)
+    for (auto method : config.methods)
         for (const auto& condition : config.conditions) {
             if (condition == config.anchor)
                 continue;

@@ -133,7 +133,7 @@ std::vector<ArcPrediction> predict_arcs(const Config& config, const Setup& setup
     const auto anchor_condition = cell::Condition::parse(config.anchor);
     const auto& header = setup.library.header;
     std::vector<ArcPrediction> arcs;
-    for (auto method : predict::methods)
+    for (auto method : config.methods)
         for (const auto& name : config.conditions) {
             if (name == config.anchor)
                 continue;

@@ -114,7 +114,7 @@ void print_totals(const spice::Pool& pool, const std::string& command)
 int refine_index(const Config& config, const Options& options)
 {
     Outputs outputs(options.root / config.index, index_files(config));
-    Setup setup = load_setup(config);
+    Setup setup = load_setup(config, options.root);
     spice::Pool pool(pool_options(options));
     const auto contexts = anchor_contexts(config, setup);
 
@@ -161,7 +161,7 @@ int refine_index(const Config& config, const Options& options)
 int refine_windows(const Config& config, const Options& options)
 {
     Outputs outputs(options.root / config.index, index_files(config));
-    Setup setup = load_setup(config);
+    Setup setup = load_setup(config, options.root);
     spice::Pool pool(pool_options(options));
     const auto contexts = anchor_contexts(config, setup);
 

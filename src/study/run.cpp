@@ -2,11 +2,15 @@
 
 #include <fmt/format.h>
 #include <iostream>
+#include <toml++/toml.hpp>
+
+#include "common/error.h"
 
 #include "liberty/writer.h"
 #include "study/admission.h"
 #include "study/devices.h"
 #include "study/direct.h"
+#include "study/kit_reference.h"
 #include "study/library.h"
 #include "study/predictions.h"
 #include "study/report.h"
@@ -16,17 +20,73 @@ namespace orvts::study {
 
 namespace fs = std::filesystem;
 
+namespace {
+
+fs::path kit_liberty_folder(const Config& config)
+{
+    return shipped_liberty_file(pdk_root_from_environment(), config.kit).parent_path();
+}
+
+fs::path kit_reference_file(const std::string& condition)
+{
+    return "kit_reference." + condition + ".csv";
+}
+
+// the median bound of the study's sign-off limits, which an extracted library is held to
+double extracted_bound(const Config& config, const fs::path& root)
+{
+    const auto file = root / "signoff" / (config.name + ".limits.toml");
+    toml::table limits;
+    try {
+        limits = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(file.string() + ": " + std::string(error.description()));
+    }
+    const auto bound = limits["limits"]["reference_extracted_pct"].value<double>();
+    if (!bound)
+        throw Error(file.string() + ": no limits.reference_extracted_pct");
+    return *bound;
+}
+
+std::string kit_section(const Config& config, const std::map<std::string, std::optional<KitMedian>>& medians,
+                        const std::map<std::string, fs::path>& libraries)
+{
+    std::string section
+        = "\n## Against the kit's tables\n\nEach delay and slew entry of the run's tables is compared with the kit's "
+          "table of the same arc and sense, interpolated at the entry's slew and load, and the median of the absolute "
+          "errors is given. The entries are listed in kit_reference.<condition>.csv. A condition whose supply and "
+          "temperature the kit ships no library for has no figure.\n\n"
+          "| condition | kit library | entries | median error | worst cell | its median |\n|---|---|---|---|---|---|\n";
+    for (const auto& name : config.conditions) {
+        const auto& median = medians.at(name);
+        if (!median)
+            section += fmt::format("| {} | none | | | | |\n", name);
+        else
+            section += fmt::format("| {} | {} | {} | {:.2f}% | {} | {:.2f}% |\n", name,
+                                   libraries.at(name).filename().string(), median->entries, median->median_pct,
+                                   short_name(median->worst_cell), median->worst_cell_pct);
+    }
+    return section;
+}
+
+}
+
 std::vector<fs::path> run_outputs(const Config& config)
 {
     auto files = device_outputs();
     for (const auto& condition : config.conditions)
         files.push_back(fs::path("liberty/direct") / (condition + ".lib"));
-    for (auto method : predict::methods)
+    for (const auto& condition : config.conditions)
+        if (kit_library_for(kit_liberty_folder(config), cell::Condition::parse(condition)))
+            files.push_back(kit_reference_file(condition));
+    for (auto method : config.methods)
         for (const auto& condition : config.conditions)
             if (condition != config.anchor)
                 files.push_back(fs::path("liberty") / predict::method_name(method) / (condition + ".lib"));
-    for (const char* file : {"errors.csv", "admission.csv", "report.md", "predictions.md"})
-        files.emplace_back(file);
+    files.emplace_back("report.md");
+    if (!config.methods.empty())
+        for (const char* file : {"errors.csv", "admission.csv", "predictions.md"})
+            files.emplace_back(file);
     return files;
 }
 
@@ -36,7 +96,7 @@ int run_study(const Config& config, const Options& options)
     Setup setup;
     {
         StepTimer timer("kit");
-        setup = load_setup(config);
+        setup = load_setup(config, options.root);
         check_frozen_indexes(config, options.root, setup);
     }
     spice::Pool pool(pool_options(options));
@@ -50,11 +110,49 @@ int run_study(const Config& config, const Options& options)
     }
 
     // direct libraries
+    std::map<std::string, std::string> libraries;
     for (const auto& name : config.conditions) {
         const auto condition = cell::Condition::parse(name);
-        outputs.set(fs::path("liberty/direct") / (name + ".lib"),
-                    liberty::write_liberty(build_library(config, setup, condition, direct.results.at(name), "direct",
-                                                         direct_comments(config, options, setup, condition))));
+        libraries[name] = liberty::write_liberty(build_library(config, setup, condition, direct.results.at(name),
+                                                               "direct",
+                                                               direct_comments(config, options, setup, condition)));
+        outputs.set(fs::path("liberty/direct") / (name + ".lib"), libraries.at(name));
+    }
+
+    // against the kit's tables
+    std::map<std::string, std::optional<KitMedian>> medians;
+    std::map<std::string, fs::path> kit_files;
+    {
+        StepTimer timer("kit tables");
+        for (const auto& name : config.conditions) {
+            const auto kit_file = kit_library_for(kit_liberty_folder(config), cell::Condition::parse(name));
+            medians[name] = std::nullopt;
+            if (!kit_file)
+                continue;
+            kit_files[name] = *kit_file;
+            const auto entries = kit_reference(libraries.at(name), name + ".lib", *kit_file, config.cells);
+            outputs.set(kit_reference_file(name), reference_csv(entries));
+            medians[name] = kit_median(entries);
+        }
+    }
+
+    const auto report = direct_report(config, options, direct, pool.totals()) + kit_section(config, medians, kit_files);
+    outputs.set("report.md", report);
+    if (config.netlists == Netlists::extracted) {
+        const double bound = extracted_bound(config, options.root);
+        const auto problems = left_out_problems(
+            medians, pending_items(options.root / "signoff/pending", config.name + ":liberty:"), bound);
+        if (!problems.empty()) {
+            std::cout << report;
+            promote(outputs, "the run", {"the kit medians and signoff/pending disagree:" + problems});
+        }
+    }
+    if (config.methods.empty()) {
+        promote(outputs, "the run", {});
+        std::cout << report;
+        std::cout << fmt::format("run: report.md and Liberty of {} conditions written to {}\n",
+                                 config.conditions.size(), config.output.string());
+        return 0;
     }
 
     // predictions, comparison and admission
@@ -66,7 +164,7 @@ int run_study(const Config& config, const Options& options)
     }
 
     // method libraries with the admitted arcs only
-    for (auto method : predict::methods)
+    for (auto method : config.methods)
         for (const auto& name : config.conditions) {
             if (name == config.anchor)
                 continue;
@@ -79,8 +177,6 @@ int run_study(const Config& config, const Options& options)
 
     outputs.set("errors.csv", errors_csv(predictions.errors));
     outputs.set("admission.csv", admission_csv(predictions.verdicts));
-    const auto report = direct_report(config, options, direct, pool.totals());
-    outputs.set("report.md", report);
     outputs.set("predictions.md", predictions_report(config, options, setup, predictions, devices, direct));
     promote(outputs, "the run", {});
     std::cout << report;

@@ -9,8 +9,10 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/parser.h"
+#include "kit/extraction.h"
 #include "predict/stage.h"
 #include "study/frozen_index.h"
+#include "study/steps.h"
 
 namespace orvts::study {
 
@@ -81,7 +83,7 @@ std::string frozen_index_problem(const fs::path& file, const std::vector<cell::T
 
 }
 
-Setup load_setup(const Config& config)
+Setup load_setup(const Config& config, const fs::path& root)
 {
     Setup setup;
     setup.pdk_root = pdk_root_from_environment();
@@ -96,7 +98,18 @@ Setup load_setup(const Config& config)
         name_unknown_cell(config, setup.shipped_liberty);
         throw;
     }
-    setup.netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), config.cells);
+    if (config.netlists == Netlists::kit) {
+        setup.netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), config.cells);
+    } else {
+        StepTimer timer("extraction");
+        for (const auto& cell : config.cells) {
+            auto plan = kit::kit_extraction_plan(kit::kit_root(setup.pdk_root, config.kit), config.kit, cell);
+            plan.scripts = root / "tcl";
+            plan.folder = root / extracted_netlist_folder(config);
+            plan.failed = root / "build/failed";
+            setup.netlists[cell] = kit::extract_cell(plan);
+        }
+    }
     for (const auto& cell : config.cells)
         setup.groups[cell] = cell::derive_groups(setup.library.cells.at(cell));
     for (const auto& name : config.conditions) {
@@ -169,7 +182,7 @@ std::string drive_summary(const kit::CellNetlist& netlist, const cell::TimingGro
 
 int report_kit(const Config& config, const fs::path& root)
 {
-    Setup setup = load_setup(config);
+    Setup setup = load_setup(config, root);
     std::set<std::string> flavours;
     for (const auto& [name, netlist] : setup.netlists) {
         std::string text;

@@ -255,4 +255,9 @@ void promote(Outputs& outputs, const std::string& run, const std::vector<std::st
     throw Error(run + " fails its checks, so none of its files is written:" + list);
 }
 
+bool explained_within(double measured, double explained, double factor)
+{
+    return measured > 0 && explained > 0 && measured <= factor * explained && explained <= factor * measured;
+}
+
 }

@@ -62,6 +62,9 @@ std::string miss_figures(const std::vector<SecondComparison>& comparisons, const
 bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
                    std::string& problems);
 
+// a measured change that a second estimate explains within the factor either way, both of them positive
+bool explained_within(double measured, double explained, double factor);
+
 // the listed rows whose item, <cell>/<figure>, names a cell of the study; other rows are not the run's to judge
 std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
                                                  const std::set<std::string>& cells);

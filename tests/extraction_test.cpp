@@ -1,0 +1,231 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <string>
+
+#include "common/process.h"
+#include "common/text.h"
+#include "kit/extraction.h"
+#include "kit/model_library.h"
+#include "study/config.h"
+#include "study/run.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace orvts;
+using namespace orvts::testing;
+
+namespace {
+
+const fs::path cases = "tests/cases/extraction";
+const fs::path fixtures = "tests/fixtures/extracted";
+const std::string a21oi = "sky130_fd_sc_hd__a21oi_1";
+
+kit::ExtractionPlan plan_in(const Scratch& scratch, const std::string& cell)
+{
+    auto plan = kit::kit_extraction_plan(kit::kit_root(study::pdk_root_from_environment(), "sky130A"), "sky130A", cell);
+    plan.scripts = fs::current_path() / "tcl";
+    plan.folder = scratch.path / "netlists";
+    plan.failed = scratch.path / "failed";
+    fs::create_directories(plan.folder);
+    return plan;
+}
+
+}
+
+// reader
+
+TEST(ExtractedNetlist, MagicFormGivesTheKitNetlistsDevices)
+{
+    for (const std::string cell : {"a21oi_1", "xnor2_1"}) {
+        const auto extracted = kit::read_extracted_netlist(fixtures / ("sky130_fd_sc_hd__" + cell + ".spice"),
+                                                           "sky130_fd_sc_hd__" + cell);
+        const auto& plain = kit_netlist(cell);
+        EXPECT_EQ(extracted.ports, plain.ports) << cell;
+        EXPECT_EQ(extracted.devices.size(), plain.devices.size()) << cell;
+        EXPECT_EQ(extracted.flavours(), plain.flavours()) << cell;
+        EXPECT_EQ(extracted.geometries(), plain.geometries()) << cell;
+        EXPECT_EQ(extracted.stages.size(), plain.stages.size()) << cell;
+        EXPECT_FALSE(extracted.capacitors.empty()) << cell;
+        EXPECT_TRUE(plain.capacitors.empty()) << cell;
+    }
+}
+
+TEST(ExtractedNetlist, TimingGroupsDriveAsInTheKitNetlist)
+{
+    const auto config = study::read_config("config/extracted.toml");
+    const auto setup = study::load_setup(study::read_config("config/ci.toml"), fs::current_path());
+    for (const auto& cell : config.cells) {
+        const auto extracted = kit::read_extracted_netlist(fixtures / (cell + ".spice"), cell);
+        for (const auto& group : setup.groups.at(cell))
+            EXPECT_EQ(study::drive_summary(extracted, group), study::drive_summary(setup.netlists.at(cell), group))
+                << cell << " " << group.id();
+    }
+}
+
+TEST(ExtractedNetlist, OutputCapacitanceIsTheSumOfMagicsCapacitorsOnY)
+{
+    // Magic's capacitors on Y of a21oi_1, from the fixture, in fF:
+    // A1 0.08125, A2 0.00122, B1 0.1126, VGND 0.06556, VNB 0.05443, VPB 0.01464, VPWR 0.0448,
+    // a_113_297# 0.09093, a_199_47# 0.00151; their sum is 0.46694 fF
+    const auto netlist = kit::read_extracted_netlist(fixtures / (a21oi + ".spice"), a21oi);
+    EXPECT_NEAR(netlist.capacitance_on("Y"), 0.46694e-15, 1e-21);
+
+    // a capacitor with both ends on the net adds nothing to it
+    const auto looped = kit::parse_subckt(".subckt demo A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 "
+                                          "l=0.15\nC0 Y Y 1f\nC1 Y A 2f\nC2 A VGND 4f\n.ends\n",
+                                          "looped");
+    EXPECT_NEAR(looped.capacitance_on("Y"), 2e-15, 1e-21);
+    EXPECT_NEAR(looped.capacitance_on("A"), 6e-15, 1e-21);
+}
+
+TEST(ExtractedNetlist, LineOfAnUnknownFormFails)
+{
+    const auto file = cases / "unknown_line.spice";
+    const auto read = error_of([&] { kit::read_extracted_netlist(file, a21oi); });
+    EXPECT_TRUE(has(read, "unknown_line.spice:9:")) << read;
+    EXPECT_TRUE(has(read, "R0")) << read;
+    const auto ordered = error_of([&] { kit::ordered_netlist(read_whole_file(file), "unknown_line.spice"); });
+    EXPECT_TRUE(has(ordered, "unknown_line.spice:9:")) << ordered;
+}
+
+TEST(ExtractedNetlist, GarbledDeviceAndCapacitorLinesFail)
+{
+    const std::string head = ".subckt demo A Y\n";
+    const std::string device = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.65 l=0.15\n";
+    auto fails_at_line_2 = [&](const std::string& line) {
+        return has(error_of([&] { kit::parse_subckt(head + line + ".ends\n", "g"); }), "g:2:");
+    };
+    EXPECT_TRUE(fails_at_line_2("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 nrd=1 w=0.65 l=0.15\n"));
+    EXPECT_TRUE(fails_at_line_2("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=-0.1 w=0.65 l=0.15\n"));
+    EXPECT_TRUE(fails_at_line_2("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 ad=0.1 w=0.65 l=0.15\n"));
+    EXPECT_TRUE(fails_at_line_2("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 l=0.15\n"));
+    EXPECT_TRUE(fails_at_line_2("C0 Y A\n"));
+    EXPECT_TRUE(fails_at_line_2("C0 Y A 1x\n"));
+    EXPECT_TRUE(fails_at_line_2("C0 Y A -1f\n"));
+    EXPECT_TRUE(has(error_of([&] { kit::parse_subckt(head + device + "C0 Y A 1f\nC0 Y VGND 1f\n.ends\n", "g"); }),
+                    "g:4:"));
+    EXPECT_NO_THROW(kit::parse_subckt(head + device + "C0 Y A 1f\nC1 Y VGND 0\n.ends\n", "g"));
+}
+
+TEST(ExtractedNetlist, NetlistOfAnotherCellFails)
+{
+    const auto error = error_of(
+        [] { kit::read_extracted_netlist(fixtures / (a21oi + ".spice"), "sky130_fd_sc_hd__xnor2_1"); });
+    EXPECT_TRUE(has(error, "holds sky130_fd_sc_hd__a21oi_1")) << error;
+    EXPECT_TRUE(has(error_of([] { kit::read_extracted_netlist(cases / "absent.spice", a21oi); }), "absent.spice"));
+}
+
+TEST(ExtractedNetlist, OrderIsFixedWhateverOrderMagicWrites)
+{
+    const std::string one = "* first\n.subckt demo A Y\nX7 Y A VGND VNB n w=1 l=1\nX2 VPWR A Y VPB p w=1 l=1\n"
+                            "C9 Y A 1f\nC1 VGND Y 2f\n.ends\n";
+    const std::string other = ".subckt demo A Y\nX0 VPWR A Y VPB p w=1 l=1\nX1 Y A VGND VNB n w=1 l=1\n"
+                              "C0 Y VGND 2f\nC1 A Y 1f\n.ends\n";
+    const auto ordered = kit::ordered_netlist(one, "demo.spice");
+    EXPECT_EQ(ordered, kit::ordered_netlist(other, "demo.spice"));
+    EXPECT_TRUE(has(ordered, "X0 VPWR A Y VPB p w=1 l=1\nX1 Y A VGND VNB n w=1 l=1\nC0 A Y 1f\nC1 VGND Y 2f\n"))
+        << ordered;
+    EXPECT_TRUE(has(error_of([] { kit::ordered_netlist("X0 Y A VGND VNB n w=1 l=1\n", "bare"); }), "bare:1:"));
+    EXPECT_TRUE(has(error_of([] { kit::ordered_netlist(".subckt demo A Y\n", "open"); }), "open"));
+}
+
+// netgen's verdict
+
+TEST(ExtractionLvs, VerdictFromTheReport)
+{
+    const std::string unique = "Netlists match uniquely.\n\nFinal result: Circuits match uniquely.\n.\n";
+    EXPECT_EQ(kit::lvs_problem(unique), "");
+    EXPECT_EQ(kit::lvs_problem("Final result: \nCircuits match uniquely.\n.\n"), "");
+    EXPECT_TRUE(has(kit::lvs_problem("Netlists match uniquely with property errors.\nsky130_fd_pr__nfet_01v8:0 vs. "
+                                     "sky130_fd_pr__nfet_01v8:5:\n w circuit1: 0.55   circuit2: 0.65\n\nFinal "
+                                     "result: Circuits match uniquely.\nProperty errors were found.\n"),
+                    "w circuit1: 0.55"));
+    EXPECT_TRUE(has(kit::lvs_problem("Final result: Circuits match uniquely.\n.\nFinal result: Top level cell "
+                                     "failed pin matching.\n"),
+                    "failed pin matching"));
+    EXPECT_TRUE(has(kit::lvs_problem("Final result: Netlists match with 2 symmetries.\n"), "symmetries"));
+    EXPECT_TRUE(has(kit::lvs_problem("Netlists do not match.\n"), "no final result"));
+    EXPECT_TRUE(has(kit::lvs_problem(""), "no final result"));
+}
+
+// Magic and netgen
+
+TEST(Extraction, KitLayoutsMatchTheirSchematicsInAFixedOrder)
+{
+    Scratch scratch;
+    for (const std::string cell : {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__xnor2_1"}) {
+        const auto plan = plan_in(scratch, cell);
+        const auto netlist = kit::extract_cell(plan);
+        EXPECT_EQ(netlist.name, cell);
+        EXPECT_EQ(read_whole_file(plan.folder / (cell + ".spice")), read_whole_file(fixtures / (cell + ".spice")))
+            << cell;
+        EXPECT_TRUE(fs::is_regular_file(plan.folder / (cell + ".ext")));
+    }
+}
+
+TEST(Extraction, MissingLayoutFailsNamingThePath)
+{
+    Scratch scratch;
+    auto plan = plan_in(scratch, a21oi);
+    plan.layout = cases / "absent" / (a21oi + ".mag");
+    const auto error = error_of([&] { kit::extract_cell(plan); });
+    EXPECT_TRUE(has(error, (cases / "absent" / (a21oi + ".mag")).string())) << error;
+    EXPECT_TRUE(fs::is_regular_file(plan.failed / ("extracted_" + a21oi) / (a21oi + ".magic.log"))) << error;
+}
+
+TEST(Extraction, SchematicComparisonRefusesAMissingDeviceAndAChangedWidth)
+{
+    Scratch scratch;
+    const auto plan = plan_in(scratch, a21oi);
+    EXPECT_NO_THROW(kit::compare_with_schematic(plan, fs::absolute(cases / "matching.spice")));
+
+    const auto missing
+        = error_of([&] { kit::compare_with_schematic(plan, fs::absolute(cases / "device_missing.spice")); });
+    EXPECT_TRUE(has(missing, "does not match the kit's schematic uniquely")) << missing;
+    EXPECT_TRUE(fs::is_regular_file(plan.failed / ("extracted_" + a21oi) / (a21oi + ".lvs"))) << missing;
+
+    const auto width
+        = error_of([&] { kit::compare_with_schematic(plan, fs::absolute(cases / "width_changed.spice")); });
+    EXPECT_TRUE(has(width, "property errors")) << width;
+    EXPECT_TRUE(has(width, "0.55")) << width;
+}
+
+// study file
+
+TEST(ExtractedStudy, NetlistsAndMethodsKeys)
+{
+    const auto config = study::read_config("config/extracted.toml");
+    EXPECT_EQ(config.netlists, study::Netlists::extracted);
+    EXPECT_TRUE(config.methods.empty());
+    EXPECT_EQ(study::extracted_netlist_folder(config), fs::path("build/extracted/netlists"));
+    const auto plain = study::read_config("config/ci.toml");
+    EXPECT_EQ(plain.netlists, study::Netlists::kit);
+    EXPECT_EQ(plain.methods.size(), 2u);
+
+    Scratch scratch;
+    const std::string start = "[study]\nname = \"x\"\nkit = \"sky130A\"\nanchor = \"tt_1v80_27c\"\n"
+                              "cells = [\"sky130_fd_sc_hd__a21oi_1\"]\nconditions = [\"tt_1v80_27c\"]\n"
+                              "index = \"index\"\noutput = \"build/x\"\n";
+    auto error_for = [&](const std::string& line) {
+        write_text(scratch.path / "study.toml", start + line + "\n");
+        return error_of([&] { study::read_config(scratch.path / "study.toml"); });
+    };
+    EXPECT_TRUE(has(error_for("netlists = \"layout\""), "study.toml:9:"));
+    EXPECT_TRUE(has(error_for("methods = [\"alpha\", \"cubic\"]"), "cubic"));
+    EXPECT_TRUE(has(error_for("methods = [\"alpha\", \"alpha\"]"), "twice"));
+    EXPECT_TRUE(has(error_for("methods = \"alpha\""), "list"));
+    write_text(scratch.path / "study.toml", start + "methods = [\"square\"]\n");
+    EXPECT_EQ(study::read_config(scratch.path / "study.toml").methods,
+              std::vector<predict::Method>{predict::Method::square});
+}
+
+// programs
+
+TEST(ProgramRun, OutputAndErrorsAreBothCaptured)
+{
+    const auto run = run_program({"sh", "-c", "echo out; echo error >&2; exit 3"}, {});
+    EXPECT_EQ(run.output, "out\nerror\n");
+    EXPECT_EQ(run.status, 3);
+    EXPECT_TRUE(has(error_of([] { run_program({"/nonexistent/program"}, {}); }), "/nonexistent/program"));
+}
