@@ -144,6 +144,9 @@ TEST(ExtractionLvs, VerdictFromTheReport)
     EXPECT_TRUE(has(kit::lvs_problem("Final result: Circuits match uniquely.\n.\nFinal result: Top level cell "
                                      "failed pin matching.\n"),
                     "failed pin matching"));
+    EXPECT_EQ(kit::lvs_problem("Final result: Top level cell failed pin matching.\nFinal result: Circuits match "
+                               "uniquely.\n.\n"),
+              "");
     EXPECT_TRUE(has(kit::lvs_problem("Final result: Netlists match with 2 symmetries.\n"), "symmetries"));
     EXPECT_TRUE(has(kit::lvs_problem("Netlists do not match.\n"), "no final result"));
     EXPECT_TRUE(has(kit::lvs_problem(""), "no final result"));

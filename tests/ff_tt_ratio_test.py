@@ -176,8 +176,8 @@ class Failures(unittest.TestCase):
     def test_unknown_table(self):
         self.bad_ff("unknown_table", 3)
 
-    def test_garbled_index(self):
-        self.bad_ff("garbled_index", 3)
+    def test_garbled_load(self):
+        self.bad_ff("garbled_load", 3)
 
     def test_no_matched_entry(self):
         self.fails(str(CASES / "no_partner.ff.csv"), ["plain", *pair("three", ff="no_partner")])

@@ -66,6 +66,15 @@ double field_number(const std::string& field, const std::string& where)
     return value;
 }
 
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
 std::string read_whole_file(const std::filesystem::path& file)
 {
     std::ifstream in(file, std::ios::binary);

@@ -15,6 +15,9 @@ std::string lower(std::string text);
 // without leading and trailing white space
 std::string_view trim(std::string_view text);
 
+// the words between white space
+std::vector<std::string> split_words(const std::string& line);
+
 // the fields between separators, empty ones kept
 std::vector<std::string> split_fields(const std::string& line, char separator);
 

@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <fmt/format.h>
-#include <sstream>
 #include <tuple>
 
 #include "common/error.h"
@@ -14,15 +13,6 @@ namespace fs = std::filesystem;
 namespace orvts::kit {
 
 namespace {
-
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
 
 std::string joined(const std::vector<std::string>& words, std::size_t from)
 {
@@ -88,7 +78,7 @@ std::string ordered_netlist(const std::string& text, const std::string& source_n
     std::vector<std::string> devices;
     std::vector<std::tuple<std::string, std::string, std::string>> capacitors;
     for (const auto& [number, line] : lines) {
-        const auto words = words_of(line);
+        const auto words = split_words(line);
         const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
         const std::string word = lower(words[0]);
         if (word == ".subckt" && head.empty())

@@ -7,7 +7,6 @@
 #include <cctype>
 #include <fstream>
 #include <numeric>
-#include <sstream>
 #include <stdexcept>
 
 namespace fs = std::filesystem;
@@ -17,15 +16,6 @@ namespace orvts::kit {
 namespace {
 
 const std::string model_prefix = "sky130_fd_pr__";
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
 
 bool parse_spice_number(const std::string& text, double& value)
 {
@@ -108,7 +98,7 @@ public:
         bool closed = false;
         std::set<std::string> names;
         for (const auto& line : join_continuations(text)) {
-            const auto words = split(line.text);
+            const auto words = split_words(line.text);
             const std::string word = lower(words[0]);
 
             if (closed)
@@ -347,7 +337,7 @@ std::map<std::string, CellNetlist> read_netlists(const fs::path& spice_file, con
     const std::set<std::string> wanted(cells.begin(), cells.end());
     std::map<std::string, CellNetlist> found;
     for (std::size_t i = 0; i < lines.size(); ++i) {
-        const auto words = split(lines[i]);
+        const auto words = split_words(lines[i]);
         if (words.size() < 2 || lower(words[0]) != ".subckt" || !wanted.count(words[1]))
             continue;
         if (found.count(words[1]))
@@ -358,7 +348,7 @@ std::map<std::string, CellNetlist> read_netlists(const fs::path& spice_file, con
         std::size_t end = i;
         for (; end < lines.size(); ++end) {
             block += lines[end] + "\n";
-            const auto block_words = split(lines[end]);
+            const auto block_words = split_words(lines[end]);
             if (!block_words.empty() && lower(block_words[0]) == ".ends")
                 break;
         }

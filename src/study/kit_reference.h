@@ -23,7 +23,7 @@ struct ReferenceEntry {
     double error() const { return own_ps / kit_ps - 1; }
 };
 
-// The kit's Liberty for a condition: the same process and supply within 5 mV, and the nearest temperature within
+// The kit's Liberty for a condition: the same process, the supply rounded to 10 mV, and the nearest temperature within
 // 2 C, as tt_025C_1v80 for tt_1v80_27c. Empty where the kit ships none.
 std::optional<std::filesystem::path> kit_library_for(const std::filesystem::path& folder,
                                                      const cell::Condition& condition);

@@ -34,6 +34,10 @@ std::string direct_report(const Config& config, const Options& options, const Di
                           const spice::Pool::Totals& totals)
 {
     std::string report = "# Direct characterisation, " + config.name + "\n\n" + made_by(config, options) + "\n\n";
+    if (config.netlists == Netlists::extracted)
+        report += "The cells are characterised from Magic's C-only extractions of the kit's layouts in "
+                  + extracted_netlist_folder(config).generic_string()
+                  + ", each compared with the kit's schematic by netgen.\n\n";
     report += "## Check centres\n\n| condition | cell | group | slew (ns) | load (pF) | miss (half bounds) | result "
               "|\n|---|---|---|---|---|---|---|\n";
     for (const auto& text : run.centre_rows)
