@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them.
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them. Row 19 comes from its section on the changes after the third review.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ Each finding of the shared design review of the architecture is listed below wit
    * - 10
      - Magic writes ``.ext`` files into the kit's layout folder.
      - medium
-     - Layouts are copied into ``build/extracted/``.
-     - ``.ci/run`` fails when any file under ``$PDK_ROOT`` is newer than the stamp it writes first. Extraction itself waits in ``orvts:extracted``.
+     - ``tcl/extract.tcl`` copies each layout into ``build/extracted/netlists/`` and Magic extracts it there.
+     - ``.ci/run`` fails when any file under ``$PDK_ROOT`` is newer than the stamp it writes first. In the two-core CI run of commit 4453690 both cells were extracted, compared with the kit's schematics by netgen and characterised at the three CI conditions. ff_1v95_n40c is left out of the written extracted libraries with its kit median of 14.94%, and stands as ``extracted:liberty:ff_1v95_n40c/present`` (row 19).
    * - 11
      - Refining every table at every condition takes 30 to 62 minutes of CI on two cores.
      - high
@@ -102,3 +102,8 @@ Each finding of the shared design review of the architecture is listed below wit
      - high
      - Grid entries are admitted within half the allowed error, and simulated midpoints within the whole of it.
      - ``PredictAdmission.GridEntryAtHalfItsAllowanceIsAdmittedAndATenthOfAPicosecondPastIsNot`` and ``PredictAdmission.MidpointAtItsWholeAllowanceIsAdmittedAndATenthOfAPicosecondPastIsNot``. A midpoint is judged at the bilinear value of the method's table. ``signoff run`` of ``signoff/alpha.toml`` and ``signoff/square.toml`` runs in CI; no arc is admitted yet, so its arcs check has nothing to judge.
+   * - 19
+     - The extracted a21oi_1 and xnor2_1 reach a kit median of 14.94% at ff_1v95_n40c against the 10% bound. A wider bound of at most 20% with ``unlike_kit`` was proposed.
+     - high
+     - The bound is not widened. A corner whose extracted library misses it is left out of the written libraries and stands by name with its measured median, its worst cell and the ff over tt ratio figure. Its tables are still made and reported.
+     - ``signoff run signoff/extracted.toml`` runs in CI with ff_1v95_n40c left out, and ``orvts run config/extracted.toml`` fails where the row's figures differ from the run's. In the two-core CI run of commit 4453690 the kit median was 2.88% at tt_1v80_27c and 14.94% at ff_1v95_n40c (a21oi_1 21.20%). ``scripts/ff_tt_ratio.py`` gave a median excess of the project's ff over tt ratio over the kit's of 11.9% over 12,117 entries on the kit's netlists of the six cells and 11.7% over 3,372 entries on the extracted netlists (``reports/ff_tt_ratio.md``).

@@ -26,6 +26,15 @@ Inputs from the kit
    * - Liberty header and grids
      - ``libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``
      - units, thresholds, ``slew_derate_from_library``, pin directions and functions, and the index of every timing group
+   * - the kit's tables
+     - ``libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__<process>_<temp>C_<volts>v<hundredths>.lib``
+     - the delay and slew tables of each condition that the kit ships, compared with the run's in ``kit_reference.<condition>.csv``
+   * - layouts
+     - ``libs.ref/sky130_fd_sc_hd/mag/<cell>.mag``
+     - each cell's layout, for a study with extracted netlists
+   * - Magic and netgen set-up
+     - ``libs.tech/magic/sky130A.magicrc``, ``libs.tech/netgen/sky130A_setup.tcl``
+     - the extraction rules and the device classes of the comparison with the schematic
 
 Decks include the section's files directly and carry the cell's ``.subckt`` inline. A missing section, a kit name that is not installed, an include that cannot be read, a netlist line of an unknown form and a Liberty attribute that does not parse all stop the run with the file and line. The six cells use nfet_01v8 and pfet_01v8_hvt only, which ``orvts kit`` reports and a unit test holds.
 
@@ -73,6 +82,9 @@ Placeholders are written ``@name@``. Rendering fails on a placeholder with no va
    * - ``input_edges.sp``
      - a21oi_1 A2, at the anchor
      - one transient in which the pin rises and then falls
+   * - ``output_cap_ac.sp``
+     - extracted cell and netlist, at the anchor
+     - small-signal capacitance at 1 MHz of the output held at half the supply
    * - ``device_iv.sp`` with ``device_iv_point.sp``
      - process corner and temperature
      - \|VDS\| = 50 mV, each grid supply and 0.9 V, each a gate sweep of every device
@@ -255,6 +267,9 @@ Second simulations
    * - rise and fall input energy of a21oi_1 A2 at the kit's fourth slew, 0.122474 ns
      - one transient in which A2 rises and then falls, each edge over its own window of the ramp and 2 ns, with the supply's power integrated in the deck less the power standing at the window's start
      - 2% or 0.0001 pJ, whichever is larger
+   * - in a study with extracted netlists, the ``cell_fall`` that the extraction adds at the first entry of each cell's first single-stage group
+     - the kit's netlist at that entry and 1 fF above its load, giving the plain delay and its slope, times the output capacitance that the extraction adds, from ``output_cap_ac.sp`` on both netlists
+     - a factor of 2 either way, both positive
 
 The leakage check shares neither the power expression nor the ``gmin`` of the characterisation, so a wrong factor in the expression shows, and so does any share of the leakage that gmin carries.
 
@@ -284,6 +299,10 @@ The study file is TOML with one ``[study]`` table. An unknown key fails, and eve
      - the folder of the frozen indexes
    * - ``output``
      - the folder for Liberty and the reports
+   * - ``netlists``
+     - ``kit``, the default, for the kit's SPICE netlists, or ``extracted`` for Magic's extraction of the kit's layouts
+   * - ``methods``
+     - the prediction methods run, ``alpha`` and ``square`` by default. An empty list characterises the cells directly and predicts nothing
 
 Conditions
 ----------
@@ -293,6 +312,24 @@ A condition is named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` befo
 A condition may also lie off the grid, anywhere within the devices' range of 1.00 to 1.95 V and -40 to 125 C. The upper supply is the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), the lower one is the foot of the temperature-inversion search, and the temperatures are the ends of the span over which the temperature model is fitted. A condition outside the range fails at its study-file line.
 
 A condition off the grid is characterised directly and predicted like any other. The device step adds its supply to every device deck as a curve at that \|VDS\|, and runs a deck of its own at its temperature for every corner. The fits on the added curves at the three grid temperatures give the temperature model of that supply, which is then evaluated at the condition's temperature. The decks at the added temperature give the on-currents that size the condition's transients and the condition's rows in the device report, and the temperature model does not read them. The checks, the playback and the corner figures cover the grid only, so that a study with conditions off the grid leaves them as they are. ``orvts kit`` prints each condition of the study with the device decks that it adds.
+
+Extracted netlists
+------------------
+
+A study with ``netlists = "extracted"`` characterises each cell from its layout. When the kit is read, orvts runs Magic in batch for each cell in ``<output>/netlists/`` with the kit's ``sky130A.magicrc`` and ``tcl/extract.tcl``. The script copies the cell's ``.mag`` there first, because Magic writes its ``.ext`` file beside the layout that it loads, and extracts with capacitance and without resistance. ``ext2spice`` with ``cthresh 0`` writes ``<cell>.magic.spice``, whose devices carry ``ad``, ``pd``, ``as`` and ``ps`` and whose parasitic capacitors join pairs of nets. Magic writes devices and capacitors in an order that changes from run to run, so orvts sorts them, numbers them again and writes ``<cell>.spice``, which is the netlist characterised, compared and signed off. Nothing is written under ``$PDK_ROOT``, and ``.ci/run`` fails when a file there is newer than its start.
+
+netgen compares ``<cell>.spice`` with the cell's ``.subckt`` in the kit's SPICE netlist, with the kit's ``sky130A_setup.tcl`` sourced by ``tcl/lvs_setup.tcl``, which leaves the extraction's capacitors out of the comparison. The run goes on only where netgen's final result is that the circuits match uniquely and no property error was found, so a missing device, a changed W or L and a mismatched pin each stop it. A failed extraction or comparison stops the run naming the cell and the reason, and the folder's files, netgen's report ``<cell>.lvs`` among them, are kept in ``build/failed/extracted_<cell>/``. A netlist line other than a device or a capacitor of the one ``.subckt`` fails with its line. The flavours, W and L and channel-connected stages read from the extracted netlists equal those of the kit's, so the timing groups and the single-stage arcs are the same.
+
+``config/extracted.toml`` holds a21oi_1 and xnor2_1 at the three CI conditions with ``methods = []``. Its frozen indexes are in ``index/extracted/``, made by ``orvts refine config/extracted.toml``. ``signoff/extracted.toml`` names the extracted netlists with the sign-off's ``netlist`` key, so the sign-off simulates the netlists that were characterised. It holds the extracted libraries to a kit median of 10%.
+
+A condition whose extracted library misses that bound by the run's own median is left out of the written libraries. Its ``lib`` is not named in ``signoff/extracted.toml``, and it stands in ``signoff/pending`` as ``extracted:liberty:<condition>/present``. Its tables are still made and reported. The reason of that row starts with ``kit median <median>% at <condition> against the <bound>% bound, worst cell <cell> at <median>%``, each median to two decimals, and the worst cell is the one whose own median is greatest. The bound is ``reference_extracted_pct`` of ``signoff/extracted.limits.toml``. ``orvts run`` of an extracted study fails where a condition over the bound has no such row or one with other figures, and where a row stands for a condition within the bound, with no kit tables, or outside the study.
+
+Against the kit's tables
+------------------------
+
+Every run compares each delay and slew entry of its direct tables with the kit's table of the same arc and timing sense at the same condition, interpolated bilinearly at the entry's slew and load. The kit's library of a condition is the one of the same process, the supply rounded to 10 mV, and the nearest temperature within 2 C, so tt_1v80_27c is compared with ``tt_025C_1v80`` and ff_1v95_n40c with ``ff_n40C_1v95``. The kit ships nothing at ss_1v62_125c. The entries are written to ``kit_reference.<condition>.csv`` with the columns ``cell``, ``arc``, ``timing_sense``, ``table``, ``slew_ns``, ``load_pf``, ``own_ps`` and ``kit_ps``, and ``report.md`` gives the median of the absolute errors of each condition with its worst cell. A timing group with no partner in the kit, a kit value of zero and an entry outside the kit's grid stop the run.
+
+``scripts/ff_tt_ratio.py`` reads the tt and ff files of one or more runs and gives, for each entry present at both conditions, the excess of the project's ff over tt ratio over the kit's, ``100 * ((own ff / own tt) / (kit ff / kit tt) - 1)``. Entries pair by cell, arc, sense, table, slew and load, so points that a check centre added at one condition only are counted as unpaired, and an entry with a value of zero or less is counted and left out. It writes the median of each run and of each cell and table kind to a short report. ``--listed PENDING KEY`` makes it fail unless the named row of the pending list gives each run's figure, written ``<set> <median>% over <count> entries``. The figure is reported, not bounded.
 
 Prediction methods
 ------------------
@@ -375,7 +412,7 @@ Each folder under ``src/`` is one layer, and a layer builds on the layers below 
      - contents
    * - 1
      - ``common``
-     - the error type and text helpers
+     - the error type, text helpers and the running of other programs
    * - 2
      - ``spice``
      - deck templates, the parser of ngspice logs and sweep files, SHA-256 digests and the job pool with its cache
@@ -384,7 +421,7 @@ Each folder under ``src/`` is one layer, and a layer builds on the layers below 
      - the Liberty parser, NLDM tables, the library header and pg pins, and the writer
    * - 4
      - ``kit``
-     - the kit's model sections and bins, its cell netlists and the reader of its shipped Liberty
+     - the kit's model sections and bins, its cell netlists, the extraction of its layouts with the comparison against its schematics, and the reader of its shipped Liberty
    * - 5
      - ``cell``
      - conditions, pin functions, timing groups, the decks of a cell and the reading of their results, and index refinement
@@ -396,4 +433,4 @@ Each folder under ``src/`` is one layer, and a layer builds on the layers below 
      - the parameters of each method, the output stage and the table model
    * - 8
      - ``study``
-     - study files, the steps of each command, the libraries, reports and the ledger
+     - study files, the steps of each command, the libraries, reports, the comparison with the kit's tables and the ledger

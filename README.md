@@ -2,7 +2,7 @@
 
 orvts asks whether the NLDM delay and slew tables of a standard cell at a supply, temperature and process corner that was never characterised can be predicted from a few device parameters, and measures every prediction against direct characterisation at the same condition. It covers the sky130 1.8 V devices and six sky130_fd_sc_hd cells (a21oi_1, mux2i_2, fa_1, xnor2_1, nor3_4 and clkinv_8) over tt, ss and ff, 1.62, 1.80 and 1.95 V, and -40, 27 and 125 C. Every number it writes comes from its own ngspice runs. The shipped Liberty of the kit is read for its header, index grids, pin functions, cell areas, footprints and pg_pin names only.
 
-This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. A condition off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, is characterised and predicted the same way. What is not built yet is listed in `signoff/pending`.
+This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. A condition off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, is characterised and predicted the same way. a21oi_1 and xnor2_1 are also extracted from the kit's layouts with Magic, compared with the kit's schematics by netgen, and characterised from the extracted netlists into libraries of their own. What is not built yet is listed in `signoff/pending`.
 
 ## Can the tables be predicted?
 
@@ -20,6 +20,14 @@ The worst entries lie at the slowest ramp, 1.5 ns, and the smallest loads, where
 Each arc that is not admitted stands in `signoff/pending` as a row `orvts:<method>:<condition>:<cell>/<arc>` with its worst error, or with the reason that it is not predicted where it runs through more than one stage, and each cell left out of a method's library as `<method>:liberty:<cell>/<condition>/present`. `orvts ledger` keeps these rows equal to the run. The method libraries hold no cell, and the signoff checks that cannot judge an empty library stand as `tool:` rows. A method's Liberty takes the predicted delay and transition tables of its admitted arcs only; the pin capacitances, leakage and internal power of its cells are the direct ones of the same condition.
 
 A prediction costs the ngspice time of the device decks. In the same run the decks at ss_1v62_125c took 0.64% of the ngspice time of that condition's direct tables, and those at ff_1v95_n40c 0.43%. The temperature model reads all three temperatures of the process, whose decks took 2.00% and 1.33%.
+
+## Extracted netlists
+
+Magic's C-only extraction of a21oi_1 and xnor2_1 (`config/extracted.toml`) brings the tables close to the kit's at the typical corner and not at the fast one. In the two-core CI run of commit 4453690 the median error of their delay and slew entries against the kit's tables was 2.88% at tt_1v80_27c, within the sign-off's 10% bound for extracted netlists, and 14.94% at ff_1v95_n40c, with a21oi_1 at 21.20%. The ff_1v95_n40c library is therefore left out of `signoff/extracted.toml` and stands in `signoff/pending` as `extracted:liberty:ff_1v95_n40c/present`. The kit ships no table at ss_1v62_125c. The sign-off's own ngspice runs of the extracted netlists agreed with the written tables at tt_1v80_27c and ss_1v62_125c.
+
+The gap at the fast corner lies between the kit's tables and ngspice with the installed models, not in the extraction. The project's ff over tt delay ratio exceeds the kit's by a median of 11.9% over 12,117 entries on the kit's netlists of all six cells, and by 11.7% over 3,372 entries on the extracted netlists (`reports/ff_tt_ratio.md`), so the kit's ff_n40C_1v95 tables are faster, relative to its tt tables, than ngspice with the installed ff models on the same netlists.
+
+The extraction adds 1.63 fF on the output of a21oi_1 by small-signal AC, of which Magic's capacitors on that net give 0.467 fF and the drain and source areas and perimeters of its devices the rest. At 0.01 ns and 0.5 fF it makes the A1 falling delay 7.79 ps slower, against 10.39 ps from the kit netlist's slope times that capacitance, a second simulation that the run holds to a factor of 2.
 
 ## Setting up and running
 
@@ -46,6 +54,7 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all
 | `orvts ledger CONFIG` | compares the run's unadmitted arcs with the rows of `signoff/pending`, and fails on any difference |
 | `orvts ledger CONFIG --update` | rewrites the ledger's rows of `signoff/pending` from the run |
 | `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, with the flavour and geometry that drive each single-stage group's output up and down, and simulates nothing |
+| `python3 scripts/ff_tt_ratio.py --label LABEL --output FILE --set NAME TT_CSV FF_CSV ...` | compares the ff over tt ratio of the run's tables with the kit's, from the `kit_reference` files of one or more runs |
 
 `-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
 
@@ -55,17 +64,19 @@ The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all
 |---|---|
 | `liberty/direct/<condition>.lib` | the directly characterised library of each condition |
 | `liberty/alpha/<condition>.lib`, `liberty/square/<condition>.lib` | each method's admitted arcs at each condition but the anchor |
-| `errors.csv` | every compared entry: method, condition, cell, arc, table, slew, load, grid entry or midpoint, direct, predicted, error and allowance |
+| `errors.csv` | where the study predicts, every compared entry: method, condition, cell, arc, table, slew, load, grid entry or midpoint, direct, predicted, error and allowance |
 | `admission.csv` | each arc's result by each method (admitted, missed, outside the model's range or through more than one stage) with its worst entry or reason, which `orvts ledger` reads |
 | `predictions.md` | admission, the worst errors, the fits and the cost of a prediction |
-| `report.md` | check centres, second simulations, the ngspice cost per point of each cell and condition, and run totals |
+| `report.md` | check centres, second simulations, the ngspice cost per point of each cell and condition, run totals and the median error against the kit's tables |
 | `devices.csv`, `playback.csv`, `devices.md` | device parameters, model playback and the device report |
+| `kit_reference.<condition>.csv` | every delay and slew entry against the kit's table of the same arc, at each condition that the kit ships |
+| `netlists/<cell>.spice` | in a study with extracted netlists, the netlist characterised, with Magic's files and netgen's report beside it |
 
 The committed reports of a CI run are in `reports/`, with `reports/README.md` naming the run of each.
 
 ## Choosing cells and conditions
 
-A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. For a condition off the grid the device step also runs at the condition's own supply and temperature. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
+A study file is TOML with one `[study]` table. `cells` lists full kit cell names and `conditions` lists condition names such as `ss_1v62_125c`, the anchor `tt_1v80_27c` among them. Every cell needs a frozen index in `index/`, which `orvts refine` makes. `orvts run` checks each cell's index before it simulates anything, and `orvts kit` prints it. A kit that is not installed, or a cell that the kit does not hold, is named at its line of the study file. For a condition off the grid the device step also runs at the condition's own supply and temperature. `netlists = "extracted"` characterises Magic's extraction of the kit's layouts instead of the kit's netlists, and `methods = []` predicts nothing. `config/ci.toml` is the CI sample and `config/study.toml` the full grid of 27 conditions for the same six cells. The `index` and `output` folders are relative to the project root, the folder above the study file that holds `decks/` and `index/`, whatever the working folder.
 
 ## Cache
 
@@ -73,6 +84,6 @@ Each ngspice run is cached in `build/cache/` under the SHA-256 of its deck text,
 
 ## Sign-off
 
-orvts needs the `signoff` command of the machine. `signoff run signoff/direct.toml` judges the direct libraries against fresh ngspice runs and the kit's own tables, and `signoff/alpha.toml` and `signoff/square.toml` judge the method libraries at ss_1v62_125c and ff_1v95_n40c. `signoff/alpha.toml` also plants `tests/faults/hvt_as_svt.patch`, which must fail both the ledger and the hand calculations of clkinv_8 predictions. Its command, `tests/faults/hvt_checks.sh`, builds the planted and the clean copy alike with `tests/faults/build.sh`. It counts a catch only where both hand calculations miss their product and every ledger row that differs from the run belongs to an arc that pfet_01v8_hvt drives, as `orvts kit` prints it. Any other failure, such as a run that stops, ends it with status 2 and is no catch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+orvts needs the `signoff` command of the machine. `signoff run signoff/direct.toml` judges the direct libraries against fresh ngspice runs and the kit's own tables, and `signoff/alpha.toml` and `signoff/square.toml` judge the method libraries at ss_1v62_125c and ff_1v95_n40c. `signoff run signoff/extracted.toml` judges the libraries of the extracted netlists, simulating those same netlists, against the 10% bound. `signoff/alpha.toml` also plants `tests/faults/hvt_as_svt.patch`, which must fail both the ledger and the hand calculations of clkinv_8 predictions. Its command, `tests/faults/hvt_checks.sh`, builds the planted and the clean copy alike with `tests/faults/build.sh`. It counts a catch only where both hand calculations miss their product and every ledger row that differs from the run belongs to an arc that pfet_01v8_hvt drives, as `orvts kit` prints it. Any other failure, such as a run that stops, ends it with status 2 and is no catch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The reference manual is in `doc/`.
