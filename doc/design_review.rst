@@ -61,7 +61,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - Magic writes ``.ext`` files into the kit's layout folder.
      - medium
      - ``tcl/extract.tcl`` copies each layout into ``build/extracted/netlists/`` and Magic extracts it there.
-     - ``.ci/run`` fails when any file under ``$PDK_ROOT`` is newer than the stamp it writes first. In the two-core CI run of commit 4453690 both cells were extracted, compared with the kit's schematics by netgen and characterised at the three CI conditions. ff_1v95_n40c is left out of the written extracted libraries with its kit median of 14.94%, and stands as ``extracted:liberty:ff_1v95_n40c/present`` (row 19).
+     - ``.ci/run`` fails when any file under ``$PDK_ROOT`` is newer than the stamp it writes first. In the two-core CI run of commit 9c2d69a both cells were extracted, compared with the kit's schematics by netgen and characterised at the three CI conditions, and the stamp check passed. ff_1v95_n40c is left out of the written extracted libraries with its kit median of 14.94%, and stands as ``extracted:liberty:ff_1v95_n40c/present`` (row 19).
    * - 11
      - Refining every table at every condition takes 30 to 62 minutes of CI on two cores.
      - high

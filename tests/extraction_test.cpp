@@ -172,9 +172,11 @@ TEST(Extraction, MissingLayoutFailsNamingThePath)
     Scratch scratch;
     auto plan = plan_in(scratch, a21oi);
     plan.layout = cases / "absent" / (a21oi + ".mag");
+    write_text(plan.folder / "sky130_fd_sc_hd__xnor2_1.spice", "* another cell's netlist\n");
     const auto error = error_of([&] { kit::extract_cell(plan); });
     EXPECT_TRUE(has(error, (cases / "absent" / (a21oi + ".mag")).string())) << error;
     EXPECT_TRUE(fs::is_regular_file(plan.failed / ("extracted_" + a21oi) / (a21oi + ".magic.log"))) << error;
+    EXPECT_FALSE(fs::exists(plan.failed / ("extracted_" + a21oi) / "sky130_fd_sc_hd__xnor2_1.spice"));
 }
 
 TEST(Extraction, SchematicComparisonRefusesAMissingDeviceAndAChangedWidth)

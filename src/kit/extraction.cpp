@@ -37,8 +37,10 @@ std::string script_messages(const std::string& output, const std::string& script
     const auto kept = plan.failed / ("extracted_" + plan.cell);
     std::error_code error;
     fs::remove_all(kept, error);
-    fs::create_directories(kept.parent_path());
-    fs::copy(plan.folder, kept, fs::copy_options::recursive, error);
+    fs::create_directories(kept);
+    for (const auto& entry : fs::directory_iterator(plan.folder, error))
+        if (!error && entry.path().filename().string().rfind(plan.cell + ".", 0) == 0)
+            fs::copy(entry.path(), kept / entry.path().filename(), fs::copy_options::overwrite_existing, error);
     if (error)
         throw Error(fmt::format("{}: {}; its files could not be kept in {}: {}", plan.cell, reason, kept.string(),
                                 error.message()));

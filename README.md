@@ -41,7 +41,7 @@ orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosy
 
 `scripts/study.sh` runs two ngspice jobs side by side, the default of `orvts run`, unless `-j N` is given, as in `bash scripts/study.sh config/study.toml -j 4`.
 
-The CI sample, `bash .ci/run` on two cores of a clean clone, took 1,907 s in all in the CI run of commit fa78cf0: 194 s for the build and tests, 1,333 s for the study and 380 s for the ledger and the three sign-off runs, of which 342 s went to `signoff/alpha.toml`, whose fault check builds orvts twice. The same study took 2,557 s on two cores on another day, so the times vary with the machine.
+The CI sample, `bash .ci/run` on two cores of a clean clone with an empty HOME, took 2,589 s in all in the CI run of commit 9c2d69a: 292 s for the build and tests, 1,577 s for the study, 227 s for the study of the extracted netlists with their extraction, and 493 s for the ledger, the ratio report and the four sign-off runs, of which 451 s went to `signoff/alpha.toml`, whose fault check builds orvts twice. The same study step took 1,450 s in the two-core CI run of commit f9d760d on another day, so the times vary with the machine.
 
 ## Commands
 
