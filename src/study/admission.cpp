@@ -7,6 +7,7 @@
 #include "cell/refine.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "study/steps.h"
 
 namespace orvts::study {
 
@@ -119,10 +120,7 @@ ErrorSummary summarise(const std::vector<EntryError>& entries)
         summary.within += e.within() ? 1 : 0;
         magnitudes.push_back(std::abs(e.relative()));
     }
-    std::sort(magnitudes.begin(), magnitudes.end());
-    const auto middle = magnitudes.size() / 2;
-    summary.median_magnitude
-        = magnitudes.size() % 2 ? magnitudes[middle] : (magnitudes[middle - 1] + magnitudes[middle]) / 2;
+    summary.median_magnitude = median(std::move(magnitudes));
     return summary;
 }
 

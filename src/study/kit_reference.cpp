@@ -8,6 +8,7 @@
 #include "common/error.h"
 #include "liberty/parser.h"
 #include "liberty/table.h"
+#include "study/steps.h"
 
 namespace fs = std::filesystem;
 
@@ -78,15 +79,6 @@ std::map<std::string, std::vector<Arc>> arcs_of(const liberty::Document& documen
     return arcs;
 }
 
-double median_of(std::vector<double> values)
-{
-    if (values.empty())
-        throw Error("a median of no value");
-    std::sort(values.begin(), values.end());
-    const auto middle = values.size() / 2;
-    return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
-}
-
 }
 
 std::optional<fs::path> kit_library_for(const fs::path& folder, const cell::Condition& condition)
@@ -155,17 +147,17 @@ KitMedian kit_median(const std::vector<ReferenceEntry>& entries)
         all.push_back(error);
         by_cell[entry.cell].push_back(error);
     }
-    KitMedian median;
-    median.entries = entries.size();
-    median.median_pct = median_of(all);
+    KitMedian result;
+    result.entries = entries.size();
+    result.median_pct = median(all);
     for (const auto& [cell, errors] : by_cell) {
-        const double value = median_of(errors);
-        if (median.worst_cell.empty() || value > median.worst_cell_pct) {
-            median.worst_cell = cell;
-            median.worst_cell_pct = value;
+        const double value = median(errors);
+        if (result.worst_cell.empty() || value > result.worst_cell_pct) {
+            result.worst_cell = cell;
+            result.worst_cell_pct = value;
         }
     }
-    return median;
+    return result;
 }
 
 std::string reference_csv(const std::vector<ReferenceEntry>& entries)

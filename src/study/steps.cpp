@@ -1,5 +1,6 @@
 #include "study/steps.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
 #include <fstream>
@@ -258,6 +259,15 @@ void promote(Outputs& outputs, const std::string& run, const std::vector<std::st
 bool explained_within(double measured, double explained, double factor)
 {
     return measured > 0 && explained > 0 && measured <= factor * explained && explained <= factor * measured;
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        throw Error("a median of no value");
+    std::sort(values.begin(), values.end());
+    const auto middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
 }
 
 }

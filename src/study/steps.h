@@ -62,6 +62,9 @@ std::string miss_figures(const std::vector<SecondComparison>& comparisons, const
 bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
                    std::string& problems);
 
+// the middle value, the mean of the middle two for an even count; no value throws
+double median(std::vector<double> values);
+
 // a measured change that a second estimate explains within the factor either way, both of them positive
 bool explained_within(double measured, double explained, double factor);
 
