@@ -284,6 +284,9 @@ study::Config ledger_config()
     return config;
 }
 
+// sign-off judges both methods' libraries at ss_1v62_125c in these cases
+const study::JudgedConditions judged_at_ss{{"alpha", {"ss_1v62_125c"}}, {"square", {"ss_1v62_125c"}}};
+
 // the sign-off row of the square-law library, whose method these cases leave without an arc
 const std::string square_present = "square:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n";
 
@@ -522,7 +525,7 @@ TEST(PredictRange, SupplyBelowThresholdAndMarginIsOutsideTheModel)
     arc.reason = table.outside;
     const auto v = study::admit(arc, {});
     EXPECT_FALSE(v.admitted);
-    const auto rows = study::ledger_rows(ledger_config(), {v});
+    const auto rows = study::ledger_rows(ledger_config(), {v}, judged_at_ss);
     ASSERT_FALSE(rows.empty());
     EXPECT_EQ(rows.front().key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
     EXPECT_TRUE(has(rows.front().reason, "outside the model's range"));
@@ -598,7 +601,7 @@ TEST(PredictAdmission, AdmissionFileReadsBackAndGarbledFails)
 
 TEST(PredictLedger, RowsThatAgreePass)
 {
-    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, judged_at_ss);
     ASSERT_EQ(expected.size(), 3u);
     EXPECT_EQ(expected[0].key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
     EXPECT_TRUE(has(expected[0].reason, "worst error +6.9% in cell_fall at 1.5 ns and 0.0005 pF"))
@@ -621,6 +624,9 @@ TEST(PredictLedger, CommandEndsWithAnOrvtsErrorWhereRowsDisagree)
     auto config = ledger_config();
     config.output = "out";
     write_text(scratch.path / "out/admission.csv", study::admission_csv({verdict(false, 0.1201)}));
+    for (const std::string method : {"alpha", "square"})
+        write_text(scratch.path / "signoff" / (method + ".toml"),
+                   "[[corner]]\nname = \"ss_1v62_125c\"\nlib = [\"out/" + method + ".lib\"]\n");
     const std::string rows = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +6.9% in cell_fall at 1.5 ns and "
                              "0.0005 pF\n"
                              "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n";
@@ -636,9 +642,53 @@ TEST(PredictLedger, CommandEndsWithAnOrvtsErrorWhereRowsDisagree)
     EXPECT_EQ(message, "ledger: signoff/pending and the run disagree in 1 place");
 }
 
+TEST(PredictLedger, PresentRowsOnlyWhereSignoffJudgesTheCondition)
+{
+    const study::JudgedConditions alpha_only{{"alpha", {"ss_1v62_125c"}}, {"square", {"ff_1v95_n40c"}}};
+    const auto rows = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, alpha_only);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
+    EXPECT_EQ(rows[1].key, "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present");
+
+    // a present row that sign-off would find nothing under is a row with no miss
+    const std::string pending = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +6.9% in cell_fall at 1.5 "
+                                "ns and 0.0005 pF\n"
+                                "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n"
+                                + square_present;
+    const auto check = study::check_ledger(rows, pending, {"ss_1v62_125c"});
+    ASSERT_EQ(check.problems.size(), 1u);
+    EXPECT_TRUE(has(check.problems.front(), "a row with no miss: square:liberty:")) << check.problems.front();
+    EXPECT_EQ(study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, {}).size(), 1u);
+}
+
+TEST(PredictLedger, JudgedConditionsAreTheCornersThatNameALib)
+{
+    Scratch scratch;
+    auto config = ledger_config();
+    write_text(scratch.path / "signoff/alpha.toml", "include = \"signoff/alpha.limits.toml\"\n\n[[corner]]\n"
+                                                    "name = \"ss_1v62_125c\"\nlib = [\"a.lib\"]\n\n[[corner]]\n"
+                                                    "name = \"ff_1v95_n40c\"\nprocess = \"ff\"\n");
+    const auto judged = study::judged_conditions(config, scratch.path);
+    EXPECT_EQ(judged.at("alpha"), std::set<std::string>{"ss_1v62_125c"});
+    EXPECT_TRUE(judged.at("square").empty());
+
+    write_text(scratch.path / "signoff/square.toml", "[[corner]]\nname = \"ss_1v62_125c\"\nlib = [\n");
+    EXPECT_TRUE(has(error_of([&] { study::judged_conditions(config, scratch.path); }), "square.toml"));
+    write_text(scratch.path / "signoff/square.toml", "[[corner]]\nlib = [\"a.lib\"]\n");
+    EXPECT_TRUE(has(error_of([&] { study::judged_conditions(config, scratch.path); }), "a [[corner]] has no name"));
+}
+
+TEST(PredictLedger, ProjectsSignoffJudgesTheCiConditionsOnly)
+{
+    const auto judged = study::judged_conditions(study::read_config("config/ci.toml"), fs::current_path());
+    const std::set<std::string> both{"ss_1v62_125c", "ff_1v95_n40c"};
+    EXPECT_EQ(judged.at("alpha"), both);
+    EXPECT_EQ(judged.at("square"), both);
+}
+
 TEST(PredictLedger, MissWithNoRowFails)
 {
-    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, judged_at_ss);
     const std::string pending
         = "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n" + square_present;
     const auto check = study::check_ledger(expected, pending, {"ss_1v62_125c"});
@@ -648,7 +698,7 @@ TEST(PredictLedger, MissWithNoRowFails)
 
 TEST(PredictLedger, RowWithNoMissFails)
 {
-    const auto expected = study::ledger_rows(ledger_config(), {verdict(true, 0.1124)});
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(true, 0.1124)}, judged_at_ss);
     ASSERT_EQ(expected.size(), 1u);
     const std::string pending = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +0.1% in cell_fall at 1.5 "
                                 "ns and 0.0005 pF\n"
@@ -660,7 +710,7 @@ TEST(PredictLedger, RowWithNoMissFails)
 
 TEST(PredictLedger, RowWhoseFigureDiffersFails)
 {
-    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, judged_at_ss);
     const std::string pending = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +7.0% in cell_fall at 1.5 "
                                 "ns and 0.0005 pF\n"
                                 "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n"
@@ -685,7 +735,7 @@ TEST(PredictLedger, RowsOfConditionsNotRunAreOnlyPrinted)
 
 TEST(PredictLedger, UpdateReplacesTheRowsOfTheRunOnly)
 {
-    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, judged_at_ss);
     const std::string pending = "orvts:study  the full study is not run\n"
                                 "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A1_neg  worst error +1.0% in cell_fall at 1.5 "
                                 "ns and 0.0005 pF\n"
@@ -1058,7 +1108,7 @@ TEST(PredictAdmission, MidpointInTheLastIntervalOfBothAxesIsTheBilinearValue)
 
 TEST(PredictLedger, RowThatStandsTwiceFails)
 {
-    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)});
+    const auto expected = study::ledger_rows(ledger_config(), {verdict(false, 0.1201)}, judged_at_ss);
     const std::string row = "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg  worst error +6.9% in cell_fall at 1.5 ns and "
                             "0.0005 pF\n";
     const std::string present = "alpha:liberty:sky130_fd_sc_hd__clkinv_8/ss_1v62_125c/present  left out\n";
@@ -1122,7 +1172,7 @@ const std::string mux_present = "alpha:liberty:sky130_fd_sc_hd__mux2i_2/ss_1v62_
 
 TEST(PredictLedger, MultiStageArcHasItsRowWithTheWholeReasonCompared)
 {
-    const auto expected = study::ledger_rows(mux_config(), {stages_verdict()});
+    const auto expected = study::ledger_rows(mux_config(), {stages_verdict()}, judged_at_ss);
     ASSERT_EQ(expected.size(), 3u);
     EXPECT_EQ(expected[0].key, "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg");
     EXPECT_EQ(expected[0].reason, stages_reason);
@@ -1148,7 +1198,7 @@ TEST(PredictLedger, MultiStageArcHasItsRowWithTheWholeReasonCompared)
     predicted.cell = "mux2i_2";
     predicted.arc = "Y_S_neg";
     const auto now_predicted
-        = study::check_ledger(study::ledger_rows(mux_config(), {predicted}), row + mux_present, {"ss_1v62_125c"});
+        = study::check_ledger(study::ledger_rows(mux_config(), {predicted}, judged_at_ss), row + mux_present, {"ss_1v62_125c"});
     ASSERT_EQ(now_predicted.problems.size(), 1u);
     EXPECT_TRUE(has(now_predicted.problems.front(), "the row says '" + stages_reason + "', the run '+6.9 cell_fall"));
     const auto figure = "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg  worst error +6.9% in cell_fall at 1.5 ns and "
@@ -1160,7 +1210,7 @@ TEST(PredictLedger, MultiStageArcHasItsRowWithTheWholeReasonCompared)
     // one that the run admits leaves its row with no miss
     predicted.admitted = true;
     predicted.worst = entry(0.1123, 0.1124);
-    const auto admitted = study::check_ledger(study::ledger_rows(mux_config(), {predicted}),
+    const auto admitted = study::check_ledger(study::ledger_rows(mux_config(), {predicted}, judged_at_ss),
                                               row + "square:liberty:sky130_fd_sc_hd__mux2i_2/ss_1v62_125c/present  "
                                                     "left out\n",
                                               {"ss_1v62_125c"});
@@ -1182,7 +1232,7 @@ TEST(PredictAdmission, MultiStageRowReadsBackAndNeedsItsReason)
     EXPECT_FALSE(back[0].admitted);
     EXPECT_FALSE(back[0].worst);
     EXPECT_EQ(back[1].omission, study::Omission::none);
-    EXPECT_EQ(study::ledger_rows(mux_config(), back).front().reason, stages_reason);
+    EXPECT_EQ(study::ledger_rows(mux_config(), back, judged_at_ss).front().reason, stages_reason);
 
     EXPECT_TRUE(has(error_of([&] {
                         study::read_admission_csv(admission_header() + "alpha,ss_1v62_125c,clkinv_8,Y_A_neg,missed,"

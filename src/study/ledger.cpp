@@ -6,6 +6,7 @@
 #include <iostream>
 #include <map>
 #include <regex>
+#include <toml++/toml.hpp>
 
 #include "common/error.h"
 #include "common/text.h"
@@ -77,7 +78,38 @@ std::string ledger_condition(const std::string& key)
     return items[1];
 }
 
-std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVerdict>& verdicts)
+JudgedConditions judged_conditions(const Config& config, const std::filesystem::path& root)
+{
+    JudgedConditions judged;
+    for (auto method : config.methods) {
+        const auto name = predict::method_name(method);
+        auto& conditions = judged[name];
+        const auto file = root / "signoff" / (name + ".toml");
+        if (!std::filesystem::exists(file))
+            continue;
+        toml::table table;
+        try {
+            table = toml::parse_file(file.string());
+        } catch (const toml::parse_error& error) {
+            throw Error(file.string() + ": " + std::string(error.description()));
+        }
+        const auto* corners = table["corner"].as_array();
+        if (!corners)
+            continue;
+        for (const auto& corner : *corners) {
+            const auto* entry = corner.as_table();
+            const auto condition = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
+            if (!condition)
+                throw Error(file.string() + ": a [[corner]] has no name");
+            if (entry->contains("lib"))
+                conditions.insert(*condition);
+        }
+    }
+    return judged;
+}
+
+std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVerdict>& verdicts,
+                                   const JudgedConditions& judged)
 {
     std::vector<LedgerRow> rows;
     for (const auto& v : verdicts) {
@@ -88,9 +120,10 @@ std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVe
     }
     for (auto method : config.methods)
         for (const auto& condition : config.conditions) {
-            if (condition == config.anchor)
-                continue;
             const auto name = predict::method_name(method);
+            const auto found = judged.find(name);
+            if (condition == config.anchor || found == judged.end() || !found->second.count(condition))
+                continue;
             for (const auto& cell : config.cells) {
                 const bool present = std::any_of(verdicts.begin(), verdicts.end(), [&](const ArcVerdict& v) {
                     return v.admitted && v.method == name && v.condition == condition && v.cell == short_name(cell);
@@ -165,7 +198,7 @@ int ledger_study(const Config& config, const std::filesystem::path& root, bool u
 {
     const auto admission_file = root / config.output / "admission.csv";
     const auto verdicts = read_admission_csv(read_whole_file(admission_file), admission_file.string());
-    const auto expected = ledger_rows(config, verdicts);
+    const auto expected = ledger_rows(config, verdicts, judged_conditions(config, root));
     std::vector<std::string> conditions;
     for (const auto& condition : config.conditions)
         if (condition != config.anchor)

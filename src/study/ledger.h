@@ -1,5 +1,8 @@
 #pragma once
 
+#include <filesystem>
+#include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -13,11 +16,19 @@ struct LedgerRow {
     std::string reason;
 };
 
+// the conditions whose library of each method a sign-off configuration names, by method name
+using JudgedConditions = std::map<std::string, std::set<std::string>>;
+
+// The corners of signoff/<method>.toml that name a lib, for each method of the study. A method without such a
+// file has none; a file that does not parse, or a corner with no name, throws.
+JudgedConditions judged_conditions(const Config& config, const std::filesystem::path& root);
+
 // The rows that a run's verdicts need: one orvts:<method>:<condition>:<cell>/<arc> row for each arc that is not
 // admitted, with its worst error or the reason that it has no prediction, and a sign-off
 // <method>:liberty:<cell>/<condition>/present row for each cell of the study with no admitted arc at a predicted
-// condition.
-std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVerdict>& verdicts);
+// condition that sign-off judges. Sign-off refuses a present row of a corner that it does not judge.
+std::vector<LedgerRow> ledger_rows(const Config& config, const std::vector<ArcVerdict>& verdicts,
+                                   const JudgedConditions& judged);
 
 // true where a pending key belongs to the ledger
 bool ledger_key(const std::string& key);
