@@ -278,7 +278,7 @@ The input energy is checked at one point, chosen so that a swap of the rise and 
 Study file
 ----------
 
-The study file is TOML with one ``[study]`` table. An unknown key fails, and every error in the file names its line. A kit that is not installed under ``$PDK_ROOT`` and a cell that the kit's Liberty does not hold are found when the kit is read, and are named at their line too. The project root is the nearest folder above the study file that holds ``decks/`` and ``index/``. The ``index`` and ``output`` folders are taken relative to it, whatever the working folder, and must lie below it. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions for the same six cells.
+The study file is TOML with one ``[study]`` table. An unknown key fails, and every error in the file names its line. A kit that is not installed under ``$PDK_ROOT`` and a cell that the kit's Liberty does not hold are found when the kit is read, and are named at their line too. The project root is the nearest folder above the study file that holds ``decks/`` and ``index/``. The ``index`` and ``output`` folders are taken relative to it, whatever the working folder, and must lie below it. ``config/ci.toml`` is the CI sample and ``config/study.toml`` the full grid of 27 conditions for the same six cells. ``config/low_supply.toml`` holds clkinv_8 at the anchor and at tt_1v42_27c, where the thresholds of its two devices add up to more than the supply, and CI runs it with its own ledger rows.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ A method's tables at a condition use the anchor's index, which is the frozen ind
 Ledger
 ~~~~~~
 
-``orvts ledger <study file>`` reads the run's ``admission.csv`` and ``signoff/pending``. Each arc that is not admitted needs the row ``orvts:<method>:<condition>:<cell>/<arc>``, whose reason starts with its worst error to 0.1 percentage point of the direct value, the table and the entry, in the form ``worst error <signed percent>% in <table> at <slew> ns and <load> pF``. An arc outside the model's range or through more than one stage needs its reason instead, and the ledger compares that reason whole. In ``admission.csv`` the result is ``admitted``, ``missed``, ``outside`` or ``stages``, and the last column, ``reason``, holds the reason of an outside or stages arc and is empty otherwise. A row of either kind without its reason, or an admitted or missed row with one, fails with its line. Each cell without an admitted arc needs the sign-off row ``<method>:liberty:<cell>/<condition>/present``. The ledger fails on a miss with no row, a row with no miss, a row whose figure, table or entry differs, and a row whose figure it cannot read. Rows of conditions that the run did not cover are printed as not run. ``orvts ledger --update`` rewrites the ledger's rows of the run's conditions and keeps every other row.
+``orvts ledger <study file>`` reads the run's ``admission.csv`` and ``signoff/pending``. Each arc that is not admitted needs the row ``orvts:<method>:<condition>:<cell>/<arc>``, whose reason starts with its worst error to 0.1 percentage point of the direct value, the table and the entry, in the form ``worst error <signed percent>% in <table> at <slew> ns and <load> pF``. An arc outside the model's range or through more than one stage needs its reason instead, and the ledger compares that reason whole. In ``admission.csv`` the result is ``admitted``, ``missed``, ``outside`` or ``stages``, and the last column, ``reason``, holds the reason of an outside or stages arc and is empty otherwise. A row of either kind without its reason, or an admitted or missed row with one, fails with its line. Each cell without an admitted arc needs the sign-off row ``<method>:liberty:<cell>/<condition>/present`` where ``signoff/<method>.toml`` names a ``lib`` for that condition, and has no such row elsewhere, because sign-off refuses a row of a corner that it does not judge. The ledger fails on a miss with no row, a row with no miss, a row whose figure, table or entry differs, and a row whose figure it cannot read. Rows of conditions that the run did not cover are printed as not run. ``orvts ledger --update`` rewrites the ledger's rows of the run's conditions and keeps every other row.
 
 Output files
 ------------
