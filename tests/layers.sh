@@ -62,13 +62,19 @@ while IFS= read -r file; do
   fi
   for n in "${!lines[@]}"; do
     line=${lines[n]}
-    [[ $line =~ ^[[:space:]]*#[[:space:]]*include[[:space:]]*\" ]] || continue
+    [[ $line =~ ^[[:space:]]*#[[:space:]]*include[[:space:]]*[\"\<] ]] || continue
     where="$file:$((n + 1))"
-    if ! [[ $line =~ ^[[:space:]]*#[[:space:]]*include[[:space:]]*\"([^\"]+)\"[[:space:]]*(//.*)?$ ]]; then
+    if [[ $line =~ ^[[:space:]]*#[[:space:]]*include[[:space:]]*\"([^\"]+)\"[[:space:]]*(//.*)?$ ]]; then
+      path=${BASH_REMATCH[1]}
+    elif [[ $line =~ ^[[:space:]]*#[[:space:]]*include[[:space:]]*\<([^\>]+)\>[[:space:]]*(//.*)?$ ]]; then
+      path=${BASH_REMATCH[1]}
+      # the compiler finds a header in angle brackets below the root as well, since the root is on its include
+      # path, so such a header is checked like a quoted one and any other is the system's
+      [[ -n ${rank[${path%%/*}]:-} || -e $root/$path ]] || continue
+    else
       problem "$where: cannot read the include: $line"
       continue
     fi
-    path=${BASH_REMATCH[1]}
     if [[ $path != */* ]]; then
       problem "$where: $path names no folder"
       continue

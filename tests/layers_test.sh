@@ -20,6 +20,9 @@ expect() {
 expect 0 "$cases/same_layer" "every include of the 4 files"
 expect 1 "$cases/one_layer_up" "middle/part.cpp:3: middle includes from high, a higher layer"
 expect 1 "$cases/garbled_include" "middle/part.cpp:1: cannot read the include"
+expect 0 "$cases/angle_same_layer" "every include of the 4 files"
+expect 1 "$cases/angle_one_layer_up" "middle/part.cpp:4: middle includes from high, a higher layer"
+expect 1 "$cases/angle_garbled_include" "middle/part.cpp:1: cannot read the include"
 
 # the order
 expect 1 "$cases/unlisted_folder" "unlisted_folder/extra is missing from"

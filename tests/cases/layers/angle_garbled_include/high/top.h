@@ -1,0 +1,9 @@
+#pragma once
+
+#include "middle/part.h"
+
+namespace high {
+
+int top();
+
+}

@@ -1,0 +1,10 @@
+#include <middle/part.h
+
+namespace middle {
+
+int part()
+{
+    return low::base() + 1;
+}
+
+}

@@ -1,0 +1,7 @@
+#pragma once
+
+namespace low {
+
+int base();
+
+}

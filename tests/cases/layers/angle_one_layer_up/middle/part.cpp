@@ -1,0 +1,14 @@
+#include "middle/part.h"
+
+#include <fmt/format.h>
+#include <high/top.h>
+#include <vector>
+
+namespace middle {
+
+int part()
+{
+    return low::base() + 1;
+}
+
+}

@@ -1,0 +1,9 @@
+#pragma once
+
+#include "low/base.h"
+
+namespace middle {
+
+int part();
+
+}

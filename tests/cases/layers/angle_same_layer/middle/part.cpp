@@ -1,0 +1,13 @@
+#include <middle/part.h>
+
+#include <low/base.h>
+#include <string>
+
+namespace middle {
+
+int part()
+{
+    return low::base() + 1;
+}
+
+}
