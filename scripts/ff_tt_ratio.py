@@ -177,7 +177,7 @@ def check_listed(path, key, results):
         raise Failure(f"{path}: {len(rows)} rows {key} where one is expected")
     for result in results:
         phrase = figure_phrase(result)
-        if phrase not in rows[0]:
+        if not re.search(r"(?<!\w)" + re.escape(phrase) + r"(?!\w)", rows[0]):
             raise Failure(f"{path}: the row {key} does not give the run's figure '{phrase}'")
 
 

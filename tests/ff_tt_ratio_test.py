@@ -83,6 +83,8 @@ class Figures(unittest.TestCase):
         for pending, says in (
             ("pending_differs", "does not give the run's figure 'extracted 5.0% over 4 entries'"),
             ("pending_without", "0 rows"),
+            ("pending_other_set", "does not give the run's figure 'plain 12.5% over 3 entries'"),
+            ("pending_longer_word", "does not give the run's figure 'plain 12.5% over 3 entries'"),
             ("absent_pending", "cannot be read"),
         ):
             run = Run(["plain", *pair("three")], ["extracted", *pair("even")], listed=[str(CASES / pending), key])
