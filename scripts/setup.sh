@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 packages=(cmake ninja-build g++ libeigen3-dev libgtest-dev libtomlplusplus-dev libcli11-dev libfmt-dev
-          libssl-dev libreproc++-dev nlohmann-json3-dev)
+          libssl-dev libreproc-dev nlohmann-json3-dev)
 missing=()
 for package in "${packages[@]}"; do
   dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
