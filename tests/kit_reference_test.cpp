@@ -94,7 +94,7 @@ TEST(KitReference, MissingGarbledOrUnmatchedKitTablesFail)
     EXPECT_TRUE(has(error_of([] { demo_reference("kit_other_sense.lib"); }), "no arc A-Y negative_unate"));
     EXPECT_TRUE(has(error_of([] { demo_reference("kit_no_fall.lib"); }), "no cell_fall"));
     EXPECT_TRUE(has(error_of([] { demo_reference("kit_zero.lib"); }), "is zero at 0.01 ns and 0.001 pF"));
-    EXPECT_FALSE(error_of([] { demo_reference("kit_narrow.lib"); }).empty());
+    EXPECT_TRUE(has(error_of([] { demo_reference("kit_narrow.lib"); }), "slew 0.3 is not within [0.01, 0.2]"));
     EXPECT_TRUE(has(error_of([] { demo_reference("kit_garbled.lib"); }), "kit_garbled.lib"));
     EXPECT_TRUE(has(error_of([] { demo_reference("absent.lib"); }), "absent.lib"));
     EXPECT_TRUE(has(error_of([] {
@@ -102,6 +102,22 @@ TEST(KitReference, MissingGarbledOrUnmatchedKitTablesFail)
                                              {"demo", "other"});
                     }),
                     "no cell other"));
+}
+
+TEST(KitReference, PointJustOutsideTheKitsGridNamesCellArcAndKitLibrary)
+{
+    // the own table's points run from 0.01 to 0.3 ns and from 0.001 to 0.01 pF; each kit grid stops just short
+    const std::vector<std::pair<std::string, std::string>> narrowed{
+        {"kit_slew_above_first.lib", "slew 0.01 is not within [0.0101, 0.5]"},
+        {"kit_slew_below_last.lib", "slew 0.3 is not within [0.01, 0.2999]"},
+        {"kit_load_above_first.lib", "load 0.001 is not within [0.00101, 0.02]"},
+        {"kit_load_below_last.lib", "load 0.01 is not within [0.0005, 0.00999]"}};
+    for (const auto& [file, says] : narrowed) {
+        const auto error = error_of([&] { demo_reference(file); });
+        EXPECT_TRUE(has(error, (cases / file).string() + ": demo A-Y negative_unate cell_")) << error;
+        EXPECT_TRUE(has(error, says)) << error;
+    }
+    EXPECT_NO_THROW(demo_reference("kit.lib"));
 }
 
 // medians

@@ -125,8 +125,15 @@ std::vector<ReferenceEntry> kit_reference(const std::string& own_text, const std
                     for (std::size_t j = 0; j < table.index_2.size(); ++j) {
                         const double slew = table.index_1[i];
                         const double load = table.index_2[j];
+                        double kit_value = 0;
+                        try {
+                            kit_value = kit_table.interpolate(slew, load);
+                        } catch (const Error& error) {
+                            throw Error(fmt::format("{}: {} {} {} {}: {}", kit_file.string(), cell, arc.related_pin,
+                                                    arc.sense, kind, error.what()));
+                        }
                         const ReferenceEntry entry{cell, arc.related_pin, arc.sense, kind, slew, load,
-                                                   1000 * table.at(i, j), 1000 * kit_table.interpolate(slew, load)};
+                                                   1000 * table.at(i, j), 1000 * kit_value};
                         if (entry.kit_ps == 0)
                             throw Error(fmt::format("{}: {} {} {} is zero at {:g} ns and {:g} pF, so no error can "
                                                     "be taken against it",
