@@ -239,7 +239,7 @@ Pin capacitance is the charge drawn from the input's source over a full swing an
 Liberty output
 --------------
 
-``<output>/liberty/direct/<condition>.lib`` carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and ``voltage_map`` at the condition, and the kit's cell, pin and pg_pin names, footprints and areas. Its opening comments say which values were simulated at the condition and which were read from the kit. Each timing group is written with its own ``index_1`` and ``index_2``. The NLDM table class interpolates bilinearly inside its grid and refuses a point outside it.
+``<output>/liberty/direct/<condition>.lib`` is the library ``orvts_<netlists>_direct_<condition>``, where ``<netlists>`` is ``kit`` or ``extracted``, and a method's library is named the same way with the method in place of ``direct``, so that OpenSTA can read the libraries of several studies together. It carries the kit's units and thresholds, ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and ``voltage_map`` at the condition, and the kit's cell, pin and pg_pin names, footprints and areas. Its opening comments say which values were simulated at the condition and which were read from the kit. Each timing group is written with its own ``index_1`` and ``index_2``. The NLDM table class interpolates bilinearly inside its grid and refuses a point outside it.
 
 Second simulations
 ------------------

@@ -857,7 +857,7 @@ TEST(PredictLibrary, MethodLibraryHoldsTheAdmittedArcsOnly)
     ASSERT_EQ(cells.count("demo__and2_1"), 1u);
     const auto library
         = study::build_library(config, setup, cell::Condition::parse("ss_1v62_125c"), cells, "alpha", {"test"});
-    EXPECT_EQ(library.name, "orvts_alpha_ss_1v62_125c");
+    EXPECT_EQ(library.name, "orvts_kit_alpha_ss_1v62_125c");
     const auto document = liberty::parse_liberty(liberty::write_liberty(library), "written");
     const auto written = document.library.children("cell");
     ASSERT_EQ(written.size(), 1u);

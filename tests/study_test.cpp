@@ -12,9 +12,11 @@
 #include "cell/characterise.h"
 #include "cell/refine.h"
 #include "common/error.h"
+#include "common/process.h"
 #include "common/text.h"
 #include "kit/liberty_reader.h"
 #include "liberty/parser.h"
+#include "liberty/writer.h"
 #include "spice/deck.h"
 #include "study/direct.h"
 #include "study/config.h"
@@ -361,6 +363,46 @@ TEST(StudyLibrary, CellLeakagePowerIsTheMeanOfTheWrittenStates)
 
     // hand: (0.75 + 3.25) / 2 = 2.0 nW
     EXPECT_DOUBLE_EQ(liberty::number_of(*cells.front()->find("cell_leakage_power"), "written"), 2.0);
+}
+
+TEST(StudyLibrary, NamesDifferByNetlistsAndKind)
+{
+    const auto condition = cell::Condition::parse("tt_1v80_27c");
+    study::Config plain;
+    study::Config extracted;
+    extracted.netlists = study::Netlists::extracted;
+    std::set<std::string> names;
+    for (const auto* config : {&plain, &extracted})
+        for (const std::string kind : {"direct", "alpha", "square"})
+            names.insert(study::library_name(*config, kind, condition));
+    EXPECT_EQ(names.size(), 6u);
+    EXPECT_EQ(study::library_name(plain, "direct", condition), "orvts_kit_direct_tt_1v80_27c");
+    EXPECT_EQ(study::library_name(extracted, "direct", condition), "orvts_extracted_direct_tt_1v80_27c");
+}
+
+TEST(StudyLibrary, OpenStaReadsThePlainAndTheExtractedLibraryWithoutAWarning)
+{
+    Scratch scratch;
+    study::Config config;
+    config.file = "config/made_up.toml";
+    config.anchor = "tt_1v80_27c";
+    config.cells = {"demo__inv_2"};
+    study::Setup setup;
+    setup.shipped_liberty = cases / "liberty/cells.lib";
+    setup.library = kit::read_shipped_liberty(setup.shipped_liberty, config.cells);
+    const auto condition = cell::Condition::parse("tt_1v80_27c");
+    std::string script;
+    for (auto netlists : {study::Netlists::kit, study::Netlists::extracted}) {
+        config.netlists = netlists;
+        const auto library = study::build_library(config, setup, condition, {}, "direct", {"test"});
+        const auto file = scratch.path / (library.name + ".lib");
+        write_text(file, liberty::write_liberty(library));
+        script += "read_liberty " + file.string() + "\n";
+    }
+    write_text(scratch.path / "read.tcl", script + "puts \"libraries [llength [get_libs *]]\"\n");
+    const auto sta = run_program({"sta", "-no_init", "-no_splash", "-exit", (scratch.path / "read.tcl").string()}, {});
+    EXPECT_EQ(sta.status, 0) << sta.output;
+    EXPECT_EQ(sta.output, "libraries 2\n");
 }
 
 TEST(StudyLibrary, CommentNamesWhatIsReadFromTheKit)

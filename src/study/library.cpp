@@ -70,6 +70,12 @@ std::vector<std::string> method_comments(const Config& config, const Options& op
     return comments;
 }
 
+std::string library_name(const Config& config, const std::string& kind, const cell::Condition& condition)
+{
+    return "orvts_" + std::string(config.netlists == Netlists::extracted ? "extracted" : "kit") + "_" + kind + "_"
+           + condition.name;
+}
+
 liberty::Library build_library(const Config& config, const Setup& setup, const cell::Condition& condition,
                                const std::map<std::string, CellResult>& results, const std::string& kind,
                                std::vector<std::string> comments)
@@ -79,7 +85,7 @@ liberty::Library build_library(const Config& config, const Setup& setup, const c
         || header.leakage_power_unit != "1nW")
         throw Error("the kit's units are not 1ns, 1pf and 1nW, which the writer assumes");
     liberty::Library library;
-    library.name = "orvts_" + kind + "_" + condition.name;
+    library.name = library_name(config, kind, condition);
     library.comments = std::move(comments);
     library.header = header;
     library.condition = {condition.name, condition.process, condition.vdd, condition.temperature};

@@ -34,8 +34,12 @@ std::vector<std::string> direct_comments(const Config& config, const Options& op
 std::vector<std::string> method_comments(const Config& config, const Options& options, const Setup& setup,
                                          const cell::Condition& condition, predict::Method method);
 
-// A library of one condition, named orvts_<kind>_<condition>, with cell_leakage_power the mean of the per-state
-// leakage. Cells missing from results and timing groups missing from a cell's samples are left out.
+// orvts_<netlists>_<kind>_<condition>, the netlists kit or extracted and the kind direct or a method, so that a
+// timer that reads the libraries of several studies finds no name twice
+std::string library_name(const Config& config, const std::string& kind, const cell::Condition& condition);
+
+// A library of one condition, named by library_name, with cell_leakage_power the mean of the per-state leakage.
+// Cells missing from results and timing groups missing from a cell's samples are left out.
 liberty::Library build_library(const Config& config, const Setup& setup, const cell::Condition& condition,
                                const std::map<std::string, CellResult>& results, const std::string& kind,
                                std::vector<std::string> comments);
