@@ -398,7 +398,12 @@ TEST(StudyFrozenIndex, RoundTripAndGarbled)
     EXPECT_EQ(read.at("Y_A_neg").index_2, group.index_2);
     EXPECT_EQ(read.at("Y_A_neg").checks, group.checks);
     fs::remove(file);
-    EXPECT_THROW(study::read_frozen_index(source_dir / "tests/cases/study/garbled_index.toml"), Error);
+    const auto garbled = source_dir / "tests/cases/study/garbled_index.toml";
+    EXPECT_TRUE(orvts::testing::has(orvts::testing::error_of([&] { study::read_frozen_index(garbled); }),
+                                    garbled.string() + ":3: group Y_A_neg index_1 does not increase"));
+    const auto unclosed = source_dir / "tests/cases/study/index_unclosed.toml";
+    EXPECT_TRUE(orvts::testing::has(orvts::testing::error_of([&] { study::read_frozen_index(unclosed); }),
+                                    unclosed.string() + ":5: "));
     EXPECT_THROW(study::read_frozen_index(source_dir / "tests/cases/study/no_such_index.toml"), Error);
 }
 

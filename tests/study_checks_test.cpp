@@ -81,7 +81,7 @@ TEST(StudyIndex, GarbledAndMissingIndexesAreNamedTogether)
     const auto setup = study::load_setup(config, std::filesystem::current_path());
 
     const auto message = error_of([&] { study::check_frozen_indexes(config, scratch.path, setup); });
-    EXPECT_TRUE(has(message, "clkinv_8.toml: group Y_A_neg index_1 does not increase; ")) << message;
+    EXPECT_TRUE(has(message, "clkinv_8.toml:3: group Y_A_neg index_1 does not increase; ")) << message;
     EXPECT_TRUE(has(message, "a21oi_1.toml: no frozen index")) << message;
 }
 
@@ -108,6 +108,10 @@ TEST(StudyConfig, UnknownCellAndKitNameTheirLines)
     EXPECT_TRUE(has(cell, "unknown_cell.toml:6: study.cells names sky130_fd_sc_hd__nand9_1,")) << cell;
     const auto kit = error_of([] { study::load_setup(study::read_config(cases / "study/nokit.toml"), std::filesystem::current_path()); });
     EXPECT_TRUE(has(kit, "nokit.toml:3: study.kit names nokit, which is not installed")) << kit;
+    study::Options options;
+    options.root = std::filesystem::current_path();
+    const auto run = error_of([&] { study::run_study(study::read_config(cases / "study/nokit.toml"), options); });
+    EXPECT_TRUE(has(run, "nokit.toml:3: study.kit names nokit, which is not installed")) << run;
 }
 
 TEST(StudyConfig, FullGridHoldsTheSixCellsAtTwentySevenConditions)

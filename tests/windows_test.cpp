@@ -2,7 +2,9 @@
 
 #include <cmath>
 #include <filesystem>
+#include <fmt/format.h>
 #include <string>
+#include <tuple>
 
 #include "cell/characterise.h"
 #include "common/error.h"
@@ -123,16 +125,18 @@ TEST(StudyWindows, CaseFilesJustInsideTheLimitsAreRead)
 
 TEST(StudyWindows, BadWindowsNameTheFileAndGroup)
 {
-    for (const auto& [name, reason] : {std::pair{"windows_missing.toml", "no windows"},
-                                       std::pair{"windows_short.toml", "4 windows for 5 points"},
-                                       std::pair{"windows_long.toml", "6 windows for 5 points"},
-                                       std::pair{"windows_garbled.toml", "window 3 holds something that is not a number"},
-                                       std::pair{"windows_three.toml", "window 3 is not four numbers"},
-                                       std::pair{"windows_zero.toml", "window 3 holds a value that is not positive"},
-                                       std::pair{"windows_negative.toml", "window 3 holds a value that is not positive"},
-                                       std::pair{"windows_step.toml", "window 3 has a step that is not shorter"}}) {
+    // the line of the group where it has no windows, of the list where their count is wrong, and of the window
+    for (const auto& [name, line, reason] :
+         {std::tuple{"windows_missing.toml", 15, "no windows"},
+          std::tuple{"windows_short.toml", 21, "4 windows for 5 points"},
+          std::tuple{"windows_long.toml", 21, "6 windows for 5 points"},
+          std::tuple{"windows_garbled.toml", 24, "window 3 holds something that is not a number"},
+          std::tuple{"windows_three.toml", 24, "window 3 is not four numbers"},
+          std::tuple{"windows_zero.toml", 24, "window 3 holds a value that is not positive"},
+          std::tuple{"windows_negative.toml", 24, "window 3 holds a value that is not positive"},
+          std::tuple{"windows_step.toml", 24, "window 3 has a step that is not shorter"}}) {
         const auto message = error_of([&] { study::read_frozen_index(cases / name); });
-        EXPECT_TRUE(has(message, (cases / name).string() + ": group Y_B_neg")) << message;
+        EXPECT_TRUE(has(message, fmt::format("{}:{}: group Y_B_neg", (cases / name).string(), line))) << message;
         EXPECT_TRUE(has(message, reason)) << message;
     }
 }

@@ -16,8 +16,16 @@ namespace {
 
 constexpr double nano = 1e-9;
 
-std::vector<double> numbers(const toml::node_view<const toml::node>& node, const std::string& where)
+// the file and the line of a node, as file:line
+std::string place(const std::filesystem::path& file, const toml::node& node)
 {
+    return fmt::format("{}:{}", file.string(), node.source().begin.line);
+}
+
+std::vector<double> numbers(const toml::node_view<const toml::node>& node, const std::filesystem::path& file,
+                            const toml::node& parent, const std::string& what)
+{
+    const auto where = place(file, node ? *node.node() : parent) + ": " + what;
     const toml::array* array = node.as_array();
     if (!array || array->size() < 2)
         throw Error(where + " must be a list of at least two numbers");
@@ -41,17 +49,19 @@ std::string list(const std::vector<double>& values)
     return "[" + text + "]";
 }
 
-std::vector<cell::PointSize> read_windows(const toml::table& table, std::size_t points, const std::string& where)
+std::vector<cell::PointSize> read_windows(const toml::table& table, std::size_t points,
+                                          const std::filesystem::path& file, const std::string& group)
 {
     const toml::array* windows = table["windows"].as_array();
     if (!windows)
-        throw Error(where + ": no windows; make them with orvts refine --windows");
+        throw Error(place(file, table) + ": group " + group + ": no windows; make them with orvts refine --windows");
+    const auto where = place(file, *windows) + ": group " + group;
     if (windows->size() != points)
         throw Error(fmt::format("{}: {} windows for {} points", where, windows->size(), points));
     std::vector<cell::PointSize> sizes;
     for (std::size_t k = 0; k < windows->size(); ++k) {
         const toml::array* entry = (*windows)[k].as_array();
-        const auto which = fmt::format("{}: window {}", where, k + 1);
+        const auto which = fmt::format("{}: group {}: window {}", place(file, (*windows)[k]), group, k + 1);
         if (!entry || entry->size() != 4)
             throw Error(which + " is not four numbers, each edge's stop and step");
         double values[4];
@@ -96,7 +106,7 @@ std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path
     try {
         document = toml::parse_file(file.string());
     } catch (const toml::parse_error& error) {
-        throw Error(file.string() + ": " + std::string(error.description()));
+        throw Error(fmt::format("{}:{}: {}", file.string(), error.source().begin.line, error.description()));
     }
     const toml::array* groups = document["group"].as_array();
     if (!groups || groups->empty())
@@ -105,15 +115,15 @@ std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path
     for (const auto& node : *groups) {
         const toml::table* table = node.as_table();
         if (!table)
-            throw Error(file.string() + ": a group is not a table");
+            throw Error(place(file, node) + ": a group is not a table");
         FrozenGroup group;
         auto id = (*table)["id"].value<std::string>();
         if (!id)
-            throw Error(file.string() + ": a group has no id");
+            throw Error(place(file, node) + ": a group has no id");
         group.id = *id;
-        const std::string where = file.string() + ": group " + group.id;
-        group.index_1 = numbers((*table)["index_1"], where + " index_1");
-        group.index_2 = numbers((*table)["index_2"], where + " index_2");
+        const std::string where = place(file, node) + ": group " + group.id;
+        group.index_1 = numbers((*table)["index_1"], file, node, "group " + group.id + " index_1");
+        group.index_2 = numbers((*table)["index_2"], file, node, "group " + group.id + " index_2");
         const toml::array* checks = (*table)["checks"].as_array();
         const toml::array* ratios = (*table)["check_ratios"].as_array();
         if (!checks || !ratios || checks->size() != ratios->size() || checks->empty())
@@ -127,7 +137,7 @@ std::map<std::string, FrozenGroup> read_frozen_index(const std::filesystem::path
             group.check_ratios.push_back(*ratio);
         }
         if (windows == Windows::required)
-            group.windows = read_windows(*table, frozen_points(group).size(), where);
+            group.windows = read_windows(*table, frozen_points(group).size(), file, group.id);
         if (!result.emplace(group.id, group).second)
             throw Error(where + ": named twice");
     }

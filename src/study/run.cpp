@@ -24,7 +24,7 @@ namespace {
 
 fs::path kit_liberty_folder(const Config& config)
 {
-    return shipped_liberty_file(pdk_root_from_environment(), config.kit).parent_path();
+    return shipped_liberty_file(installed_kit_root(config).parent_path(), config.kit).parent_path();
 }
 
 fs::path kit_reference_file(const std::string& condition)

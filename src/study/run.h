@@ -29,6 +29,9 @@ std::filesystem::path pdk_root_from_environment();
 std::filesystem::path cell_netlist_file(const std::filesystem::path& pdk_root, const std::string& kit);
 std::filesystem::path shipped_liberty_file(const std::filesystem::path& pdk_root, const std::string& kit);
 
+// the kit's folder under $PDK_ROOT; a kit that is not installed is named at its line of the study file
+std::filesystem::path installed_kit_root(const Config& config);
+
 // Reads the kit for the study, and for an extracted study extracts each cell's layout into its netlist folder.
 // A kit that is not installed and a cell that the kit does not hold are named at their line of the study file.
 Setup load_setup(const Config& config, const std::filesystem::path& root);

@@ -83,14 +83,20 @@ std::string frozen_index_problem(const fs::path& file, const std::vector<cell::T
 
 }
 
+fs::path installed_kit_root(const Config& config)
+{
+    const auto pdk_root = pdk_root_from_environment();
+    if (config.kit.empty() || !fs::is_directory(pdk_root / config.kit))
+        throw Error(study_error(config, config.kit_line,
+                                "study.kit names " + config.kit + ", which is not installed: "
+                                    + (pdk_root / config.kit).string() + " is not a folder"));
+    return pdk_root / config.kit;
+}
+
 Setup load_setup(const Config& config, const fs::path& root)
 {
     Setup setup;
-    setup.pdk_root = pdk_root_from_environment();
-    if (config.kit.empty() || !fs::is_directory(setup.pdk_root / config.kit))
-        throw Error(study_error(config, config.kit_line,
-                                "study.kit names " + config.kit + ", which is not installed: "
-                                    + (setup.pdk_root / config.kit).string() + " is not a folder"));
+    setup.pdk_root = installed_kit_root(config).parent_path();
     setup.shipped_liberty = shipped_liberty_file(setup.pdk_root, config.kit);
     try {
         setup.library = kit::read_shipped_liberty(setup.shipped_liberty, config.cells);
