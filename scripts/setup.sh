@@ -22,8 +22,11 @@ done
 
 cmake -S . -B build/main -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
 # the targets named as arguments, or every target with the tests
+rm -f build/main/sources.sha256
 if (($#)); then
   cmake --build build/main --target "$@"
 else
   cmake --build build/main
+  # the fault checks' clean copy takes these binaries where its sources have this digest
+  bash scripts/sources_digest.sh >build/main/sources.sha256
 fi
