@@ -1198,7 +1198,8 @@ TEST(PredictLedger, MultiStageArcHasItsRowWithTheWholeReasonCompared)
     predicted.cell = "mux2i_2";
     predicted.arc = "Y_S_neg";
     const auto now_predicted
-        = study::check_ledger(study::ledger_rows(mux_config(), {predicted}, judged_at_ss), row + mux_present, {"ss_1v62_125c"});
+        = study::check_ledger(study::ledger_rows(mux_config(), {predicted}, judged_at_ss), row + mux_present,
+                              {"ss_1v62_125c"});
     ASSERT_EQ(now_predicted.problems.size(), 1u);
     EXPECT_TRUE(has(now_predicted.problems.front(), "the row says '" + stages_reason + "', the run '+6.9 cell_fall"));
     const auto figure = "orvts:alpha:ss_1v62_125c:mux2i_2/Y_S_neg  worst error +6.9% in cell_fall at 1.5 ns and "
