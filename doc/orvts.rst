@@ -318,7 +318,23 @@ Extracted netlists
 
 A study with ``netlists = "extracted"`` characterises each cell from its layout. When the kit is read, orvts runs Magic in batch for each cell in ``<output>/netlists/`` with the kit's ``sky130A.magicrc`` and ``tcl/extract.tcl``. The script copies the cell's ``.mag`` there first, because Magic writes its ``.ext`` file beside the layout that it loads, and extracts with capacitance and without resistance. ``ext2spice`` with ``cthresh 0`` writes ``<cell>.magic.spice``, whose devices carry ``ad``, ``pd``, ``as`` and ``ps`` and whose parasitic capacitors join pairs of nets. Magic writes devices and capacitors in an order that changes from run to run, so orvts sorts them, numbers them again and writes ``<cell>.spice``, which is the netlist characterised, compared and signed off. Nothing is written under ``$PDK_ROOT``, and ``.ci/run`` fails when a file there is newer than its start.
 
-netgen compares ``<cell>.spice`` with the cell's ``.subckt`` in the kit's SPICE netlist, with the kit's ``sky130A_setup.tcl`` sourced by ``tcl/lvs_setup.tcl``, which leaves the extraction's capacitors out of the comparison. The run goes on only where netgen's final result is that the circuits match uniquely and no property error was found, so a missing device, a changed W or L and a mismatched pin each stop it. A failed extraction or comparison stops the run naming the cell and the reason, and the cell's files of the folder, netgen's report ``<cell>.lvs`` among them, are kept in ``build/failed/extracted_<cell>/``. A netlist line other than a device or a capacitor of the one ``.subckt`` fails with its line. The flavours, W and L and channel-connected stages read from the extracted netlists equal those of the kit's, so the timing groups and the single-stage arcs are the same.
+netgen compares ``<cell>.spice`` with the cell's ``.subckt`` in the kit's SPICE netlist, with the kit's ``sky130A_setup.tcl`` sourced by ``tcl/lvs_setup.tcl``, which leaves the extraction's capacitors out of the comparison. The run goes on only where netgen's report ``<cell>.lvs`` meets all four rules below. The reason of a refusal names each rule that the report breaks and quotes netgen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - refuses
+   * - a line reads ``Netlists match uniquely.`` and no other line begins with ``Netlists``
+     - port errors, property errors, symmetries and netlists that do not match
+   * - no row of the pin tables is marked ``**Mismatch**``
+     - swapped or renamed pins
+   * - every final result reads ``Circuits match uniquely.``
+     - a failed pin or subcell match, a report without a final result
+   * - no line begins with ``Property errors``
+     - a changed W or L
+
+A missing device, an extra port, swapped inputs, a renamed output and a changed W or L thus each stop the run, and an empty or cut-off report fails. A failed extraction or comparison stops the run naming the cell and the reason, and the cell's files of the folder, netgen's report among them, are kept in ``build/failed/extracted_<cell>/``. A netlist line other than a device or a capacitor of the one ``.subckt`` fails with its line. The flavours, W and L and channel-connected stages read from the extracted netlists equal those of the kit's, so the timing groups and the single-stage arcs are the same.
 
 ``config/extracted.toml`` holds a21oi_1 and xnor2_1 at the three CI conditions with ``methods = []``. Its frozen indexes are in ``index/extracted/``, made by ``orvts refine config/extracted.toml``. ``signoff/extracted.toml`` names the extracted netlists with the sign-off's ``netlist`` key, so the sign-off simulates the netlists that were characterised. It holds the extracted libraries to a kit median of 10%.
 

@@ -19,6 +19,7 @@ namespace {
 
 const fs::path cases = "tests/cases/extraction";
 const fs::path fixtures = "tests/fixtures/extracted";
+const fs::path lvs_reports = "tests/fixtures/lvs";
 const std::string a21oi = "sky130_fd_sc_hd__a21oi_1";
 
 kit::ExtractionPlan plan_in(const Scratch& scratch, const std::string& cell)
@@ -132,24 +133,85 @@ TEST(ExtractedNetlist, OrderIsFixedWhateverOrderMagicWrites)
 
 // netgen's verdict
 
-TEST(ExtractionLvs, VerdictFromTheReport)
+TEST(ExtractionLvs, StoredReportsOfAlteredNetlistsAreRefusedNamingEachFailedRule)
 {
-    const std::string unique = "Netlists match uniquely.\n\nFinal result: Circuits match uniquely.\n.\n";
-    EXPECT_EQ(kit::lvs_problem(unique), "");
-    EXPECT_EQ(kit::lvs_problem("Final result: \nCircuits match uniquely.\n.\n"), "");
-    EXPECT_TRUE(has(kit::lvs_problem("Netlists match uniquely with property errors.\nsky130_fd_pr__nfet_01v8:0 vs. "
-                                     "sky130_fd_pr__nfet_01v8:5:\n w circuit1: 0.55   circuit2: 0.65\n\nFinal "
-                                     "result: Circuits match uniquely.\nProperty errors were found.\n"),
-                    "w circuit1: 0.55"));
-    EXPECT_TRUE(has(kit::lvs_problem("Final result: Circuits match uniquely.\n.\nFinal result: Top level cell "
-                                     "failed pin matching.\n"),
-                    "failed pin matching"));
-    EXPECT_EQ(kit::lvs_problem("Final result: Top level cell failed pin matching.\nFinal result: Circuits match "
-                               "uniquely.\n.\n"),
-              "");
-    EXPECT_TRUE(has(kit::lvs_problem("Final result: Netlists match with 2 symmetries.\n"), "symmetries"));
-    EXPECT_TRUE(has(kit::lvs_problem("Netlists do not match.\n"), "no final result"));
-    EXPECT_TRUE(has(kit::lvs_problem(""), "no final result"));
+    EXPECT_EQ(kit::lvs_problem(read_whole_file(lvs_reports / "matching.lvs")), "");
+
+    const auto port = kit::lvs_problem(read_whole_file(lvs_reports / "extra_port.lvs"));
+    EXPECT_EQ(port, "netgen: \"Netlists match uniquely with port errors.\" where an unqualified \"Netlists match "
+                    "uniquely.\" is needed");
+
+    const auto swapped = kit::lvs_problem(read_whole_file(lvs_reports / "inputs_swapped.lvs"));
+    EXPECT_EQ(swapped, "netgen: pins marked **Mismatch** (A1 against A2, A2 against A1); the final result \"Top level "
+                       "cell failed pin matching.\" where \"Circuits match uniquely.\" is needed");
+
+    const auto renamed = kit::lvs_problem(read_whole_file(lvs_reports / "output_renamed.lvs"));
+    EXPECT_EQ(renamed, "netgen: pins marked **Mismatch** (Z against Y); the final result \"Top level cell failed pin "
+                       "matching.\" where \"Circuits match uniquely.\" is needed");
+
+    const auto length = kit::lvs_problem(read_whole_file(lvs_reports / "length_changed.lvs"));
+    EXPECT_EQ(length, "netgen: \"Netlists match uniquely with property errors.\" where an unqualified \"Netlists match "
+                      "uniquely.\" is needed; \"Property errors were found.\" (sky130_fd_pr__nfet_01v8:2 vs. "
+                      "sky130_fd_pr__nfet_01v8:3: l circuit1: 0.18   circuit2: 0.15   (delta=18.2%, cutoff=1%))");
+}
+
+TEST(ExtractionLvs, EachRuleBrokenAloneRefusesTheReport)
+{
+    const auto matching = read_whole_file(lvs_reports / "matching.lvs");
+    auto altered = [&](const std::string& from, const std::string& to) {
+        auto text = matching;
+        const auto at = text.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        return kit::lvs_problem(at == std::string::npos ? text : text.replace(at, from.size(), to));
+    };
+    auto one_failure = [](const std::string& reason, const std::string& part) {
+        return has(reason, part) && !has(reason, "; ");
+    };
+
+    // the netlist comparison
+    const std::string unique = "Netlists match uniquely.\n";
+    EXPECT_TRUE(one_failure(altered(unique, "Netlists match uniquely with port errors.\n"), "port errors"));
+    EXPECT_TRUE(one_failure(altered(unique, "Netlists match uniquely\n"), "\"Netlists match uniquely\" where"));
+    EXPECT_TRUE(one_failure(altered(unique, "Netlists match with 2 symmetries.\n"), "symmetries"));
+    EXPECT_TRUE(one_failure(altered(unique, unique + "Netlists do not match.\n"), "do not match"));
+    EXPECT_TRUE(one_failure(altered(unique, "\n"), "no line \"Netlists match uniquely.\""));
+    EXPECT_EQ(altered(unique, "  Netlists match uniquely.  \n"), "");
+
+    // the pin table
+    EXPECT_TRUE(one_failure(altered("|Y ", "|Y **Mismatch** "), "pins marked **Mismatch** (Y against Y)"));
+    EXPECT_EQ(altered("|Y ", "|Y *Mismatch* "), "");
+
+    // the final result
+    const std::string final_result = "Final result: Circuits match uniquely.\n";
+    EXPECT_TRUE(one_failure(altered(final_result, "Final result: Circuits match uniquely with port errors.\n"),
+                            "\"Circuits match uniquely with port errors.\" where"));
+    EXPECT_TRUE(one_failure(altered(final_result, "Final result: Circuits match uniquely\n"), "final result"));
+    EXPECT_TRUE(one_failure(altered(final_result, "Final result: Top level cell failed pin matching.\n" + final_result),
+                            "failed pin matching"));
+    EXPECT_TRUE(one_failure(altered(final_result, final_result + "Final result: Subcell(s) failed matching.\n"),
+                            "Subcell(s) failed matching."));
+    EXPECT_TRUE(one_failure(altered(final_result, "Circuits match uniquely.\n"), "no final result"));
+    EXPECT_EQ(altered(final_result, "Final result: \nCircuits match uniquely.\n"), "");
+
+    // property errors
+    EXPECT_TRUE(one_failure(altered(final_result, final_result + "Property errors were found.\n"),
+                            "\"Property errors were found.\""));
+    EXPECT_EQ(altered(final_result, final_result + "No property errors were found.\n"), "");
+}
+
+TEST(ExtractionLvs, EmptyOrGarbledReportFails)
+{
+    const std::string neither = "netgen: no line \"Netlists match uniquely.\"; no final result";
+    EXPECT_EQ(kit::lvs_problem(""), neither);
+    EXPECT_EQ(kit::lvs_problem("\x01\x02 garbled\n\n"), neither);
+
+    // a report cut off after its netlist comparison
+    const auto matching = read_whole_file(lvs_reports / "matching.lvs");
+    const auto cut = matching.substr(0, matching.find("Subcircuit pins:", matching.find("Netlists match uniquely.")));
+    EXPECT_EQ(kit::lvs_problem(cut), "netgen: no final result");
+    EXPECT_EQ(kit::lvs_problem(matching.substr(0, matching.rfind("uniquely.") + 8)),
+              "netgen: the final result \"Circuits match uniquely\" where \"Circuits match uniquely.\" is needed");
+    EXPECT_TRUE(has(kit::lvs_problem("Final result: \n"), "the final result \"\""));
 }
 
 // Magic and netgen
@@ -194,6 +256,28 @@ TEST(Extraction, SchematicComparisonRefusesAMissingDeviceAndAChangedWidth)
         = error_of([&] { kit::compare_with_schematic(plan, fs::absolute(cases / "width_changed.spice")); });
     EXPECT_TRUE(has(width, "property errors")) << width;
     EXPECT_TRUE(has(width, "0.55")) << width;
+}
+
+TEST(Extraction, SchematicComparisonRefusesPortPinAndLengthErrors)
+{
+    Scratch scratch;
+    const auto plan = plan_in(scratch, a21oi);
+    const auto kept = plan.failed / ("extracted_" + a21oi) / (a21oi + ".lvs");
+    EXPECT_NO_THROW(kit::compare_with_schematic(plan, fs::absolute(cases / "matching.spice")));
+    EXPECT_EQ(read_whole_file(plan.folder / (a21oi + ".lvs")), read_whole_file(lvs_reports / "matching.lvs"));
+
+    const std::vector<std::pair<std::string, std::string>> altered = {
+        {"extra_port", "with port errors"},
+        {"inputs_swapped", "(A1 against A2, A2 against A1)"},
+        {"output_renamed", "(Z against Y)"},
+        {"length_changed", "Property errors were found"}};
+    for (const auto& [name, part] : altered) {
+        const auto error
+            = error_of([&] { kit::compare_with_schematic(plan, fs::absolute(cases / (name + ".spice"))); });
+        EXPECT_TRUE(has(error, "does not match the kit's schematic uniquely")) << error;
+        EXPECT_TRUE(has(error, part)) << error;
+        EXPECT_EQ(read_whole_file(kept), read_whole_file(lvs_reports / (name + ".lvs"))) << name;
+    }
 }
 
 // study file

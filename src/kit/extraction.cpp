@@ -32,6 +32,18 @@ std::string script_messages(const std::string& output, const std::string& script
     return messages;
 }
 
+// a row of netgen's pin table as "A1 against A2", without its **Mismatch** mark
+std::string pin_row(const std::string& line)
+{
+    std::string row;
+    for (const auto& side : split_fields(line, '|')) {
+        auto words = split_words(side);
+        words.erase(std::remove(words.begin(), words.end(), "**Mismatch**"), words.end());
+        row += (row.empty() ? "" : " against ") + joined(words, 0);
+    }
+    return row;
+}
+
 [[noreturn]] void fail_keeping(const ExtractionPlan& plan, const std::string& reason)
 {
     const auto kept = plan.failed / ("extracted_" + plan.cell);
@@ -114,32 +126,65 @@ std::string ordered_netlist(const std::string& text, const std::string& source_n
 
 std::string lvs_problem(const std::string& report)
 {
-    const auto lines = split_lines(report);
-    std::size_t last = lines.size();
-    for (std::size_t i = 0; i < lines.size(); ++i)
-        if (lines[i].rfind("Final result:", 0) == 0)
-            last = i;
-    if (last == lines.size())
-        return "netgen's report has no final result";
+    std::vector<std::string> lines;
+    for (const auto& line : split_lines(report))
+        lines.emplace_back(trim(line));
+    std::vector<std::string> failures;
 
-    std::string verdict(trim(lines[last].substr(13)));
-    for (std::size_t i = last + 1; verdict.empty() && i < lines.size(); ++i)
-        verdict = std::string(trim(lines[i]));
-    if (verdict != "Circuits match uniquely.")
-        return "netgen: " + verdict;
-
-    // netgen prints the mismatched properties below this line, one device pair and one property a line
-    for (std::size_t i = 0; i < lines.size(); ++i)
-        if (trim(lines[i]) == "Netlists match uniquely with property errors.") {
-            std::string detail;
-            for (std::size_t j = i + 1; j < lines.size() && j <= i + 4 && !trim(lines[j]).empty(); ++j)
-                detail += " " + std::string(trim(lines[j]));
-            return "netgen: the circuits match uniquely with property errors:" + detail;
-        }
+    // the comparison of the netlists
+    bool unique = false;
+    std::string qualified;
     for (const auto& line : lines)
-        if (trim(line) == "Property errors were found.")
-            return "netgen: property errors were found";
-    return {};
+        if (line == "Netlists match uniquely.")
+            unique = true;
+        else if (line.rfind("Netlists ", 0) == 0 && qualified.empty())
+            qualified = line;
+    if (!qualified.empty())
+        failures.push_back("\"" + qualified + "\" where an unqualified \"Netlists match uniquely.\" is needed");
+    else if (!unique)
+        failures.push_back("no line \"Netlists match uniquely.\"");
+
+    // the pin table
+    std::string mismatched;
+    for (const auto& line : lines)
+        if (line.find("**Mismatch**") != std::string::npos)
+            mismatched += (mismatched.empty() ? "" : ", ") + pin_row(line);
+    if (!mismatched.empty())
+        failures.push_back("pins marked **Mismatch** (" + mismatched + ")");
+
+    // the final result, which netgen may write on the line below its label
+    std::vector<std::string> verdicts;
+    for (std::size_t i = 0; i < lines.size(); ++i)
+        if (lines[i].rfind("Final result:", 0) == 0) {
+            std::string verdict(trim(lines[i].substr(13)));
+            for (std::size_t j = i + 1; verdict.empty() && j < lines.size(); ++j)
+                verdict = lines[j];
+            verdicts.push_back(verdict);
+        }
+    if (verdicts.empty())
+        failures.push_back("no final result");
+    for (const auto& verdict : verdicts)
+        if (verdict != "Circuits match uniquely.") {
+            failures.push_back("the final result \"" + verdict + "\" where \"Circuits match uniquely.\" is needed");
+            break;
+        }
+
+    // netgen lists the mismatched properties below its netlist comparison, one device pair and one property a line
+    std::string properties;
+    for (std::size_t i = 0; i < lines.size() && properties.empty(); ++i)
+        if (lines[i].rfind("Netlists match", 0) == 0 && lines[i].find("property errors") != std::string::npos)
+            for (std::size_t j = i + 1; j < lines.size() && j <= i + 4 && !lines[j].empty(); ++j)
+                properties += (properties.empty() ? "" : " ") + lines[j];
+    for (const auto& line : lines)
+        if (line.rfind("Property errors", 0) == 0) {
+            failures.push_back("\"" + line + "\"" + (properties.empty() ? "" : " (" + properties + ")"));
+            break;
+        }
+
+    std::string reason;
+    for (const auto& failure : failures)
+        reason += (reason.empty() ? "netgen: " : "; ") + failure;
+    return reason;
 }
 
 void compare_with_schematic(const ExtractionPlan& plan, const fs::path& netlist)

@@ -28,8 +28,9 @@ ExtractionPlan kit_extraction_plan(const std::filesystem::path& kit_root, const 
 // them in an order that changes from run to run, which would change every deck's cache key.
 std::string ordered_netlist(const std::string& text, const std::string& source_name);
 
-// netgen's verdict from its report: empty where the circuits match uniquely with no property error,
-// else the reason
+// netgen's verdict from its report: empty where it has an unqualified "Netlists match uniquely." line, no pin row
+// marked **Mismatch**, the final result "Circuits match uniquely." and no "Property errors" line, else the
+// reason naming each of these that failed
 std::string lvs_problem(const std::string& report);
 
 // Extracts the cell's layout with C only, compares the netlist with the cell's .subckt by netgen, and
