@@ -268,8 +268,10 @@ Second simulations
      - one transient in which A2 rises and then falls, each edge over its own window of the ramp and 2 ns, with the supply's power integrated in the deck less the power standing at the window's start
      - 2% or 0.0001 pJ, whichever is larger
    * - in a study with extracted netlists, the ``cell_fall`` that the extraction adds at the first entry of each cell's first single-stage group
-     - the kit's netlist at that entry and 1 fF above its load, giving the plain delay and its slope, times the output capacitance that the extraction adds, from ``output_cap_ac.sp`` on both netlists
-     - a factor of 2 either way, both positive
+     - the kit's netlist at that entry, and at the same slew with its load raised by the output capacitance that the extraction adds, which equals one capacitor added at the output. That capacitance is the difference of ``output_cap_ac.sp`` on the two netlists, which run first. Both added delays are taken from the kit netlist's delay at the entry
+     - 25% of the kit netlist's added delay, both positive
+
+The bound of 25% on the added delay is chosen so that, where an added delay agrees, its double and its half would not, as with any bound below a third.
 
 The leakage check shares neither the power expression nor the ``gmin`` of the characterisation, so a wrong factor in the expression shows, and so does any share of the leakage that gmin carries.
 

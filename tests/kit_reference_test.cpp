@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <string>
 
@@ -10,6 +12,7 @@
 #include "study/kit_reference.h"
 #include "study/run.h"
 #include "study/steps.h"
+#include "study/tables.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -189,14 +192,56 @@ TEST(OutputCapacitance, AddedCapacitorIsMeasuredByHand)
     EXPECT_TRUE(has(error_of([&] { cell::output_cap_ac_job(context, "Y", {{"A1", true}}); }), "no level for A2"));
 }
 
-TEST(OutputCapacitance, DelayExplainedWithinAFactorOfTwoEitherWay)
+TEST(OutputCapacitance, AddedDelayAgreesWithinAQuarterEitherWay)
 {
-    EXPECT_TRUE(study::explained_within(7.79, 10.39, 2));
-    EXPECT_TRUE(study::explained_within(1.99, 1, 2));
-    EXPECT_FALSE(study::explained_within(2.01, 1, 2));
-    EXPECT_TRUE(study::explained_within(1, 1.99, 2));
-    EXPECT_FALSE(study::explained_within(1, 2.01, 2));
-    EXPECT_FALSE(study::explained_within(-1, 1, 2));
-    EXPECT_FALSE(study::explained_within(1, -1, 2));
-    EXPECT_FALSE(study::explained_within(0, 0, 2));
+    EXPECT_TRUE(study::added_delay_agrees(12.49, 10));
+    EXPECT_FALSE(study::added_delay_agrees(12.51, 10));
+    EXPECT_TRUE(study::added_delay_agrees(7.51, 10));
+    EXPECT_FALSE(study::added_delay_agrees(7.49, 10));
+
+    // a doubled and a halved added delay
+    EXPECT_FALSE(study::added_delay_agrees(20, 10));
+    EXPECT_FALSE(study::added_delay_agrees(5, 10));
+
+    // figures that are not positive and finite
+    EXPECT_FALSE(study::added_delay_agrees(0, 10));
+    EXPECT_FALSE(study::added_delay_agrees(10, 0));
+    EXPECT_FALSE(study::added_delay_agrees(-10, -10));
+    EXPECT_FALSE(study::added_delay_agrees(10, -10));
+    EXPECT_FALSE(study::added_delay_agrees(std::nan(""), 10));
+    EXPECT_FALSE(study::added_delay_agrees(10, std::nan("")));
+    EXPECT_FALSE(study::added_delay_agrees(HUGE_VAL, 10));
+    EXPECT_FALSE(study::added_delay_agrees(10, HUGE_VAL));
+}
+
+TEST(OutputCapacitance, CapacitorPlacedByHandAddsTheDelayOfTheRaisedLoad)
+{
+    // a21oi_1 A1 falling at 0.01 ns and 0.5 fF, with 1.631 fF placed from Y to ground by hand and as a raised load
+    const auto setup = study::load_setup(study::read_config("config/ci.toml"), fs::current_path());
+    const std::string cell = "sky130_fd_sc_hd__a21oi_1";
+    const auto context = study::make_context(setup, cell, "tt_1v80_27c");
+    auto loaded = context;
+    loaded.netlist.text.insert(loaded.netlist.text.rfind(".ends"), "C_hand Y VGND 1.631f\n");
+    const auto& groups = setup.groups.at(cell);
+    const auto group = std::find_if(groups.begin(), groups.end(),
+                                    [](const cell::TimingGroup& g) { return g.id() == "Y_A1_neg"; });
+    ASSERT_NE(group, groups.end());
+    const cell::GridPoint point{0.01, 0.0005};
+    const cell::GridPoint raised{0.01, 0.0005 + 0.001631};
+
+    Scratch scratch;
+    spice::PoolOptions options;
+    options.root = ORVTS_SOURCE_DIR;
+    options.build = scratch.path / "build";
+    spice::Pool pool(options);
+    std::vector<study::ArcRequest> requests{study::arc_request(&context, *group, {point, raised}),
+                                            study::arc_request(&loaded, *group, {point})};
+    study::run_arcs(pool, requests, "added capacitor");
+    const auto fall = cell::TableKind::cell_fall;
+    const double plain = requests[0].samples.at(point)[fall];
+    const double by_load = 1000 * (requests[0].samples.at(raised)[fall] - plain);
+    const double by_hand = 1000 * (requests[1].samples.at(point)[fall] - plain);
+    EXPECT_GT(by_load, 1);
+    EXPECT_NEAR(by_hand, by_load, 0.001 * by_load);
+    EXPECT_TRUE(study::added_delay_agrees(by_hand, by_load));
 }

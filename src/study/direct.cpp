@@ -40,9 +40,6 @@ constexpr const char* edges_cell = "sky130_fd_sc_hd__a21oi_1";
 constexpr const char* edges_pin = "A2";
 constexpr double input_energy_relative = 0.02;
 constexpr double input_energy_absolute = 0.0001;  // pJ
-// the delay that an extraction adds, against the kit netlist's slope times the output capacitance it adds
-constexpr double slope_step = 0.001;  // pF
-constexpr double explained_factor = 2;
 
 using Contexts = std::map<std::pair<std::string, std::string>, cell::Context>;   // (condition, cell)
 using FrozenIndexes = std::map<std::string, std::map<std::string, FrozenGroup>>;  // cell, group id
@@ -412,7 +409,7 @@ void record_second_rows(const Config& config, const Options& options, const Comp
 }
 
 // An extracted cell's first single-stage arc at the first entry of its table at the anchor, simulated again on
-// the kit's netlist at that load and one slope_step above it.
+// the kit's netlist at that entry and with the output capacitance that the extraction adds.
 struct ExtractionCheck {
     const cell::Context* extracted = nullptr;
     std::unique_ptr<cell::Context> plain;
@@ -461,38 +458,52 @@ void run_extraction_checks(spice::Pool& pool, std::vector<ExtractionCheck>& chec
 {
     if (checks.empty())
         return;
-    std::vector<ArcRequest> plain_arcs;
+
+    // output capacitance of both netlists
     std::vector<spice::Job> capacitance_jobs;
-    for (const auto& check : checks) {
-        const GridPoint above{check.point.first, check.point.second + slope_step};
-        plain_arcs.push_back(arc_request(check.plain.get(), check.group, {check.point, above}, normal_steps,
-                                         normal_window_steps));
+    for (const auto& check : checks)
         for (const auto* context : std::initializer_list<const cell::Context*>{check.plain.get(), check.extracted})
             capacitance_jobs.push_back(cell::output_cap_ac_job(*context, check.group.output,
                                                                output_low_levels(check.group)));
+    const auto outcomes = run_all(pool, capacitance_jobs, "output capacitance");
+    std::vector<double> added;
+    for (std::size_t k = 0; k < checks.size(); ++k) {
+        added.push_back(cell::read_output_cap_ac(outcomes[2 * k + 1].result)
+                        - cell::read_output_cap_ac(outcomes[2 * k].result));
+        if (!std::isfinite(added.back()) || added.back() <= 0)
+            throw Error(fmt::format("{}: the extraction adds {:.4g} fF on {} by output_cap_ac.sp at {}, so the kit "
+                                    "netlist cannot be loaded with it",
+                                    checks[k].extracted->cell.name, 1000 * added.back(), checks[k].group.output,
+                                    checks[k].extracted->condition.name));
+    }
+
+    // The kit netlist at the entry and with the added capacitance. The load is a capacitor from the output to
+    // ground, so a load raised by the added capacitance is that capacitor placed at the output.
+    std::vector<ArcRequest> plain_arcs;
+    for (std::size_t k = 0; k < checks.size(); ++k) {
+        const auto& check = checks[k];
+        const GridPoint raised{check.point.first, check.point.second + added[k]};
+        plain_arcs.push_back(arc_request(check.plain.get(), check.group, {check.point, raised}, normal_steps,
+                                         normal_window_steps));
     }
     run_arcs(pool, plain_arcs, "kit netlists");
-    const auto outcomes = run_all(pool, capacitance_jobs, "output capacitance");
 
     for (std::size_t k = 0; k < checks.size(); ++k) {
         const auto& check = checks[k];
         const auto fall = cell::TableKind::cell_fall;
         const auto& samples = plain_arcs[k].samples;
         const double plain = samples.at(check.point)[fall];
-        const GridPoint above{check.point.first, check.point.second + slope_step};
-        const double slope = (samples.at(above)[fall] - plain) / slope_step;
-        const double added = cell::read_output_cap_ac(outcomes[2 * k + 1].result)
-                             - cell::read_output_cap_ac(outcomes[2 * k].result);
+        const double raised = samples.at({check.point.first, check.point.second + added[k]})[fall];
         const auto& table = anchor.at(check.extracted->cell.name).samples.at(check.group.id());
-        const double extracted = table.at(check.point)[fall];
-        const double measured = 1000 * (extracted - plain);
-        const double explained = 1000 * slope * added;
+        const double measured = 1000 * (table.at(check.point)[fall] - plain);
+        const double second = 1000 * (raised - plain);
         comparisons.rows.push_back(
             {short_name(check.extracted->cell.name) + "/" + check.group.id(),
-             fmt::format("{} cell_fall added by the extraction at ({:g} ns, {:g} pF) against the kit netlist's slope "
-                         "times the {:.4g} fF that the extraction adds on {}",
-                         check.group.id(), check.point.first, check.point.second, 1000 * added, check.group.output),
-             measured, explained, "ps", explained_within(measured, explained, explained_factor)});
+             fmt::format("{} cell_fall added by the extraction at ({:g} ns, {:g} pF) against the kit netlist with "
+                         "the {:.4g} fF that the extraction adds on {} as one capacitor",
+                         check.group.id(), check.point.first, check.point.second, 1000 * added[k],
+                         check.group.output),
+             measured, second, "ps", added_delay_agrees(measured, second)});
     }
 }
 

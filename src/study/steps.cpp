@@ -256,9 +256,10 @@ void promote(Outputs& outputs, const std::string& run, const std::vector<std::st
     throw Error(run + " fails its checks, so none of its files is written:" + list);
 }
 
-bool explained_within(double measured, double explained, double factor)
+bool added_delay_agrees(double measured, double second)
 {
-    return measured > 0 && explained > 0 && measured <= factor * explained && explained <= factor * measured;
+    return std::isfinite(measured) && std::isfinite(second) && measured > 0 && second > 0
+           && std::abs(measured - second) <= added_delay_tolerance * second;
 }
 
 double median(std::vector<double> values)

@@ -65,8 +65,13 @@ bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::
 // the middle value, the mean of the middle two for an even count; no value throws
 double median(std::vector<double> values);
 
-// a measured change that a second estimate explains within the factor either way, both of them positive
-bool explained_within(double measured, double explained, double factor);
+// A quarter of the second figure either way. Any value within it has its double and its half outside it, which
+// holds for every relative tolerance below a third.
+constexpr double added_delay_tolerance = 0.25;
+
+// the delay that an extraction adds against a second figure of it: within added_delay_tolerance of the second
+// figure, both finite and positive
+bool added_delay_agrees(double measured, double second);
 
 // the listed rows whose item, <cell>/<figure>, names a cell of the study; other rows are not the run's to judge
 std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
