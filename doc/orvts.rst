@@ -103,13 +103,17 @@ Device extraction
    * - set
      - geometries
    * - cells
-     - every W and L that the six study cells use, read from their netlists, for every flavour of the same polarity
+     - every W and L that the study's cells use, read from their netlists in the kit, for every flavour of the same polarity
    * - Lab 1
      - W 5 um at L 0.15, 0.5 and 2 um for the NMOS flavours, and 5/0.5 for the PMOS flavours
    * - device reference
      - W 7 um at L 0.15 and 8 um for nfet_01v8 and pfet_01v8, the geometries of its tables
+   * - check
+     - nfet_01v8 0.65/0.15, whose Vth the step checks, also in a study whose cells do not use it
 
-Before a deck is written, each geometry is checked against the bins of its model card, read from the section's model files. The installed pfet_01v8_lvt has no bin below L 0.35 um, so that flavour takes the cells' widths at L 0.35 um, and the report says so. Any other geometry without a bin stops the step.
+Before a deck is written, each geometry is checked against the bins of its model card, read from the section's model files. The installed pfet_01v8_lvt has no bin below L 0.35 um, so that flavour takes the cells' widths at L 0.35 um, and the report says so. Any other geometry without a bin stops the step. A study with extracted netlists takes its geometries from the kit's netlists as well, since the comparison with the schematic holds the extracted flavours, W and L to them.
+
+Before anything is simulated, and after the frozen indexes are read, ``orvts run`` checks that every device through which a single-stage group drives its output has its rows. For each cell, single-stage group and side state, the switching devices of the pull-up and the pull-down, taken from the study's own netlists as the predictions take them, must be among the planned devices once their lengths are mapped to the bins as above. A miss stops the run with one line that names the cell at its line of the study file, the group, the flavour and the geometry. ``orvts kit`` prints the number of planned devices and fails in the same way.
 
 The step runs nine decks, one per process corner and temperature of the study grid, whatever conditions the study names, because the temperature model needs every temperature of a corner. Each device has its own drain source, all gates hang on one source, and one sweep of it from 0 to 1.95 V in 1 mV steps serves every device. The points of a deck set the drain biases with ``alter`` to \|VDS\| = 50 mV, to each grid supply and to 0.9 V, the Lab 1 bias of VDD/2. A PMOS device is driven upside down, with source and bulk at ground, its gate at the negative of the sweep through an E source and its drain at -VDS. Each point prints every device's applied \|VDS\| as ``vds_<k>``, and the reader holds each to the plan within 1e-4 of it.
 

@@ -653,7 +653,7 @@ TEST(DevicePlayback, AlphaAtTheSupplyJustInsideAndPastItsBound)
 TEST(DevicePlan, FlavoursAtTheCellsGeometriesAndLabGeometries)
 {
     const auto pdk_root = study::pdk_root_from_environment();
-    const auto netlists = kit::read_netlists(study::cell_netlist_file(pdk_root, "sky130A"), study::study_cells);
+    const auto netlists = kit::read_netlists(study::cell_netlist_file(pdk_root, "sky130A"), six_cells);
     const auto models = kit::resolve_models(pdk_root, "sky130A", "tt");
     const std::vector<std::string> names(flavours.begin(), flavours.end());
     const auto bins = kit::model_bins(models, names);

@@ -115,7 +115,7 @@ TEST(StudyConfig, FullGridHoldsTheSixCellsAtTwentySevenConditions)
     const auto full = study::read_config(source_dir / "config/study.toml");
     const auto ci = study::read_config(source_dir / "config/ci.toml");
     EXPECT_EQ(std::set<std::string>(full.cells.begin(), full.cells.end()),
-              std::set<std::string>(study::study_cells.begin(), study::study_cells.end()));
+              std::set<std::string>(six_cells.begin(), six_cells.end()));
     EXPECT_EQ(full.cells, ci.cells);
     EXPECT_EQ(full.conditions.size(), 27u);
     for (const auto& condition : ci.conditions)

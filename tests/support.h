@@ -8,6 +8,7 @@
 #include <fstream>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "common/error.h"
 #include "kit/liberty_reader.h"
@@ -71,6 +72,11 @@ inline kit::LibertyHeader kit_thresholds()
     return header;
 }
 
+// the six cells of the CI study and of the full grid
+inline const std::vector<std::string> six_cells{"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2",
+                                                "sky130_fd_sc_hd__fa_1",    "sky130_fd_sc_hd__xnor2_1",
+                                                "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
+
 // a study cell's netlist from the kit, by its short name, read once
 inline const kit::CellNetlist& kit_netlist(const std::string& cell)
 {
@@ -79,7 +85,7 @@ inline const kit::CellNetlist& kit_netlist(const std::string& cell)
         const char* root = std::getenv("PDK_ROOT");
         if (!root)
             throw Error("PDK_ROOT is not set");
-        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
+        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), six_cells);
     }
     return netlists.at("sky130_fd_sc_hd__" + cell);
 }

@@ -19,6 +19,8 @@ constexpr std::array<double, 3> lab_nmos_lengths{0.15, 0.5, 2};
 constexpr double lab_pmos_length = 0.5;
 constexpr double reference_width = 7;
 constexpr std::array<double, 2> reference_lengths{0.15, 8};
+constexpr double check_width = 0.65;
+constexpr double check_length = 0.15;
 
 std::string number(double value)
 {
@@ -38,6 +40,7 @@ void add(std::vector<Device>& devices, Device device)
         known.cell = known.cell || device.cell;
         known.lab = known.lab || device.lab;
         known.reference = known.reference || device.reference;
+        known.check = known.check || device.check;
         if (device.cell_l > 0)
             known.cell_l = device.cell_l;
         return;
@@ -108,6 +111,22 @@ std::string Device::label() const
     return fmt::format("{} {:g}/{:g}", flavour, w, l);
 }
 
+Device cell_device(const std::string& flavour, double w, double l, const std::vector<kit::ModelBin>& bins)
+{
+    Device device{flavour, w, l, true};
+    if (covered(bins, w, l))
+        return device;
+    double least = 0;
+    for (const auto& bin : bins)
+        if (bin.covers(w, bin.l_min) && (least == 0 || bin.l_min < least))
+            least = bin.l_min;
+    if (least == 0)
+        throw Error(fmt::format("the kit has no model bin for {} at W {:g} um", flavour, w));
+    device.l = std::round(least * 1000) / 1000;
+    device.cell_l = l;
+    return device;
+}
+
 std::vector<Device> plan_devices(const std::map<std::string, kit::CellNetlist>& netlists,
                                  const std::map<std::string, std::vector<kit::ModelBin>>& bins)
 {
@@ -127,19 +146,12 @@ std::vector<Device> plan_devices(const std::map<std::string, kit::CellNetlist>& 
             throw Error("no model bins for " + flavour);
         const auto& flavour_bins = found->second;
         Device probe{flavour};
-        for (const auto& [w, l] : probe.pmos() ? pmos : nmos) {
-            Device device{flavour, w, l, true};
-            if (!covered(flavour_bins, w, l)) {
-                double least = 0;
-                for (const auto& bin : flavour_bins)
-                    if (bin.covers(w, bin.l_min) && (least == 0 || bin.l_min < least))
-                        least = bin.l_min;
-                if (least == 0)
-                    throw Error(fmt::format("the kit has no model bin for {} at W {:g} um", flavour, w));
-                device.l = std::round(least * 1000) / 1000;
-                device.cell_l = l;
-            }
-            add(devices, device);
+        for (const auto& [w, l] : probe.pmos() ? pmos : nmos)
+            add(devices, cell_device(flavour, w, l, flavour_bins));
+        if (flavour == "nfet_01v8") {
+            Device check{flavour, check_width, check_length};
+            check.check = true;
+            add(devices, check);
         }
         if (probe.pmos()) {
             add(devices, {flavour, lab_width, lab_pmos_length, false, true});

@@ -22,14 +22,19 @@ struct Device {
     bool cell = false;       // a width and length that the cells use
     bool lab = false;        // a Lab 1 geometry
     bool reference = false;  // a geometry of the device reference's tables
+    bool check = false;      // the geometry of the step's Vth check
     double cell_l = 0;       // the cells' length, where the kit has no bin there and l is its least
 
     bool pmos() const;
     std::string label() const;  // nfet_01v8 0.65/0.15
 };
 
-// Every flavour at the cells' geometries of its polarity, and the Lab 1 and device reference geometries.
-// A cell geometry with no model bin in the kit is simulated at the least length of the kit's bins for that width.
+// A cell geometry as the device step simulates it: with no model bin in the kit at its length, at the least length
+// of the kit's bins for that width, the cells' length kept in cell_l.
+Device cell_device(const std::string& flavour, double w, double l, const std::vector<kit::ModelBin>& bins);
+
+// Every flavour at the cells' geometries of its polarity, each as cell_device gives it, the Lab 1 and device
+// reference geometries, and nfet_01v8 0.65/0.15, whose Vth the step checks whether the cells use it or not.
 std::vector<Device> plan_devices(const std::map<std::string, kit::CellNetlist>& netlists,
                                  const std::map<std::string, std::vector<kit::ModelBin>>& bins);
 

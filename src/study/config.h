@@ -10,11 +10,6 @@
 
 namespace orvts::study {
 
-// the cells of the study, whose netlists give the device step its geometries
-inline const std::vector<std::string> study_cells{"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2",
-                                                  "sky130_fd_sc_hd__fa_1",    "sky130_fd_sc_hd__xnor2_1",
-                                                  "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
-
 // where the cells' netlists come from: the kit's SPICE, or Magic's C-only extraction of the kit's layouts
 enum class Netlists { kit, extracted };
 

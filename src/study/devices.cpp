@@ -10,6 +10,7 @@
 #include "cell/condition.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "study/device_plan.h"
 #include "study/steps.h"
 
 namespace orvts::study {
@@ -829,9 +830,7 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
         sections.push_back(found != setup.models.end() ? found->second
                                                        : kit::resolve_models(setup.pdk_root, config.kit, process));
     }
-    const std::vector<std::string> names(device::flavours.begin(), device::flavours.end());
-    const auto netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), study_cells);
-    data.devices = device::plan_devices(netlists, kit::model_bins(sections.front(), names));
+    data.devices = plan_study_devices(config, setup, sections.front());
     const auto& devices = data.devices;
     add_conditions_off_the_grid(data, config.conditions);
 

@@ -8,6 +8,7 @@
 
 #include "liberty/writer.h"
 #include "study/admission.h"
+#include "study/device_plan.h"
 #include "study/devices.h"
 #include "study/direct.h"
 #include "study/kit_reference.h"
@@ -98,6 +99,7 @@ int run_study(const Config& config, const Options& options)
         StepTimer timer("kit");
         setup = load_setup(config, options.root);
         check_frozen_indexes(config, options.root, setup);
+        check_device_plan(config, setup);
     }
     spice::Pool pool(pool_options(options));
     const auto devices = run_devices(config, options, setup, pool, outputs);

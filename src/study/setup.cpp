@@ -11,6 +11,7 @@
 #include "liberty/parser.h"
 #include "kit/extraction.h"
 #include "predict/stage.h"
+#include "study/device_plan.h"
 #include "study/frozen_index.h"
 #include "study/steps.h"
 
@@ -212,6 +213,8 @@ int report_kit(const Config& config, const fs::path& root)
     std::cout << "flavours: " << list << "\n";
     for (const auto& [process, models] : setup.models)
         std::cout << "models " << process << ": " << models.digests.size() << " files\n";
+    std::cout << "devices: " << check_device_plan(config, setup).size()
+              << " planned, among them every device of a single-stage group\n";
     for (const auto& name : config.conditions) {
         const auto condition = cell::Condition::parse(name);
         std::cout << "condition " << name << ": "
