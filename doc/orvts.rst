@@ -316,13 +316,35 @@ A condition off the grid is characterised directly and predicted like any other.
 Extracted netlists
 ------------------
 
-A study with ``netlists = "extracted"`` characterises each cell from its layout. When the kit is read, orvts runs Magic in batch for each cell in ``<output>/netlists/`` with the kit's ``sky130A.magicrc`` and ``tcl/extract.tcl``. The script copies the cell's ``.mag`` there first, because Magic writes its ``.ext`` file beside the layout that it loads, and extracts with capacitance and without resistance. ``ext2spice`` with ``cthresh 0`` writes ``<cell>.magic.spice``, whose devices carry ``ad``, ``pd``, ``as`` and ``ps`` and whose parasitic capacitors join pairs of nets. Magic writes devices and capacitors in an order that changes from run to run, so orvts sorts them, numbers them again and writes ``<cell>.spice``, which is the netlist characterised, compared and signed off. Nothing is written under ``$PDK_ROOT``, and ``.ci/run`` fails when a file there is newer than its start.
+A study with ``netlists = "extracted"`` characterises each cell from its layout. When the kit is read, orvts runs Magic in batch for each cell in a staging folder of its own process, ``build/extraction.<process id>/``, with the kit's ``sky130A.magicrc`` and ``tcl/extract.tcl``. The script copies the cell's ``.mag`` there first, because Magic writes its ``.ext`` file beside the layout that it loads, and extracts with capacitance and without resistance. ``ext2spice`` with ``cthresh 0`` writes ``<cell>.magic.spice``, whose devices carry ``ad``, ``pd``, ``as`` and ``ps`` and whose parasitic capacitors join pairs of nets. Magic writes devices and capacitors in an order that changes from run to run, so orvts sorts them, numbers them again and writes ``<cell>.spice``, which is the netlist characterised, compared and signed off. Nothing is written under ``$PDK_ROOT``, and ``.ci/run`` fails when a file there is newer than its start.
 
-netgen compares ``<cell>.spice`` with the cell's ``.subckt`` in the kit's SPICE netlist, with the kit's ``sky130A_setup.tcl`` sourced by ``tcl/lvs_setup.tcl``, which leaves the extraction's capacitors out of the comparison. The run goes on only where netgen's final result is that the circuits match uniquely and no property error was found, so a missing device, a changed W or L and a mismatched pin each stop it. A failed extraction or comparison stops the run naming the cell and the reason, and the cell's files of the folder, netgen's report ``<cell>.lvs`` among them, are kept in ``build/failed/extracted_<cell>/``. A netlist line other than a device or a capacitor of the one ``.subckt`` fails with its line. The flavours, W and L and channel-connected stages read from the extracted netlists equal those of the kit's, so the timing groups and the single-stage arcs are the same.
+orvts keeps the files of each cell in memory and removes the staging folder once the kit has been read, whether the extraction succeeded or not. ``orvts run`` writes them to ``<output>/netlists/`` with its other files, so that they appear there only when the run succeeds (see Output files). ``orvts kit``, ``orvts devices`` and ``orvts refine`` extract in the same way and leave ``<output>/netlists/`` as it was. A deck carries the ``.subckt`` text, which names no folder, so the staging folder changes no cache key. The two logs name the staging folder, which no longer exists when they are read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file in ``<output>/netlists/``
+     - content
+   * - ``<cell>.mag``
+     - the copy of the kit's layout that Magic loads
+   * - ``<cell>.ext``
+     - Magic's extraction
+   * - ``<cell>.magic.spice``
+     - the netlist of ``ext2spice`` in Magic's order
+   * - ``<cell>.spice``
+     - the netlist characterised, in a fixed order
+   * - ``<cell>.magic.log``
+     - Magic's output
+   * - ``<cell>.lvs``
+     - netgen's report
+   * - ``<cell>.netgen.log``
+     - netgen's output
+
+netgen compares ``<cell>.spice`` with the cell's ``.subckt`` in the kit's SPICE netlist, with the kit's ``sky130A_setup.tcl`` sourced by ``tcl/lvs_setup.tcl``, which leaves the extraction's capacitors out of the comparison. The run goes on only where netgen's final result is that the circuits match uniquely and no property error was found, so a missing device, a changed W or L and a mismatched pin each stop it. A failed extraction or comparison stops the run naming the cell and the reason, and the cell's files of the staging folder, netgen's report ``<cell>.lvs`` among them, are kept in ``build/failed/extracted_<cell>/``. A netlist line other than a device or a capacitor of the one ``.subckt`` fails with its line. The flavours, W and L and channel-connected stages read from the extracted netlists equal those of the kit's, so the timing groups and the single-stage arcs are the same.
 
 ``config/extracted.toml`` holds a21oi_1 and xnor2_1 at the three CI conditions with ``methods = []``. Its frozen indexes are in ``index/extracted/``, made by ``orvts refine config/extracted.toml``. ``signoff/extracted.toml`` names the extracted netlists with the sign-off's ``netlist`` key, so the sign-off simulates the netlists that were characterised. It holds the extracted libraries to a kit median of 10%.
 
-A condition whose extracted library misses that bound by the run's own median is left out of the written libraries. Its ``lib`` is not named in ``signoff/extracted.toml``, and it stands in ``signoff/pending`` as ``extracted:liberty:<condition>/present``. Its tables are still made and reported. The reason of that row starts with ``kit median <median>% at <condition> against the <bound>% bound, worst cell <cell> at <median>%``, each median to two decimals, and the worst cell is the one whose own median is greatest. The bound is ``reference_extracted_pct`` of ``signoff/extracted.limits.toml``. ``orvts run`` of an extracted study fails where a condition over the bound has no such row or one with other figures, and where a row stands for a condition within the bound, with no kit tables, or outside the study.
+A condition whose median in the run is above that bound is left out of the written libraries, and one at the bound stays in. ``orvts run`` writes no ``liberty/direct/<condition>.lib`` for it and removes one that a run before left. Its tables are still made, written to ``kit_reference.<condition>.csv`` and reported in ``report.md``, which names the conditions left out. Its ``lib`` is not named in ``signoff/extracted.toml``, and it stands in ``signoff/pending`` as ``extracted:liberty:<condition>/present``. The reason of that row starts with ``kit median <median>% at <condition> against the <bound>% bound, worst cell <cell> at <median>%``, each median to two decimals, and the worst cell is the one whose own median is greatest. The bound is ``reference_extracted_pct`` of ``signoff/extracted.limits.toml``. ``orvts run`` of an extracted study fails where a condition over the bound has no such row or one with other figures, and where a row stands for a condition within the bound, with no kit tables, or outside the study.
 
 Against the kit's tables
 ------------------------
@@ -392,7 +414,31 @@ Ledger
 Output files
 ------------
 
-The files of a run are planned before its first job. The output folder and each of its subfolders are made, and a trial file is written and removed in each, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation. Each file is then written under a temporary name beside its target and renamed only when every file of the run has been written, so that a run that fails before then leaves no file of its own behind and keeps those of the run before. A run whose device checks or second simulations fail writes none of its files either, and its error names each failed check. The renames follow a last check that no target has become a folder; a rename that fails after that leaves the files renamed before it in place. ``orvts devices`` and ``orvts refine`` write their files in the same way.
+The files of a run are planned before its first job. Each folder of the plan is made, a trial file is written and removed in it, and the folders that the trial made are removed again, so that an output that cannot be written, or a folder in the place of a file, stops the run before any simulation and leaves nothing behind. Once the run has made every file, its folders are made again, each file is written under a temporary name beside its target, and the targets are replaced only when every file of the run has been written. A run that fails before then leaves no file or folder of its own in the output folder and keeps those of the run before. A run whose device checks or second simulations fail writes none of its files either, and its error names each failed check. The renames follow a last check that no target has become a folder; a rename that fails after that leaves the files renamed before it in place. A planned file that the run does not write, the library of a condition left out, is removed after the renames where a run before left one. ``orvts devices`` and ``orvts refine`` write their files in the same way.
+
+``orvts run`` writes the files below, named relative to the study's output folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - written for
+   * - ``devices.csv``, ``playback.csv``, ``devices.md``
+     - every study
+   * - ``liberty/direct/<condition>.lib``
+     - each condition, but one that an extracted study leaves out
+   * - ``kit_reference.<condition>.csv``
+     - each condition that the kit has tables for
+   * - ``report.md``
+     - every study
+   * - ``liberty/alpha/<condition>.lib``, ``liberty/square/<condition>.lib``
+     - each condition other than the anchor, for each method of the study
+   * - ``errors.csv``, ``admission.csv``, ``predictions.md``
+     - a study with methods
+   * - ``netlists/<cell>.*``
+     - each cell of an extracted study
+
+Outside the output folder, the pool keeps its cache in ``build/cache/`` and its workers' folders in ``build/run/``, and a failed job or extraction leaves its files in ``build/failed/``. These are not outputs of the run and are kept whether it succeeds or not.
 
 Results of the CI sample
 ------------------------

@@ -1,6 +1,10 @@
 #include <gtest/gtest.h>
 
+#include <cstdlib>
+
 #include <filesystem>
+#include <map>
+#include <set>
 #include <string>
 
 #include "common/process.h"
@@ -30,6 +34,31 @@ kit::ExtractionPlan plan_in(const Scratch& scratch, const std::string& cell)
     fs::create_directories(plan.folder);
     return plan;
 }
+
+// A project root in the scratch folder with the project's tcl/ and a study output whose netlists are those of a run
+// before. The staging folder of the extraction lies in its build/.
+struct ExtractedRoot {
+    fs::path root;
+    fs::path netlists;
+    std::map<std::string, std::string> before;
+    explicit ExtractedRoot(const Scratch& scratch) : root(scratch.path), netlists(scratch.path / "out/netlists")
+    {
+        fs::create_directory_symlink(fs::current_path() / "tcl", root / "tcl");
+        write_text(netlists / (a21oi + ".spice"), "* the run before\n");
+        write_text(netlists / (a21oi + ".lvs"), "the run before\n");
+        before = folder_contents(netlists);
+    }
+};
+
+// PDK_ROOT names another folder for the life of the object
+struct PdkRoot {
+    std::string saved;
+    explicit PdkRoot(const fs::path& folder) : saved(study::pdk_root_from_environment().string())
+    {
+        setenv("PDK_ROOT", folder.c_str(), 1);
+    }
+    ~PdkRoot() { setenv("PDK_ROOT", saved.c_str(), 1); }
+};
 
 }
 
@@ -177,6 +206,56 @@ TEST(Extraction, MissingLayoutFailsNamingThePath)
     EXPECT_TRUE(has(error, (cases / "absent" / (a21oi + ".mag")).string())) << error;
     EXPECT_TRUE(fs::is_regular_file(plan.failed / ("extracted_" + a21oi) / (a21oi + ".magic.log"))) << error;
     EXPECT_FALSE(fs::exists(plan.failed / ("extracted_" + a21oi) / "sky130_fd_sc_hd__xnor2_1.spice"));
+}
+
+TEST(Extraction, FailedExtractionInARunLeavesTheOutputsNetlistsAsTheyWere)
+{
+    // a kit whose cell library has no layouts
+    Scratch scratch;
+    const ExtractedRoot project(scratch);
+    const auto kit = kit::kit_root(study::pdk_root_from_environment(), "sky130A");
+    const auto copy = scratch.path / "pdk/sky130A";
+    const fs::path library = "libs.ref/sky130_fd_sc_hd";
+    fs::create_directories(copy / library);
+    fs::create_directory_symlink(kit / "libs.tech", copy / "libs.tech");
+    for (const std::string folder : {"lib", "spice"})
+        fs::create_directory_symlink(kit / library / folder, copy / library / folder);
+    const PdkRoot pdk_root(scratch.path / "pdk");
+
+    study::Options options;
+    options.root = project.root;
+    const auto config = study::read_config(fs::current_path() / "tests/cases/study/extracted_one.toml");
+    const auto error = error_of([&] { study::run_study(config, options); });
+    EXPECT_TRUE(has(error, "cannot read the layout " + (copy / library / "mag" / (a21oi + ".mag")).string())) << error;
+    EXPECT_EQ(folder_contents(project.netlists), project.before);
+    EXPECT_TRUE(fs::is_regular_file(project.root / "build/failed" / ("extracted_" + a21oi) / (a21oi + ".magic.log")));
+
+    // no staging folder is left beside the failed cell's files
+    for (const auto& entry : fs::directory_iterator(project.root / "build"))
+        EXPECT_EQ(entry.path().filename(), "failed");
+}
+
+TEST(Extraction, KitExtractsInAStagingFolderAndLeavesTheOutputsNetlistsAsTheyWere)
+{
+    Scratch scratch;
+    const ExtractedRoot project(scratch);
+    const auto config = study::read_config(fs::current_path() / "tests/cases/study/extracted_one.toml");
+    ::testing::internal::CaptureStdout();
+    study::report_kit(config, project.root);
+    const auto printed = ::testing::internal::GetCapturedStdout();
+    EXPECT_TRUE(has(printed, "a21oi_1:")) << printed;
+    EXPECT_EQ(folder_contents(project.netlists), project.before);
+    EXPECT_FALSE(fs::exists(project.root / "build"));
+
+    // the run receives the files that the staging folder held
+    const auto setup = study::load_setup(config, project.root);
+    std::set<std::string> names;
+    for (const auto& [name, text] : setup.extraction_files)
+        names.insert(name);
+    const auto expected = kit::extraction_files(a21oi);
+    EXPECT_EQ(names, std::set<std::string>(expected.begin(), expected.end()));
+    EXPECT_EQ(setup.extraction_files.at(a21oi + ".spice"), read_whole_file(fixtures / (a21oi + ".spice")));
+    EXPECT_FALSE(fs::exists(project.root / "build"));
 }
 
 TEST(Extraction, SchematicComparisonRefusesAMissingDeviceAndAChangedWidth)

@@ -154,6 +154,8 @@ TEST(KitReference, LeftOutConditionNeedsItsRowWithTheRunsFigures)
     };
     EXPECT_TRUE(has(with("ff_1v95_n40c/present", "kit median 14.94% at ff_1v95_n40c"), "does not start with"));
     EXPECT_TRUE(has(with("tt_1v80_27c/present", "left out"), "meets the bound"));
+    EXPECT_TRUE(has(with("tt_1v80_27c/present", study::left_out_figures("tt_1v80_27c", within, 10) + " (a run)"),
+                    "meets the bound"));
     EXPECT_TRUE(has(with("ss_1v62_125c/present", "left out"), "no tables at ss_1v62_125c"));
     EXPECT_TRUE(has(with("tt_1v70_85c/present", "left out"), "names no condition of the study"));
     EXPECT_EQ(with("sky130_fd_sc_hd__a21oi_1/ff_1v95_n40c/present", "a cell left out"), "");

@@ -1,11 +1,15 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
+#include <optional>
+#include <set>
 
 #include "common/text.h"
 #include "predict/parameters.h"
 #include "study/config.h"
 #include "study/devices.h"
+#include "study/kit_reference.h"
 #include "study/run.h"
 #include "study/steps.h"
 #include "support.h"
@@ -60,6 +64,72 @@ TEST(StudyPromote, FailedChecksWriteNoFileAndKeepTheRunBefore)
     outputs.set("report.md", "this run\n");
     study::promote(outputs, "the run", {});
     EXPECT_EQ(read_whole_file(folder / "report.md"), "this run\n");
+}
+
+// an extracted library over the kit median bound is left out
+
+TEST(StudyLeftOut, LibraryOverTheBoundIsNotWrittenAndItsOldFileGoes)
+{
+    const std::map<std::string, std::optional<study::KitMedian>> medians{
+        {"tt_1v80_27c", study::KitMedian{3500, 10.0, "sky130_fd_sc_hd__a21oi_1", 10.2}},
+        {"ss_1v62_125c", std::nullopt},
+        {"ff_1v95_n40c", study::KitMedian{4084, 10.005, "sky130_fd_sc_hd__a21oi_1", 21.2}}};
+    const auto left_out = study::left_out_conditions(medians, 10);
+    EXPECT_EQ(left_out, std::set<std::string>{"ff_1v95_n40c"});
+    EXPECT_TRUE(study::left_out_conditions(medians, 10.01).empty());
+
+    Scratch scratch;
+    const auto folder = scratch.path / "out";
+    write_text(folder / "liberty/direct/ff_1v95_n40c.lib", "library (old) {}\n");
+    const std::map<std::string, std::string> libraries{{"tt_1v80_27c", "library (tt) {}\n"},
+                                                       {"ss_1v62_125c", "library (ss) {}\n"},
+                                                       {"ff_1v95_n40c", "library (ff) {}\n"}};
+    const std::vector<fs::path> plan{"liberty/direct/tt_1v80_27c.lib", "liberty/direct/ss_1v62_125c.lib",
+                                     "liberty/direct/ff_1v95_n40c.lib"};
+    {
+        study::Outputs outputs(folder, plan);
+        study::set_direct_libraries(outputs, libraries, left_out);
+        outputs.commit();
+    }
+    EXPECT_EQ(folder_contents(folder / "liberty/direct"),
+              (std::map<std::string, std::string>{{"tt_1v80_27c.lib", "library (tt) {}\n"},
+                                                  {"ss_1v62_125c.lib", "library (ss) {}\n"}}));
+
+    // a plain study leaves none out
+    study::Outputs outputs(folder, plan);
+    study::set_direct_libraries(outputs, libraries, {});
+    outputs.commit();
+    EXPECT_EQ(read_whole_file(folder / "liberty/direct/ff_1v95_n40c.lib"), "library (ff) {}\n");
+}
+
+TEST(StudyLeftOut, ExtractedRunPlansEveryLibraryAndTheNetlistFiles)
+{
+    const auto files = study::run_outputs(study::read_config(fs::path(ORVTS_SOURCE_DIR) / "config/extracted.toml"));
+    const auto planned = [&](const fs::path& file) { return std::count(files.begin(), files.end(), file) == 1; };
+    EXPECT_TRUE(planned("liberty/direct/ff_1v95_n40c.lib"));
+    EXPECT_TRUE(planned("kit_reference.ff_1v95_n40c.csv"));
+    for (const auto& cell : {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__xnor2_1"})
+        for (const auto& suffix : {".spice", ".magic.spice", ".mag", ".ext", ".magic.log", ".lvs", ".netgen.log"})
+            EXPECT_TRUE(planned(fs::path("netlists") / (cell + std::string(suffix)))) << cell << suffix;
+    const auto plain = study::run_outputs(study::read_config(fs::path(ORVTS_SOURCE_DIR) / "config/ci.toml"));
+    const auto netlist = [](const fs::path& file) { return *file.begin() == "netlists"; };
+    EXPECT_EQ(std::count_if(plain.begin(), plain.end(), netlist), 0);
+}
+
+// a run that fails leaves no folder or file of its own
+
+TEST(StudyRun, FailedRunLeavesNoFolderOfItsOwn)
+{
+    const fs::path cases = fs::path(ORVTS_SOURCE_DIR) / "tests/cases/study";
+    for (const std::string study_file : {"unknown_cell.toml", "index_missing.toml"}) {
+        Scratch scratch;
+        write_text(scratch.path / "out/report.md", "the run before\n");
+        const auto before = folder_contents(scratch.path);
+        study::Options options;
+        options.root = scratch.path;
+        EXPECT_THROW(study::run_study(study::read_config(cases / study_file), options), Error) << study_file;
+        EXPECT_EQ(folder_contents(scratch.path), before) << study_file;
+    }
 }
 
 // the drive that orvts kit prints, which the hvt fault's checks read

@@ -220,7 +220,7 @@ TEST(StudyOutputs, WritesEveryFileAtCommitAndNothingBefore)
         study::Outputs outputs(folder, {"liberty/a.lib", "report.md"});
         outputs.set("liberty/a.lib", "library (a) {}\n");
         outputs.set("report.md", "# report\n");
-        EXPECT_TRUE(everything_in(folder).empty());
+        EXPECT_FALSE(fs::exists(folder));
         outputs.commit();
     }
     EXPECT_EQ(read_whole_file(folder / "liberty/a.lib"), "library (a) {}\n");
@@ -266,6 +266,71 @@ TEST(StudyOutputs, LibraryThatCannotBeWrittenLeavesNoOtherOutput)
     EXPECT_EQ(everything_in(folder), std::vector<fs::path>{});
 }
 
+TEST(StudyOutputs, PlanLeavesNoFolderAndCommitMakesThem)
+{
+    Scratch scratch("outputs_folders");
+    const auto folder = scratch.path / "out";
+    const std::vector<fs::path> plan{"liberty/direct/tt.lib", "liberty/alpha/ff.lib", "report.md"};
+    { study::Outputs outputs(folder, plan); }
+    EXPECT_FALSE(fs::exists(folder));
+
+    // a folder of the run before stays, with its files
+    write_text(folder / "liberty/alpha/ff.lib", "library (old) {}\n");
+    const auto before = folder_contents(folder);
+    { study::Outputs outputs(folder, plan); }
+    EXPECT_EQ(folder_contents(folder), before);
+
+    // a commit that fails takes away the folders that it made
+    {
+        study::Outputs outputs(folder, plan);
+        outputs.set("liberty/direct/tt.lib", "library (tt) {}\n");
+        outputs.set("liberty/alpha/ff.lib", "library (ff) {}\n");
+        outputs.set("report.md", "# report\n");
+        fs::create_directories(folder / "report.md");
+        EXPECT_TRUE(has(error_of([&] { outputs.commit(); }), "report.md"));
+    }
+    fs::remove(folder / "report.md");
+    EXPECT_EQ(folder_contents(folder), before);
+
+    study::Outputs outputs(folder, plan);
+    outputs.set("liberty/direct/tt.lib", "library (tt) {}\n");
+    outputs.set("liberty/alpha/ff.lib", "library (ff) {}\n");
+    outputs.set("report.md", "# report\n");
+    outputs.commit();
+    EXPECT_EQ(read_whole_file(folder / "liberty/direct/tt.lib"), "library (tt) {}\n");
+    EXPECT_EQ(read_whole_file(folder / "liberty/alpha/ff.lib"), "library (ff) {}\n");
+}
+
+TEST(StudyOutputs, DroppedFileIsNotWrittenAndItsOldFileGoesAtCommit)
+{
+    Scratch scratch("outputs_dropped");
+    const auto folder = scratch.path / "out";
+    write_text(folder / "liberty/ff.lib", "library (old) {}\n");
+    const std::vector<fs::path> plan{"liberty/tt.lib", "liberty/ff.lib", "report.md"};
+
+    // a run that fails keeps the old file
+    {
+        study::Outputs outputs(folder, plan);
+        outputs.set("liberty/tt.lib", "library (tt) {}\n");
+        outputs.drop("liberty/ff.lib");
+        outputs.set("report.md", "# report\n");
+        EXPECT_THROW(study::promote(outputs, "the run", {"a check"}), Error);
+    }
+    EXPECT_EQ(folder_contents(folder), (std::map<std::string, std::string>{{"liberty/", ""},
+                                                                           {"liberty/ff.lib", "library (old) {}\n"}}));
+
+    study::Outputs outputs(folder, plan);
+    EXPECT_TRUE(has(error_of([&] { outputs.drop("liberty/ss.lib"); }), "ss.lib was not planned"));
+    outputs.set("liberty/tt.lib", "library (tt) {}\n");
+    outputs.drop("liberty/ff.lib");
+    outputs.set("report.md", "# report\n");
+    EXPECT_EQ(read_whole_file(folder / "liberty/ff.lib"), "library (old) {}\n");
+    study::promote(outputs, "the run", {});
+    EXPECT_EQ(folder_contents(folder), (std::map<std::string, std::string>{{"liberty/", ""},
+                                                                           {"liberty/tt.lib", "library (tt) {}\n"},
+                                                                           {"report.md", "# report\n"}}));
+}
+
 TEST(StudyOutputs, UnplannedAndUnmadeFilesFail)
 {
     Scratch scratch("outputs_plan");
@@ -274,7 +339,7 @@ TEST(StudyOutputs, UnplannedAndUnmadeFilesFail)
     EXPECT_TRUE(has(error_of([&] { outputs.set("c.lib", ""); }), "c.lib"));
     outputs.set("a.lib", "library (a) {}\n");
     EXPECT_TRUE(has(error_of([&] { outputs.commit(); }), "b.lib"));
-    EXPECT_TRUE(everything_in(folder).empty());
+    EXPECT_FALSE(fs::exists(folder));
     EXPECT_THROW(study::Outputs(folder, {"/abs.lib"}), Error);
 }
 

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <string>
 
@@ -82,6 +83,25 @@ inline const kit::CellNetlist& kit_netlist(const std::string& cell)
         netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
     }
     return netlists.at("sky130_fd_sc_hd__" + cell);
+}
+
+// every entry below the folder, each file with its text and each folder by its name and a slash; none where the
+// folder is missing
+inline std::map<std::string, std::string> folder_contents(const std::filesystem::path& folder)
+{
+    std::map<std::string, std::string> contents;
+    if (!std::filesystem::exists(folder))
+        return contents;
+    for (const auto& entry : std::filesystem::recursive_directory_iterator(folder)) {
+        const auto name = std::filesystem::relative(entry.path(), folder).generic_string();
+        if (entry.is_directory()) {
+            contents[name + "/"] = "";
+        } else {
+            std::ifstream in(entry.path(), std::ios::binary);
+            contents[name] = std::string(std::istreambuf_iterator<char>(in), {});
+        }
+    }
+    return contents;
 }
 
 inline void write_text(const std::filesystem::path& file, const std::string& text)

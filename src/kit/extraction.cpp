@@ -60,6 +60,14 @@ ExtractionPlan kit_extraction_plan(const fs::path& kit_root, const std::string& 
     return plan;
 }
 
+std::vector<std::string> extraction_files(const std::string& cell)
+{
+    std::vector<std::string> files;
+    for (const char* suffix : {".mag", ".ext", ".magic.spice", ".magic.log", ".spice", ".lvs", ".netgen.log"})
+        files.push_back(cell + suffix);
+    return files;
+}
+
 std::string ordered_netlist(const std::string& text, const std::string& source_name)
 {
     // logical lines

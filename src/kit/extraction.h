@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 #include "kit/netlist.h"
 
@@ -23,6 +24,10 @@ struct ExtractionPlan {
 // the kit's files for a cell of sky130_fd_sc_hd
 ExtractionPlan kit_extraction_plan(const std::filesystem::path& kit_root, const std::string& kit,
                                    const std::string& cell);
+
+// The files that an extraction of the cell leaves in its folder: the layout copy, Magic's .ext, netlist and log,
+// the netlist characterised, <cell>.spice, and netgen's report and log.
+std::vector<std::string> extraction_files(const std::string& cell);
 
 // Magic's netlist with its devices and capacitors in a fixed order and numbered again. ext2spice writes
 // them in an order that changes from run to run, which would change every deck's cache key.

@@ -175,10 +175,21 @@ std::string left_out_figures(const std::string& condition, const KitMedian& medi
                        condition, bound_pct, median.worst_cell, median.worst_cell_pct);
 }
 
+std::set<std::string> left_out_conditions(const std::map<std::string, std::optional<KitMedian>>& medians,
+                                          double bound_pct)
+{
+    std::set<std::string> conditions;
+    for (const auto& [condition, median] : medians)
+        if (median && median->median_pct > bound_pct)
+            conditions.insert(condition);
+    return conditions;
+}
+
 std::string left_out_problems(const std::map<std::string, std::optional<KitMedian>>& medians,
                               const std::map<std::string, std::string>& listed, double bound_pct)
 {
     std::string problems;
+    const auto left_out = left_out_conditions(medians, bound_pct);
     for (const auto& [condition, median] : medians) {
         const auto row = listed.find(condition + "/present");
         if (!median) {
@@ -187,7 +198,7 @@ std::string left_out_problems(const std::map<std::string, std::optional<KitMedia
             continue;
         }
         const auto figures = left_out_figures(condition, *median, bound_pct);
-        if (median->median_pct > bound_pct) {
+        if (left_out.count(condition)) {
             if (row == listed.end())
                 problems += "\n  " + condition + " misses the bound and has no row " + condition
                             + "/present; the row starts: " + figures;

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -50,6 +51,11 @@ std::string reference_csv(const std::vector<ReferenceEntry>& entries);
 // The figures that the reason of a listed row of a condition left out of the written libraries starts with, as in
 // "kit median 14.94% at ff_1v95_n40c against the 10% bound, worst cell sky130_fd_sc_hd__a21oi_1 at 21.20%".
 std::string left_out_figures(const std::string& condition, const KitMedian& median, double bound_pct);
+
+// The conditions that an extracted study leaves out of its written libraries: those whose median is over the bound.
+// A condition that the kit has no tables for has no median and stays in.
+std::set<std::string> left_out_conditions(const std::map<std::string, std::optional<KitMedian>>& medians,
+                                          double bound_pct);
 
 // Compares each condition's median with the rows "<condition>/present" of the pending list: a condition over the
 // bound needs its row, starting with its figures, and one within it must have none. A row of a condition that the

@@ -5,6 +5,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.h"
+#include "kit/extraction.h"
 
 #include "liberty/writer.h"
 #include "study/admission.h"
@@ -25,6 +26,17 @@ namespace {
 fs::path kit_liberty_folder(const Config& config)
 {
     return shipped_liberty_file(pdk_root_from_environment(), config.kit).parent_path();
+}
+
+fs::path direct_library_file(const std::string& condition)
+{
+    return fs::path("liberty/direct") / (condition + ".lib");
+}
+
+// the extracted netlists' folder inside the output folder
+fs::path netlist_folder(const Config& config)
+{
+    return extracted_netlist_folder(config).lexically_relative(config.output);
 }
 
 fs::path kit_reference_file(const std::string& condition)
@@ -49,7 +61,8 @@ double extracted_bound(const Config& config, const fs::path& root)
 }
 
 std::string kit_section(const Config& config, const std::map<std::string, std::optional<KitMedian>>& medians,
-                        const std::map<std::string, fs::path>& libraries)
+                        const std::map<std::string, fs::path>& libraries, std::optional<double> bound,
+                        const std::set<std::string>& left_out)
 {
     std::string section
         = "\n## Against the kit's tables\n\nEach delay and slew entry of the run's tables is compared with the kit's "
@@ -66,6 +79,16 @@ std::string kit_section(const Config& config, const std::map<std::string, std::o
                                    libraries.at(name).filename().string(), median->entries, median->median_pct,
                                    short_name(median->worst_cell), median->worst_cell_pct);
     }
+    if (bound) {
+        std::string names;
+        for (const auto& name : left_out)
+            names += (names.empty() ? "" : ", ") + name;
+        section += fmt::format("\nThe extracted libraries are held to a median of {:g}%. ", *bound)
+                   + (left_out.empty() ? std::string("No condition is left out of the written libraries.\n")
+                                       : "Left out of the written libraries, with their tables kept here and in "
+                                         "kit_reference.<condition>.csv: "
+                                             + names + ".\n");
+    }
     return section;
 }
 
@@ -75,7 +98,11 @@ std::vector<fs::path> run_outputs(const Config& config)
 {
     auto files = device_outputs();
     for (const auto& condition : config.conditions)
-        files.push_back(fs::path("liberty/direct") / (condition + ".lib"));
+        files.push_back(direct_library_file(condition));
+    if (config.netlists == Netlists::extracted)
+        for (const auto& cell : config.cells)
+            for (const auto& file : kit::extraction_files(cell))
+                files.push_back(netlist_folder(config) / file);
     for (const auto& condition : config.conditions)
         if (kit_library_for(kit_liberty_folder(config), cell::Condition::parse(condition)))
             files.push_back(kit_reference_file(condition));
@@ -90,6 +117,16 @@ std::vector<fs::path> run_outputs(const Config& config)
     return files;
 }
 
+void set_direct_libraries(Outputs& outputs, const std::map<std::string, std::string>& libraries,
+                          const std::set<std::string>& left_out)
+{
+    for (const auto& [condition, text] : libraries)
+        if (left_out.count(condition))
+            outputs.drop(direct_library_file(condition));
+        else
+            outputs.set(direct_library_file(condition), text);
+}
+
 int run_study(const Config& config, const Options& options)
 {
     Outputs outputs(options.root / config.output, run_outputs(config));
@@ -99,6 +136,8 @@ int run_study(const Config& config, const Options& options)
         setup = load_setup(config, options.root);
         check_frozen_indexes(config, options.root, setup);
     }
+    for (const auto& [file, text] : setup.extraction_files)
+        outputs.set(netlist_folder(config) / file, text);
     spice::Pool pool(pool_options(options));
     const auto devices = run_devices(config, options, setup, pool, outputs);
     if (!devices.failures.empty())
@@ -116,7 +155,6 @@ int run_study(const Config& config, const Options& options)
         libraries[name] = liberty::write_liberty(build_library(config, setup, condition, direct.results.at(name),
                                                                "direct",
                                                                direct_comments(config, options, setup, condition)));
-        outputs.set(fs::path("liberty/direct") / (name + ".lib"), libraries.at(name));
     }
 
     // against the kit's tables
@@ -136,22 +174,32 @@ int run_study(const Config& config, const Options& options)
         }
     }
 
-    const auto report = direct_report(config, options, direct, pool.totals()) + kit_section(config, medians, kit_files);
-    outputs.set("report.md", report);
+    // an extracted library over the median bound is left out
+    std::optional<double> bound;
+    std::set<std::string> left_out;
     if (config.netlists == Netlists::extracted) {
-        const double bound = extracted_bound(config, options.root);
+        bound = extracted_bound(config, options.root);
+        left_out = left_out_conditions(medians, *bound);
+    }
+    const auto report = direct_report(config, options, direct, pool.totals())
+                        + kit_section(config, medians, kit_files, bound, left_out);
+    outputs.set("report.md", report);
+    if (bound) {
         const auto problems = left_out_problems(
-            medians, pending_items(options.root / "signoff/pending", config.name + ":liberty:"), bound);
+            medians, pending_items(options.root / "signoff/pending", config.name + ":liberty:"), *bound);
         if (!problems.empty()) {
             std::cout << report;
             promote(outputs, "the run", {"the kit medians and signoff/pending disagree:" + problems});
         }
     }
+    set_direct_libraries(outputs, libraries, left_out);
     if (config.methods.empty()) {
         promote(outputs, "the run", {});
         std::cout << report;
-        std::cout << fmt::format("run: report.md and Liberty of {} conditions written to {}\n",
-                                 config.conditions.size(), config.output.string());
+        std::cout << fmt::format("run: report.md, Liberty of {} conditions{} written to {}\n",
+                                 config.conditions.size() - left_out.size(),
+                                 config.netlists == Netlists::extracted ? " and the extracted netlists" : "",
+                                 config.output.string());
         return 0;
     }
 

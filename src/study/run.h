@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -23,14 +24,17 @@ struct Setup {
     std::map<std::string, kit::CellNetlist> netlists;
     std::map<std::string, std::vector<cell::TimingGroup>> groups;
     std::map<std::string, kit::ModelSection> models;  // by process
+    std::map<std::string, std::string> extraction_files;  // an extracted study's files of each cell, by name
 };
 
 std::filesystem::path pdk_root_from_environment();
 std::filesystem::path cell_netlist_file(const std::filesystem::path& pdk_root, const std::string& kit);
 std::filesystem::path shipped_liberty_file(const std::filesystem::path& pdk_root, const std::string& kit);
 
-// Reads the kit for the study, and for an extracted study extracts each cell's layout into its netlist folder.
-// A kit that is not installed and a cell that the kit does not hold are named at their line of the study file.
+// Reads the kit for the study. An extracted study extracts each cell's layout in a staging folder of the process
+// under build/, keeps the files in extraction_files and removes the folder, so that nothing reaches the output
+// folder before the run commits. A kit that is not installed and a cell that the kit does not hold are named at
+// their line of the study file.
 Setup load_setup(const Config& config, const std::filesystem::path& root);
 std::filesystem::path frozen_index_file(const Config& config, const std::filesystem::path& root,
                                         const std::string& cell);
@@ -46,6 +50,15 @@ std::string error_line(const std::string& message);
 
 // agreement of a figure with its second simulation: |a - b| within rel of |b| or abs, whichever is larger
 bool agrees(double value, double second, double relative, double absolute);
+
+class Outputs;
+
+// the files of a run, relative to its output folder, planned before its first job
+std::vector<std::filesystem::path> run_outputs(const Config& config);
+
+// Sets each condition's direct library. A condition left out gets none, and commit removes that of the run before.
+void set_direct_libraries(Outputs& outputs, const std::map<std::string, std::string>& libraries,
+                          const std::set<std::string>& left_out);
 
 int run_study(const Config& config, const Options& options);
 // windows_only keeps every frozen index and check and makes the windows at the anchor again

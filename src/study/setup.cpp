@@ -102,12 +102,18 @@ Setup load_setup(const Config& config, const fs::path& root)
         setup.netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), config.cells);
     } else {
         StepTimer timer("extraction");
+        const StagingFolder staging(root / "build", "extraction");
         for (const auto& cell : config.cells) {
             auto plan = kit::kit_extraction_plan(kit::kit_root(setup.pdk_root, config.kit), config.kit, cell);
             plan.scripts = root / "tcl";
-            plan.folder = root / extracted_netlist_folder(config);
+            plan.folder = staging.path();
             plan.failed = root / "build/failed";
             setup.netlists[cell] = kit::extract_cell(plan);
+            for (const auto& file : kit::extraction_files(cell)) {
+                if (!fs::is_regular_file(staging.path() / file))
+                    throw Error(cell + ": the extraction left no " + file);
+                setup.extraction_files[file] = read_whole_file(staging.path() / file);
+            }
         }
     }
     for (const auto& cell : config.cells)

@@ -172,30 +172,65 @@ std::filesystem::path temporary_of(const std::filesystem::path& file)
 
 }
 
+std::vector<std::filesystem::path> missing_folders(const std::filesystem::path& folder)
+{
+    std::vector<std::filesystem::path> missing;
+    for (auto place = folder; !place.empty(); place = place.parent_path()) {
+        std::error_code ignored;
+        if (std::filesystem::exists(std::filesystem::symlink_status(place, ignored)) || place == place.parent_path())
+            break;
+        missing.insert(missing.begin(), place);
+    }
+    return missing;
+}
+
+namespace {
+
+// makes the folder and records, outermost first, the folders that it made
+void make_folder(const std::filesystem::path& folder, std::vector<std::filesystem::path>& made)
+{
+    namespace fs = std::filesystem;
+    const auto missing = missing_folders(folder);
+    std::error_code error;
+    fs::create_directories(folder, error);
+    for (const auto& place : missing)
+        if (fs::is_directory(place))
+            made.push_back(place);
+    if (error || !fs::is_directory(folder))
+        throw Error("output folder " + folder.string()
+                    + " cannot be made: " + (error ? error.message() : "a file is in the way"));
+}
+
+}
+
 Outputs::Outputs(std::filesystem::path folder, const std::vector<std::filesystem::path>& files)
     : folder_(std::move(folder))
 {
     namespace fs = std::filesystem;
-    std::set<fs::path> folders;
-    for (const auto& file : files) {
-        if (file.empty() || file.is_absolute() || !file.has_filename())
-            throw Error("output " + file.string() + ": not a file name inside the output folder");
-        const auto target = folder_ / file;
-        std::error_code error;
-        fs::create_directories(target.parent_path(), error);
-        if (error || !fs::is_directory(target.parent_path()))
-            throw Error("output folder " + target.parent_path().string()
-                        + " cannot be made: " + (error ? error.message() : "a file is in the way"));
-        if (fs::exists(fs::symlink_status(target)) && !fs::is_regular_file(fs::symlink_status(target)))
-            throw Error("output " + target.string() + " is in the way: it is not a plain file");
-        folders.insert(target.parent_path());
-        texts_[file];
+    try {
+        std::set<fs::path> folders;
+        for (const auto& file : files) {
+            if (file.empty() || file.is_absolute() || !file.has_filename())
+                throw Error("output " + file.string() + ": not a file name inside the output folder");
+            const auto target = folder_ / file;
+            make_folder(target.parent_path(), made_);
+            if (fs::exists(fs::symlink_status(target)) && !fs::is_regular_file(fs::symlink_status(target)))
+                throw Error("output " + target.string() + " is in the way: it is not a plain file");
+            folders.insert(target.parent_path());
+            texts_[file];
+        }
+        for (const auto& place : folders) {
+            const auto trial = temporary_of(place / "trial");
+            write_file(trial, "");
+            fs::remove(trial);
+        }
+    } catch (...) {
+        remove_made_folders();
+        throw;
     }
-    for (const auto& place : folders) {
-        const auto trial = temporary_of(place / "trial");
-        write_file(trial, "");
-        fs::remove(trial);
-    }
+
+    // the folders are made again at commit, so that a run that fails leaves none of its own
+    remove_made_folders();
 }
 
 Outputs::~Outputs()
@@ -205,6 +240,16 @@ Outputs::~Outputs()
     std::error_code ignored;
     for (const auto& temporary : temporaries_)
         std::filesystem::remove(temporary, ignored);
+    remove_made_folders();
+}
+
+void Outputs::remove_made_folders()
+{
+    // a folder that holds anything is not empty and stays
+    std::error_code ignored;
+    for (auto place = made_.rbegin(); place != made_.rend(); ++place)
+        std::filesystem::remove(*place, ignored);
+    made_.clear();
 }
 
 void Outputs::set(const std::filesystem::path& file, std::string text)
@@ -213,16 +258,31 @@ void Outputs::set(const std::filesystem::path& file, std::string text)
     if (found == texts_.end())
         throw Error("output " + file.string() + " was not planned");
     found->second = std::move(text);
+    dropped_.erase(file);
+}
+
+void Outputs::drop(const std::filesystem::path& file)
+{
+    const auto found = texts_.find(file);
+    if (found == texts_.end())
+        throw Error("output " + file.string() + " was not planned");
+    found->second.reset();
+    dropped_.insert(file);
 }
 
 void Outputs::commit()
 {
+    namespace fs = std::filesystem;
     if (committed_)
         throw Error("outputs of " + folder_.string() + " were written already");
+    std::vector<std::pair<fs::path, const std::string*>> written;
     for (const auto& [file, text] : texts_)
-        if (!text)
+        if (text)
+            written.emplace_back(file, &*text);
+        else if (!dropped_.count(file))
             throw Error("output " + (folder_ / file).string() + " was planned and never made");
-    for (const auto& [file, text] : texts_) {
+    for (const auto& [file, text] : written) {
+        make_folder((folder_ / file).parent_path(), made_);
         const auto temporary = temporary_of(folder_ / file);
         temporaries_.push_back(temporary);
         write_file(temporary, *text);
@@ -230,18 +290,56 @@ void Outputs::commit()
 
     // a folder that appeared in a target's place since the plan would take only some of the files
     for (const auto& [file, text] : texts_) {
-        const auto status = std::filesystem::symlink_status(folder_ / file);
-        if (std::filesystem::exists(status) && !std::filesystem::is_regular_file(status))
+        const auto status = fs::symlink_status(folder_ / file);
+        if (fs::exists(status) && !fs::is_regular_file(status))
             throw Error("output " + (folder_ / file).string() + " is in the way: it is not a plain file");
     }
-    std::size_t n = 0;
-    for (const auto& [file, text] : texts_) {
+    for (std::size_t n = 0; n < written.size(); ++n) {
+        const auto target = folder_ / written[n].first;
         std::error_code error;
-        std::filesystem::rename(temporaries_[n++], folder_ / file, error);
+        fs::rename(temporaries_[n], target, error);
         if (error)
-            throw Error("output " + (folder_ / file).string() + " cannot be replaced: " + error.message());
+            throw Error("output " + target.string() + " cannot be replaced: " + error.message());
+    }
+    for (const auto& file : dropped_) {
+        std::error_code error;
+        fs::remove(folder_ / file, error);
+        if (error)
+            throw Error("output " + (folder_ / file).string() + " of the run before cannot be removed: "
+                        + error.message());
     }
     committed_ = true;
+}
+
+StagingFolder::StagingFolder(const std::filesystem::path& parent, const std::string& name)
+    : path_(parent / (name + "." + std::to_string(getpid())))
+{
+    namespace fs = std::filesystem;
+
+    // a folder of the same name is left by an earlier process of the same id that was stopped
+    std::error_code error;
+    fs::remove_all(path_, error);
+    made_ = missing_folders(path_);
+    if (!error)
+        fs::create_directories(path_, error);
+    if (error || !fs::is_directory(path_)) {
+        const auto reason = error ? error.message() : std::string("a file is in the way");
+        remove();
+        throw Error("staging folder " + path_.string() + " cannot be made: " + reason);
+    }
+}
+
+StagingFolder::~StagingFolder()
+{
+    remove();
+}
+
+void StagingFolder::remove()
+{
+    std::error_code ignored;
+    std::filesystem::remove_all(path_, ignored);
+    for (auto place = made_.rbegin(); place != made_.rend(); ++place)
+        std::filesystem::remove(*place, ignored);
 }
 
 void promote(Outputs& outputs, const std::string& run, const std::vector<std::string>& failures)

@@ -72,10 +72,14 @@ bool explained_within(double measured, double explained, double factor);
 std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
                                                  const std::set<std::string>& cells);
 
+// the folder and those of its parents that do not exist yet, outermost first
+std::vector<std::filesystem::path> missing_folders(const std::filesystem::path& folder);
+
 // The files of a run, planned before any simulation and written together at the end. The constructor makes
-// the folders and writes a trial file in each, so that an output that cannot be written stops the run before
-// its first job. Each file is first written beside its target under a temporary name, and the targets are
-// replaced only once every file has been written; until commit, nothing of the run is left behind.
+// each folder, writes a trial file in it and removes both again, so that an output that cannot be written stops
+// the run before its first job. At commit the folders are made, each file is first written beside its target under
+// a temporary name, and the targets are replaced only once every file has been written; until then, nothing of the
+// run is left behind.
 class Outputs {
 public:
     Outputs(std::filesystem::path folder, const std::vector<std::filesystem::path>& files);
@@ -84,13 +88,36 @@ public:
     Outputs& operator=(const Outputs&) = delete;
 
     void set(const std::filesystem::path& file, std::string text);  // a file of the plan, relative to the folder
+    void drop(const std::filesystem::path& file);  // a file of the plan that the run does not write; commit removes it
     void commit();
 
 private:
+    void remove_made_folders();
+
     std::filesystem::path folder_;
     std::map<std::filesystem::path, std::optional<std::string>> texts_;
+    std::set<std::filesystem::path> dropped_;
+    std::vector<std::filesystem::path> made_;  // folders made by this object, outermost first
     std::vector<std::filesystem::path> temporaries_;
     bool committed_ = false;
+};
+
+// A folder of its own for one process under parent, removed with everything in it, and with any of its parents that
+// it made, when it goes out of scope.
+class StagingFolder {
+public:
+    StagingFolder(const std::filesystem::path& parent, const std::string& name);
+    ~StagingFolder();
+    StagingFolder(const StagingFolder&) = delete;
+    StagingFolder& operator=(const StagingFolder&) = delete;
+
+    const std::filesystem::path& path() const { return path_; }
+
+private:
+    void remove();
+
+    std::filesystem::path path_;
+    std::vector<std::filesystem::path> made_;
 };
 
 // Writes the files of a run whose checks all hold. Where any check fails, none of them is written, the failures
