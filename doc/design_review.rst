@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them. Row 19 comes from its section on the changes after the third review.
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them. Row 19 comes from its section on the changes after the third review, and rows 27 and 28 from its section on the changes after the fourth review.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ Each finding of the shared design review of the architecture is listed below wit
      - high
      - The bound is not widened. A corner whose extracted library misses it is left out of the written libraries and stands by name with its measured median, its worst cell and the ff over tt ratio figure. Its tables are still made and reported.
      - ``signoff run signoff/extracted.toml`` runs in CI with ff_1v95_n40c left out, and ``orvts run config/extracted.toml`` fails where the row's figures differ from the run's. In the two-core CI run of commit 4453690 the kit median was 2.88% at tt_1v80_27c and 14.94% at ff_1v95_n40c (a21oi_1 21.20%). ``scripts/ff_tt_ratio.py`` gave a median excess of the project's ff over tt ratio over the kit's of 11.9% over 12,117 entries on the kit's netlists of the six cells and 11.7% over 3,372 entries on the extracted netlists (``reports/ff_tt_ratio.md``).
+   * - 27
+     - The extracted ff_1v95_n40c corner misses the kit median and leaves CI green, which was read as an accuracy gate standing on the list, and the corner still got a Liberty file with nothing in it marking it.
+     - high
+     - No change to the rule. A corner over the bound gets no Liberty file, its ``lib`` is not named, and it stands by name with its measured median. Its tables stay in ``kit_reference.<condition>.csv`` and ``report.md``. The run fails where the row's figures differ from its own and where a listed corner comes within the bound.
+     - ``StudyLeftOut.LibraryOverTheBoundIsNotWrittenAndItsOldFileGoes`` (10.00% against a 10% bound writes its library, 10.005% writes none and removes the one of a run before) and ``KitReference.LeftOutConditionNeedsItsRowWithTheRunsFigures`` (a listed corner just within the bound and one at it fail). ``orvts run config/extracted.toml`` in CI writes no ``ff_1v95_n40c.lib``.
+   * - 28
+     - netgen reports an extra port as "match uniquely with port errors" and still ends "Circuits match uniquely.", swapped inputs and a renamed output fail only in the ``**Mismatch**`` pin rows, and a changed length ends unique before "Property errors were found".
+     - medium
+     - A cell is accepted only where a line reads "Netlists match uniquely." and no other line begins with "Netlists", no pin row is marked ``**Mismatch**``, every final result reads "Circuits match uniquely." and no line begins with "Property errors".
+     - netgen's reports of the four altered a21oi_1 netlists are kept in ``tests/fixtures/lvs/``. ``ExtractionLvs.StoredReportsOfAlteredNetlistsAreRefusedNamingEachFailedRule`` refuses each, ``ExtractionLvs.EachRuleBrokenAloneRefusesTheReport`` breaks one rule at a time, and ``Extraction.SchematicComparisonRefusesPortPinAndLengthErrors`` runs netgen on the four netlists. Before the change the extra port was accepted.
