@@ -1,6 +1,10 @@
 #include <gtest/gtest.h>
 
+#include <cstdlib>
+
 #include <filesystem>
+#include <map>
+#include <set>
 #include <string>
 
 #include "common/process.h"
@@ -19,6 +23,7 @@ namespace {
 
 const fs::path cases = "tests/cases/extraction";
 const fs::path fixtures = "tests/fixtures/extracted";
+const fs::path lvs_reports = "tests/fixtures/lvs";
 const std::string a21oi = "sky130_fd_sc_hd__a21oi_1";
 
 kit::ExtractionPlan plan_in(const Scratch& scratch, const std::string& cell)
@@ -30,6 +35,31 @@ kit::ExtractionPlan plan_in(const Scratch& scratch, const std::string& cell)
     fs::create_directories(plan.folder);
     return plan;
 }
+
+// A project root in the scratch folder with the project's tcl/ and a study output whose netlists are those of a run
+// before. The staging folder of the extraction lies in its build/.
+struct ExtractedRoot {
+    fs::path root;
+    fs::path netlists;
+    std::map<std::string, std::string> before;
+    explicit ExtractedRoot(const Scratch& scratch) : root(scratch.path), netlists(scratch.path / "out/netlists")
+    {
+        fs::create_directory_symlink(fs::current_path() / "tcl", root / "tcl");
+        write_text(netlists / (a21oi + ".spice"), "* the run before\n");
+        write_text(netlists / (a21oi + ".lvs"), "the run before\n");
+        before = folder_contents(netlists);
+    }
+};
+
+// PDK_ROOT names another folder for the life of the object
+struct PdkRoot {
+    std::string saved;
+    explicit PdkRoot(const fs::path& folder) : saved(study::pdk_root_from_environment().string())
+    {
+        setenv("PDK_ROOT", folder.c_str(), 1);
+    }
+    ~PdkRoot() { setenv("PDK_ROOT", saved.c_str(), 1); }
+};
 
 }
 
@@ -132,24 +162,85 @@ TEST(ExtractedNetlist, OrderIsFixedWhateverOrderMagicWrites)
 
 // netgen's verdict
 
-TEST(ExtractionLvs, VerdictFromTheReport)
+TEST(ExtractionLvs, StoredReportsOfAlteredNetlistsAreRefusedNamingEachFailedRule)
 {
-    const std::string unique = "Netlists match uniquely.\n\nFinal result: Circuits match uniquely.\n.\n";
-    EXPECT_EQ(kit::lvs_problem(unique), "");
-    EXPECT_EQ(kit::lvs_problem("Final result: \nCircuits match uniquely.\n.\n"), "");
-    EXPECT_TRUE(has(kit::lvs_problem("Netlists match uniquely with property errors.\nsky130_fd_pr__nfet_01v8:0 vs. "
-                                     "sky130_fd_pr__nfet_01v8:5:\n w circuit1: 0.55   circuit2: 0.65\n\nFinal "
-                                     "result: Circuits match uniquely.\nProperty errors were found.\n"),
-                    "w circuit1: 0.55"));
-    EXPECT_TRUE(has(kit::lvs_problem("Final result: Circuits match uniquely.\n.\nFinal result: Top level cell "
-                                     "failed pin matching.\n"),
-                    "failed pin matching"));
-    EXPECT_EQ(kit::lvs_problem("Final result: Top level cell failed pin matching.\nFinal result: Circuits match "
-                               "uniquely.\n.\n"),
-              "");
-    EXPECT_TRUE(has(kit::lvs_problem("Final result: Netlists match with 2 symmetries.\n"), "symmetries"));
-    EXPECT_TRUE(has(kit::lvs_problem("Netlists do not match.\n"), "no final result"));
-    EXPECT_TRUE(has(kit::lvs_problem(""), "no final result"));
+    EXPECT_EQ(kit::lvs_problem(read_whole_file(lvs_reports / "matching.lvs")), "");
+
+    const auto port = kit::lvs_problem(read_whole_file(lvs_reports / "extra_port.lvs"));
+    EXPECT_EQ(port, "netgen: \"Netlists match uniquely with port errors.\" where an unqualified \"Netlists match "
+                    "uniquely.\" is needed");
+
+    const auto swapped = kit::lvs_problem(read_whole_file(lvs_reports / "inputs_swapped.lvs"));
+    EXPECT_EQ(swapped, "netgen: pins marked **Mismatch** (A1 against A2, A2 against A1); the final result \"Top level "
+                       "cell failed pin matching.\" where \"Circuits match uniquely.\" is needed");
+
+    const auto renamed = kit::lvs_problem(read_whole_file(lvs_reports / "output_renamed.lvs"));
+    EXPECT_EQ(renamed, "netgen: pins marked **Mismatch** (Z against Y); the final result \"Top level cell failed pin "
+                       "matching.\" where \"Circuits match uniquely.\" is needed");
+
+    const auto length = kit::lvs_problem(read_whole_file(lvs_reports / "length_changed.lvs"));
+    EXPECT_EQ(length, "netgen: \"Netlists match uniquely with property errors.\" where an unqualified \"Netlists match "
+                      "uniquely.\" is needed; \"Property errors were found.\" (sky130_fd_pr__nfet_01v8:2 vs. "
+                      "sky130_fd_pr__nfet_01v8:3: l circuit1: 0.18   circuit2: 0.15   (delta=18.2%, cutoff=1%))");
+}
+
+TEST(ExtractionLvs, EachRuleBrokenAloneRefusesTheReport)
+{
+    const auto matching = read_whole_file(lvs_reports / "matching.lvs");
+    auto altered = [&](const std::string& from, const std::string& to) {
+        auto text = matching;
+        const auto at = text.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        return kit::lvs_problem(at == std::string::npos ? text : text.replace(at, from.size(), to));
+    };
+    auto one_failure = [](const std::string& reason, const std::string& part) {
+        return has(reason, part) && !has(reason, "; ");
+    };
+
+    // the netlist comparison
+    const std::string unique = "Netlists match uniquely.\n";
+    EXPECT_TRUE(one_failure(altered(unique, "Netlists match uniquely with port errors.\n"), "port errors"));
+    EXPECT_TRUE(one_failure(altered(unique, "Netlists match uniquely\n"), "\"Netlists match uniquely\" where"));
+    EXPECT_TRUE(one_failure(altered(unique, "Netlists match with 2 symmetries.\n"), "symmetries"));
+    EXPECT_TRUE(one_failure(altered(unique, unique + "Netlists do not match.\n"), "do not match"));
+    EXPECT_TRUE(one_failure(altered(unique, "\n"), "no line \"Netlists match uniquely.\""));
+    EXPECT_EQ(altered(unique, "  Netlists match uniquely.  \n"), "");
+
+    // the pin table
+    EXPECT_TRUE(one_failure(altered("|Y ", "|Y **Mismatch** "), "pins marked **Mismatch** (Y against Y)"));
+    EXPECT_EQ(altered("|Y ", "|Y *Mismatch* "), "");
+
+    // the final result
+    const std::string final_result = "Final result: Circuits match uniquely.\n";
+    EXPECT_TRUE(one_failure(altered(final_result, "Final result: Circuits match uniquely with port errors.\n"),
+                            "\"Circuits match uniquely with port errors.\" where"));
+    EXPECT_TRUE(one_failure(altered(final_result, "Final result: Circuits match uniquely\n"), "final result"));
+    EXPECT_TRUE(one_failure(altered(final_result, "Final result: Top level cell failed pin matching.\n" + final_result),
+                            "failed pin matching"));
+    EXPECT_TRUE(one_failure(altered(final_result, final_result + "Final result: Subcell(s) failed matching.\n"),
+                            "Subcell(s) failed matching."));
+    EXPECT_TRUE(one_failure(altered(final_result, "Circuits match uniquely.\n"), "no final result"));
+    EXPECT_EQ(altered(final_result, "Final result: \nCircuits match uniquely.\n"), "");
+
+    // property errors
+    EXPECT_TRUE(one_failure(altered(final_result, final_result + "Property errors were found.\n"),
+                            "\"Property errors were found.\""));
+    EXPECT_EQ(altered(final_result, final_result + "No property errors were found.\n"), "");
+}
+
+TEST(ExtractionLvs, EmptyOrGarbledReportFails)
+{
+    const std::string neither = "netgen: no line \"Netlists match uniquely.\"; no final result";
+    EXPECT_EQ(kit::lvs_problem(""), neither);
+    EXPECT_EQ(kit::lvs_problem("\x01\x02 garbled\n\n"), neither);
+
+    // a report cut off after its netlist comparison
+    const auto matching = read_whole_file(lvs_reports / "matching.lvs");
+    const auto cut = matching.substr(0, matching.find("Subcircuit pins:", matching.find("Netlists match uniquely.")));
+    EXPECT_EQ(kit::lvs_problem(cut), "netgen: no final result");
+    EXPECT_EQ(kit::lvs_problem(matching.substr(0, matching.rfind("uniquely.") + 8)),
+              "netgen: the final result \"Circuits match uniquely\" where \"Circuits match uniquely.\" is needed");
+    EXPECT_TRUE(has(kit::lvs_problem("Final result: \n"), "the final result \"\""));
 }
 
 // Magic and netgen
@@ -179,6 +270,56 @@ TEST(Extraction, MissingLayoutFailsNamingThePath)
     EXPECT_FALSE(fs::exists(plan.failed / ("extracted_" + a21oi) / "sky130_fd_sc_hd__xnor2_1.spice"));
 }
 
+TEST(Extraction, FailedExtractionInARunLeavesTheOutputsNetlistsAsTheyWere)
+{
+    // a kit whose cell library has no layouts
+    Scratch scratch;
+    const ExtractedRoot project(scratch);
+    const auto kit = kit::kit_root(study::pdk_root_from_environment(), "sky130A");
+    const auto copy = scratch.path / "pdk/sky130A";
+    const fs::path library = "libs.ref/sky130_fd_sc_hd";
+    fs::create_directories(copy / library);
+    fs::create_directory_symlink(kit / "libs.tech", copy / "libs.tech");
+    for (const std::string folder : {"lib", "spice"})
+        fs::create_directory_symlink(kit / library / folder, copy / library / folder);
+    const PdkRoot pdk_root(scratch.path / "pdk");
+
+    study::Options options;
+    options.root = project.root;
+    const auto config = study::read_config(fs::current_path() / "tests/cases/study/extracted_one.toml");
+    const auto error = error_of([&] { study::run_study(config, options); });
+    EXPECT_TRUE(has(error, "cannot read the layout " + (copy / library / "mag" / (a21oi + ".mag")).string())) << error;
+    EXPECT_EQ(folder_contents(project.netlists), project.before);
+    EXPECT_TRUE(fs::is_regular_file(project.root / "build/failed" / ("extracted_" + a21oi) / (a21oi + ".magic.log")));
+
+    // no staging folder is left beside the failed cell's files
+    for (const auto& entry : fs::directory_iterator(project.root / "build"))
+        EXPECT_EQ(entry.path().filename(), "failed");
+}
+
+TEST(Extraction, KitExtractsInAStagingFolderAndLeavesTheOutputsNetlistsAsTheyWere)
+{
+    Scratch scratch;
+    const ExtractedRoot project(scratch);
+    const auto config = study::read_config(fs::current_path() / "tests/cases/study/extracted_one.toml");
+    ::testing::internal::CaptureStdout();
+    study::report_kit(config, project.root);
+    const auto printed = ::testing::internal::GetCapturedStdout();
+    EXPECT_TRUE(has(printed, "a21oi_1:")) << printed;
+    EXPECT_EQ(folder_contents(project.netlists), project.before);
+    EXPECT_FALSE(fs::exists(project.root / "build"));
+
+    // the run receives the files that the staging folder held
+    const auto setup = study::load_setup(config, project.root);
+    std::set<std::string> names;
+    for (const auto& [name, text] : setup.extraction_files)
+        names.insert(name);
+    const auto expected = kit::extraction_files(a21oi);
+    EXPECT_EQ(names, std::set<std::string>(expected.begin(), expected.end()));
+    EXPECT_EQ(setup.extraction_files.at(a21oi + ".spice"), read_whole_file(fixtures / (a21oi + ".spice")));
+    EXPECT_FALSE(fs::exists(project.root / "build"));
+}
+
 TEST(Extraction, SchematicComparisonRefusesAMissingDeviceAndAChangedWidth)
 {
     Scratch scratch;
@@ -194,6 +335,28 @@ TEST(Extraction, SchematicComparisonRefusesAMissingDeviceAndAChangedWidth)
         = error_of([&] { kit::compare_with_schematic(plan, fs::absolute(cases / "width_changed.spice")); });
     EXPECT_TRUE(has(width, "property errors")) << width;
     EXPECT_TRUE(has(width, "0.55")) << width;
+}
+
+TEST(Extraction, SchematicComparisonRefusesPortPinAndLengthErrors)
+{
+    Scratch scratch;
+    const auto plan = plan_in(scratch, a21oi);
+    const auto kept = plan.failed / ("extracted_" + a21oi) / (a21oi + ".lvs");
+    EXPECT_NO_THROW(kit::compare_with_schematic(plan, fs::absolute(cases / "matching.spice")));
+    EXPECT_EQ(read_whole_file(plan.folder / (a21oi + ".lvs")), read_whole_file(lvs_reports / "matching.lvs"));
+
+    const std::vector<std::pair<std::string, std::string>> altered = {
+        {"extra_port", "with port errors"},
+        {"inputs_swapped", "(A1 against A2, A2 against A1)"},
+        {"output_renamed", "(Z against Y)"},
+        {"length_changed", "Property errors were found"}};
+    for (const auto& [name, part] : altered) {
+        const auto error
+            = error_of([&] { kit::compare_with_schematic(plan, fs::absolute(cases / (name + ".spice"))); });
+        EXPECT_TRUE(has(error, "does not match the kit's schematic uniquely")) << error;
+        EXPECT_TRUE(has(error, part)) << error;
+        EXPECT_EQ(read_whole_file(kept), read_whole_file(lvs_reports / (name + ".lvs"))) << name;
+    }
 }
 
 // study file

@@ -6,8 +6,10 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "common/error.h"
 #include "kit/liberty_reader.h"
@@ -71,6 +73,11 @@ inline kit::LibertyHeader kit_thresholds()
     return header;
 }
 
+// the six cells of the CI study and of the full grid
+inline const std::vector<std::string> six_cells{"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_2",
+                                                "sky130_fd_sc_hd__fa_1",    "sky130_fd_sc_hd__xnor2_1",
+                                                "sky130_fd_sc_hd__nor3_4",  "sky130_fd_sc_hd__clkinv_8"};
+
 // a study cell's netlist from the kit, by its short name, read once
 inline const kit::CellNetlist& kit_netlist(const std::string& cell)
 {
@@ -79,9 +86,28 @@ inline const kit::CellNetlist& kit_netlist(const std::string& cell)
         const char* root = std::getenv("PDK_ROOT");
         if (!root)
             throw Error("PDK_ROOT is not set");
-        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), study::study_cells);
+        netlists = kit::read_netlists(study::cell_netlist_file(root, "sky130A"), six_cells);
     }
     return netlists.at("sky130_fd_sc_hd__" + cell);
+}
+
+// every entry below the folder, each file with its text and each folder by its name and a slash; none where the
+// folder is missing
+inline std::map<std::string, std::string> folder_contents(const std::filesystem::path& folder)
+{
+    std::map<std::string, std::string> contents;
+    if (!std::filesystem::exists(folder))
+        return contents;
+    for (const auto& entry : std::filesystem::recursive_directory_iterator(folder)) {
+        const auto name = std::filesystem::relative(entry.path(), folder).generic_string();
+        if (entry.is_directory()) {
+            contents[name + "/"] = "";
+        } else {
+            std::ifstream in(entry.path(), std::ios::binary);
+            contents[name] = std::string(std::istreambuf_iterator<char>(in), {});
+        }
+    }
+    return contents;
 }
 
 inline void write_text(const std::filesystem::path& file, const std::string& text)

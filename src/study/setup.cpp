@@ -11,6 +11,7 @@
 #include "liberty/parser.h"
 #include "kit/extraction.h"
 #include "predict/stage.h"
+#include "study/device_plan.h"
 #include "study/frozen_index.h"
 #include "study/steps.h"
 
@@ -108,12 +109,18 @@ Setup load_setup(const Config& config, const fs::path& root)
         setup.netlists = kit::read_netlists(cell_netlist_file(setup.pdk_root, config.kit), config.cells);
     } else {
         StepTimer timer("extraction");
+        const StagingFolder staging(root / "build", "extraction");
         for (const auto& cell : config.cells) {
             auto plan = kit::kit_extraction_plan(kit::kit_root(setup.pdk_root, config.kit), config.kit, cell);
             plan.scripts = root / "tcl";
-            plan.folder = root / extracted_netlist_folder(config);
+            plan.folder = staging.path();
             plan.failed = root / "build/failed";
             setup.netlists[cell] = kit::extract_cell(plan);
+            for (const auto& file : kit::extraction_files(cell)) {
+                if (!fs::is_regular_file(staging.path() / file))
+                    throw Error(cell + ": the extraction left no " + file);
+                setup.extraction_files[file] = read_whole_file(staging.path() / file);
+            }
         }
     }
     for (const auto& cell : config.cells)
@@ -218,6 +225,8 @@ int report_kit(const Config& config, const fs::path& root)
     std::cout << "flavours: " << list << "\n";
     for (const auto& [process, models] : setup.models)
         std::cout << "models " << process << ": " << models.digests.size() << " files\n";
+    std::cout << "devices: " << check_device_plan(config, setup).size()
+              << " planned, among them every device of a single-stage group\n";
     for (const auto& name : config.conditions) {
         const auto condition = cell::Condition::parse(name);
         std::cout << "condition " << name << ": "
