@@ -248,7 +248,7 @@ Liberty output
 Second simulations
 ------------------
 
-``orvts run`` compares the following figures at the anchor with a second simulation and fails when one differs by more than its tolerance, unless the miss stands in ``signoff/pending`` as a row ``orvts:second:<cell>/<item>``, where the item is the timing group, the pin or ``leakage``. The reason of such a row starts with the run's figures of every missed comparison of the item, each written ``<figure>: <value> against <second> <unit> (<difference>%)`` to four significant figures and the difference to 0.1 percentage point, joined by ``;`` and closed by a period, and goes on in free text. A row whose figures differ from the run's or that gives none fails the run, and so do a miss with no row and a listed item that has no miss. The run prints the figures that it expects. The comparisons are printed in the report, a listed miss as "DIFFERS, listed".
+``orvts run`` compares the following figures at the anchor with a second simulation and fails when one differs by more than its tolerance, unless the miss stands in ``signoff/pending`` as a row ``orvts:second:<study>:<cell>/<item>``, where the study is the ``name`` of the study file and the item is the timing group, the pin or ``leakage``. A study judges only its own rows, so a cell of two studies is listed apart in each. The reason of such a row starts with the run's figures of every missed comparison of the item, each written ``<figure>: <value> against <second> <unit> (<difference>%)`` to four significant figures and the difference to 0.1 percentage point, joined by ``;`` and closed by a period, and goes on in free text. A row whose figures differ from the run's or that gives none fails the run, and so do a miss with no row and a listed item that has no miss. The run prints the figures that it expects. The comparisons are printed in the report, a listed miss as "DIFFERS, listed".
 
 .. list-table::
    :header-rows: 1

@@ -623,21 +623,21 @@ TEST(StudyPending, ItemsOfRowsWithAPrefix)
 {
     Scratch scratch("pending");
     write_text(scratch.path / "pending", "direct:liberty:x/*/present  not built\n"
-                                         "orvts:second:fa_1/CIN  differs\n"
-                                         "orvts:second:nor3_4/A\tdiffers too\n"
+                                         "orvts:second:ci:fa_1/CIN  differs\n"
+                                         "orvts:second:ci:nor3_4/A\tdiffers too\n"
                                          "orvts:study  not run\n");
-    EXPECT_EQ(study::pending_items(scratch.path / "pending", "orvts:second:"),
+    EXPECT_EQ(study::pending_items(scratch.path / "pending", "orvts:second:ci:"),
               (std::map<std::string, std::string>{{"fa_1/CIN", "differs"}, {"nor3_4/A", "differs too"}}));
-    write_text(scratch.path / "bare", "orvts:second:fa_1/CIN\n");
-    EXPECT_THROW(study::pending_items(scratch.path / "bare", "orvts:second:"), Error);
-    write_text(scratch.path / "blank", "orvts:second:fa_1/CIN   \n");
-    EXPECT_THROW(study::pending_items(scratch.path / "blank", "orvts:second:"), Error);
-    write_text(scratch.path / "empty_item", "orvts:second:  differs\n");
-    EXPECT_THROW(study::pending_items(scratch.path / "empty_item", "orvts:second:"), Error);
-    write_text(scratch.path / "twice", "orvts:second:fa_1/CIN  differs\norvts:second:fa_1/CIN  differs again\n");
-    const auto message = error_of([&] { study::pending_items(scratch.path / "twice", "orvts:second:"); });
-    EXPECT_TRUE(has(message, "orvts:second:fa_1/CIN stands twice")) << message;
-    EXPECT_THROW(study::pending_items(scratch.path / "missing", "orvts:second:"), Error);
+    write_text(scratch.path / "bare", "orvts:second:ci:fa_1/CIN\n");
+    EXPECT_THROW(study::pending_items(scratch.path / "bare", "orvts:second:ci:"), Error);
+    write_text(scratch.path / "blank", "orvts:second:ci:fa_1/CIN   \n");
+    EXPECT_THROW(study::pending_items(scratch.path / "blank", "orvts:second:ci:"), Error);
+    write_text(scratch.path / "empty_item", "orvts:second:ci:  differs\n");
+    EXPECT_THROW(study::pending_items(scratch.path / "empty_item", "orvts:second:ci:"), Error);
+    write_text(scratch.path / "twice", "orvts:second:ci:fa_1/CIN  differs\norvts:second:ci:fa_1/CIN  differs again\n");
+    const auto message = error_of([&] { study::pending_items(scratch.path / "twice", "orvts:second:ci:"); });
+    EXPECT_TRUE(has(message, "orvts:second:ci:fa_1/CIN stands twice")) << message;
+    EXPECT_THROW(study::pending_items(scratch.path / "missing", "orvts:second:ci:"), Error);
 }
 
 namespace {
@@ -649,6 +649,8 @@ std::vector<study::SecondComparison> cin_misses(double rise = 0.0024)
             {"fa_1/CIN", "CIN rise capacitance against small-signal AC", rise, 0.0028, "pF", false},
             {"fa_1/CIN", "CIN fall capacitance against small-signal AC", 0.00241, 0.0028, "pF", false}};
 }
+
+const std::string ci_key = "orvts:second:ci:";
 
 const std::string cin_figures = "CIN rise capacitance against small-signal AC: 0.0024 against 0.0028 pF (-14.3%); "
                                 "CIN fall capacitance against small-signal AC: 0.00241 against 0.0028 pF (-13.9%).";
@@ -664,40 +666,56 @@ TEST(StudyPending, MissFiguresInTheirFixedForm)
               "leakage at A1: 0.0006778 against 0.0005619 nW (+20.6%).");
 }
 
-TEST(StudyPending, RowsOfCellsOutsideTheStudyAreNotHeld)
+TEST(StudyPending, RowsOfAnotherStudyAreNotHeld)
 {
-    const std::map<std::string, std::string> listed{{"fa_1/CIN", cin_figures}, {"a21oi_1/A2", "A2: 1 against 2 pF."}};
-    EXPECT_EQ(study::rows_of_cells(listed, {"a21oi_1"}),
-              (std::map<std::string, std::string>{{"a21oi_1/A2", "A2: 1 against 2 pF."}}));
-    EXPECT_EQ(study::rows_of_cells(listed, {"fa_1"}), (std::map<std::string, std::string>{{"fa_1/CIN", cin_figures}}));
-    EXPECT_TRUE(study::rows_of_cells(listed, {"clkinv_8"}).empty());
+    Scratch scratch("second_rows");
+    write_text(scratch.path / "pending", "orvts:second:ci:fa_1/CIN  " + cin_figures + "\n"
+                                         "orvts:second:extracted:a21oi_1/Y_A1_neg  A: 1 against 2 ps (-50.0%).\n"
+                                         "orvts:second:extracted_plain:a21oi_1/Y_A1_neg  A: 1 against 3 ps (-66.7%).\n");
+    EXPECT_EQ(study::second_rows(scratch.path / "pending", "ci"),
+              (std::map<std::string, std::string>{{"fa_1/CIN", cin_figures}}));
+    EXPECT_EQ(study::second_rows(scratch.path / "pending", "extracted"),
+              (std::map<std::string, std::string>{{"a21oi_1/Y_A1_neg", "A: 1 against 2 ps (-50.0%)."}}));
+    EXPECT_TRUE(study::second_rows(scratch.path / "pending", "low_supply").empty());
 
+    // one cell listed by two studies with other figures in each, each held to its own
+    const std::vector<study::SecondComparison> extracted{
+        {"a21oi_1/Y_A1_neg", "A", 1, 2, "ps", false}};
     std::string problems;
-    EXPECT_TRUE(study::misses_listed({}, study::rows_of_cells(listed, {"clkinv_8"}), problems)) << problems;
-    for (const char* garbled : {"fa_1", "/CIN", "fa_1/"})
-        EXPECT_TRUE(has(error_of([&] { study::rows_of_cells({{garbled, "x"}}, {"fa_1"}); }), "is not <cell>/<figure>"))
+    EXPECT_TRUE(study::misses_listed(extracted, study::second_rows(scratch.path / "pending", "extracted"),
+                                     study::second_key("extracted"), problems))
+        << problems;
+    EXPECT_FALSE(study::misses_listed(extracted, study::second_rows(scratch.path / "pending", "extracted_plain"),
+                                      study::second_key("extracted_plain"), problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:extracted_plain:a21oi_1/Y_A1_neg gives other figures")) << problems;
+
+    for (const char* garbled : {"fa_1", "/CIN", "fa_1/", "ci:fa_1/CIN"}) {
+        write_text(scratch.path / "garbled", std::string("orvts:second:ci:") + garbled + "  x\n");
+        EXPECT_TRUE(has(error_of([&] { study::second_rows(scratch.path / "garbled", "ci"); }),
+                        "is not <cell>/<figure>"))
             << garbled;
+    }
 }
 
 TEST(StudyPending, MissesMustBeListedAndListsMustMiss)
 {
     const std::map<std::string, std::string> listed{{"fa_1/CIN", cin_figures + " The two methods differ there"}};
     std::string problems;
-    EXPECT_TRUE(study::misses_listed(cin_misses(), listed, problems));
+    EXPECT_TRUE(study::misses_listed(cin_misses(), listed, ci_key, problems));
     EXPECT_EQ(problems, "");
 
     auto unlisted = cin_misses();
     unlisted[0].agrees = false;
-    EXPECT_FALSE(study::misses_listed(unlisted, listed, problems));
-    EXPECT_TRUE(has(problems, "fa_1/A misses and has no row orvts:second:fa_1/A, whose reason would start with: A rise "
+    EXPECT_FALSE(study::misses_listed(unlisted, listed, ci_key, problems));
+    EXPECT_TRUE(has(problems, "fa_1/A misses and has no row orvts:second:ci:fa_1/A, whose reason would start with: A rise "
                               "capacitance against small-signal AC: 0.0017 against 0.0018 pF (-5.6%)."))
         << problems;
 
     problems.clear();
     auto agreeing = cin_misses();
     agreeing[1].agrees = agreeing[2].agrees = true;
-    EXPECT_FALSE(study::misses_listed(agreeing, listed, problems));
-    EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN stands, and fa_1/CIN has no miss")) << problems;
+    EXPECT_FALSE(study::misses_listed(agreeing, listed, ci_key, problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:ci:fa_1/CIN stands, and fa_1/CIN has no miss")) << problems;
 }
 
 TEST(StudyPending, ListedMissIsHeldToItsFigures)
@@ -706,34 +724,34 @@ TEST(StudyPending, ListedMissIsHeldToItsFigures)
     std::string problems;
 
     // 0.1 percentage point further off, -14.4%
-    EXPECT_FALSE(study::misses_listed(cin_misses(0.002397), listed, problems));
-    EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN gives other figures than the run")) << problems;
+    EXPECT_FALSE(study::misses_listed(cin_misses(0.002397), listed, ci_key, problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:ci:fa_1/CIN gives other figures than the run")) << problems;
     EXPECT_TRUE(has(problems, "the run expects 'CIN rise capacitance against small-signal AC: 0.002397 against 0.0028 "
                               "pF (-14.4%); CIN fall"))
         << problems;
 
     // 0.1 percentage point nearer, -14.2%
     problems.clear();
-    EXPECT_FALSE(study::misses_listed(cin_misses(0.002403), listed, problems));
+    EXPECT_FALSE(study::misses_listed(cin_misses(0.002403), listed, ci_key, problems));
     EXPECT_TRUE(has(problems, "(-14.2%)")) << problems;
 
     // twice the miss
     problems.clear();
-    EXPECT_FALSE(study::misses_listed(cin_misses(0.0012), listed, problems));
+    EXPECT_FALSE(study::misses_listed(cin_misses(0.0012), listed, ci_key, problems));
     EXPECT_TRUE(has(problems, "0.0012 against 0.0028 pF (-57.1%)")) << problems;
 
     // one miss of the two
     problems.clear();
     auto one = cin_misses();
     one[2].agrees = true;
-    EXPECT_FALSE(study::misses_listed(one, listed, problems));
+    EXPECT_FALSE(study::misses_listed(one, listed, ci_key, problems));
     EXPECT_TRUE(has(problems, "the run expects 'CIN rise capacitance against small-signal AC: 0.0024 against 0.0028 "
                               "pF (-14.3%).'"))
         << problems;
 
     // the row's figures must come first
     problems.clear();
-    EXPECT_FALSE(study::misses_listed(cin_misses(), {{"fa_1/CIN", "See below. " + cin_figures}}, problems));
+    EXPECT_FALSE(study::misses_listed(cin_misses(), {{"fa_1/CIN", "See below. " + cin_figures}}, ci_key, problems));
     EXPECT_TRUE(has(problems, "gives other figures than the run")) << problems;
 }
 
@@ -741,8 +759,8 @@ TEST(StudyPending, ListedRowWithoutFiguresFails)
 {
     std::string problems;
     EXPECT_FALSE(study::misses_listed(
-        cin_misses(), {{"fa_1/CIN", "CIN is 14% and 13% below its small-signal capacitance"}}, problems));
-    EXPECT_TRUE(has(problems, "the row orvts:second:fa_1/CIN gives no figures, and the run expects: " + cin_figures))
+        cin_misses(), {{"fa_1/CIN", "CIN is 14% and 13% below its small-signal capacitance"}}, ci_key, problems));
+    EXPECT_TRUE(has(problems, "the row orvts:second:ci:fa_1/CIN gives no figures, and the run expects: " + cin_figures))
         << problems;
 }
 

@@ -386,15 +386,12 @@ void compare_second_jobs(const SecondJobs& second, const std::vector<spice::Outc
     }
 }
 
-// a miss listed under orvts:second: in signoff/pending with the run's figures does not fail the run
+// a miss listed under the study's second key in signoff/pending with the run's figures does not fail the run
 void record_second_rows(const Config& config, const Options& options, const Comparisons& comparisons, bool edges_ran,
                         DirectRun& run)
 {
-    std::set<std::string> cells;
-    for (const auto& cell : config.cells)
-        cells.insert(short_name(cell));
-    const auto listed = rows_of_cells(pending_items(options.root / "signoff/pending", "orvts:second:"), cells);
-    misses_listed(comparisons.rows, listed, run.second_problems);
+    const auto listed = second_rows(options.root / "signoff/pending", config.name);
+    misses_listed(comparisons.rows, listed, second_key(config.name), run.second_problems);
     for (const auto& c : comparisons.rows)
         run.second_rows.push_back(fmt::format("| {} | {} | {:.6g} | {:.6g} | {} | {:+.2f}% | {} |",
                                               c.item.substr(0, c.item.find('/')), c.figure, c.value, c.second,

@@ -101,22 +101,25 @@ std::string miss_figures(const std::vector<SecondComparison>& comparisons, const
     return text.empty() ? text : text + ".";
 }
 
-std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
-                                                 const std::set<std::string>& cells)
+std::string second_key(const std::string& study)
 {
-    std::map<std::string, std::string> rows;
-    for (const auto& [item, reason] : listed) {
+    return "orvts:second:" + study + ":";
+}
+
+std::map<std::string, std::string> second_rows(const std::filesystem::path& file, const std::string& study)
+{
+    const auto rows = pending_items(file, second_key(study));
+    for (const auto& [item, reason] : rows) {
         const auto slash = item.find('/');
-        if (slash == std::string::npos || slash == 0 || slash + 1 == item.size())
-            throw Error("signoff/pending: the item of the row orvts:second:" + item + " is not <cell>/<figure>");
-        if (cells.count(item.substr(0, slash)))
-            rows[item] = reason;
+        if (slash == std::string::npos || slash == 0 || slash + 1 == item.size() || item.find(':') != std::string::npos)
+            throw Error(file.string() + ": the item of the row " + second_key(study) + item
+                        + " is not <cell>/<figure>");
     }
     return rows;
 }
 
 bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
-                   std::string& problems)
+                   const std::string& key, std::string& problems)
 {
     std::set<std::string> missed;
     for (const auto& c : comparisons)
@@ -127,7 +130,7 @@ bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::
         const auto figures = miss_figures(comparisons, item);
         const auto row = listed.find(item);
         if (row == listed.end()) {
-            problems += "\n  " + item + " misses and has no row orvts:second:" + item
+            problems += "\n  " + item + " misses and has no row " + key + item
                         + ", whose reason would start with: " + figures;
             holds = false;
             continue;
@@ -136,17 +139,17 @@ bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::
         // the row's figures end at the first "%).", as the run writes them
         const auto end = row->second.find("%).");
         if (end == std::string::npos) {
-            problems += "\n  the row orvts:second:" + item + " gives no figures, and the run expects: " + figures;
+            problems += "\n  the row " + key + item + " gives no figures, and the run expects: " + figures;
             holds = false;
         } else if (row->second.substr(0, end + 3) != figures) {
-            problems += "\n  the row orvts:second:" + item + " gives other figures than the run: it says '"
+            problems += "\n  the row " + key + item + " gives other figures than the run: it says '"
                         + row->second.substr(0, end + 3) + "', and the run expects '" + figures + "'";
             holds = false;
         }
     }
     for (const auto& [item, reason] : listed)
         if (!missed.count(item)) {
-            problems += "\n  the row orvts:second:" + item + " stands, and " + item + " has no miss";
+            problems += "\n  the row " + key + item + " stands, and " + item + " has no miss";
             holds = false;
         }
     return holds;

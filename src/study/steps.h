@@ -37,7 +37,7 @@ std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
                                         std::vector<double>* seconds = nullptr);
 
 // The rows of a pending list whose key starts with prefix, by item, with their reasons: the row
-// "orvts:second:fa_1/CIN  CIN rise ..." gives fa_1/CIN. A row with no item or no reason, or an item that stands
+// "orvts:second:ci:fa_1/CIN  CIN rise ..." gives fa_1/CIN for the prefix orvts:second:ci:. A row with no item or no reason, or an item that stands
 // twice, throws.
 std::map<std::string, std::string> pending_items(const std::filesystem::path& file, const std::string& prefix);
 
@@ -58,9 +58,9 @@ std::string miss_figures(const std::vector<SecondComparison>& comparisons, const
 
 // A miss whose item is listed passes when the row's reason starts with the item's miss_figures. A miss that
 // is not listed, a listed row with other figures or none, and a listed item with no miss fail and are named in
-// problems with the figures that the run expects.
+// problems, by the rows' key and with the figures that the run expects.
 bool misses_listed(const std::vector<SecondComparison>& comparisons, const std::map<std::string, std::string>& listed,
-                   std::string& problems);
+                   const std::string& key, std::string& problems);
 
 // the middle value, the mean of the middle two for an even count; no value throws
 double median(std::vector<double> values);
@@ -73,9 +73,12 @@ constexpr double added_delay_tolerance = 0.25;
 // figure, both finite and positive
 bool added_delay_agrees(double measured, double second);
 
-// the listed rows whose item, <cell>/<figure>, names a cell of the study; other rows are not the run's to judge
-std::map<std::string, std::string> rows_of_cells(const std::map<std::string, std::string>& listed,
-                                                 const std::set<std::string>& cells);
+// the key that the second-simulation rows of a study start with, orvts:second:<study>:
+std::string second_key(const std::string& study);
+
+// The second-simulation rows of one study by item, <cell>/<figure>: "orvts:second:ci:fa_1/CIN  CIN rise ..."
+// gives fa_1/CIN to the study ci. Rows of other studies are not its to judge. An item of another form throws.
+std::map<std::string, std::string> second_rows(const std::filesystem::path& file, const std::string& study);
 
 // the folder and those of its parents that do not exist yet, outermost first
 std::vector<std::filesystem::path> missing_folders(const std::filesystem::path& folder);
