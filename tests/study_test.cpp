@@ -669,9 +669,10 @@ TEST(StudyPending, MissFiguresInTheirFixedForm)
 TEST(StudyPending, RowsOfAnotherStudyAreNotHeld)
 {
     Scratch scratch("second_rows");
-    write_text(scratch.path / "pending", "orvts:second:ci:fa_1/CIN  " + cin_figures + "\n"
-                                         "orvts:second:extracted:a21oi_1/Y_A1_neg  A: 1 against 2 ps (-50.0%).\n"
-                                         "orvts:second:extracted_plain:a21oi_1/Y_A1_neg  A: 1 against 3 ps (-66.7%).\n");
+    write_text(scratch.path / "pending",
+               "orvts:second:ci:fa_1/CIN  " + cin_figures + "\n"
+               "orvts:second:extracted:a21oi_1/Y_A1_neg  A: 1 against 2 ps (-50.0%).\n"
+               "orvts:second:extracted_plain:a21oi_1/Y_A1_neg  A: 1 against 3 ps (-66.7%).\n");
     EXPECT_EQ(study::second_rows(scratch.path / "pending", "ci"),
               (std::map<std::string, std::string>{{"fa_1/CIN", cin_figures}}));
     EXPECT_EQ(study::second_rows(scratch.path / "pending", "extracted"),
@@ -707,8 +708,8 @@ TEST(StudyPending, MissesMustBeListedAndListsMustMiss)
     auto unlisted = cin_misses();
     unlisted[0].agrees = false;
     EXPECT_FALSE(study::misses_listed(unlisted, listed, ci_key, problems));
-    EXPECT_TRUE(has(problems, "fa_1/A misses and has no row orvts:second:ci:fa_1/A, whose reason would start with: A rise "
-                              "capacitance against small-signal AC: 0.0017 against 0.0018 pF (-5.6%)."))
+    EXPECT_TRUE(has(problems, "fa_1/A misses and has no row orvts:second:ci:fa_1/A, whose reason would start with: "
+                              "A rise capacitance against small-signal AC: 0.0017 against 0.0018 pF (-5.6%)."))
         << problems;
 
     problems.clear();

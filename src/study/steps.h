@@ -37,8 +37,8 @@ std::vector<spice::Result> run_doubling(spice::Pool& pool, std::size_t count,
                                         std::vector<double>* seconds = nullptr);
 
 // The rows of a pending list whose key starts with prefix, by item, with their reasons: the row
-// "orvts:second:ci:fa_1/CIN  CIN rise ..." gives fa_1/CIN for the prefix orvts:second:ci:. A row with no item or no reason, or an item that stands
-// twice, throws.
+// "orvts:second:ci:fa_1/CIN  CIN rise ..." gives fa_1/CIN for the prefix orvts:second:ci:. A row with no item or
+// no reason, or an item that stands twice, throws.
 std::map<std::string, std::string> pending_items(const std::filesystem::path& file, const std::string& prefix);
 
 // one figure of a second simulation against its tolerance
