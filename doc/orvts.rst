@@ -127,9 +127,9 @@ Each figure below is taken per device, corner and temperature, and per supply wh
    * - square law
      - a least-squares line of sqrt(ID) against VGS from Vth + 0.1 V to Vth + 0.4 V. K is the slope squared and Vth_sq the intercept. uCox is 2 K L / W.
    * - alpha power
-     - ID = K (VGS - Vth)^alpha fitted to ln ID against ln(VGS - Vth) from Vth + 0.2 V to the supply, with Vth from the 50 mV curve
+     - ID = K (VGS - Vth)^alpha fitted to ln ID against ln(VGS - Vth) from Vth + 0.2 V to the supply, with Vth from the 50 mV curve. It is missing where the supply leaves fewer than five points in that window.
    * - temperature model
-     - per device and corner over -40, 27 and 125 C: Vth(T) = Vth(27 C) + kT (T - 27 C), and per supply K(T) = K(27 C) (T / 300.15 K)^-m and alpha linear in T. The square law's K and Vth_sq take the same forms.
+     - per device and corner over -40, 27 and 125 C: Vth(T) = Vth(27 C) + kT (T - 27 C), and per supply K(T) = K(27 C) (T / 300.15 K)^-m and alpha linear in T. The square law's K and Vth_sq take the same forms. The alpha-power model of a supply is missing where the alpha-power fit at any of the three temperatures is.
    * - ZTC
      - the gate voltage where the -40 C and 125 C curves at \|VDS\| = 0.9 V cross, with ID/W there, or "none" with the hot over cold current at 1.95 V. Curves that cross more than once, or where the hot current rises above the cold one, fail.
    * - corner ratio
@@ -138,6 +138,8 @@ Each figure below is taken per device, corner and temperature, and per supply wh
      - Vth at ss or ff less Vth at tt, at 27 C
 
 Every fit is a least-squares solve with Eigen and reports its residual as the rms relative current error over its window. A window with fewer than five points fails, and the temperature fits need the three grid temperatures. A model asked for a current below Vth + 0.1 V, with its own Vth, refuses with "outside the model's range".
+
+Only the alpha-power window ends at the supply. At a supply below about 1.4 V it holds too few points for the slower devices at ss or at -40 C, such as pfet_01v8_hvt, and the fit is then recorded as missing rather than stopping the step. Its reason names the device, the point as a condition name, the supply and the fit's own message, for example ``pfet_01v8_hvt 5/0.5 at ss_1v00_n40c (1.00 V): alpha power: the fit window from Vth + 0.2 V = 1.408 V to the supply holds 0 points, fewer than 5``. A missing alpha-power model carries the reason of the first missing fit in the order -40, 27 and 125 C. The windows of Vth, the subthreshold slope and the square law do not depend on the supply, so any failure of theirs, like any other failure of the alpha-power fit, still stops the step.
 
 The step checks the following. When a check does not hold, the run stops after the device step, writes none of its files and names the row of each failed check.
 
@@ -161,7 +163,7 @@ The ZTC of the 5/0.5 NMOS at tt is a pass mark when it lies within 5 mV and 0.5 
 
 Each model is played back in ``device_playback.sp`` at every condition of the grid, with the parameters that its temperature model gives there. A B source carries the model's current at the gate voltage of a transistor of the same flavour and geometry at the same drain bias, and ten gate voltages run evenly from the model's Vth + 0.1 V to the supply. A model whose range starts above the supply is not played back and is counted in the report.
 
-The playback check bounds the alpha-power model's error at the supply, because the fit's window ends there and the on-current there sets the load-dominated delays of a prediction. A model that misses the on-current by that bound misses such a delay by twice the 5% that an arc is allowed. The check fails when no alpha-power model is played back or an error at the supply is not a number. The square law is fitted near threshold only, from Vth + 0.1 to Vth + 0.4 V, so its error at the supply, up to +114% in the CI run, is reported and not bounded.
+The playback check bounds the alpha-power model's error at the supply, because the fit's window ends there and the on-current there sets the load-dominated delays of a prediction. A model that misses the on-current by that bound misses such a delay by twice the 5% that an arc is allowed. The check fails when no alpha-power model is played back or an error at the supply is not a number. A missing model is not played back, and both the check's row and the playback section count those left out. The square law is fitted near threshold only, from Vth + 0.1 to Vth + 0.4 V, so its error at the supply, up to +114% in the CI run, is reported and not bounded.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +171,11 @@ The playback check bounds the alpha-power model's error at the supply, because t
    * - file in the output folder
      - contents
    * - ``devices.csv``
-     - one row per corner, supply, temperature and device: Vth, subthreshold slope, both fits with their residuals, and the temperature model of that device, corner and supply
+     - one row per corner, supply, temperature and device: Vth, subthreshold slope, both fits with their residuals, and the temperature model of that device, corner and supply. A missing fit or model leaves its fields empty, and the last column, ``reason``, gives the reason of the row's own fit where that is missing and of the model otherwise. It is empty where nothing is missing, and it may hold commas.
    * - ``playback.csv``
-     - one row per condition, device and model: where its range starts, its worst error with the gate voltage and both currents there, and its error at the supply
+     - one row per condition, device and model: where its range starts, its worst error with the gate voltage and both currents there, and its error at the supply. The last column, ``missing``, gives the reason of a model that is missing and so was not played back.
    * - ``devices.md``
-     - the checks, the parameters of the cells' devices at the study's conditions, the ZTC and corner ratios, the run's figures beside those of Lab 1 (Table 18.2) and of the device reference, and the playback errors
+     - the checks, the parameters of the cells' devices at the study's conditions, the ZTC and corner ratios, the run's figures beside those of Lab 1 (Table 18.2) and of the device reference, the playback errors, and a table of the missing fits with device, condition, supply, fit and reason, or "none"
 
 Timing groups and side states
 -----------------------------
@@ -311,7 +313,7 @@ A condition is named ``<process>_<volts>v<hundredths>_<temp>c``, with ``n`` befo
 
 A condition may also lie off the grid, anywhere within the devices' range of 1.00 to 1.95 V and -40 to 125 C. The upper supply is the absolute maximum of the 1.8 V devices in the SkyWater SKY130 MOSFET Device Reference (Instance Parameter Limits), the lower one is the foot of the temperature-inversion search, and the temperatures are the ends of the span over which the temperature model is fitted. A condition outside the range fails at its study-file line.
 
-A condition off the grid is characterised directly and predicted like any other. The device step adds its supply to every device deck as a curve at that \|VDS\|, and runs a deck of its own at its temperature for every corner. The fits on the added curves at the three grid temperatures give the temperature model of that supply, which is then evaluated at the condition's temperature. The decks at the added temperature give the on-currents that size the condition's transients and the condition's rows in the device report, and the temperature model does not read them. The checks, the playback and the corner figures cover the grid only, so that a study with conditions off the grid leaves them as they are. ``orvts kit`` prints each condition of the study with the device decks that it adds.
+A condition off the grid is characterised directly and predicted like any other. The device step adds its supply to every device deck as a curve at that \|VDS\|, and runs a deck of its own at its temperature for every corner. The fits on the added curves at the three grid temperatures give the temperature model of that supply, which is then evaluated at the condition's temperature. The decks at the added temperature give the on-currents that size the condition's transients and the condition's rows in the device report, and the temperature model does not read them. Below about 1.4 V some alpha-power fits are missing, as the section on device extraction describes, and the arcs that need them lie outside the model's range of method (a). The checks, the playback and the corner figures cover the grid only, so that a study with conditions off the grid leaves them as they are. ``orvts kit`` prints each condition of the study with the device decks that it adds.
 
 Extracted netlists
 ------------------
@@ -339,7 +341,9 @@ At every condition of the study other than the anchor, ``orvts run`` predicts ea
 Device parameters
 ~~~~~~~~~~~~~~~~~
 
-A flavour's parameters at a condition come from the temperature model columns of its ``devices.csv`` rows at the condition's process and supply: Vth linear in temperature, K as a power of absolute temperature, and alpha linear in temperature. Method (a) uses Vth from the 50 mV curve with K and alpha of the alpha-power fit. Method (b) uses Vth and K of the square-law fit with alpha of 2. The subthreshold slope is taken linear in temperature over the three rows. A missing flavour or geometry, a missing grid temperature, a garbled number, model columns that differ between the three rows and a device that stands twice in ``devices.csv``, with the same process, supply, temperature, flavour, W and L, fail the run. Where the supply is below Vth + 0.1 V of the flavour that drives an edge, at the anchor or at the condition, the arc is reported as outside the model's range and gets no prediction.
+A flavour's parameters at a condition come from the temperature model columns of its ``devices.csv`` rows at the condition's process and supply: Vth linear in temperature, K as a power of absolute temperature, and alpha linear in temperature. Method (a) uses Vth from the 50 mV curve with K and alpha of the alpha-power fit. Method (b) uses Vth and K of the square-law fit with alpha of 2. The subthreshold slope is taken linear in temperature over the three rows. A missing flavour or geometry, a missing grid temperature, a garbled number, model columns that differ between the three rows and a device that stands twice in ``devices.csv``, with the same process, supply, temperature, flavour, W and L, fail the run. So do an empty field in a row that gives no reason and a reason in a row with no empty field.
+
+A method's law of a flavour is missing where any of the three rows leaves a field empty that the method reads, with the reason of the first such row. The switching threshold needs the laws of both sides of the output stage. Where either is missing at the anchor or at the condition, the arc is outside the model's range for that method and gets no prediction, with the reason ``outside the model's range: <flavour> <W>/<L> has no law by method <method> at <condition> (<supply> V), as a fit is missing: <reason of devices.csv>``. The condition is checked before the anchor and the driving side before the other. Where the supply is below Vth + 0.1 V of the flavour that drives an edge, at the anchor or at the condition, the arc is likewise outside the model's range and gets no prediction.
 
 The output stage
 ~~~~~~~~~~~~~~~~

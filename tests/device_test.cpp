@@ -145,6 +145,39 @@ TEST(DeviceFit, WindowOneShortOfFiveFails)
     EXPECT_TRUE(has(error_of([&] { fit_alpha_power(alpha_four, 0.5, 1.0); }), "4 points"));
 }
 
+TEST(DeviceFit, AlphaPowerWindowThatTheSupplyCutsShortIsMissingNamingConditionSupplyAndFlavour)
+{
+    // exponential below Vth and square above it, Vth 1.075 V, so the alpha-power window starts at 1.275 V
+    const double vth = 1.075;
+    const auto curve = sampled(0, 1.95, [&](double gate) {
+        const double u = std::log1p(std::exp((gate - vth) / 0.07));
+        return 2e-4 * u * u;
+    });
+    const Device hvt{"pfet_01v8_hvt", 5, 0.5, false, true};
+
+    const auto low = study::fit_supply(curve, vth, 1.00);
+    EXPECT_FALSE(low.alpha.has_value());
+    EXPECT_GT(low.square.k, 0);
+    EXPECT_GT(low.slope, 0);
+    EXPECT_EQ(study::missing_reason(hvt, "ss", 1.00, -40, low.alpha_missing),
+              "pfet_01v8_hvt 5/0.5 at ss_1v00_n40c (1.00 V): alpha power: the fit window from Vth + 0.2 V = 1.275 V "
+              "to the supply holds 0 points, fewer than 5");
+
+    // four points up to the supply, then five
+    const auto four = study::fit_supply(curve, vth, 1.278);
+    EXPECT_FALSE(four.alpha.has_value());
+    EXPECT_TRUE(has(four.alpha_missing, "holds 4 points, fewer than 5")) << four.alpha_missing;
+    const auto five = study::fit_supply(curve, vth, 1.279);
+    ASSERT_TRUE(five.alpha.has_value()) << five.alpha_missing;
+    EXPECT_EQ(five.alpha->points, 5);
+    EXPECT_TRUE(five.alpha_missing.empty());
+
+    // a failure that the supply does not cause still throws
+    auto negative = curve;
+    negative.id[1276] = -1e-6;
+    EXPECT_TRUE(has(error_of([&] { study::fit_supply(negative, vth, 1.80); }), "not positive"));
+}
+
 TEST(DeviceFit, ThresholdOfSyntheticCurveWithKnownAnswer)
 {
     // ID = A u^2 - B u^3 above 0.45 V: gm peaks at u = A / 3B = 0.4 V, where the tangent meets zero
@@ -642,6 +675,20 @@ TEST(DevicePlayback, AlphaAtTheSupplyJustInsideAndPastItsBound)
     EXPECT_FALSE(none.holds);
     EXPECT_TRUE(has(none.row, "no alpha-power model played back | within 10% either way | FAILS |")) << none.row;
     EXPECT_FALSE(study::alpha_supply_check({}, devices).holds);
+
+    // missing models are counted, and the check fails where they leave nothing to judge
+    auto missing = row(1, Method::alpha, 0);
+    missing.error.reset();
+    missing.missing = "pfet_01v8_hvt 1/0.15 at ss_1v62_n40c (1.62 V): alpha power: the fit window holds 0 points";
+    const auto counted = study::alpha_supply_check({missing, row(0, Method::alpha, 0.05), missing}, devices);
+    EXPECT_TRUE(counted.holds);
+    EXPECT_TRUE(has(counted.row, "| +5.0%, nfet_01v8 0.65/0.15 at ss_1v62_125c, 2 missing models left out | within"))
+        << counted.row;
+    const auto only_missing = study::alpha_supply_check({missing, row(0, Method::square, 0.01)}, devices);
+    EXPECT_FALSE(only_missing.holds);
+    EXPECT_TRUE(has(only_missing.row, "no alpha-power model played back, 1 missing model left out | within 10% "
+                                      "either way | FAILS |"))
+        << only_missing.row;
     const auto garbled
         = study::alpha_supply_check({row(0, Method::alpha, 0.01), row(1, Method::alpha, std::nan(""))}, devices);
     EXPECT_FALSE(garbled.holds);

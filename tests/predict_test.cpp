@@ -2,6 +2,8 @@
 
 #include <cmath>
 #include <filesystem>
+#include <fmt/format.h>
+#include <functional>
 
 #include "cell/refine.h"
 #include "common/text.h"
@@ -443,13 +445,17 @@ TEST(PredictStage, DriveOfTheKitCellsByHand)
 TEST(PredictParameters, TemperatureModelOfOneRowByHand)
 {
     const auto p
-        = device_case().at(predict::Method::alpha, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1, 0.15);
+        = device_case()
+              .at(predict::Method::alpha, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1, 0.15)
+              .parameters.value();
     EXPECT_NEAR(p.vth, 0.949057 - 0.00186366 * 98, 1e-9);
     EXPECT_NEAR(p.k, 0.000138431 * std::pow(398.15 / 300.15, -0.579086), 1e-15);
     EXPECT_NEAR(p.alpha, 1.49376 + 0.000356423 * 98, 1e-9);
     EXPECT_NEAR(p.slope, slope_at(69.31, 82.81, 106.5, 125), 1e-12);
     const auto square
-        = device_case().at(predict::Method::square, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1, 0.15);
+        = device_case()
+              .at(predict::Method::square, cell::Condition::parse("ss_1v62_125c"), "pfet_01v8_hvt", 1, 0.15)
+              .parameters.value();
     EXPECT_NEAR(square.vth, 0.844402 - 0.00199535 * 98, 1e-9);
     EXPECT_EQ(square.alpha, 2);
 }
@@ -910,17 +916,18 @@ TEST(PredictParameters, ParametersThatAreNotPositiveFail)
     // each at zero and just above it
     EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::alpha, edited("alpha_k_27", "0")); }),
                     unusable(predict::Method::alpha)));
-    EXPECT_DOUBLE_EQ(parameters(predict::Method::alpha, edited("alpha_k_27", "1e-12")).k, 1e-12);
+    EXPECT_DOUBLE_EQ(parameters(predict::Method::alpha, edited("alpha_k_27", "1e-12")).parameters.value().k, 1e-12);
     EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::square, edited("square_k_27", "0")); }),
                     unusable(predict::Method::square)));
-    EXPECT_DOUBLE_EQ(parameters(predict::Method::square, edited("square_k_27", "1e-12")).k, 1e-12);
+    EXPECT_DOUBLE_EQ(parameters(predict::Method::square, edited("square_k_27", "1e-12")).parameters.value().k, 1e-12);
     EXPECT_NO_THROW(parameters(predict::Method::alpha, edited("square_k_27", "0")));
     EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::alpha, edited("alpha_27", "0")); }),
                     unusable(predict::Method::alpha)));
-    EXPECT_DOUBLE_EQ(parameters(predict::Method::alpha, edited("alpha_27", "1e-9")).alpha, 1e-9);
+    EXPECT_DOUBLE_EQ(parameters(predict::Method::alpha, edited("alpha_27", "1e-9")).parameters.value().alpha, 1e-9);
     EXPECT_TRUE(has(error_of([&] { parameters(predict::Method::alpha, edited("subthreshold_mv_dec", "0")); }),
                     unusable(predict::Method::alpha)));
-    EXPECT_NEAR(parameters(predict::Method::alpha, edited("subthreshold_mv_dec", "0.001")).slope, 1e-6, 1e-15);
+    EXPECT_NEAR(parameters(predict::Method::alpha, edited("subthreshold_mv_dec", "0.001")).parameters.value().slope,
+                1e-6, 1e-15);
 }
 
 TEST(PredictRange, SupplyAMillivoltEitherSideOfThresholdAndMargin)
@@ -1414,4 +1421,173 @@ TEST(PredictArcs, PredictAndAdmitJudgesEachArcAgainstTheConditionsTables)
     EXPECT_EQ(cells.begin()->first, "sky130_fd_sc_hd__clkinv_8");
     EXPECT_EQ(cells.begin()->second.samples.count("Y_A_neg"), 1u);
     EXPECT_EQ(cells.begin()->second.samples.count("Y_A_pos"), 0u);
+}
+
+// a fit that is missing at a condition
+
+namespace {
+
+// The alpha-power fit of pfet_01v8_hvt 1/0.15 at ss, 1.62 V and -40 C written in as missing, and with it the
+// alpha-power model of that supply. The window is the one that a supply below 1.275 V would leave.
+const std::string hvt_reason = "pfet_01v8_hvt 1/0.15 at ss_1v62_n40c (1.62 V): alpha power: the fit window from Vth + "
+                               "0.2 V = 1.275 V to the supply holds 0 points, fewer than 5";
+
+// tests/cases/predict/devices.csv with that fit missing, or another at the process and supply of `prefix`
+std::string device_case_without_hvt_alpha(const std::string& prefix = "ss,1.62,",
+                                          const std::string& reason = hvt_reason)
+{
+    const auto lines = split_lines(read_whole_file(cases / "predict/devices.csv"));
+    const auto header = split_fields(lines.front(), ',');
+    const auto column = [&](const std::string& name) {
+        return static_cast<std::size_t>(std::find(header.begin(), header.end(), name) - header.begin());
+    };
+    std::string text = lines.front() + "\n";
+    for (std::size_t n = 1; n < lines.size(); ++n) {
+        auto fields = split_fields(lines[n], ',');
+        if (lines[n].rfind(prefix, 0) == 0 && lines[n].find(",pfet_01v8_hvt,1,0.15,") != std::string::npos) {
+            std::vector<std::string> empty{"alpha_k_27", "alpha_k_m", "alpha_27", "alpha_per_k"};
+            if (fields[column("temperature")] == "-40")
+                empty.insert(empty.end(), {"alpha_k", "alpha", "alpha_residual"});
+            for (const auto& name : empty)
+                fields.at(column(name)).clear();
+            fields.at(column("reason")) = reason;
+        }
+        std::string line;
+        for (const auto& field : fields)
+            line += (line.empty() ? "" : ",") + field;
+        text += line + "\n";
+    }
+    return text;
+}
+
+// the line of the first row that starts with prefix and names the hvt device, and the text with that row replaced
+std::pair<std::size_t, std::string> with_hvt_row(const std::string& text, const std::string& prefix,
+                                                 const std::function<std::string(const std::string&)>& edit)
+{
+    const auto lines = split_lines(text);
+    std::string edited;
+    std::size_t at = 0;
+    for (std::size_t n = 0; n < lines.size(); ++n) {
+        const bool chosen = at == 0 && lines[n].rfind(prefix, 0) == 0
+                            && lines[n].find(",pfet_01v8_hvt,1,0.15,") != std::string::npos;
+        if (chosen)
+            at = n + 1;
+        edited += (chosen ? edit(lines[n]) : lines[n]) + "\n";
+    }
+    return {at, edited};
+}
+
+}
+
+TEST(PredictParameters, MissingFitIsReadBackWithItsReasonAndTheOtherMethodStays)
+{
+    const auto table = predict::DeviceTable::parse(device_case_without_hvt_alpha(), "missing.csv");
+    const auto condition = cell::Condition::parse("ss_1v62_125c");
+    const auto alpha = table.at(predict::Method::alpha, condition, "pfet_01v8_hvt", 1, 0.15);
+    EXPECT_FALSE(alpha.parameters.has_value());
+    EXPECT_EQ(alpha.missing, hvt_reason);
+
+    // the square law and the other flavours keep their parameters
+    const auto square = table.at(predict::Method::square, condition, "pfet_01v8_hvt", 1, 0.15);
+    ASSERT_TRUE(square.parameters.has_value()) << square.missing;
+    EXPECT_TRUE(square.missing.empty());
+    EXPECT_NEAR(square.parameters->vth, 0.844402 - 0.00199535 * 98, 1e-9);
+    EXPECT_TRUE(table.at(predict::Method::alpha, condition, "nfet_01v8", 0.42, 0.15).parameters.has_value());
+    EXPECT_TRUE(table.at(predict::Method::alpha, cell::Condition::parse("tt_1v80_27c"), "pfet_01v8_hvt", 1, 0.15)
+                    .parameters.has_value());
+}
+
+TEST(PredictParameters, EmptyFieldWithoutReasonReasonWithoutEmptyFieldAndGarbledNumberFailWithTheirLine)
+{
+    const auto text = device_case_without_hvt_alpha();
+
+    // the 27 C row of the missing model without its reason
+    const auto unreasoned = with_hvt_row(text, "ss,1.62,27,", [](const std::string& line) {
+        return line.substr(0, line.find("," + hvt_reason) + 1);
+    });
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(unreasoned.second, "unreasoned.csv"); }),
+                    fmt::format("unreasoned.csv:{}: the row leaves alpha_k_27, alpha_k_m, alpha_27, alpha_per_k "
+                                "empty and gives no reason",
+                                unreasoned.first)));
+
+    // a whole row with a reason
+    const auto reasoned = with_hvt_row(text, "tt,1.80,27,", [](const std::string& line) {
+        return line + "the fit window holds 0 points, fewer than 5";
+    });
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(reasoned.second, "reasoned.csv"); }),
+                    fmt::format("reasoned.csv:{}: the row gives the reason 'the fit window holds 0 points, fewer than "
+                                "5', yet no field is empty",
+                                reasoned.first)));
+
+    // a garbled residual, which the laws do not read
+    const auto garbled = with_hvt_row(text, "tt,1.80,27,", [](const std::string& line) {
+        auto fields = split_fields(line, ',');
+        fields.at(10) = "0.0x1";
+        std::string joined;
+        for (const auto& field : fields)
+            joined += (joined.empty() ? "" : ",") + field;
+        return joined;
+    });
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(garbled.second, "garbled.csv"); }),
+                    fmt::format("garbled.csv:{}: '0.0x1' is not a number", garbled.first)));
+
+    // the old header without the reason, and a row one field short
+    const auto old_header = split_lines(text).front().substr(0, split_lines(text).front().rfind(','));
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(old_header + "\n", "old.csv"); }),
+                    "old.csv: the header is not that of devices.csv"));
+    const auto short_row = with_hvt_row(text, "tt,1.80,27,", [](const std::string& line) {
+        return line.substr(0, line.rfind(','));
+    });
+    EXPECT_TRUE(has(error_of([&] { predict::DeviceTable::parse(short_row.second, "short.csv"); }),
+                    fmt::format("short.csv:{}: 24 fields where devices.csv has 25", short_row.first)));
+}
+
+TEST(PredictRange, FlavourWithoutALawAtTheConditionOrTheAnchorIsOutsideWithTheFitsReason)
+{
+    const auto anchor = cell::Condition::parse("tt_1v80_27c");
+    const auto condition = cell::Condition::parse("ss_1v62_125c");
+    const auto devices = predict::DeviceTable::parse(device_case_without_hvt_alpha(), "missing.csv");
+    const auto expected = "outside the model's range: pfet_01v8_hvt 1/0.15 has no law by method alpha at ss_1v62_125c "
+                          "(1.62 V), as a fit is missing: "
+                          + hvt_reason;
+    const auto table = [&](const predict::DeviceTable& table, predict::Method method, TableKind kind) {
+        const auto anchor_table = committed_inverter_table(kind);
+        return study::predict_table(table, method, anchor, condition, inverter_drive(), inverter_group(), kind,
+                                    kit_thresholds(), anchor_table.samples, anchor_table.index_1,
+                                    anchor_table.index_2);
+    };
+
+    // the rising output, which the hvt device drives, and the falling one, whose switching threshold needs it
+    for (auto kind : {TableKind::cell_rise, TableKind::cell_fall}) {
+        const auto alpha = table(devices, predict::Method::alpha, kind);
+        EXPECT_EQ(alpha.outside, expected) << cell::table_name(kind);
+        EXPECT_TRUE(alpha.fit.residuals.empty());
+        const auto square = table(devices, predict::Method::square, kind);
+        EXPECT_TRUE(square.outside.empty()) << square.outside;
+    }
+
+    // the verdict and its ledger row carry the reason whole
+    study::ArcPrediction arc;
+    arc.condition = "ss_1v62_125c";
+    arc.cell = "sky130_fd_sc_hd__clkinv_8";
+    arc.group = "Y_A_neg";
+    arc.omission = study::Omission::outside;
+    arc.reason = table(devices, predict::Method::alpha, TableKind::cell_rise).outside;
+    const auto v = study::admit(arc, {});
+    EXPECT_FALSE(v.admitted);
+    EXPECT_EQ(v.result(), "outside");
+    const auto rows = study::ledger_rows(ledger_config(), {v});
+    ASSERT_FALSE(rows.empty());
+    EXPECT_EQ(rows.front().key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
+    EXPECT_EQ(rows.front().reason, expected);
+
+    // missing at the anchor
+    const std::string anchor_reason = "pfet_01v8_hvt 1/0.15 at tt_1v80_n40c (1.80 V): alpha power: the fit window "
+                                      "from Vth + 0.2 V = 1.216 V to the supply holds 0 points, fewer than 5";
+    const auto at_anchor
+        = predict::DeviceTable::parse(device_case_without_hvt_alpha("tt,1.80,", anchor_reason), "anchor.csv");
+    EXPECT_EQ(table(at_anchor, predict::Method::alpha, TableKind::cell_fall).outside,
+              "outside the model's range: pfet_01v8_hvt 1/0.15 has no law by method alpha at tt_1v80_27c (1.80 V), "
+              "as a fit is missing: "
+                  + anchor_reason);
 }

@@ -134,7 +134,8 @@ TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
     // extraction and far from those at 27 and 125 C, and its alpha-power current at |VGS| = |VDS| = 1.70 V near
     // the transistor's.
     const auto table = predict::DeviceTable::parse(study::devices_csv(data), "devices.csv");
-    const auto model = table.at(predict::Method::alpha, cell::Condition::parse("tt_1v70_85c"), "nfet_01v8", 0.42, 0.15);
+    const auto model = table.at(predict::Method::alpha, cell::Condition::parse("tt_1v70_85c"), "nfet_01v8", 0.42, 0.15)
+                           .parameters.value();
     std::size_t d = 0;
     while (!(data.devices[d].flavour == "nfet_01v8" && data.devices[d].cell && data.devices[d].w == 0.42))
         ++d;
@@ -145,6 +146,59 @@ TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
     EXPECT_GT(std::abs(model.vth - vth_at(27)), 0.02);
     EXPECT_GT(std::abs(model.vth - vth_at(125)), 0.02);
     EXPECT_NEAR(model.saturation(1.70) / condition, 1.0, study::alpha_supply_bound);
+}
+
+TEST(StudyOffGrid, DeviceStepRunsThroughAtLowSuppliesAndNamesItsMissingFits)
+{
+    const auto config = study::read_config(study_cases / "low_supplies.toml");
+    const auto setup = study::load_setup(config, std::filesystem::current_path());
+    Scratch scratch;
+    study::Options options;
+    options.root = ORVTS_SOURCE_DIR;
+    spice::PoolOptions pool_options;
+    pool_options.root = ORVTS_SOURCE_DIR;
+    pool_options.build = scratch.path / "build";
+    pool_options.workers = 2;
+    spice::Pool pool(pool_options);
+    study::Outputs outputs(scratch.path / "out", study::device_outputs());
+    const auto data = study::run_devices(config, options, setup, pool, outputs);
+    ASSERT_TRUE(data.holds);
+    EXPECT_EQ(data.supplies, (std::vector<double>{1.62, 1.80, 1.95, 1.00, 1.30}));
+    const auto table = predict::DeviceTable::parse(study::devices_csv(data), "devices.csv");
+    const auto law = [&](predict::Method method, const std::string& condition, const std::string& flavour, double w,
+                         double l) { return table.at(method, cell::Condition::parse(condition), flavour, w, l); };
+
+    // at 1.00 V the cells' pfet_01v8_hvt has no alpha-power window at ss and -40 C, and keeps its square law
+    const auto hvt = law(predict::Method::alpha, "ss_1v00_n40c", "pfet_01v8_hvt", 1, 0.15);
+    EXPECT_FALSE(hvt.parameters.has_value());
+    EXPECT_TRUE(has(hvt.missing, "pfet_01v8_hvt 1/0.15 at ss_1v00_n40c (1.00 V): alpha power: the fit window from "
+                                 "Vth + 0.2 V = "))
+        << hvt.missing;
+    EXPECT_TRUE(has(hvt.missing, " V to the supply holds 0 points, fewer than 5")) << hvt.missing;
+    EXPECT_TRUE(law(predict::Method::square, "ss_1v00_n40c", "pfet_01v8_hvt", 1, 0.15).parameters.has_value());
+
+    // at 1.30 V the cells' devices keep both laws at tt, and the Lab 1 hvt device loses its alpha-power law at -40 C
+    for (const auto& device : data.devices)
+        if (device.cell)
+            for (auto method : predict::methods)
+                EXPECT_TRUE(law(method, "tt_1v30_27c", device.flavour, device.w, device.l).parameters.has_value())
+                    << device.label() << " by " << predict::method_name(method);
+    const auto lab = law(predict::Method::alpha, "tt_1v30_27c", "pfet_01v8_hvt", 5, 0.5);
+    EXPECT_FALSE(lab.parameters.has_value());
+    EXPECT_TRUE(has(lab.missing, "pfet_01v8_hvt 5/0.5 at tt_1v30_n40c (1.30 V): alpha power: ")) << lab.missing;
+
+    // the report names each missing fit
+    study::promote(outputs, "the device step", data.failures);
+    const auto report = read_whole_file(scratch.path / "out" / "devices.md");
+    EXPECT_TRUE(has(report, "\n## Missing fits\n")) << report;
+    EXPECT_TRUE(has(report, "| pfet_01v8_hvt 1/0.15 | ss_1v00_n40c | 1.00 V | alpha power | alpha power: the fit "
+                            "window from Vth + 0.2 V = "));
+    EXPECT_TRUE(has(report, "| pfet_01v8_hvt 5/0.5 | tt_1v30_n40c | 1.30 V | alpha power | "));
+    std::size_t rows = 0;
+    for (const auto& line : split_lines(report))
+        rows += has(line, " | alpha power | alpha power: ") ? 1 : 0;
+    EXPECT_EQ(rows, study::missing_fits(data).size());
+    EXPECT_GT(rows, 0u);
 }
 
 TEST(StudyOffGrid, JustOutsideTheDevicesRangeFailsAtItsStudyFileLine)

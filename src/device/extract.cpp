@@ -239,6 +239,10 @@ AlphaPower fit_alpha_power(const Curve& saturation, double vth, double vdd)
     std::vector<double> gates;
     std::vector<double> currents;
     window(saturation, vth + alpha_window_start, vdd, gates, currents);
+    if (static_cast<int>(gates.size()) < least_fit_points)
+        throw ShortWindow(fmt::format("alpha power: the fit window from Vth + {:g} V = {:.3f} V to the supply holds {} "
+                                      "points, fewer than {}",
+                                      alpha_window_start, vth + alpha_window_start, gates.size(), least_fit_points));
     std::vector<double> x;
     std::vector<double> y;
     for (std::size_t i = 0; i < gates.size(); ++i) {

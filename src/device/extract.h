@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "common/error.h"
+
 namespace orvts::device {
 
 // drain current against gate voltage, both as magnitudes, the gate voltage rising
@@ -64,7 +66,15 @@ struct AlphaPower {
     double current(double gate) const;  // refuses a gate below vth + model_margin
 };
 
-// log ID against log(VGS - vth) from vth + 0.2 V to the supply
+// A fit window that the supply cuts too short to fit. A supply below Vth + alpha_window_start leaves the alpha-power
+// window empty, so the fit is missing there rather than wrong; every other failure of a fit is a fault of its curve.
+class ShortWindow : public Error {
+public:
+    using Error::Error;
+};
+
+// log ID against log(VGS - vth) from vth + 0.2 V to the supply; a window of fewer than least_fit_points throws
+// ShortWindow
 AlphaPower fit_alpha_power(const Curve& saturation, double vth, double vdd);
 
 struct TemperatureSample {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -25,15 +26,24 @@ struct Parameters {
     double current(double gate) const;
 };
 
+// a flavour's parameters at a condition by one method, or the reason that a fit it needs is missing
+struct Law {
+    std::optional<Parameters> parameters;
+    std::string missing;  // the reason of devices.csv, where parameters is none
+};
+
 // The rows of devices.csv, each device (process, supply, temperature, flavour and geometry) once. A condition's
 // parameters come from the temperature model of its process and supply, whose three grid temperatures must all have
-// a row; the subthreshold slope is taken linear in temperature over those rows.
+// a row; the subthreshold slope is taken linear in temperature over those rows. A row leaves the fields of a missing
+// fit or model empty and gives the reason in its last column.
 class DeviceTable {
 public:
     static DeviceTable parse(const std::string& text, const std::string& source);
 
-    Parameters at(Method method, const cell::Condition& condition, const std::string& flavour, double w_um,
-                  double l_um) const;
+    // a law whose fields are empty in a row of a grid temperature is missing, with that row's reason, the first in
+    // the grid's order
+    Law at(Method method, const cell::Condition& condition, const std::string& flavour, double w_um,
+           double l_um) const;
 
 private:
     struct Row {
@@ -43,8 +53,9 @@ private:
         std::string flavour;
         double w = 0;
         double l = 0;
-        double slope = 0;  // mV/decade
-        std::array<double, 10> model{};
+        std::optional<double> slope;  // mV/decade
+        std::array<std::optional<double>, 10> model{};
+        std::string reason;
         std::size_t line = 0;
     };
     std::string source_;

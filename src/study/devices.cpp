@@ -74,11 +74,7 @@ DeviceFits fit_device(const DeviceData& data, const std::vector<std::vector<Curv
         const double vth = fits.threshold.vth;
         for (double vdd : data.supplies) {
             const auto& curve = curves[device::bias_point(vdd, data.other_supplies())][d];
-            SupplyFits supply;
-            supply.slope = device::subthreshold_slope(curve, vth);
-            supply.alpha = device::fit_alpha_power(curve, vth, vdd);
-            supply.square = device::fit_square_law(curve, vth);
-            fits.supplies.push_back(supply);
+            fits.supplies.push_back(fit_supply(curve, vth, vdd));
         }
         if (device.lab) {
             const auto& curve = curves[device::bias_point(device::lab_bias)][d];
@@ -91,9 +87,10 @@ DeviceFits fit_device(const DeviceData& data, const std::vector<std::vector<Curv
     }
 }
 
-DeviceModel temperature_model(const std::vector<std::vector<DeviceFits>>& fits, std::size_t d, const Device& device,
+DeviceModel temperature_model(const DeviceData& data, const std::vector<std::vector<DeviceFits>>& fits, std::size_t d,
                               const std::string& process)
 {
+    const auto& device = data.devices[d];
     const auto samples = [&](auto value) {
         std::vector<device::TemperatureSample> list;
         for (std::size_t t = 0; t < cell::grid_temperatures.size(); ++t)
@@ -107,10 +104,16 @@ DeviceModel temperature_model(const std::vector<std::vector<DeviceFits>>& fits, 
     model.supplies.resize(fits.front()[d].supplies.size());
     for (std::size_t v = 0; v < model.supplies.size(); ++v) {
         auto& supply = model.supplies[v];
-        supply.alpha_k = device::fit_power_of_temperature(
-            samples([&](const DeviceFits& f) { return f.supplies[v].alpha.k; }), what + ": alpha-power K");
-        supply.alpha = device::fit_linear_in_temperature(
-            samples([&](const DeviceFits& f) { return f.supplies[v].alpha.alpha; }), what + ": alpha");
+        for (std::size_t t = 0; t < cell::grid_temperatures.size() && supply.alpha_missing.empty(); ++t)
+            if (!fits[t][d].supplies[v].alpha)
+                supply.alpha_missing = missing_reason(device, process, data.supplies[v], cell::grid_temperatures[t],
+                                                      fits[t][d].supplies[v].alpha_missing);
+        if (supply.alpha_missing.empty())
+            supply.alpha = AlphaModel{
+                device::fit_power_of_temperature(samples([&](const DeviceFits& f) { return f.supplies[v].alpha->k; }),
+                                                 what + ": alpha-power K"),
+                device::fit_linear_in_temperature(
+                    samples([&](const DeviceFits& f) { return f.supplies[v].alpha->alpha; }), what + ": alpha")};
         supply.square_k = device::fit_power_of_temperature(
             samples([&](const DeviceFits& f) { return f.supplies[v].square.k; }), what + ": square-law K");
         supply.square_vth = device::fit_linear_in_temperature(
@@ -119,13 +122,17 @@ DeviceModel temperature_model(const std::vector<std::vector<DeviceFits>>& fits, 
     return model;
 }
 
-device::Playback playback_model(const DeviceModel& model, std::size_t d, device::Method method, std::size_t v,
-                                double temperature)
+// none where the model is missing
+std::optional<device::Playback> playback_model(const DeviceModel& model, std::size_t d, device::Method method,
+                                               std::size_t v, double temperature)
 {
     const auto& supply = model.supplies[v];
-    if (method == device::Method::alpha)
-        return {d, method, model.vth.at(temperature), supply.alpha_k.at(temperature), supply.alpha.at(temperature)};
-    return {d, method, supply.square_vth.at(temperature), supply.square_k.at(temperature), 2};
+    if (method == device::Method::square)
+        return device::Playback{d, method, supply.square_vth.at(temperature), supply.square_k.at(temperature), 2};
+    if (!supply.alpha)
+        return std::nullopt;
+    return device::Playback{d, method, model.vth.at(temperature), supply.alpha->k.at(temperature),
+                            supply.alpha->alpha.at(temperature)};
 }
 
 std::string percent(double ratio)
@@ -148,17 +155,18 @@ std::string playback_csv(const DeviceData& data)
     const auto& devices = data.devices;
     const auto& rows = data.playback;
     std::string playback_csv
-        = "condition,flavour,w_um,l_um,method,range_from,worst_gate,transistor,model,error,error_at_supply\n";
+        = "condition,flavour,w_um,l_um,method,range_from,worst_gate,transistor,model,error,error_at_supply,missing\n";
     for (const auto& row : rows) {
         const auto& device = devices[row.device];
         if (row.error)
-            playback_csv += fmt::format("{},{},{:g},{:g},{},{:.4f},{:.4f},{:.6g},{:.6g},{:.5f},{:.5f}\n", row.condition,
-                                        device.flavour, device.w, device.l, device::method_name(row.method), row.low,
-                                        row.error->gate, row.error->transistor, row.error->model, row.error->error,
+            playback_csv += fmt::format("{},{},{:g},{:g},{},{:.4f},{:.4f},{:.6g},{:.6g},{:.5f},{:.5f},\n",
+                                        row.condition, device.flavour, device.w, device.l,
+                                        device::method_name(row.method), row.low, row.error->gate,
+                                        row.error->transistor, row.error->model, row.error->error,
                                         row.error->at_supply);
         else
-            playback_csv += fmt::format("{},{},{:g},{:g},{},{:.4f},,,,,\n", row.condition, device.flavour, device.w,
-                                        device.l, device::method_name(row.method), row.low);
+            playback_csv += fmt::format("{},{},{:g},{:g},{},{:.4f},,,,,,{}\n", row.condition, device.flavour, device.w,
+                                        device.l, device::method_name(row.method), row.low, row.missing);
     }
     return playback_csv;
 }
@@ -245,11 +253,16 @@ std::string parameters_section(const Config& config, const DeviceData& data)
             const auto v = data.supply_index(condition.vdd);
             const auto& fit = data.fits[p][t][d];
             const auto& model = data.models[p][d];
+            const auto& alpha_fit = fit.supplies[v].alpha;
+            const auto& alpha_model = model.supplies[v].alpha;
             report += fmt::format(
-                "| {}{} | {} | {:.4f} | {:+.3f} | {:.3f} | {:.3f} | {:.1f} | {:.2f}% |\n", devices[d].label(),
+                "| {}{} | {} | {:.4f} | {:+.3f} | {} | {} | {} | {} |\n", devices[d].label(),
                 devices[d].cell_l > 0 ? fmt::format(" (cells: L {:g})", devices[d].cell_l) : "", name,
-                fit.threshold.vth, 1000 * model.vth.per_kelvin, model.supplies[v].alpha_k.m,
-                fit.supplies[v].alpha.alpha, 1e6 * fit.supplies[v].alpha.k, 100 * fit.supplies[v].alpha.residual);
+                fit.threshold.vth, 1000 * model.vth.per_kelvin,
+                alpha_model ? fmt::format("{:.3f}", alpha_model->k.m) : "missing",
+                alpha_fit ? fmt::format("{:.3f}", alpha_fit->alpha) : "missing",
+                alpha_fit ? fmt::format("{:.1f}", 1e6 * alpha_fit->k) : "missing",
+                alpha_fit ? fmt::format("{:.2f}%", 100 * alpha_fit->residual) : "missing");
         }
     }
     return report;
@@ -484,17 +497,26 @@ std::string playback_section(const DeviceData& data)
         report += "|---";
     report += "|\n";
     std::size_t skipped = 0;
-    for (const auto& row : rows)
-        skipped += row.error ? 0 : 1;
+    std::size_t missing = 0;
+    for (const auto& row : rows) {
+        skipped += row.error || !row.missing.empty() ? 0 : 1;
+        missing += row.missing.empty() ? 0 : 1;
+    }
     for (std::size_t begin = 0; begin < rows.size(); begin += 2 * devices.size()) {
         const std::vector<PlaybackResult> condition(rows.begin() + begin, rows.begin() + begin + 2 * devices.size());
         std::string line = "| " + condition.front().condition;
         for (const auto& flavour : device::flavours)
             for (auto method : {device::Method::alpha, device::Method::square}) {
-                const auto worst = worst_playback(condition, [&](const PlaybackResult& row) {
+                const auto of_flavour = [&](const PlaybackResult& row) {
                     return devices[row.device].flavour == flavour && row.method == method;
+                };
+                const auto worst = worst_playback(condition, of_flavour);
+                const bool missing = std::any_of(condition.begin(), condition.end(), [&](const PlaybackResult& row) {
+                    return of_flavour(row) && !row.missing.empty();
                 });
-                line += worst ? " | " + percent(worst->error->error) : std::string(" | none in range");
+                line += worst     ? " | " + percent(worst->error->error)
+                        : missing ? std::string(" | missing")
+                                  : std::string(" | none in range");
             }
         report += line + " |\n";
     }
@@ -504,6 +526,12 @@ std::string playback_section(const DeviceData& data)
                               "their range above the supply and were not played back.\n",
                               percent(overall->error->error), device::method_name(overall->method),
                               devices[overall->device].label(), overall->condition, overall->error->gate, skipped);
+    else
+        report += "\nNo model was played back.\n";
+    if (missing > 0)
+        report += fmt::format("{} models are missing, as the section on missing fits gives, and were not played "
+                              "back.\n",
+                              missing);
     for (auto method : {device::Method::alpha, device::Method::square}) {
         const auto of_method = [&](const PlaybackResult& row) { return row.method == method; };
         std::size_t played = 0;
@@ -523,6 +551,31 @@ std::string playback_section(const DeviceData& data)
                                   percent(worst->error->at_supply), devices[worst->device].label(), worst->condition);
         report += "\n";
     }
+    return report;
+}
+
+std::string missing_section(const DeviceData& data)
+{
+    const auto missing = missing_fits(data);
+    std::size_t models = 0;
+    for (const auto& corner : data.models)
+        for (const auto& model : corner)
+            for (const auto& supply : model.supplies)
+                models += supply.alpha ? 0 : 1;
+
+    std::string report = fmt::format(
+        "\n## Missing fits\n\nThe alpha-power fit is not made where its window, from Vth + {:g} V to the supply, holds "
+        "fewer than {} points. The alpha-power temperature model of a device, corner and supply is missing where the "
+        "fit at any of the grid temperatures is, and a prediction that needs it lies outside the model's range.\n\n",
+        device::alpha_window_start, device::least_fit_points);
+    if (missing.empty())
+        return report + "none\n";
+    report += fmt::format("{} fits are missing, and with them {} temperature models of a device, corner and "
+                          "supply.\n\n| device | condition | supply | fit | reason |\n|---|---|---|---|---|\n",
+                          missing.size(), models);
+    for (const auto& fit : missing)
+        report += fmt::format("| {} | {} | {:.2f} V | {} | {} |\n", data.devices[fit.device].label(), fit.condition,
+                              fit.vdd, fit.fit, fit.message);
     return report;
 }
 
@@ -563,9 +616,47 @@ std::string device_report(const Config& config, const Options& options, DeviceDa
     report += lab_section(data);
     report += reference_section(data);
     report += playback_section(data);
+    report += missing_section(data);
     return report;
 }
 
+}
+
+SupplyFits fit_supply(const device::Curve& curve, double vth, double vdd)
+{
+    SupplyFits supply;
+    supply.slope = device::subthreshold_slope(curve, vth);
+    try {
+        supply.alpha = device::fit_alpha_power(curve, vth, vdd);
+    } catch (const device::ShortWindow& short_window) {
+        supply.alpha_missing = short_window.what();
+    }
+    supply.square = device::fit_square_law(curve, vth);
+    return supply;
+}
+
+std::string missing_reason(const Device& device, const std::string& process, double vdd, double temperature,
+                           const std::string& message)
+{
+    return fmt::format("{} at {} ({:.2f} V): {}", device.label(), cell::Condition::name_of(process, vdd, temperature),
+                       vdd, message);
+}
+
+std::vector<MissingFit> missing_fits(const DeviceData& data)
+{
+    std::vector<MissingFit> missing;
+    for (std::size_t p = 0; p < data.fits.size(); ++p)
+        for (std::size_t v = 0; v < data.supplies.size(); ++v)
+            for (std::size_t t = 0; t < data.fits[p].size(); ++t)
+                for (std::size_t d = 0; d < data.fits[p][t].size(); ++d) {
+                    const auto& supply = data.fits[p][t][d].supplies.at(v);
+                    if (!supply.alpha)
+                        missing.push_back({d,
+                                           cell::Condition::name_of(cell::grid_processes[p], data.supplies[v],
+                                                                    data.temperatures[t]),
+                                           data.supplies[v], "alpha power", supply.alpha_missing});
+                }
+    return missing;
 }
 
 std::string devices_csv(const DeviceData& data)
@@ -573,24 +664,43 @@ std::string devices_csv(const DeviceData& data)
     const auto& devices = data.devices;
     std::string csv = "process,vdd,temperature,flavour,w_um,l_um,vth,subthreshold_mv_dec,alpha_k,alpha,alpha_residual,"
                       "square_k,square_vth,square_residual,vth_27,vth_per_k,alpha_k_27,alpha_k_m,alpha_27,alpha_per_k,"
-                      "square_k_27,square_k_m,square_vth_27,square_vth_per_k\n";
+                      "square_k_27,square_k_m,square_vth_27,square_vth_per_k,reason\n";
     for (std::size_t p = 0; p < cell::grid_processes.size(); ++p)
         for (std::size_t v = 0; v < data.supplies.size(); ++v)
             for (std::size_t t = 0; t < data.temperatures.size(); ++t)
                 for (std::size_t d = 0; d < devices.size(); ++d) {
+                    const auto& process = cell::grid_processes[p];
                     const auto& fit = data.fits[p][t][d];
                     const auto& supply = fit.supplies[v];
                     const auto& model = data.models[p][d];
                     const auto& supply_model = model.supplies[v];
-                    csv += fmt::format(
-                        "{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},{:.3g},"
-                        "{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g},{:.6g}\n",
-                        cell::grid_processes[p], data.supplies[v], data.temperatures[t], devices[d].flavour,
-                        devices[d].w, devices[d].l, fit.threshold.vth, supply.slope, supply.alpha.k, supply.alpha.alpha,
-                        supply.alpha.residual, supply.square.k, supply.square.vth, supply.square.residual,
-                        model.vth.at_27, model.vth.per_kelvin, supply_model.alpha_k.at_27, supply_model.alpha_k.m,
-                        supply_model.alpha.at_27, supply_model.alpha.per_kelvin, supply_model.square_k.at_27,
-                        supply_model.square_k.m, supply_model.square_vth.at_27, supply_model.square_vth.per_kelvin);
+                    csv += fmt::format("{},{:.2f},{:g},{},{:g},{:g},{:.6g},{:.4g},", process, data.supplies[v],
+                                       data.temperatures[t], devices[d].flavour, devices[d].w, devices[d].l,
+                                       fit.threshold.vth, supply.slope);
+                    if (supply.alpha)
+                        csv += fmt::format("{:.6g},{:.6g},{:.3g},", supply.alpha->k, supply.alpha->alpha,
+                                           supply.alpha->residual);
+                    else
+                        csv += ",,,";
+                    csv += fmt::format("{:.6g},{:.6g},{:.3g},{:.6g},{:.6g},", supply.square.k, supply.square.vth,
+                                       supply.square.residual, model.vth.at_27, model.vth.per_kelvin);
+                    if (supply_model.alpha)
+                        csv += fmt::format("{:.6g},{:.6g},{:.6g},{:.6g},", supply_model.alpha->k.at_27,
+                                           supply_model.alpha->k.m, supply_model.alpha->alpha.at_27,
+                                           supply_model.alpha->alpha.per_kelvin);
+                    else
+                        csv += ",,,,";
+                    csv += fmt::format("{:.6g},{:.6g},{:.6g},{:.6g},", supply_model.square_k.at_27,
+                                       supply_model.square_k.m, supply_model.square_vth.at_27,
+                                       supply_model.square_vth.per_kelvin);
+
+                    // the row's own fit first, then the model that the fits of other temperatures leave missing
+                    if (!supply.alpha)
+                        csv += missing_reason(devices[d], process, data.supplies[v], data.temperatures[t],
+                                              supply.alpha_missing);
+                    else if (!supply_model.alpha)
+                        csv += supply_model.alpha_missing;
+                    csv += "\n";
                 }
     return csv;
 }
@@ -764,14 +874,19 @@ CheckLine alpha_supply_check(const std::vector<PlaybackResult>& rows, const std:
             return {check + "not a number for " + devices.at(row.device).label() + " at " + row.condition + limit
                         + "FAILS |\n",
                     false};
+    std::size_t missing = 0;
+    for (const auto& row : rows)
+        missing += alpha(row) && !row.missing.empty() ? 1 : 0;
+    const auto left_out
+        = missing > 0 ? fmt::format(", {} missing model{} left out", missing, missing == 1 ? "" : "s") : std::string();
     const auto worst = worst_playback(rows, alpha, true);
     if (!worst)
-        return {check + "no alpha-power model played back" + limit + "FAILS |\n", false};
+        return {check + "no alpha-power model played back" + left_out + limit + "FAILS |\n", false};
     const bool ok = std::abs(worst->error->at_supply) <= alpha_supply_bound;
     return {check
                 + fmt::format("{}, {} at {}", percent(worst->error->at_supply), devices.at(worst->device).label(),
                               worst->condition)
-                + limit + (ok ? "holds" : "FAILS") + " |\n",
+                + left_out + limit + (ok ? "holds" : "FAILS") + " |\n",
             ok};
 }
 
@@ -866,7 +981,7 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
                     fit_device(data, data.curves[p][t], d, cell::grid_processes[p], data.temperatures[t]));
         }
         for (std::size_t d = 0; d < devices.size(); ++d)
-            data.models[p].push_back(temperature_model(data.fits[p], d, devices[d], cell::grid_processes[p]));
+            data.models[p].push_back(temperature_model(data, data.fits[p], d, cell::grid_processes[p]));
     }
 
     // playback of both models at every condition of the grid
@@ -882,11 +997,14 @@ DeviceData run_devices(const Config& config, const Options& options, const Setup
                 std::vector<device::Playback> set;
                 for (std::size_t d = 0; d < devices.size(); ++d)
                     for (auto method : {device::Method::alpha, device::Method::square}) {
-                        const auto model = playback_model(data.models[p][d], d, method, v, temperature);
-                        PlaybackResult row{condition, d, method, std::nullopt, model.vth + device::model_margin};
-                        if (row.low < vdd) {
+                        const auto& model = data.models[p][d];
+                        const auto played = playback_model(model, d, method, v, temperature);
+                        const double vth = played ? played->vth : model.vth.at(temperature);
+                        PlaybackResult row{condition, d, method, std::nullopt, vth + device::model_margin,
+                                           played ? "" : model.supplies[v].alpha_missing};
+                        if (played && row.low < vdd) {
                             row_of.push_back({playback_jobs.size(), set.size()});
-                            set.push_back(model);
+                            set.push_back(*played);
                         } else {
                             row_of.push_back({playback_jobs.size(), SIZE_MAX});
                         }

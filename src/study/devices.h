@@ -16,8 +16,9 @@
 namespace orvts::study {
 
 struct SupplyFits {
-    double slope = 0;  // mV/decade
-    device::AlphaPower alpha;
+    double slope = 0;                         // mV/decade
+    std::optional<device::AlphaPower> alpha;  // none where the supply leaves its window too short
+    std::string alpha_missing;                // the fit's own message where it is none
     device::SquareLaw square;
 };
 
@@ -28,9 +29,14 @@ struct DeviceFits {
     device::SquareLaw lab_square;
 };
 
-struct SupplyModel {
-    device::PowerOfTemperature alpha_k;
+struct AlphaModel {
+    device::PowerOfTemperature k;
     device::LinearInTemperature alpha;
+};
+
+struct SupplyModel {
+    std::optional<AlphaModel> alpha;  // none where the alpha-power fit of a grid temperature is missing
+    std::string alpha_missing;        // that fit's reason, the first in the grid's order
     device::PowerOfTemperature square_k;
     device::LinearInTemperature square_vth;
 };
@@ -46,8 +52,10 @@ struct PlaybackResult {
     std::string condition;
     std::size_t device = 0;
     device::Method method = device::Method::alpha;
-    std::optional<device::PlaybackError> error;  // none where the model's range starts above the supply
-    double low = 0;                              // V, where the range starts
+    // none where the model's range starts above the supply or the model is missing
+    std::optional<device::PlaybackError> error;
+    double low = 0;       // V, where the range starts
+    std::string missing;  // the missing model's reason
 };
 
 struct DeviceData {
@@ -115,7 +123,8 @@ struct CheckLine {
 // every device in the corner sense; there must be one device with ratios
 CheckLine corner_sense_check(const std::vector<CornerFigures>& corners);
 
-// the worst alpha-power error at the supply within alpha_supply_bound; no alpha-power playback fails
+// the worst alpha-power error at the supply within alpha_supply_bound; no alpha-power playback fails, and the row
+// counts the alpha-power models that are missing
 CheckLine alpha_supply_check(const std::vector<PlaybackResult>& rows, const std::vector<device::Device>& devices);
 
 struct Labelled {
@@ -140,8 +149,29 @@ void add_conditions_off_the_grid(DeviceData& data, const std::vector<std::string
 // temperature the device decks ran at
 double on_current(const DeviceData& data, const std::string& flavour, const cell::Condition& condition);
 
+// The fits on the curve at one supply. The alpha-power window ends at the supply, so a supply that cuts it short
+// leaves that fit missing with its message. The other windows do not depend on the supply, and every other failure
+// throws.
+SupplyFits fit_supply(const device::Curve& curve, double vth, double vdd);
+
+// "pfet_01v8_hvt 5/0.5 at ss_1v00_n40c (1.00 V): " and the message of a fit that is missing there
+std::string missing_reason(const device::Device& device, const std::string& process, double vdd, double temperature,
+                           const std::string& message);
+
+// one fit that could not be made at a process, supply and temperature
+struct MissingFit {
+    std::size_t device = 0;
+    std::string condition;
+    double vdd = 0;
+    std::string fit;      // alpha power
+    std::string message;  // the fit's own
+};
+
+// every missing fit, by process, supply, temperature and device, in the device decks' order
+std::vector<MissingFit> missing_fits(const DeviceData& data);
+
 // the fitted parameters and temperature models of every device at every process, supply and temperature of the
-// device decks
+// device decks; a missing fit or model leaves its fields empty, and the last column gives the reason
 std::string devices_csv(const DeviceData& data);
 
 // devices.csv, playback.csv and devices.md, in the output folder

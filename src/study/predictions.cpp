@@ -77,13 +77,27 @@ std::size_t model_state(const cell::StateSamples& states, const std::vector<doub
 OperatingPoint operating_point(const predict::DeviceTable& devices, predict::Method method,
                                const cell::Condition& condition, const predict::StageDrive& drive, bool rises)
 {
-    const auto down = devices.at(method, condition, drive.pull_down.flavour, drive.pull_down.w, drive.pull_down.l);
-    const auto up = devices.at(method, condition, drive.pull_up.flavour, drive.pull_up.w, drive.pull_up.l);
+    const auto down_law = devices.at(method, condition, drive.pull_down.flavour, drive.pull_down.w, drive.pull_down.l);
+    const auto up_law = devices.at(method, condition, drive.pull_up.flavour, drive.pull_up.w, drive.pull_up.l);
     const auto& side = rises ? drive.pull_up : drive.pull_down;
-    const auto& driving = rises ? up : down;
 
     OperatingPoint point;
     point.flavour = side.flavour;
+
+    // the switching threshold needs both sides' laws, the driving side's named first
+    const auto& other = rises ? drive.pull_down : drive.pull_up;
+    for (const auto& [device, law] : {std::pair{&side, rises ? &up_law : &down_law},
+                                      std::pair{&other, rises ? &down_law : &up_law}})
+        if (!law->parameters) {
+            point.outside = fmt::format("outside the model's range: {} {:g}/{:g} has no law by method {} at {} "
+                                        "({:.2f} V), as a fit is missing: {}",
+                                        device->flavour, device->w, device->l, predict::method_name(method),
+                                        condition.name, condition.vdd, law->missing);
+            return point;
+        }
+    const auto& down = *down_law.parameters;
+    const auto& up = *up_law.parameters;
+    const auto& driving = rises ? up : down;
     const double start = driving.vth + device::model_margin;
     if (condition.vdd < start) {
         point.outside = fmt::format("outside the model's range: {} has Vth {:.3f} V by method {} at {}, so the "

@@ -1,0 +1,8 @@
+[study]
+name = "low_supplies_direct"
+kit = "sky130A"
+anchor = "tt_1v80_27c"
+cells = ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_4"]
+conditions = ["tt_1v80_27c", "tt_1v00_n40c", "tt_1v30_27c", "ss_1v00_n40c"]
+index = "index"
+output = "build/low_supplies_direct"
