@@ -1627,7 +1627,7 @@ TEST(PredictRange, FlavourWithoutALawAtTheConditionOrTheAnchorIsOutsideWithTheFi
     const auto v = study::admit(arc, {});
     EXPECT_FALSE(v.admitted);
     EXPECT_EQ(v.result(), "outside");
-    const auto rows = study::ledger_rows(ledger_config(), {v});
+    const auto rows = study::ledger_rows(ledger_config(), {v}, judged_at_ss);
     ASSERT_FALSE(rows.empty());
     EXPECT_EQ(rows.front().key, "orvts:alpha:ss_1v62_125c:clkinv_8/Y_A_neg");
     EXPECT_EQ(rows.front().reason, expected);
