@@ -2,7 +2,7 @@
 
 orvts asks whether the NLDM delay and slew tables of a standard cell at a supply, temperature and process corner that was never characterised can be predicted from a few device parameters, and measures every prediction against direct characterisation at the same condition. It covers the sky130 1.8 V devices and six sky130_fd_sc_hd cells (a21oi_1, mux2i_2, fa_1, xnor2_1, nor3_4 and clkinv_8) over tt, ss and ff, 1.62, 1.80 and 1.95 V, and -40, 27 and 125 C. Every number it writes comes from its own ngspice runs. The shipped Liberty of the kit is read for its header, index grids, pin functions, cell areas, footprints and pg_pin names only.
 
-This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. A condition off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, is characterised and predicted the same way. a21oi_1 and xnor2_1 are also extracted from the kit's layouts with Magic, compared with the kit's schematics by netgen, and characterised from the extracted netlists into libraries of their own. What is not built yet is listed in `signoff/pending`.
+This release extracts the parameters of the five 1.8 V device flavours (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt) over the whole grid of corners, supplies and temperatures, and characterises all six cells directly at the three CI conditions tt_1v80_27c, ss_1v62_125c and ff_1v95_n40c. Each condition has one Liberty file with delay, transition and internal power tables, pin capacitances and leakage. From the tables at tt_1v80_27c and the device parameters alone, it then predicts every single-stage arc (clkinv_8, a21oi_1, nor3_4 and the data inputs of mux2i_2) at ss_1v62_125c and ff_1v95_n40c by two methods, (a) alpha power and (b) square law, and compares each prediction with the direct tables there. A condition off the grid, at any supply from 1.00 to 1.95 V and any temperature from -40 to 125 C, is characterised and predicted the same way, and a flavour whose alpha-power law cannot be fitted at a low supply leaves the arcs that it drives outside that method's range. CI also runs `config/low_supply.toml`, clkinv_8 at tt_1v42_27c, where the thresholds of its two devices add up to more than the supply, and holds both methods' misses there to their own ledger rows. a21oi_1 and xnor2_1 are also extracted from the kit's layouts with Magic, compared with the kit's schematics by netgen, and characterised from the extracted netlists into libraries of their own. What is not built yet is listed in `signoff/pending`.
 
 ## Can the tables be predicted?
 
@@ -23,11 +23,11 @@ A prediction costs the ngspice time of the device decks. In the same run the dec
 
 ## Extracted netlists
 
-Magic's C-only extraction of a21oi_1 and xnor2_1 (`config/extracted.toml`) brings the tables close to the kit's at the typical corner and not at the fast one. In the two-core CI run of commit 4453690 the median error of their delay and slew entries against the kit's tables was 2.88% at tt_1v80_27c, within the sign-off's 10% bound for extracted netlists, and 14.94% at ff_1v95_n40c, with a21oi_1 at 21.20%. The ff_1v95_n40c library is therefore left out of `signoff/extracted.toml` and stands in `signoff/pending` as `extracted:liberty:ff_1v95_n40c/present`. The kit ships no table at ss_1v62_125c. The sign-off's own ngspice runs of the extracted netlists agreed with the written tables at tt_1v80_27c and ss_1v62_125c.
+Magic's C-only extraction of a21oi_1 and xnor2_1 (`config/extracted.toml`) brings the tables close to the kit's at the typical corner and not at the fast one. In the two-core CI run of commit 4453690 the median error of their delay and slew entries against the kit's tables was 2.88% at tt_1v80_27c, within the sign-off's 10% bound for extracted netlists, and 14.94% at ff_1v95_n40c, with a21oi_1 at 21.20%. `orvts run` therefore writes no Liberty file for ff_1v95_n40c, whose tables stay in its kit-reference file and report, and the corner stands in `signoff/pending` as `extracted:liberty:ff_1v95_n40c/present`. The kit ships no table at ss_1v62_125c. The sign-off's own ngspice runs of the extracted netlists agreed with the written tables at tt_1v80_27c and ss_1v62_125c.
 
 The gap at the fast corner lies between the kit's tables and ngspice with the installed models, not in the extraction. The project's ff over tt delay ratio exceeds the kit's by a median of 11.9% over 12,117 entries on the kit's netlists of all six cells, and by 11.7% over 3,372 entries on the extracted netlists (`reports/ff_tt_ratio.md`), so the kit's ff_n40C_1v95 tables are faster, relative to its tt tables, than ngspice with the installed ff models on the same netlists.
 
-The extraction adds 1.63 fF on the output of a21oi_1 by small-signal AC, of which Magic's capacitors on that net give 0.467 fF and the drain and source areas and perimeters of its devices the rest. At 0.01 ns and 0.5 fF it makes the A1 falling delay 7.79 ps slower, against 10.39 ps from the kit netlist's slope times that capacitance, a second simulation that the run holds to a factor of 2.
+The extraction adds 1.63 fF on the output of a21oi_1 by small-signal AC, of which Magic's capacitors on that net give 0.467 fF and the drain and source areas and perimeters of its devices the rest. At 0.01 ns and 0.5 fF it makes the A1 falling delay 7.79 ps slower. The second simulation, the kit's netlist with that capacitance added as one capacitor on the output, makes it 10.16 ps slower, and the run holds the two within 25% of the second, a bound under which a doubled or a halved figure fails (`orvts run config/extracted.toml` of commit 970bb6e). netgen accepts a cell only where its report holds an unqualified unique match, no mismatched pin, a unique final result and no property error.
 
 ## Setting up and running
 
