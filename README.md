@@ -53,7 +53,7 @@ The CI sample, `bash .ci/run` on two cores of a clean clone with an empty HOME, 
 | `orvts refine CONFIG --windows` | keeps the committed indexes and check centres and makes only their windows at the anchor again |
 | `orvts ledger CONFIG` | compares the run's unadmitted arcs with the rows of `signoff/pending`, and fails on any difference |
 | `orvts ledger CONFIG --update` | rewrites the ledger's rows of `signoff/pending` from the run |
-| `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, with the flavour and geometry that drive each single-stage group's output up and down, and simulates nothing |
+| `orvts kit CONFIG` | prints the flavours, geometries and timing groups that the readers find, with the flavour and geometry that drive each single-stage group's output up and down, checks that the device step plans each of those devices, and simulates nothing |
 | `python3 scripts/ff_tt_ratio.py --label LABEL --output FILE --set NAME TT_CSV FF_CSV ...` | compares the ff over tt ratio of the run's tables with the kit's, from the `kit_reference` files of one or more runs |
 
 `-j` sets the number of ngspice runs side by side, two by default, and `--label` names the run in the Liberty comments and the reports. The binary is `build/main/orvts`. Every error ends the command with a line that starts with `orvts:` and exit status 1.
