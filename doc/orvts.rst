@@ -167,7 +167,7 @@ The ZTC of the 5/0.5 NMOS at tt is a pass mark when it lies within 5 mV and 0.5 
 
 Each model is played back in ``device_playback.sp`` at every condition of the grid, with the parameters that its temperature model gives there. A B source carries the model's current at the gate voltage of a transistor of the same flavour and geometry at the same drain bias, and ten gate voltages run evenly from the model's Vth + 0.1 V to the supply. A model whose range starts above the supply is not played back and is counted in the report.
 
-The playback check bounds the alpha-power model's error at the supply, because the fit's window ends there and the on-current there sets the load-dominated delays of a prediction. A model that misses the on-current by that bound misses such a delay by twice the 5% that an arc is allowed. The check fails when no alpha-power model is played back or an error at the supply is not a number. A missing model is not played back, and both the check's row and the playback section count those left out. The square law is fitted near threshold only, from Vth + 0.1 to Vth + 0.4 V, so its error at the supply, up to +114% in the CI run, is reported and not bounded.
+The playback check bounds the alpha-power model's error at the supply, because the fit's window ends there and the on-current there sets the load-dominated delays of a prediction. A model that misses the on-current by that bound misses such a delay by twice the 5% that an arc is allowed. The check fails when no alpha-power model is played back or an error at the supply is not a number. A missing model is not played back. The check's row gives how many models were played back and how many were left out, those whose range starts above the supply and those missing, and the playback section counts them too. The square law is fitted near threshold only, from Vth + 0.1 to Vth + 0.4 V, so its error at the supply, up to +114% in the CI run, is reported and not bounded.
 
 .. list-table::
    :header-rows: 1

@@ -657,23 +657,31 @@ TEST(DevicePlayback, AlphaAtTheSupplyJustInsideAndPastItsBound)
     for (bool reversed : {false, true}) {
         const auto inside = check(0.0999, -0.05, reversed);
         EXPECT_TRUE(inside.holds);
-        EXPECT_TRUE(has(inside.row, "| +10.0%, nfet_01v8 0.65/0.15 at ss_1v62_125c | within 10% either way | holds |"))
+        EXPECT_TRUE(has(inside.row, "| +10.0%, nfet_01v8 0.65/0.15 at ss_1v62_125c; 2 of 2 models played back, 0 left "
+                                    "out whose range starts above the supply | within 10% either way | holds |"))
             << inside.row;
         const auto past = check(0.05, -0.1001, reversed);
         EXPECT_FALSE(past.holds);
-        EXPECT_TRUE(has(past.row, "| -10.0%, pfet_01v8_hvt 1/0.15 at ff_1v95_n40c | within 10% either way | FAILS |"))
+        EXPECT_TRUE(has(past.row, "| -10.0%, pfet_01v8_hvt 1/0.15 at ff_1v95_n40c; 2 of 2 models played back"))
             << past.row;
+        EXPECT_TRUE(has(past.row, " | within 10% either way | FAILS |")) << past.row;
         EXPECT_FALSE(check(-0.1001, 0.0999, reversed).holds);
         EXPECT_TRUE(check(-0.0999, 0.05, reversed).holds);
         EXPECT_TRUE(has(check(-0.086, 0.02, reversed).row, "| -8.6%, nfet_01v8 0.65/0.15"));
     }
 
-    // no alpha-power playback, or one that is not a number, fails
+    // every model left out, no alpha-power playback, or one that is not a number, fails
     study::PlaybackResult skipped;
     skipped.condition = "ss_1v62_125c";
     const auto none = study::alpha_supply_check({skipped, row(0, Method::square, 0.01)}, devices);
     EXPECT_FALSE(none.holds);
-    EXPECT_TRUE(has(none.row, "no alpha-power model played back | within 10% either way | FAILS |")) << none.row;
+    EXPECT_TRUE(has(none.row, "no alpha-power model played back; 0 of 1 models played back, 1 left out whose range "
+                              "starts above the supply | within 10% either way | FAILS |"))
+        << none.row;
+    const auto one_judged = study::alpha_supply_check({skipped, skipped, row(0, Method::alpha, 0.05)}, devices);
+    EXPECT_TRUE(one_judged.holds);
+    EXPECT_TRUE(has(one_judged.row, "1 of 3 models played back, 2 left out whose range starts above the supply"))
+        << one_judged.row;
     EXPECT_FALSE(study::alpha_supply_check({}, devices).holds);
 
     // missing models are counted, and the check fails where they leave nothing to judge
@@ -682,12 +690,13 @@ TEST(DevicePlayback, AlphaAtTheSupplyJustInsideAndPastItsBound)
     missing.missing = "pfet_01v8_hvt 1/0.15 at ss_1v62_n40c (1.62 V): alpha power: the fit window holds 0 points";
     const auto counted = study::alpha_supply_check({missing, row(0, Method::alpha, 0.05), missing}, devices);
     EXPECT_TRUE(counted.holds);
-    EXPECT_TRUE(has(counted.row, "| +5.0%, nfet_01v8 0.65/0.15 at ss_1v62_125c, 2 missing models left out | within"))
+    EXPECT_TRUE(has(counted.row, "| +5.0%, nfet_01v8 0.65/0.15 at ss_1v62_125c; 1 of 3 models played back, 0 left out "
+                                 "whose range starts above the supply, 2 missing | within"))
         << counted.row;
     const auto only_missing = study::alpha_supply_check({missing, row(0, Method::square, 0.01)}, devices);
     EXPECT_FALSE(only_missing.holds);
-    EXPECT_TRUE(has(only_missing.row, "no alpha-power model played back, 1 missing model left out | within 10% "
-                                      "either way | FAILS |"))
+    EXPECT_TRUE(has(only_missing.row, "no alpha-power model played back; 0 of 1 models played back, 0 left out whose "
+                                      "range starts above the supply, 1 missing | within 10% either way | FAILS |"))
         << only_missing.row;
     const auto garbled
         = study::alpha_supply_check({row(0, Method::alpha, 0.01), row(1, Method::alpha, std::nan(""))}, devices);

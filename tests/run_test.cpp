@@ -231,9 +231,17 @@ TEST(StudyOffGrid, DeviceStepRunsThroughAtLowSuppliesAndNamesItsMissingFits)
     pool_options.workers = 2;
     spice::Pool pool(pool_options);
     study::Outputs outputs(scratch.path / "out", study::device_outputs());
+    ::testing::internal::CaptureStdout();
     const auto data = study::run_devices(config, options, setup, pool, outputs);
+    std::cout.flush();
+    const auto printed = ::testing::internal::GetCapturedStdout();
     ASSERT_TRUE(data.holds);
     EXPECT_EQ(data.supplies, (std::vector<double>{1.62, 1.80, 1.95, 1.00, 1.30}));
+
+    // the step prints sentences; its table rows belong to the report
+    for (const auto& line : split_lines(printed))
+        EXPECT_NE(line.rfind("|", 0), 0u) << line;
+    EXPECT_TRUE(has(printed, "devices: ZTC of nfet_01v8 5/0.5 at tt and |VDS| = 0.9 V at 0.936")) << printed;
     const auto table = predict::DeviceTable::parse(study::devices_csv(data), "devices.csv");
     const auto law = [&](predict::Method method, const std::string& condition, const std::string& flavour, double w,
                          double l) { return table.at(method, cell::Condition::parse(condition), flavour, w, l); };

@@ -216,19 +216,23 @@ std::string checks_section(DeviceData& data, const std::vector<CornerFigures>& c
         if (crossing.found) {
             const double per_um = crossing.current * 1e6 / devices[d].w;
             const bool met = meets_ztc_mark(crossing.gate, per_um);
-            ztc_line
-                = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | {:.4f} V, {:.2f} uA/um | within "
-                              "{:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | {} |\n",
-                              crossing.gate, per_um, 1000 * ztc_gate_tolerance, ztc_current_tolerance, ztc_mark_gate,
-                              ztc_mark_current, met ? "pass mark met" : "compared only, outside");
+            report += fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | {:.4f} V, {:.2f} uA/um | "
+                                  "within {:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | {} |\n",
+                                  crossing.gate, per_um, 1000 * ztc_gate_tolerance, ztc_current_tolerance,
+                                  ztc_mark_gate, ztc_mark_current, met ? "pass mark met" : "compared only, outside");
+            ztc_line = fmt::format("devices: ZTC of nfet_01v8 5/0.5 at tt and |VDS| = 0.9 V at {:.4f} V and {:.2f} "
+                                   "uA/um, {}\n",
+                                   crossing.gate, per_um, met ? "the Lab 1 pass mark met" : "outside the Lab 1 pass mark");
         } else {
-            ztc_line = fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | no crossing from 0 to {:g} V, "
-                                   "ratio {:.3f} | within {:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | compared "
-                                   "only, no crossing |\n",
-                                   device::sweep_stop, crossing.ratio, 1000 * ztc_gate_tolerance, ztc_current_tolerance,
-                                   ztc_mark_gate, ztc_mark_current);
+            report += fmt::format("| ZTC of nfet_01v8 5/0.5 at tt, \\|VDS\\| = 0.9 V | no crossing from 0 to {:g} V, "
+                                  "ratio {:.3f} | within {:g} mV and {:g} uA/um of {:g} V and {:g} uA/um | compared "
+                                  "only, no crossing |\n",
+                                  device::sweep_stop, crossing.ratio, 1000 * ztc_gate_tolerance, ztc_current_tolerance,
+                                  ztc_mark_gate, ztc_mark_current);
+            ztc_line = fmt::format("devices: ZTC of nfet_01v8 5/0.5 at tt and |VDS| = 0.9 V, no crossing from 0 to "
+                                   "{:g} V\n",
+                                   device::sweep_stop);
         }
-        report += ztc_line;
     }
     return report;
 }
@@ -867,7 +871,7 @@ CheckLine corner_sense_check(const std::vector<CornerFigures>& corners)
 
 CheckLine alpha_supply_check(const std::vector<PlaybackResult>& rows, const std::vector<device::Device>& devices)
 {
-    const std::string check = "| worst alpha-power playback error at the supply, every condition of the grid | ";
+    const std::string check = "| worst alpha-power playback error at the supply over the grid | ";
     const auto limit = fmt::format(" | within {:g}% either way | ", 100 * alpha_supply_bound);
     const auto alpha = [](const PlaybackResult& row) { return row.method == device::Method::alpha; };
     for (const auto& row : rows)
@@ -875,19 +879,32 @@ CheckLine alpha_supply_check(const std::vector<PlaybackResult>& rows, const std:
             return {check + "not a number for " + devices.at(row.device).label() + " at " + row.condition + limit
                         + "FAILS |\n",
                     false};
-    std::size_t missing = 0;
-    for (const auto& row : rows)
-        missing += alpha(row) && !row.missing.empty() ? 1 : 0;
-    const auto left_out
-        = missing > 0 ? fmt::format(", {} missing model{} left out", missing, missing == 1 ? "" : "s") : std::string();
+
+    // the models that the check judges and those that it leaves out, and why
+    std::size_t played = 0, above = 0, missing = 0;
+    for (const auto& row : rows) {
+        if (!alpha(row))
+            continue;
+        if (row.error)
+            ++played;
+        else if (!row.missing.empty())
+            ++missing;
+        else
+            ++above;
+    }
+    auto counts = fmt::format("; {} of {} models played back, {} left out whose range starts above the supply", played,
+                              played + above + missing, above);
+    if (missing > 0)
+        counts += fmt::format(", {} missing", missing);
+
     const auto worst = worst_playback(rows, alpha, true);
     if (!worst)
-        return {check + "no alpha-power model played back" + left_out + limit + "FAILS |\n", false};
+        return {check + "no alpha-power model played back" + counts + limit + "FAILS |\n", false};
     const bool ok = std::abs(worst->error->at_supply) <= alpha_supply_bound;
     return {check
                 + fmt::format("{}, {} at {}", percent(worst->error->at_supply), devices.at(worst->device).label(),
                               worst->condition)
-                + left_out + limit + (ok ? "holds" : "FAILS") + " |\n",
+                + counts + limit + (ok ? "holds" : "FAILS") + " |\n",
             ok};
 }
 
