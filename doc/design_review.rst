@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them. Row 19 comes from its section on the changes after the third review, and rows 27 and 28 from its section on the changes after the fourth review.
+Each finding of the shared design review of the architecture is listed below with the project's own reading of it. The last column names the test or run that covers it, or the row of ``signoff/pending`` that holds it open. Rows 14 and 15 are cases of a second reading of the plan that held when simulated. Rows 16 to 18 come from the section of the shared design review on the changes after the first landing, whose cases were worked through the whole changed plan, and the releases after it answer them. Row 19 comes from its section on the changes after the third review, and rows 26 to 28 from its section on the changes after the fourth review.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - The CI budget held only the final indexes. Refinement at the anchor and the extracted cells were left out of it, and moving fa_1 and mux2i_2 to another configuration saves no CI time.
      - medium
      - The refined index of each cell is a generated file under ``index/``, made by ``orvts refine`` outside CI. CI simulates the frozen index at every condition, the anchor included, together with the centres of the two intervals with the largest anchor miss.
-     - For the six cells, ``orvts refine config/ci.toml -j 2`` with an empty cache, on the eight-core machine while other runs shared it, took 886 s for 9,347 points (1,740 s of ngspice) and wrote the committed files of ``index/`` unchanged. In the two-core CI run of commit fa78cf0 the frozen tables of the six cells at three conditions took 14,040 points and 2,209 s of ngspice (``reports/direct_ci.md``), and the whole study step 1,333 s (``reports/README.md``). Extracted cells wait in ``orvts:extracted``, whose budget is counted when they are built.
+     - For the six cells, ``orvts refine config/ci.toml -j 2`` with an empty cache, on the eight-core machine while other runs shared it, took 886 s for 9,347 points (1,740 s of ngspice) and wrote the committed files of ``index/`` unchanged. In the two-core CI run of commit fa78cf0 the frozen tables of the six cells at three conditions took 14,040 points and 2,209 s of ngspice (``reports/direct_ci.md``), and the whole study step 1,333 s (``reports/README.md``). The extracted cells, built since, have a step of their own in ``.ci/run`` whose time ``reports/README.md`` gives.
    * - 16
      - With the residual scaled by the load-term ratio, a prediction cannot follow a stage whose delay changes sign, such as the mux2i_2 select stage at 1.5 ns, which is +41 ps at the anchor and -65.5 ps at ff_1v95_n40c. The slow-ramp delay is set by the stage's switching threshold, which depends on both flavours.
      - high
@@ -107,6 +107,11 @@ Each finding of the shared design review of the architecture is listed below wit
      - high
      - The bound is not widened. A corner whose extracted library misses it is left out of the written libraries and stands by name with its measured median, its worst cell and the ff over tt ratio figure. Its tables are still made and reported.
      - ``signoff run signoff/extracted.toml`` runs in CI with ff_1v95_n40c left out, and ``orvts run config/extracted.toml`` fails where the row's figures differ from the run's. In the two-core CI run of commit 4453690 the kit median was 2.88% at tt_1v80_27c and 14.94% at ff_1v95_n40c (a21oi_1 21.20%). ``scripts/ff_tt_ratio.py`` gave a median excess of the project's ff over tt ratio over the kit's of 11.9% over 12,117 entries on the kit's netlists of the six cells and 11.7% over 3,372 entries on the extracted netlists (``reports/ff_tt_ratio.md``).
+   * - 26
+     - With the steps still to come, CI on two cores outgrows its limit, and the fault check of ``signoff/alpha.toml`` builds orvts twice, a clean and a planted copy, 342 to 472 s of the run.
+     - high
+     - The clean copy takes the tests step's binaries where its sources have the digest that the tests step recorded, so each fault costs one build. The budget carries each coming step.
+     - ``scripts/setup.sh`` writes ``build/main/sources.sha256`` from ``scripts/sources_digest.sh`` after a full build, and ``tests/faults/build.sh`` copies those binaries where the copy's digest equals it. ``FaultBuild.EveryCase`` runs ``tests/faults/build.sh`` against a recording ``cmake``: the clean copy calls none, and a changed source, a missing binary, a missing digest and a ``build/fault`` of another tree each build afresh. The step time of ``signoff/alpha.toml`` before and after is in ``reports/README.md``.
    * - 27
      - The extracted ff_1v95_n40c corner misses the kit median and leaves CI green, which was read as an accuracy gate standing on the list, and the corner still got a Liberty file with nothing in it marking it.
      - high
