@@ -168,11 +168,13 @@ TEST(StudyOffGrid, KitNamesTheDeviceDecksThatTheConditionAdds)
         << printed;
 }
 
-TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
+namespace {
+
+// the device step of a study case, with a pool and a cache of its own in the scratch folder
+study::DeviceData device_step(const std::string& study_file, const Scratch& scratch, study::Outputs& outputs)
 {
-    const auto config = study::read_config(study_cases / "off_grid.toml");
+    const auto config = study::read_config(study_cases / study_file);
     const auto setup = study::load_setup(config, std::filesystem::current_path());
-    Scratch scratch;
     study::Options options;
     options.root = ORVTS_SOURCE_DIR;
     spice::PoolOptions pool_options;
@@ -180,8 +182,16 @@ TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
     pool_options.build = scratch.path / "build";
     pool_options.workers = 2;
     spice::Pool pool(pool_options);
+    return study::run_devices(config, options, setup, pool, outputs);
+}
+
+}
+
+TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
+{
+    Scratch scratch;
     study::Outputs outputs(scratch.path / "out", study::device_outputs());
-    const auto data = study::run_devices(config, options, setup, pool, outputs);
+    const auto data = device_step("off_grid.toml", scratch, outputs);
     ASSERT_TRUE(data.holds);
 
     // decks at 85 C for every corner, each with a curve at 1.70 V
@@ -220,19 +230,10 @@ TEST(StudyOffGrid, DeviceDecksRunAtTheConditionsOwnSupplyAndTemperature)
 
 TEST(StudyOffGrid, DeviceStepRunsThroughAtLowSuppliesAndNamesItsMissingFits)
 {
-    const auto config = study::read_config(study_cases / "low_supplies.toml");
-    const auto setup = study::load_setup(config, std::filesystem::current_path());
     Scratch scratch;
-    study::Options options;
-    options.root = ORVTS_SOURCE_DIR;
-    spice::PoolOptions pool_options;
-    pool_options.root = ORVTS_SOURCE_DIR;
-    pool_options.build = scratch.path / "build";
-    pool_options.workers = 2;
-    spice::Pool pool(pool_options);
     study::Outputs outputs(scratch.path / "out", study::device_outputs());
     ::testing::internal::CaptureStdout();
-    const auto data = study::run_devices(config, options, setup, pool, outputs);
+    const auto data = device_step("low_supplies.toml", scratch, outputs);
     std::cout.flush();
     const auto printed = ::testing::internal::GetCapturedStdout();
     ASSERT_TRUE(data.holds);
