@@ -115,7 +115,7 @@ Before a deck is written, each geometry is checked against the bins of its model
 
 Before anything is simulated, and after the frozen indexes are read, ``orvts run`` checks that every device through which a single-stage group drives its output has its rows. For each cell, single-stage group and side state, the switching devices of the pull-up and the pull-down, taken from the study's own netlists as the predictions take them, must be among the planned devices once their lengths are mapped to the bins as above. A miss stops the run with one line that names the cell at its line of the study file, the group, the flavour and the geometry. ``orvts kit`` prints the number of planned devices and fails in the same way.
 
-The step runs nine decks, one per process corner and temperature of the study grid, whatever conditions the study names, because the temperature model needs every temperature of a corner. Each device has its own drain source, all gates hang on one source, and one sweep of it from 0 to 1.95 V in 1 mV steps serves every device. The points of a deck set the drain biases with ``alter`` to \|VDS\| = 50 mV, to each grid supply and to 0.9 V, the Lab 1 bias of VDD/2. A PMOS device is driven upside down, with source and bulk at ground, its gate at the negative of the sweep through an E source and its drain at -VDS. Each point prints every device's applied \|VDS\| as ``vds_<k>``, and the reader holds each to the plan within 1e-4 of it.
+The step runs a deck for every process corner and temperature of the study grid, nine in all, whatever conditions the study names, because the temperature model needs every temperature of a corner. A condition off the grid adds its supply to each deck and a deck at its temperature for each corner, as the section on conditions describes. Each device has its own drain source, all gates hang on one source, and one sweep of it from 0 to 1.95 V in 1 mV steps serves every device. The points of a deck set the drain biases with ``alter`` to \|VDS\| = 50 mV, to each grid supply and to 0.9 V, the Lab 1 bias of VDD/2. A PMOS device is driven upside down, with source and bulk at ground, its gate at the negative of the sweep through an E source and its drain at -VDS. Each point prints every device's applied \|VDS\| as ``vds_<k>``, and the reader holds each to the plan within 1e-4 of it.
 
 Each figure below is taken per device, corner and temperature, and per supply where it is read from a saturation curve.
 
