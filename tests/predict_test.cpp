@@ -787,6 +787,11 @@ TEST(PredictCost, DeviceDecksAgainstTheDirectTablesByHand)
     EXPECT_DOUBLE_EQ(cost.direct, 150.0);
     EXPECT_TRUE(has(error_of([&] { study::prediction_cost(devices, direct, cell::Condition::parse("ff_1v95_n40c")); }),
                     "no device deck was run at ff_1v95_n40c"));
+
+    // hand: 3 s over 150 s is 2.00%, 6 s over 150 s is 4.00%; tables read from the cache give no share
+    EXPECT_EQ(study::cost_share(cost.device_decks, cost.direct), "2.00%");
+    EXPECT_EQ(study::cost_share(cost.process_decks, cost.direct), "4.00%");
+    EXPECT_EQ(study::cost_share(3.0, 0), "no fresh runs");
 }
 
 TEST(PredictAdmission, SummaryCountsAndMedianByHandInBothOrders)

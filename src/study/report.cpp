@@ -79,6 +79,11 @@ PredictionCost prediction_cost(const DeviceData& devices, const DirectRun& direc
     return cost;
 }
 
+std::string cost_share(double seconds, double direct)
+{
+    return direct > 0 ? fmt::format("{:.2f}%", 100 * seconds / direct) : std::string("no fresh runs");
+}
+
 namespace {
 
 using MethodCondition = std::pair<std::string, std::string>;
@@ -265,11 +270,9 @@ std::string cost_section(const Config& config, const DeviceData& devices, const 
         if (name == config.anchor)
             continue;
         const auto cost = prediction_cost(devices, direct, cell::Condition::parse(name));
-        const auto share = [&](double seconds) {
-            return cost.direct > 0 ? fmt::format("{:.4f}", seconds / cost.direct) : std::string("no fresh runs");
-        };
         section += fmt::format("| {} | {:.1f} | {:.1f} | {:.1f} | {} | {} |\n", name, cost.device_decks,
-                               cost.process_decks, cost.direct, share(cost.device_decks), share(cost.process_decks));
+                               cost.process_decks, cost.direct, cost_share(cost.device_decks, cost.direct),
+                               cost_share(cost.process_decks, cost.direct));
     }
     return section;
 }

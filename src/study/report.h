@@ -22,6 +22,10 @@ struct PredictionCost {
 };
 PredictionCost prediction_cost(const DeviceData& devices, const DirectRun& direct, const cell::Condition& condition);
 
+// the device decks' seconds as a percentage of the direct tables' seconds, to two decimals, or "no fresh runs" where
+// the tables came from the cache
+std::string cost_share(double seconds, double direct);
+
 std::string predictions_report(const Config& config, const Options& options, const Setup& setup,
                                const PredictionRun& run, const DeviceData& devices, const DirectRun& direct);
 
