@@ -31,7 +31,7 @@ The extraction adds 1.63 fF on the output of a21oi_1 by small-signal AC, of whic
 
 ## Setting up and running
 
-orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosys and `signoff`) on PATH and the kits in `$PDK_ROOT`. The scripts below install the Debian packages that orvts builds with, which needs root, then build in `build/main` and do their work. `scripts/study.sh` builds the `orvts` binary alone, which is all that a study run needs, and `scripts/test.sh` builds it with the tests.
+orvts runs on a Debian 13 machine with the chip tools (ngspice 45, OpenSTA, Yosys, Magic, netgen and `signoff`) on PATH and the kits in `$PDK_ROOT`. A study of extracted netlists runs Magic and netgen, and stops with `orvts: cannot start magic: No such file or directory` where Magic is not on PATH. The scripts below install the Debian packages that orvts builds with, which needs root, then build in `build/main` and do their work. `scripts/study.sh` builds the `orvts` binary alone, which is all that a study run needs, and `scripts/test.sh` builds it with the tests.
 
 | command | what it does |
 |---|---|
