@@ -257,11 +257,13 @@ TEST(StudyOffGrid, DeviceStepRunsThroughAtLowSuppliesAndNamesItsMissingFits)
     EXPECT_TRUE(law(predict::Method::square, "ss_1v00_n40c", "pfet_01v8_hvt", 1, 0.15).parameters.has_value());
 
     // at 1.30 V the cells' devices keep both laws at tt, and the Lab 1 hvt device loses its alpha-power law at -40 C
-    for (const auto& device : data.devices)
-        if (device.cell)
-            for (auto method : predict::methods)
-                EXPECT_TRUE(law(method, "tt_1v30_27c", device.flavour, device.w, device.l).parameters.has_value())
-                    << device.label() << " by " << predict::method_name(method);
+    for (const auto& device : data.devices) {
+        if (!device.cell)
+            continue;
+        for (auto method : predict::methods)
+            EXPECT_TRUE(law(method, "tt_1v30_27c", device.flavour, device.w, device.l).parameters.has_value())
+                << device.label() << " by " << predict::method_name(method);
+    }
     const auto lab = law(predict::Method::alpha, "tt_1v30_27c", "pfet_01v8_hvt", 5, 0.5);
     EXPECT_FALSE(lab.parameters.has_value());
     EXPECT_TRUE(has(lab.missing, "pfet_01v8_hvt 5/0.5 at tt_1v30_n40c (1.30 V): alpha power: ")) << lab.missing;
