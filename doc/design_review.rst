@@ -31,7 +31,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - Project rows that start with a configuration's name make ``signoff run`` stop with SIGNOFF ERROR.
      - high
      - Project rows start with ``orvts:``.
-     - Each ``signoff run`` of CI reads ``signoff/pending``, whose project rows all start with ``orvts:``. In the two-core CI run of commit fa78cf0, ``signoff/direct.toml`` ended SIGNOFF PASS and ``signoff/alpha.toml`` and ``signoff/square.toml`` ended SIGNOFF OPEN (``reports/README.md``). The ledger is held by the ``PredictLedger`` tests, such as ``PredictLedger.MissWithNoRowFails`` and ``PredictLedger.RowWhoseFigureDiffersFails``.
+     - Each ``signoff run`` of CI reads ``signoff/pending``, whose project rows all start with ``orvts:``. In the two-core CI run of commit c5f5a51, ``signoff/direct.toml`` ended SIGNOFF PASS and ``signoff/alpha.toml`` and ``signoff/square.toml`` ended SIGNOFF OPEN (``reports/README.md``). The ledger is held by the ``PredictLedger`` tests, such as ``PredictLedger.MissWithNoRowFails`` and ``PredictLedger.RowWhoseFigureDiffersFails``.
    * - 5
      - pfet_01v8_hvt at W 1.0 um has Vth near 1.016 V at -40 C, so the alpha-power current is undefined at 1.00 V, and nor3_4's rise there outlasts three window doublings.
      - high
@@ -86,7 +86,7 @@ Each finding of the shared design review of the architecture is listed below wit
      - The CI budget held only the final indexes. Refinement at the anchor and the extracted cells were left out of it, and moving fa_1 and mux2i_2 to another configuration saves no CI time.
      - medium
      - The refined index of each cell is a generated file under ``index/``, made by ``orvts refine`` outside CI. CI simulates the frozen index at every condition, the anchor included, together with the centres of the two intervals with the largest anchor miss.
-     - For the six cells, ``orvts refine config/ci.toml -j 2`` with an empty cache, on the eight-core machine while other runs shared it, took 886 s for 9,347 points (1,740 s of ngspice) and wrote the committed files of ``index/`` unchanged. In the two-core CI run of commit fa78cf0 the frozen tables of the six cells at three conditions took 14,040 points and 2,209 s of ngspice (``reports/direct_ci.md``), and the whole study step 1,333 s (``reports/README.md``). The extracted cells, built since, have a step of their own in ``.ci/run`` whose time ``reports/README.md`` gives.
+     - For the six cells, ``orvts refine config/ci.toml -j 2`` with an empty cache, on the eight-core machine while other runs shared it, took 886 s for 9,347 points (1,740 s of ngspice) and wrote the committed files of ``index/`` unchanged. In the two-core CI run of commit c5f5a51 the frozen tables of the six cells at three conditions took 14,040 points and 1,832 s of ngspice (``reports/direct_ci.md``), and the whole study step 1,130 s (``reports/README.md``). The extracted cells, built since, have a step of their own in ``.ci/run`` whose time ``reports/README.md`` gives.
    * - 16
      - With the residual scaled by the load-term ratio, a prediction cannot follow a stage whose delay changes sign, such as the mux2i_2 select stage at 1.5 ns, which is +41 ps at the anchor and -65.5 ps at ff_1v95_n40c. The slow-ramp delay is set by the stage's switching threshold, which depends on both flavours.
      - high
@@ -106,12 +106,12 @@ Each finding of the shared design review of the architecture is listed below wit
      - The extracted a21oi_1 and xnor2_1 reach a kit median of 14.94% at ff_1v95_n40c against the 10% bound. A wider bound of at most 20% with ``unlike_kit`` was proposed.
      - high
      - The bound is not widened. A corner whose extracted library misses it is left out of the written libraries and stands by name with its measured median, its worst cell and the ff over tt ratio figure. Its tables are still made and reported.
-     - ``signoff run signoff/extracted.toml`` runs in CI with ff_1v95_n40c left out, and ``orvts run config/extracted.toml`` fails where the row's figures differ from the run's. In the two-core CI run of commit 4453690 the kit median was 2.88% at tt_1v80_27c and 14.94% at ff_1v95_n40c (a21oi_1 21.20%). ``scripts/ff_tt_ratio.py`` gave a median excess of the project's ff over tt ratio over the kit's of 11.9% over 12,117 entries on the kit's netlists of the six cells and 11.7% over 3,372 entries on the extracted netlists (``reports/ff_tt_ratio.md``).
+     - ``signoff run signoff/extracted.toml`` runs in CI with ff_1v95_n40c left out, and ``orvts run config/extracted.toml`` fails where the row's figures differ from the run's. In the two-core CI run of commit c5f5a51 the kit median was 2.88% at tt_1v80_27c and 14.94% at ff_1v95_n40c (a21oi_1 21.10%). ``scripts/ff_tt_ratio.py`` gave a median excess of the project's ff over tt ratio over the kit's of 11.9% over 12,117 entries on the kit's netlists of the six cells and 11.7% over 3,372 entries on the extracted netlists (``reports/ff_tt_ratio.md``).
    * - 26
      - With the steps still to come, CI on two cores outgrows its limit, and the fault check of ``signoff/alpha.toml`` builds orvts twice, a clean and a planted copy, 342 to 472 s of the run.
      - high
      - The clean copy takes the tests step's binaries where its sources have the digest that the tests step recorded, so each fault costs one build. The budget carries each coming step.
-     - ``scripts/setup.sh`` writes ``build/main/sources.sha256`` from ``scripts/sources_digest.sh`` after a full build, and ``tests/faults/build.sh`` copies those binaries where the copy's digest equals it. ``FaultBuild.EveryCase`` runs ``tests/faults/build.sh`` against a recording ``cmake``: the clean copy calls none, and a changed source, a missing binary, a missing digest and a ``build/fault`` of another tree each build afresh. The step time of ``signoff/alpha.toml`` before and after is in ``reports/README.md``.
+     - ``scripts/setup.sh`` writes ``build/main/sources.sha256`` from ``scripts/sources_digest.sh`` after a full build, and ``tests/faults/build.sh`` copies those binaries where the copy's digest equals it. ``FaultBuild.EveryCase`` runs ``tests/faults/build.sh`` against a recording ``cmake``: the clean copy calls none, and a changed source, a missing binary, a missing digest and a ``build/fault`` of another tree each build afresh. ``signoff/alpha.toml`` took 429 s in the two-core CI run of commit 1f1a2eb, with a clean build, and 238 s in that of commit c5f5a51, without it (``reports/README.md``).
    * - 27
      - The extracted ff_1v95_n40c corner misses the kit median and leaves CI green, which was read as an accuracy gate standing on the list, and the corner still got a Liberty file with nothing in it marking it.
      - high

@@ -469,7 +469,7 @@ Outside the output folder, the pool keeps its cache in ``build/cache/`` and its 
 Results of the CI sample
 ------------------------
 
-The committed report ``reports/direct_ci.md`` and the Liberty sample ``reports/liberty/direct_tt_1v80_27c.lib`` come from one run of ``orvts run config/ci.toml``. The figures of sign-off, such as the kit medians, are those that ``signoff run signoff/direct.toml`` prints for that run. ``reports/predictions_ci.md`` is the prediction report of the same run, and the ledger rows of ``signoff/pending`` hold each arc's worst error from it. ``reports/devices.md`` is the device report of a CI run. ``reports/README.md`` names the run of each file.
+The committed report ``reports/direct_ci.md`` and the Liberty sample ``reports/liberty/direct_tt_1v80_27c.lib`` come from one run of ``orvts run config/ci.toml``. The figures of sign-off, such as the kit medians, are those that ``signoff run signoff/direct.toml`` prints for that run. ``reports/predictions_ci.md`` is the prediction report of the same run, and the ledger rows of ``signoff/pending`` hold each arc's worst error from it. ``reports/devices.md`` is the device report of a CI run. ``reports/low_supply_direct.md`` and ``reports/low_supply_predictions.md`` are the reports of ``config/low_supply.toml``, a condition off the grid characterised and predicted the same way. ``reports/README.md`` names the run of each file.
 
 Source layout
 -------------

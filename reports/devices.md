@@ -1,6 +1,6 @@
 # Device extraction, ci
 
-Made by `orvts` from `config/ci.toml` in the CI run of commit fa78cf0. 23 devices at 3 corners and 3 temperatures, curves at |VDS| = 50 mV, at each grid supply and at 0.9 V, gate swept from 0 to 1.95 V in 1 mV steps.
+Made by `orvts` from `config/ci.toml` in the CI run of commit c5f5a51. 23 devices at 3 corners and 3 temperatures, curves at |VDS| = 50 mV, at each grid supply and at 0.9 V, gate swept from 0 to 1.95 V in 1 mV steps.
 
 ## Checks
 
@@ -13,7 +13,7 @@ Made by `orvts` from `config/ci.toml` in the CI run of commit fa78cf0. 23 device
 | greatest tempco of pfet_01v8_lvt \|Vth\| | -1.115 mV/K, pfet_01v8_lvt 0.42/0.35 at ff | negative | holds |
 | greatest tempco of pfet_01v8_hvt \|Vth\| | -1.598 mV/K, pfet_01v8_hvt 0.42/0.15 at ss | negative | holds |
 | corner ratio and dVth of every device at ss and ff, 27 C | ratio 0.436x to 0.949x at ss and 1.052x to 2.277x at ff, dVth +9.8 to +94.8 mV at ss and -100.5 to -4.0 mV at ff; ratio not defined for pfet_01v8 7/8, whose tt curve reaches only 22.5 uA at 1.95 V | ratio below 1 at ss and above 1 at ff, dVth positive at ss and negative at ff | holds |
-| worst alpha-power playback error at the supply, every condition of the grid | -8.6%, pfet_01v8_lvt 0.42/0.35 at ff_1v62_125c | within 10% either way | holds |
+| worst alpha-power playback error at the supply over the grid | -8.6%, pfet_01v8_lvt 0.42/0.35 at ff_1v62_125c; 621 of 621 models played back, 0 left out whose range starts above the supply | within 10% either way | holds |
 | ZTC of nfet_01v8 5/0.5 at tt, \|VDS\| = 0.9 V | 0.9363 V, 24.72 uA/um | within 5 mV and 0.5 uA/um of 0.934 V and 24.7 uA/um | pass mark met |
 
 ## Parameters of the cells' devices
@@ -173,3 +173,9 @@ Each model, through its temperature model at the condition, is played back in ng
 The largest error is +2913.5% for the square model of nfet_01v8 5/0.15 at ff_1v95_n40c, at 0.526 V. 0 models start their range above the supply and were not played back.
 584 of the 621 alpha playbacks have their worst error at Vth + 0.1 V, the start of the range, below the fit window that starts at Vth + 0.2 V. At the supply itself its worst error is -8.6%, for pfet_01v8_lvt 0.42/0.35 at ff_1v62_125c.
 351 of the 621 square playbacks have their worst error at Vth + 0.1 V, the start of the range. At the supply itself its worst error is +114.4%, for nfet_01v8 5/0.15 at ff_1v95_125c.
+
+## Missing fits
+
+The alpha-power fit is not made where its window, from Vth + 0.2 V to the supply, holds fewer than 5 points. The alpha-power temperature model of a device, corner and supply is missing where the fit at any of the grid temperatures is, and a prediction that needs it lies outside the model's range.
+
+none

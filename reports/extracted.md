@@ -1,6 +1,8 @@
 # Direct characterisation, extracted
 
-Made by `orvts run config/extracted.toml` in the CI run of commit 4453690.
+Made by `orvts run config/extracted.toml` in the CI run of commit c5f5a51.
+
+The cells are characterised from Magic's C-only extractions of the kit's layouts in build/extracted/netlists, each compared with the kit's schematic by netgen.
 
 ## Check centres
 
@@ -34,7 +36,7 @@ Made by `orvts run config/extracted.toml` in the CI run of commit 4453690.
 | ff_1v95_n40c | xnor2_1 | Y_B_pos | 0.466527 | 0.00097868 | 1.14 | added |
 | ff_1v95_n40c | xnor2_1 | Y_B_neg | 0.863057 | 0.00065956 | 1.06 | added |
 | ff_1v95_n40c | xnor2_1 | Y_B_neg | 0.0878035 | 0.00341806 | 0.86 | held |
-| ss_1v62_125c | a21oi_1 | Y_A1_neg | 0.0380918 | 0.000662597 | 0.10 | held |
+| ss_1v62_125c | a21oi_1 | Y_A1_neg | 0.0380918 | 0.000662597 | 0.11 | held |
 | ss_1v62_125c | a21oi_1 | Y_A1_neg | 0.0380918 | 0.000987793 | 0.08 | held |
 | ss_1v62_125c | a21oi_1 | Y_A2_neg | 0.202392 | 0.000662597 | 0.80 | held |
 | ss_1v62_125c | a21oi_1 | Y_A2_neg | 0.202392 | 0.000987793 | 0.74 | held |
@@ -42,8 +44,8 @@ Made by `orvts run config/extracted.toml` in the CI run of commit 4453690.
 | ss_1v62_125c | a21oi_1 | Y_B1_neg | 0.374419 | 0.00806996 | 0.58 | held |
 | ss_1v62_125c | xnor2_1 | Y_A_pos | 0.466527 | 0.00065956 | 0.72 | held |
 | ss_1v62_125c | xnor2_1 | Y_A_pos | 0.466527 | 0.00097868 | 0.71 | held |
-| ss_1v62_125c | xnor2_1 | Y_A_neg | 0.202392 | 0.00065956 | 0.78 | held |
-| ss_1v62_125c | xnor2_1 | Y_A_neg | 0.202392 | 0.00097868 | 0.75 | held |
+| ss_1v62_125c | xnor2_1 | Y_A_neg | 0.202392 | 0.00065956 | 0.79 | held |
+| ss_1v62_125c | xnor2_1 | Y_A_neg | 0.202392 | 0.00097868 | 0.74 | held |
 | ss_1v62_125c | xnor2_1 | Y_B_pos | 0.466527 | 0.00065956 | 0.73 | held |
 | ss_1v62_125c | xnor2_1 | Y_B_pos | 0.466527 | 0.00097868 | 0.71 | held |
 | ss_1v62_125c | xnor2_1 | Y_B_neg | 0.863057 | 0.00065956 | 0.50 | held |
@@ -119,7 +121,7 @@ Made by `orvts run config/extracted.toml` in the CI run of commit 4453690.
 | xnor2_1 | leakage at A&B against the source currents at gmin 1e-17 | 0.00566429 | 0.00565463 | nW | +0.17% | agrees |
 | a21oi_1 | A2 rise input energy at 0.122474 ns, one transient of both edges | -0.00358701 | -0.00358701 | pJ | -0.00% | agrees |
 | a21oi_1 | A2 fall input energy at 0.122474 ns, one transient of both edges | 0.0035745 | 0.00357466 | pJ | -0.00% | agrees |
-| a21oi_1 | Y_A1_neg cell_fall added by the extraction at (0.01 ns, 0.0005 pF) against the kit netlist's slope times the 1.631 fF that the extraction adds on Y | 7.7882 | 10.3869 | ps | -25.02% | agrees |
+| a21oi_1 | Y_A1_neg cell_fall added by the extraction at (0.01 ns, 0.0005 pF) against the kit netlist with the 1.631 fF that the extraction adds on Y as one capacitor | 7.7882 | 10.1599 | ps | -23.34% | agrees |
 | xnor2_1 | cell_fall added by the extraction | | | | | not run, the cell has no single-stage arc |
 
 ## Cost of the tables
@@ -128,16 +130,16 @@ A point is one slew and load in one side state, both edges. Points read from the
 
 | cell | condition | points | ngspice (s) | s per point |
 |---|---|---|---|---|
-| a21oi_1 | ff_1v95_n40c | 894 | 83.6 | 0.094 |
-| a21oi_1 | ss_1v62_125c | 894 | 49.5 | 0.055 |
-| a21oi_1 | tt_1v80_27c | 894 | 59.9 | 0.067 |
-| xnor2_1 | ff_1v95_n40c | 415 | 51.9 | 0.125 |
-| xnor2_1 | ss_1v62_125c | 415 | 36.8 | 0.089 |
-| xnor2_1 | tt_1v80_27c | 415 | 40.2 | 0.097 |
+| a21oi_1 | ff_1v95_n40c | 894 | 58.8 | 0.066 |
+| a21oi_1 | ss_1v62_125c | 894 | 51.1 | 0.057 |
+| a21oi_1 | tt_1v80_27c | 894 | 49.8 | 0.056 |
+| xnor2_1 | ff_1v95_n40c | 415 | 46.6 | 0.112 |
+| xnor2_1 | ss_1v62_125c | 415 | 38.2 | 0.092 |
+| xnor2_1 | tt_1v80_27c | 415 | 34.0 | 0.082 |
 
 ## Runs
 
-116 jobs, 36 from the cache, 6088 points simulated, 397 s of ngspice.
+116 jobs, 0 from the cache, 6160 points simulated, 378 s of ngspice.
 
 ## Against the kit's tables
 
@@ -147,4 +149,6 @@ Each delay and slew entry of the run's tables is compared with the kit's table o
 |---|---|---|---|---|---|
 | tt_1v80_27c | sky130_fd_sc_hd__tt_025C_1v80.lib | 3500 | 2.88% | a21oi_1 | 5.68% |
 | ss_1v62_125c | none | | | | |
-| ff_1v95_n40c | sky130_fd_sc_hd__ff_n40C_1v95.lib | 4084 | 14.94% | a21oi_1 | 21.20% |
+| ff_1v95_n40c | sky130_fd_sc_hd__ff_n40C_1v95.lib | 4084 | 14.94% | a21oi_1 | 21.10% |
+
+The extracted libraries are held to a median of 10%. Left out of the written libraries, with their tables kept here and in kit_reference.<condition>.csv: ff_1v95_n40c.
